@@ -1,0 +1,41 @@
+PYTHON := .venv/bin/python
+RUN := $(PYTHON) -m degrade_correlator
+CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_2
+CORNERS := typ slow fast
+PROOF_POINTS := 0
+SAMPLE_POINTS := 2
+
+.PHONY: run test unit library prove bench
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# main job on the embedded default: both cells at typ, into build/
+run: .venv/ready
+	$(RUN) characterise
+	$(RUN) write-lib
+
+unit: .venv/ready
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs; see doc/method.md for each step
+test: unit
+	$(RUN) write-lib --results results --out build/rewritten --proof reports/proof.csv --corners $(CORNERS)
+	diff -r liberty build/rewritten
+	$(RUN) characterise --cells sg13g2_dlhq_1 --corners $(CORNERS) --results build/sample
+	$(RUN) write-lib --results build/sample results --out build/liberty --proof reports/proof.csv --corners $(CORNERS)
+	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(SAMPLE_POINTS) \
+		--known reports/proof.csv --report build/proof-sample.csv
+	$(RUN) pending
+	signoff run signoff/degrade.toml
+
+library: .venv/ready
+	$(RUN) characterise --cells $(CELLS) --corners $(CORNERS) --results results
+	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(PROOF_POINTS) \
+		--report reports/proof.csv --record
+	$(RUN) write-lib --results results --out liberty --proof reports/proof.csv --corners $(CORNERS)
+
+bench: .venv/ready
+	$(RUN) bench --cells $(CELLS) --corners $(CORNERS)

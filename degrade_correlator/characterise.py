@@ -1,0 +1,293 @@
+"""Pulse-width tables and pin capacitances of one cell at one corner, written to results/.
+
+Each pulse-width table starts on the kit's slews. Later rounds add a point at the knee where
+the full-swing width overtakes the cell's own width, and test the middle of every interval
+against a direct search, adding the point where the table misses half the proof's bound.
+"""
+
+import json
+import os
+import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import capacitance, cells, limits, ngspice, search, stimulus, tables
+from .cache import Cache
+from .kit import Kit
+
+ROUND_LIMIT = 6
+TARGET_SHARE = 0.5
+KNEE_SLOPE_LIMIT = 0.9
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def load_ff(corner):
+    templates = [g for g in corner.header.get_groups("lu_table_template") if g.args == ["TIMING_DELAY_7x7ds1"]]
+    if len(templates) != 1:
+        raise CharacteriseError(f"{corner.liberty}: no TIMING_DELAY_7x7ds1 template to take the load from")
+    loads = templates[0].get_array("index_2").flatten()
+    return round(float(loads[0]) * corner.capacitance_unit_f / 1e-15, 6)
+
+
+class Table:
+    """One pulse-width arc: its slew index and every case's outcome at each point."""
+
+    def __init__(self, arc, corner, bound):
+        self.arc = arc
+        self.corner = corner
+        self.bound = bound
+        self.points = {}
+        self.verified = set()
+        self.checks = []
+
+    @property
+    def slews(self):
+        return sorted(self.points)
+
+    def floor(self, slew):
+        return stimulus.floor_ps(slew, self.corner)
+
+    def case_width(self, case, slew):
+        return self.points[slew][case].width_ps
+
+    def written(self, slew):
+        """Widest case at one slew, with its criterion and case name."""
+        return widest(self.points[slew], self.arc.cases)
+
+    def on_floor(self, slew):
+        return self.written(slew)[1] == "input_swing"
+
+    def case_on_floor(self, case, slew):
+        return self.points[slew][case].criterion == "input_swing"
+
+    def tolerance(self, width):
+        return TARGET_SHARE * limits.allowed_ps(width, self.bound)
+
+    def knee_interval(self):
+        slews = self.slews
+        for a, b in zip(slews, slews[1:]):
+            if not self.on_floor(a) and self.on_floor(b):
+                return a, b
+        return None
+
+    def knee_estimate(self, a, b, widths_of):
+        """Slew where a straight continuation of the cell's own width meets the full-swing width."""
+        own = [s for s in self.slews if s <= a and not self._floor_in(widths_of, s)]
+        width = widths_of(a)
+        slope = 0.0
+        if len(own) >= 2:
+            previous = own[-2]
+            slope = (width - widths_of(previous)) / (a - previous)
+        slope = min(max(slope, 0.0), KNEE_SLOPE_LIMIT * self.corner.slew_fraction ** -1)
+        knee = (width - slope * a) / (1.0 / self.corner.slew_fraction - slope)
+        margin = 1e-3 * (b - a)
+        return min(max(knee, a + margin), b - margin)
+
+    def _floor_in(self, widths_of, slew):
+        return abs(widths_of(slew) - self.floor(slew)) <= 1e-6 * self.floor(slew)
+
+    def probes(self):
+        """Slews to search next, with the kind of each probe.
+
+        A knee probe goes where a straight continuation of the cell's own width meets the
+        full-swing width, as long as the table's line across the knee interval misses that
+        meeting point by more than the tolerance.
+        """
+        slews = self.slews
+        knee = self.knee_interval()
+        found = []
+        if knee is not None and knee not in self.verified:
+            a, b = knee
+            estimate = self.knee_estimate(a, b, lambda s: self.written(s)[0])
+            line = self.written(a)[0] + (self.written(b)[0] - self.written(a)[0]) * (estimate - a) / (b - a)
+            meeting = self.floor(estimate)
+            if abs(line - meeting) > self.tolerance(meeting):
+                found.append((estimate, "knee"))
+        for a, b in zip(slews, slews[1:]):
+            if (a, b) in self.verified or any(kind == "knee" and a < s < b for s, kind in found):
+                continue
+            found.append(((a + b) / 2, "midpoint"))
+        return found
+
+    def prediction(self, case, slew):
+        slews = self.slews
+        upper = next(s for s in slews if s > slew)
+        lower = max(s for s in slews if s < slew)
+        if not self.case_on_floor(case, lower) and self.case_on_floor(case, upper):
+            own = [s for s in slews if s <= lower and not self.case_on_floor(case, s)]
+            width = self.case_width(case, lower)
+            slope = 0.0
+            if len(own) >= 2:
+                slope = max(0.0, (width - self.case_width(case, own[-2])) / (lower - own[-2]))
+            return max(self.floor(slew), width + slope * (slew - lower))
+        values = [self.case_width(case, s) for s in slews]
+        return max(self.floor(slew), tables.interpolate(slews, values, slew))
+
+    def settle(self, slew, kind, outcomes):
+        """Keeps a knee probe, or a midpoint that the table misses; marks the interval held otherwise."""
+        slews = self.slews
+        lower = max(s for s in slews if s < slew)
+        upper = min(s for s in slews if s > slew)
+        direct, criterion, case = widest(outcomes, self.arc.cases)
+        values = [self.written(s)[0] for s in slews]
+        interpolated = tables.interpolate(slews, values, slew)
+        error = interpolated - direct
+        tolerance = self.tolerance(direct)
+        added = kind == "knee" or abs(error) > tolerance
+        self.checks.append({
+            "slew_ps": round(slew, 6), "kind": kind, "direct_ps": round(direct, 4),
+            "interpolated_ps": round(interpolated, 4), "error_ps": round(error, 4),
+            "tolerance_ps": round(tolerance, 4), "added": added,
+        })
+        if added:
+            self.points[slew] = outcomes
+            self.verified.discard((lower, upper))
+        else:
+            self.verified.add((lower, upper))
+
+    def result(self):
+        slews = self.slews
+        written = [self.written(s) for s in slews]
+        return {
+            "pin": self.arc.pin,
+            "level": self.arc.level,
+            "when": dict(self.arc.when),
+            "slews_ps": [round(s, 6) for s in slews],
+            "widths_ps": [round(w, 4) for w, _, _ in written],
+            "criteria": [c for _, c, _ in written],
+            "binding_case": [n for _, _, n in written],
+            "cases": {
+                case.name: {
+                    "widths_ps": [round(self.points[s][case.name].width_ps, 4) for s in slews],
+                    "criteria": [self.points[s][case.name].criterion for s in slews],
+                    "trials": [len(self.points[s][case.name].trials) for s in slews],
+                }
+                for case in self.arc.cases
+            },
+            "checks": self.checks,
+            "unsettled": [[a, b] for a, b in zip(slews, slews[1:]) if (a, b) not in self.verified],
+        }
+
+
+def widest(outcomes, cases):
+    """The widest of the cases at one point; a tie keeps the first case in the cell's order."""
+    best = None
+    for case in cases:
+        outcome = outcomes[case.name]
+        if best is None or outcome.width_ps > best[0]:
+            best = (outcome.width_ps, outcome.criterion, case.name)
+    return best
+
+
+def run_round(cell, corner, kit, folder, netlist, ports, requests, cache, load):
+    """One ngspice session for a list of (table, case, slew, prediction or follows)."""
+    searches = []
+    for number, (table, case, slew, prediction, follows) in enumerate(requests):
+        line = stimulus.timeline(cell, table.arc, case, slew, corner)
+        searches.append(search.Search(number, table.arc, case, slew, line, prediction, follows))
+    text = search.session_deck(cell, corner, kit, netlist, ports, searches, load)
+    started = time.monotonic()
+    output = cache.run(text, folder, kit, "session", cell_text=kit.subcircuit(cell.name)[1])
+    seconds = time.monotonic() - started
+    nominal, outcomes = search.parse(output, searches, corner)
+    return nominal, outcomes, seconds
+
+
+def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound=None):
+    kit = kit or Kit()
+    bound = bound or limits.arc_bound()
+    cell = cells.cell(cell_name)
+    corner = kit.corner(corner_name)
+    run_folder = Path(build_dir) / "runs" / corner_name / cell_name
+    cache = Cache(Path(build_dir) / "cache")
+    ports, subcircuit = kit.subcircuit(cell_name)
+    if run_folder.exists():
+        shutil.rmtree(run_folder)
+    run_folder.mkdir(parents=True)
+    load = load_ff(corner)
+    timing = []
+
+    started = time.monotonic()
+    pins = capacitance.measure(cell_name, kit, corner, run_folder / "capacitance", cache=cache)
+    timing.append({"session": "capacitance", "seconds": round(time.monotonic() - started, 2)})
+
+    tables_by_arc = [Table(arc, corner, bound) for arc in cell.arcs]
+    requests = []
+    for table in tables_by_arc:
+        for case in table.arc.cases:
+            follows = []
+            for slew in corner.kit_slews_ps:
+                requests.append((table, case, slew, 0.0, tuple(follows[-2:])))
+                follows.append((len(requests) - 1, slew))
+
+    nominal = None
+    table_probes = {}
+    for round_number in range(1, ROUND_LIMIT + 1):
+        folder = ngspice.prepare(run_folder / f"round{round_number}", kit)
+        (folder / f"{cell_name}.spice").write_text(subcircuit)
+        delay, outcomes, seconds = run_round(cell, corner, kit, folder, f"{cell_name}.spice", ports,
+                                             requests, cache, load)
+        nominal = nominal or delay
+        timing.append({"session": f"round{round_number}", "seconds": round(seconds, 2),
+                       "searches": len(outcomes), "transients": sum(len(o.trials) for o in outcomes)})
+        found = {}
+        for (table, case, slew, _, _), outcome in zip(requests, outcomes):
+            found.setdefault((id(table), slew), {})[case.name] = outcome
+        for table in tables_by_arc:
+            for slew in sorted({s for (t, s) in found if t == id(table)}):
+                outcome_set = found[(id(table), slew)]
+                if round_number == 1:
+                    table.points[slew] = outcome_set
+                else:
+                    kind = next(k for s, k in table_probes[id(table)] if s == slew)
+                    table.settle(slew, kind, outcome_set)
+
+        table_probes = {id(t): t.probes() for t in tables_by_arc}
+        requests = [(table, case, slew, table.prediction(case.name, slew), ())
+                    for table in tables_by_arc
+                    for slew, _ in table_probes[id(table)]
+                    for case in table.arc.cases]
+        if not requests:
+            break
+
+    all_outcomes = [o for t in tables_by_arc for point in t.points.values() for o in point.values()]
+    results = {
+        "note": "written by python -m degrade_correlator characterise; rewrite it by running that again",
+        "cell": cell_name,
+        "corner": corner_name,
+        "kit": kit.name,
+        "section": corner.section,
+        "vdd": corner.vdd,
+        "temperature": corner.temperature,
+        "ngspice": ngspice.version(),
+        "load_ff": load,
+        "nominal_delay_ps": round(nominal, 3),
+        "capacitance_ff": pins,
+        "pulse_width": [t.result() for t in tables_by_arc],
+        "searches": sum(t["searches"] for t in timing if "searches" in t),
+        "transients": sum(t["transients"] for t in timing if "transients" in t),
+        "sessions": len([t for t in timing if t["session"].startswith("round")]),
+    }
+    out = Path(results_dir) / corner_name / f"{cell_name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(results, indent=1) + "\n")
+    (run_folder / "timing.json").write_text(json.dumps(timing, indent=1) + "\n")
+    return results
+
+
+def _job(arguments):
+    cell_name, corner_name, results_dir, build_dir = arguments
+    started = time.monotonic()
+    characterise(cell_name, corner_name, results_dir, build_dir)
+    return cell_name, corner_name, time.monotonic() - started
+
+
+def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None):
+    jobs = jobs or os.cpu_count()
+    work = [(c, k, str(results_dir), str(build_dir)) for k in corner_names for c in cell_names]
+    with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
+        return list(pool.map(_job, work))

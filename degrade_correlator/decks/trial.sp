@@ -1,0 +1,30 @@
+  set wv = "$&w"
+  let w = $wv
+  alterparam w = $wv
+  reset
+  let tl = topen + @launch_offset@ + @launch_after_width@*w
+  let te = topen + w + ramp + @settle_factor@*dnom
+  let ts = te + 10p
+  let tf = topen - 1p
+  set tlv = "$&tl"
+  set tev = "$&te"
+  set tsv = "$&ts"
+  set tfv = "$&tf"
+  tran @print_step@ $tsv 0 @max_step@
+  meas tran ta when v(@pin@)=@vmid@ @open_sense@=1 from=$tfv
+  meas tran tb when v(@pin@)=@vmid@ @close_sense@=1 from=$tfv
+  let pw = tb - ta
+  let tlast = time[length(time)-1]
+  set pwv = "$&pw"
+  set tlastv = "$&tlast"
+@measures@
+  destroy all
+  let n = n + 1
+  let pw = $pwv
+  let tlast = $tlastv
+@collect@
+  let settled = @settled@
+  let formed = (abs(pw - w) le @width_tolerance@ + 1e-5*w)*(tlast ge ts*0.99999)
+  let push = (ph eq 0) + (ph ne 0)*(@pushout@)
+  let ok = @passes@*push
+  echo trial search=@id@ n=$&n phase=$&ph w=$&w ok=$&ok width=$&pw tlast=$&tlast tstop=$&ts @report@

@@ -1,0 +1,29 @@
+
+* widths @id@ @label@
+@alter@
+let floor = @floor@
+let ramp = @ramp@
+let topen = @open@
+let wref = floor + @reference_factor@*dnom
+let n = 0
+let ph = 0
+let status = 1
+@reference_init@
+set wrefv = "$&wref"
+foreach wv $wrefv @widths@
+  let w = $wv
+@trial@
+  if (settled eq 0) | (formed eq 0)
+    let status = 2
+    echo broken search=@id@ n=$&n settled=$&settled formed=$&formed
+  end
+  if ph eq 0
+    if ok eq 0
+      let status = 2
+      echo broken search=@id@ n=$&n reference=fails
+    end
+@reference_keep@
+  end
+  let ph = 4
+end
+echo result search=@id@ status=$&status trials=$&n

@@ -1,0 +1,348 @@
+"""Writes the measured pulse-width constraints of one corner as a Liberty library.
+
+The header comes from the shipped library of the same corner, so units, thresholds and
+operating conditions are the kit's own. Each cell carries what synthesis and timing need
+around its pulse-width tables: area, supply pins, signal pins and the storage group.
+"""
+
+import copy
+import json
+import math
+from pathlib import Path
+
+from liberty.types import Attribute, EscapedString, Group
+
+from . import cells
+from .kit import THRESHOLD_KEYS
+
+PREFIX = "sg13g2_dc"
+TEMPLATE = "pulse_width_template"
+UNIT_KEYS = (
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+    "capacitive_load_unit",
+)
+NOMINAL_KEYS = ("nom_process", "nom_temperature", "nom_voltage")
+STATES = ("IQ", "IQN")
+LEVELS = ("high", "low")
+PICOSECOND = 1e-12
+FEMTOFARAD = 1e-15
+DIGITS = 6
+
+
+class LibertyWriterError(Exception):
+    pass
+
+
+def library_name(corner_name):
+    return f"{PREFIX}_{corner_name}"
+
+
+def file_name(corner_name):
+    return f"{library_name(corner_name)}.lib"
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _require(mapping, key, where):
+    if not isinstance(mapping, dict):
+        raise LibertyWriterError(f"{where} is not a JSON object")
+    if key not in mapping:
+        raise LibertyWriterError(f"{where} has no key {key!r}")
+    return mapping[key]
+
+
+def _numbers(mapping, key, where):
+    values = _require(mapping, key, where)
+    if not isinstance(values, list) or not values or not all(_is_number(v) for v in values):
+        raise LibertyWriterError(f"{where}: {key} is not a non-empty list of numbers")
+    return values
+
+
+def _check_arc(arc, where):
+    pin = _require(arc, "pin", where)
+    level = _require(arc, "level", where)
+    when = _require(arc, "when", where)
+    if not isinstance(pin, str) or not pin:
+        raise LibertyWriterError(f"{where}: pin {pin!r} is not a pin name")
+    if level not in LEVELS:
+        raise LibertyWriterError(f"{where}: level {level!r} is neither high nor low")
+    if not isinstance(when, dict) or not all(type(v) is int and v in (0, 1) for v in when.values()):
+        raise LibertyWriterError(f"{where}: when {when!r} does not map pins to 0 or 1")
+
+    slews = _numbers(arc, "slews_ps", where)
+    widths = _numbers(arc, "widths_ps", where)
+    lengths = {"slews_ps": len(slews), "widths_ps": len(widths)}
+    for key in ("criteria", "binding_case"):
+        if key in arc:
+            if not isinstance(arc[key], list):
+                raise LibertyWriterError(f"{where}: {key} is not a list")
+            lengths[key] = len(arc[key])
+    if len(set(lengths.values())) != 1:
+        raise LibertyWriterError(f"{where}: table lengths differ: {lengths}")
+    if any(later <= earlier for earlier, later in zip(slews, slews[1:])):
+        raise LibertyWriterError(f"{where}: slews_ps {slews} are not ascending")
+    if slews[0] <= 0:
+        raise LibertyWriterError(f"{where}: slews_ps {slews} hold a slew that is not positive")
+    if any(width <= 0 for width in widths):
+        raise LibertyWriterError(f"{where}: widths_ps {widths} hold a width that is not positive")
+
+
+def _check_results(results, source):
+    for key in ("cell", "corner"):
+        if not isinstance(_require(results, key, source), str):
+            raise LibertyWriterError(f"{source}: {key} is not a string")
+
+    capacitance = _require(results, "capacitance_ff", source)
+    if not isinstance(capacitance, dict) or not capacitance:
+        raise LibertyWriterError(f"{source}: capacitance_ff holds no pins")
+    for pin, entry in capacitance.items():
+        for edge in ("rise", "fall"):
+            value = _require(entry, edge, f"{source}: capacitance_ff of {pin}")
+            if not _is_number(value) or value <= 0:
+                raise LibertyWriterError(f"{source}: {edge} capacitance of {pin} is not a positive number: {value!r}")
+
+    arcs = _require(results, "pulse_width", source)
+    if not isinstance(arcs, list):
+        raise LibertyWriterError(f"{source}: pulse_width is not a list")
+    for number, arc in enumerate(arcs):
+        _check_arc(arc, f"{source}: pulse_width[{number}]")
+
+
+def read_results(path):
+    """Reads one results file and checks the parts the writer uses."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LibertyWriterError(f"results file {path} is missing") from None
+    except OSError as error:
+        raise LibertyWriterError(f"cannot read results file {path}: {error}") from None
+    try:
+        results = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise LibertyWriterError(f"{path}: invalid JSON: {error}") from None
+    _check_results(results, path)
+    return results
+
+
+def _number(value):
+    text = f"{value:.{DIGITS}f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
+def _row(values, scale):
+    return EscapedString(", ".join(_number(v * scale) for v in values))
+
+
+def _header_value(corner, key):
+    values = corner.header.get_attributes(key)
+    if len(values) != 1:
+        raise LibertyWriterError(f"{corner.liberty}: expected one {key} in the header, found {len(values)}")
+    return copy.deepcopy(values[0])
+
+
+def _header(corner, name):
+    library = Group("library", [name])
+    for key in UNIT_KEYS + THRESHOLD_KEYS + NOMINAL_KEYS:
+        library.attributes.append(Attribute(key, _header_value(corner, key)))
+    library.attributes.append(Attribute("voltage_map", ["VDD", _number(corner.vdd)]))
+    library.attributes.append(Attribute("voltage_map", ["VSS", "0"]))
+
+    conditions = corner.header.get_groups("operating_conditions")
+    if len(conditions) != 1:
+        raise LibertyWriterError(f"{corner.liberty}: expected one operating_conditions group, found {len(conditions)}")
+    default = _header_value(corner, "default_operating_conditions")
+    if str(default).strip('"') != str(conditions[0].args[0]).strip('"'):
+        raise LibertyWriterError(f"{corner.liberty}: default_operating_conditions {default} names no operating_conditions group")
+    library.attributes.append(Attribute("default_operating_conditions", default))
+    library.groups.append(copy.deepcopy(conditions[0]))
+
+    time_scale = PICOSECOND / corner.time_unit_s
+    library.groups.append(Group("lu_table_template", [TEMPLATE], attributes=[
+        Attribute("variable_1", "constrained_pin_transition"),
+        Attribute("index_1", [_row(corner.kit_slews_ps, time_scale)]),
+    ]))
+    return library
+
+
+def _pg_pin(name, kind):
+    return Group("pg_pin", [name], attributes=[
+        Attribute("voltage_name", name),
+        Attribute("pg_type", kind),
+    ])
+
+
+def _supplies():
+    return [
+        Attribute("related_power_pin", "VDD"),
+        Attribute("related_ground_pin", "VSS"),
+    ]
+
+
+def _planned_arcs(plan, entry, left_out, source):
+    """Pairs each results arc with the planned arc of the same name, dropping the left-out ones."""
+    found = {}
+    for arc in entry["pulse_width"]:
+        name = f"{arc['pin']}_{arc['level']}"
+        try:
+            planned = plan.arc(name)
+        except KeyError as error:
+            raise LibertyWriterError(f"{source}: {error.args[0]}") from None
+        if name in found:
+            raise LibertyWriterError(f"{source}: arc {name} appears twice")
+        if arc["when"] != planned.when:
+            raise LibertyWriterError(f"{source}: arc {name} holds when {arc['when']}, the plan holds {planned.when}")
+        found[name] = arc
+
+    missing = [a.name for a in plan.arcs if a.name not in found and (plan.name, a.name) not in left_out]
+    if missing:
+        raise LibertyWriterError(f"{source}: no results for arc {', '.join(missing)}")
+    return [(planned, found[planned.name]) for planned in plan.arcs
+            if planned.name in found and (plan.name, planned.name) not in left_out]
+
+
+def _timing_groups(pin, arcs, time_scale):
+    by_when = {}
+    for planned, arc in arcs:
+        if planned.pin == pin:
+            by_when.setdefault(tuple(sorted(planned.when.items())), []).append((planned, arc))
+
+    groups = []
+    for when in sorted(by_when):
+        timing = Group("timing", [], attributes=[
+            Attribute("related_pin", EscapedString(pin)),
+            Attribute("timing_type", "min_pulse_width"),
+        ])
+        condition, sdf = cells.when_expression(dict(when))
+        if condition:
+            timing.attributes.append(Attribute("when", EscapedString(condition)))
+            timing.attributes.append(Attribute("sdf_cond", EscapedString(sdf)))
+        for level in LEVELS:
+            for planned, arc in by_when[when]:
+                if planned.level == level:
+                    timing.groups.append(Group(planned.table, [TEMPLATE], attributes=[
+                        Attribute("index_1", [_row(arc["slews_ps"], time_scale)]),
+                        Attribute("values", [_row(arc["widths_ps"], time_scale)]),
+                    ]))
+        groups.append(timing)
+    return groups
+
+
+def _cell(entry, kit, corner, left_out):
+    name = entry["cell"]
+    source = f"results of {name} at {corner.name}"
+    try:
+        plan = cells.cell(name)
+    except KeyError as error:
+        raise LibertyWriterError(error.args[0]) from None
+    time_scale = PICOSECOND / corner.time_unit_s
+    capacitance_scale = FEMTOFARAD / corner.capacitance_unit_f
+
+    capacitance = entry["capacitance_ff"]
+    if set(capacitance) != set(plan.inputs):
+        raise LibertyWriterError(
+            f"{source}: capacitance_ff holds pins {sorted(capacitance)}, the cell's inputs are {list(plan.inputs)}")
+    arcs = _planned_arcs(plan, entry, left_out, source)
+
+    group = Group("cell", [name], attributes=[Attribute("area", _number(kit.area(name)))])
+    group.groups.append(_pg_pin("VDD", "primary_power"))
+    group.groups.append(_pg_pin("VSS", "primary_ground"))
+
+    for pin, state in plan.outputs.items():
+        group.groups.append(Group("pin", [pin], attributes=[
+            Attribute("direction", "output"),
+            Attribute("function", EscapedString(state)),
+            *_supplies(),
+        ]))
+
+    for pin in plan.inputs:
+        rise = capacitance[pin]["rise"]
+        fall = capacitance[pin]["fall"]
+        attributes = [Attribute("direction", "input")]
+        if pin in plan.clock_pins:
+            attributes.append(Attribute("clock", "true"))
+        attributes += _supplies()
+        attributes += [
+            Attribute("capacitance", _number((rise + fall) / 2 * capacitance_scale)),
+            Attribute("rise_capacitance", _number(rise * capacitance_scale)),
+            Attribute("fall_capacitance", _number(fall * capacitance_scale)),
+        ]
+        group.groups.append(Group("pin", [pin], attributes=attributes, groups=_timing_groups(pin, arcs, time_scale)))
+
+    storage = dict(plan.storage)
+    kind = storage.pop("group")
+    group.groups.append(Group(kind, list(STATES), attributes=[
+        Attribute(key, EscapedString(value)) for key, value in storage.items()
+    ]))
+    return group
+
+
+def build_library(corner_name, results, kit, left_out=()):
+    """Returns the library Group of one corner; left_out holds (cell, arc name) pairs to leave out."""
+    corner = kit.corner(corner_name)
+    left_out = set(left_out)
+
+    by_cell = {}
+    for number, entry in enumerate(results):
+        _check_results(entry, f"results entry {number}")
+        if entry["corner"] != corner_name:
+            raise LibertyWriterError(f"results of {entry['cell']} are for corner {entry['corner']}, not {corner_name}")
+        if entry["cell"] in by_cell:
+            raise LibertyWriterError(f"two results for {entry['cell']} at {corner_name}")
+        by_cell[entry["cell"]] = entry
+    if not by_cell:
+        raise LibertyWriterError(f"no results for corner {corner_name}")
+
+    for cell_name, arc_name in sorted(left_out):
+        if cell_name not in by_cell:
+            raise LibertyWriterError(f"left-out arc {arc_name} names {cell_name}, which has no results at {corner_name}")
+        try:
+            cells.cell(cell_name).arc(arc_name)
+        except KeyError as error:
+            raise LibertyWriterError(f"left-out arc: {error.args[0]}") from None
+
+    library = _header(corner, library_name(corner_name))
+    for name in sorted(by_cell):
+        library.groups.append(_cell(by_cell[name], kit, corner, left_out))
+    return library
+
+
+def _text(library, source):
+    banner = (f"/* Generated by degrade_correlator write-lib from the results of corner {source}. "
+              "Edit the results or the writer, not this file. */")
+    return f"{banner}\n{library}\n"
+
+
+def write_library(corner_name, results_dir, out_path, kit, left_out=()):
+    """Writes the library of one corner and returns its path.
+
+    out_path is the file itself when it ends in .lib, otherwise the folder that
+    receives sg13g2_dc_CORNER.lib.
+    """
+    results_dir = Path(results_dir)
+    folder = results_dir / corner_name
+    paths = sorted(folder.glob("*.json"))
+    if not paths:
+        raise LibertyWriterError(f"{folder} holds no results files")
+    results = []
+    for path in paths:
+        entry = read_results(path)
+        if entry["cell"] != path.stem:
+            raise LibertyWriterError(f"{path} holds results of {entry['cell']}")
+        results.append(entry)
+
+    library = build_library(corner_name, results, kit, left_out)
+
+    out_path = Path(out_path)
+    if out_path.suffix != ".lib":
+        out_path = out_path / file_name(corner_name)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(_text(library, corner_name))
+    return out_path

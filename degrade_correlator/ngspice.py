@@ -1,0 +1,71 @@
+import functools
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|timestep too small|singular matrix", re.I)
+
+
+class NgspiceError(Exception):
+    pass
+
+
+@functools.lru_cache(maxsize=1)
+def version():
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    match = re.search(r"ngspice-(\S+)", result.stdout)
+    if result.returncode != 0 or not match:
+        raise NgspiceError(f"cannot read the ngspice version: {result.stdout!r} {result.stderr!r}")
+    return "ngspice-" + match.group(1)
+
+
+def prepare(folder, kit):
+    """Makes a run folder with the kit's .spiceinit beside the deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    return folder
+
+
+def run(deck_text, folder, kit, name="deck"):
+    """Runs one deck in batch mode in its own folder and returns what it printed.
+
+    A non-zero exit, or any line that reads as an ngspice error, fails the run.
+    """
+    folder = prepare(folder, kit)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    if "set num_threads=1" not in deck_text:
+        raise NgspiceError(f"{deck}: the control block does not set num_threads=1")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=kit.environment(),
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise NgspiceError(f"{deck}: ngspice exited with {result.returncode}; see {name}.log")
+    errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise NgspiceError(f"{deck}: ngspice reported: {errors[0].strip()}")
+    return output
+
+
+def values(output, names):
+    """Reads 'name = value' lines; every name asked for must be there exactly once."""
+    found = {}
+    for line in output.splitlines():
+        match = NAME_VALUE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise NgspiceError(f"{match.group(1)} is printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise NgspiceError(f"garbled value line: {line.strip()!r}") from None
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise NgspiceError(f"ngspice printed no value for {', '.join(missing)}")
+    return found

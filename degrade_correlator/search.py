@@ -1,0 +1,360 @@
+"""Pulse-width searches of one cell at one corner, run as one ngspice session.
+
+The session's control block holds one bisection per search. Every trial prints what it
+measured, and we judge each trial again here from those figures, so a search is only
+accepted when our own judge and the deck agree on every trial.
+"""
+
+import re
+from dataclasses import dataclass, field
+
+from . import deck, stimulus
+
+# pass criteria
+PEAK_SHARE = 0.9
+SETTLED_SHARE = 0.1
+PUSHOUT_FACTOR = 1.1
+SETTLE_FACTOR = 5
+REFERENCE_FACTOR = 2
+
+# bisection
+MARGIN = 0.05
+MARGIN_ABSOLUTE_PS = 1.0
+RESOLUTION_RELATIVE = 0.0025
+RESOLUTION_ABSOLUTE_PS = 0.25
+WIDEN_LIMIT = 4
+TRIAL_LIMIT = 40
+NOMINAL_WIDTH_PS = 2000.0
+NOMINAL_WINDOW_PS = 3000.0
+PRINT_STEP_PS = 1.0
+
+CRITERIA = ("no_switch", "peak", "pushout")
+FIELD = re.compile(r"(\w+)=(\S*)")
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass
+class Search:
+    number: int
+    arc: object
+    case: object
+    slew_ps: float
+    line: object
+    prediction_ps: float = 0.0
+    follows: tuple = ()
+
+    @property
+    def label(self):
+        return f"{self.arc.name} {self.case.name} slew {self.slew_ps:g} ps"
+
+
+@dataclass
+class Trial:
+    number: int
+    phase: int
+    width_ps: float
+    passed: bool
+    criterion: str
+    figures: dict
+
+
+@dataclass
+class Outcome:
+    search: Search
+    width_ps: float
+    failing_ps: float
+    criterion: str
+    trials: list = field(default_factory=list)
+
+
+def _name(pin):
+    return pin.lower()
+
+
+def _switching(case):
+    return [pin for pin in case.after if case.after[pin] != case.before[pin]]
+
+
+def _alter(values):
+    return "\n".join(f"alterparam {name} = {value:.6f}" if isinstance(value, float)
+                     else f"alterparam {name} = {value}" for name, value in values.items())
+
+
+def _prediction(search):
+    """Nutmeg expression for the predicted width in seconds; 0 asks for a cold bracket."""
+    if search.follows:
+        if len(search.follows) == 1:
+            (previous, _), = search.follows
+            return f"r{previous}*(r{previous} gt 0)"
+        (first, first_slew), (second, second_slew) = search.follows
+        slope = (search.slew_ps - second_slew) / (second_slew - first_slew)
+        return f"(r{second} + (r{second} - r{first})*{slope:.9g})*(r{first} gt 0)*(r{second} gt 0)"
+    if search.prediction_ps > 0:
+        return deck.seconds(search.prediction_ps)
+    return "0"
+
+
+def _judge_blocks(case, vdd, vmid):
+    measures, collect, report, settled, passes, pushout, init, keep = [], [], [], [], [], [], [], []
+    for pin in _switching(case):
+        name = _name(pin)
+        rising = case.after[pin] == 1
+        extreme = "max" if rising else "min"
+        measures += [
+            f"  meas tran ve_{name} find v({pin}) at=$tev",
+            f"  meas tran vb_{name} find v({pin}) at=$tfv",
+            f"  meas tran pk_{name} {extreme} v({pin}) from=$tlv to=$tev",
+            f"  let sw_{name} = ve_{name} {'gt' if rising else 'lt'} {vmid:.6g}",
+            f"  let dq_{name} = -1",
+            f"  if sw_{name} eq 1",
+            f"    meas tran tq_{name} when v({pin})={vmid:.6g} cross=LAST from=$tlv to=$tev",
+            f"    let dq_{name} = tq_{name} - tl",
+            "  end",
+        ] + [f'  set {k}_{name}v = "$&{k}_{name}"' for k in ("ve", "vb", "pk", "dq")]
+        collect += [f"  let {k}_{name} = ${k}_{name}v" for k in ("ve", "vb", "pk", "dq")]
+        report.append(" ".join(f"{name}_{k}=$&{k}_{name}" for k in ("ve", "vb", "pk", "dq")))
+        if rising:
+            settled.append(f"(vb_{name} le {SETTLED_SHARE * vdd:.6g})")
+            passes.append(f"(ve_{name} gt {vmid:.6g})*(pk_{name} ge {PEAK_SHARE * vdd:.6g})")
+        else:
+            settled.append(f"(vb_{name} ge {(1 - SETTLED_SHARE) * vdd:.6g})")
+            passes.append(f"(ve_{name} lt {vmid:.6g})*(pk_{name} le {(1 - PEAK_SHARE) * vdd:.6g})")
+        pushout.append(f"(dq_{name} le {PUSHOUT_FACTOR}*dref_{name})")
+        init.append(f"let dref_{name} = 1")
+        keep.append(f"      let dref_{name} = dq_{name}")
+    return {
+        "measures": "\n".join(measures),
+        "collect": "\n".join(collect),
+        "report": " ".join(report),
+        "settled": "*".join(settled),
+        "passes": "*".join(passes),
+        "pushout": "*".join(pushout),
+        "reference_init": "\n".join(init),
+        "reference_keep": "\n".join(keep),
+    }
+
+
+def _fields(search, corner, counts):
+    vdd = corner.vdd
+    vmid = corner.delay_fraction * vdd
+    line = search.line
+    sense = ("rise", "fall") if line.level == "high" else ("fall", "rise")
+    judge_blocks = _judge_blocks(search.case, vdd, vmid)
+    trial = deck.fill(
+        deck.template("trial.sp"),
+        id=search.number,
+        launch_offset=deck.seconds(line.ramp_ps / 2),
+        launch_after_width=1 if line.launch == "close" else 0,
+        settle_factor=SETTLE_FACTOR,
+        print_step=deck.seconds(PRINT_STEP_PS),
+        max_step=deck.seconds(deck.MAX_STEP_PS),
+        pin=line.pin,
+        vmid=f"{vmid:.6g}",
+        open_sense=sense[0],
+        close_sense=sense[1],
+        width_tolerance=deck.seconds(stimulus.WIDTH_TOLERANCE_PS),
+        **{k: judge_blocks[k] for k in ("measures", "collect", "report", "settled", "passes", "pushout")},
+    )
+    return {
+        "id": search.number,
+        "label": search.label,
+        "alter": _alter(stimulus.slot_values(line, counts)),
+        "floor": deck.seconds(stimulus.floor_ps(search.slew_ps, corner)),
+        "ramp": deck.seconds(line.ramp_ps),
+        "open": deck.seconds(line.open_ps),
+        "reference_factor": REFERENCE_FACTOR,
+        "reference_init": judge_blocks["reference_init"],
+        "reference_keep": judge_blocks["reference_keep"],
+        "trial": trial,
+    }
+
+
+def search_block(search, corner, counts):
+    return deck.fill(
+        deck.template("search.sp"),
+        prediction=_prediction(search),
+        margin=MARGIN,
+        margin_absolute=deck.seconds(MARGIN_ABSOLUTE_PS),
+        resolution_relative=RESOLUTION_RELATIVE,
+        resolution_absolute=deck.seconds(RESOLUTION_ABSOLUTE_PS),
+        widen_limit=WIDEN_LIMIT,
+        trial_limit=TRIAL_LIMIT,
+        **_fields(search, corner, counts),
+    )
+
+
+def widths_block(search, corner, counts, widths_ps):
+    """Trials at fixed widths after the reference trial, with no bisection."""
+    line = search.line
+    for width in widths_ps:
+        stimulus.check(line, width, corner.vdd, corner.delay_fraction)
+    return deck.fill(
+        deck.template("widths.sp"),
+        widths=" ".join(f"{w * 1e-12:.6e}" for w in widths_ps),
+        **_fields(search, corner, counts),
+    )
+
+
+def session_deck(cell, corner, kit, netlist, ports, searches, load_ff, widths=None):
+    if not searches:
+        raise SearchError(f"{cell.name} {corner.name}: no search to run")
+    counts = stimulus.slot_count([s.line for s in searches])
+    first = searches[0]
+    first_values = stimulus.slot_values(first.line, counts)
+    parameters = ".param " + " ".join(f"{k}={v:.6f}" if isinstance(v, float) else f"{k}={v}"
+                                      for k, v in first_values.items())
+    vmid = corner.delay_fraction * corner.vdd
+    output = _switching(first.case)[0]
+    launch = first.line.launch_ps(NOMINAL_WIDTH_PS)
+    window_end = first.line.close_end_ps(NOMINAL_WIDTH_PS) + NOMINAL_WINDOW_PS
+    nominal_measures = "\n".join([
+        f"meas tran dn when v({output})={vmid:.6g} cross=LAST from={deck.seconds(launch)} to={deck.seconds(window_end)}",
+        f"let dnom_here = dn - {deck.seconds(launch)}",
+    ])
+    blocks = [widths_block(s, corner, counts, widths[s.number]) if widths else search_block(s, corner, counts)
+              for s in searches]
+    return deck.fill(
+        deck.template("session.sp"),
+        title=f"pulse-width searches of {cell.name} at {corner.name}, {len(searches)} searches",
+        header=deck.header(kit, corner, netlist),
+        nominal_width=deck.seconds(NOMINAL_WIDTH_PS),
+        parameters=parameters,
+        sources="\n".join(stimulus.source_lines(counts)),
+        ports=" ".join(ports),
+        cell=cell.name,
+        loads="\n".join(f"cload_{_name(pin)} {pin} 0 {load_ff:g}f" for pin in cell.outputs),
+        alter_nominal=_alter(first_values) + f"\nalterparam w = {deck.seconds(NOMINAL_WIDTH_PS)}",
+        print_step=deck.seconds(PRINT_STEP_PS),
+        nominal_stop=deck.seconds(window_end + 10),
+        max_step=deck.seconds(deck.MAX_STEP_PS),
+        nominal_measures=nominal_measures,
+        searches="".join(blocks),
+    )
+
+
+def _number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise SearchError(f"cannot read {what} {text!r}") from None
+
+
+def _line_fields(line):
+    return dict(FIELD.findall(line))
+
+
+def judge(case, figures, reference, corner, phase):
+    """Our own verdict on one trial from the figures the deck printed.
+
+    Returns (passed, criterion); the criterion names the first that failed, in the order
+    no_switch, peak, pushout, checked over the switching outputs.
+    """
+    vdd = corner.vdd
+    vmid = corner.delay_fraction * vdd
+    failed = set()
+    for pin in _switching(case):
+        name = _name(pin)
+        end, peak, delay = figures[f"{name}_ve"], figures[f"{name}_pk"], figures[f"{name}_dq"]
+        rising = case.after[pin] == 1
+        if (end > vmid) != rising or end == vmid:
+            failed.add("no_switch")
+        if (peak < PEAK_SHARE * vdd) if rising else (peak > (1 - PEAK_SHARE) * vdd):
+            failed.add("peak")
+        if phase != 0 and delay > PUSHOUT_FACTOR * reference[name]:
+            failed.add("pushout")
+    for criterion in CRITERIA:
+        if criterion in failed:
+            return False, criterion
+    return True, ""
+
+
+def read_session(output, searches, corner):
+    """Reads the session's printout: the nominal delay, and per search its trials and result fields.
+
+    Every trial is judged again here; a line we cannot read, a broken search or a verdict
+    that differs from the deck's is an error.
+    """
+    by_number = {s.number: s for s in searches}
+    trials = {s.number: [] for s in searches}
+    results = {}
+    references = {}
+    nominal = None
+    for line in output.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "abort":
+            raise SearchError(line.strip())
+        if words[0] == "nominal" and len(words) == 2 and words[1].startswith("delay="):
+            nominal = _number(words[1].split("=", 1)[1], "nominal delay")
+            continue
+        if words[0] not in ("trial", "result", "broken"):
+            continue
+        fields = _line_fields(line)
+        try:
+            number = int(fields["search"])
+            search = by_number[number]
+        except (KeyError, ValueError):
+            raise SearchError(f"line for no known search: {line.strip()}") from None
+        if words[0] == "broken":
+            raise SearchError(f"{search.label}: {line.strip()}")
+        if words[0] == "result":
+            if number in results:
+                raise SearchError(f"{search.label}: two result lines")
+            results[number] = fields
+            continue
+        figures = {k: _number(v, k) for k, v in fields.items() if k != "search"}
+        phase = int(figures.get("phase", -1))
+        switching = [_name(p) for p in _switching(search.case)]
+        expected = {"n", "phase", "w", "ok", "width", "tlast", "tstop"} | {
+            f"{o}_{k}" for o in switching for k in ("ve", "vb", "pk", "dq")}
+        if set(figures) != expected:
+            raise SearchError(f"{search.label}: trial line with fields {sorted(set(figures) ^ expected)} off")
+        if phase == 0:
+            references[number] = {o: figures[f"{o}_dq"] for o in switching}
+        elif number not in references:
+            raise SearchError(f"{search.label}: a trial before the reference trial")
+        passed, criterion = judge(search.case, figures, references.get(number), corner, phase)
+        if passed != (figures["ok"] == 1):
+            raise SearchError(f"{search.label}: the deck says ok={figures['ok']:g} but our judge "
+                              f"says {'pass' if passed else criterion} at {figures['w'] * 1e12:.4f} ps")
+        trials[number].append(Trial(int(figures["n"]), phase, figures["w"] * 1e12, passed, criterion, figures))
+    if nominal is None or nominal <= 0:
+        raise SearchError("the session printed no nominal delay")
+    for search in searches:
+        fields = results.get(search.number)
+        if fields is None:
+            raise SearchError(f"{search.label}: no result line")
+        if fields.get("status") != "1":
+            raise SearchError(f"{search.label}: search ended with status {fields.get('status')}")
+        if int(_number(fields["trials"], "trials")) != len(trials[search.number]):
+            raise SearchError(f"{search.label}: {fields['trials']} trials announced, "
+                              f"{len(trials[search.number])} printed")
+    return nominal * 1e12, trials, results
+
+
+def parse(output, searches, corner):
+    """One outcome per search of a bisection session."""
+    nominal, trials, results = read_session(output, searches, corner)
+    return nominal, [_outcome(s, results[s.number], trials[s.number], corner) for s in searches]
+
+
+def _outcome(search, fields, trials, corner):
+    width = _number(fields["value"], "value") * 1e12
+    low = _number(fields["lo"], "lo") * 1e12
+    floor = stimulus.floor_ps(search.slew_ps, corner)
+    passing = [t for t in trials if t.passed and abs(t.width_ps - width) <= 1e-5 * width]
+    if not passing:
+        raise SearchError(f"{search.label}: no passing trial at the written {width:.4f} ps")
+    if abs(width - floor) <= 1e-5 * floor:
+        return Outcome(search, width, None, "input_swing", trials)
+    failing = [t for t in trials if not t.passed and abs(t.width_ps - low) <= 1e-5 * max(low, 1.0)]
+    if not failing:
+        raise SearchError(f"{search.label}: no failing trial at the bracket's end {low:.4f} ps")
+    resolution = _number(fields["res"], "res") * 1e12
+    if resolution < RESOLUTION_ABSOLUTE_PS * 0.99999 or width - low > resolution * 1.00001:
+        raise SearchError(f"{search.label}: final bracket {low:.4f} to {width:.4f} ps is wider than its step")
+    return Outcome(search, width, low, failing[-1].criterion, trials)

@@ -1,0 +1,110 @@
+import pytest
+
+from degrade_correlator import cells, characterise
+from degrade_correlator.characterise import Table
+from degrade_correlator.kit import Kit
+from degrade_correlator.search import Outcome
+
+BOUND = (5.0, 2.0)
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return Kit().corner("typ")
+
+
+def _outcome(width, criterion="pushout"):
+    return Outcome(None, width, None, criterion, [object()] * 3)
+
+
+def _point(rise, fall, floor):
+    """Outcomes of the two latch cases; a width at the floor is the full-swing width."""
+    def one(width):
+        return _outcome(max(width, floor), "input_swing" if width <= floor else "pushout")
+    return {"Q_rise": one(rise), "Q_fall": one(fall)}
+
+
+def _cell_width(slew):
+    return 80.0 + 0.25 * slew, 60.0 + 0.1 * slew
+
+
+def _table(corner, slews):
+    table = Table(cells.cell("sg13g2_dlhq_1").arc("GATE_high"), corner, BOUND)
+    for slew in slews:
+        table.points[slew] = _point(*_cell_width(slew), slew / 0.6)
+    return table
+
+
+@pytest.mark.parametrize("order", [("Q_rise", "Q_fall"), ("Q_fall", "Q_rise")])
+def test_widest_case_wins_in_either_order(order):
+    outcomes = {"Q_rise": _outcome(76.3), "Q_fall": _outcome(55.9, "no_switch")}
+    arc = cells.cell("sg13g2_dlhq_1").arc("GATE_high")
+    ordered = tuple(next(c for c in arc.cases if c.name == name) for name in order)
+    assert characterise.widest(outcomes, ordered) == (76.3, "pushout", "Q_rise")
+    swapped = {"Q_rise": _outcome(55.9, "no_switch"), "Q_fall": _outcome(76.3)}
+    assert characterise.widest(swapped, ordered) == (76.3, "pushout", "Q_fall")
+
+
+def test_first_knee_probe_continues_the_cell_width_to_the_full_swing_line(corner):
+    table = _table(corner, corner.kit_slews_ps)
+    assert table.knee_interval() == (18.6, 516.36)
+    (slew, kind), *rest = table.probes()
+    assert kind == "knee"
+    assert slew == pytest.approx(0.6 * (80.0 + 0.25 * 18.6), rel=1e-6)
+    assert [k for _, k in rest] == ["midpoint", "midpoint"]
+
+
+def test_second_knee_probe_uses_the_slope_of_the_cell_width(corner):
+    table = _table(corner, [18.6, 50.0, 516.36, 1263.0, 2507.4])
+    knee = [s for s, k in table.probes() if k == "knee"]
+    # 80 + 0.25 s = s / 0.6 at s = 56.47
+    assert knee == [pytest.approx(80.0 / (1 / 0.6 - 0.25), rel=1e-6)]
+
+
+def test_knee_probes_stop_within_half_the_bound(corner):
+    table = _table(corner, [18.6, 56.0, 516.36, 1263.0, 2507.4])
+    assert all(kind == "midpoint" for _, kind in table.probes())
+
+
+def test_midpoint_inside_half_the_bound_holds_the_interval(corner):
+    table = _table(corner, [18.6, 56.4705, 516.36, 1263.0, 2507.4])
+    table.settle(37.5, "midpoint", _point(*_cell_width(37.5), 37.5 / 0.6))
+    assert 37.5 not in table.points
+    assert (18.6, 56.4705) in table.verified
+
+
+def test_midpoint_just_past_half_the_bound_is_added(corner):
+    table = _table(corner, [18.6, 56.4705, 516.36, 1263.0, 2507.4])
+    interpolated = (table.written(18.6)[0] + table.written(56.4705)[0]) / 2
+    slew = (18.6 + 56.4705) / 2
+    allowed = 0.5 * max(0.05 * interpolated, 2.0)
+    table.settle(slew, "midpoint", {"Q_rise": _outcome(interpolated - allowed * 1.01),
+                                    "Q_fall": _outcome(40.0)})
+    assert slew in table.points
+    assert table.checks[-1]["added"]
+
+
+def test_prediction_inside_an_interval_interpolates_the_case(corner):
+    table = _table(corner, [18.6, 56.4705, 516.36])
+    assert table.prediction("Q_fall", 30.0) == pytest.approx(max(30 / 0.6, 60.0 + 0.1 * 30.0), rel=0.05)
+
+
+def test_load_is_the_kits_smallest_delay_load(corner):
+    assert characterise.load_ff(corner) == pytest.approx(1.0)
+
+
+def test_result_keeps_every_case_and_the_binding_one(corner):
+    table = _table(corner, corner.kit_slews_ps)
+    result = table.result()
+    assert result["binding_case"][0] == "Q_rise"
+    assert result["criteria"][1:] == ["input_swing"] * 3
+    assert set(result["cases"]) == {"Q_rise", "Q_fall"}
+
+
+def test_flat_cell_width_needs_no_second_knee_probe(corner):
+    """A clock-low width that stays at 152.2 ps meets the full-swing width at 91.33 ps."""
+    table = Table(cells.cell("sg13g2_dlhq_1").arc("GATE_high"), corner, BOUND)
+    for slew in [18.6, 91.33, 516.36]:
+        table.points[slew] = _point(152.2, 100.0, slew / 0.6)
+    assert table.knee_interval() == (18.6, 91.33)
+    assert [kind for _, kind in table.probes()] == ["midpoint", "midpoint"]

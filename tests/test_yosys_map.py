@@ -1,0 +1,51 @@
+import json
+import os
+import shutil
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from degrade_correlator.kit import Kit
+from degrade_correlator.liberty_writer import write_library
+
+CASES = Path(__file__).parent / "cases"
+RESULTS = CASES / "results_writer"
+DESIGN = CASES / "yosys_map" / "shift_latch.v"
+CORNERS = ("typ", "slow", "fast")
+STORAGE_WORDS = ("DFF", "DLATCH", "SR")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_shift_latch_maps_to_written_cells(tmp_path, kit, corner):
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        pytest.fail("yosys is not on PATH")
+    library = write_library(corner, RESULTS, tmp_path, kit)
+    netlist = tmp_path / "shift_latch.json"
+    script = "; ".join([
+        f"read_verilog {DESIGN}",
+        "synth -top shift_latch",
+        f"dfflibmap -liberty {library}",
+        "opt_clean",
+        "stat",
+        f"write_json {netlist}",
+    ])
+
+    # synth calls abc, which hangs under a long TMPDIR
+    environment = dict(os.environ, TMPDIR="/tmp")
+    run = subprocess.run([yosys, "-p", script], capture_output=True, text=True, env=environment, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    cells = json.loads(netlist.read_text())["modules"]["shift_latch"]["cells"]
+    types = Counter(cell["type"] for cell in cells.values())
+    assert types["sg13g2_dfrbp_2"] == 4, types
+    assert types["sg13g2_dlhq_1"] == 1, types
+    unmapped = [t for t in types if t.startswith("$") and any(word in t.upper() for word in STORAGE_WORDS)]
+    assert unmapped == [], types

@@ -1,0 +1,49 @@
+# degrade-correlator
+
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells with ngspice and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dlhq_1 and sg13g2_dfrbp_2 at the typ, slow and fast corners so far; `signoff/pending` lists what is not built yet.
+
+## Set-up and use
+
+Two commands do all the set-up. Each makes a virtual environment in `.venv` from `requirements.txt` on its first run.
+
+| Command | What it does |
+| --- | --- |
+| `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 and sg13g2_dfrbp_2 at typ into `build/results/` and writes `build/liberty/sg13g2_dc_typ.lib` |
+| `make test` | what CI runs: the unit tests, the libraries rewritten from `results/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on a sample of unseen slews, the pending list, and `signoff run signoff/degrade.toml` |
+
+Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
+
+## Tools the project needs
+
+| Tool | Use |
+| --- | --- |
+| Python 3.11 and make | the package, its tests and the targets above |
+| ngspice 45 | every simulation |
+| OpenSTA 3.1 (`sta`) | reading the written libraries in the tests |
+| Yosys | reading the libraries and mapping a small design in the tests |
+| `signoff` | the project's sign-off, run whole by `make test` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/degrade.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which CI prints. The Python packages in `requirements.txt` are all served by PyPI.
+
+## Other targets
+
+| Target | What it does |
+| --- | --- |
+| `make library` | characterises both cells at three corners into `results/`, proves every interval of every table into `reports/proof.csv`, and writes `liberty/` |
+| `make bench` | characterises both cells at three corners with an empty cache and prints transients per search, seconds per transient and the longest session per corner |
+| `make unit` | the unit tests alone |
+
+The method, its figures and the runs that made them are in `doc/method.md`. The review findings and the tests that cover them are in `doc/design_review.rst`.
+
+## Layout
+
+| Path | Contents |
+| --- | --- |
+| `degrade_correlator/` | the package: kit access, stimulus, search, characterisation, capacitance, cache, Liberty writer, proof |
+| `degrade_correlator/decks/` | ngspice deck templates |
+| `results/` | measured values per corner and cell, with binding criteria and trial counts, written by `make library` |
+| `liberty/` | the libraries, generated from `results/` |
+| `reports/` | the proof report |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, `tests/cases/` for inputs we write |
+| `doc/` | method notes and the review table |
