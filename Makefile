@@ -3,7 +3,7 @@ RUN := $(PYTHON) -m degrade_correlator
 CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_2
 CORNERS := typ slow fast
 PROOF_POINTS := 0
-SAMPLE_POINTS := 2
+SAMPLE_POINTS := 3
 
 .PHONY: run test unit library prove bench
 

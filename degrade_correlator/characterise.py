@@ -74,21 +74,22 @@ class Table:
                 return a, b
         return None
 
-    def knee_estimate(self, a, b, widths_of):
-        """Slew where a straight continuation of the cell's own width meets the full-swing width."""
-        own = [s for s in self.slews if s <= a and not self._floor_in(widths_of, s)]
-        width = widths_of(a)
+    def own_line(self, widths, floored, upto):
+        """Last point of the cell's own width up to a slew, with the slope from the point before."""
+        own = [s for s in self.slews if s <= upto and not floored(s)]
+        width = widths(own[-1])
         slope = 0.0
         if len(own) >= 2:
-            previous = own[-2]
-            slope = (width - widths_of(previous)) / (a - previous)
-        slope = min(max(slope, 0.0), KNEE_SLOPE_LIMIT * self.corner.slew_fraction ** -1)
-        knee = (width - slope * a) / (1.0 / self.corner.slew_fraction - slope)
+            slope = max(0.0, (width - widths(own[-2])) / (own[-1] - own[-2]))
+        return own[-1], width, slope
+
+    def knee_estimate(self, a, b):
+        """Slew where a straight continuation of the cell's own width meets the full-swing width."""
+        start, width, slope = self.own_line(lambda s: self.written(s)[0], self.on_floor, a)
+        slope = min(slope, KNEE_SLOPE_LIMIT / self.corner.slew_fraction)
+        knee = (width - slope * start) / (1.0 / self.corner.slew_fraction - slope)
         margin = 1e-3 * (b - a)
         return min(max(knee, a + margin), b - margin)
-
-    def _floor_in(self, widths_of, slew):
-        return abs(widths_of(slew) - self.floor(slew)) <= 1e-6 * self.floor(slew)
 
     def probes(self):
         """Slews to search next, with the kind of each probe.
@@ -102,7 +103,7 @@ class Table:
         found = []
         if knee is not None and knee not in self.verified:
             a, b = knee
-            estimate = self.knee_estimate(a, b, lambda s: self.written(s)[0])
+            estimate = self.knee_estimate(a, b)
             line = self.written(a)[0] + (self.written(b)[0] - self.written(a)[0]) * (estimate - a) / (b - a)
             meeting = self.floor(estimate)
             if abs(line - meeting) > self.tolerance(meeting):
@@ -115,15 +116,12 @@ class Table:
 
     def prediction(self, case, slew):
         slews = self.slews
-        upper = next(s for s in slews if s > slew)
+        upper = min(s for s in slews if s > slew)
         lower = max(s for s in slews if s < slew)
         if not self.case_on_floor(case, lower) and self.case_on_floor(case, upper):
-            own = [s for s in slews if s <= lower and not self.case_on_floor(case, s)]
-            width = self.case_width(case, lower)
-            slope = 0.0
-            if len(own) >= 2:
-                slope = max(0.0, (width - self.case_width(case, own[-2])) / (lower - own[-2]))
-            return max(self.floor(slew), width + slope * (slew - lower))
+            start, width, slope = self.own_line(lambda s: self.case_width(case, s),
+                                                lambda s: self.case_on_floor(case, s), lower)
+            return max(self.floor(slew), width + slope * (slew - start))
         values = [self.case_width(case, s) for s in slews]
         return max(self.floor(slew), tables.interpolate(slews, values, slew))
 

@@ -24,8 +24,9 @@ class ProofError(Exception):
     pass
 
 
-def sample(index, count, seed, *names):
-    """Fixed draw of off-grid slews: the last interval always, then others without repeats.
+def sample(index, count, seed, *names, preferred=(), avoid=()):
+    """Fixed draw of off-grid slews: the last interval always, then the preferred intervals
+    and then the others, each group in a random order, without repeats.
 
     A count of 0 draws one point in every interval.
     """
@@ -34,14 +35,17 @@ def sample(index, count, seed, *names):
     if count < 1 or not intervals:
         raise ProofError(f"cannot draw {count} points on index {index}")
     generator = numpy.random.default_rng([seed] + [zlib.crc32(n.encode()) for n in names])
-    order = [len(intervals) - 1] + list(generator.permutation(len(intervals) - 1))
+    last = len(intervals) - 1
+    rest = [int(i) for i in generator.permutation(last)]
+    order = [last] + [i for i in rest if i in preferred] + [i for i in rest if i not in preferred]
     chosen = [order[i % len(order)] for i in range(count)]
     points = []
     for interval in chosen:
         low, high = intervals[interval]
         points.append(round(low + generator.uniform(0.1, 0.9) * (high - low), 3))
-    if set(points) & set(index) or len(set(points)) != len(points):
-        raise ProofError(f"draw {points} repeats a point or lands on the index {index}")
+    used = set(index) | {round(a, 3) for a in avoid}
+    if set(points) & used or len(set(points)) != len(points):
+        raise ProofError(f"draw {points} repeats a point or lands on a slew the table used")
     return sorted(points)
 
 
@@ -61,7 +65,11 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, arcs=None)
         arc = cell.arc(f"{arc_result['pin']}_{arc_result['level']}")
         if arcs is not None and arc.name not in arcs:
             continue
-        for slew in sample(arc_result["slews_ps"], count, seed, cell.name, corner.name, arc.name):
+        own = [c != "input_swing" for c in arc_result["criteria"]]
+        preferred = {i for i in range(len(own) - 1) if own[i] or own[i + 1]}
+        probed = [check["slew_ps"] for check in arc_result.get("checks", [])]
+        for slew in sample(arc_result["slews_ps"], count, seed, cell.name, corner.name, arc.name,
+                           preferred=preferred, avoid=probed):
             for case in arc.cases:
                 requests.append((arc, arc_result, case, slew))
     if not requests:
@@ -83,15 +91,21 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, arcs=None)
     for (arc_name, slew), (arc, arc_result, outcome_set) in points.items():
         direct, criterion, case_name = widest(outcome_set, arc.cases)
         table = tables.interpolate(arc_result["slews_ps"], arc_result["widths_ps"], slew)
-        error = table - direct
-        allowed = limits.allowed_ps(direct, bound)
+        error, allowed, passed = compare(table, direct, bound)
         rows.append({
             "cell": cell.name, "corner": corner.name, "arc": arc_name, "slew_ps": slew,
             "table_ps": round(table, 4), "direct_ps": round(direct, 4), "error_ps": round(error, 4),
             "error_pct": round(100 * error / direct, 3), "allowed_ps": round(allowed, 4),
-            "criterion": criterion, "binding_case": case_name, "passed": abs(error) <= allowed,
+            "criterion": criterion, "binding_case": case_name, "passed": passed,
         })
     return rows
+
+
+def compare(table_ps, direct_ps, bound):
+    """The table's error against a direct search, its allowance and whether it holds."""
+    error = table_ps - direct_ps
+    allowed = limits.allowed_ps(direct_ps, bound)
+    return error, allowed, abs(error) <= allowed
 
 
 def worst(rows):

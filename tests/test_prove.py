@@ -71,3 +71,22 @@ def test_garbled_report_is_an_error(tmp_path, damage):
     (tmp_path / "proof.csv").write_text("\n".join(lines) + "\n")
     with pytest.raises(ProofError):
         prove.read_report(tmp_path / "proof.csv")
+
+
+def test_draw_takes_the_preferred_intervals_after_the_last():
+    points = prove.sample(INDEX, 3, 1, "sg13g2_dlhq_1", "typ", "GATE_high", preferred={0, 1})
+    assert sorted(next(i for i, (lo, hi) in enumerate(zip(INDEX, INDEX[1:])) if lo < p < hi) for p in points) \
+        == [0, 1, 4]
+
+
+def test_draw_on_a_probed_slew_is_an_error():
+    points = prove.sample(INDEX, 2, 1, "a", "b")
+    with pytest.raises(ProofError, match="used"):
+        prove.sample(INDEX, 2, 1, "a", "b", avoid=[points[0]])
+
+
+@pytest.mark.parametrize("table, passed", [(104.99, True), (105.01, False), (95.01, True), (94.99, False),
+                                           (31.99, True), (32.01, False)])
+def test_bound_is_five_percent_or_two_ps_whichever_is_larger(table, passed):
+    direct = 100.0 if table > 50 else 30.0
+    assert prove.compare(table, direct, (5.0, 2.0))[2] is passed

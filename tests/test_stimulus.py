@@ -109,3 +109,17 @@ def test_ngspice_plays_the_pulse_that_was_asked(corner, tmp_path):
     found = [t for t, sense in stimulus.crossings(corners, corner.vdd / 2) if t > line.open_ps - 1]
     assert len(found) == 2
     assert found[1] - found[0] == pytest.approx(width, abs=0.05)
+
+
+@pytest.mark.parametrize("stretch, refused", [(0.018, False), (0.022, True)])
+def test_width_tolerance_just_either_side(corner, stretch, refused):
+    """A longer closing ramp moves its 50 % crossing by half the stretch."""
+    line = _line("sg13g2_dlhq_1", "GATE_high", "Q_fall", 18.6, corner)
+    edges = list(line.edges["GATE"])
+    edges[-1] = dataclasses.replace(edges[-1], ramp_ps=edges[-1].ramp_ps + stretch)
+    bent = dataclasses.replace(line, edges=dict(line.edges, GATE=tuple(edges)))
+    if refused:
+        with pytest.raises(StimulusError, match="measures"):
+            stimulus.check(bent, 60.0, corner.vdd)
+    else:
+        assert stimulus.check(bent, 60.0, corner.vdd) == pytest.approx(60.0 + stretch / 2)
