@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON := .venv/bin/python
 RUN := $(PYTHON) -m degrade_correlator
 CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_2
@@ -29,7 +30,7 @@ test: unit
 	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(SAMPLE_POINTS) \
 		--known reports/proof.csv --report build/proof-sample.csv
 	$(RUN) pending
-	signoff run signoff/degrade.toml
+	time signoff run signoff/degrade.toml
 
 library: .venv/ready
 	$(RUN) characterise --cells $(CELLS) --corners $(CORNERS) --results results

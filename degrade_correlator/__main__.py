@@ -70,9 +70,11 @@ def _prove(arguments):
                 print(f"not proved again: {cell} {corner} {arc}, left out of the library by the committed proof")
             jobs.append((path, None if arcs is None else arcs - left, arguments.points, arguments.seed,
                          arguments.build))
+    started = time.monotonic()
     with ProcessPoolExecutor(max_workers=min(arguments.jobs or os.cpu_count(), len(jobs))) as pool:
         rows = [row for found in pool.map(_prove_job, jobs) for row in found]
     prove.write_report(rows, arguments.report, command)
+    print(f"proof of {len(rows)} points took {time.monotonic() - started:.0f} s")
     for (cell, corner, arc), row in sorted(prove.worst(rows).items()):
         verdict = "pass" if row["passed"] else "MISS"
         print(f"{verdict} {cell} {corner} {arc}: worst {float(row['error_ps']):+.2f} ps "
@@ -102,7 +104,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m degrade_correlator")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    def common(command, results="build/results"):
+    def common(command):
         command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
         command.add_argument("--corners", nargs="+", default=["typ"], choices=CORNERS)
         command.add_argument("--build", default="build")
@@ -110,12 +112,12 @@ def main(argv=None):
         return command
 
     run = common(commands.add_parser("characterise", help="measure pulse widths and pin capacitances"))
-    run.add_argument("--results", default="build/results")
+    run.add_argument("--results", default="build/run/results")
     run.set_defaults(handler=_characterise)
 
     write = commands.add_parser("write-lib", help="write one Liberty library per corner from results")
-    write.add_argument("--results", nargs="+", default=["build/results"], help="first folder wins per cell")
-    write.add_argument("--out", default="build/liberty")
+    write.add_argument("--results", nargs="+", default=["build/run/results"], help="first folder wins per cell")
+    write.add_argument("--out", default="build/run/liberty")
     write.add_argument("--corners", nargs="+", default=["typ"], choices=CORNERS)
     write.add_argument("--proof", default=None, help="proof report whose missed arcs are left out")
     write.add_argument("--pending", default="signoff/pending")
@@ -123,7 +125,7 @@ def main(argv=None):
     write.set_defaults(handler=_write_lib)
 
     proof = common(commands.add_parser("prove", help="direct searches at unseen slews"))
-    proof.add_argument("--results", default="build/results")
+    proof.add_argument("--results", default="build/run/results")
     proof.add_argument("--points", type=int, default=3, help="points per arc, the last interval first; 0 puts one in every interval")
     proof.add_argument("--seed", type=int, default=1)
     proof.add_argument("--report", default="build/proof.csv")

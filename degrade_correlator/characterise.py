@@ -41,7 +41,7 @@ class Table:
         self.corner = corner
         self.bound = bound
         self.points = {}
-        self.verified = set()
+        self.settled = set()
         self.checks = []
 
     @property
@@ -101,7 +101,7 @@ class Table:
         slews = self.slews
         knee = self.knee_interval()
         found = []
-        if knee is not None and knee not in self.verified:
+        if knee is not None and knee not in self.settled:
             a, b = knee
             estimate = self.knee_estimate(a, b)
             line = self.written(a)[0] + (self.written(b)[0] - self.written(a)[0]) * (estimate - a) / (b - a)
@@ -109,7 +109,7 @@ class Table:
             if abs(line - meeting) > self.tolerance(meeting):
                 found.append((estimate, "knee"))
         for a, b in zip(slews, slews[1:]):
-            if (a, b) in self.verified or any(kind == "knee" and a < s < b for s, kind in found):
+            if (a, b) in self.settled or any(kind == "knee" and a < s < b for s, kind in found):
                 continue
             found.append(((a + b) / 2, "midpoint"))
         return found
@@ -143,9 +143,9 @@ class Table:
         })
         if added:
             self.points[slew] = outcomes
-            self.verified.discard((lower, upper))
+            self.settled.discard((lower, upper))
         else:
-            self.verified.add((lower, upper))
+            self.settled.add((lower, upper))
 
     def result(self):
         slews = self.slews
@@ -167,7 +167,7 @@ class Table:
                 for case in self.arc.cases
             },
             "checks": self.checks,
-            "unsettled": [[a, b] for a, b in zip(slews, slews[1:]) if (a, b) not in self.verified],
+            "unsettled": [[a, b] for a, b in zip(slews, slews[1:]) if (a, b) not in self.settled],
         }
 
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed before it was built, and a second review added four cases. This
+The review of the architecture found ten faults before it was built, and a second review of the plan added four cases. This
 table names each finding with the test or run that covers it in this repository, or the step of
 the build order that will.
 

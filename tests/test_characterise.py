@@ -70,7 +70,7 @@ def test_midpoint_inside_half_the_bound_holds_the_interval(corner):
     table = _table(corner, [18.6, 56.4705, 516.36, 1263.0, 2507.4])
     table.settle(37.5, "midpoint", _point(*_cell_width(37.5), 37.5 / 0.6))
     assert 37.5 not in table.points
-    assert (18.6, 56.4705) in table.verified
+    assert (18.6, 56.4705) in table.settled
 
 
 def test_midpoint_just_past_half_the_bound_is_added(corner):

@@ -8,7 +8,7 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 
 | Command | What it does |
 | --- | --- |
-| `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 and sg13g2_dfrbp_2 at typ into `build/results/` and writes `build/liberty/sg13g2_dc_typ.lib` |
+| `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 and sg13g2_dfrbp_2 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib` |
 | `make test` | what CI runs: the unit tests, the libraries rewritten from `results/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on a sample of unseen slews, the pending list, and `signoff run signoff/degrade.toml` |
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
