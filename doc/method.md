@@ -43,7 +43,7 @@ The pushout criterion answers case 4 of the second review. Without it a capture 
 
 ## Search
 
-Every search of one cell at one corner runs in one ngspice process. The deck's `.control` block holds one bisection per search, sets the width with `alterparam` and `reset`, runs on one thread (`set num_threads=1`), and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the session when our verdict differs from the deck's.
+Each round of searches of one cell at one corner runs in one ngspice process. The deck's `.control` block holds one bisection per search, sets the width with `alterparam` and `reset`, runs on one thread (`set num_threads=1`), and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the session when our verdict differs from the deck's.
 
 1. A reference trial at the full-swing width plus two nominal delays gives each output's reference delay. It must pass.
 2. A cold search brackets from the full-swing width to the reference width. A search that follows earlier points of its table takes a bracket of 5 % and 1 ps around their linear extrapolation, or around a prediction from the table, and widens it up to four times when both ends agree.
@@ -74,7 +74,7 @@ Sessions are cached in `build/cache/` under the SHA-256 of the deck, the cell's 
 
 ## Proof
 
-The proof searches directly, with the kit's netlist, at slews that no table point or probe used, and compares the widest case with the table's linear interpolation. Its bound is the specification's, 5 % or 2 ps whichever is larger, per arc. `make library` draws one slew in every interval of every table with seed 1, and `make test` draws three per arc, the last interval first and then the intervals below the knee. Either fails when an arc misses.
+The proof searches directly, with the kit's netlist, at slews that no table point or probe used, and compares the widest case with the table's linear interpolation. Its bound is the specification's, 5 % or 2 ps whichever is larger, per arc. `make library` draws one slew in every interval of every table with seed 1, and `make test` draws three per arc, the last interval first and then intervals with an end below the knee. Either fails when an arc misses.
 
 Every arc holds its bound at every corner in the proof of `make library` (`reports/proof.csv`). The worst error of each arc, table less direct search, is below, and every one is under half the bound.
 
@@ -104,4 +104,25 @@ We ran `signoff run` (signoff 1.6c) on a trial configuration that includes our l
 
 Our bench agrees on that case. In `test_bench_agrees_with_the_signoff_pulse_case` the falling write fails at 47.29 ps with `no_switch` and captures at 55.29 ps, and in `test_plain_latch_deck_fails_at_50_and_works_at_52_ps` a plain deck fails at 50 ps and works at 52 ps. With the pushout criterion the falling write needs 55.92 ps, and the rising write binds the written width at 76.31 ps. The sign-off's run of `signoff/degrade.toml` finds the cell working at 82.31 ps and disturbed at 53.42 ps at typ.
 
-RESULTS_TIMES
+## Budgets
+
+`make bench` characterised both cells at three corners with an empty cache on 8 cores. A search took 4.1 to 5.2 transients on average, against the plan's 7, because points on the full-swing width need only the reference trial and one more.
+
+| Cell | Corner | Searches | Transients | Transients per search | Seconds per transient | Job, all rounds (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dlhq_1 | typ | 22 | 98 | 4.45 | 0.300 | 33 |
+| sg13g2_dlhq_1 | slow | 26 | 136 | 5.23 | 0.287 | 42 |
+| sg13g2_dlhq_1 | fast | 22 | 91 | 4.14 | 0.296 | 30 |
+| sg13g2_dfrbp_2 | typ | 84 | 387 | 4.61 | 0.507 | 208 |
+| sg13g2_dfrbp_2 | slow | 84 | 406 | 4.83 | 0.582 | 247 |
+| sg13g2_dfrbp_2 | fast | 84 | 378 | 4.50 | 0.485 | 194 |
+
+The longest job, sg13g2_dfrbp_2 at slow in four sessions one after another, sets the library's time at 247 s. The CI sample is sg13g2_dlhq_1 at three corners in three sessions. These are the step times of `.ci/run` on a clean clone with an empty HOME, once on 8 cores and once under `taskset -c 0,1`.
+
+| CI step | 8 cores | 2 cores |
+| --- | --- | --- |
+| unit tests | 43 s | 56 s |
+| sample characterisation | 41 s | 56 s |
+| proof sample, 36 points | 61 s | 111 s |
+| signoff run | 8 s | 16 s |
+| whole run, with the installation | 3 min 23 s | 4 min 54 s |
