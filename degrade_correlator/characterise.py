@@ -21,16 +21,8 @@ TARGET_SHARE = 0.5
 KNEE_SLOPE_LIMIT = 0.9
 
 
-class CharacteriseError(Exception):
-    pass
-
-
 def load_ff(corner):
-    templates = [g for g in corner.header.get_groups("lu_table_template") if g.args == ["TIMING_DELAY_7x7ds1"]]
-    if len(templates) != 1:
-        raise CharacteriseError(f"{corner.liberty}: no TIMING_DELAY_7x7ds1 template to take the load from")
-    loads = templates[0].get_array("index_2").flatten()
-    return round(float(loads[0]) * corner.capacitance_unit_f / 1e-15, 6)
+    return round(capacitance.smallest_load_f(corner) / 1e-15, 6)
 
 
 class Table:

@@ -1,10 +1,9 @@
 import dataclasses
-from pathlib import Path
 
 import pytest
 from spicelib import RawRead
 
-from degrade_correlator import cells, deck, ngspice, stimulus
+from degrade_correlator import cells, ngspice, stimulus
 from degrade_correlator.kit import Kit
 from degrade_correlator.stimulus import StimulusError
 
