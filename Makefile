@@ -6,7 +6,7 @@ CORNERS := typ slow fast
 PROOF_POINTS := 0
 SAMPLE_POINTS := 3
 
-.PHONY: run test unit library prove bench
+.PHONY: run test unit library bench
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv

@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import shlex
 import sys
@@ -50,8 +49,8 @@ def _merge(folders, corner, merged):
 
 def _prove_job(job):
     from . import liberty_writer, prove
-    path, arcs, points, seed, build = job
-    return prove.prove_cell(liberty_writer.read_results(path), points, seed, build, arcs=arcs)
+    path, skip, points, seed, build = job
+    return prove.prove_cell(liberty_writer.read_results(path), points, seed, build, skip=skip)
 
 
 def _prove(arguments):
@@ -62,14 +61,11 @@ def _prove(arguments):
     jobs = []
     for corner in arguments.corners:
         for cell in arguments.cells:
-            path = Path(arguments.results) / corner / f"{cell}.json"
-            arcs = {f"{a['pin']}_{a['level']}" for a in json.loads(path.read_text())["pulse_width"]} \
-                if path.is_file() else None
             left = {arc for (c, name, arc) in skipped if c == corner and name == cell}
             for arc in sorted(left):
                 print(f"not proved again: {cell} {corner} {arc}, left out of the library by the committed proof")
-            jobs.append((path, None if arcs is None else arcs - left, arguments.points, arguments.seed,
-                         arguments.build))
+            jobs.append((Path(arguments.results) / corner / f"{cell}.json", left, arguments.points,
+                         arguments.seed, arguments.build))
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=min(arguments.jobs or os.cpu_count(), len(jobs))) as pool:
         rows = [row for found in pool.map(_prove_job, jobs) for row in found]

@@ -140,20 +140,8 @@ def deck_text(cell_name, kit, corner, netlist, ports, plan):
     return text, windows
 
 
-def _readable(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return ngspice.NAME_VALUE.match(f"x = {text}") is not None
-
-
 def read_figures(output, names):
     """Capacitances in farads; each name must be printed once, readable and positive."""
-    for line in output.splitlines():
-        words = line.split("=", 1)
-        if len(words) == 2 and words[0].strip() in names and not _readable(words[1]):
-            raise CapacitanceError(f"garbled value line: {line.strip()!r}")
     try:
         figures = ngspice.values(output, names)
     except ngspice.NgspiceError as error:

@@ -1,10 +1,12 @@
 import functools
+import math
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# one word after the sign; ngspice's own measure lines go on with at= or targ= and are not read
+NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|timestep too small|singular matrix", re.I)
 
 
@@ -54,7 +56,7 @@ def run(deck_text, folder, kit, name="deck"):
 
 
 def values(output, names):
-    """Reads 'name = value' lines; every name asked for must be there exactly once."""
+    """Reads 'name = value' lines; every name asked for must be there exactly once, as a finite number."""
     found = {}
     for line in output.splitlines():
         match = NAME_VALUE.match(line)
@@ -62,9 +64,12 @@ def values(output, names):
             if match.group(1) in found:
                 raise NgspiceError(f"{match.group(1)} is printed twice")
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise NgspiceError(f"garbled value line: {line.strip()!r}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise NgspiceError(f"garbled value line: {line.strip()!r}")
+            found[match.group(1)] = value
     missing = [n for n in names if n not in found]
     if missing:
         raise NgspiceError(f"ngspice printed no value for {', '.join(missing)}")

@@ -54,7 +54,7 @@ def table_prediction(arc_result, case_name, slew, corner):
     return max(stimulus.floor_ps(slew, corner), tables.interpolate(arc_result["slews_ps"], values, slew))
 
 
-def prove_cell(results, count, seed, build_dir, kit=None, bound=None, arcs=None):
+def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
     kit = kit or Kit()
     bound = bound or limits.arc_bound()
     cell = cells.cell(results["cell"])
@@ -63,7 +63,7 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, arcs=None)
     requests = []
     for arc_result in results["pulse_width"]:
         arc = cell.arc(f"{arc_result['pin']}_{arc_result['level']}")
-        if arcs is not None and arc.name not in arcs:
+        if arc.name in skip:
             continue
         own = [c != "input_swing" for c in arc_result["criteria"]]
         preferred = {i for i in range(len(own) - 1) if own[i] or own[i + 1]}

@@ -42,3 +42,14 @@ def test_run_folder_gets_the_kit_spiceinit_and_a_log(tmp_path):
     assert ngspice.values(output, ["done"]) == {"done": 1.0}
     assert (tmp_path / ".spiceinit").read_text() == Kit().spiceinit.read_text()
     assert (tmp_path / "plain.log").is_file()
+
+
+@pytest.mark.parametrize("garbled", ["nan", "inf", "", "--", "2.5e-15x"])
+def test_value_that_is_no_finite_number_is_garbled(garbled):
+    with pytest.raises(NgspiceError, match="garbled"):
+        ngspice.values(f"a = {garbled}\n", ["a"])
+
+
+def test_measure_echo_is_not_read_as_the_value():
+    output = "delay = 2.0e-08 targ= 2.01e-08 trig= 1.0e-10\ndelay = 2.0e-08\n"
+    assert ngspice.values(output, ["delay"]) == {"delay": 2.0e-08}
