@@ -2,11 +2,14 @@
 
 The key follows a deck's includes and library sections the way ngspice 45 resolves them, so a
 changed model file, OSDI file or cell netlist gives a new key and an untouched one does not.
+Each entry begins with the digest and length of its output, so an entry cut short or edited in
+place is deleted and simulated again.
 """
 
 import hashlib
 import os
 import re
+import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,6 +22,7 @@ SECTION_END = re.compile(r"\.endl", re.I)
 SOURCEPATH = re.compile(r"set(?:cs)?\s+sourcepath\s*=\s*\((.*)\)", re.I)
 VARIABLE = re.compile(r"\$(\w+)")
 KEY = re.compile(r"[0-9a-f]{64}")
+HEADER = re.compile(r"sha256 ([0-9a-f]{64}) (\d+)")
 
 
 class CacheError(Exception):
@@ -226,7 +230,12 @@ def opened_files(deck_text, folder, kit):
     return sorted(reader.used)
 
 
-def key(deck_text, folder, kit, cell_text=None):
+def key(deck_text, folder, kit, cell_text=None, commands=None):
+    """SHA-256 of everything that decides a run's output.
+
+    commands is control-language text sent to an ngspice session already running the deck. It is
+    its own part, so the same deck given other commands has another key.
+    """
     digest = hashlib.sha256()
 
     def part(label, data):
@@ -236,11 +245,42 @@ def key(deck_text, folder, kit, cell_text=None):
     part("deck", deck_text.encode())
     if cell_text is not None:
         part("cell", cell_text.encode())
+    if commands is not None:
+        part("commands", commands.encode())
     for path in opened_files(deck_text, folder, kit):
         part("path", str(path).encode())
         part("file", path.read_bytes())
     part("ngspice", ngspice.version().encode())
     return digest.hexdigest()
+
+
+def _entry(text):
+    body = text.encode("utf-8")
+    return f"sha256 {hashlib.sha256(body).hexdigest()} {len(text)}\n".encode() + body
+
+
+def _check(data):
+    """The output an entry holds and None, or None and what is wrong with it."""
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        return None, f"cannot be decoded as UTF-8 at byte {error.start}"
+    if not text:
+        return None, "empty"
+    header, newline, body = text.partition("\n")
+    match = HEADER.fullmatch(header)
+    if not newline or not match:
+        return None, "no digest line"
+
+    # length before digest, so a file cut short says so
+    length = int(match.group(2))
+    if len(body) < length:
+        return None, f"cut short, {len(body)} of {length} characters"
+    if len(body) > length:
+        return None, f"{len(body)} characters where its digest line says {length}"
+    if hashlib.sha256(body.encode("utf-8")).hexdigest() != match.group(1):
+        return None, "digest differs"
+    return body, None
 
 
 class Cache:
@@ -253,11 +293,34 @@ class Cache:
         return self.directory / f"{key}.out"
 
     def get(self, key):
+        """The stored output, or None when there is none or the entry fails its check and is deleted."""
+        path = self.path(key)
         try:
-            with open(self.path(key), encoding="utf-8", newline="") as stream:
-                return stream.read()
+            with open(path, "rb") as stream:
+                status = os.fstat(stream.fileno())
+                data = stream.read()
         except FileNotFoundError:
             return None
+        except OSError as error:
+            raise CacheError(f"cannot read cache entry {path}: {error.strerror}") from None
+
+        text, problem = _check(data)
+        if problem is None:
+            return text
+        print(f"discarded cache entry {path}: {problem}", file=sys.stderr)
+        self._discard(path, status)
+        return None
+
+    def _discard(self, path, status):
+        # another worker may have replaced the entry since we read it, and its file is kept
+        try:
+            current = os.stat(path)
+            if (current.st_dev, current.st_ino) == (status.st_dev, status.st_ino):
+                path.unlink()
+        except FileNotFoundError:
+            pass
+        except OSError as error:
+            raise CacheError(f"cannot delete cache entry {path}: {error.strerror}") from None
 
     def put(self, key, text):
         target = self.path(key)
@@ -266,8 +329,8 @@ class Cache:
         # a worker reading the same key sees either no file or a whole one
         handle, temporary = tempfile.mkstemp(dir=self.directory, prefix=f".{key}.", suffix=".part")
         try:
-            with os.fdopen(handle, "w", encoding="utf-8", newline="") as stream:
-                stream.write(text)
+            with os.fdopen(handle, "wb") as stream:
+                stream.write(_entry(text))
             os.replace(temporary, target)
         except BaseException:
             Path(temporary).unlink(missing_ok=True)

@@ -1,3 +1,5 @@
+import hashlib
+import os
 import shutil
 from pathlib import Path
 
@@ -248,3 +250,134 @@ def test_key_takes_the_real_ngspice_version(kit_tree, tmp_path, monkeypatch):
     real = proof_key(kit_tree, tmp_path / "run")
     monkeypatch.setattr(ngspice, "version", lambda: version + "-other")
     assert proof_key(kit_tree, tmp_path / "run") != real
+
+
+@pytest.fixture
+def simulations(monkeypatch):
+    calls = []
+
+    def run(deck_text, folder, kit, name="deck"):
+        calls.append(name)
+        return f"cap_d = {len(calls)}.5e-15\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return calls
+
+
+def entry_of(store):
+    entries = list(store.directory.iterdir())
+    assert len(entries) == 1
+    return entries[0]
+
+
+def check_run_again(kit, tmp_path, simulations, capsys, spoil, problem):
+    store = Cache(tmp_path / "cache")
+    text = deck_text(kit, kit.netlist)
+    assert store.run(text, tmp_path / "run", kit, "pulse") == "cap_d = 1.5e-15\n"
+    entry = entry_of(store)
+    spoil(entry)
+    capsys.readouterr()
+
+    assert store.run(text, tmp_path / "run", kit, "pulse") == "cap_d = 2.5e-15\n"
+    assert capsys.readouterr().err == f"discarded cache entry {entry}: {problem}\n"
+    assert simulations == ["pulse", "pulse"]
+
+    # the new output is stored whole
+    assert store.run(text, tmp_path / "run", kit, "pulse") == "cap_d = 2.5e-15\n"
+    assert simulations == ["pulse", "pulse"]
+    assert capsys.readouterr().err == ""
+
+
+def test_entry_cut_short_is_simulated_again(kit, tmp_path, simulations, capsys):
+    def spoil(entry):
+        entry.write_bytes(entry.read_bytes()[:-4])
+    check_run_again(kit, tmp_path, simulations, capsys, spoil, "cut short, 12 of 16 characters")
+
+
+def test_entry_edited_in_place_is_simulated_again(kit, tmp_path, simulations, capsys):
+    def spoil(entry):
+        edit(entry, "1.5e-15", "1.5e-14")
+    check_run_again(kit, tmp_path, simulations, capsys, spoil, "digest differs")
+
+
+def test_entry_without_digest_line_is_simulated_again(kit, tmp_path, simulations, capsys):
+    def spoil(entry):
+        entry.write_text("cap_d = 1.5e-15\n")
+    check_run_again(kit, tmp_path, simulations, capsys, spoil, "no digest line")
+
+
+def test_good_entry_is_a_hit(kit, tmp_path, simulations, capsys):
+    store = Cache(tmp_path / "cache")
+    text = deck_text(kit, kit.netlist)
+    store.run(text, tmp_path / "run", kit, "pulse")
+    digest = hashlib.sha256(b"cap_d = 1.5e-15\n").hexdigest()
+    assert entry_of(store).read_text() == f"sha256 {digest} 16\ncap_d = 1.5e-15\n"
+
+    assert store.run(text, tmp_path / "run", kit, "pulse") == "cap_d = 1.5e-15\n"
+    assert simulations == ["pulse"]
+    assert capsys.readouterr().err == ""
+
+
+GOOD = "sha256 " + hashlib.sha256("v = 1\r\nw = ²\n".encode()).hexdigest() + " 13\nv = 1\r\nw = ²\n"
+
+
+@pytest.mark.parametrize("content, problem", [
+    (GOOD.encode()[:-1], "cut short, 12 of 13 characters"),
+    (GOOD.encode() + b"\n", "14 characters where its digest line says 13"),
+    (GOOD.replace("v = 1", "v = 7").encode(), "digest differs"),
+    (GOOD.replace(" 13\n", " 13 \n").encode(), "no digest line"),
+    (GOOD.replace("sha256 ", "sha512 ").encode(), "no digest line"),
+    (GOOD.split("\n")[0].encode(), "no digest line"),
+    (b"", "empty"),
+    (GOOD.encode()[:-2], "cannot be decoded as UTF-8 at byte 86"),
+], ids=["short", "long", "digit", "blank", "algorithm", "header only", "empty", "undecodable"])
+def test_bad_entry_is_named_and_deleted(tmp_path, capsys, content, problem):
+    store = Cache(tmp_path / "cache")
+    digest = "0" * 64
+    store.put(digest, "v = 1\r\nw = ²\n")
+    entry = entry_of(store)
+    assert entry.read_bytes() == GOOD.encode()
+
+    entry.write_bytes(content)
+    assert store.get(digest) is None
+    assert capsys.readouterr().err == f"discarded cache entry {entry}: {problem}\n"
+    assert not entry.exists()
+
+
+def test_entry_replaced_meanwhile_is_kept(tmp_path):
+    store = Cache(tmp_path / "cache")
+    digest = "0" * 64
+    store.put(digest, "v = 1\n")
+    entry = entry_of(store)
+    read = os.stat(entry)
+
+    store.put(digest, "v = 2\n")
+    store._discard(entry, read)
+    assert store.get(digest) == "v = 2\n"
+
+
+def test_commands_change_the_key(kit, tmp_path):
+    folder = ngspice.prepare(tmp_path / "run", kit)
+    text = deck_text(kit, kit.netlist)
+    today = key(text, folder, kit)
+
+    assert key(text, folder, kit, commands=None) == today
+    commands = key(text, folder, kit, commands="tran 1p 100p\n")
+    assert commands != today
+    assert key(text, folder, kit, commands="tran 1p 200p\n") != commands
+    assert key(text, folder, kit, commands="") != today
+    assert key(text, folder, kit, cell_text="tran 1p 100p\n") != commands
+
+
+def test_key_without_commands_is_todays(kit, tmp_path):
+    folder = ngspice.prepare(tmp_path / "run", kit)
+    text = deck_text(kit, kit.netlist)
+    digest = hashlib.sha256()
+    for label, data in [("deck", text.encode()), ("cell", b"cell\n")]:
+        digest.update(f"{label} {len(data)}\n".encode() + data)
+    for path in opened_files(text, folder, kit):
+        digest.update(f"path {len(str(path).encode())}\n".encode() + str(path).encode())
+        digest.update(f"file {len(path.read_bytes())}\n".encode() + path.read_bytes())
+    digest.update(b"ngspice 12\nngspice-test")
+
+    assert key(text, folder, kit, cell_text="cell\n", commands=None) == digest.hexdigest()
