@@ -26,7 +26,7 @@ test: unit
 	$(RUN) write-lib --results results --out build/rewritten --proof reports/proof.csv --corners $(CORNERS)
 	diff -r liberty build/rewritten
 	$(RUN) characterise --cells sg13g2_dlhq_1 --corners $(CORNERS) --results build/sample
-	$(RUN) write-lib --results build/sample results --out build/liberty --proof reports/proof.csv --corners $(CORNERS)
+	$(RUN) write-lib --results build/sample:sg13g2_dlhq_1 results --out build/liberty --proof reports/proof.csv --corners $(CORNERS)
 	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(SAMPLE_POINTS) \
 		--known reports/proof.csv --report build/proof-sample.csv
 	$(RUN) pending

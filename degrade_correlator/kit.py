@@ -107,6 +107,10 @@ class Kit:
         pdk_root = pdk_root or os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise KitError("PDK_ROOT is not set")
+
+        # ngspice runs inside each run folder and reads PDK_ROOT there
+        if not Path(pdk_root).is_absolute():
+            raise KitError(f"PDK_ROOT is not an absolute path: {pdk_root}")
         self.pdk_root = Path(pdk_root)
         self.root = self.pdk_root / name
         self.name = name

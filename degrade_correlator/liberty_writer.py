@@ -12,8 +12,8 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from . import cells
-from .kit import THRESHOLD_KEYS
+from . import cells, search, stimulus
+from .kit import KIT_NAME, THRESHOLD_KEYS
 
 PREFIX = "sg13g2_dc"
 TEMPLATE = "pulse_width_template"
@@ -32,6 +32,14 @@ LEVELS = ("high", "low")
 PICOSECOND = 1e-12
 FEMTOFARAD = 1e-15
 DIGITS = 6
+
+# ngspice prints six significant digits and results files round widths to four decimals,
+# so a width on the full-swing width may lie a few hundred femtoseconds below it
+PRINTED_SHARE = 1e-5
+ROUNDING_PS = 0.0001
+NOMINAL_ROUNDING_PS = 0.0005
+SLEW_MATCH_PS = 1e-6
+CONDITION_MATCH = 1e-9
 
 
 class LibertyWriterError(Exception):
@@ -61,62 +69,154 @@ def _require(mapping, key, where):
 def _numbers(mapping, key, where):
     values = _require(mapping, key, where)
     if not isinstance(values, list) or not values or not all(_is_number(v) for v in values):
-        raise LibertyWriterError(f"{where}: {key} is not a non-empty list of numbers")
+        raise LibertyWriterError(f"{where}.{key} is not a non-empty list of numbers")
     return values
 
 
-def _check_arc(arc, where):
+def _list(mapping, key, where, length):
+    values = _require(mapping, key, where)
+    if not isinstance(values, list):
+        raise LibertyWriterError(f"{where}.{key} is not a list")
+    if len(values) != length:
+        raise LibertyWriterError(f"{where}.{key} holds {len(values)} entries for {length} slews; table lengths differ")
+    return values
+
+
+def _check_slews(slews, where, corner):
+    if len(slews) < 2:
+        raise LibertyWriterError(f"{where}.slews_ps {slews} holds {len(slews)} point; a table needs two or more")
+    if slews[0] <= 0:
+        raise LibertyWriterError(f"{where}.slews_ps[0] {slews[0]} ps is not positive")
+    time_scale = PICOSECOND / corner.time_unit_s
+    for number in range(1, len(slews)):
+        earlier, later = slews[number - 1], slews[number]
+        if later <= earlier or _number(later * time_scale) == _number(earlier * time_scale):
+            raise LibertyWriterError(
+                f"{where}.slews_ps[{number}] {later} ps does not rise above slews_ps[{number - 1}] {earlier} ps; "
+                "the slews are not ascending")
+    for slew in corner.kit_slews_ps:
+        if not any(abs(slew - s) <= SLEW_MATCH_PS for s in slews):
+            raise LibertyWriterError(f"{where}.slews_ps {slews} lacks the kit's slew {slew} ps, "
+                                     "where every table starts")
+
+
+def _check_cases(arc, where, length):
+    cases = _require(arc, "cases", where)
+    if not isinstance(cases, dict) or not cases:
+        raise LibertyWriterError(f"{where}.cases holds no case")
+    for name, case in cases.items():
+        place = f"{where}.cases.{name}"
+        widths = _numbers(case, "widths_ps", place)
+        if len(widths) != length:
+            raise LibertyWriterError(f"{place}.widths_ps holds {len(widths)} entries for {length} slews; "
+                                     "table lengths differ")
+        criteria = _list(case, "criteria", place, length)
+        if not all(isinstance(c, str) and c for c in criteria):
+            raise LibertyWriterError(f"{place}.criteria {criteria} holds an entry that is no criterion name")
+        _list(case, "trials", place, length)
+    return cases
+
+
+def _check_width(width, slew, where, corner, nominal_ps):
+    """Refuses a width that no search could have written at this slew."""
+    if _number(width * PICOSECOND / corner.time_unit_s) == "0":
+        raise LibertyWriterError(f"{where} {width} ps prints as 0 in the library's time unit")
+    floor = stimulus.floor_ps(slew, corner)
+    if width < floor * (1 - PRINTED_SHARE) - ROUNDING_PS:
+        raise LibertyWriterError(f"{where} {width} ps lies below the full-swing width {floor:.4f} ps "
+                                 f"of slew {slew} ps")
+    reference = floor + search.REFERENCE_FACTOR * nominal_ps
+    slack = search.REFERENCE_FACTOR * NOMINAL_ROUNDING_PS + ROUNDING_PS
+    if width > reference * (1 + PRINTED_SHARE) + slack:
+        raise LibertyWriterError(f"{where} {width} ps lies above {reference:.4f} ps, the wide reference trial "
+                                 f"at slew {slew} ps that passed")
+
+
+def _check_arc(arc, where, corner, nominal_ps):
     pin = _require(arc, "pin", where)
     level = _require(arc, "level", where)
     when = _require(arc, "when", where)
     if not isinstance(pin, str) or not pin:
-        raise LibertyWriterError(f"{where}: pin {pin!r} is not a pin name")
+        raise LibertyWriterError(f"{where}.pin {pin!r} is not a pin name")
     if level not in LEVELS:
-        raise LibertyWriterError(f"{where}: level {level!r} is neither high nor low")
+        raise LibertyWriterError(f"{where}.level {level!r} is neither high nor low")
     if not isinstance(when, dict) or not all(type(v) is int and v in (0, 1) for v in when.values()):
-        raise LibertyWriterError(f"{where}: when {when!r} does not map pins to 0 or 1")
+        raise LibertyWriterError(f"{where}.when {when!r} does not map pins to 0 or 1")
 
     slews = _numbers(arc, "slews_ps", where)
+    _check_slews(slews, where, corner)
     widths = _numbers(arc, "widths_ps", where)
-    lengths = {"slews_ps": len(slews), "widths_ps": len(widths)}
-    for key in ("criteria", "binding_case"):
-        if key in arc:
-            if not isinstance(arc[key], list):
-                raise LibertyWriterError(f"{where}: {key} is not a list")
-            lengths[key] = len(arc[key])
-    if len(set(lengths.values())) != 1:
-        raise LibertyWriterError(f"{where}: table lengths differ: {lengths}")
-    if any(later <= earlier for earlier, later in zip(slews, slews[1:])):
-        raise LibertyWriterError(f"{where}: slews_ps {slews} are not ascending")
-    if slews[0] <= 0:
-        raise LibertyWriterError(f"{where}: slews_ps {slews} hold a slew that is not positive")
-    if any(width <= 0 for width in widths):
-        raise LibertyWriterError(f"{where}: widths_ps {widths} hold a width that is not positive")
+    if len(widths) != len(slews):
+        raise LibertyWriterError(f"{where}.widths_ps holds {len(widths)} entries for {len(slews)} slews; "
+                                 "table lengths differ")
+    criteria = _list(arc, "criteria", where, len(slews))
+    binding = _list(arc, "binding_case", where, len(slews))
+    cases = _check_cases(arc, where, len(slews))
+
+    for number, (slew, width) in enumerate(zip(slews, widths)):
+        _check_width(width, slew, f"{where}.widths_ps[{number}]", corner, nominal_ps)
+        for name, case in cases.items():
+            _check_width(case["widths_ps"][number], slew, f"{where}.cases.{name}.widths_ps[{number}]",
+                         corner, nominal_ps)
+
+        widest = max(cases, key=lambda name: cases[name]["widths_ps"][number])
+        widest_ps = cases[widest]["widths_ps"][number]
+        if width != widest_ps:
+            raise LibertyWriterError(f"{where}.widths_ps[{number}] {width} ps is not the widest case's width, "
+                                     f"{widest_ps} ps of case {widest}")
+        name = binding[number]
+        if name not in cases:
+            raise LibertyWriterError(f"{where}.binding_case[{number}] {name!r} names no case of the arc")
+        if cases[name]["widths_ps"][number] != widest_ps:
+            raise LibertyWriterError(f"{where}.binding_case[{number}] {name} is "
+                                     f"{cases[name]['widths_ps'][number]} ps wide, not the widest case "
+                                     f"{widest} at {widest_ps} ps")
+        if criteria[number] != cases[name]["criteria"][number]:
+            raise LibertyWriterError(f"{where}.criteria[{number}] {criteria[number]!r} is not the criterion "
+                                     f"{cases[name]['criteria'][number]!r} of its binding case {name}")
 
 
-def _check_results(results, source):
-    for key in ("cell", "corner"):
-        if not isinstance(_require(results, key, source), str):
-            raise LibertyWriterError(f"{source}: {key} is not a string")
+def _check_conditions(results, source, corner):
+    expected = {"corner": corner.name, "kit": KIT_NAME, "section": corner.section}
+    for key, value in expected.items():
+        found = _require(results, key, source)
+        if found != value:
+            raise LibertyWriterError(f"{source}: {key} {found!r} is not {value!r}, the corner being written")
+    for key in ("vdd", "temperature"):
+        found = _require(results, key, source)
+        value = getattr(corner, key)
+        if not _is_number(found) or abs(found - value) > CONDITION_MATCH:
+            raise LibertyWriterError(f"{source}: {key} {found!r} is not {value}, the {corner.name} corner's")
+
+
+def _check_results(results, source, corner):
+    if not isinstance(results, dict):
+        raise LibertyWriterError(f"{source} is not a JSON object")
+    if not isinstance(_require(results, "cell", source), str):
+        raise LibertyWriterError(f"{source}: cell is not a string")
+    _check_conditions(results, source, corner)
+    nominal = _require(results, "nominal_delay_ps", source)
+    if not _is_number(nominal) or nominal <= 0:
+        raise LibertyWriterError(f"{source}: nominal_delay_ps {nominal!r} is not a positive number")
 
     capacitance = _require(results, "capacitance_ff", source)
     if not isinstance(capacitance, dict) or not capacitance:
         raise LibertyWriterError(f"{source}: capacitance_ff holds no pins")
     for pin, entry in capacitance.items():
         for edge in ("rise", "fall"):
-            value = _require(entry, edge, f"{source}: capacitance_ff of {pin}")
+            value = _require(entry, edge, f"{source}: capacitance_ff.{pin}")
             if not _is_number(value) or value <= 0:
-                raise LibertyWriterError(f"{source}: {edge} capacitance of {pin} is not a positive number: {value!r}")
+                raise LibertyWriterError(f"{source}: capacitance_ff.{pin}.{edge} {value!r} is not a positive number")
 
     arcs = _require(results, "pulse_width", source)
     if not isinstance(arcs, list):
         raise LibertyWriterError(f"{source}: pulse_width is not a list")
     for number, arc in enumerate(arcs):
-        _check_arc(arc, f"{source}: pulse_width[{number}]")
+        _check_arc(arc, f"{source}: pulse_width[{number}]", corner, nominal)
 
 
-def read_results(path):
-    """Reads one results file and checks the parts the writer uses."""
+def read_results(path, corner):
+    """Reads one results file of a corner and refuses a table that no characterisation could have written."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -128,7 +228,7 @@ def read_results(path):
         results = json.loads(text)
     except json.JSONDecodeError as error:
         raise LibertyWriterError(f"{path}: invalid JSON: {error}") from None
-    _check_results(results, path)
+    _check_results(results, path, corner)
     return results
 
 
@@ -199,6 +299,10 @@ def _planned_arcs(plan, entry, left_out, source):
             raise LibertyWriterError(f"{source}: arc {name} appears twice")
         if arc["when"] != planned.when:
             raise LibertyWriterError(f"{source}: arc {name} holds when {arc['when']}, the plan holds {planned.when}")
+        planned_cases = [case.name for case in planned.cases]
+        if sorted(arc["cases"]) != sorted(planned_cases):
+            raise LibertyWriterError(f"{source}: arc {name} holds cases {sorted(arc['cases'])}, "
+                                     f"the plan holds {planned_cases}")
         found[name] = arc
 
     missing = [a.name for a in plan.arcs if a.name not in found and (plan.name, a.name) not in left_out]
@@ -291,9 +395,7 @@ def build_library(corner_name, results, kit, left_out=()):
 
     by_cell = {}
     for number, entry in enumerate(results):
-        _check_results(entry, f"results entry {number}")
-        if entry["corner"] != corner_name:
-            raise LibertyWriterError(f"results of {entry['cell']} are for corner {entry['corner']}, not {corner_name}")
+        _check_results(entry, f"results entry {number}", corner)
         if entry["cell"] in by_cell:
             raise LibertyWriterError(f"two results for {entry['cell']} at {corner_name}")
         by_cell[entry["cell"]] = entry
@@ -320,22 +422,29 @@ def _text(library, source):
     return f"{banner}\n{library}\n"
 
 
-def write_library(corner_name, results_dir, out_path, kit, left_out=()):
-    """Writes the library of one corner and returns its path.
+def write_library(corner_name, paths, out_path, kit, left_out=()):
+    """Writes the library of one corner from the given results files and returns its path.
 
     out_path is the file itself when it ends in .lib, otherwise the folder that
     receives sg13g2_dc_CORNER.lib.
     """
-    results_dir = Path(results_dir)
-    folder = results_dir / corner_name
-    paths = sorted(folder.glob("*.json"))
+    if isinstance(paths, (str, Path)):
+        raise LibertyWriterError(f"write_library takes a list of results files, not {paths}")
+    corner = kit.corner(corner_name)
+    paths = [Path(p) for p in paths]
     if not paths:
-        raise LibertyWriterError(f"{folder} holds no results files")
+        raise LibertyWriterError(f"no results files for corner {corner_name}")
+
     results = []
+    sources = {}
     for path in paths:
-        entry = read_results(path)
-        if entry["cell"] != path.stem:
-            raise LibertyWriterError(f"{path} holds results of {entry['cell']}")
+        entry = read_results(path, corner)
+        cell = entry["cell"]
+        if cell != path.stem:
+            raise LibertyWriterError(f"{path} holds results of {cell}")
+        if cell in sources:
+            raise LibertyWriterError(f"{sources[cell]} and {path} both hold results of {cell} at {corner_name}")
+        sources[cell] = path
         results.append(entry)
 
     library = build_library(corner_name, results, kit, left_out)

@@ -53,6 +53,12 @@ def test_unset_pdk_root_is_an_error(monkeypatch):
         Kit()
 
 
+def test_relative_pdk_root_is_an_error(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "opt/pdk")
+    with pytest.raises(KitError, match="PDK_ROOT is not an absolute path: opt/pdk"):
+        Kit()
+
+
 def test_missing_kit_file_is_an_error(kit_root):
     (kit_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").unlink()
     with pytest.raises(KitError, match="spiceinit"):

@@ -7,9 +7,13 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import select_cell
 
+from degrade_correlator import search, stimulus
 from degrade_correlator.kit import THRESHOLD_KEYS, Kit
 from degrade_correlator.liberty_writer import (
     NOMINAL_KEYS,
+    NOMINAL_ROUNDING_PS,
+    PRINTED_SHARE,
+    ROUNDING_PS,
     UNIT_KEYS,
     LibertyWriterError,
     read_results,
@@ -17,6 +21,7 @@ from degrade_correlator.liberty_writer import (
 )
 
 CASES = Path(__file__).parent / "cases" / "results_writer"
+COMMITTED = Path(__file__).parent.parent / "results"
 CORNERS = ("typ", "slow", "fast")
 
 
@@ -43,8 +48,12 @@ def arc_of(results, pin, level):
     raise KeyError(f"{results['cell']} has no {pin} {level} arc")
 
 
+def paths_of(corner, folder=CASES):
+    return sorted((folder / corner).glob("*.json"))
+
+
 def written(folder, kit, corner, left_out=()):
-    path = write_library(corner, CASES, folder, kit, left_out)
+    path = write_library(corner, paths_of(corner), folder, kit, left_out)
     return path, parse_liberty(path.read_text())
 
 
@@ -154,27 +163,27 @@ def test_unknown_left_out_arc_fails(tmp_path, kit):
         written(tmp_path, kit, "typ", {("sg13g2_dfrbp_2", "D_high")})
 
 
-def test_missing_results_file_fails(tmp_path):
+def test_missing_results_file_fails(tmp_path, kit):
     with pytest.raises(LibertyWriterError, match="missing"):
-        read_results(tmp_path / "sg13g2_dlhq_1.json")
+        read_results(tmp_path / "sg13g2_dlhq_1.json", kit.corner("typ"))
 
 
-def test_garbled_json_fails(tmp_path):
+def test_garbled_json_fails(tmp_path, kit):
     path = tmp_path / "sg13g2_dlhq_1.json"
     path.write_text((CASES / "typ" / "sg13g2_dlhq_1.json").read_text()[:-40])
 
     with pytest.raises(LibertyWriterError, match="invalid JSON"):
-        read_results(path)
+        read_results(path, kit.corner("typ"))
 
 
-def test_mismatched_table_lengths_fail(tmp_path):
+def test_mismatched_table_lengths_fail(tmp_path, kit):
     results = results_of("typ", "sg13g2_dfrbp_2")
     arc_of(results, "RESET_B", "low")["widths_ps"].pop()
     path = tmp_path / "sg13g2_dfrbp_2.json"
     path.write_text(json.dumps(results))
 
     with pytest.raises(LibertyWriterError, match="lengths differ"):
-        read_results(path)
+        read_results(path, kit.corner("typ"))
 
 
 def test_dfrbp_clock_arcs_hold_reset_condition(tmp_path, kit):
@@ -189,3 +198,200 @@ def test_dfrbp_clock_arcs_hold_reset_condition(tmp_path, kit):
     [reset] = pulse_timings(library, "sg13g2_dfrbp_2", "RESET_B")
     assert "when" not in reset
     assert "sdf_cond" not in reset
+
+
+def damaged(folder, change, corner="typ", cell="sg13g2_dlhq_1"):
+    """Writes a synthetic results file after change(results, arc) and returns its path."""
+    results = results_of(corner, cell)
+    change(results, results["pulse_width"][0])
+    path = folder / corner / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(results))
+    return path
+
+
+def refused(path, corner, field):
+    with pytest.raises(LibertyWriterError) as error:
+        read_results(path, corner)
+    message = str(error.value)
+    assert message.startswith(str(path)), message
+    assert field in message, message
+    return message
+
+
+def set_width(arc, number, width):
+    """Sets the written width and its binding case's width at one slew."""
+    arc["widths_ps"][number] = width
+    arc["cases"][arc["binding_case"][number]]["widths_ps"][number] = width
+
+
+def set_all_widths(arc, number, width):
+    arc["widths_ps"][number] = width
+    for case in arc["cases"].values():
+        case["widths_ps"][number] = width
+
+
+def columns(arc):
+    """Every list of the arc that holds one entry per slew, the slews aside."""
+    return [arc["widths_ps"], arc["criteria"], arc["binding_case"]] + [
+        case[key] for case in arc["cases"].values() for key in ("widths_ps", "criteria", "trials")]
+
+
+def reverse(results, arc):
+    for values in columns(arc):
+        values.reverse()
+
+
+def one_point(results, arc):
+    for values in [arc["slews_ps"]] + columns(arc):
+        del values[1:]
+
+
+def without_kit_slew(results, arc):
+    number = arc["slews_ps"].index(1263.0)
+    for values in [arc["slews_ps"]] + columns(arc):
+        del values[number]
+
+
+def descending_slews(results, arc):
+    arc["slews_ps"][0], arc["slews_ps"][1] = arc["slews_ps"][1], arc["slews_ps"][0]
+
+
+@pytest.mark.parametrize("change, field", [
+    (reverse, "pulse_width[0].widths_ps[0] 4179.0 ps lies above"),
+    (lambda results, arc: set_width(arc, 2, 1e-9), "pulse_width[0].widths_ps[2] 1e-09 ps prints as 0"),
+    (lambda results, arc: set_width(arc, 2, 1e30), "pulse_width[0].widths_ps[2] 1e+30 ps lies above"),
+    (one_point, "pulse_width[0].slews_ps [18.6] holds 1 point"),
+    (without_kit_slew, "pulse_width[0].slews_ps [18.6, 41.2, 516.36, 2507.4] lacks the kit's slew 1263.0 ps"),
+    (descending_slews, "pulse_width[0].slews_ps[1] 18.6 ps does not rise above"),
+    (lambda results, arc: arc["widths_ps"].__setitem__(1, 70.0),
+     "pulse_width[0].widths_ps[1] 70.0 ps is not the widest"),
+    (lambda results, arc: arc["criteria"].__setitem__(0, "input_swing"), "pulse_width[0].criteria[0]"),
+    (lambda results, arc: arc["binding_case"].__setitem__(0, "Q_other"), "pulse_width[0].binding_case[0]"),
+    (lambda results, arc: arc["cases"]["Q_fall"]["trials"].pop(), "pulse_width[0].cases.Q_fall.trials"),
+    (lambda results, arc: arc["cases"]["Q_rise"]["widths_ps"].pop(), "pulse_width[0].cases.Q_rise.widths_ps"),
+    (lambda results, arc: arc["cases"]["Q_rise"]["criteria"].append("peak"), "pulse_width[0].cases.Q_rise.criteria"),
+    (lambda results, arc: arc.pop("cases"), "pulse_width[0] has no key 'cases'"),
+    (lambda results, arc: results.__setitem__("nominal_delay_ps", 0.0), "nominal_delay_ps 0.0"),
+    (lambda results, arc: results.pop("nominal_delay_ps"), "nominal_delay_ps"),
+])
+def test_impossible_table_fails(tmp_path, kit, change, field):
+    refused(damaged(tmp_path, change), kit.corner("typ"), field)
+
+
+def test_case_widths_must_hold_the_floor(tmp_path, kit):
+    def change(results, arc):
+        arc["cases"]["Q_rise"]["widths_ps"][0] = 30.0
+
+    refused(damaged(tmp_path, change), kit.corner("typ"), "pulse_width[0].cases.Q_rise.widths_ps[0] 30.0 ps lies below")
+
+
+@pytest.mark.parametrize("key, value", [("kit", "sky130"), ("section", "mos_ss"), ("vdd", 1.08),
+                                        ("vdd", 1.2 + 1e-6), ("vdd", "1.2"), ("temperature", 125.0),
+                                        ("corner", "slow")])
+def test_results_of_another_corner_fail(tmp_path, kit, key, value):
+    path = damaged(tmp_path, lambda results, arc: results.__setitem__(key, value))
+    refused(path, kit.corner("typ"), key)
+
+
+def test_results_read_at_the_wrong_corner_fail(kit):
+    refused(CASES / "typ" / "sg13g2_dlhq_1.json", kit.corner("slow"), "corner 'typ' is not 'slow'")
+
+
+def floor_limit(kit, slew):
+    return stimulus.floor_ps(slew, kit.corner("typ")) * (1 - PRINTED_SHARE) - ROUNDING_PS
+
+
+def reference_limit(kit, slew, nominal):
+    reference = stimulus.floor_ps(slew, kit.corner("typ")) + search.REFERENCE_FACTOR * nominal
+    return reference * (1 + PRINTED_SHARE) + search.REFERENCE_FACTOR * NOMINAL_ROUNDING_PS + ROUNDING_PS
+
+
+@pytest.mark.parametrize("step, passes", [(-0.0002, False), (0.0002, True)])
+def test_width_just_below_the_floor_fails(tmp_path, kit, step, passes):
+    width = round(floor_limit(kit, 41.2) + step, 4)
+    path = damaged(tmp_path, lambda results, arc: set_all_widths(arc, 1, width))
+    if passes:
+        assert read_results(path, kit.corner("typ"))["pulse_width"][0]["widths_ps"][1] == width
+    else:
+        refused(path, kit.corner("typ"), f"widths_ps[1] {width} ps lies below the full-swing width 68.6667 ps")
+
+
+@pytest.mark.parametrize("step, passes", [(0.0002, False), (-0.0002, True)])
+def test_width_just_above_the_reference_trial_fails(tmp_path, kit, step, passes):
+    nominal = results_of("typ", "sg13g2_dlhq_1")["nominal_delay_ps"]
+    width = round(reference_limit(kit, 18.6, nominal) + step, 4)
+
+    def change(results, arc):
+        set_width(arc, 0, width)
+        arc["criteria"][0] = arc["cases"][arc["binding_case"][0]]["criteria"][0]
+
+    path = damaged(tmp_path, change)
+    if passes:
+        assert read_results(path, kit.corner("typ"))["pulse_width"][0]["widths_ps"][0] == width
+    else:
+        refused(path, kit.corner("typ"), f"widths_ps[0] {width} ps lies above")
+
+
+@pytest.mark.parametrize("widths, binding", [((57.4, 60.1), "Q_rise"), ((60.1, 57.4), "Q_fall")])
+def test_binding_case_that_is_not_the_widest_fails_in_either_order(tmp_path, kit, widths, binding):
+    def change(results, arc):
+        arc["cases"]["Q_rise"]["widths_ps"][0], arc["cases"]["Q_fall"]["widths_ps"][0] = widths
+        arc["binding_case"][0] = binding
+
+    refused(damaged(tmp_path, change), kit.corner("typ"), "pulse_width[0].binding_case[0]")
+
+
+@pytest.mark.parametrize("widths, binding", [((57.4, 60.1), "Q_fall"), ((60.1, 57.4), "Q_rise")])
+def test_widest_case_binds_in_either_order(tmp_path, kit, widths, binding):
+    def change(results, arc):
+        arc["cases"]["Q_rise"]["widths_ps"][0], arc["cases"]["Q_fall"]["widths_ps"][0] = widths
+        arc["binding_case"][0] = binding
+
+    results = read_results(damaged(tmp_path, change), kit.corner("typ"))
+    assert results["pulse_width"][0]["binding_case"][0] == binding
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_results_read(kit, corner):
+    paths = paths_of(corner, COMMITTED)
+    assert paths
+    for path in paths:
+        assert read_results(path, kit.corner(corner))["cell"] == path.stem
+
+
+def test_file_named_after_another_cell_fails(tmp_path, kit):
+    path = tmp_path / "sg13g2_dfrbp_2.json"
+    path.write_text((CASES / "typ" / "sg13g2_dlhq_1.json").read_text())
+
+    with pytest.raises(LibertyWriterError, match="sg13g2_dfrbp_2.json holds results of sg13g2_dlhq_1"):
+        write_library("typ", [path], tmp_path, kit)
+
+
+def test_two_files_for_one_cell_fail(tmp_path, kit):
+    copy = tmp_path / "copy" / "sg13g2_dlhq_1.json"
+    copy.parent.mkdir()
+    copy.write_text((CASES / "typ" / "sg13g2_dlhq_1.json").read_text())
+
+    with pytest.raises(LibertyWriterError, match="both hold results of sg13g2_dlhq_1"):
+        write_library("typ", paths_of("typ") + [copy], tmp_path, kit)
+
+
+def test_folder_instead_of_files_fails(tmp_path, kit):
+    with pytest.raises(LibertyWriterError, match="takes a list of results files"):
+        write_library("typ", CASES, tmp_path, kit)
+
+
+def test_no_results_files_fail(tmp_path, kit):
+    with pytest.raises(LibertyWriterError, match="no results files for corner typ"):
+        write_library("typ", [], tmp_path, kit)
+
+
+def test_cases_other_than_the_plan_fail(tmp_path, kit):
+    def change(results, arc):
+        arc["cases"]["Q_other"] = arc["cases"].pop("Q_rise")
+        arc["binding_case"] = ["Q_other" if name == "Q_rise" else name for name in arc["binding_case"]]
+
+    path = damaged(tmp_path, change)
+    with pytest.raises(LibertyWriterError, match="arc GATE_high holds cases"):
+        write_library("typ", [path], tmp_path, kit)

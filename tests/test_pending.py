@@ -1,3 +1,7 @@
+import fnmatch
+import itertools
+from pathlib import Path
+
 import pytest
 
 from degrade_correlator import pending
@@ -42,3 +46,74 @@ def test_missed_arc_must_be_listed():
     rows = [("arcs:sg13g2_dfrbp_2/typ/*", "left out")]
     missed = {("typ", "sg13g2_dfrbp_2", "CLK_low"): {}, ("slow", "sg13g2_dfrbp_2", "CLK_low"): {}}
     assert pending.unlisted_misses(rows, missed) == ["arcs:sg13g2_dfrbp_2/slow/CLK_low"]
+
+
+COMMITTED = Path(__file__).parent.parent / "signoff" / "pending"
+
+
+@pytest.mark.parametrize("first, second, meet", [
+    ("abc", "abc", True),
+    ("abc", "abd", False),
+    ("a*c", "ab*", True),
+    ("a*c", "*b", False),
+    ("*a", "b*", True),
+    ("a*b", "b*a", False),
+    ("*:*", "degrade:goals:kit_median", True),
+    ("degrade:*", "*:goals:*", True),
+    ("arcs:*", "proof*", False),
+    ("degrade:liberty:*/present", "degrade:goals:*", False),
+    ("*", "", True),
+    ("a", "", False),
+])
+def test_overlap_is_the_same_in_either_order(first, second, meet):
+    assert pending.overlap(first, second) is meet
+    assert pending.overlap(second, first) is meet
+
+
+def _names(length):
+    names = [""]
+    for size in range(1, length + 1):
+        names += ["".join(letters) for letters in itertools.product("ab", repeat=size)]
+    return names
+
+
+def test_overlap_agrees_with_a_search_over_names():
+    patterns = _names(3) + ["".join(p) for size in range(1, 4) for p in itertools.product("ab*", repeat=size)
+                            if "*" in p]
+    names = _names(6)
+    for first in patterns:
+        for second in patterns:
+            common = any(fnmatch.fnmatchcase(n, first) and fnmatch.fnmatchcase(n, second) for n in names)
+            assert pending.overlap(first, second) is common, (first, second)
+
+
+@pytest.mark.parametrize("key", ["*:*", "*", "degrade:*", "*:goals:*", "degrade:go*", "pro*:sg13g2_dlhq_1",
+                                 "*/present", "DEGRADE:Goals:*", "degrade:arcs:sg13g2_dlhq_1/typ/GATE_high"])
+def test_wildcard_key_that_could_cover_an_accuracy_gate_is_an_accuracy_row(key):
+    assert pending.accuracy_rows([(key, "a reason")]) == [(key, "a reason")]
+
+
+@pytest.mark.parametrize("key", ["arcs:*", "misses:*", "degrade:liberty:sg13g2_slgcp_1/*/present",
+                                 "degrade:liberty:*"])
+def test_wildcard_key_clear_of_the_accuracy_gates_is_not_an_accuracy_row(key):
+    assert pending.accuracy_rows([(key, "a reason")]) == []
+
+
+@pytest.mark.parametrize("key", ["arcs:sg13g2_dfrbp_2/typ/CLK_?ow", "arcs:sg13g2_dfrbp_2/[st]*/CLK_low",
+                                 "misses:r1]"])
+def test_key_with_another_wildcard_is_an_error(tmp_path, key):
+    with pytest.raises(PendingError, match=r"pending:2: key .* holds the wildcard"):
+        pending.read(_write(tmp_path, f"misses:x  a case\n{key}  a reason\n"))
+
+
+def test_key_that_appears_twice_is_an_error(tmp_path):
+    text = "arcs:sg13g2_dlhq_1/typ/GATE_high  left out\nmisses:x  a case\n\narcs:sg13g2_dlhq_1/typ/GATE_high  again\n"
+    with pytest.raises(PendingError, match="pending:4: key arcs:sg13g2_dlhq_1/typ/GATE_high appears twice, "
+                                           "on lines 1 and 4"):
+        pending.read(_write(tmp_path, text))
+
+
+def test_committed_list_reads_and_holds_no_accuracy_row():
+    rows = pending.read(COMMITTED)
+    assert rows
+    assert pending.accuracy_rows(rows) == []

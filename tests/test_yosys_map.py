@@ -27,7 +27,7 @@ def test_shift_latch_maps_to_written_cells(tmp_path, kit, corner):
     yosys = shutil.which("yosys")
     if yosys is None:
         pytest.fail("yosys is not on PATH")
-    library = write_library(corner, RESULTS, tmp_path, kit)
+    library = write_library(corner, sorted((RESULTS / corner).glob("*.json")), tmp_path, kit)
     netlist = tmp_path / "shift_latch.json"
     script = "; ".join([
         f"read_verilog {DESIGN}",

@@ -1,0 +1,171 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "command_line"
+CELL = "sg13g2_dlhq_1"
+PROGRAM = "python -m degrade_correlator"
+PENDING = ROOT / "signoff" / "pending"
+
+
+def path_without_ngspice():
+    folders = os.environ.get("PATH", "").split(os.pathsep)
+    return os.pathsep.join(f for f in folders if f and not (Path(f) / "ngspice").exists())
+
+
+def run(tmp_path, *arguments, ngspice="fake", **environment):
+    """Runs the tool in tmp_path; the fake ngspice comes first on PATH so that nothing simulates."""
+    path = path_without_ngspice()
+    if ngspice == "fake":
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        shutil.copy(CASES / "ngspice", folder / "ngspice")
+        (folder / "ngspice").chmod(0o755)
+        path = os.pathsep.join([str(folder), os.environ.get("PATH", "")])
+    env = dict(os.environ, PDK_ROOT="/opt/pdk", PYTHONPATH=str(ROOT), PATH=path)
+    env.update(environment)
+    return subprocess.run([sys.executable, "-m", "degrade_correlator", *map(str, arguments)],
+                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+
+
+def refusal(result, command):
+    """The one line of a refusal."""
+    lines = result.stderr.splitlines()
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(f"{PROGRAM} {command}: "), lines[0]
+    return lines[0]
+
+
+def output(tmp_path):
+    """Every file under tmp_path/out with its text, and anything beside it named after it."""
+    found = {p.name: None for p in tmp_path.iterdir() if p.name.startswith(".out")}
+    out = tmp_path / "out"
+    if out.exists():
+        found.update({str(p.relative_to(out)): p.read_text() for p in sorted(out.rglob("*")) if p.is_file()})
+    return found
+
+
+@pytest.fixture
+def results(tmp_path):
+    shutil.copytree(ROOT / "results", tmp_path / "results")
+    return tmp_path / "results"
+
+
+@pytest.fixture
+def sample(tmp_path):
+    """A sample folder holding one cell at typ only."""
+    folder = tmp_path / "sample"
+    (folder / "typ").mkdir(parents=True)
+    shutil.copy(ROOT / "results" / "typ" / f"{CELL}.json", folder / "typ" / f"{CELL}.json")
+    return folder
+
+
+def test_missing_results_folder_is_refused(tmp_path, results):
+    result = run(tmp_path, "write-lib", "--results", tmp_path / "missing", results, "--out", tmp_path / "out")
+    assert f"results folder {tmp_path / 'missing'} is missing" in refusal(result, "write-lib")
+    assert output(tmp_path) == {}
+
+
+@pytest.mark.parametrize("entry, corners, missing", [
+    ("sample:sg13g2_dlhq_1", ["typ", "fast"], "fast/sg13g2_dlhq_1.json"),
+    ("sample:sg13g2_dfrbp_2", ["typ"], "typ/sg13g2_dfrbp_2.json"),
+    ("sample:sg13g2_dlhq_1,sg13g2_dfrbp_2", ["typ"], "typ/sg13g2_dfrbp_2.json"),
+    ("sample", ["typ", "fast"], "fast/sg13g2_dlhq_1.json"),
+    ("sample", ["fast"], "no results at fast"),
+])
+def test_folder_lacking_a_cell_or_corner_is_refused(tmp_path, results, sample, entry, corners, missing):
+    result = run(tmp_path, "write-lib", "--results", entry, results, "--out", tmp_path / "out", "--corners", *corners)
+    assert missing in refusal(result, "write-lib")
+    assert output(tmp_path) == {}
+
+
+def test_first_folder_holding_a_cell_gives_it(tmp_path, results, sample):
+    path = sample / "typ" / f"{CELL}.json"
+    entry = json.loads(path.read_text())
+    pin = sorted(entry["capacitance_ff"])[0]
+    entry["capacitance_ff"][pin]["rise"] = 9.87654
+    path.write_text(json.dumps(entry))
+    result = run(tmp_path, "write-lib", "--results", f"sample:{CELL}", results, "--out", tmp_path / "out",
+                 "--pending", PENDING)
+    assert result.returncode == 0, result.stderr
+    assert "rise_capacitance : 0.009877;" in (tmp_path / "out" / "sg13g2_dc_typ.lib").read_text()
+    assert sorted(output(tmp_path)) == ["sg13g2_dc_typ.lib"]
+
+
+def test_garbled_fast_results_write_no_library(tmp_path, results):
+    garbled = results / "fast" / f"{CELL}.json"
+    garbled.write_text("{\"cell\": ")
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "sg13g2_dc_typ.lib").write_text("old\n")
+    result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ", "slow", "fast",
+                 "--pending", PENDING)
+    assert "results/fast/sg13g2_dlhq_1.json" in refusal(result, "write-lib")
+    assert output(tmp_path) == {"sg13g2_dc_typ.lib": "old\n"}
+
+
+@pytest.mark.parametrize("arguments", [
+    ("characterise", "--jobs", "-1"),
+    ("characterise", "--jobs", "0"),
+    ("characterise", "--jobs", "x"),
+    ("prove", "--points", "-1"),
+])
+def test_bad_count_is_refused(tmp_path, arguments):
+    result = run(tmp_path, *arguments, "--results", tmp_path / "out", "--cells", CELL)
+    assert result.returncode == 2
+    assert "is not a" in refusal(result, arguments[0])
+    assert output(tmp_path) == {}
+
+
+def test_relative_pdk_root_is_refused(tmp_path, results):
+    result = run(tmp_path, "write-lib", "--results", results, "--out", tmp_path / "out", PDK_ROOT="pdk")
+    assert "PDK_ROOT is not an absolute path: pdk" in refusal(result, "write-lib")
+    assert output(tmp_path) == {}
+
+
+def test_characterise_without_ngspice_is_refused(tmp_path):
+    result = run(tmp_path, "characterise", "--cells", CELL, "--results", tmp_path / "out", "--build", tmp_path / "build",
+                 "--jobs", "1", ngspice=None)
+    assert "ngspice is not on PATH" in refusal(result, "characterise")
+    assert output(tmp_path) == {}
+
+
+def test_failed_ngspice_run_in_a_worker_is_refused(tmp_path):
+    result = run(tmp_path, "characterise", "--cells", CELL, "--results", tmp_path / "out", "--build", tmp_path / "build",
+                 "--jobs", "1")
+    line = refusal(result, "characterise")
+    assert CELL in line and "ngspice" in line
+    assert output(tmp_path) == {}
+
+
+def test_failed_proof_keeps_the_old_report(tmp_path, results):
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "proof.csv").write_text("old\n")
+    result = run(tmp_path, "prove", "--cells", CELL, "--results", results, "--report", tmp_path / "out" / "proof.csv",
+                 "--build", tmp_path / "build", "--jobs", "1", "--points", "1")
+    assert "ngspice" in refusal(result, "prove")
+    assert output(tmp_path) == {"proof.csv": "old\n"}
+
+
+def test_pending_refusal_names_the_list(tmp_path):
+    listing = tmp_path / "pending"
+    listing.write_text("arcs:proof/typ waived\n")
+    result = run(tmp_path, "pending", "--pending", listing)
+    assert f"{listing}: accuracy gates may not stand on the pending list: arcs:proof/typ" in refusal(result, "pending")
+
+
+@pytest.mark.parametrize("before", [True, False])
+def test_debug_shows_the_traceback(tmp_path, before):
+    arguments = ["write-lib", "--results", tmp_path / "missing", "--out", tmp_path / "out"]
+    arguments = ["--debug", *arguments] if before else [*arguments, "--debug"]
+    result = run(tmp_path, *arguments)
+    assert result.returncode == 1
+    assert "Traceback" in result.stderr and "is missing" in result.stderr.splitlines()[-1]
+    assert output(tmp_path) == {}
