@@ -8,6 +8,7 @@ against a direct search, adding the point where the table misses half the proof'
 import json
 import os
 import shutil
+import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -15,6 +16,7 @@ from pathlib import Path
 from . import capacitance, cells, limits, ngspice, search, stimulus, tables
 from .cache import Cache
 from .kit import Kit
+from .session import Session
 
 ROUND_LIMIT = 6
 TARGET_SHARE = 0.5
@@ -173,18 +175,39 @@ def widest(outcomes, cases):
     return best
 
 
-def run_round(cell, corner, kit, folder, netlist, ports, requests, cache, load):
-    """One ngspice session for a list of (table, case, slew, prediction or follows)."""
+class Progress:
+    """Prints searches done of all as a round's results come in, at every tenth or so."""
+
+    def __init__(self, cell, corner, round_number, total):
+        self.label = f"{cell} {corner} round {round_number}"
+        self.total = total
+        self.done = 0
+        self.shown = 0
+
+    def line(self, text):
+        if not text.startswith("result search="):
+            return
+        self.done += 1
+        step = max(1, self.total // 10)
+        if self.done == self.total or self.done - self.shown >= step:
+            self.shown = self.done
+            print(f"{self.label}: {self.done} of {self.total} searches", flush=True)
+
+
+def run_round(session, cell, corner, round_number, requests):
+    """One round of (table, case, slew, prediction, follows) requests in the open session."""
     searches = []
     for number, (table, case, slew, prediction, follows) in enumerate(requests):
         line = stimulus.timeline(cell, table.arc, case, slew, corner)
         searches.append(search.Search(number, table.arc, case, slew, line, prediction, follows))
-    text = search.session_deck(cell, corner, kit, netlist, ports, searches, load)
+    commands = search.round_commands(cell, corner, searches)
+    progress = Progress(cell.name, corner.name, round_number, len(searches))
+    simulated = session.simulated
     started = time.monotonic()
-    output = cache.run(text, folder, kit, "session", cell_text=kit.subcircuit(cell.name)[1])
+    output = session.run(commands, on_line=progress.line)
     seconds = time.monotonic() - started
     nominal, outcomes = search.parse(output, searches, corner)
-    return nominal, outcomes, seconds
+    return nominal, outcomes, seconds, session.simulated > simulated
 
 
 def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound=None):
@@ -216,35 +239,39 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
 
     nominal = None
     table_probes = {}
-    for round_number in range(1, ROUND_LIMIT + 1):
-        folder = ngspice.prepare(run_folder / f"round{round_number}", kit)
-        (folder / f"{cell_name}.spice").write_text(subcircuit)
-        delay, outcomes, seconds = run_round(cell, corner, kit, folder, f"{cell_name}.spice", ports,
-                                             requests, cache, load)
-        nominal = nominal or delay
-        timing.append({"session": f"round{round_number}", "seconds": round(seconds, 2),
-                       "searches": len(outcomes), "transients": sum(len(o.trials) for o in outcomes)})
-        found = {}
-        for (table, case, slew, _, _), outcome in zip(requests, outcomes):
-            found.setdefault((id(table), slew), {})[case.name] = outcome
-        for table in tables_by_arc:
-            for slew in sorted({s for (t, s) in found if t == id(table)}):
-                outcome_set = found[(id(table), slew)]
-                if round_number == 1:
-                    table.points[slew] = outcome_set
-                else:
-                    kind = next(k for s, k in table_probes[id(table)] if s == slew)
-                    table.settle(slew, kind, outcome_set)
+    text = search.session_deck(cell, corner, kit, f"{cell_name}.spice", ports, load)
+    folder = ngspice.prepare(run_folder / "session", kit)
+    (folder / f"{cell_name}.spice").write_text(subcircuit)
+    with Session(text, folder, kit, cache=cache, cell_text=subcircuit) as session:
+        for round_number in range(1, ROUND_LIMIT + 1):
+            delay, outcomes, seconds, simulated = run_round(session, cell, corner, round_number, requests)
+            nominal = nominal or delay
+            timing.append({"session": f"round{round_number}", "seconds": round(seconds, 2),
+                           "searches": len(outcomes), "transients": sum(len(o.trials) for o in outcomes),
+                           "simulated": simulated})
+            found = {}
+            for (table, case, slew, _, _), outcome in zip(requests, outcomes):
+                found.setdefault((id(table), slew), {})[case.name] = outcome
+            for table in tables_by_arc:
+                for slew in sorted({s for (t, s) in found if t == id(table)}):
+                    outcome_set = found[(id(table), slew)]
+                    if round_number == 1:
+                        table.points[slew] = outcome_set
+                    else:
+                        kind = next(k for s, k in table_probes[id(table)] if s == slew)
+                        table.settle(slew, kind, outcome_set)
 
-        table_probes = {id(t): t.probes() for t in tables_by_arc}
-        requests = [(table, case, slew, table.prediction(case.name, slew), ())
-                    for table in tables_by_arc
-                    for slew, _ in table_probes[id(table)]
-                    for case in table.arc.cases]
-        if not requests:
-            break
+            table_probes = {id(t): t.probes() for t in tables_by_arc}
+            requests = [(table, case, slew, table.prediction(case.name, slew), ())
+                        for table in tables_by_arc
+                        for slew, _ in table_probes[id(table)]
+                        for case in table.arc.cases]
+            if not requests:
+                break
+    peak = None if session.peak_kib is None else round(session.peak_kib / 1024, 1)
+    timing.append({"session": "ngspice", "processes": int(session.process is not None),
+                   "rounds": session.rounds, "peak_rss_mb": peak})
 
-    all_outcomes = [o for t in tables_by_arc for point in t.points.values() for o in point.values()]
     results = {
         "note": "written by python -m degrade_correlator characterise; rewrite it by running that again",
         "cell": cell_name,
@@ -260,7 +287,7 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
         "pulse_width": [t.result() for t in tables_by_arc],
         "searches": sum(t["searches"] for t in timing if "searches" in t),
         "transients": sum(t["transients"] for t in timing if "transients" in t),
-        "sessions": len([t for t in timing if t["session"].startswith("round")]),
+        "rounds": len([t for t in timing if t["session"].startswith("round")]),
     }
     out = Path(results_dir) / corner_name / f"{cell_name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -277,7 +304,26 @@ def _job(arguments):
 
 
 def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None):
+    """Characterises every cell at every corner, and moves the results in only when all succeeded."""
     jobs = jobs or os.cpu_count()
-    work = [(c, k, str(results_dir), str(build_dir)) for k in corner_names for c in cell_names]
-    with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
-        return list(pool.map(_job, work))
+    results_dir = Path(results_dir)
+    results_dir.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{results_dir.name}.", dir=results_dir.parent))
+    try:
+        work = [(c, k, str(staging), str(build_dir)) for k in corner_names for c in cell_names]
+        with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
+            futures = [pool.submit(_job, job) for job in work]
+            try:
+                done = [future.result() for future in futures]
+            except BaseException:
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
+
+        # all or none
+        for cell_name, corner_name, _ in done:
+            target = results_dir / corner_name / f"{cell_name}.json"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            os.replace(staging / corner_name / f"{cell_name}.json", target)
+        return done
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)

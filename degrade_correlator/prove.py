@@ -14,7 +14,8 @@ import numpy
 from . import cells, limits, ngspice, search, stimulus, tables
 from .cache import Cache
 from .characterise import load_ff, widest
-from .kit import Kit
+from .kit import CORNERS, Kit
+from .session import Session
 
 COLUMNS = ("cell", "corner", "arc", "slew_ps", "table_ps", "direct_ps", "error_ps", "error_pct",
            "allowed_ps", "criterion", "binding_case", "passed")
@@ -79,9 +80,10 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
         line = stimulus.timeline(cell, arc, case, slew, corner)
         searches.append(search.Search(number, arc, case, slew, line,
                                       table_prediction(arc_result, case.name, slew, corner)))
-    folder = ngspice.prepare(Path(build_dir) / "proof" / corner.name / cell.name, kit)
-    text = search.session_deck(cell, corner, kit, kit.netlist, ports, searches, load_ff(corner))
-    output = Cache(Path(build_dir) / "cache").run(text, folder, kit, "proof")
+    folder = Path(build_dir) / "proof" / corner.name / cell.name
+    text = search.session_deck(cell, corner, kit, kit.netlist, ports, load_ff(corner))
+    with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name="proof") as session:
+        output = session.run(search.round_commands(cell, corner, searches))
     _, outcomes = search.parse(output, searches, corner)
 
     points = {}
@@ -131,6 +133,10 @@ def write_report(rows, path, command):
 
 
 def read_report(path):
+    """Reads a proof report and refuses a row whose figures or verdict no proof run could have written."""
+    # the report rounds every figure to four decimals, so a figure may be off by half a unit
+    # per rounding; inside that band a verdict at the allowance may go either way
+    half_unit = 0.00005 + 1e-9
     path = Path(path)
     if not path.is_file():
         raise ProofError(f"proof report {path} is missing")
@@ -140,16 +146,49 @@ def read_report(path):
     reader = csv.DictReader(lines[1:])
     if tuple(reader.fieldnames or ()) != COLUMNS:
         raise ProofError(f"{path}: columns {reader.fieldnames} are not {list(COLUMNS)}")
-    rows = list(reader)
-    for number, row in enumerate(rows, start=3):
+    bound = limits.arc_bound()
+
+    rows = []
+    for row in reader:
+        where = f"{path}:{reader.line_num + 1}"
         if None in row or any(v is None or v == "" for v in row.values()) or row["passed"] not in ("True", "False"):
-            raise ProofError(f"{path}:{number}: garbled row")
-        try:
-            for key in ("slew_ps", "table_ps", "direct_ps", "error_ps", "allowed_ps"):
-                float(row[key])
-        except ValueError:
-            raise ProofError(f"{path}:{number}: a figure is not a number") from None
-        row["passed"] = row["passed"] == "True"
+            raise ProofError(f"{where}: garbled row")
+        figures = {}
+        for key in ("slew_ps", "table_ps", "direct_ps", "error_ps", "error_pct", "allowed_ps"):
+            try:
+                figures[key] = float(row[key])
+            except ValueError:
+                raise ProofError(f"{where}: {key} {row[key]!r} is not a number") from None
+            if not numpy.isfinite(figures[key]):
+                raise ProofError(f"{where}: {key} {row[key]} is not a finite number")
+
+        plan = cells.CELLS.get(row["cell"])
+        if plan is None:
+            raise ProofError(f"{where}: cell {row['cell']} has no characterisation plan")
+        if row["corner"] not in CORNERS:
+            raise ProofError(f"{where}: corner {row['corner']} is not one of {', '.join(CORNERS)}")
+        if row["arc"] not in [arc.name for arc in plan.arcs]:
+            raise ProofError(f"{where}: {row['cell']} has no pulse-width arc {row['arc']}")
+
+        allowed = figures["allowed_ps"]
+        if allowed <= 0:
+            raise ProofError(f"{where}: allowed_ps {row['allowed_ps']} is not positive")
+        specified = limits.allowed_ps(figures["direct_ps"], bound)
+        if abs(allowed - specified) > 2 * half_unit:
+            raise ProofError(f"{where}: allowed_ps {row['allowed_ps']} is not the specification's "
+                             f"{specified:.4f} ps for direct_ps {row['direct_ps']}")
+        error = figures["error_ps"]
+        difference = figures["table_ps"] - figures["direct_ps"]
+        if abs(error - difference) > 3 * half_unit:
+            raise ProofError(f"{where}: error_ps {row['error_ps']} is not table_ps - direct_ps, {difference:.4f} ps")
+
+        passed = row["passed"] == "True"
+        if abs(abs(error) - allowed) > 2 * half_unit and passed != (abs(error) <= allowed):
+            verdict = "within" if abs(error) <= allowed else "outside"
+            raise ProofError(f"{where}: passed is {row['passed']} but error_ps {row['error_ps']} lies {verdict} "
+                             f"allowed_ps {row['allowed_ps']}")
+        row["passed"] = passed
+        rows.append(row)
     return rows
 
 

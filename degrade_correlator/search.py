@@ -1,6 +1,6 @@
-"""Pulse-width searches of one cell at one corner, run as one ngspice session.
+"""Pulse-width searches of one cell at one corner, run as rounds of one ngspice session.
 
-The session's control block holds one bisection per search. Every trial prints what it
+Each round's control commands hold one bisection per search. Every trial prints what it
 measured, and we judge each trial again here from those figures, so a search is only
 accepted when our own judge and the deck agree on every trial.
 """
@@ -79,8 +79,9 @@ def _switching(case):
 
 
 def _alter(values):
-    return "\n".join(f"alterparam {name} = {value:.6f}" if isinstance(value, float)
-                     else f"alterparam {name} = {value}" for name, value in values.items())
+    # ngspice keeps netlist parameters in lower case, and a command sent on stdin is not folded
+    return "\n".join(f"alterparam {name.lower()} = {value:.6f}" if isinstance(value, float)
+                     else f"alterparam {name.lower()} = {value}" for name, value in values.items())
 
 
 def _prediction(search):
@@ -198,14 +199,41 @@ def widths_block(search, corner, counts, widths_ps):
     )
 
 
-def session_deck(cell, corner, kit, netlist, ports, searches, load_ff, widths=None):
+def slot_counts(cell, corner):
+    """Edge slots per pin over every case of the cell, so one circuit serves all its rounds."""
+    slew = corner.kit_slews_ps[0]
+    return stimulus.slot_count([stimulus.timeline(cell, arc, case, slew, corner)
+                                for arc in cell.arcs for case in arc.cases])
+
+
+def _parameters(values):
+    return " ".join(f"{k}={v:.6f}" if isinstance(v, float) else f"{k}={v}" for k, v in values.items())
+
+
+def session_deck(cell, corner, kit, netlist, ports, load_ff):
+    """The circuit of one cell at one corner, loaded once for every round of its session."""
+    counts = slot_counts(cell, corner)
+    arc = cell.arcs[0]
+    first = stimulus.timeline(cell, arc, arc.cases[0], corner.kit_slews_ps[0], corner)
+    return deck.fill(
+        deck.template("session.sp"),
+        title=f"pulse-width searches of {cell.name} at {corner.name}",
+        header=deck.header(kit, corner, netlist),
+        nominal_width=deck.seconds(NOMINAL_WIDTH_PS),
+        parameters=".param " + _parameters(stimulus.slot_values(first, counts)),
+        sources="\n".join(stimulus.source_lines(counts)),
+        ports=" ".join(ports),
+        cell=cell.name,
+        loads="\n".join(f"cload_{_name(pin)} {pin} 0 {load_ff:g}f" for pin in cell.outputs),
+    )
+
+
+def round_commands(cell, corner, searches, widths=None):
+    """Control commands of one round: the nominal delay, then every search, or fixed widths."""
     if not searches:
         raise SearchError(f"{cell.name} {corner.name}: no search to run")
-    counts = stimulus.slot_count([s.line for s in searches])
+    counts = slot_counts(cell, corner)
     first = searches[0]
-    first_values = stimulus.slot_values(first.line, counts)
-    parameters = ".param " + " ".join(f"{k}={v:.6f}" if isinstance(v, float) else f"{k}={v}"
-                                      for k, v in first_values.items())
     vmid = corner.delay_fraction * corner.vdd
     output = _switching(first.case)[0]
     launch = first.line.launch_ps(NOMINAL_WIDTH_PS)
@@ -217,16 +245,9 @@ def session_deck(cell, corner, kit, netlist, ports, searches, load_ff, widths=No
     blocks = [widths_block(s, corner, counts, widths[s.number]) if widths else search_block(s, corner, counts)
               for s in searches]
     return deck.fill(
-        deck.template("session.sp"),
-        title=f"pulse-width searches of {cell.name} at {corner.name}, {len(searches)} searches",
-        header=deck.header(kit, corner, netlist),
-        nominal_width=deck.seconds(NOMINAL_WIDTH_PS),
-        parameters=parameters,
-        sources="\n".join(stimulus.source_lines(counts)),
-        ports=" ".join(ports),
-        cell=cell.name,
-        loads="\n".join(f"cload_{_name(pin)} {pin} 0 {load_ff:g}f" for pin in cell.outputs),
-        alter_nominal=_alter(first_values) + f"\nalterparam w = {deck.seconds(NOMINAL_WIDTH_PS)}",
+        deck.template("round.sp"),
+        title=f"{len(searches)} searches of {cell.name} at {corner.name}",
+        alter_nominal=_alter(stimulus.slot_values(first.line, counts)) + f"\nalterparam w = {deck.seconds(NOMINAL_WIDTH_PS)}",
         print_step=deck.seconds(PRINT_STEP_PS),
         nominal_stop=deck.seconds(window_end + 10),
         max_step=deck.seconds(deck.MAX_STEP_PS),

@@ -161,3 +161,11 @@ def test_full_swing_result_is_recorded_as_input_swing(corner):
     _, outcomes = search.parse(_session(*lines), [_search(corner)], corner)
     assert outcomes[0].criterion == "input_swing"
     assert outcomes[0].width_ps == pytest.approx(31.0)
+
+
+def test_failing_wide_reference_is_an_error(corner):
+    """R13: a reference trial that fails ends the search with an error, never a width."""
+    lines = [_trial(1, 0, 321.0, 0, end=1.2, peak=1.2, delay=-1), "broken search=0 n=1 reference=fails",
+             "result search=0 status=2 value=0 lo=0 res=0 trials=1 widened=0"]
+    with pytest.raises(SearchError, match="reference=fails"):
+        search.parse(_session(*lines), [_search(corner)], corner)

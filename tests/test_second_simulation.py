@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 
 from degrade_correlator import cells, deck, ngspice, search, stimulus
 from degrade_correlator.kit import Kit
+from degrade_correlator.session import Session
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -21,6 +22,15 @@ SHARE = 0.8
 def kit():
     ngspice.version()
     return Kit()
+
+
+def _bench(kit, folder, cell, corner, probe, widths_ps):
+    """Trials of one case at fixed widths in the characteriser's own session, after its reference trial."""
+    ports, _ = kit.subcircuit(cell.name)
+    text = search.session_deck(cell, corner, kit, kit.netlist, ports, 1.0)
+    with Session(text, folder, kit) as session:
+        output = session.run(search.round_commands(cell, corner, [probe], widths={0: widths_ps}))
+    return search.read_session(output, [probe], corner)[1][0]
 
 
 def _written_ps(corner, cell, pin, table):
@@ -88,11 +98,7 @@ def test_bench_agrees_with_the_signoff_pulse_case(kit, tmp_path):
     assert case.levels_before_pulse() == {"D": 0, "GATE": 0} and case.before == {"Q": 1}
     line = stimulus.timeline(cell, arc, case, 18.6, corner)
     probe = search.Search(0, arc, case, 18.6, line)
-    ports, _ = kit.subcircuit(cell.name)
-    text = search.session_deck(cell, corner, kit, kit.netlist, ports, [probe], 1.0,
-                               widths={0: [47.29, 55.29]})
-    _, trials, _ = search.read_session(ngspice.run(text, tmp_path, kit, "bench"), [probe], corner)
-    reference, narrow, wide = trials[0]
+    reference, narrow, wide = _bench(kit, tmp_path, cell, corner, probe, [47.29, 55.29])
     assert reference.passed
     assert narrow.width_ps == pytest.approx(47.29) and narrow.criterion == "no_switch"
     assert wide.width_ps == pytest.approx(55.29) and wide.criterion in ("", "pushout")
@@ -105,10 +111,7 @@ def test_late_capture_fails_on_pushout_alone(kit, tmp_path):
     arc = cell.arc("GATE_high")
     case = next(c for c in arc.cases if c.name == "Q_fall")
     probe = search.Search(0, arc, case, 18.6, stimulus.timeline(cell, arc, case, 18.6, corner))
-    ports, _ = kit.subcircuit(cell.name)
-    text = search.session_deck(cell, corner, kit, kit.netlist, ports, [probe], 1.0, widths={0: [51.0]})
-    _, trials, _ = search.read_session(ngspice.run(text, tmp_path, kit, "late"), [probe], corner)
-    reference, late = trials[0]
+    reference, late = _bench(kit, tmp_path, cell, corner, probe, [51.0])
     delay, wide = late.figures["q_dq"] * 1e12, reference.figures["q_dq"] * 1e12
     print(f"Q falls {delay:.1f} ps after GATE opens at 51 ps, {wide:.1f} ps for a wide pulse")
     assert late.figures["q_ve"] < 0.1 * corner.vdd and late.figures["q_pk"] < 0.1 * corner.vdd

@@ -43,17 +43,19 @@ The pushout criterion answers case 4 of the second review. Without it a capture 
 
 ## Search
 
-Each round of searches of one cell at one corner runs in one ngspice process. The deck's `.control` block holds one bisection per search, sets the width with `alterparam` and `reset`, runs on one thread (`set num_threads=1`), and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the session when our verdict differs from the deck's.
+All searches of one cell at one corner run in one ngspice process, on one thread (`set num_threads=1`). The process loads the cell's circuit once and stays open in pipe mode (`ngspice -p`). Each round of searches is a block of control commands sent on its standard input, ending with an echo of a sentinel line, and the next round is sent once the output up to that sentinel has been read. A round holds one bisection per search, sets the width with `alterparam` and `reset`, and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the round when our verdict differs from the deck's. The circuit provides the input slots of every case of the cell, so the same circuit serves every round. Parameter names in `alterparam` are written in lower case, because ngspice folds the netlist's names but not a command read from its input.
 
 1. A reference trial at the full-swing width plus two nominal delays gives each output's reference delay. It must pass.
 2. A cold search brackets from the full-swing width to the reference width. A search that follows earlier points of its table takes a bracket of 5 % and 1 ps around their linear extrapolation, or around a prediction from the table, and widens it up to four times when both ends agree.
 3. Bisection stops when the bracket is below 0.25 ps or 0.25 % of the bracket it started from, whichever is larger, and the passing end is written.
 
-A trial that ngspice cannot finish, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error. No failed search is replaced by anything.
+A trial that ngspice cannot finish, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error, and so does a line of the round's output that reads as an ngspice error or a process that ends before the sentinel. No failed search is replaced by anything. A judged output that the cell never drives is an error too, never an `input_swing` pass (R13 in `doc/design_review.rst`).
+
+Each round prints its progress as its searches finish, as the cell, the corner, the round and the searches done of all.
 
 ## Slew index
 
-Each pulse-width table has its own slew index. It starts on the kit's four slews. Later rounds, each one ngspice session, add points until the table holds half the proof's bound between every pair of neighbours.
+Each pulse-width table has its own slew index. It starts on the kit's four slews. Later rounds of the same session add points until the table holds half the proof's bound between every pair of neighbours.
 
 1. The knee, where the full-swing width overtakes the cell's own width, lies in the interval whose lower end is the cell's own width and whose upper end is the full-swing width. We continue the cell's own width in a straight line from its last two points and probe where that line meets slew / 0.6. The probe is added to the index until the table's line across the knee interval misses that meeting point by less than half the bound.
 2. Every other interval is probed at its middle. A midpoint that the table misses by more than half the bound is added, and one that it holds settles the interval.
@@ -66,7 +68,9 @@ Each input is toggled once so that the cell's own inputs set its state, then ram
 
 ## Cache
 
-Sessions are cached in `build/cache/` under the SHA-256 of the deck, the cell's own subcircuit, the path and bytes of every file ngspice opens (the `.lib` section followed through its includes, the copied `.spiceinit` and its OSDI files) and the ngspice version. The path of a file in the run folder is part of the key, so the same deck in another checkout is simulated again.
+Each round is cached in `build/cache/` under the SHA-256 of the deck it runs in, the round's commands, the cell's own subcircuit, the path and bytes of every file ngspice opens (the `.lib` section followed through its includes, the copied `.spiceinit` and its OSDI files) and the ngspice version. A session whose rounds are all in the cache starts no process, and a round after a cached one starts the process then. The path of a file in the run folder is part of the key, so the same deck in another checkout is simulated again.
+
+Each entry begins with a line holding the SHA-256 and the length of the output stored after it. An entry that is cut short, edited in place or has no such line is named on the terminal, discarded and simulated again.
 
 ## Liberty
 
