@@ -48,7 +48,8 @@ class Session:
     def _start(self):
         self.process = subprocess.Popen(
             ["ngspice", "-p", self.deck.name], cwd=self.folder, env=self.kit.environment(),
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+            encoding="utf-8", errors="replace")
 
     def run(self, commands, on_line=None):
         """ngspice's output for one round of commands, from the cache where the round is stored."""

@@ -1,88 +1,274 @@
 Design review findings
 ======================
 
-The review of the architecture found ten faults before it was built, and a second review of the plan added four cases. This
-table names each finding with the test or run that covers it in this repository, or the step of
-the build order that will.
+The architecture had a first review of ten findings before it was built, a second review of the
+plan that raised four cases, and a review of the changed plan with four more findings (R11 to R14).
+The first release was then read and run against the specification, which gave the repairs at the
+end of this page. Each row names the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. A finding whose part is not built yet names the step of the
+build order and the row of ``signoff/pending`` that holds it.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 64
+   :widths: 5 22 15 28 30
 
    * - Finding
-     - Subject
+     - Failing case
+     - Severity
+     - Fix
      - Test or run
    * - R1
-     - pulse width between 50 % crossings, not the flat top
+     - A planning probe set the flat top of the pulse and passed the falling write of
+       sg13g2_dlhq_1 at typ and 18.6 ps at 20 ps, where the sign-off failed the cell at 47.29 ps.
+     - Would have shipped widths one full ramp too small.
+     - The width is the time between the 50 % crossings, and the stimulus builder measures every
+       pulse it writes and refuses one that is off.
      - ``tests/test_stimulus.py`` (``test_built_pulse_measures_the_width_between_crossings``,
-       ``test_width_is_not_the_flat_top``, ``test_pulse_whose_edges_differ_is_refused`` and
-       ``test_ngspice_plays_the_pulse_that_was_asked``), and in ``tests/test_second_simulation.py``
-       ``test_bench_agrees_with_the_signoff_pulse_case`` (47.29 ps fails, 55.29 ps captures) and
-       ``test_plain_latch_deck_fails_at_50_and_works_at_52_ps``. The sign-off run on a trial table is
-       described in ``doc/method.md``.
+       ``test_width_is_not_the_flat_top``, ``test_pulse_whose_edges_differ_is_refused``,
+       ``test_ngspice_plays_the_pulse_that_was_asked``), and in
+       ``tests/test_second_simulation.py`` ``test_bench_agrees_with_the_signoff_pulse_case``
+       (47.29 ps fails, 55.29 ps captures) and
+       ``test_plain_latch_deck_fails_at_50_and_works_at_52_ps``.
    * - R2
-     - recovery and removal brackets over both signs
-     - not built yet, release 1 step 2 (issue 3); row ``release1:recovery-removal``
+     - The shipped typical removal of sg13g2_dfrbp_2 is -103 ps at the smallest slews, and a
+       bracket of positive skews has two passing ends.
+     - Blocks release 1.
+     - A signed skew bracket over both signs with both ends simulated first, and negative values
+       written as they are.
+     - Not built yet. Release 1 step 2 (issue 3), row ``release1:recovery-removal``.
    * - R3
-     - the full-swing knee inside the first interval
-     - knee and midpoint refinement in ``degrade_correlator/characterise.py`` with
-       ``tests/test_characterise.py``, ``test_knee_point_keeps_the_floor_interval_exact`` in
+     - sg13g2_dfrbp_2 CLK high reads 203 ps at a 73 ps slew on a straight line from 18.6 ps to
+       516 ps, where the cell needs 122 ps.
+     - Blocks release 1.
+     - Each pulse-width table has its own slew index with knee and midpoint points, refined until
+       every interval holds the bound.
+     - ``tests/test_characterise.py``, ``test_knee_point_keeps_the_floor_interval_exact`` in
        ``tests/test_tables.py``, and the proof with one unseen slew in every interval
-       (``make library``, ``reports/proof.csv``)
+       (``make library``, ``reports/proof.csv``).
    * - R4
-     - OpenSTA never checks the clock gate's own CLK
-     - not built yet, release 2 (row ``release2:sta-checks``)
+     - With sg13g2_buf_4, sg13g2_slgcp_1, sg13g2_inv_2 and sg13g2_dfrbp_2 the report lists only
+       the flop's CLK, never the clock gate's own.
+     - Wrong verdicts, silently.
+     - An extra OpenSTA run with CLK to GCLK disabled on every gate, and the correlator fails on a
+       sink pin without a check.
+     - Not built yet. Release 2 (issue 9), row ``release2:sta-checks``.
    * - R5
-     - jitter and uncertainty counted twice
-     - not built yet, release 2 (row ``release2:slack-recompute``)
+     - A latency of 0.05 ns standing for 20 ps of jitter and 30 ps of uncertainty gave a
+       recomputed slack of 0.8003 ns against OpenSTA's 0.8440 ns.
+     - Blocks release 2.
+     - Opening edge less the latency the correlator wrote, closing edge less the reconvergence
+       line, and SPICE compared with the width before the latency.
+     - Not built yet. Release 2 (issue 10), row ``release2:slack-recompute``.
    * - R6
-     - the cache key missed files that ngspice loads
-     - ``tests/test_cache.py``, among them ``test_nested_model_file_change_gives_new_key``,
-       ``test_osdi_change_gives_new_key`` and ``test_cell_edit_reruns_that_cell_only``
+     - A rebuilt psp103.osdi or an edited sg13g2_moslv_parm.lib changed no cache key.
+     - Wrong numbers shipped.
+     - The key covers every file ngspice opens, resolved through ``.lib`` and ``.include``, the
+       ``.spiceinit`` and each OSDI file.
+     - ``tests/test_cache.py`` (``test_nested_model_file_change_gives_new_key``,
+       ``test_osdi_change_gives_new_key``, ``test_cell_edit_reruns_that_cell_only``).
    * - R7
-     - the CI sample did not fit on 2 cores
-     - the CI sample is sg13g2_dlhq_1 at three corners in three sessions (``make test``); step
-       times on 8 cores and on 2 cores are in ``doc/method.md``
+     - The CI sample of both cells at three corners took 63 to 69 minutes on 2 cores.
+     - Blocks landing on 2 cores.
+     - The CI sample is sg13g2_dlhq_1 at three corners in three sessions, and the libraries are
+       rewritten from the committed results.
+     - ``make test``, with the CI step times on 8 and 2 cores in ``doc/method.md``.
    * - R8
-     - the long-inverter fault would simulate the whole library again
-     - keys take the cell's own subcircuit (``test_cell_edit_reruns_that_cell_only``); the fault
-       itself is release 1 step 2 (row ``faults:dlhq-long-inverter``)
+     - A key on the kit's whole netlist would simulate every cell again for the long-inverter
+       fault, about 10,000 transients.
+     - Blocks landing.
+     - Keys take the cell's own subcircuit, and the fault rebuilds sg13g2_dlhq_1 at typ only.
+     - ``test_cell_edit_reruns_that_cell_only``. The fault itself is release 1 step 2 (issue 3),
+       row ``faults:dlhq-long-inverter``.
    * - R9
-     - the high and low swap shows only where the widths differ
-     - not built yet, release 1 step 2 (row ``faults:hl-swap-dfrbp_2``)
+     - High and low widths of sg13g2_dfrbp_2 sit within 2 to 4 % at 18.6 ps, inside the 5 %
+       bound, so a swap of the two passes a check at one grid point.
+     - Blocks the fault gate.
+     - The swap is planted where the results show the widths differ beyond the bound, or stays
+       listed with the largest difference measured.
+     - Not built yet. Release 1 step 2 (issue 3), row ``faults:hl-swap-dfrbp_2``.
    * - R10
-     - trial budget and library time
-     - ``make bench``, with its figures in ``doc/method.md``
+     - Both bracket ends and nine steps make 11 trials for any bracket over 100 ps, and the
+       longest session is about 1,070 transients.
+     - Wasted work.
+     - 11 trials for a cold search and about 7 from a neighbour's prediction, with the library
+       timed by its longest session.
+     - ``make bench``, with its figures in ``doc/method.md``.
 
-Second review
--------------
+Second review of the plan
+-------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 64
+   :widths: 5 22 15 28 30
 
    * - Case
-     - Subject
+     - Failing case
+     - Severity
+     - Fix
      - Test or run
    * - 1
-     - the 1 ps slack check cancels jitter and uncertainty when the latency sits on the wrong edge
-     - not built yet; the rule (an extra OpenSTA run without the added latency, whose arrivals less
-       the SDC's jitter and uncertainty are compared with the latency run's slack) stands in row
-       ``release2:slack-recompute``
+     - The 1 ps slack check cancels jitter and uncertainty when the latency sits on the wrong
+       edge of an inverted sink.
+     - Wrong verdicts, silently.
+     - The recomputation takes its terms from an extra OpenSTA run without the added latency.
+     - Not built yet. Row ``release2:slack-recompute``.
    * - 2
-     - a gated-off clock may glitch and still pass
-     - not built yet; the quiet-output rule (fail when GCLK leaves its rail by more than 10 % of the
-       swing after the tested edge) stands in the sg13g2_slgcp_1 row of ``signoff/pending``
+     - A narrow low pulse on the clock gate's CLK lets a false GCLK pulse through while the gate
+       is off, and GCLK is low again at the end of the window.
+     - Wrong widths for the clock gate.
+     - A trial fails when a quiet GCLK leaves its rail by more than 10 % of the swing after the
+       tested edge.
+     - Not built yet. The sg13g2_slgcp_1 row of ``signoff/pending``.
    * - 3
-     - CI never runs the path correlation
-     - not built yet; the rule (fixed trees at three corners with OpenSTA and ngspice playback in
-       CI, failing on either path bound or a missing result) stands in row ``release2:clock-trees``
+     - CI never runs the path correlation, so a broken tree passes.
+     - Blocks release 2.
+     - CI times a fixed set of trees at three corners with OpenSTA and ngspice playback, failing
+       on either path bound or a missing result.
+     - Not built yet. Row ``release2:clock-trees``.
    * - 4
-     - a capture at the edge of metastability passes with a late output
-     - fixed: a trial fails when a switching output's delay from the launching edge exceeds the
-       wide reference trial's by 10 % (``pushout``), in characterisation and proof alike;
-       ``test_pushout_just_either_side_of_ten_percent`` in ``tests/test_search.py``. Recovery
-       follows in release 1 step 2 (row ``release1:recovery-removal``)
+     - A capture at the edge of metastability still switches, only late, and passes.
+     - Optimistic widths.
+     - A trial fails when a switching output's delay from the launching edge exceeds the wide
+       reference trial's by 10 % (``pushout``), in characterisation and proof alike.
+     - ``test_pushout_just_either_side_of_ten_percent`` in ``tests/test_search.py`` and
+       ``test_late_capture_fails_on_pushout_alone`` in ``tests/test_second_simulation.py``.
+       Recovery follows in release 1 step 2 (row ``release1:recovery-removal``).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - Two sg13g2_dfrbp_2 and one sg13g2_dlhq_1 behind sg13g2_buf_4 at typ: the verbose report
+       printed the f1/CLK high check alone, and ``-max_count 20`` printed all five.
+     - Blocks release 2.
+     - Every run asks for as many checks as the tree has, and the correlator compares the
+       reported set of sink pins and levels with the set expected from the netlist and Liberty.
+     - Not built yet. Release 2 (issue 9), a reader test with one check removed from a recorded
+       report, under row ``release2:sta-checks``.
+   * - R12
+     - The clock gate's CLK behind sg13g2_buf_4 at typ with 50 ps of latency on the rising edge
+       only: the low check's closing edge moves out by the latency, 100 ps optimistic.
+     - Wrong verdicts on the pin the users ask about.
+     - Every configuration (latency on rise, on fall, none) runs again with CLK to GCLK disabled,
+       six runs per tree and corner.
+     - Not built yet. Release 2 (issue 9), a planted case with the latency on the closing edge
+       of a gate behind sg13g2_inv_2, under row ``release2:sta-checks``.
+   * - R13
+     - sg13g2_dfrbp_2 CLK high at 516 ps passes at both ends, which the Search section made an
+       error, and a quiet sg13g2_slgcp_1 case passes at any width.
+     - Blocks release 1 as written. The built code already wrote ``input_swing``.
+     - One rule: a passing full-swing end is ``input_swing``, a failing wide end is an error,
+       and the reference trial must show the activity its case expects.
+     - ``test_cell_that_works_at_the_full_swing_width_gets_it``,
+       ``test_judged_output_that_is_never_driven_stops_the_nominal_run`` and
+       ``test_second_output_that_is_never_driven_stops_the_reference_trial`` in
+       ``tests/test_session.py``, and ``test_failing_wide_reference_is_an_error`` and
+       ``test_full_swing_result_is_recorded_as_input_swing`` in ``tests/test_search.py``. The
+       quiet case of the clock gate is release 1 step 2 (issue 3), in the sg13g2_slgcp_1 row.
+   * - R14
+     - sg13g2_sdfbbp_1 with 40 saved vectors over 1,070 trials would hold 0.9 to 1.7 GB in one
+       process.
+     - A killed longest session.
+     - Each trial's plot is destroyed once its measures are read, and only the judged nodes and
+       the sources are saved.
+     - ``make bench`` prints the peak resident size of each session, 68 MB at most for the two
+       cells built so far (figures in ``doc/method.md``).
+
+Repairs after the first release
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - ``write-lib --results build/sample results`` skipped a missing first folder, so an empty
+       sample passed ``[[rebuilt]]`` on the committed values.
+     - A gate that could be got round.
+     - Each ``--results`` entry is ``FOLDER`` or ``FOLDER:CELL,...``, and a missing folder or a
+       missing cell and corner asked from it fails.
+     - ``test_missing_results_folder_is_refused``,
+       ``test_folder_lacking_a_cell_or_corner_is_refused`` and
+       ``test_first_folder_holding_a_cell_gives_it`` in ``tests/test_command_line.py``.
+   * - A2
+     - The results reader took widths in reverse order, a width of 1e-9 ps written as 0, a width
+       of 1e30 ps, a one-point table, cases that disagree with the written widths, and another
+       corner's conditions.
+     - Wrong numbers shipped.
+     - Every width lies between the full-swing width of its slew and the wide reference trial,
+       prints nonzero, and is the widest case's, on a strictly rising index that holds the kit's
+       slews, and the conditions are the corner's. Errors name the user's file and field.
+     - ``test_impossible_table_fails``, ``test_width_just_below_the_floor_fails``,
+       ``test_width_just_above_the_reference_trial_fails``,
+       ``test_binding_case_that_is_not_the_widest_fails_in_either_order``,
+       ``test_results_of_another_corner_fail`` and ``test_committed_results_read`` in
+       ``tests/test_liberty_writer.py``.
+   * - A3
+     - A proof row saying True with an error of 500 ps against an allowance of 4 ps kept the arc
+       in the library.
+     - A gate that could be got round.
+     - The verdict, the allowance and the error are recomputed from the row's figures, and a
+       zero allowance, a figure that is not finite or a row outside the plan is refused.
+     - ``test_verdict_that_disagrees_with_the_error_fails``,
+       ``test_allowance_other_than_the_specification_fails``, ``test_zero_allowance_fails``,
+       ``test_figure_that_is_not_finite_fails`` and ``test_row_outside_the_plan_fails`` in
+       ``tests/test_prove.py``.
+   * - A4
+     - A pending key ``*:*`` passed the accuracy check, which compared text while the writer
+       matched wildcards, and a key could stand twice.
+     - An accuracy gate could be waived.
+     - A key that could match the name of an accuracy gate is an accuracy row, a key with a
+       wildcard other than ``*`` is refused, and so is a key that appears twice.
+     - ``test_overlap_is_the_same_in_either_order``,
+       ``test_wildcard_key_that_could_cover_an_accuracy_gate_is_an_accuracy_row`` and
+       ``test_key_that_appears_twice_is_an_error`` in ``tests/test_pending.py``.
+   * - A5
+     - ``write-lib`` over three corners wrote typ and slow and stopped on a bad fast file.
+     - Half-written output.
+     - Every library of one call is written into a temporary folder and moved in once all are
+       written. The proof report and the characterised results are moved in the same way.
+     - ``test_garbled_fast_results_write_no_library`` and
+       ``test_failed_proof_keeps_the_old_report`` in ``tests/test_command_line.py``.
+   * - A6
+     - A cache entry cut short failed every later run with "no result line", and an entry edited
+       in place put a D capacitance ten times too large into the Liberty.
+     - Wrong numbers shipped.
+     - Each entry carries the SHA-256 and length of its output. A mismatch or a short entry is
+       named, discarded and simulated again.
+     - ``test_entry_cut_short_is_simulated_again``,
+       ``test_entry_edited_in_place_is_simulated_again`` and
+       ``test_bad_entry_is_named_and_deleted`` in ``tests/test_cache.py``.
+   * - A7
+     - Every refusal was a traceback of 14 to 60 lines, a worker's error came wrapped in a second
+       one, and ``--jobs -1`` or a relative PDK_ROOT gave a traceback too.
+     - Users cannot tell what is wrong.
+     - One line naming what was wrong and where, a non-zero exit, and the traceback behind
+       ``--debug``.
+     - ``tests/test_command_line.py`` (``test_bad_count_is_refused``,
+       ``test_relative_pdk_root_is_refused``, ``test_characterise_without_ngspice_is_refused``,
+       ``test_failed_ngspice_run_in_a_worker_is_refused``, ``test_debug_shows_the_traceback``).
+   * - A8
+     - Each refinement round started another ngspice process, four per job.
+     - Departs from the specification.
+     - One process per cell and corner in pipe mode, each round sent once the one before has been
+       read, with each round cached by its deck and its commands.
+     - ``test_rounds_share_one_process``, ``test_cached_rounds_start_no_process`` and
+       ``test_round_after_a_cached_one_runs_alone`` in ``tests/test_session.py``, and
+       ``make bench`` (one process and four rounds per job).

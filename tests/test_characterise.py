@@ -108,3 +108,31 @@ def test_flat_cell_width_needs_no_second_knee_probe(corner):
         table.points[slew] = _point(152.2, 100.0, slew / 0.6)
     assert table.knee_interval() == (18.6, 91.33)
     assert [kind for _, kind in table.probes()] == ["midpoint", "midpoint"]
+
+
+def _fake_characterise(cell_name, corner_name, results_dir, build_dir):
+    if cell_name == "bad":
+        raise characterise.search.SearchError(f"{cell_name} at {corner_name}: no result line")
+    out = characterise.Path(results_dir) / corner_name / f"{cell_name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text('{"cell": "%s"}\n' % cell_name)
+
+
+def test_results_move_in_when_every_job_succeeds(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", _fake_characterise)
+    done = characterise.characterise_all(["good", "other"], ["typ", "fast"], tmp_path / "results", tmp_path / "build", 2)
+    assert sorted((c, k) for c, k, _ in done) == [("good", "fast"), ("good", "typ"), ("other", "fast"), ("other", "typ")]
+    assert sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*.json")) == [
+        "results/fast/good.json", "results/fast/other.json", "results/typ/good.json", "results/typ/other.json"]
+
+
+@pytest.mark.parametrize("names", [("good", "bad"), ("bad", "good")])
+def test_one_failed_job_moves_no_results_in(tmp_path, monkeypatch, names):
+    monkeypatch.setattr(characterise, "characterise", _fake_characterise)
+    (tmp_path / "results" / "typ").mkdir(parents=True)
+    (tmp_path / "results" / "typ" / "good.json").write_text("old\n")
+    with pytest.raises(characterise.search.SearchError, match="bad at typ"):
+        characterise.characterise_all(list(names), ["typ"], tmp_path / "results", tmp_path / "build", 2)
+    assert [p.name for p in tmp_path.iterdir()] == ["results"]
+    assert (tmp_path / "results" / "typ" / "good.json").read_text() == "old\n"
+    assert [p.name for p in (tmp_path / "results" / "typ").iterdir()] == ["good.json"]

@@ -13,6 +13,10 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
 
+Characterisation prints its progress as the searches of each cell, corner and round finish. A refusal is one line naming what was wrong and where, with a non-zero exit, and it leaves the results, libraries and reports of the call as they were. Give `--debug` to `python -m degrade_correlator` to see the traceback instead.
+
+`write-lib` takes its results from one or more folders of `CORNER/CELL.json`. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results.
+
 ## Tools the project needs
 
 | Tool | Use |

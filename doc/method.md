@@ -76,6 +76,8 @@ Each entry begins with a line holding the SHA-256 and the length of the output s
 
 `write-lib` builds `liberty/sg13g2_dc_CORNER.lib` from `results/` with liberty-parser's groups. The header takes its units, thresholds, nominal and operating conditions from the shipped header of the corner and adds a `voltage_map` for VDD and VSS. Each cell has its LEF area, `pg_pin` groups, input capacitances, output functions, its `ff` or `latch` group and one `min_pulse_width` timing group per pin and side condition, with `rise_constraint` for the high pulse and `fall_constraint` for the low one. Values are in ns. An arc that misses the proof's bound is left out, and `write-lib` refuses to leave one out that `signoff/pending` does not name.
 
+Before it writes, `write-lib` refuses a results file that no characterisation could have written. Each slew index rises strictly, holds the kit's four slews and has two points or more. Each width lies at or above the full-swing width of its slew and at or below the wide reference trial that passed (the full-swing width plus two nominal delays), prints as a nonzero figure in ns, and is the widest case's width at its slew, with that case's criterion. The kit, device section, supply and temperature must be those of the corner being written. Every refusal names the file the user gave and the field. The proof report is read the same way, and its verdicts, allowances and errors are recomputed from each row's figures, so a row cannot keep an arc that missed.
+
 ## Proof
 
 The proof searches directly, with the kit's netlist, at slews that no table point or probe used, and compares the widest case with the table's linear interpolation. Its bound is the specification's, 5 % or 2 ps whichever is larger, per arc. `make library` draws one slew in every interval of every table with seed 1, and `make test` draws three per arc, the last interval first and then intervals with an end below the knee. Either fails when an arc misses.
