@@ -112,23 +112,23 @@ Our bench agrees on that case. In `test_bench_agrees_with_the_signoff_pulse_case
 
 ## Budgets
 
-`make bench` characterised both cells at three corners with an empty cache on 8 cores. A search took 4.1 to 5.2 transients on average, against the plan's 7, because points on the full-swing width need only the reference trial and one more.
+`make bench` characterised both cells at three corners with an empty cache on 8 cores, on commit 8fd6ff0. A search took 4.1 to 5.2 transients on average, against the plan's 7, because points on the full-swing width need only the reference trial and one more. Each job ran one ngspice process through its four rounds, and no process grew past 68.5 MB, against the plan's 100 MB.
 
-| Cell | Corner | Searches | Transients | Transients per search | Seconds per transient | Job, all rounds (s) |
-| --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dlhq_1 | typ | 22 | 98 | 4.45 | 0.300 | 33 |
-| sg13g2_dlhq_1 | slow | 26 | 136 | 5.23 | 0.287 | 42 |
-| sg13g2_dlhq_1 | fast | 22 | 91 | 4.14 | 0.296 | 30 |
-| sg13g2_dfrbp_2 | typ | 84 | 387 | 4.61 | 0.507 | 208 |
-| sg13g2_dfrbp_2 | slow | 84 | 406 | 4.83 | 0.582 | 247 |
-| sg13g2_dfrbp_2 | fast | 84 | 378 | 4.50 | 0.485 | 194 |
+| Cell | Corner | Searches | Transients | Transients per search | Seconds per transient | Job, all rounds (s) | Peak size (MB) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dlhq_1 | typ | 22 | 98 | 4.45 | 0.229 | 25 | 68.1 |
+| sg13g2_dlhq_1 | slow | 26 | 136 | 5.23 | 0.231 | 34 | 68.3 |
+| sg13g2_dlhq_1 | fast | 22 | 91 | 4.14 | 0.228 | 23 | 68.4 |
+| sg13g2_dfrbp_2 | typ | 84 | 387 | 4.61 | 0.415 | 168 | 68.3 |
+| sg13g2_dfrbp_2 | slow | 84 | 406 | 4.83 | 0.477 | 202 | 68.4 |
+| sg13g2_dfrbp_2 | fast | 84 | 378 | 4.50 | 0.391 | 156 | 68.5 |
 
-The longest job, sg13g2_dfrbp_2 at slow in four sessions one after another, sets the library's time at 247 s. The CI sample is sg13g2_dlhq_1 at three corners in three sessions. These are the step times of `.ci/run` on a clean clone with an empty HOME, once on 8 cores and once under `taskset -c 0,1`.
+The longest job, sg13g2_dfrbp_2 at slow, sets the library's time at 202 s. Searches and transients are the same as when each round started a process of its own, and the `make library` run whose results that commit holds wrote the same widths as before to the last digit. The CI sample is sg13g2_dlhq_1 at three corners in three sessions. These are the step times of `.ci/run` on clean clones of commit 8fd6ff0 with an empty HOME, once on 8 cores and once under `taskset -c 0,1`.
 
 | CI step | 8 cores | 2 cores |
 | --- | --- | --- |
-| unit tests | 43 s | 56 s |
-| sample characterisation | 41 s | 56 s |
-| proof sample, 36 points | 61 s | 111 s |
-| signoff run | 8 s | 16 s |
-| whole run, with the installation | 3 min 23 s | 4 min 54 s |
+| unit tests | 65 s | 62 s |
+| sample characterisation | 35 s | 41 s |
+| proof sample, 36 points | 52 s | 81 s |
+| signoff run | 5 s | 13 s |
+| whole run, with the installation | 3 min 30 s | 4 min 8 s |
