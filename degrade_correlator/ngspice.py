@@ -9,6 +9,9 @@ from pathlib import Path
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|timestep too small|singular matrix", re.I)
 
+# in pipe mode ngspice echoes each command after its prompt, and those lines are ours
+PROMPT = re.compile(r"^(ngspice \d+ ->|>)")
+
 
 class NgspiceError(Exception):
     pass
@@ -33,6 +36,16 @@ def prepare(folder, kit):
     return folder
 
 
+def require_one_thread(deck_text, deck):
+    if "set num_threads=1" not in deck_text:
+        raise NgspiceError(f"{deck}: the control block does not set num_threads=1")
+
+
+def errors(lines):
+    """Lines that read as ngspice's own error reports."""
+    return [line.strip() for line in lines if ERROR_LINE.search(line) and not PROMPT.match(line)]
+
+
 def run(deck_text, folder, kit, name="deck"):
     """Runs one deck in batch mode in its own folder and returns what it printed.
 
@@ -41,17 +54,16 @@ def run(deck_text, folder, kit, name="deck"):
     folder = prepare(folder, kit)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    if "set num_threads=1" not in deck_text:
-        raise NgspiceError(f"{deck}: the control block does not set num_threads=1")
+    require_one_thread(deck_text, deck)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=kit.environment(),
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise NgspiceError(f"{deck}: ngspice exited with {result.returncode}; see {name}.log")
-    errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise NgspiceError(f"{deck}: ngspice reported: {errors[0].strip()}")
+    reported = errors(output.splitlines())
+    if reported:
+        raise NgspiceError(f"{deck}: ngspice reported: {reported[0]}")
     return output
 
 

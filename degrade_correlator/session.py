@@ -7,7 +7,6 @@ before is read from the cache, and a session whose rounds are all cached starts 
 """
 
 import os
-import re
 import subprocess
 import threading
 from pathlib import Path
@@ -15,13 +14,10 @@ from pathlib import Path
 from . import cache as cache_module
 from . import ngspice
 
-PROMPT = re.compile(r"^(ngspice \d+ ->|>)")
-
 
 class Session:
     def __init__(self, deck_text, folder, kit, cache=None, cell_text=None, name="session"):
-        if "set num_threads=1" not in deck_text:
-            raise ngspice.NgspiceError(f"{Path(folder) / name}.sp: the control block does not set num_threads=1")
+        ngspice.require_one_thread(deck_text, Path(folder) / f"{name}.sp")
         self.deck_text = deck_text
         self.folder = ngspice.prepare(folder, kit)
         self.kit = kit
@@ -99,11 +95,11 @@ class Session:
         writer.join()
         output = "".join(lines)
         log.write_text(output)
-        errors = [line for line in lines if ngspice.ERROR_LINE.search(line) and not PROMPT.match(line)]
-        if errors:
+        reported = ngspice.errors(lines)
+        if reported:
             self.kill()
             raise ngspice.NgspiceError(f"{self.deck}: ngspice reported in round {self.rounds}: "
-                                       f"{errors[0].strip()}; see {log.name}")
+                                       f"{reported[0]}; see {log.name}")
         return output
 
     def _write(self, text):
