@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 RUN := $(PYTHON) -m degrade_correlator
-CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_2
+CELLS := sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_slgcp_1
 CORNERS := typ slow fast
 PROOF_POINTS := 0
 SAMPLE_POINTS := 3

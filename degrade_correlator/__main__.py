@@ -19,6 +19,7 @@ def _refusals():
     from .capacitance import CapacitanceError
     from .kit import KitError
     from .liberty_writer import LibertyWriterError
+    from .library_check import LibraryCheckError
     from .limits import LimitsError
     from .ngspice import NgspiceError
     from .pending import PendingError
@@ -27,7 +28,7 @@ def _refusals():
     from .stimulus import StimulusError
     from .tables import TableError
     return (BenchError, KitError, SearchError, NgspiceError, CacheError, LibertyWriterError, ProofError, PendingError,
-            LimitsError, CapacitanceError, StimulusError, TableError, OSError)
+            LimitsError, CapacitanceError, StimulusError, TableError, LibraryCheckError, OSError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -57,6 +58,16 @@ def _whole(text):
     return value
 
 
+def _slew(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not value > 0 or value == float("inf"):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive slew in ps")
+    return value
+
+
 def _results_entry(text):
     """FOLDER or FOLDER:CELL[,CELL...] of write-lib, as (folder, cells or None)."""
     if ":" not in text:
@@ -77,10 +88,19 @@ def _characterise(arguments):
     print(f"characterisation took {time.monotonic() - started:.0f} s")
 
 
-def _results_paths(entries, corners):
-    """The results file of every cell at every corner, from the first entry that holds the cell."""
+def _results_paths(entries, corners, pending_path=None):
+    """The results file of every cell at every corner, from the first entry that holds the cell.
+
+    A cell whose file is missing at a corner where the pending rows leave it out of the library
+    is left out there, and said so; any other missing file is an error.
+    """
+    from . import pending
     from .liberty_writer import LibertyWriterError
     chosen = {}
+    absent = set()
+    rows = []
+    if pending_path is not None and Path(pending_path).is_file():
+        rows = pending.read(pending_path)
     for folder, names in entries:
         root = Path(folder)
         if not root.is_dir():
@@ -90,18 +110,26 @@ def _results_paths(entries, corners):
             if not names:
                 raise LibertyWriterError(f"results folder {folder} holds no results at {', '.join(corners)}")
         for name in names:
+            if name in chosen:
+                continue
             for corner in corners:
                 path = root / corner / f"{name}.json"
-                if not path.is_file():
+                if path.is_file():
+                    continue
+                if not pending.absent(rows, name, corner):
                     raise LibertyWriterError(f"results file {path} is missing")
-            chosen.setdefault(name, root)
-    return {corner: [chosen[name] / corner / f"{name}.json" for name in sorted(chosen)] for corner in corners}
+                absent.add((name, corner))
+            chosen[name] = root
+    for name, corner in sorted(absent):
+        print(f"left out: {name} at {corner}, which signoff/pending lists as not present")
+    return {corner: [chosen[name] / corner / f"{name}.json" for name in sorted(chosen)
+                     if (name, corner) not in absent] for corner in corners}
 
 
 def _write_lib(arguments):
     from . import liberty_writer, pending, prove
     from .kit import Kit
-    paths = _results_paths(arguments.results, arguments.corners)
+    paths = _results_paths(arguments.results, arguments.corners, arguments.pending)
     kit = Kit()
     missed = prove.missed_arcs(prove.read_report(arguments.proof)) if arguments.proof else {}
     unlisted = pending.unlisted_misses(pending.read(arguments.pending), missed)
@@ -154,29 +182,84 @@ def _write_report(rows, report, command):
 
 def _prove(arguments):
     from concurrent.futures import ProcessPoolExecutor
-    from . import prove
+    from . import pending, prove
+    from .characterise import longest_first
     command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     skipped = prove.missed_arcs(prove.read_report(arguments.known)) if arguments.known else {}
     jobs = []
-    for corner in arguments.corners:
-        for cell in arguments.cells:
+    for cell in longest_first(arguments.cells):
+        for corner in arguments.corners:
+            path = Path(arguments.results) / corner / f"{cell}.json"
+            if not path.is_file() and pending.absent(pending.read(arguments.pending), cell, corner):
+                print(f"not proved: {cell} at {corner}, which signoff/pending lists as not present")
+                continue
             left = {arc for (c, name, arc) in skipped if c == corner and name == cell}
             for arc in sorted(left):
                 print(f"not proved again: {cell} {corner} {arc}, left out of the library by the committed proof")
-            jobs.append((Path(arguments.results) / corner / f"{cell}.json", corner, left, arguments.points,
-                         arguments.seed, arguments.build))
+            jobs.append((path, corner, left, arguments.points, arguments.seed, arguments.build))
+    if not jobs:
+        raise prove.ProofError("nothing to prove: signoff/pending lists every cell asked as not present")
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=min(arguments.jobs or os.cpu_count(), len(jobs))) as pool:
         rows = [row for found in pool.map(_prove_job, jobs) for row in found]
     _write_report(rows, arguments.report, command)
     print(f"proof of {len(rows)} points took {time.monotonic() - started:.0f} s")
-    for (cell, corner, arc), row in sorted(prove.worst(rows).items()):
-        verdict = "pass" if row["passed"] else "MISS"
-        print(f"{verdict} {cell} {corner} {arc}: worst {float(row['error_ps']):+.2f} ps "
-              f"({float(row['error_pct']):+.2f} %) at {row['slew_ps']} ps, allowed {row['allowed_ps']} ps")
+    for _, row in sorted(prove.worst(rows).items()):
+        print(prove.summary(row))
     missed = prove.missed_arcs(rows)
     if missed and not arguments.record:
         raise prove.ProofError(f"{len(missed)} arcs miss the proof's bound, as {arguments.report} shows")
+
+
+def _check_lib(arguments):
+    from . import library_check
+    rows = library_check.check(arguments.lib, arguments.cell, arguments.arc, arguments.slews, arguments.build)
+    for row in rows:
+        verdict = "pass" if row["passed"] else "MISS"
+        print(f"{row['cell']} {row['corner']} {row['arc']} slew {row['slew_ps']:g} ps: "
+              f"library {row['table_ps']:.4f} ps, direct {row['direct_ps']:.4f} ps, "
+              f"error {row['error_ps']:+.4f} ps ({row['error_pct']:+.3f} %), allowed {row['allowed_ps']:.4f} ps, "
+              f"{verdict}")
+    missed = [row for row in rows if not row["passed"]]
+    first = rows[0]
+    where = f"{first['cell']} {first['corner']} {first['arc']} in {arguments.lib}"
+    if missed:
+        slews = ", ".join(f"{row['slew_ps']:g}" for row in missed)
+        raise library_check.LibraryCheckError(f"{where} misses its bound at {slews} ps, "
+                                              f"{len(missed)} of {len(rows)} slews checked")
+    print(f"{where} holds its bound at {len(rows)} slew" + ("s" if len(rows) > 1 else ""))
+
+
+def _levels(arguments):
+    from . import library_check, liberty_writer
+    command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    paths = {corner: Path(arguments.results) / corner / f"{arguments.cell}.json" for corner in arguments.corners}
+    rows = library_check.levels(paths, arguments.cell)
+    report = Path(arguments.report or f"reports/levels-{arguments.cell}.csv")
+    report.absolute().parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=report.absolute().parent, prefix=f".{report.name}.", suffix=".part")
+    os.close(handle)
+    try:
+        library_check.write_levels(rows, temporary, command)
+        os.replace(temporary, report)
+    finally:
+        Path(temporary).unlink(missing_ok=True)
+    print(f"wrote {report} with {len(rows)} points")
+
+    row = library_check.largest(rows)
+    narrower = "high" if row["high_ps"] < row["low_ps"] else "low"
+    print(f"largest difference: {row['cell']} {row['corner']} {row['pin']} at {row['slew_ps']:g} ps, "
+          f"high {row['high_ps']:.4f} ps, low {row['low_ps']:.4f} ps, {row['difference_pct']:+.3f} % of the larger, "
+          f"allowed {row['allowed_ps']:.4f} ps")
+    beyond = [r for r in rows if r["beyond"]]
+    if not beyond:
+        print("high and low differ beyond the bound nowhere")
+        return
+    print(f"high and low differ beyond the bound at {len(beyond)} points")
+    if row["beyond"]:
+        library = Path(arguments.liberty) / liberty_writer.file_name(row["corner"])
+        print(f"a swap shows at the largest: {PROGRAM} check-lib --lib {library} --cell {row['cell']} "
+              f"--arc {row['pin']}_{narrower} --slews {row['slew_ps']:g}")
 
 
 def _pending(arguments):
@@ -240,7 +323,24 @@ def _parser():
     proof.add_argument("--report", default="build/proof.csv")
     proof.add_argument("--known", default=None, help="committed proof report; its missed arcs are not proved again")
     proof.add_argument("--record", action="store_true", help="write the report and exit 0 even with misses")
+    proof.add_argument("--pending", default="signoff/pending")
     proof.set_defaults(handler=_prove)
+
+    library = command("check-lib", "direct searches against one pulse-width table of a written library")
+    library.add_argument("--lib", required=True, help="written library, named sg13g2_dc_CORNER")
+    library.add_argument("--cell", required=True)
+    library.add_argument("--arc", required=True, help="pulse-width arc, as PIN_high or PIN_low")
+    library.add_argument("--slews", nargs="+", type=_slew, required=True, help="input slews in ps")
+    library.add_argument("--build", default="build")
+    library.set_defaults(handler=_check_lib)
+
+    pair = command("levels", "high and low widths of a cell's pins in the results, on the union of their slews")
+    pair.add_argument("--cell", required=True)
+    pair.add_argument("--results", default="results")
+    pair.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    pair.add_argument("--liberty", default="liberty", help="folder of the libraries that check-lib would read")
+    pair.add_argument("--report", default=None, help="CSV report; reports/levels-CELL.csv unless given")
+    pair.set_defaults(handler=_levels)
 
     listing = command("pending", "print signoff/pending and refuse accuracy rows")
     listing.add_argument("--pending", default="signoff/pending")

@@ -78,10 +78,15 @@ def schedule(inputs, measured, ramp_ps, settle_ps):
             edges[pin].append((time, levels[pin]))
             edges[pin].append((time + ramp_ps, level))
             levels[pin] = level
+            return True
+        return False
 
     for point in measured:
+        # static levels change one pin at a time; simultaneous edges on sg13g2_sdfbbp_1
+        # stop ngspice with a time step too small
         for pin, level in point.start().items():
-            drive(pin, level)
+            if drive(pin, level):
+                time += ramp_ps
         time += step
 
         drive(point.pin, 1)

@@ -1,8 +1,8 @@
-"""The sequential cells we characterise, with the writes that set their state before each pulse.
+"""The sequential cells we characterise, with the writes that set their state before each test.
 
 A case starts from static input levels, applies its writes in order through the cell's own
-inputs, then applies the tested pulse. It names the output levels before and after the pulse,
-and the pulse edge that launches the output change.
+inputs, then applies the tested edges. It names the output levels before and after them,
+and the edge that launches the output change.
 """
 
 from dataclasses import dataclass, field
@@ -16,6 +16,8 @@ class Case:
     before: dict
     after: dict
     launch: str
+    pulses: tuple = ()
+    quiet: tuple = ()
 
     def levels_before_pulse(self):
         levels = dict(self.start)
@@ -41,6 +43,33 @@ class PulseArc:
 
 
 @dataclass(frozen=True)
+class SkewArc:
+    """Recovery or removal of an active-low set or reset pin against the rising related edge.
+
+    The searched skew is positive when the release edge comes first for recovery and when
+    the related edge comes first for removal, so a larger skew always passes.
+    """
+
+    pin: str
+    related: str
+    kind: str
+    when: dict
+    cases: tuple
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.kind}"
+
+    @property
+    def timing_type(self):
+        return f"{self.kind}_rising"
+
+    @property
+    def table(self):
+        return "rise_constraint"
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     inputs: tuple
@@ -48,6 +77,7 @@ class Cell:
     clock_pins: tuple
     storage: dict
     arcs: tuple = field(default_factory=tuple)
+    skews: tuple = field(default_factory=tuple)
 
     def arc(self, name):
         for arc in self.arcs:
@@ -55,13 +85,23 @@ class Cell:
                 return arc
         raise KeyError(f"{self.name} has no pulse-width arc {name}")
 
+    def skew(self, name):
+        for arc in self.skews:
+            if arc.name == name:
+                return arc
+        raise KeyError(f"{self.name} has no recovery or removal arc {name}")
 
-def _flop_clock_cases(level):
-    """Cases for a high or low pulse on CLK of a flop with RESET_B held high."""
+
+def _levels(outputs, q):
+    levels = {"Q": q, "Q_N": 1 - q}
+    return {pin: levels[pin] for pin in outputs}
+
+
+def _flop_clock_cases(level, side, outputs=("Q", "Q_N")):
+    """High or low pulse on CLK of a flop, its set and reset pins held released."""
     cases = []
     for new in (1, 0):
         old = 1 - new
-        direction = "Q_rise" if new else "Q_fall"
         if level == "high":
             writes = (("CLK", 1), ("CLK", 0), ("D", new))
             launch = "open"
@@ -69,50 +109,141 @@ def _flop_clock_cases(level):
             writes = (("CLK", 1), ("D", new))
             launch = "close"
         cases.append(Case(
-            name=direction,
-            start={"CLK": 0, "D": old, "RESET_B": 1},
+            name="Q_rise" if new else "Q_fall",
+            start={"CLK": 0, "D": old, **side},
             writes=writes,
-            before={"Q": old, "Q_N": new},
-            after={"Q": new, "Q_N": old},
+            before=_levels(outputs, old),
+            after=_levels(outputs, new),
             launch=launch,
         ))
     return tuple(cases)
 
 
-def _flop_reset_cases():
+def _flop_force_cases(pin, side, outputs=("Q", "Q_N")):
+    """Low pulse on an active-low reset (Q falls) or set (Q rises), from either clock level and D."""
+    forced = 0 if pin == "RESET_B" else 1
     cases = []
     for clock in (0, 1):
         for data in (0, 1):
             writes = [("CLK", 1)]
             if clock == 0:
                 writes.append(("CLK", 0))
-            if data == 0:
-                writes.append(("D", 0))
+            if data != 1 - forced:
+                writes.append(("D", data))
             cases.append(Case(
-                name=f"Q_fall_CLK{clock}_D{data}",
-                start={"CLK": 0, "D": 1, "RESET_B": 1},
+                name=f"Q_{'fall' if forced == 0 else 'rise'}_CLK{clock}_D{data}",
+                start={"CLK": 0, "D": 1 - forced, pin: 1, **side},
                 writes=tuple(writes),
-                before={"Q": 1, "Q_N": 0},
-                after={"Q": 0, "Q_N": 1},
+                before=_levels(outputs, 1 - forced),
+                after=_levels(outputs, forced),
                 launch="open",
             ))
     return tuple(cases)
 
 
-def _latch_gate_cases():
+def _flop_skew_cases(pin, kind, side, outputs=("Q", "Q_N")):
+    """Release of a set or reset against CLK rising, with D at the value the clock would capture."""
+    forced = 0 if pin == "RESET_B" else 1
+    data = 1 - forced
+    captured = kind == "recovery"
+    return (Case(
+        name=f"D{data}_{'capture' if captured else 'ignore'}",
+        start={"CLK": 0, "D": forced, pin: 1, **side},
+        writes=((pin, 0), ("D", data)),
+        before=_levels(outputs, forced),
+        after=_levels(outputs, data if captured else forced),
+        launch="related",
+        quiet=() if captured else tuple(outputs),
+    ),)
+
+
+def _latch_cases(gate, active):
+    """Pulse on a latch enable: open, close, change D, then the tested pulse passes it to Q."""
     cases = []
     for new in (1, 0):
         old = 1 - new
         cases.append(Case(
             name="Q_rise" if new else "Q_fall",
-            start={"D": old, "GATE": 0},
-            writes=(("GATE", 1), ("GATE", 0), ("D", new)),
+            start={"D": old, gate: 1 - active},
+            writes=((gate, active), (gate, 1 - active), ("D", new)),
             before={"Q": old},
             after={"Q": new},
             launch="open",
         ))
     return tuple(cases)
 
+
+def _latch_reset_cases(gate, side):
+    """Low pulse on RESET_B of a closed latch holding 1, with either D."""
+    cases = []
+    for data in (0, 1):
+        writes = [(gate, 0), (gate, 1)]
+        if data == 0:
+            writes.append(("D", 0))
+        cases.append(Case(
+            name=f"Q_fall_D{data}",
+            start={"D": 1, gate: 1, "RESET_B": 1, **side},
+            writes=tuple(writes),
+            before={"Q": 1},
+            after={"Q": 0},
+            launch="open",
+        ))
+    return tuple(cases)
+
+
+def _latch_skew_cases(gate, kind):
+    """Release of RESET_B against the closing edge of an open latch whose D is 1."""
+    captured = kind == "recovery"
+    return (Case(
+        name=f"D1_{'capture' if captured else 'ignore'}",
+        start={"D": 0, gate: 0, "RESET_B": 1},
+        writes=(("RESET_B", 0), ("D", 1)),
+        before={"Q": 0},
+        after={"Q": 1 if captured else 0},
+        launch="release" if captured else "related",
+        quiet=() if captured else ("Q",),
+    ),)
+
+
+def _gate_clock_cases(level):
+    """Pulses on CLK of the clock gate.
+
+    A high pulse passes to GCLK when the gate is enabled. A low pulse opens the enable latch,
+    which must take the new GATE: GCLK pulses at the next rising edge when GATE went high,
+    and stays quiet when GATE went low.
+    """
+    if level == "high":
+        return (Case(
+            name="GCLK_pulse",
+            start={"CLK": 0, "GATE": 1, "SCE": 0},
+            writes=(),
+            before={"GCLK": 0},
+            after={"GCLK": 0},
+            launch="open",
+            pulses=("GCLK",),
+        ),)
+    return (
+        Case(
+            name="GCLK_enabled",
+            start={"CLK": 0, "GATE": 0, "SCE": 0},
+            writes=(("CLK", 1), ("GATE", 1)),
+            before={"GCLK": 0},
+            after={"GCLK": 1},
+            launch="close",
+        ),
+        Case(
+            name="GCLK_quiet",
+            start={"CLK": 0, "GATE": 1, "SCE": 0},
+            writes=(("CLK", 1), ("GATE", 0)),
+            before={"GCLK": 1},
+            after={"GCLK": 0},
+            launch="open",
+            quiet=("GCLK",),
+        ),
+    )
+
+
+FUNCTIONAL = {"SCE": 0, "SCD": 0}
 
 CELLS = {
     "sg13g2_dlhq_1": Cell(
@@ -121,7 +252,7 @@ CELLS = {
         outputs={"Q": "IQ"},
         clock_pins=("GATE",),
         storage={"group": "latch", "enable": "GATE", "data_in": "D"},
-        arcs=(PulseArc("GATE", "high", {}, _latch_gate_cases()),),
+        arcs=(PulseArc("GATE", "high", {}, _latch_cases("GATE", 1)),),
     ),
     "sg13g2_dfrbp_2": Cell(
         name="sg13g2_dfrbp_2",
@@ -130,9 +261,75 @@ CELLS = {
         clock_pins=("CLK",),
         storage={"group": "ff", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
         arcs=(
-            PulseArc("CLK", "high", {"RESET_B": 1}, _flop_clock_cases("high")),
-            PulseArc("CLK", "low", {"RESET_B": 1}, _flop_clock_cases("low")),
-            PulseArc("RESET_B", "low", {}, _flop_reset_cases()),
+            PulseArc("CLK", "high", {"RESET_B": 1}, _flop_clock_cases("high", {"RESET_B": 1})),
+            PulseArc("CLK", "low", {"RESET_B": 1}, _flop_clock_cases("low", {"RESET_B": 1})),
+            PulseArc("RESET_B", "low", {}, _flop_force_cases("RESET_B", {})),
+        ),
+        skews=tuple(SkewArc("RESET_B", "CLK", kind, {}, _flop_skew_cases("RESET_B", kind, {}))
+                    for kind in ("recovery", "removal")),
+    ),
+    "sg13g2_dfrbpq_1": Cell(
+        name="sg13g2_dfrbpq_1",
+        inputs=("CLK", "D", "RESET_B"),
+        outputs={"Q": "IQ"},
+        clock_pins=("CLK",),
+        storage={"group": "ff", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+        arcs=(
+            PulseArc("CLK", "high", {"RESET_B": 1}, _flop_clock_cases("high", {"RESET_B": 1}, ("Q",))),
+            PulseArc("CLK", "low", {"RESET_B": 1}, _flop_clock_cases("low", {"RESET_B": 1}, ("Q",))),
+            PulseArc("RESET_B", "low", {}, _flop_force_cases("RESET_B", {}, ("Q",))),
+        ),
+        skews=tuple(SkewArc("RESET_B", "CLK", kind, {}, _flop_skew_cases("RESET_B", kind, {}, ("Q",)))
+                    for kind in ("recovery", "removal")),
+    ),
+    "sg13g2_dllrq_1": Cell(
+        name="sg13g2_dllrq_1",
+        inputs=("D", "GATE_N", "RESET_B"),
+        outputs={"Q": "IQ"},
+        clock_pins=("GATE_N",),
+        storage={"group": "latch", "enable": "!GATE_N", "data_in": "D", "clear": "!RESET_B"},
+        arcs=(
+            PulseArc("GATE_N", "low", {"RESET_B": 1},
+                     tuple(Case(c.name, {**c.start, "RESET_B": 1}, c.writes, c.before, c.after, c.launch)
+                           for c in _latch_cases("GATE_N", 0))),
+            PulseArc("RESET_B", "low", {"GATE_N": 1}, _latch_reset_cases("GATE_N", {})),
+        ),
+        skews=tuple(SkewArc("RESET_B", "GATE_N", kind, {}, _latch_skew_cases("GATE_N", kind))
+                    for kind in ("recovery", "removal")),
+    ),
+    "sg13g2_sdfbbp_1": Cell(
+        name="sg13g2_sdfbbp_1",
+        inputs=("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"),
+        outputs={"Q": "IQ", "Q_N": "IQN"},
+        clock_pins=("CLK",),
+        storage={"group": "ff", "clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)",
+                 "clear": "!RESET_B", "preset": "!SET_B",
+                 "clear_preset_var1": "H", "clear_preset_var2": "L"},
+        arcs=(
+            PulseArc("CLK", "high", {"RESET_B": 1, "SET_B": 1, **FUNCTIONAL},
+                     _flop_clock_cases("high", {"RESET_B": 1, "SET_B": 1, **FUNCTIONAL})),
+            PulseArc("CLK", "low", {"RESET_B": 1, "SET_B": 1, **FUNCTIONAL},
+                     _flop_clock_cases("low", {"RESET_B": 1, "SET_B": 1, **FUNCTIONAL})),
+            PulseArc("RESET_B", "low", {"SET_B": 1, **FUNCTIONAL},
+                     _flop_force_cases("RESET_B", {"SET_B": 1, **FUNCTIONAL})),
+            PulseArc("SET_B", "low", {"RESET_B": 1, **FUNCTIONAL},
+                     _flop_force_cases("SET_B", {"RESET_B": 1, **FUNCTIONAL})),
+        ),
+        skews=tuple(SkewArc(pin, "CLK", kind, {other: 1, **FUNCTIONAL},
+                            _flop_skew_cases(pin, kind, {other: 1, **FUNCTIONAL}))
+                    for pin, other in (("RESET_B", "SET_B"), ("SET_B", "RESET_B"))
+                    for kind in ("recovery", "removal")),
+    ),
+    "sg13g2_slgcp_1": Cell(
+        name="sg13g2_slgcp_1",
+        inputs=("CLK", "GATE", "SCE"),
+        outputs={"GCLK": "CLK&int_GATE"},
+        clock_pins=("CLK",),
+        storage={"group": "clock_gating", "kind": "latch_posedge_precontrol", "clock": "CLK",
+                 "enable": "GATE", "test": "SCE", "state": "int_GATE"},
+        arcs=(
+            PulseArc("CLK", "high", {"GATE": 1, "SCE": 0}, _gate_clock_cases("high")),
+            PulseArc("CLK", "low", {"SCE": 0}, _gate_clock_cases("low")),
         ),
     ),
 }

@@ -19,8 +19,13 @@ from .kit import Kit
 from .session import Session
 
 ROUND_LIMIT = 6
+SKEW_FILL_ROUNDS = 1
 TARGET_SHARE = 0.5
 KNEE_SLOPE_LIMIT = 0.9
+
+
+class CharacteriseError(Exception):
+    pass
 
 
 def load_ff(corner):
@@ -165,6 +170,168 @@ class Table:
         }
 
 
+SKEW_BOUND_PS = limits.SKEW_BOUND_PS
+
+
+class SkewTable:
+    """One recovery or removal arc over constrained and related slews.
+
+    Both indexes start on the kit's slews. A later round probes the middle of each interval
+    along the first and last lines of the other index, and adds the middle as a new index
+    point when either probe misses half the bound. The rest of an added line is filled in
+    the round after. Probing two lines and not all of them assumes the bend along one axis
+    changes little across the other, which the proof's unseen points then test.
+    """
+
+    def __init__(self, arc, corner):
+        self.arc = arc
+        self.corner = corner
+        self.points = {}
+        self.xs = list(corner.kit_slews_ps)
+        self.ys = list(corner.kit_slews_ps)
+        self.settled = {"x": set(), "y": set()}
+        self.pending = {}
+        self.checks = []
+
+    def first_requests(self):
+        """Every kit point, each predicted from neighbours searched earlier in the same round."""
+        requests = []
+        for case in self.arc.cases:
+            numbers = {}
+            for i, x in enumerate(self.xs):
+                for j, y in enumerate(self.ys):
+                    weights = ()
+                    if i and j:
+                        weights = ((numbers[i - 1, j], 1.0), (numbers[i, j - 1], 1.0), (numbers[i - 1, j - 1], -1.0))
+                    elif i:
+                        weights = _extrapolation([(numbers[k, 0], self.xs[k]) for k in range(max(0, i - 2), i)], x)
+                    elif j:
+                        weights = _extrapolation([(numbers[0, k], self.ys[k]) for k in range(max(0, j - 2), j)], y)
+                    numbers[i, j] = len(requests)
+                    requests.append((self, case, (x, y), None, weights))
+        return requests, numbers
+
+    def value(self, case, x, y):
+        return self.points[(x, y)][case].width_ps
+
+    def written(self, x, y):
+        """Largest case value at one point, with its criterion and case name."""
+        return widest(self.points[(x, y)], self.arc.cases)
+
+    def _line(self, case, x=None, y=None):
+        if y is not None:
+            known = sorted(a for a in self.xs if (a, y) in self.points)
+            return known, [self.value(case, a, y) for a in known]
+        known = sorted(b for b in self.ys if (x, b) in self.points)
+        return known, [self.value(case, x, b) for b in known]
+
+    def prediction(self, case, x, y):
+        """Interpolation along the grid line the point lies on."""
+        if y in self.ys:
+            index, values = self._line(case, y=y)
+            at = x
+        else:
+            index, values = self._line(case, x=x)
+            at = y
+        return tables.interpolate(index, values, min(max(at, index[0]), index[-1]))
+
+    def fills(self):
+        """Grid points of added lines that no probe searched yet."""
+        found = [(x, y) for x in self.xs for y in self.ys if (x, y) not in self.points]
+        self.pending = {point: ("fill", None) for point in found}
+        return found
+
+    def probes(self):
+        """Points to search next: fills of the grid, then the middles of unsettled intervals."""
+        found = []
+        for x in self.xs:
+            for y in self.ys:
+                if (x, y) not in self.points:
+                    found.append(((x, y), ("fill", None)))
+        for axis, index, other in (("x", self.xs, self.ys), ("y", self.ys, self.xs)):
+            for a, b in zip(index, index[1:]):
+                if (a, b) in self.settled[axis]:
+                    continue
+                middle = round((a + b) / 2, 3)
+                for o in (other[0], other[-1]):
+                    point = (middle, o) if axis == "x" else (o, middle)
+                    found.append((point, (axis, (a, b))))
+        self.pending = dict(found)
+        return [point for point, _ in found]
+
+    def settle(self, found):
+        """Takes one round's outcomes: fills go in, and each probed interval is added or settled."""
+        lines = {}
+        for point, outcomes in found.items():
+            kind, interval = self.pending[point]
+            if kind == "fill":
+                self.points[point] = outcomes
+            else:
+                lines.setdefault((kind, interval), {})[point] = outcomes
+        tolerance = TARGET_SHARE * SKEW_BOUND_PS
+        for (axis, (a, b)), probes in sorted(lines.items(), key=lambda item: (item[0][0], item[0][1])):
+            worst = 0.0
+            for (x, y), outcomes in probes.items():
+                direct = widest(outcomes, self.arc.cases)[0]
+                ends = [(a, y), (b, y)] if axis == "x" else [(x, a), (x, b)]
+                if not all(end in self.points for end in ends):
+                    continue
+                at = x if axis == "x" else y
+                low, high = (self.written(*end)[0] for end in ends)
+                interpolated = low + (high - low) * (at - a) / (b - a)
+                error = interpolated - direct
+                worst = max(worst, abs(error))
+                self.checks.append({"axis": axis, "constrained_ps": x, "related_ps": y,
+                                    "direct_ps": round(direct, 4), "interpolated_ps": round(interpolated, 4),
+                                    "error_ps": round(error, 4)})
+            if worst > tolerance:
+                middle = round((a + b) / 2, 3)
+                (self.xs if axis == "x" else self.ys).append(middle)
+                (self.xs if axis == "x" else self.ys).sort()
+                self.points.update(probes)
+            else:
+                self.settled[axis].add((a, b))
+
+    def result(self):
+        xs, ys = self.xs, self.ys
+        written = [[self.written(x, y) for y in ys] for x in xs]
+        return {
+            "pin": self.arc.pin,
+            "related_pin": self.arc.related,
+            "kind": self.arc.kind,
+            "when": dict(self.arc.when),
+            "constrained_slews_ps": [round(x, 6) for x in xs],
+            "related_slews_ps": [round(y, 6) for y in ys],
+            "values_ps": [[round(w, 4) for w, _, _ in row] for row in written],
+            "criteria": [[c for _, c, _ in row] for row in written],
+            "binding_case": [[n for _, _, n in row] for row in written],
+            "span_ps": [[round(self.points[(x, y)][written[i][j][2]].span_ps, 4) for j, y in enumerate(ys)]
+                        for i, x in enumerate(xs)],
+            "cases": {
+                case.name: {
+                    "values_ps": [[round(self.value(case.name, x, y), 4) for y in ys] for x in xs],
+                    "criteria": [[self.points[(x, y)][case.name].criterion for y in ys] for x in xs],
+                    "trials": [[len(self.points[(x, y)][case.name].trials) for y in ys] for x in xs],
+                }
+                for case in self.arc.cases
+            },
+            "checks": self.checks,
+            "unsettled": {
+                "constrained": [[a, b] for a, b in zip(xs, xs[1:]) if (a, b) not in self.settled["x"]],
+                "related": [[a, b] for a, b in zip(ys, ys[1:]) if (a, b) not in self.settled["y"]],
+            },
+        }
+
+
+def _extrapolation(known, at):
+    """Weights on earlier searches that extend a straight line through them to at."""
+    if len(known) == 1:
+        return ((known[0][0], 1.0),)
+    (first, first_at), (second, second_at) = known
+    slope = (at - second_at) / (second_at - first_at)
+    return ((first, -slope), (second, 1.0 + slope))
+
+
 def widest(outcomes, cases):
     """The widest of the cases at one point; a tie keeps the first case in the cell's order."""
     best = None
@@ -197,9 +364,14 @@ class Progress:
 def run_round(session, cell, corner, round_number, requests):
     """One round of (table, case, slew, prediction, follows) requests in the open session."""
     searches = []
-    for number, (table, case, slew, prediction, follows) in enumerate(requests):
-        line = stimulus.timeline(cell, table.arc, case, slew, corner)
-        searches.append(search.Search(number, table.arc, case, slew, line, prediction, follows))
+    for number, (table, case, point, prediction, follows) in enumerate(requests):
+        if isinstance(table, SkewTable):
+            x, y = point
+            line = stimulus.skew_timeline(cell, table.arc, case, x, y, corner)
+            searches.append(search.Search(number, table.arc, case, x, line, prediction, (), y, weights=follows))
+        else:
+            line = stimulus.timeline(cell, table.arc, case, point, corner)
+            searches.append(search.Search(number, table.arc, case, point, line, prediction, follows))
     commands = search.round_commands(cell, corner, searches)
     progress = Progress(cell.name, corner.name, round_number, len(searches))
     simulated = session.simulated
@@ -229,6 +401,7 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
     timing.append({"session": "capacitance", "seconds": round(time.monotonic() - started, 2)})
 
     tables_by_arc = [Table(arc, corner, bound) for arc in cell.arcs]
+    skew_tables = [SkewTable(arc, corner) for arc in cell.skews]
     requests = []
     for table in tables_by_arc:
         for case in table.arc.cases:
@@ -236,6 +409,11 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
             for slew in corner.kit_slews_ps:
                 requests.append((table, case, slew, 0.0, tuple(follows[-2:])))
                 follows.append((len(requests) - 1, slew))
+    for table in skew_tables:
+        first, _ = table.first_requests()
+        offset = len(requests)
+        requests += [(t, case, point, prediction, tuple((n + offset, w) for n, w in weights))
+                     for t, case, point, prediction, weights in first]
 
     nominal = None
     table_probes = {}
@@ -243,31 +421,45 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
     folder = ngspice.prepare(run_folder / "session", kit)
     (folder / f"{cell_name}.spice").write_text(subcircuit)
     with Session(text, folder, kit, cache=cache, cell_text=subcircuit) as session:
-        for round_number in range(1, ROUND_LIMIT + 1):
+        for round_number in range(1, ROUND_LIMIT + SKEW_FILL_ROUNDS + 1):
             delay, outcomes, seconds, simulated = run_round(session, cell, corner, round_number, requests)
             nominal = nominal or delay
             timing.append({"session": f"round{round_number}", "seconds": round(seconds, 2),
                            "searches": len(outcomes), "transients": sum(len(o.trials) for o in outcomes),
                            "simulated": simulated})
             found = {}
-            for (table, case, slew, _, _), outcome in zip(requests, outcomes):
-                found.setdefault((id(table), slew), {})[case.name] = outcome
+            for (table, case, point, _, _), outcome in zip(requests, outcomes):
+                found.setdefault(id(table), {}).setdefault(point, {})[case.name] = outcome
             for table in tables_by_arc:
-                for slew in sorted({s for (t, s) in found if t == id(table)}):
-                    outcome_set = found[(id(table), slew)]
+                for slew in sorted(found.get(id(table), {})):
+                    outcome_set = found[id(table)][slew]
                     if round_number == 1:
                         table.points[slew] = outcome_set
                     else:
                         kind = next(k for s, k in table_probes[id(table)] if s == slew)
                         table.settle(slew, kind, outcome_set)
+            for table in skew_tables:
+                if round_number == 1:
+                    table.points.update(found.get(id(table), {}))
+                else:
+                    table.settle(found.get(id(table), {}))
 
-            table_probes = {id(t): t.probes() for t in tables_by_arc}
+            probing = round_number < ROUND_LIMIT
+            table_probes = {id(t): t.probes() if probing else [] for t in tables_by_arc}
             requests = [(table, case, slew, table.prediction(case.name, slew), ())
                         for table in tables_by_arc
                         for slew, _ in table_probes[id(table)]
                         for case in table.arc.cases]
+            for table in skew_tables:
+                points = table.probes() if probing else table.fills()
+                requests += [(table, case, point, table.prediction(case.name, *point), ())
+                             for point in points for case in table.arc.cases]
             if not requests:
                 break
+        else:
+            if requests:
+                raise CharacteriseError(f"{cell_name} {corner_name}: the grid still has open points "
+                                        f"after {round_number} rounds")
     peak = None if session.peak_kib is None else round(session.peak_kib / 1024, 1)
     timing.append({"session": "ngspice", "processes": int(session.process is not None),
                    "rounds": session.rounds, "peak_rss_mb": peak})
@@ -285,6 +477,7 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
         "nominal_delay_ps": round(nominal, 3),
         "capacitance_ff": pins,
         "pulse_width": [t.result() for t in tables_by_arc],
+        "recovery_removal": [t.result() for t in skew_tables],
         "searches": sum(t["searches"] for t in timing if "searches" in t),
         "transients": sum(t["transients"] for t in timing if "transients" in t),
         "rounds": len([t for t in timing if t["session"].startswith("round")]),
@@ -303,6 +496,15 @@ def _job(arguments):
     return cell_name, corner_name, time.monotonic() - started
 
 
+def longest_first(cell_names):
+    """Cells with the most tables first, a recovery or removal table counting as four, so the
+    longest session starts at once; a cell without a plan keeps its place and fails in its job."""
+    def weight(name):
+        plan = cells.CELLS.get(name)
+        return -(4 * len(plan.skews) + len(plan.arcs)) if plan else 0
+    return sorted(cell_names, key=weight)
+
+
 def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None):
     """Characterises every cell at every corner, and moves the results in only when all succeeded."""
     jobs = jobs or os.cpu_count()
@@ -310,7 +512,7 @@ def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None
     results_dir.parent.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=f".{results_dir.name}.", dir=results_dir.parent))
     try:
-        work = [(c, k, str(staging), str(build_dir)) for k in corner_names for c in cell_names]
+        work = [(c, k, str(staging), str(build_dir)) for c in longest_first(cell_names) for k in corner_names]
         with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
             futures = [pool.submit(_job, job) for job in work]
             try:

@@ -1,8 +1,8 @@
-"""Writes the measured pulse-width constraints of one corner as a Liberty library.
+"""Writes the measured pulse-width, recovery and removal constraints of one corner as a Liberty library.
 
 The header comes from the shipped library of the same corner, so units, thresholds and
 operating conditions are the kit's own. Each cell carries what synthesis and timing need
-around its pulse-width tables: area, supply pins, signal pins and the storage group.
+around its constraint tables: area, supply pins, signal pins and the storage group.
 """
 
 import copy
@@ -17,6 +17,7 @@ from .kit import KIT_NAME, THRESHOLD_KEYS
 
 PREFIX = "sg13g2_dc"
 TEMPLATE = "pulse_width_template"
+SKEW_TEMPLATE = "recovery_removal_template"
 UNIT_KEYS = (
     "delay_model",
     "time_unit",
@@ -29,6 +30,16 @@ UNIT_KEYS = (
 NOMINAL_KEYS = ("nom_process", "nom_temperature", "nom_voltage")
 STATES = ("IQ", "IQN")
 LEVELS = ("high", "low")
+SKEW_KINDS = ("recovery", "removal")
+SKEW_CRITERIA = ("no_switch", "peak", "pushout", "glitch")
+BARE_STORAGE = ("clear_preset_var1", "clear_preset_var2")
+GATE_PINS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin"}
+
+# rows over (clock, enable, test): the latch follows enable or test while the clock is low
+STATETABLES = {
+    "latch_posedge_precontrol": ("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H",
+                                 "H - - : - : N"),
+}
 PICOSECOND = 1e-12
 FEMTOFARAD = 1e-15
 DIGITS = 6
@@ -82,21 +93,21 @@ def _list(mapping, key, where, length):
     return values
 
 
-def _check_slews(slews, where, corner):
+def _check_slews(slews, where, corner, key="slews_ps"):
     if len(slews) < 2:
-        raise LibertyWriterError(f"{where}.slews_ps {slews} holds {len(slews)} point; a table needs two or more")
+        raise LibertyWriterError(f"{where}.{key} {slews} holds {len(slews)} point; a table needs two or more")
     if slews[0] <= 0:
-        raise LibertyWriterError(f"{where}.slews_ps[0] {slews[0]} ps is not positive")
+        raise LibertyWriterError(f"{where}.{key}[0] {slews[0]} ps is not positive")
     time_scale = PICOSECOND / corner.time_unit_s
     for number in range(1, len(slews)):
         earlier, later = slews[number - 1], slews[number]
         if later <= earlier or _number(later * time_scale) == _number(earlier * time_scale):
             raise LibertyWriterError(
-                f"{where}.slews_ps[{number}] {later} ps does not rise above slews_ps[{number - 1}] {earlier} ps; "
+                f"{where}.{key}[{number}] {later} ps does not rise above {key}[{number - 1}] {earlier} ps; "
                 "the slews are not ascending")
     for slew in corner.kit_slews_ps:
         if not any(abs(slew - s) <= SLEW_MATCH_PS for s in slews):
-            raise LibertyWriterError(f"{where}.slews_ps {slews} lacks the kit's slew {slew} ps, "
+            raise LibertyWriterError(f"{where}.{key} {slews} lacks the kit's slew {slew} ps, "
                                      "where every table starts")
 
 
@@ -132,6 +143,11 @@ def _check_width(width, slew, where, corner, nominal_ps):
                                  f"at slew {slew} ps that passed")
 
 
+def _check_when(when, where):
+    if not isinstance(when, dict) or not all(type(v) is int and v in (0, 1) for v in when.values()):
+        raise LibertyWriterError(f"{where}.when {when!r} does not map pins to 0 or 1")
+
+
 def _check_arc(arc, where, corner, nominal_ps):
     pin = _require(arc, "pin", where)
     level = _require(arc, "level", where)
@@ -140,8 +156,7 @@ def _check_arc(arc, where, corner, nominal_ps):
         raise LibertyWriterError(f"{where}.pin {pin!r} is not a pin name")
     if level not in LEVELS:
         raise LibertyWriterError(f"{where}.level {level!r} is neither high nor low")
-    if not isinstance(when, dict) or not all(type(v) is int and v in (0, 1) for v in when.values()):
-        raise LibertyWriterError(f"{where}.when {when!r} does not map pins to 0 or 1")
+    _check_when(when, where)
 
     slews = _numbers(arc, "slews_ps", where)
     _check_slews(slews, where, corner)
@@ -176,6 +191,143 @@ def _check_arc(arc, where, corner, nominal_ps):
                                      f"{cases[name]['criteria'][number]!r} of its binding case {name}")
 
 
+def _grid(mapping, key, where, rows, columns):
+    """A table with one row per constrained slew and one entry per related slew."""
+    values = _require(mapping, key, where)
+    if not isinstance(values, list) or len(values) != rows:
+        found = f"{len(values)} rows" if isinstance(values, list) else "no list"
+        raise LibertyWriterError(f"{where}.{key} holds {found} for {rows} constrained slews; table shapes differ")
+    for number, row in enumerate(values):
+        if not isinstance(row, list) or len(row) != columns:
+            found = f"{len(row)} entries" if isinstance(row, list) else "no list"
+            raise LibertyWriterError(f"{where}.{key}[{number}] holds {found} for {columns} related slews; "
+                                     "table shapes differ")
+    return values
+
+
+def _points(grid):
+    for row, values in enumerate(grid):
+        for column, value in enumerate(values):
+            yield row, column, value
+
+
+def _number_grid(mapping, key, where, rows, columns):
+    values = _grid(mapping, key, where, rows, columns)
+    for row, column, value in _points(values):
+        if not _is_number(value):
+            raise LibertyWriterError(f"{where}.{key}[{row}][{column}] {value!r} is not a finite number")
+    return values
+
+
+def _criterion_grid(mapping, key, where, rows, columns):
+    values = _grid(mapping, key, where, rows, columns)
+    for row, column, value in _points(values):
+        if value not in SKEW_CRITERIA:
+            raise LibertyWriterError(f"{where}.{key}[{row}][{column}] {value!r} is no criterion of a recovery "
+                                     f"or removal search; those are {', '.join(SKEW_CRITERIA)}")
+    return values
+
+
+def _check_skew_cases(arc, where, planned, rows, columns):
+    cases = _require(arc, "cases", where)
+    if not isinstance(cases, dict) or not cases:
+        raise LibertyWriterError(f"{where}.cases holds no case")
+    names = [case.name for case in planned.cases]
+    if sorted(cases) != sorted(names):
+        raise LibertyWriterError(f"{where}.cases holds {sorted(cases)}, the plan of {planned.name} holds {names}")
+    for name in names:
+        place = f"{where}.cases.{name}"
+        _number_grid(cases[name], "values_ps", place, rows, columns)
+        _criterion_grid(cases[name], "criteria", place, rows, columns)
+        trials = _grid(cases[name], "trials", place, rows, columns)
+        for row, column, value in _points(trials):
+            if type(value) is not int or value < 1:
+                raise LibertyWriterError(f"{place}.trials[{row}][{column}] {value!r} is not a count of trials")
+    return cases
+
+
+def _check_skew(arc, where, corner, plan):
+    pin = _require(arc, "pin", where)
+    related = _require(arc, "related_pin", where)
+    kind = _require(arc, "kind", where)
+    when = _require(arc, "when", where)
+    if kind not in SKEW_KINDS:
+        raise LibertyWriterError(f"{where}.kind {kind!r} is neither recovery nor removal")
+    _check_when(when, where)
+    planned = next((s for s in plan.skews if (s.pin, s.kind) == (pin, kind)), None)
+    if planned is None:
+        raise LibertyWriterError(f"{where}.pin {pin!r} has no {kind} arc in the plan of {plan.name}")
+    if related != planned.related:
+        raise LibertyWriterError(f"{where}.related_pin {related!r} is not {planned.related}, "
+                                 f"the related pin of {planned.name} in the plan")
+    if when != planned.when:
+        raise LibertyWriterError(f"{where}.when {when} is not {planned.when}, the side inputs of {planned.name} "
+                                 "in the plan")
+
+    constrained = _numbers(arc, "constrained_slews_ps", where)
+    _check_slews(constrained, where, corner, "constrained_slews_ps")
+    related_slews = _numbers(arc, "related_slews_ps", where)
+    _check_slews(related_slews, where, corner, "related_slews_ps")
+    rows, columns = len(constrained), len(related_slews)
+    values = _number_grid(arc, "values_ps", where, rows, columns)
+    spans = _number_grid(arc, "span_ps", where, rows, columns)
+    criteria = _criterion_grid(arc, "criteria", where, rows, columns)
+    binding = _grid(arc, "binding_case", where, rows, columns)
+    cases = _check_skew_cases(arc, where, planned, rows, columns)
+    if not isinstance(_require(arc, "checks", where), list):
+        raise LibertyWriterError(f"{where}.checks is not a list")
+    unsettled = _require(arc, "unsettled", where)
+    if not isinstance(unsettled, dict) or sorted(unsettled) != ["constrained", "related"] or not all(
+            isinstance(v, list) for v in unsettled.values()):
+        raise LibertyWriterError(f"{where}.unsettled is not a list of constrained and of related intervals")
+
+    for row, column, span in _points(spans):
+        place = f"[{row}][{column}]"
+        if span <= 0:
+            raise LibertyWriterError(f"{where}.span_ps{place} {span} ps is not positive")
+        written = [("values_ps", values[row][column])] + [
+            (f"cases.{case.name}.values_ps", cases[case.name]["values_ps"][row][column]) for case in planned.cases]
+        for key, value in written:
+            # the passing end may be +span itself, but -span is a failing end and no search ends there
+            if value > span or value <= -span:
+                raise LibertyWriterError(f"{where}.{key}{place} {value} ps lies beyond the cold bracket's "
+                                         f"{'lower' if value < 0 else 'upper'} end at "
+                                         f"{'-' if value < 0 else '+'}{span} ps, where no search can end")
+
+        # a larger skew always passes, so the largest case value binds; a tie keeps the plan's first case
+        worst = max(planned.cases, key=lambda case: cases[case.name]["values_ps"][row][column]).name
+        worst_ps = cases[worst]["values_ps"][row][column]
+        if values[row][column] != worst_ps:
+            raise LibertyWriterError(f"{where}.values_ps{place} {values[row][column]} ps is not the largest case "
+                                     f"value, {worst_ps} ps of case {worst}")
+        name = binding[row][column]
+        if name not in cases:
+            raise LibertyWriterError(f"{where}.binding_case{place} {name!r} names no case of the arc")
+        if cases[name]["values_ps"][row][column] != worst_ps:
+            raise LibertyWriterError(f"{where}.binding_case{place} {name} holds "
+                                     f"{cases[name]['values_ps'][row][column]} ps, not the largest case "
+                                     f"{worst} at {worst_ps} ps")
+        if criteria[row][column] != cases[name]["criteria"][row][column]:
+            raise LibertyWriterError(f"{where}.criteria{place} {criteria[row][column]!r} is not the criterion "
+                                     f"{cases[name]['criteria'][row][column]!r} of its binding case {name}")
+
+
+def _check_skews(results, source, corner, plan):
+    if "recovery_removal" not in results and not plan.skews:
+        return
+    arcs = _require(results, "recovery_removal", source)
+    if not isinstance(arcs, list):
+        raise LibertyWriterError(f"{source}: recovery_removal is not a list")
+    seen = set()
+    for number, arc in enumerate(arcs):
+        where = f"{source}: recovery_removal[{number}]"
+        _check_skew(arc, where, corner, plan)
+        name = f"{arc['pin']}_{arc['kind']}"
+        if name in seen:
+            raise LibertyWriterError(f"{where} repeats arc {name}")
+        seen.add(name)
+
+
 def _check_conditions(results, source, corner):
     expected = {"corner": corner.name, "kit": KIT_NAME, "section": corner.section}
     for key, value in expected.items():
@@ -192,8 +344,11 @@ def _check_conditions(results, source, corner):
 def _check_results(results, source, corner):
     if not isinstance(results, dict):
         raise LibertyWriterError(f"{source} is not a JSON object")
-    if not isinstance(_require(results, "cell", source), str):
+    name = _require(results, "cell", source)
+    if not isinstance(name, str):
         raise LibertyWriterError(f"{source}: cell is not a string")
+    if name not in cells.CELLS:
+        raise LibertyWriterError(f"{source}: cell {name} has no characterisation plan")
     _check_conditions(results, source, corner)
     nominal = _require(results, "nominal_delay_ps", source)
     if not _is_number(nominal) or nominal <= 0:
@@ -213,6 +368,7 @@ def _check_results(results, source, corner):
         raise LibertyWriterError(f"{source}: pulse_width is not a list")
     for number, arc in enumerate(arcs):
         _check_arc(arc, f"{source}: pulse_width[{number}]", corner, nominal)
+    _check_skews(results, source, corner, cells.cell(name))
 
 
 def read_results(path, corner):
@@ -269,6 +425,12 @@ def _header(corner, name):
         Attribute("variable_1", "constrained_pin_transition"),
         Attribute("index_1", [_row(corner.kit_slews_ps, time_scale)]),
     ]))
+    library.groups.append(Group("lu_table_template", [SKEW_TEMPLATE], attributes=[
+        Attribute("variable_1", "constrained_pin_transition"),
+        Attribute("variable_2", "related_pin_transition"),
+        Attribute("index_1", [_row(corner.kit_slews_ps, time_scale)]),
+        Attribute("index_2", [_row(corner.kit_slews_ps, time_scale)]),
+    ]))
     return library
 
 
@@ -312,6 +474,42 @@ def _planned_arcs(plan, entry, left_out, source):
             if planned.name in found and (plan.name, planned.name) not in left_out]
 
 
+def _planned_skews(plan, entry, left_out, source):
+    """Pairs each planned recovery or removal arc with its results, dropping the left-out ones."""
+    found = {f"{arc['pin']}_{arc['kind']}": arc for arc in entry.get("recovery_removal", [])}
+    missing = [a.name for a in plan.skews if a.name not in found and (plan.name, a.name) not in left_out]
+    if missing:
+        raise LibertyWriterError(f"{source}: no results for arc {', '.join(missing)}")
+    return [(planned, found[planned.name]) for planned in plan.skews
+            if planned.name in found and (plan.name, planned.name) not in left_out]
+
+
+def _condition(timing, when):
+    condition, sdf = cells.when_expression(dict(when))
+    if condition:
+        timing.attributes.append(Attribute("when", EscapedString(condition)))
+        timing.attributes.append(Attribute("sdf_cond", EscapedString(sdf)))
+
+
+def _skew_groups(pin, skews, time_scale):
+    groups = []
+    for planned, arc in skews:
+        if planned.pin != pin:
+            continue
+        timing = Group("timing", [], attributes=[
+            Attribute("related_pin", EscapedString(planned.related)),
+            Attribute("timing_type", planned.timing_type),
+        ])
+        _condition(timing, planned.when)
+        timing.groups.append(Group(planned.table, [SKEW_TEMPLATE], attributes=[
+            Attribute("index_1", [_row(arc["constrained_slews_ps"], time_scale)]),
+            Attribute("index_2", [_row(arc["related_slews_ps"], time_scale)]),
+            Attribute("values", [_row(row, time_scale) for row in arc["values_ps"]]),
+        ]))
+        groups.append(timing)
+    return groups
+
+
 def _timing_groups(pin, arcs, time_scale):
     by_when = {}
     for planned, arc in arcs:
@@ -324,10 +522,7 @@ def _timing_groups(pin, arcs, time_scale):
             Attribute("related_pin", EscapedString(pin)),
             Attribute("timing_type", "min_pulse_width"),
         ])
-        condition, sdf = cells.when_expression(dict(when))
-        if condition:
-            timing.attributes.append(Attribute("when", EscapedString(condition)))
-            timing.attributes.append(Attribute("sdf_cond", EscapedString(sdf)))
+        _condition(timing, when)
         for level in LEVELS:
             for planned, arc in by_when[when]:
                 if planned.level == level:
@@ -354,42 +549,74 @@ def _cell(entry, kit, corner, left_out):
         raise LibertyWriterError(
             f"{source}: capacitance_ff holds pins {sorted(capacitance)}, the cell's inputs are {list(plan.inputs)}")
     arcs = _planned_arcs(plan, entry, left_out, source)
+    skews = _planned_skews(plan, entry, left_out, source)
 
+    storage = dict(plan.storage)
+    kind = storage.pop("group")
+    gating = kind == "clock_gating"
     group = Group("cell", [name], attributes=[Attribute("area", _number(kit.area(name)))])
+    if gating:
+        if storage["kind"] not in STATETABLES:
+            raise LibertyWriterError(f"{name}: no state table for clock gate kind {storage['kind']}")
+        group.attributes.append(Attribute("clock_gating_integrated_cell", EscapedString(storage["kind"])))
     group.groups.append(_pg_pin("VDD", "primary_power"))
     group.groups.append(_pg_pin("VSS", "primary_ground"))
 
     for pin, state in plan.outputs.items():
-        group.groups.append(Group("pin", [pin], attributes=[
-            Attribute("direction", "output"),
-            Attribute("function", EscapedString(state)),
-            *_supplies(),
-        ]))
+        attributes = [Attribute("direction", "output")]
+        if gating:
+            attributes += [Attribute("clock_gate_out_pin", "true"), Attribute("state_function", EscapedString(state))]
+        else:
+            attributes.append(Attribute("function", EscapedString(state)))
+        group.groups.append(Group("pin", [pin], attributes=attributes + _supplies()))
 
+    roles = {storage[role]: attribute for role, attribute in GATE_PINS.items()} if gating else {}
     for pin in plan.inputs:
         rise = capacitance[pin]["rise"]
         fall = capacitance[pin]["fall"]
         attributes = [Attribute("direction", "input")]
         if pin in plan.clock_pins:
             attributes.append(Attribute("clock", "true"))
+        if pin in roles:
+            attributes.append(Attribute(roles[pin], "true"))
         attributes += _supplies()
         attributes += [
             Attribute("capacitance", _number((rise + fall) / 2 * capacitance_scale)),
             Attribute("rise_capacitance", _number(rise * capacitance_scale)),
             Attribute("fall_capacitance", _number(fall * capacitance_scale)),
         ]
-        group.groups.append(Group("pin", [pin], attributes=attributes, groups=_timing_groups(pin, arcs, time_scale)))
+        timings = _timing_groups(pin, arcs, time_scale) + _skew_groups(pin, skews, time_scale)
+        group.groups.append(Group("pin", [pin], attributes=attributes, groups=timings))
 
-    storage = dict(plan.storage)
-    kind = storage.pop("group")
-    group.groups.append(Group(kind, list(STATES), attributes=[
-        Attribute(key, EscapedString(value)) for key, value in storage.items()
-    ]))
+    if gating:
+        group.groups.extend(_clock_gate_state(storage))
+    else:
+        group.groups.append(Group(kind, list(STATES), attributes=[
+            Attribute(key, value if key in BARE_STORAGE else EscapedString(value)) for key, value in storage.items()
+        ]))
     return group
 
 
+def _clock_gate_state(storage):
+    """The internal enable latch of a clock gate, as an internal pin and the statetable that drives it."""
+    state = storage["state"]
+    inputs = " ".join(storage[role] for role in GATE_PINS)
+    return [
+        Group("pin", [state], attributes=[
+            Attribute("direction", "internal"),
+            Attribute("internal_node", EscapedString(state)),
+        ]),
+        Group("statetable", [EscapedString(inputs), EscapedString(state)], attributes=[
+            Attribute("table", EscapedString(", ".join(STATETABLES[storage["kind"]]))),
+        ]),
+    ]
+
+
 def build_library(corner_name, results, kit, left_out=()):
-    """Returns the library Group of one corner; left_out holds (cell, arc name) pairs to leave out."""
+    """Returns the library Group of one corner; left_out holds (cell, arc name) pairs to leave out.
+
+    An arc name is a pulse-width arc's (CLK_high) or a recovery or removal arc's (RESET_B_recovery).
+    """
     corner = kit.corner(corner_name)
     left_out = set(left_out)
 
@@ -405,10 +632,10 @@ def build_library(corner_name, results, kit, left_out=()):
     for cell_name, arc_name in sorted(left_out):
         if cell_name not in by_cell:
             raise LibertyWriterError(f"left-out arc {arc_name} names {cell_name}, which has no results at {corner_name}")
-        try:
-            cells.cell(cell_name).arc(arc_name)
-        except KeyError as error:
-            raise LibertyWriterError(f"left-out arc: {error.args[0]}") from None
+        plan = cells.cell(cell_name)
+        if arc_name not in [a.name for a in plan.arcs + plan.skews]:
+            raise LibertyWriterError(f"left-out arc: {cell_name} has no pulse-width, recovery or removal arc "
+                                     f"{arc_name}")
 
     library = _header(corner, library_name(corner_name))
     for name in sorted(by_cell):

@@ -20,3 +20,6 @@ def arc_bound(path=LIMITS):
 def allowed_ps(value_ps, bound):
     percent, picoseconds = bound
     return max(percent / 100.0 * abs(value_ps), picoseconds)
+
+# recovery and removal against direct runs, one class for all such arcs (architecture, Proof)
+SKEW_BOUND_PS = 5.0

@@ -100,3 +100,8 @@ def unlisted_misses(rows, missed):
     """Arcs that the proof missed and that the list does not name."""
     return sorted(f"arcs:{cell}/{corner}/{arc}" for corner, cell, arc in missed
                   if not listed(rows, f"arcs:{cell}/{corner}/{arc}"))
+
+
+def absent(rows, cell, corner):
+    """Whether the list leaves a cell out of the library of a corner, so its results may be missing."""
+    return listed(rows, f"degrade:liberty:{cell}/{corner}/present")

@@ -17,8 +17,17 @@ from .characterise import load_ff, widest
 from .kit import CORNERS, Kit
 from .session import Session
 
-COLUMNS = ("cell", "corner", "arc", "slew_ps", "table_ps", "direct_ps", "error_ps", "error_pct",
+# A recovery or removal row gives the constrained pin's slew as slew_ps and the related pin's as
+# related_slew_ps, which a pulse-width row leaves empty. A skew row leaves error_pct empty, since
+# its bound is absolute and a skew near zero would give any percentage at all.
+COLUMNS = ("cell", "corner", "arc", "slew_ps", "related_slew_ps", "table_ps", "direct_ps", "error_ps", "error_pct",
            "allowed_ps", "criterion", "binding_case", "passed")
+
+# reports written before recovery and removal were proved hold pulse-width rows only
+PULSE_COLUMNS = tuple(c for c in COLUMNS if c != "related_slew_ps")
+
+# empty on one kind of row
+KIND_COLUMNS = ("related_slew_ps", "error_pct")
 
 
 class ProofError(Exception):
@@ -50,9 +59,52 @@ def sample(index, count, seed, *names, preferred=(), avoid=()):
     return sorted(points)
 
 
+def skew_points(arc_result, count, seed, *names):
+    """Fixed (constrained, related) points of a recovery or removal table, off the grid in both axes.
+
+    Each axis is drawn on its own. The points of both last intervals go together, and the
+    others are paired in a fixed random order, the shorter draw taken round again.
+    """
+    probed = {"x": [], "y": []}
+    for check in arc_result.get("checks", []):
+        if check.get("axis") == "x":
+            probed["x"].append(check["constrained_ps"])
+        elif check.get("axis") == "y":
+            probed["y"].append(check["related_ps"])
+    constrained = sample(arc_result["constrained_slews_ps"], count, seed, *names, "constrained", avoid=probed["x"])
+    related = sample(arc_result["related_slews_ps"], count, seed, *names, "related", avoid=probed["y"])
+    generator = numpy.random.default_rng([seed] + [zlib.crc32(n.encode()) for n in names + ("pairs",)])
+    others = [related[int(i)] for i in generator.permutation(len(related) - 1)]
+    xs = [constrained[-1]] + constrained[:-1]
+    ys = [related[-1]] + others
+    return [(xs[i % len(xs)], ys[i % len(ys)]) for i in range(max(len(xs), len(ys)))]
+
+
 def table_prediction(arc_result, case_name, slew, corner):
     values = arc_result["cases"][case_name]["widths_ps"]
     return max(stimulus.floor_ps(slew, corner), tables.interpolate(arc_result["slews_ps"], values, slew))
+
+
+def skew_table_ps(arc_result, constrained, related, case_name=None):
+    """Bilinear value of a recovery or removal table, or of one case's values."""
+    values = arc_result["values_ps"] if case_name is None else arc_result["cases"][case_name]["values_ps"]
+    return tables.interpolate_2d(arc_result["constrained_slews_ps"], arc_result["related_slews_ps"], values,
+                                 constrained, related)
+
+
+def skew_tables(results, cell, skip=()):
+    """The recovery and removal tables to prove, refusing a planned arc that the results lack."""
+    found = {f"{r['pin']}_{r['kind']}": r for r in results.get("recovery_removal", [])}
+    planned = [arc.name for arc in cell.skews]
+    unplanned = [name for name in found if name not in planned]
+    if unplanned:
+        raise ProofError(f"{cell.name} {results['corner']}: results hold {', '.join(unplanned)}, "
+                         "which the cell's plan lacks")
+    missing = [arc.name for arc in cell.skews if arc.name not in found and arc.name not in skip]
+    if missing:
+        raise ProofError(f"{cell.name} {results['corner']}: results hold no recovery or removal table "
+                         f"for {', '.join(missing)}")
+    return [(cell.skew(name), found[name]) for name in found if name not in skip]
 
 
 def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
@@ -73,13 +125,24 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
                            preferred=preferred, avoid=probed):
             for case in arc.cases:
                 requests.append((arc, arc_result, case, slew))
+    for arc, arc_result in skew_tables(results, cell, skip):
+        for point in skew_points(arc_result, count, seed, cell.name, corner.name, arc.name):
+            for case in arc.cases:
+                requests.append((arc, arc_result, case, point))
     if not requests:
         raise ProofError(f"{cell.name} {corner.name}: no arc to prove")
+
     searches = []
-    for number, (arc, arc_result, case, slew) in enumerate(requests):
-        line = stimulus.timeline(cell, arc, case, slew, corner)
-        searches.append(search.Search(number, arc, case, slew, line,
-                                      table_prediction(arc_result, case.name, slew, corner)))
+    for number, (arc, arc_result, case, point) in enumerate(requests):
+        if isinstance(arc, cells.SkewArc):
+            constrained, related = point
+            line = stimulus.skew_timeline(cell, arc, case, constrained, related, corner)
+            searches.append(search.Search(number, arc, case, constrained, line,
+                                          skew_table_ps(arc_result, constrained, related, case.name), (), related))
+        else:
+            line = stimulus.timeline(cell, arc, case, point, corner)
+            searches.append(search.Search(number, arc, case, point, line,
+                                          table_prediction(arc_result, case.name, point, corner)))
     folder = Path(build_dir) / "proof" / corner.name / cell.name
     text = search.session_deck(cell, corner, kit, kit.netlist, ports, load_ff(corner))
     with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name="proof") as session:
@@ -87,17 +150,25 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
     _, outcomes = search.parse(output, searches, corner)
 
     points = {}
-    for (arc, arc_result, case, slew), outcome in zip(requests, outcomes):
-        points.setdefault((arc.name, slew), (arc, arc_result, {}))[2][case.name] = outcome
+    for (arc, arc_result, case, point), outcome in zip(requests, outcomes):
+        points.setdefault((arc.name, point), (arc, arc_result, {}))[2][case.name] = outcome
     rows = []
-    for (arc_name, slew), (arc, arc_result, outcome_set) in points.items():
+    for (arc_name, point), (arc, arc_result, outcome_set) in points.items():
         direct, criterion, case_name = widest(outcome_set, arc.cases)
-        table = tables.interpolate(arc_result["slews_ps"], arc_result["widths_ps"], slew)
-        error, allowed, passed = compare(table, direct, bound)
+        if isinstance(arc, cells.SkewArc):
+            slew, related = point
+            table = skew_table_ps(arc_result, slew, related)
+            error, allowed, passed = compare_skew(table, direct)
+            share = None
+        else:
+            slew, related = point, None
+            table = tables.interpolate(arc_result["slews_ps"], arc_result["widths_ps"], slew)
+            error, allowed, passed = compare(table, direct, bound)
+            share = round(100 * error / direct, 3)
         rows.append({
-            "cell": cell.name, "corner": corner.name, "arc": arc_name, "slew_ps": slew,
+            "cell": cell.name, "corner": corner.name, "arc": arc_name, "slew_ps": slew, "related_slew_ps": related,
             "table_ps": round(table, 4), "direct_ps": round(direct, 4), "error_ps": round(error, 4),
-            "error_pct": round(100 * error / direct, 3), "allowed_ps": round(allowed, 4),
+            "error_pct": share, "allowed_ps": round(allowed, 4),
             "criterion": criterion, "binding_case": case_name, "passed": passed,
         })
     return rows
@@ -108,6 +179,12 @@ def compare(table_ps, direct_ps, bound):
     error = table_ps - direct_ps
     allowed = limits.allowed_ps(direct_ps, bound)
     return error, allowed, abs(error) <= allowed
+
+
+def compare_skew(table_ps, direct_ps):
+    """As compare, for recovery and removal, whose bound is one absolute figure for all such arcs."""
+    error = table_ps - direct_ps
+    return error, limits.SKEW_BOUND_PS, abs(error) <= limits.SKEW_BOUND_PS
 
 
 def worst(rows):
@@ -121,15 +198,42 @@ def worst(rows):
     return {key: row for key, (share, row) in found.items()}
 
 
+def _empty(value):
+    return value is None or value == ""
+
+
+def summary(row):
+    """One line on an arc's worst row, as the prove command prints it."""
+    verdict = "pass" if row["passed"] else "MISS"
+    share = "" if _empty(row["error_pct"]) else f" ({float(row['error_pct']):+.2f} %)"
+    where = f"{row['slew_ps']} ps"
+    if not _empty(row.get("related_slew_ps")):
+        where += f" and related slew {row['related_slew_ps']} ps"
+    return (f"{verdict} {row['cell']} {row['corner']} {row['arc']}: worst {float(row['error_ps']):+.2f} ps{share} "
+            f"at {where}, allowed {row['allowed_ps']} ps")
+
+
 def write_report(rows, path, command):
     buffer = io.StringIO()
     buffer.write(f"# made by: {command} ({ngspice.version()})\n")
     writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
     writer.writeheader()
-    for row in sorted(rows, key=lambda r: (r["cell"], r["corner"], r["arc"], float(r["slew_ps"]))):
+    order = lambda r: (r["cell"], r["corner"], r["arc"], float(r["slew_ps"]),
+                       -1.0 if _empty(r.get("related_slew_ps")) else float(r["related_slew_ps"]))
+    for row in sorted(rows, key=order):
         writer.writerow(row)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(buffer.getvalue())
+
+
+def _figure(row, key, where):
+    try:
+        value = float(row[key])
+    except ValueError:
+        raise ProofError(f"{where}: {key} {row[key]!r} is not a number") from None
+    if not numpy.isfinite(value):
+        raise ProofError(f"{where}: {key} {row[key]} is not a finite number")
+    return value
 
 
 def read_report(path):
@@ -144,39 +248,59 @@ def read_report(path):
     if not lines or not lines[0].startswith("# made by: "):
         raise ProofError(f"{path}: first line does not name the run that made it")
     reader = csv.DictReader(lines[1:])
-    if tuple(reader.fieldnames or ()) != COLUMNS:
+    if tuple(reader.fieldnames or ()) not in (COLUMNS, PULSE_COLUMNS):
         raise ProofError(f"{path}: columns {reader.fieldnames} are not {list(COLUMNS)}")
     bound = limits.arc_bound()
 
     rows = []
     for row in reader:
         where = f"{path}:{reader.line_num + 1}"
-        if None in row or any(v is None or v == "" for v in row.values()) or row["passed"] not in ("True", "False"):
+        if (None in row or any(v is None for v in row.values())
+                or any(v == "" for k, v in row.items() if k not in KIND_COLUMNS)
+                or row["passed"] not in ("True", "False")):
             raise ProofError(f"{where}: garbled row")
-        figures = {}
-        for key in ("slew_ps", "table_ps", "direct_ps", "error_ps", "error_pct", "allowed_ps"):
-            try:
-                figures[key] = float(row[key])
-            except ValueError:
-                raise ProofError(f"{where}: {key} {row[key]!r} is not a number") from None
-            if not numpy.isfinite(figures[key]):
-                raise ProofError(f"{where}: {key} {row[key]} is not a finite number")
+        figures = {key: _figure(row, key, where)
+                   for key in ("slew_ps", "table_ps", "direct_ps", "error_ps", "allowed_ps")}
 
         plan = cells.CELLS.get(row["cell"])
         if plan is None:
             raise ProofError(f"{where}: cell {row['cell']} has no characterisation plan")
         if row["corner"] not in CORNERS:
             raise ProofError(f"{where}: corner {row['corner']} is not one of {', '.join(CORNERS)}")
-        if row["arc"] not in [arc.name for arc in plan.arcs]:
-            raise ProofError(f"{where}: {row['cell']} has no pulse-width arc {row['arc']}")
+        skew = row["arc"] in [arc.name for arc in plan.skews]
+        if not skew and row["arc"] not in [arc.name for arc in plan.arcs]:
+            raise ProofError(f"{where}: {row['cell']} has no pulse-width, recovery or removal arc {row['arc']}")
+
+        related = row.get("related_slew_ps")
+        if skew:
+            if _empty(related):
+                raise ProofError(f"{where}: related_slew_ps is missing; {row['arc']} is timed against "
+                                 "a related pin's slew")
+            figures["related_slew_ps"] = _figure(row, "related_slew_ps", where)
+            if not _empty(row["error_pct"]):
+                raise ProofError(f"{where}: error_pct {row['error_pct']} on {row['arc']}, whose bound is absolute; "
+                                 "a recovery or removal row leaves it empty")
+            specified = limits.SKEW_BOUND_PS
+            basis = "for every recovery and removal arc"
+        else:
+            if not _empty(related):
+                raise ProofError(f"{where}: related_slew_ps {related} on pulse-width arc {row['arc']}, "
+                                 "which has no related pin")
+            if _empty(row["error_pct"]):
+                raise ProofError(f"{where}: error_pct is missing on pulse-width arc {row['arc']}")
+            figures["error_pct"] = _figure(row, "error_pct", where)
+            specified = limits.allowed_ps(figures["direct_ps"], bound)
+            basis = f"for direct_ps {row['direct_ps']}"
+        for key in ("slew_ps", "related_slew_ps"):
+            if key in figures and figures[key] <= 0:
+                raise ProofError(f"{where}: {key} {row[key]} is not positive")
 
         allowed = figures["allowed_ps"]
         if allowed <= 0:
             raise ProofError(f"{where}: allowed_ps {row['allowed_ps']} is not positive")
-        specified = limits.allowed_ps(figures["direct_ps"], bound)
         if abs(allowed - specified) > 2 * half_unit:
             raise ProofError(f"{where}: allowed_ps {row['allowed_ps']} is not the specification's "
-                             f"{specified:.4f} ps for direct_ps {row['direct_ps']}")
+                             f"{specified:.4f} ps {basis}")
         error = figures["error_ps"]
         difference = figures["table_ps"] - figures["direct_ps"]
         if abs(error - difference) > 3 * half_unit:

@@ -28,7 +28,12 @@ NOMINAL_WIDTH_PS = 2000.0
 NOMINAL_WINDOW_PS = 3000.0
 PRINT_STEP_PS = 1.0
 
-CRITERIA = ("no_switch", "peak", "pushout")
+CRITERIA = ("no_switch", "peak", "pushout", "glitch")
+
+# skew bisection: the bound on recovery and removal is absolute, so the step is too
+SKEW_MARGIN = 0.02
+SKEW_MARGIN_ABSOLUTE_PS = 4.0
+SKEW_RESOLUTION_PS = 0.5
 FIELD = re.compile(r"(\w+)=(\S*)")
 
 
@@ -45,9 +50,18 @@ class Search:
     line: object
     prediction_ps: float = 0.0
     follows: tuple = ()
+    related_slew_ps: float = None
+    weights: tuple = ()
+
+    @property
+    def kind(self):
+        return "skew" if isinstance(self.line, stimulus.SkewTimeline) else "width"
 
     @property
     def label(self):
+        if self.kind == "skew":
+            return (f"{self.arc.name} {self.case.name} slew {self.slew_ps:g} ps "
+                    f"related slew {self.related_slew_ps:g} ps")
         return f"{self.arc.name} {self.case.name} slew {self.slew_ps:g} ps"
 
 
@@ -68,6 +82,7 @@ class Outcome:
     failing_ps: float
     criterion: str
     trials: list = field(default_factory=list)
+    span_ps: float = None
 
 
 def _name(pin):
@@ -78,6 +93,30 @@ def _switching(case):
     return [pin for pin in case.after if case.after[pin] != case.before[pin]]
 
 
+def roles(case):
+    """Each judged output of a case with its role: switch, pulse or quiet, and whether it must
+    also stay on its rail once it got there."""
+    switching = _switching(case)
+    found = {}
+    for pin in case.after:
+        if pin in switching:
+            found[pin] = ("switch", pin in case.quiet)
+        elif pin in case.pulses:
+            found[pin] = ("pulse", False)
+        elif pin in case.quiet:
+            found[pin] = ("quiet", True)
+    return found
+
+
+def figure_names(case):
+    """The figures a trial prints for each judged output."""
+    names = {}
+    for pin, (role, glitch) in roles(case).items():
+        keys = ["ve", "vb"] + (["pk", "dq"] if role != "quiet" else []) + (["gl"] if glitch else [])
+        names[_name(pin)] = keys
+    return names
+
+
 def _alter(values):
     # ngspice keeps netlist parameters in lower case, and a command sent on stdin is not folded
     return "\n".join(f"alterparam {name.lower()} = {value:.6f}" if isinstance(value, float)
@@ -85,57 +124,160 @@ def _alter(values):
 
 
 def _prediction(search):
-    """Nutmeg expression for the predicted width in seconds; 0 asks for a cold bracket."""
+    """Nutmeg expressions for the predicted width or skew in seconds, and whether there is one."""
+    at = search.slew_ps
+    skew = search.kind == "skew"
+    if search.weights:
+        terms = " + ".join(f"{weight:.9g}*r{number}" for number, weight in search.weights)
+        return f"({terms})", "*".join(f"k{number}" for number, _ in search.weights)
     if search.follows:
         if len(search.follows) == 1:
             (previous, _), = search.follows
-            return f"r{previous}*(r{previous} gt 0)"
-        (first, first_slew), (second, second_slew) = search.follows
-        slope = (search.slew_ps - second_slew) / (second_slew - first_slew)
-        return f"(r{second} + (r{second} - r{first})*{slope:.9g})*(r{first} gt 0)*(r{second} gt 0)"
-    if search.prediction_ps > 0:
-        return deck.seconds(search.prediction_ps)
-    return "0"
+            if skew:
+                return f"r{previous}", f"k{previous}"
+            return f"r{previous}*(r{previous} gt 0)", "1"
+        (first, first_at), (second, second_at) = search.follows
+        slope = (at - second_at) / (second_at - first_at)
+        if skew:
+            return f"(r{second} + (r{second} - r{first})*{slope:.9g})", f"k{first}*k{second}"
+        return f"(r{second} + (r{second} - r{first})*{slope:.9g})*(r{first} gt 0)*(r{second} gt 0)", "1"
+    if search.prediction_ps is not None and (skew or search.prediction_ps > 0):
+        return deck.seconds(search.prediction_ps), "1"
+    return "0", "0"
+
+
+def _rail_deviation(pin, level, vdd, start):
+    """Measures gl, the furthest the output strays from the rail of level after start."""
+    name = _name(pin)
+    if level == 0:
+        return [f"  meas tran gl_{name} max v({pin}) from={start} to=$tev"]
+    return [f"  meas tran gm_{name} min v({pin}) from={start} to=$tev",
+            f"  let gl_{name} = {vdd:.6g} - gm_{name}"]
 
 
 def _judge_blocks(case, vdd, vmid):
     measures, collect, report, settled, passes, pushout, init, keep = [], [], [], [], [], [], [], []
-    for pin in _switching(case):
+    rail = SETTLED_SHARE * vdd
+    for pin, (role, glitch) in roles(case).items():
         name = _name(pin)
-        rising = case.after[pin] == 1
-        extreme = "max" if rising else "min"
+        keys = figure_names(case)[name]
+        before = case.before[pin]
+        final = case.after[pin]
         measures += [
             f"  meas tran ve_{name} find v({pin}) at=$tev",
             f"  meas tran vb_{name} find v({pin}) at=$tfv",
-            f"  meas tran pk_{name} {extreme} v({pin}) from=$tlv to=$tev",
-            f"  let sw_{name} = ve_{name} {'gt' if rising else 'lt'} {vmid:.6g}",
-            f"  let dq_{name} = -1",
-            f"  if sw_{name} eq 1",
-            f"    meas tran tq_{name} when v({pin})={vmid:.6g} cross=LAST from=$tlv to=$tev",
-            f"    let dq_{name} = tq_{name} - tl",
-            "  end",
-        ] + [f'  set {k}_{name}v = "$&{k}_{name}"' for k in ("ve", "vb", "pk", "dq")]
-        collect += [f"  let {k}_{name} = ${k}_{name}v" for k in ("ve", "vb", "pk", "dq")]
-        report.append(" ".join(f"{name}_{k}=$&{k}_{name}" for k in ("ve", "vb", "pk", "dq")))
-        if rising:
-            settled.append(f"(vb_{name} le {SETTLED_SHARE * vdd:.6g})")
-            passes.append(f"(ve_{name} gt {vmid:.6g})*(pk_{name} ge {PEAK_SHARE * vdd:.6g})")
+        ]
+        if role in ("switch", "pulse"):
+            rising = final == 1 if role == "switch" else before == 0
+            extreme = "max" if rising else "min"
+            if role == "switch":
+                reached = f"ve_{name} {'gt' if rising else 'lt'} {vmid:.6g}"
+                crossing = "cross=LAST"
+            else:
+                reached = f"pk_{name} {'gt' if rising else 'lt'} {vmid:.6g}"
+                crossing = f"{'rise' if rising else 'fall'}=1"
+            measures += [
+                f"  meas tran pk_{name} {extreme} v({pin}) from=$tlv to=$tev",
+                f"  let sw_{name} = {reached}",
+                f"  let dq_{name} = -1",
+                f"  if sw_{name} eq 1",
+                f"    meas tran tq_{name} when v({pin})={vmid:.6g} {crossing} from=$tlv to=$tev",
+                f"    let dq_{name} = tq_{name} - tl",
+                "  end",
+            ]
+            peak = f"(pk_{name} ge {PEAK_SHARE * vdd:.6g})" if rising else f"(pk_{name} le {(1 - PEAK_SHARE) * vdd:.6g})"
+            end_level = final if role == "switch" else before
+            end = f"(ve_{name} gt {vmid:.6g})" if end_level == 1 else f"(ve_{name} lt {vmid:.6g})"
+            passes.append(f"{end}*{peak}")
+            pushout.append(f"(dq_{name} le {PUSHOUT_FACTOR}*dref_{name})")
+            init.append(f"let dref_{name} = 1")
+            keep.append(f"      let dref_{name} = dq_{name}")
+            if glitch:
+                edge = "fall" if final == 0 else "rise"
+                target = rail if final == 0 else vdd - rail
+                measures += [f"  let gl_{name} = 0",
+                             f"  if ({peak}) eq 1",
+                             f"    meas tran tr_{name} when v({pin})={target:.6g} {edge}=1 from=$tlv to=$tev",
+                             f"    set trv_{name} = \"$&tr_{name}\""]
+                measures += ["  " + line for line in _rail_deviation(pin, final, vdd, f"$trv_{name}")]
+                measures += ["  end"]
         else:
-            settled.append(f"(vb_{name} ge {(1 - SETTLED_SHARE) * vdd:.6g})")
-            passes.append(f"(ve_{name} lt {vmid:.6g})*(pk_{name} le {(1 - PEAK_SHARE) * vdd:.6g})")
-        pushout.append(f"(dq_{name} le {PUSHOUT_FACTOR}*dref_{name})")
-        init.append(f"let dref_{name} = 1")
-        keep.append(f"      let dref_{name} = dq_{name}")
+            end = f"(ve_{name} gt {vmid:.6g})" if final == 1 else f"(ve_{name} lt {vmid:.6g})"
+            passes.append(end)
+            measures += _rail_deviation(pin, final, vdd, "$tfv")
+        if glitch:
+            passes.append(f"(gl_{name} le {rail:.6g})")
+        measures += [f'  set {k}_{name}v = "$&{k}_{name}"' for k in keys]
+        collect += [f"  let {k}_{name} = ${k}_{name}v" for k in keys]
+        report.append(" ".join(f"{name}_{k}=$&{k}_{name}" for k in keys))
+        if before == 0:
+            settled.append(f"(vb_{name} le {rail:.6g})")
+        else:
+            settled.append(f"(vb_{name} ge {vdd - rail:.6g})")
     return {
         "measures": "\n".join(measures),
         "collect": "\n".join(collect),
         "report": " ".join(report),
-        "settled": "*".join(settled),
-        "passes": "*".join(passes),
-        "pushout": "*".join(pushout),
+        "settled": "*".join(settled) or "1",
+        "passes": "*".join(passes) or "1",
+        "pushout": "*".join(pushout) or "1",
         "reference_init": "\n".join(init),
         "reference_keep": "\n".join(keep),
     }
+
+
+def _skew_fields(search, corner, counts):
+    vdd = corner.vdd
+    vmid = corner.delay_fraction * vdd
+    line = search.line
+    judge_blocks = _judge_blocks(search.case, vdd, vmid)
+    widest = line.span_ps(stimulus.NOMINAL_CAP_PS)
+    for skew in (-widest, 0.0, widest):
+        stimulus.check_skew(line, skew, vdd, corner.delay_fraction)
+    if line.launch == "release":
+        launch_base, launch_factor = line.release_ps + line.ramp_ps / 2, line.factor
+    else:
+        launch_base, launch_factor = line.related_mid_ps(), 0
+    trial = deck.fill(
+        deck.template("skew_trial.sp"),
+        id=search.number,
+        launch_base=deck.seconds(launch_base),
+        launch_factor=launch_factor,
+        release_base=deck.seconds(line.release_ps),
+        release_factor=line.factor,
+        release_ramp=deck.seconds(line.ramp_ps),
+        related_start=deck.seconds(line.related_ps),
+        related_end=deck.seconds(line.related_ps + line.related_ramp_ps),
+        settle_factor=SETTLE_FACTOR,
+        print_step=deck.seconds(PRINT_STEP_PS),
+        max_step=deck.seconds(deck.MAX_STEP_PS),
+        pin=line.pin,
+        related=line.related,
+        vmid=f"{vmid:.6g}",
+        width_tolerance=deck.seconds(stimulus.WIDTH_TOLERANCE_PS),
+        **{k: judge_blocks[k] for k in ("measures", "collect", "report", "settled", "passes", "pushout")},
+    )
+    prediction, has_prediction = _prediction(search)
+    return deck.fill(
+        deck.template("skew.sp"),
+        id=search.number,
+        label=search.label,
+        alter=_alter(stimulus.slot_values(line, counts)),
+        ramps=deck.seconds(line.ramp_ps + line.related_ramp_ps),
+        delays=stimulus.SKEW_DELAYS,
+        open=deck.seconds(line.related_ps),
+        prediction=prediction,
+        has_prediction=has_prediction,
+        resolution=deck.seconds(SKEW_RESOLUTION_PS),
+        margin=SKEW_MARGIN,
+        margin_absolute=deck.seconds(SKEW_MARGIN_ABSOLUTE_PS),
+        widen_limit=WIDEN_LIMIT,
+        trial_limit=TRIAL_LIMIT,
+        needs_reference=int(bool(judge_blocks["reference_keep"])),
+        reference_init=judge_blocks["reference_init"],
+        reference_keep=judge_blocks["reference_keep"],
+        trial=trial,
+    )
 
 
 def _fields(search, corner, counts):
@@ -174,9 +316,11 @@ def _fields(search, corner, counts):
 
 
 def search_block(search, corner, counts):
+    if search.kind == "skew":
+        return _skew_fields(search, corner, counts)
     return deck.fill(
         deck.template("search.sp"),
-        prediction=_prediction(search),
+        prediction=_prediction(search)[0],
         margin=MARGIN,
         margin_absolute=deck.seconds(MARGIN_ABSOLUTE_PS),
         resolution_relative=RESOLUTION_RELATIVE,
@@ -202,8 +346,9 @@ def widths_block(search, corner, counts, widths_ps):
 def slot_counts(cell, corner):
     """Edge slots per pin over every case of the cell, so one circuit serves all its rounds."""
     slew = corner.kit_slews_ps[0]
-    return stimulus.slot_count([stimulus.timeline(cell, arc, case, slew, corner)
-                                for arc in cell.arcs for case in arc.cases])
+    lines = [stimulus.timeline(cell, arc, case, slew, corner) for arc in cell.arcs for case in arc.cases]
+    lines += [stimulus.skew_timeline(cell, arc, case, slew, slew, corner) for arc in cell.skews for case in arc.cases]
+    return stimulus.slot_count(lines)
 
 
 def _parameters(values):
@@ -228,16 +373,26 @@ def session_deck(cell, corner, kit, netlist, ports, load_ff):
     )
 
 
+def nominal_case(cell, corner):
+    """Timeline and output of the wide pulse whose delay sets every round's settle window:
+    the first case with a switching output, at the kit's smallest slew."""
+    for arc in cell.arcs:
+        for case in arc.cases:
+            switching = _switching(case)
+            if switching:
+                return stimulus.timeline(cell, arc, case, corner.kit_slews_ps[0], corner), switching[0]
+    raise SearchError(f"{cell.name} has no pulse case with a switching output to time")
+
+
 def round_commands(cell, corner, searches, widths=None):
     """Control commands of one round: the nominal delay, then every search, or fixed widths."""
     if not searches:
         raise SearchError(f"{cell.name} {corner.name}: no search to run")
     counts = slot_counts(cell, corner)
-    first = searches[0]
+    first, output = nominal_case(cell, corner)
     vmid = corner.delay_fraction * corner.vdd
-    output = _switching(first.case)[0]
-    launch = first.line.launch_ps(NOMINAL_WIDTH_PS)
-    window_end = first.line.close_end_ps(NOMINAL_WIDTH_PS) + NOMINAL_WINDOW_PS
+    launch = first.launch_ps(NOMINAL_WIDTH_PS)
+    window_end = first.close_end_ps(NOMINAL_WIDTH_PS) + NOMINAL_WINDOW_PS
     nominal_measures = "\n".join([
         f"meas tran dn when v({output})={vmid:.6g} cross=LAST from={deck.seconds(launch)} to={deck.seconds(window_end)}",
         f"let dnom_here = dn - {deck.seconds(launch)}",
@@ -247,7 +402,7 @@ def round_commands(cell, corner, searches, widths=None):
     return deck.fill(
         deck.template("round.sp"),
         title=f"{len(searches)} searches of {cell.name} at {corner.name}",
-        alter_nominal=_alter(stimulus.slot_values(first.line, counts)) + f"\nalterparam w = {deck.seconds(NOMINAL_WIDTH_PS)}",
+        alter_nominal=_alter(stimulus.slot_values(first, counts)) + f"\nalterparam w = {deck.seconds(NOMINAL_WIDTH_PS)}",
         print_step=deck.seconds(PRINT_STEP_PS),
         nominal_stop=deck.seconds(window_end + 10),
         max_step=deck.seconds(deck.MAX_STEP_PS),
@@ -271,21 +426,26 @@ def judge(case, figures, reference, corner, phase):
     """Our own verdict on one trial from the figures the deck printed.
 
     Returns (passed, criterion); the criterion names the first that failed, in the order
-    no_switch, peak, pushout, checked over the switching outputs.
+    no_switch, peak, pushout, glitch, checked over the judged outputs.
     """
     vdd = corner.vdd
     vmid = corner.delay_fraction * vdd
     failed = set()
-    for pin in _switching(case):
+    for pin, (role, glitch) in roles(case).items():
         name = _name(pin)
-        end, peak, delay = figures[f"{name}_ve"], figures[f"{name}_pk"], figures[f"{name}_dq"]
-        rising = case.after[pin] == 1
-        if (end > vmid) != rising or end == vmid:
+        end = figures[f"{name}_ve"]
+        level = case.before[pin] if role == "pulse" else case.after[pin]
+        if (end > vmid) != (level == 1) or end == vmid:
             failed.add("no_switch")
-        if (peak < PEAK_SHARE * vdd) if rising else (peak > (1 - PEAK_SHARE) * vdd):
-            failed.add("peak")
-        if phase != 0 and delay > PUSHOUT_FACTOR * reference[name]:
-            failed.add("pushout")
+        if role != "quiet":
+            peak, delay = figures[f"{name}_pk"], figures[f"{name}_dq"]
+            rising = case.after[pin] == 1 if role == "switch" else case.before[pin] == 0
+            if (peak < PEAK_SHARE * vdd) if rising else (peak > (1 - PEAK_SHARE) * vdd):
+                failed.add("peak")
+            if phase != 0 and delay > PUSHOUT_FACTOR * reference[name]:
+                failed.add("pushout")
+        if glitch and figures[f"{name}_gl"] > SETTLED_SHARE * vdd:
+            failed.add("glitch")
     for criterion in CRITERIA:
         if criterion in failed:
             return False, criterion
@@ -329,14 +489,16 @@ def read_session(output, searches, corner):
             continue
         figures = {k: _number(v, k) for k, v in fields.items() if k != "search"}
         phase = int(figures.get("phase", -1))
-        switching = [_name(p) for p in _switching(search.case)]
-        expected = {"n", "phase", "w", "ok", "width", "tlast", "tstop"} | {
-            f"{o}_{k}" for o in switching for k in ("ve", "vb", "pk", "dq")}
+        names = figure_names(search.case)
+        measured = "skew" if search.kind == "skew" else "width"
+        expected = {"n", "phase", "w", "ok", measured, "tlast", "tstop"} | {
+            f"{o}_{k}" for o, keys in names.items() for k in keys}
         if set(figures) != expected:
             raise SearchError(f"{search.label}: trial line with fields {sorted(set(figures) ^ expected)} off")
+        delays = [o for o, keys in names.items() if "dq" in keys]
         if phase == 0:
-            references[number] = {o: figures[f"{o}_dq"] for o in switching}
-        elif number not in references:
+            references[number] = {o: figures[f"{o}_dq"] for o in delays}
+        elif number not in references and delays:
             raise SearchError(f"{search.label}: a trial before the reference trial")
         passed, criterion = judge(search.case, figures, references.get(number), corner, phase)
         if passed != (figures["ok"] == 1):
@@ -345,6 +507,9 @@ def read_session(output, searches, corner):
         trials[number].append(Trial(int(figures["n"]), phase, figures["w"] * 1e12, passed, criterion, figures))
     if nominal is None or nominal <= 0:
         raise SearchError("the session printed no nominal delay")
+    if any(s.kind == "skew" for s in searches) and nominal * 1e12 > stimulus.NOMINAL_CAP_PS:
+        raise SearchError(f"nominal delay {nominal * 1e12:.3f} ps is beyond the {stimulus.NOMINAL_CAP_PS:g} ps "
+                          "that the skew timelines leave room for")
     for search in searches:
         fields = results.get(search.number)
         if fields is None:
@@ -363,7 +528,28 @@ def parse(output, searches, corner):
     return nominal, [_outcome(s, results[s.number], trials[s.number], corner) for s in searches]
 
 
+def _skew_outcome(search, fields, trials):
+    """The passing end of the final bracket; the skew bracket has no floor, so both ends were run."""
+    value = _number(fields["value"], "value") * 1e12
+    low = _number(fields["lo"], "lo") * 1e12
+    span = _number(fields["span"], "span") * 1e12
+    near = lambda a, b: abs(a - b) <= 1e-5 * max(abs(a), abs(b), 1.0)
+    if not any(t.passed and near(t.width_ps, value) for t in trials):
+        raise SearchError(f"{search.label}: no passing trial at the written {value:.4f} ps")
+    failing = [t for t in trials if not t.passed and near(t.width_ps, low)]
+    if not failing:
+        raise SearchError(f"{search.label}: no failing trial at the bracket's end {low:.4f} ps")
+    if not -span <= low < value <= span:
+        raise SearchError(f"{search.label}: final bracket {low:.4f} to {value:.4f} ps is not inside "
+                          f"the span of {span:.4f} ps")
+    if value - low > SKEW_RESOLUTION_PS * 1.00001:
+        raise SearchError(f"{search.label}: final bracket {low:.4f} to {value:.4f} ps is wider than its step")
+    return Outcome(search, value, low, failing[-1].criterion, trials, span)
+
+
 def _outcome(search, fields, trials, corner):
+    if search.kind == "skew":
+        return _skew_outcome(search, fields, trials)
     width = _number(fields["value"], "value") * 1e12
     low = _number(fields["lo"], "lo") * 1e12
     floor = stimulus.floor_ps(search.slew_ps, corner)

@@ -22,10 +22,11 @@ class Edge:
     time_ps: float
     level: int
     ramp_ps: float
-    after_width: bool = False
+    factor: int = 0
 
     def start(self, width_ps):
-        return self.time_ps + (width_ps if self.after_width else 0.0)
+        """Ramp start for a searched width or skew, which moves the edge by factor times it."""
+        return self.time_ps + self.factor * width_ps
 
 
 @dataclass(frozen=True)
@@ -74,7 +75,7 @@ def timeline(cell, arc, case, slew_ps, corner):
     test_ramp = ramp_ps(slew_ps, corner)
     open_ps = GAP_PS * (len(case.writes) + 1)
     edges[arc.pin].append(Edge(open_ps, 1 - resting, test_ramp))
-    edges[arc.pin].append(Edge(open_ps, resting, test_ramp, after_width=True))
+    edges[arc.pin].append(Edge(open_ps, resting, test_ramp, factor=1))
     return Timeline(dict(case.start), {p: tuple(e) for p, e in edges.items()}, arc.pin, arc.level,
                     test_ramp, open_ps, case.launch)
 
@@ -144,7 +145,7 @@ def slot_values(line, counts):
             if slot <= len(edges):
                 edge = edges[slot - 1]
                 level = edge.level
-                values.update({f"{pin}_t{slot}": edge.time_ps, f"{pin}_f{slot}": int(edge.after_width),
+                values.update({f"{pin}_t{slot}": edge.time_ps, f"{pin}_f{slot}": edge.factor,
                                f"{pin}_r{slot}": edge.ramp_ps, f"{pin}_v{slot}": level})
             else:
                 values.update({f"{pin}_t{slot}": FAR_PS * slot, f"{pin}_f{slot}": 0,
@@ -163,3 +164,97 @@ def source_lines(counts):
             corners.append(f"{{{start}+{pin}_r{slot}*1p}} {{{pin}_v{slot}*vdd}}")
         lines.append(f"v{pin} {pin} 0 pwl(" + " ".join(corners) + ")")
     return lines
+
+
+# skew bracket: both full ramps and this many nominal delays on either side of zero
+SKEW_DELAYS = 3
+# the timeline leaves room for a nominal delay up to this; the session refuses a longer one
+NOMINAL_CAP_PS = 700.0
+
+
+@dataclass(frozen=True)
+class SkewTimeline:
+    start: dict
+    edges: dict
+    pin: str
+    related: str
+    kind: str
+    ramp_ps: float
+    related_ramp_ps: float
+    related_ps: float
+    release_ps: float
+    factor: int
+    launch: str
+
+    def span_ps(self, nominal_ps):
+        """Half-width of the cold bracket, which spans both signs."""
+        return self.ramp_ps + self.related_ramp_ps + SKEW_DELAYS * nominal_ps
+
+    def release_mid_ps(self, skew_ps):
+        return self.release_ps + self.factor * skew_ps + self.ramp_ps / 2
+
+    def related_mid_ps(self):
+        return self.related_ps + self.related_ramp_ps / 2
+
+    def launch_ps(self, skew_ps):
+        return self.release_mid_ps(skew_ps) if self.launch == "release" else self.related_mid_ps()
+
+    def first_ps(self, skew_ps):
+        return min(self.release_ps + self.factor * skew_ps, self.related_ps)
+
+    def last_ps(self, skew_ps):
+        return max(self.release_ps + self.factor * skew_ps + self.ramp_ps, self.related_ps + self.related_ramp_ps)
+
+
+def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner):
+    """Writes, then the release edge of arc.pin and the rising related edge at a signed skew.
+
+    The release edge sits at skew zero when both 50 % crossings coincide, and moves by the
+    searched skew: earlier for recovery, later for removal.
+    """
+    levels = case.levels_before_pulse()
+    if levels.get(arc.pin) != 0 or levels.get(arc.related) != 0:
+        raise StimulusError(f"{cell.name} {case.name}: {arc.pin} and {arc.related} are not both 0 before the test")
+    missing = set(cell.inputs) - set(case.start)
+    if missing:
+        raise StimulusError(f"{cell.name} {case.name}: no start level for {', '.join(sorted(missing))}")
+    if case.launch not in ("release", "related"):
+        raise StimulusError(f"{cell.name} {case.name}: launch {case.launch!r} is neither release nor related")
+    setup_ramp = ramp_ps(corner.kit_slews_ps[0], corner)
+    edges = {pin: [] for pin in cell.inputs}
+    current = dict(case.start)
+    for number, (pin, level) in enumerate(case.writes, start=1):
+        if current[pin] == level:
+            raise StimulusError(f"{cell.name} {case.name}: write {number} leaves {pin} at {level}")
+        edges[pin].append(Edge(GAP_PS * number, level, setup_ramp))
+        current[pin] = level
+    release_ramp = ramp_ps(slew_ps, corner)
+    related_ramp = ramp_ps(related_slew_ps, corner)
+    room = 2 * release_ramp + related_ramp + SKEW_DELAYS * NOMINAL_CAP_PS
+    related_ps = GAP_PS * (len(case.writes) + 1) + room
+    release_ps = related_ps + related_ramp / 2 - release_ramp / 2
+    factor = -1 if arc.kind == "recovery" else 1
+    edges[arc.related].append(Edge(related_ps, 1, related_ramp))
+    edges[arc.pin].append(Edge(release_ps, 1, release_ramp, factor=factor))
+    return SkewTimeline(dict(case.start), {p: tuple(e) for p, e in edges.items()}, arc.pin, arc.related,
+                        arc.kind, release_ramp, related_ramp, related_ps, release_ps, factor, case.launch)
+
+
+def measured_skew(line, skew_ps, vdd, fraction=0.5):
+    """Signed skew between the 50 % crossings of the built release and related edges."""
+    found = {}
+    for pin in (line.pin, line.related):
+        corners = points(line.start[pin], line.edges[pin], skew_ps, vdd)
+        rising = [t for t, sense in crossings(corners, fraction * vdd) if sense == "rise"]
+        if not rising:
+            raise StimulusError(f"{pin} never rises through {fraction:.0%}")
+        found[pin] = rising[-1]
+    return line.factor * (found[line.pin] - found[line.related])
+
+
+def check_skew(line, skew_ps, vdd, fraction=0.5):
+    """Refuses a built pair of edges whose skew is not the one asked for."""
+    measured = measured_skew(line, skew_ps, vdd, fraction)
+    if abs(measured - skew_ps) > WIDTH_TOLERANCE_PS:
+        raise StimulusError(f"{line.pin} to {line.related} measures {measured:.4f} ps where {skew_ps:.4f} ps was asked")
+    return measured

@@ -3,10 +3,11 @@ Design review findings
 
 The architecture had a first review of ten findings before it was built, a second review of the
 plan that raised four cases, and a review of the changed plan with four more findings (R11 to R14).
-The first release was then read and run against the specification, which gave the repairs at the
-end of this page. Each row names the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. A finding whose part is not built yet names the step of the
-build order and the row of ``signoff/pending`` that holds it.
+The first release was then read and run against the specification, which gave the repairs A1 to
+A8, and building recovery and removal gave the repairs B1 to B4 at the end of this page. Each row
+names the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A finding whose part is not built yet names the step of the build order and the row
+of ``signoff/pending`` that holds it.
 
 First review
 ------------
@@ -36,9 +37,15 @@ First review
      - The shipped typical removal of sg13g2_dfrbp_2 is -103 ps at the smallest slews, and a
        bracket of positive skews has two passing ends.
      - Blocks release 1.
-     - A signed skew bracket over both signs with both ends simulated first, and negative values
-       written as they are.
-     - Not built yet. Release 1 step 2 (issue 3), row ``release1:recovery-removal``.
+     - A signed skew bracket from minus to plus the span (both full ramps and three nominal
+       delays) with both ends simulated first, no floor, and negative values written as they are.
+     - ``test_cold_bracket_finds_the_threshold`` and ``test_missed_prediction_widens_the_bracket``
+       in ``tests/test_skew_search.py`` with a threshold of -37.3 ps,
+       ``test_negative_skew_is_written_as_it_is`` in ``tests/test_liberty_writer.py``, the removal
+       of sg13g2_dfrbp_2 in ``tests/test_second_simulation.py``
+       (``test_removal_keeps_the_reset_at_the_written_skew_so_an_optimistic_table_fails`` and
+       ``test_removal_captures_five_ps_smaller_so_a_swapped_sign_or_edge_fails``), and the proof of
+       removal of sg13g2_dfrbp_2 in ``reports/proof.csv`` once ``make library`` writes it.
    * - R3
      - sg13g2_dfrbp_2 CLK high reads 203 ps at a 73 ps slew on a straight line from 18.6 ps to
        516 ps, where the cell needs 122 ps.
@@ -80,15 +87,20 @@ First review
        fault, about 10,000 transients.
      - Blocks landing.
      - Keys take the cell's own subcircuit, and the fault rebuilds sg13g2_dlhq_1 at typ only.
-     - ``test_cell_edit_reruns_that_cell_only``. The fault itself is release 1 step 2 (issue 3),
-       row ``faults:dlhq-long-inverter``.
+     - ``test_cell_edit_reruns_that_cell_only``, and the dlhq-long-inverter ``[[fault]]`` entry in
+       ``signoff/degrade.toml``, whose build characterises sg13g2_dlhq_1 at typ only. Its time in
+       a scratch sign-off run is in ``reports/faults.md``.
    * - R9
      - High and low widths of sg13g2_dfrbp_2 sit within 2 to 4 % at 18.6 ps, inside the 5 %
        bound, so a swap of the two passes a check at one grid point.
      - Blocks the fault gate.
      - The swap is planted where the results show the widths differ beyond the bound, or stays
        listed with the largest difference measured.
-     - Not built yet. Release 1 step 2 (issue 3), row ``faults:hl-swap-dfrbp_2``.
+     - ``python -m degrade_correlator levels --cell sg13g2_dfrbp_2`` writes
+       ``reports/levels-sg13g2_dfrbp_2.csv`` and names the point where high and low differ most,
+       and the hl-swap-dfrbp_2 ``[[fault]]`` entry runs ``check-lib`` there with ``command`` and
+       ``says``. ``reports/faults.md`` holds the point, the sign-off run that caught the swap and
+       how to move the entry after new results.
    * - R10
      - Both bracket ends and nine steps make 11 trials for any bracket over 100 ps, and the
        longest session is about 1,070 transients.
@@ -120,8 +132,11 @@ Second review of the plan
        is off, and GCLK is low again at the end of the window.
      - Wrong widths for the clock gate.
      - A trial fails when a quiet GCLK leaves its rail by more than 10 % of the swing after the
-       tested edge.
-     - Not built yet. The sg13g2_slgcp_1 row of ``signoff/pending``.
+       tested edge (``glitch``). In the GCLK_quiet case GCLK falls with CLK and is judged from the
+       time it first comes within 10 % of its low rail.
+     - ``test_quiet_gclk_glitch_just_either_side_of_ten_percent``,
+       ``test_gate_session_gives_the_glitch_at_the_failing_end`` and
+       ``test_quiet_gclk_in_ngspice_fails_narrow_and_passes_wide`` in ``tests/test_gate_judge.py``.
    * - 3
      - CI never runs the path correlation, so a broken tree passes.
      - Blocks release 2.
@@ -135,7 +150,10 @@ Second review of the plan
        reference trial's by 10 % (``pushout``), in characterisation and proof alike.
      - ``test_pushout_just_either_side_of_ten_percent`` in ``tests/test_search.py`` and
        ``test_late_capture_fails_on_pushout_alone`` in ``tests/test_second_simulation.py``.
-       Recovery follows in release 1 step 2 (row ``release1:recovery-removal``).
+       Recovery judges the capture on pushout against its reference trial at the top of the
+       bracket. The plain deck of ``tests/test_second_simulation.py`` judges it with the same 10 %
+       in ``test_recovery_captures_at_the_written_skew_so_a_swapped_sign_or_edge_fails`` and
+       ``test_recovery_misses_five_ps_smaller_so_a_pessimistic_table_fails``.
 
 Review of the changed plan
 --------------------------
@@ -176,7 +194,9 @@ Review of the changed plan
        ``test_second_output_that_is_never_driven_stops_the_reference_trial`` in
        ``tests/test_session.py``, and ``test_failing_wide_reference_is_an_error`` and
        ``test_full_swing_result_is_recorded_as_input_swing`` in ``tests/test_search.py``. The
-       quiet case of the clock gate is release 1 step 2 (issue 3), in the sg13g2_slgcp_1 row.
+       clock gate's quiet case is GCLK_quiet under a low CLK pulse, covered with case 2 of the
+       second review. A high CLK pulse with the gate disabled is not searched, since the latch is
+       closed through it and the case would pass at any width.
    * - R14
      - sg13g2_sdfbbp_1 with 40 saved vectors over 1,070 trials would hold 0.9 to 1.7 GB in one
        process.
@@ -184,7 +204,7 @@ Review of the changed plan
      - Each trial's plot is destroyed once its measures are read, and only the judged nodes and
        the sources are saved.
      - ``make bench`` prints the peak resident size of each session, 68 MB at most for the two
-       cells built so far (figures in ``doc/method.md``).
+       cells of the bench on commit 8fd6ff0 (figures in ``doc/method.md``).
 
 Repairs after the first release
 -------------------------------
@@ -272,3 +292,74 @@ Repairs after the first release
      - ``test_rounds_share_one_process``, ``test_cached_rounds_start_no_process`` and
        ``test_round_after_a_cached_one_runs_alone`` in ``tests/test_session.py``, and
        ``make bench`` (one process and four rounds per job).
+
+Repairs while building recovery and removal
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - ``skew.sp`` widened the bracket upward and set the next trial before it cut the upper end
+       to the span, so a removal search with no reference trial could run outside the span and
+       bisect from an end never simulated. With a prediction of 170 ps and a threshold of 182.3 ps,
+       above a span of 182 ps, the search ended with status 1 instead of ``ends=fail``.
+     - A search could end on a skew outside its span, or on one never simulated.
+     - The deck cuts the upper end to the span before it sets the next trial.
+     - ``test_no_trial_runs_outside_the_span`` and ``test_both_ends_failing_is_an_error`` in
+       ``tests/test_skew_search.py``.
+   * - B2
+     - After a downward widening the deck ran the old lower end, which had already passed, a
+       second time. With a prediction of 60 ps and a threshold of -37.3 ps it ran -33.6 ps twice.
+     - Wasted work.
+     - A flag marks an upper end known to pass, and the deck bisects at once.
+     - ``test_widened_bracket_runs_no_skew_twice`` in ``tests/test_skew_search.py``.
+   * - B3
+     - ``search.py`` refused a final bracket that ends on an end of the span, with the threshold
+       0.05 ps below the span, though both ends had been simulated.
+     - Stops characterisation.
+     - The reader takes both ends of the span as inside it.
+     - ``test_threshold_just_inside_the_top_end_is_found`` and
+       ``test_threshold_just_inside_the_bottom_end_is_found`` in ``tests/test_skew_search.py``.
+   * - B4
+     - The reader required a reference trial from a predicted removal search, which runs none. The
+       first characterisation run of sg13g2_dfrbpq_1 at fast stopped with "a trial before the
+       reference trial".
+     - Stops characterisation.
+     - The reader requires a reference trial only where a delay is compared.
+     - The removal cases of ``test_predicted_search_is_read_back`` and
+       ``test_threshold_just_inside_the_top_end_is_found`` in ``tests/test_skew_search.py``.
+   * - B5
+     - The capacitance deck changed several static inputs at the same instant between two
+       measured states. On sg13g2_sdfbbp_1 SCD rose and SCE fell together at 958.83 ns, and
+       ngspice stopped with a time step too small at all three corners, so the first bench ended
+       there.
+     - Stops characterisation of the scan flop.
+     - Static inputs change one at a time, a ramp apart.
+     - ``test_no_two_inputs_ramp_at_once`` in ``tests/test_capacitance.py``.
+   * - B6
+     - The results reader refused a recovery or removal value equal to the upper end of its span,
+       which B3 made a value a search may write.
+     - Stops ``write-lib`` on a valid table.
+     - The reader takes +span as a passing end and refuses only -span and beyond either end.
+     - ``test_skew_beyond_the_cold_bracket_fails`` in ``tests/test_liberty_writer.py``.
+   * - B7
+     - sg13g2_dllrq_1 RESET_B low is searched with GATE_N held high, but its arc had no ``when``,
+       against the rule that ``when`` states the side inputs applied.
+     - The library would claim the width for an open latch as well, where it was not measured.
+     - The plan writes ``when`` GATE_N high.
+     - ``test_latch_reset_arc_holds_its_closed_gate`` in ``tests/test_liberty_writer.py``.
+   * - B8
+     - The characteriser writes the unsettled intervals of a recovery or removal table per index,
+       and the results reader wanted one list, so the first proof of the bench's results stopped
+       with "unsettled is not a list".
+     - Stops the proof and ``write-lib`` on every cell with recovery or removal.
+     - The reader takes the per-index form and refuses any other.
+     - The unsettled cases of ``test_impossible_skew_table_fails`` in
+       ``tests/test_liberty_writer.py``.

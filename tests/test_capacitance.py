@@ -92,3 +92,15 @@ def test_flop_pins_are_positive_and_bounded(kit, tmp_path):
         assert figures["min"] > 0, pin
         assert figures["min"] <= figures["rise"] <= figures["max"], pin
         assert figures["min"] <= figures["fall"] <= figures["max"], pin
+
+
+def test_no_two_inputs_ramp_at_once():
+    """Simultaneous edges on sg13g2_sdfbbp_1 stopped ngspice with a time step too small."""
+    inputs = ("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B")
+    edges, windows, _ = capacitance.schedule(inputs, capacitance.points(inputs), 31.0, 1000.0)
+    ramps = sorted((start, end, pin) for pin, corners in edges.items()
+                   for (start, _), (end, _) in zip(corners[1::2], corners[2::2]))
+    for (_, end, pin), (start, _, other) in zip(ramps, ramps[1:]):
+        assert start >= end, f"{pin} and {other} ramp at once near {start} ps"
+    for pin, direction, start, end in windows.values():
+        assert all(not start < edge_start < end for edge_start, _, other in ramps if other != pin)

@@ -169,3 +169,43 @@ def test_debug_shows_the_traceback(tmp_path, before):
     assert result.returncode == 1
     assert "Traceback" in result.stderr and "is missing" in result.stderr.splitlines()[-1]
     assert output(tmp_path) == {}
+
+
+def _pending_leaving_out(tmp_path, key):
+    path = tmp_path / "pending"
+    path.write_text(PENDING.read_text() + f"{key}    left out for this test\n")
+    return path
+
+
+@pytest.mark.parametrize("key, listed", [
+    ("degrade:liberty:sg13g2_dlhq_1/fast/present", True),
+    ("degrade:liberty:sg13g2_dlhq_1/slow/present", False),
+    ("degrade:liberty:sg13g2_dfrbp_2/fast/present", False),
+])
+def test_cell_missing_at_a_corner_is_left_out_only_when_listed(tmp_path, results, key, listed):
+    (results / "fast" / f"{CELL}.json").unlink()
+    result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ", "fast",
+                 "--pending", _pending_leaving_out(tmp_path, key))
+    if listed:
+        assert result.returncode == 0, result.stderr
+        assert f"left out: {CELL} at fast" in result.stdout
+        assert f"cell ({CELL})" not in (tmp_path / "out" / "sg13g2_dc_fast.lib").read_text()
+        assert f"cell ({CELL})" in (tmp_path / "out" / "sg13g2_dc_typ.lib").read_text()
+    else:
+        assert f"results/fast/{CELL}.json is missing" in refusal(result, "write-lib")
+        assert output(tmp_path) == {}
+
+
+@pytest.mark.parametrize("key, listed", [
+    ("degrade:liberty:sg13g2_dlhq_1/fast/present", True),
+    ("degrade:liberty:sg13g2_dlhq_1/typ/present", False),
+])
+def test_proof_skips_a_cell_missing_at_a_corner_only_when_listed(tmp_path, results, key, listed):
+    (results / "fast" / f"{CELL}.json").unlink()
+    result = run(tmp_path, "prove", "--cells", CELL, "--corners", "fast", "--results", "results",
+                 "--report", "proof.csv", "--pending", _pending_leaving_out(tmp_path, key))
+    if listed:
+        assert f"not proved: {CELL} at fast" in result.stdout
+        assert "nothing to prove" in refusal(result, "prove")
+    else:
+        assert f"results/fast/{CELL}.json" in refusal(result, "prove")

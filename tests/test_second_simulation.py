@@ -1,5 +1,6 @@
-"""Second simulations of the written pulse widths, in plain decks that share no stimulus or judge
-with the characteriser, and the bench's cross-check against the sign-off's pulse case (R1)."""
+"""Second simulations of the written pulse widths, recovery and removal, in plain decks that share
+no stimulus or judge with the characteriser, and the bench's cross-check against the sign-off's
+pulse case (R1)."""
 
 import re
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from degrade_correlator import cells, deck, ngspice, search, stimulus
+from degrade_correlator import cells, deck, liberty_writer, limits, ngspice, search, stimulus
 from degrade_correlator.kit import Kit
 from degrade_correlator.session import Session
 
@@ -116,3 +117,123 @@ def test_late_capture_fails_on_pushout_alone(kit, tmp_path):
     print(f"Q falls {delay:.1f} ps after GATE opens at 51 ps, {wide:.1f} ps for a wide pulse")
     assert late.figures["q_ve"] < 0.1 * corner.vdd and late.figures["q_pk"] < 0.1 * corner.vdd
     assert late.criterion == "pushout" and delay > 1.5 * wide
+
+
+SKEW_CELL = "sg13g2_dfrbp_2"
+SKEW_DECK = CASES / "second_simulation" / "plain_reset_release.sp"
+SKEW_RESULTS = ROOT / "results" / "typ" / f"{SKEW_CELL}.json"
+
+# recovery releases RESET_B before the clock edge, removal after it
+RELEASE_SIGN = {"recovery": -1, "removal": 1}
+REFERENCE_SKEW_PS = 800.0
+
+# pass criteria of the architecture, typed here so that the characteriser's own figures are not reused
+PUSHOUT_SHARE = 1.1
+RAIL_SHARE = 0.1
+BUILT_TOLERANCE_PS = 0.01
+
+
+def _written_skew(corner, kind):
+    """The written value at the smallest slews on both pins, from the committed results file."""
+    results = liberty_writer.read_results(SKEW_RESULTS, corner)
+    table = next(t for t in results["recovery_removal"] if (t["pin"], t["kind"]) == ("RESET_B", kind))
+    smallest = corner.kit_slews_ps[0]
+    row = table["constrained_slews_ps"].index(smallest)
+    column = table["related_slews_ps"].index(smallest)
+    return table["values_ps"][row][column]
+
+
+def _release_case(kind):
+    """The plan's case, refused unless its writes are the ones the plain deck plays."""
+    case = cells.cell(SKEW_CELL).skew(f"RESET_B_{kind}").cases[0]
+    assert (case.start["RESET_B"], case.start["CLK"]) == (1, 0), case
+    assert [pin for pin, _ in case.writes] == ["RESET_B", "D"] and case.writes[0][1] == 0, case
+    return case
+
+
+def _skew_trials(kit, corner, folder, kind, skews_ps):
+    case = _release_case(kind)
+    ramp = deck.seconds(stimulus.ramp_ps(corner.kit_slews_ps[0], corner))
+    text = deck.fill(SKEW_DECK.read_text(), header=deck.header(kit, corner, kit.netlist), sign=RELEASE_SIGN[kind],
+                     write_ramp=ramp, release_ramp=ramp, clock_ramp=ramp, d_start=case.start["D"],
+                     d_written=case.writes[1][1], vmid=f"{corner.vdd * corner.delay_fraction:g}",
+                     skews=" ".join(f"{s:.4f}p" for s in skews_ps))
+    output = ngspice.run(text, folder, kit, f"plain_{kind}")
+    trials = []
+    for line in output.splitlines():
+        fields = dict(re.findall(r"(\w+)=(\S+)", line))
+        if line.startswith("plain skew="):
+            trials.append({"built_ps": float(fields["built"]) * 1e12, "outputs": {}})
+        elif line.startswith("plain output="):
+            trials[-1]["outputs"][fields["output"].upper()] = {
+                k: float(v) * (1e12 if k == "delay" else 1.0) for k, v in fields.items() if k != "output"}
+    assert len(trials) == len(skews_ps) and all(set(t["outputs"]) == {"Q", "Q_N"} for t in trials), output
+    return case, trials
+
+
+def _failures(case, trial, reference, corner):
+    """What the plain judge finds wrong with one trial; nothing when the trial passes."""
+    vmid = corner.vdd * corner.delay_fraction
+    found = []
+    for pin, final in case.after.items():
+        figures = trial["outputs"][pin]
+        if (figures["before"] > vmid) != bool(case.before[pin]):
+            found.append(f"{pin} is not {case.before[pin]} before the edges")
+        if (figures["end"] > vmid) != bool(final):
+            found.append(f"{pin} ends at {figures['end']:.3f} V")
+        elif final != case.before[pin]:
+            limit = PUSHOUT_SHARE * reference["outputs"][pin]["delay"]
+            if figures["delay"] > limit:
+                found.append(f"{pin} switches {figures['delay']:.2f} ps after CLK, later than {limit:.2f} ps")
+        elif pin in case.quiet:
+            stray = figures["high"] if final == 0 else corner.vdd - figures["low"]
+            if stray > RAIL_SHARE * corner.vdd:
+                found.append(f"{pin} leaves its rail by {stray:.3f} V")
+    return found
+
+
+@pytest.fixture(scope="module")
+def skew_runs(kit, tmp_path_factory):
+    """Per kind: the written skew, the reference trial, the trial at the written skew and the one 5 ps smaller."""
+    corner = kit.corner("typ")
+    runs = {}
+    for kind in RELEASE_SIGN:
+        written = _written_skew(corner, kind)
+        skews = [REFERENCE_SKEW_PS, written, written - limits.SKEW_BOUND_PS]
+        case, trials = _skew_trials(kit, corner, tmp_path_factory.mktemp(kind), kind, skews)
+        reference, at_written, smaller = trials
+        runs[kind] = {"skews": skews, "case": case, "trials": trials, "reference": reference,
+                      "written": (written, _failures(case, at_written, reference, corner)),
+                      "smaller": (written - limits.SKEW_BOUND_PS, _failures(case, smaller, reference, corner))}
+    return runs
+
+
+@pytest.mark.parametrize("kind", list(RELEASE_SIGN))
+def test_plain_deck_builds_the_asked_skew_so_a_sign_swapped_deck_fails(skew_runs, kind):
+    run = skew_runs[kind]
+    assert [t["built_ps"] for t in run["trials"]] == pytest.approx(run["skews"], abs=BUILT_TOLERANCE_PS)
+
+
+def test_recovery_reference_captures_so_a_dead_deck_fails(kit, skew_runs):
+    run = skew_runs["recovery"]
+    assert _failures(run["case"], run["reference"], run["reference"], kit.corner("typ")) == []
+
+
+def test_recovery_captures_at_the_written_skew_so_a_swapped_sign_or_edge_fails(skew_runs):
+    written, failures = skew_runs["recovery"]["written"]
+    assert failures == [], f"recovery fails at the written {written:.3f} ps"
+
+
+def test_recovery_misses_five_ps_smaller_so_a_pessimistic_table_fails(skew_runs):
+    smaller, failures = skew_runs["recovery"]["smaller"]
+    assert failures, f"recovery still captures at {smaller:.3f} ps, 5 ps below the written value"
+
+
+def test_removal_keeps_the_reset_at_the_written_skew_so_an_optimistic_table_fails(skew_runs):
+    written, failures = skew_runs["removal"]["written"]
+    assert failures == [], f"removal fails at the written {written:.3f} ps"
+
+
+def test_removal_captures_five_ps_smaller_so_a_swapped_sign_or_edge_fails(skew_runs):
+    smaller, failures = skew_runs["removal"]["smaller"]
+    assert failures, f"removal still keeps the reset at {smaller:.3f} ps, 5 ps below the written value"

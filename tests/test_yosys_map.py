@@ -11,8 +11,7 @@ from degrade_correlator.kit import Kit
 from degrade_correlator.liberty_writer import write_library
 
 CASES = Path(__file__).parent / "cases"
-RESULTS = CASES / "results_writer"
-DESIGN = CASES / "yosys_map" / "shift_latch.v"
+RESULTS = CASES / "liberty_writer"
 CORNERS = ("typ", "slow", "fast")
 STORAGE_WORDS = ("DFF", "DLATCH", "SR")
 
@@ -22,16 +21,16 @@ def kit():
     return Kit()
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_shift_latch_maps_to_written_cells(tmp_path, kit, corner):
+def mapped(folder, kit, corner, design, top):
+    """Cell counts of a design after synthesis and dfflibmap onto the library written from the test results."""
     yosys = shutil.which("yosys")
     if yosys is None:
         pytest.fail("yosys is not on PATH")
-    library = write_library(corner, sorted((RESULTS / corner).glob("*.json")), tmp_path, kit)
-    netlist = tmp_path / "shift_latch.json"
+    library = write_library(corner, sorted((RESULTS / corner).glob("*.json")), folder, kit)
+    netlist = folder / f"{top}.json"
     script = "; ".join([
-        f"read_verilog {DESIGN}",
-        "synth -top shift_latch",
+        f"read_verilog {design}",
+        f"synth -top {top}",
         f"dfflibmap -liberty {library}",
         "opt_clean",
         "stat",
@@ -43,9 +42,25 @@ def test_shift_latch_maps_to_written_cells(tmp_path, kit, corner):
     run = subprocess.run([yosys, "-p", script], capture_output=True, text=True, env=environment, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    cells = json.loads(netlist.read_text())["modules"]["shift_latch"]["cells"]
+    cells = json.loads(netlist.read_text())["modules"][top]["cells"]
     types = Counter(cell["type"] for cell in cells.values())
-    assert types["sg13g2_dfrbp_2"] == 4, types
-    assert types["sg13g2_dlhq_1"] == 1, types
     unmapped = [t for t in types if t.startswith("$") and any(word in t.upper() for word in STORAGE_WORDS)]
     assert unmapped == [], types
+    return types
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_shift_latch_maps_to_written_cells(tmp_path, kit, corner):
+    types = mapped(tmp_path, kit, corner, CASES / "yosys_map" / "shift_latch.v", "shift_latch")
+
+    # dfflibmap takes the smallest matching flop, which is the one without Q_N
+    assert types["sg13g2_dfrbpq_1"] == 4, types
+    assert types["sg13g2_dlhq_1"] == 1, types
+    assert types["sg13g2_dfrbp_2"] == 0, types
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reset_latch_maps_to_written_cells(tmp_path, kit, corner):
+    types = mapped(tmp_path, kit, corner, RESULTS / "reset_latch.v", "reset_latch")
+
+    assert types == Counter({"sg13g2_dllrq_1": 1}), types

@@ -1,0 +1,273 @@
+"""Checks a written Liberty library against direct ngspice searches, and compares the high and
+low widths of one pin in the results files.
+
+The proof compares the results files with the kit's netlist, so a fault in the Liberty writer
+never shows there. This check reads the table that was written.
+"""
+
+import csv
+import io
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import cells, limits, liberty_writer, prove, search, stimulus, tables
+from .cache import Cache
+from .characterise import load_ff, widest
+from .kit import CORNERS, UNIT_SCALE, Kit
+from .session import Session
+
+LIBRARY_NAME = re.compile(rf"{liberty_writer.PREFIX}_(\w+)")
+TIME_UNIT = re.compile(r"(\d+(?:\.\d+)?)\s*([a-zA-Z]+)")
+PICOSECOND = 1e-12
+TIMING_TYPE = "min_pulse_width"
+DIGITS = 6
+LEVELS_COLUMNS = ("cell", "corner", "pin", "slew_ps", "high_ps", "low_ps", "difference_ps", "difference_pct",
+                  "allowed_ps", "beyond")
+
+
+class LibraryCheckError(Exception):
+    pass
+
+
+@dataclass
+class LibraryTable:
+    path: Path
+    corner: str
+    cell: str
+    arc: object
+    slews_ps: list
+    widths_ps: list
+
+    def width(self, slew_ps, corner):
+        """The table at one slew as timing reads it, never below the full-swing width."""
+        if not self.slews_ps[0] <= slew_ps <= self.slews_ps[-1]:
+            raise LibraryCheckError(f"{self.path}: slew {slew_ps:g} ps lies outside the {self.arc.name} table "
+                                    f"of {self.cell}, {self.slews_ps[0]:g} to {self.slews_ps[-1]:g} ps")
+        return max(stimulus.floor_ps(slew_ps, corner), tables.interpolate(self.slews_ps, self.widths_ps, slew_ps))
+
+
+def _plain(value):
+    text = getattr(value, "value", value)
+    return "".join(str(text).strip().strip('"').split())
+
+
+def _only(groups, what, where):
+    if not groups:
+        raise LibraryCheckError(f"{where} has no {what}")
+    if len(groups) > 1:
+        raise LibraryCheckError(f"{where}: {what} appears {len(groups)} times")
+    return groups[0]
+
+
+def _time_unit_ps(library, path):
+    text = _plain(library.get("time_unit"))
+    match = TIME_UNIT.fullmatch(text)
+    if not match or match.group(2).lower() not in UNIT_SCALE or match.group(2).lower() in ("ff", "pf"):
+        raise LibraryCheckError(f"{path}: cannot read time_unit {text!r}")
+    return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()] / PICOSECOND
+
+
+def _row(group, key, where):
+    try:
+        array = group.get_array(key)
+    except Exception as error:
+        raise LibraryCheckError(f"{where}: cannot read {key}: {error}") from None
+    if array.ndim != 2 or array.shape[0] != 1:
+        raise LibraryCheckError(f"{where}: {key} is not one row")
+    return [float(v) for v in array[0]]
+
+
+def read_table(path, cell_name, arc_name):
+    """The min_pulse_width table of one arc of one cell in a written library, in picoseconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryCheckError(f"library {path} is missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibraryCheckError(f"{path}: cannot parse the library: {' '.join(str(error).split())}") from None
+    name = _plain(library.args[0]) if library.args else ""
+    match = LIBRARY_NAME.fullmatch(name)
+    if library.group_name != "library" or not match or match.group(1) not in CORNERS:
+        raise LibraryCheckError(f"{path}: library name {name!r} is not {liberty_writer.PREFIX}_CORNER "
+                                f"with CORNER one of {', '.join(CORNERS)}")
+    corner = match.group(1)
+    scale = _time_unit_ps(library, path)
+
+    try:
+        arc = cells.cell(cell_name).arc(arc_name)
+    except KeyError as error:
+        raise LibraryCheckError(error.args[0]) from None
+    cell = _only(library.get_groups("cell", cell_name), f"cell {cell_name}", path)
+    pin = _only(cell.get_groups("pin", arc.pin), f"pin {arc.pin}", f"{path}: cell {cell_name}")
+    condition = _plain(cells.when_expression(arc.when)[0] or "")
+    timings = [t for t in pin.get_groups("timing")
+               if _plain(t.get("timing_type")) == TIMING_TYPE and _plain(t.get("when") or "") == condition]
+    where = f"{path}: cell {cell_name} pin {arc.pin}"
+    described = f"{TIMING_TYPE} timing group" + (f" when {condition}" if condition else " without when")
+    timing = _only(timings, described, where)
+    table = _only(timing.get_groups(arc.table), arc.table, f"{where} {described}")
+
+    where = f"{where} {arc.table}"
+    # round off the unit's scale, so that a slew the index names reads as that slew
+    slews = [round(v * scale, DIGITS) for v in _row(table, "index_1", where)]
+    widths = [round(v * scale, DIGITS) for v in _row(table, "values", where)]
+    if len(slews) != len(widths) or len(slews) < 2:
+        raise LibraryCheckError(f"{where}: {len(widths)} values for {len(slews)} slews")
+    if any(b <= a for a, b in zip(slews, slews[1:])):
+        raise LibraryCheckError(f"{where}: index_1 is not ascending")
+    return LibraryTable(path, corner, cell_name, arc, slews, widths)
+
+
+def check(path, cell_name, arc_name, slews_ps, build_dir, kit=None, bound=None):
+    """Direct searches at each slew against the written table, run as the proof runs them.
+
+    Returns one row per slew in the proof report's columns.
+    """
+    table = read_table(path, cell_name, arc_name)
+    kit = kit or Kit()
+    bound = bound or limits.arc_bound()
+    corner = kit.corner(table.corner)
+    cell = cells.cell(cell_name)
+    arc = table.arc
+    if not slews_ps:
+        raise LibraryCheckError("no slew to check")
+    if len(set(slews_ps)) != len(slews_ps):
+        raise LibraryCheckError(f"slews {list(slews_ps)} repeat a slew")
+    predicted = {slew: table.width(slew, corner) for slew in slews_ps}
+
+    searches = []
+    for slew in slews_ps:
+        for case in arc.cases:
+            line = stimulus.timeline(cell, arc, case, slew, corner)
+            searches.append(search.Search(len(searches), arc, case, slew, line, predicted[slew]))
+    ports, _ = kit.subcircuit(cell.name)
+    folder = Path(build_dir) / "library_check" / corner.name / cell.name
+    text = search.session_deck(cell, corner, kit, kit.netlist, ports, load_ff(corner))
+    with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name="check") as session:
+        output = session.run(search.round_commands(cell, corner, searches))
+    _, outcomes = search.parse(output, searches, corner)
+
+    by_slew = {}
+    for found, outcome in zip(searches, outcomes):
+        by_slew.setdefault(found.slew_ps, {})[found.case.name] = outcome
+    rows = []
+    for slew in slews_ps:
+        direct, criterion, case_name = widest(by_slew[slew], arc.cases)
+        error, allowed, passed = prove.compare(predicted[slew], direct, bound)
+        rows.append({
+            "cell": cell.name, "corner": corner.name, "arc": arc.name, "slew_ps": slew,
+            "table_ps": round(predicted[slew], 4), "direct_ps": round(direct, 4), "error_ps": round(error, 4),
+            "error_pct": round(100 * error / direct, 3), "allowed_ps": round(allowed, 4),
+            "criterion": criterion, "binding_case": case_name, "passed": passed,
+        })
+    return rows
+
+
+def _pulse_tables(path, cell_name, corner_name):
+    """Slews and widths of every pulse-width arc in one results file, by arc name.
+
+    Only what the comparison reads is checked here; the writer checks the rest of the file.
+    """
+    path = Path(path)
+    try:
+        results = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LibraryCheckError(f"results file {path} is missing") from None
+    except (OSError, ValueError) as error:
+        raise LibraryCheckError(f"{path}: cannot read the results: {' '.join(str(error).split())}") from None
+    if not isinstance(results, dict) or not isinstance(results.get("pulse_width"), list):
+        raise LibraryCheckError(f"{path}: no pulse_width list")
+    if (results.get("cell"), results.get("corner")) != (cell_name, corner_name):
+        raise LibraryCheckError(f"{path} holds results of {results.get('cell')} at {results.get('corner')}, "
+                                f"not {cell_name} at {corner_name}")
+    found = {}
+    for number, arc in enumerate(results["pulse_width"]):
+        where = f"{path}: pulse_width[{number}]"
+        try:
+            name = f"{arc['pin']}_{arc['level']}"
+            slews = [float(v) for v in arc["slews_ps"]]
+            widths = [float(v) for v in arc["widths_ps"]]
+        except (TypeError, KeyError, ValueError):
+            raise LibraryCheckError(f"{where} lacks a pin, level, slews_ps or widths_ps, or holds no numbers") from None
+        if len(slews) < 2 or len(widths) != len(slews):
+            raise LibraryCheckError(f"{where} holds {len(widths)} widths for {len(slews)} slews; "
+                                    "table lengths differ")
+        if any(b <= a for a, b in zip(slews, slews[1:])) or not all(map(math.isfinite, slews + widths)):
+            raise LibraryCheckError(f"{where}.slews_ps is not ascending or a figure is not finite")
+        if name in found:
+            raise LibraryCheckError(f"{path}: arc {name} appears twice")
+        found[name] = (slews, widths)
+    return found
+
+
+def levels(results_paths, cell_name, bound=None, kit=None):
+    """High and low widths of every pin of a cell that has both, on the union of their slews.
+
+    results_paths maps each corner to its results file. A difference is beyond the bound when it
+    exceeds the proof's allowance on the larger of the two widths.
+    """
+    kit = kit or Kit()
+    bound = bound or limits.arc_bound()
+    try:
+        plan = cells.cell(cell_name)
+    except KeyError as error:
+        raise LibraryCheckError(error.args[0]) from None
+    pins = [a.pin for a in plan.arcs if a.level == "high" and any(b.pin == a.pin and b.level == "low"
+                                                                 for b in plan.arcs)]
+    if not pins:
+        raise LibraryCheckError(f"{cell_name} has no pin with both a high and a low pulse-width arc")
+
+    rows = []
+    for corner_name, path in results_paths.items():
+        corner = kit.corner(corner_name)
+        arcs = _pulse_tables(path, cell_name, corner_name)
+        for pin in pins:
+            found = [arcs.get(f"{pin}_{level}") for level in liberty_writer.LEVELS]
+            if None in found:
+                raise LibraryCheckError(f"{path} lacks the {pin}_high or {pin}_low arc")
+            (high_slews, high_widths), (low_slews, low_widths) = found
+            if high_slews[0] != low_slews[0] or high_slews[-1] != low_slews[-1]:
+                raise LibraryCheckError(f"{path}: the {pin} high and low tables span different slews")
+            for slew in sorted(set(high_slews) | set(low_slews)):
+                floor = stimulus.floor_ps(slew, corner)
+                high_ps = max(floor, tables.interpolate(high_slews, high_widths, slew))
+                low_ps = max(floor, tables.interpolate(low_slews, low_widths, slew))
+                rows.append({"cell": cell_name, "corner": corner_name, "pin": pin, "slew_ps": round(slew, 6),
+                             **difference(high_ps, low_ps, bound)})
+    return rows
+
+
+def difference(high_ps, low_ps, bound):
+    """High less low, in picoseconds and in percent of the larger, against the allowance on the larger."""
+    larger = max(high_ps, low_ps)
+    allowed = limits.allowed_ps(larger, bound)
+    return {
+        "high_ps": round(high_ps, 4), "low_ps": round(low_ps, 4),
+        "difference_ps": round(high_ps - low_ps, 4), "difference_pct": round(100 * (high_ps - low_ps) / larger, 3),
+        "allowed_ps": round(allowed, 4), "beyond": abs(high_ps - low_ps) > allowed,
+    }
+
+
+def largest(rows):
+    """The row whose high and low widths differ most in percent of the larger; the first on a tie."""
+    best = None
+    for row in rows:
+        if best is None or abs(row["difference_pct"]) > abs(best["difference_pct"]):
+            best = row
+    return best
+
+
+def write_levels(rows, path, command):
+    buffer = io.StringIO()
+    buffer.write(f"# made by: {command}\n")
+    writer = csv.DictWriter(buffer, fieldnames=LEVELS_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow(row)
+    Path(path).write_text(buffer.getvalue())

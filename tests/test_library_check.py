@@ -1,0 +1,189 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from degrade_correlator import library_check
+from degrade_correlator.library_check import LibraryCheckError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "library_check"
+PROGRAM = "python -m degrade_correlator"
+BOUND = (5.0, 2.0)
+
+
+def run(tmp_path, *arguments):
+    env = dict(os.environ, PDK_ROOT="/opt/pdk", PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "degrade_correlator", *map(str, arguments)],
+                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=600)
+
+
+def refusal(result, command):
+    lines = result.stderr.splitlines()
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(f"{PROGRAM} {command}: "), lines[0]
+    return lines[0]
+
+
+def _close(values, expected):
+    return len(values) == len(expected) and all(abs(a - b) < 1e-9 for a, b in zip(values, expected))
+
+
+# reader
+
+def test_table_reads_in_picoseconds_with_its_corner():
+    table = library_check.read_table(CASES / "plain.lib", "sg13g2_dfrbp_2", "CLK_high")
+    assert table.corner == "slow"
+    assert _close(table.slews_ps, [18.6, 200.0, 2507.4])
+    assert _close(table.widths_ps, [210.0, 300.0, 4179.0])
+    low = library_check.read_table(CASES / "plain.lib", "sg13g2_dfrbp_2", "CLK_low")
+    assert _close(low.slews_ps, [18.6, 100.0, 2507.4])
+    assert _close(low.widths_ps, [250.0, 250.0, 4179.0])
+
+
+def test_swapped_tables_read_back_swapped():
+    high = library_check.read_table(CASES / "swapped.lib", "sg13g2_dfrbp_2", "CLK_high")
+    low = library_check.read_table(CASES / "swapped.lib", "sg13g2_dfrbp_2", "CLK_low")
+    assert _close(high.widths_ps, [250.0, 250.0, 4179.0])
+    assert _close(low.widths_ps, [210.0, 300.0, 4179.0])
+
+
+def test_time_unit_of_the_library_is_used():
+    table = library_check.read_table(CASES / "picoseconds.lib", "sg13g2_dfrbp_2", "CLK_high")
+    assert table.corner == "typ"
+    assert _close(table.slews_ps, [18.6, 200.0, 2507.4])
+    assert _close(table.widths_ps, [210.0, 300.0, 4179.0])
+
+
+def test_arc_without_when_reads():
+    table = library_check.read_table(CASES / "plain.lib", "sg13g2_dfrbp_2", "RESET_B_low")
+    assert _close(table.widths_ps, [120.0, 4179.0])
+
+
+@pytest.mark.parametrize("name, cell, arc, what", [
+    ("missing.lib", "sg13g2_dfrbp_2", "CLK_high", "is missing"),
+    ("garbled.lib", "sg13g2_dfrbp_2", "CLK_high", "cannot parse the library"),
+    ("kit_named.lib", "sg13g2_dfrbp_2", "CLK_high", "is not sg13g2_dc_CORNER"),
+    ("plain.lib", "sg13g2_dlhq_1", "GATE_high", "has no cell sg13g2_dlhq_1"),
+    ("plain.lib", "sg13g2_inv_1", "A_high", "no characterisation plan for sg13g2_inv_1"),
+    ("plain.lib", "sg13g2_dfrbp_2", "CLK_middle", "has no pulse-width arc CLK_middle"),
+    ("no_table.lib", "sg13g2_dfrbp_2", "CLK_high", "has no min_pulse_width timing group when RESET_B"),
+    ("no_table.lib", "sg13g2_dfrbp_2", "RESET_B_low", "has no fall_constraint"),
+])
+def test_reader_refuses(name, cell, arc, what):
+    with pytest.raises(LibraryCheckError, match=what):
+        library_check.read_table(CASES / name, cell, arc)
+
+
+@pytest.mark.parametrize("slew", [18.59, 2507.5])
+def test_slew_just_outside_the_table_is_refused(slew):
+    table = library_check.read_table(CASES / "plain.lib", "sg13g2_dfrbp_2", "CLK_high")
+    with pytest.raises(LibraryCheckError, match="lies outside the CLK_high table"):
+        table.width(slew, None)
+
+
+# high and low
+
+@pytest.mark.parametrize("high, low, beyond", [
+    (100.0, 94.9, True), (100.0, 95.1, False), (94.9, 100.0, True), (95.1, 100.0, False),
+    (30.0, 27.9, True), (30.0, 28.1, False), (27.9, 30.0, True), (28.1, 30.0, False),
+])
+def test_difference_is_beyond_past_the_allowance_on_the_larger(high, low, beyond):
+    assert library_check.difference(high, low, BOUND)["beyond"] is beyond
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_largest_is_the_greatest_share_in_either_order(order):
+    rows = {1: {"difference_pct": -7.0}, 2: {"difference_pct": 6.0}}
+    assert library_check.largest([rows[i] for i in order])["difference_pct"] == -7.0
+
+
+def test_committed_results_give_both_levels_at_every_corner():
+    paths = {corner: ROOT / "results" / corner / "sg13g2_dfrbp_2.json" for corner in ("typ", "slow", "fast")}
+    rows = library_check.levels(paths, "sg13g2_dfrbp_2")
+    assert {row["corner"] for row in rows} == {"typ", "slow", "fast"}
+    for row in rows:
+        assert row["high_ps"] > 0 and row["low_ps"] > 0
+
+
+def test_levels_refuse_a_cell_without_both_levels():
+    with pytest.raises(LibraryCheckError, match="no pin with both"):
+        library_check.levels({"typ": ROOT / "results" / "typ" / "sg13g2_dlhq_1.json"}, "sg13g2_dlhq_1")
+
+
+def test_levels_refuse_garbled_results(tmp_path):
+    path = tmp_path / "sg13g2_dfrbp_2.json"
+    entry = json.loads((ROOT / "results" / "typ" / "sg13g2_dfrbp_2.json").read_text())
+    entry["pulse_width"][1]["widths_ps"].pop()
+    path.write_text(json.dumps(entry))
+    with pytest.raises(LibraryCheckError, match="table lengths differ"):
+        library_check.levels({"typ": path}, "sg13g2_dfrbp_2")
+
+
+def test_levels_refuse_results_of_another_corner():
+    with pytest.raises(LibraryCheckError, match="at slow, not sg13g2_dfrbp_2 at typ"):
+        library_check.levels({"typ": ROOT / "results" / "slow" / "sg13g2_dfrbp_2.json"}, "sg13g2_dfrbp_2")
+
+
+def test_levels_report_names_its_command(tmp_path):
+    shutil.copytree(ROOT / "results", tmp_path / "results")
+    result = run(tmp_path, "levels", "--cell", "sg13g2_dfrbp_2", "--report", "levels.csv")
+    assert result.returncode == 0, result.stderr
+    lines = (tmp_path / "levels.csv").read_text().splitlines()
+    assert lines[0] == f"# made by: {PROGRAM} levels --cell sg13g2_dfrbp_2 --report levels.csv"
+    assert lines[1] == ",".join(library_check.LEVELS_COLUMNS)
+
+
+def test_levels_with_missing_results_write_nothing(tmp_path):
+    result = run(tmp_path, "levels", "--cell", "sg13g2_dfrbp_2", "--report", "levels.csv")
+    assert "sg13g2_dfrbp_2.json is missing" in refusal(result, "levels")
+    assert list(tmp_path.iterdir()) == []
+
+
+# command line
+
+@pytest.mark.parametrize("arguments, what", [
+    (["--lib", "missing.lib", "--cell", "sg13g2_dlhq_1", "--arc", "GATE_high", "--slews", "30"], "is missing"),
+    (["--lib", CASES / "plain.lib", "--cell", "sg13g2_dfrbp_2", "--arc", "CLK_high", "--slews", "3000"],
+     "lies outside the CLK_high table"),
+    (["--lib", CASES / "plain.lib", "--cell", "sg13g2_dfrbp_2", "--arc", "CLK_high", "--slews", "0"],
+     "is not a positive slew"),
+    (["--lib", CASES / "plain.lib", "--cell", "sg13g2_dfrbp_2", "--arc", "CLK_high", "--slews", "30", "30"],
+     "repeat a slew"),
+])
+def test_check_refuses_in_one_line(tmp_path, arguments, what):
+    result = run(tmp_path, "check-lib", *arguments)
+    assert what in refusal(result, "check-lib")
+    assert not (tmp_path / "build").exists()
+
+
+POINT_PS = 45.788
+POINT_TEXT = "0.084138"
+
+
+def test_committed_library_holds_and_an_edited_value_misses(tmp_path):
+    """One direct search per case at a grid point of sg13g2_dlhq_1 GATE_high at typ."""
+    committed = ROOT / "liberty" / "sg13g2_dc_typ.lib"
+    arguments = ["--cell", "sg13g2_dlhq_1", "--arc", "GATE_high", "--slews", POINT_PS, "--build", tmp_path / "build"]
+    result = run(tmp_path, "check-lib", "--lib", committed, *arguments)
+    assert result.returncode == 0, result.stderr
+    assert "holds its bound at 1 slew" in result.stdout
+    assert result.stdout.splitlines()[0].endswith(", pass")
+
+    edited = tmp_path / "sg13g2_dc_typ.lib"
+    text = committed.read_text()
+    table = text.index("values", text.index("cell (sg13g2_dlhq_1)"))
+    row = text.index(POINT_TEXT, table)
+    assert row < text.index(";", table)
+    raised = f"{float(POINT_TEXT) * 1.2:.6f}"
+    edited.write_text(text[:row] + raised + text[row + len(POINT_TEXT):])
+    result = run(tmp_path, "check-lib", "--lib", edited, *arguments)
+    assert result.returncode == 1
+    assert "MISS" in result.stdout
+    assert "misses its bound" in refusal(result, "check-lib")

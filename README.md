@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells with ngspice and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dlhq_1 and sg13g2_dfrbp_2 at the typ, slow and fast corners so far; `signoff/pending` lists what is not built yet.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, and the recovery and removal of their asynchronous set and reset pins, with ngspice and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and the clock gate sg13g2_slgcp_1 at the typ, slow and fast corners, except sg13g2_sdfbbp_1 at slow, whose characterisation has not finished yet. `signoff/pending` lists what is not built yet.
 
 ## Set-up and use
 
@@ -9,13 +9,27 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 | Command | What it does |
 | --- | --- |
 | `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 and sg13g2_dfrbp_2 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib` |
-| `make test` | what CI runs: the unit tests, the libraries rewritten from `results/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on a sample of unseen slews, the pending list, and `signoff run signoff/degrade.toml` |
+| `make test` | what CI runs: the unit tests, the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on three unseen points per arc of all six cells, except arcs the committed proof left out, the pending list, and `signoff run signoff/degrade.toml` |
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
 
 Characterisation prints its progress as the searches of each cell, corner and round finish. A refusal is one line naming what was wrong and where, with a non-zero exit, and it leaves the results, libraries and reports of the call as they were. Give `--debug` to `python -m degrade_correlator` to see the traceback instead.
 
-`write-lib` takes its results from one or more folders of `CORNER/CELL.json`. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results.
+## Commands
+
+`python -m degrade_correlator` has these commands, and each takes `--help`.
+
+| Command | What it does |
+| --- | --- |
+| `characterise` | pulse widths, recovery and removal, and pin capacitances of the given cells and corners, into a results folder |
+| `write-lib` | one Liberty library per corner from results folders, leaving out the arcs that the proof report shows missing their bound |
+| `prove` | direct searches at points the tables never used, into a proof report |
+| `check-lib` | direct searches against one `min_pulse_width` table of a written library at the given slews |
+| `levels` | the high and low widths of each clock pin of a cell at every corner, into `reports/levels-CELL.csv`, with the `check-lib` command for the point where they differ most |
+| `pending` | prints `signoff/pending` and refuses an accuracy row on it |
+| `bench` | characterisation with an empty cache, timed per session |
+
+`write-lib` takes its results from one or more folders of `CORNER/CELL.json`. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner (`degrade:liberty:CELL/CORNER/present`): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so.
 
 ## Tools the project needs
 
@@ -27,14 +41,14 @@ Characterisation prints its progress as the searches of each cell, corner and ro
 | Yosys | reading the libraries and mapping a small design in the tests |
 | `signoff` | the project's sign-off, run whole by `make test` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/degrade.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which CI prints. The Python packages in `requirements.txt` are all served by PyPI.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/degrade.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which CI prints. The sign-off also plants the faults of `tests/faults/` in a copy of the project and must see each caught. The Python packages in `requirements.txt` are all served by PyPI.
 
 ## Other targets
 
 | Target | What it does |
 | --- | --- |
-| `make library` | characterises both cells at three corners into `results/`, proves every interval of every table into `reports/proof.csv`, and writes `liberty/` |
-| `make bench` | characterises both cells at three corners with an empty cache and prints transients per search, seconds per transient and the longest session per corner |
+| `make library` | characterises the six cells at three corners into `results/`, proves every interval of every table into `reports/proof.csv`, and writes `liberty/` |
+| `make bench` | characterises the six cells at three corners with an empty cache and prints transients per search, seconds per transient, peak size and the longest session per corner |
 | `make unit` | the unit tests alone |
 
 The method, its figures and the runs that made them are in `doc/method.md`. The review findings and the tests that cover them are in `doc/design_review.rst`.
@@ -43,11 +57,11 @@ The method, its figures and the runs that made them are in `doc/method.md`. The 
 
 | Path | Contents |
 | --- | --- |
-| `degrade_correlator/` | the package: kit access, stimulus, search, characterisation, capacitance, cache, Liberty writer, proof |
+| `degrade_correlator/` | the package: kit access, cell plans, stimulus, search, characterisation, capacitance, cache, Liberty writer, proof, written-library check |
 | `degrade_correlator/decks/` | ngspice deck templates |
 | `results/` | measured values per corner and cell, with binding criteria and trial counts, written by `make library` |
 | `liberty/` | the libraries, generated from `results/` |
-| `reports/` | the proof report |
+| `reports/` | the proof report, the high and low widths of sg13g2_dfrbp_2, and the note on the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, `tests/cases/` for inputs we write |
+| `tests/` | unit tests, `tests/cases/` for inputs we write, `tests/faults/` for the planted faults |
 | `doc/` | method notes and the review table |

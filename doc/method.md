@@ -1,6 +1,6 @@
-# Pulse-width method
+# Pulse-width, recovery and removal method
 
-We measure the minimum pulse width of each clock, enable and asynchronous pin of the SG13G2 sequential cells with ngspice, and write it to Liberty as `min_pulse_width` tables next to the pins' capacitances. This note covers release 1 as built so far, with sg13g2_dlhq_1 (GATE high) and sg13g2_dfrbp_2 (CLK high and low, RESET_B low) at three corners.
+We measure the minimum pulse width of each clock, enable and asynchronous pin of the SG13G2 sequential cells with ngspice, and the recovery and removal of each asynchronous set and reset pin against its clock or enable. We write them to Liberty as `min_pulse_width`, `recovery_rising` and `removal_rising` tables next to the pins' capacitances. This note covers release 1, six cells at three corners.
 
 ## Kit and corners
 
@@ -14,44 +14,96 @@ Every deck loads the devices from the kit's `cornerMOSlv.lib` and runs in its ow
 
 Supply, temperature, units, the 50 % delay thresholds, the 20 % and 80 % slew thresholds and the kit's pulse-width slews (18.6 ps, 516.36 ps, 1.263 ns and 2.5074 ns) are all read from the shipped header of the corner. The output load is the smallest load of the kit's delay template, 1 fF.
 
+## Cells and cases
+
+The plan of each cell in `degrade_correlator/cells.py` names its arcs, the cases searched for each arc and the side inputs held during them, which are written to Liberty as `when` and `sdf_cond`. A clock gets a high and a low pulse, and an enable or an asynchronous pin its active level only.
+
+| Cell and pin | Cases searched | Side inputs (`when`) |
+| --- | --- | --- |
+| sg13g2_dlhq_1 GATE high | Q rising, Q falling | none |
+| sg13g2_dfrbp_2 CLK high and low | Q rising, Q falling | RESET_B high |
+| sg13g2_dfrbp_2 RESET_B low | Q falling with CLK and D each low and high | none, as all four are searched |
+| sg13g2_dfrbpq_1 CLK high and low | Q rising, Q falling | RESET_B high |
+| sg13g2_dfrbpq_1 RESET_B low | Q falling with CLK and D each low and high | none |
+| sg13g2_dllrq_1 GATE_N low | Q rising, Q falling | RESET_B high |
+| sg13g2_dllrq_1 RESET_B low | Q falling from a closed latch holding 1, with D low and high | GATE_N high |
+| sg13g2_sdfbbp_1 CLK high and low | Q rising, Q falling | RESET_B and SET_B high, SCE and SCD low |
+| sg13g2_sdfbbp_1 RESET_B low | Q falling with CLK and D each low and high | SET_B high, SCE and SCD low |
+| sg13g2_sdfbbp_1 SET_B low | Q rising with CLK and D each low and high | RESET_B high, SCE and SCD low |
+| sg13g2_slgcp_1 CLK high | GCLK_pulse | GATE high, SCE low |
+| sg13g2_slgcp_1 CLK low | GCLK_enabled, GCLK_quiet | SCE low |
+
+Recovery and removal are timed from the release of the set or reset pin to the rising edge of the related pin, which is CLK of a flop and GATE_N of sg13g2_dllrq_1, where the rising edge closes the latch. Each arc has one case. D is written first to the value that the related edge would capture, so a recovery trial passes when that value is captured and a removal trial passes when the outputs keep their forced value.
+
+| Cell and pin | Related edge | D | Side inputs (`when`) |
+| --- | --- | --- | --- |
+| sg13g2_dfrbp_2 RESET_B | CLK rising | high | none |
+| sg13g2_dfrbpq_1 RESET_B | CLK rising | high | none |
+| sg13g2_dllrq_1 RESET_B | GATE_N rising, from an open latch | high | none |
+| sg13g2_sdfbbp_1 RESET_B | CLK rising | high | SET_B high, SCE and SCD low |
+| sg13g2_sdfbbp_1 SET_B | CLK rising | low | RESET_B high, SCE and SCD low |
+
+We hold sg13g2_sdfbbp_1 in functional mode, with SCE and SCD low in every case, and write both into `when`. We take the "SCE low" of issue 3 as that held condition, not as a pulse-width arc on SCE. SCE is a data-like scan-enable pin with setup and hold against CLK, and the kit's shipped library has no pulse width on it.
+
+The clock gate sg13g2_slgcp_1 has two arcs on CLK. A high CLK pulse with GATE high must pass to GCLK as a pulse. A low CLK pulse opens the enable latch, which must take the new GATE before CLK rises again. In GCLK_enabled, GATE went high, and GCLK rises at the closing edge. In GCLK_quiet, GATE went low, so GCLK falls with CLK and must then stay low. We search no high pulse with the gate disabled, because the latch is closed through that pulse and the case would pass at any width (R13 in `doc/design_review.rst`).
+
 ## Stimulus
 
 An edge is a straight ramp whose 20 % to 80 % time is the slew, so it lasts slew / 0.6. A pulse is two such ramps with the same slew, and its width is the time between their 50 % crossings. The search never tries a pulse narrower than its full ramp (31 ps at 18.6 ps), because such a pulse never reaches the rail. When the cell works at that full-swing width, we write it and record the criterion `input_swing`.
 
-Before each pulse the cell's state is set by real writes through its own inputs, 500 ps apart, and never by `.ic`. Each trial checks that the outputs sit within 10 % of their old rail just before the pulse. The stimulus builder measures the width of every pulse it builds and refuses one that is off by more than 0.01 ps, and the deck measures each trial's pulse again in ngspice.
+Before each pulse the cell's state is set by real writes through its own inputs, 500 ps apart, and never by `.ic`. Each trial checks that the outputs sit within 10 % of their old rail just before the pulse. The stimulus builder measures every pulse it builds at a fixed width and refuses one that is off by more than 0.01 ps, and the deck measures the pulse of every trial in ngspice and ends the search on the same limit. The written width is the widest of the cases at each slew.
 
-| Cell and pin | Cases searched | Side inputs |
-| --- | --- | --- |
-| sg13g2_dlhq_1 GATE high | Q rising, Q falling | none |
-| sg13g2_dfrbp_2 CLK high | Q rising, Q falling | RESET_B high (`when : "RESET_B"`) |
-| sg13g2_dfrbp_2 CLK low | Q rising, Q falling | RESET_B high (`when : "RESET_B"`) |
-| sg13g2_dfrbp_2 RESET_B low | Q falling with CLK and D each low and high | none, as all four are searched |
-
-The written width is the widest of the cases at each slew.
+A recovery or removal trial starts the same way. The set or reset pin is pulled low and D is written, and then come the release edge of the pin and the rising related edge, each a ramp at its own slew, the constrained and the related slew of the table. The skew is the time between their 50 % crossings. It is signed so that a larger skew always passes, positive when the release comes first for recovery and when the related edge comes first for removal. The deck measures the skew of every trial in ngspice, and a skew off by more than 0.01 ps ends the search with an error.
 
 ## Pass criteria
 
-A trial passes when every output that must switch does all of the following, and the criterion that fails at the failing end of the final bracket is recorded with each width.
+A trial passes when every judged output does all that its role asks, and the criterion that fails at the failing end of the final bracket is recorded with each value.
 
 | Criterion | A trial fails it when |
 | --- | --- |
-| `no_switch` | the output is not on its new side of 50 % at the end of the settle window, five nominal delays after the pulse's last edge |
+| `no_switch` | the output is not on the side of 50 % that its case asks for at the end of the settle window, five nominal delays after the last tested edge |
 | `peak` | the output never reaches 90 % of the swing (10 % for a falling output) after the launching edge |
-| `pushout` | the output's 50 % crossing comes more than 10 % later after the launching edge than in a wide reference trial of the same case and slew |
+| `pushout` | the output's 50 % crossing comes more than 10 % later after the launching edge than in a wide reference trial of the same case and slews |
+| `glitch` | an output that must stay on a rail leaves it by more than 10 % of the swing |
 
-The pushout criterion answers case 4 of the second review. Without it a capture at the edge of metastability passes with a late output. In `test_late_capture_fails_on_pushout_alone` the falling write of sg13g2_dlhq_1 at typ and 18.6 ps captures at 51 ps, with Q falling 248.1 ps after GATE opens against 149.8 ps for a wide pulse. The launching edge is the opening edge of the pulse, except for the low pulse on CLK of a flop, where Q follows the closing (rising) edge.
+Each judged output has a role, and the role sets which criteria apply.
+
+| Role | Outputs | Criteria |
+| --- | --- | --- |
+| switch | Q (and Q_N where the cell has it) in every pulse-width case and in recovery, GCLK in GCLK_enabled | `no_switch`, `peak`, `pushout` |
+| switch, then stay | GCLK in GCLK_quiet | as switch, and `glitch` from the time GCLK first comes within 10 % of its low rail |
+| pulse | GCLK in GCLK_pulse | `peak` at 90 %, `pushout` on its rising crossing, and `no_switch` on being back below 50 % at the end |
+| quiet | Q (and Q_N) in removal | `no_switch` on the forced value, and `glitch` from just before the first of the two edges |
+
+The first failing criterion is recorded in the order of the first table. The pushout criterion answers case 4 of the second review. Without it a capture at the edge of metastability passes with a late output. In `test_late_capture_fails_on_pushout_alone` the falling write of sg13g2_dlhq_1 at typ and 18.6 ps captures at 51 ps, with Q falling 248.1 ps after GATE opens against 149.8 ps for a wide pulse. The launching edge is the opening edge of the pulse, except for the low pulse on CLK of a flop and GCLK_enabled, where the output follows the closing (rising) edge. For recovery it is the related edge of a flop and the release edge of sg13g2_dllrq_1, whose open latch passes D as soon as the reset lets go.
+
+The glitch criterion answers case 2 of the second review. In `test_quiet_gclk_in_ngspice_fails_narrow_and_passes_wide` a low CLK pulse of 80 ps in GCLK_quiet at typ and 18.6 ps lets GCLK fall and come back, because the enable latch had no time to take GATE low, and at 150 ps GCLK stays low.
 
 ## Search
 
-All searches of one cell at one corner run in one ngspice process, on one thread (`set num_threads=1`). The process loads the cell's circuit once and stays open in pipe mode (`ngspice -p`). Each round of searches is a block of control commands sent on its standard input, ending with an echo of a sentinel line, and the next round is sent once the output up to that sentinel has been read. A round holds one bisection per search, sets the width with `alterparam` and `reset`, and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the round when our verdict differs from the deck's. The circuit provides the input slots of every case of the cell, so the same circuit serves every round. Parameter names in `alterparam` are written in lower case, because ngspice folds the netlist's names but not a command read from its input.
+All searches of one cell at one corner run in one ngspice process, on one thread (`set num_threads=1`). The process loads the cell's circuit once and stays open in pipe mode (`ngspice -p`). Each round of searches is a block of control commands sent on its standard input, ending with an echo of a sentinel line, and the next round is sent once the output up to that sentinel has been read. A round holds one bisection per search, sets the width or skew with `alterparam` and `reset`, and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the round when our verdict differs from the deck's. The circuit provides the input slots of every case of the cell, recovery and removal included, so the same circuit serves every round. Parameter names in `alterparam` are written in lower case, because ngspice folds the netlist's names but not a command read from its input.
+
+Each round first measures the nominal delay, from a wide pulse of the cell's first case with a switching output at the kit's smallest slew. It sets the settle window and the skew bracket of that round.
+
+A pulse-width search runs as follows.
 
 1. A reference trial at the full-swing width plus two nominal delays gives each output's reference delay. It must pass.
 2. A cold search brackets from the full-swing width to the reference width. A search that follows earlier points of its table takes a bracket of 5 % and 1 ps around their linear extrapolation, or around a prediction from the table, and widens it up to four times when both ends agree.
 3. Bisection stops when the bracket is below 0.25 ps or 0.25 % of the bracket it started from, whichever is larger, and the passing end is written.
 
-A trial that ngspice cannot finish, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error, and so does a line of the round's output that reads as an ngspice error or a process that ends before the sentinel. No failed search is replaced by anything. A judged output that the cell never drives is an error too, never an `input_swing` pass (R13 in `doc/design_review.rst`).
+A trial that ngspice cannot finish, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error, and so does a line of the round's output that reads as an ngspice error or a process that ends before the sentinel. No failed search is replaced by anything. A judged output that the cell never drives is an error too, never an `input_swing` pass (R13).
 
-Each round prints its progress as its searches finish, as the cell, the corner, the round and the searches done of all.
+Each round prints its progress as its searches finish, as the cell, the corner, the round and the searches done of all. `characterise` starts the cells with the most tables first, counting a recovery or removal table as four pulse-width tables, so sg13g2_sdfbbp_1 starts at once.
+
+### Recovery and removal
+
+A recovery or removal search bisects the signed skew. Its cold bracket runs from minus to plus the span, where the span is both full ramps plus three nominal delays, so it covers both signs and has no floor. Both ends are simulated first, the upper end as the reference trial and then the lower end. The upper end must pass and the lower end must fail. A bracket whose ends agree ends the search with an error, which the deck prints as `ends=pass`, `reference=fails` or `ends=fail`, and never gives a value. Bisection stops at a bracket of 0.5 ps, an absolute step because the proof's bound on these arcs is absolute, and the passing end is written.
+
+A search with a prediction takes a bracket of 4 ps plus 2 % of the predicted skew on either side of it, cut at the span, and widens it up to four times when both ends agree. A recovery search still runs its reference trial first, because pushout compares its delay. A removal case has no delay to compare, so a removal search with a prediction skips the reference trial.
+
+The worst case at a point is the largest skew, since a larger skew always passes.
+
+At typ with 18.6 ps on both pins, a scratch run of the search on sg13g2_dfrbp_2 before the library run found recovery at 132.946 ps, bound by the pushout of Q_N, and removal at -101.56 ps, bound by `no_switch`. The plain deck of `tests/test_second_simulation.py`, which shares no stimulus or judge with the characteriser, puts the passing ends of 0.05 ps brackets at 132.69 ps for recovery and -101.54 ps for removal. It also shows that the cell still captures with a release only 101.6 ps before the clock, so recovery there is set by the pushout criterion and not by the capture.
 
 ## Slew index
 
@@ -61,6 +113,14 @@ Each pulse-width table has its own slew index. It starts on the kit's four slews
 2. Every other interval is probed at its middle. A midpoint that the table misses by more than half the bound is added, and one that it holds settles the interval.
 
 Every probe is kept in the results file under `checks`, with its direct width, the table's value there and whether it was added. At most six rounds run, and an interval still unsettled after them is listed under `unsettled`.
+
+### Recovery and removal tables
+
+A recovery or removal table has two indexes, the constrained pin's slew and the related pin's slew, and both start on the kit's four slews. The first round searches all sixteen points. The first point is cold, and every other point follows searches earlier in the same round. An inner point takes its neighbour at the lower slew of each index and subtracts the point at the lower slew of both, and a point on an edge extends a line through the two points before it on that edge. Later points take the table's interpolation along the grid line they lie on.
+
+Each later round probes the middle of every unsettled interval of either index, along the first and the last line of the other index. When either probe misses half the 5 ps bound, the middle becomes a new index point, and the rest of its line is filled in the round after. Probes run in rounds 2 to 6, and a seventh round only fills the lines the sixth added. Probing two lines and not all of them assumes that the bend along one axis changes little across the other, which the proof's unseen points then test. In a scratch run of sg13g2_dllrq_1 at typ before the library run, the errors of the two probes of one interval agreed within about 1 ps (-11.6 and -11.1 ps, 18.3 and 18.0 ps). That run ended with 7 constrained and 9 related slews, after 234 searches and 1,879 transients in 13.2 minutes.
+
+The results file keeps each probe under `checks`, the span of each point under `span_ps`, and the intervals of either index still unsettled under `unsettled`.
 
 ## Pin capacitance
 
@@ -74,15 +134,21 @@ Each entry begins with a line holding the SHA-256 and the length of the output s
 
 ## Liberty
 
-`write-lib` builds `liberty/sg13g2_dc_CORNER.lib` from `results/` with liberty-parser's groups. The header takes its units, thresholds, nominal and operating conditions from the shipped header of the corner and adds a `voltage_map` for VDD and VSS. Each cell has its LEF area, `pg_pin` groups, input capacitances, output functions, its `ff` or `latch` group and one `min_pulse_width` timing group per pin and side condition, with `rise_constraint` for the high pulse and `fall_constraint` for the low one. Values are in ns. An arc that misses the proof's bound is left out, and `write-lib` refuses to leave one out that `signoff/pending` does not name.
+`write-lib` builds `liberty/sg13g2_dc_CORNER.lib` from `results/` with liberty-parser's groups. The header takes its units, thresholds, nominal and operating conditions from the shipped header of the corner, adds a `voltage_map` for VDD and VSS, and holds two templates, one on the kit's slews for pulse width and one on the kit's slews in both indexes for recovery and removal. Values are in ns, and negative ones are written as they are.
 
-Before it writes, `write-lib` refuses a results file that no characterisation could have written. Each slew index rises strictly, holds the kit's four slews and has two points or more. Each width lies at or above the full-swing width of its slew and at or below the wide reference trial that passed (the full-swing width plus two nominal delays), prints as a nonzero figure in ns, and is the widest case's width at its slew, with that case's criterion. The kit, device section, supply and temperature must be those of the corner being written. Every refusal names the file the user gave and the field. The proof report is read the same way, and its verdicts, allowances and errors are recomputed from each row's figures, so a row cannot keep an arc that missed.
+Each cell has its LEF area, `pg_pin` groups, input capacitances and output functions, and one `min_pulse_width` timing group per pin and side condition, with `rise_constraint` for the high pulse and `fall_constraint` for the low one. Each recovery and removal arc is a `recovery_rising` or `removal_rising` group on the constrained pin, related to CLK or GATE_N, with its `when` where it has side inputs, and a `rise_constraint` whose `index_1` is the constrained slew and `index_2` the related slew. The flops and latches have their `ff` or `latch` group, with `clear` and `preset` where the cell has them. sg13g2_slgcp_1 is written as an integrated clock gate (`latch_posedge_precontrol`), with `clock_gate_clock_pin`, `clock_gate_enable_pin` and `clock_gate_test_pin` on CLK, GATE and SCE, its enable latch as an internal pin driven by a `statetable`, and GCLK as `clock_gate_out_pin` with a `state_function`. An arc that misses the proof's bound is left out, and `write-lib` refuses to leave one out that `signoff/pending` does not name.
+
+A cell that `signoff/pending` lists as not present at a corner (`degrade:liberty:CELL/CORNER/present`) may lack its results file there. `write-lib` then leaves it out of that library and `prove` skips it, each with a line saying so, and any other missing file is an error.
+
+Before it writes, `write-lib` refuses a results file that no characterisation could have written. Each slew index rises strictly, holds the kit's four slews and has two points or more. Each width lies at or above the full-swing width of its slew and at or below the wide reference trial that passed (the full-swing width plus two nominal delays), prints as a nonzero figure in ns, and is the widest case's width at its slew, with that case's criterion. A recovery or removal table holds the arcs of the cell's plan with their related pin and `when`, both its indexes are checked as a pulse-width index is, and every value lies above the lower end of its point's span and at most at its upper end, which a search may write as its passing end, and is the largest case value, with that case's criterion. A results file that lacks a planned recovery or removal arc is refused, and so is one that holds an arc the plan lacks. The kit, device section, supply and temperature must be those of the corner being written. Every refusal names the file the user gave and the field. The proof report is read the same way, and its verdicts, allowances and errors are recomputed from each row's figures, so a row cannot keep an arc that missed.
 
 ## Proof
 
-The proof searches directly, with the kit's netlist, at slews that no table point or probe used, and compares the widest case with the table's linear interpolation. Its bound is the specification's, 5 % or 2 ps whichever is larger, per arc. `make library` draws one slew in every interval of every table with seed 1, and `make test` draws three per arc, the last interval first and then intervals with an end below the knee. Either fails when an arc misses.
+The proof searches directly, with the kit's netlist, at points that no table point or probe used, and compares the worst case with the table's interpolation. A pulse-width arc is proved at unseen slews against the specification's bound, 5 % or 2 ps whichever is larger, per arc. A recovery or removal arc is proved at points off the grid in both axes, the last interval of both included, against 5 ps absolute, one class for all such arcs. Its direct search starts from the case's own bilinear table value as its prediction. `make library` draws one point in every interval of every index with seed 1, and `make test` draws three per arc, the last interval first and then, for pulse width, intervals with an end below the knee. Either fails when an arc misses.
 
-Every arc holds its bound at every corner in the proof of `make library` (`reports/proof.csv`). The worst error of each arc, table less direct search, is below, and every one is under half the bound.
+A recovery or removal row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty.
+
+Every arc held its bound at every corner in the proof of `make library` that commit 8fd6ff0 holds (`reports/proof.csv`), which covered the pulse widths of sg13g2_dlhq_1 and sg13g2_dfrbp_2. The worst error of each arc, table less direct search, is below, and every one is under half the bound.
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
@@ -91,9 +157,23 @@ Every arc holds its bound at every corner in the proof of `make library` (`repor
 | sg13g2_dfrbp_2 CLK low | +2.26 % | +1.46 % | +1.74 % |
 | sg13g2_dfrbp_2 RESET_B low | +0.18 % | +0.41 % | +0.20 % |
 
+## Planted faults
+
+The sign-off plants three faults, each a patch in `tests/faults/` with a `[[fault]]` entry in `signoff/degrade.toml`, and must see each caught. `reports/faults.md` gives the design, the outcome of a sign-off run and how to move the entries after new results.
+
+| Fault | What it breaks | Caught by |
+| --- | --- | --- |
+| ns-as-ps | the writer puts picoseconds under the library's time unit of 1 ns | the sign-off's `arcs` check |
+| dlhq-long-inverter | XP0 of sg13g2_dlhq_1 at l=260n in the characteriser's copy of the subcircuit, while the kit's netlist is unchanged | `prove` on sg13g2_dlhq_1 at typ, whose direct runs read the kit's netlist |
+| hl-swap-dfrbp_2 | the writer swaps the high and low tables of sg13g2_dfrbp_2 CLK | `check-lib` at the corner and slew where high and low differ most |
+
+The long-inverter build characterises sg13g2_dlhq_1 at typ only, because the cache key takes the cell's own subcircuit (R8). It took 28 s in the scratch sign-off run of `reports/faults.md`.
+
+The proof reads the results files, so it cannot see a fault in the writer. `python -m degrade_correlator check-lib` reads one `min_pulse_width` table from a written library, interpolates it at the given slews as timing does (never below the full-swing width), runs the proof's direct searches there, and fails with "misses its bound" when a slew misses the proof's bound. The sign-off checks pulse width at one grid point, and from 516 ps up the high and low widths of sg13g2_dfrbp_2 both sit on the full-swing width, so the swap needs a point where they differ beyond the bound (R9). `python -m degrade_correlator levels --cell sg13g2_dfrbp_2` compares the two widths on the union of both slew indexes at every corner, writes `reports/levels-sg13g2_dfrbp_2.csv`, and prints the `check-lib` command for the point where they differ most. The fault entry's `command` is that command.
+
 ## Results
 
-The widths at the kit's smallest slew, 18.6 ps, are below with the shipped tables' values beside them, both in ps, as the sign-off's kit comparison of `signoff run signoff/degrade.toml` lists them (`build/signoff/degrade/models/reference.CORNER.csv`). From 516 ps on both sit on the full-swing width. The median error against the shipped tables over all entries is 1.0 % at each corner, against the goal of 25 %.
+The widths at the kit's smallest slew, 18.6 ps, in the libraries that commit 8fd6ff0 holds are below with the shipped tables' values beside them, both in ps, as the sign-off's kit comparison of `signoff run signoff/degrade.toml` lists them (`build/signoff/degrade/models/reference.CORNER.csv`). From 516 ps on both sit on the full-swing width. The median error against the shipped tables over all entries is 1.0 % at each corner, against the goal of 25 %.
 
 | Arc | typ | typ kit | slow | slow kit | fast | fast kit |
 | --- | --- | --- | --- | --- | --- | --- |
