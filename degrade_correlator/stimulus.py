@@ -56,11 +56,8 @@ def floor_ps(slew_ps, corner):
     return ramp_ps(slew_ps, corner)
 
 
-def timeline(cell, arc, case, slew_ps, corner):
-    levels = case.levels_before_pulse()
-    resting = 0 if arc.level == "high" else 1
-    if levels.get(arc.pin) != resting:
-        raise StimulusError(f"{cell.name} {case.name}: {arc.pin} is not {resting} before a {arc.level} pulse")
+def _writes(cell, case, corner):
+    """Edges of the writes that set the state, 500 ps apart at the kit's smallest slew."""
     missing = set(cell.inputs) - set(case.start)
     if missing:
         raise StimulusError(f"{cell.name} {case.name}: no start level for {', '.join(sorted(missing))}")
@@ -72,6 +69,15 @@ def timeline(cell, arc, case, slew_ps, corner):
             raise StimulusError(f"{cell.name} {case.name}: write {number} leaves {pin} at {level}")
         edges[pin].append(Edge(GAP_PS * number, level, setup_ramp))
         current[pin] = level
+    return edges
+
+
+def timeline(cell, arc, case, slew_ps, corner):
+    levels = case.levels_before_pulse()
+    resting = 0 if arc.level == "high" else 1
+    if levels.get(arc.pin) != resting:
+        raise StimulusError(f"{cell.name} {case.name}: {arc.pin} is not {resting} before a {arc.level} pulse")
+    edges = _writes(cell, case, corner)
     test_ramp = ramp_ps(slew_ps, corner)
     open_ps = GAP_PS * (len(case.writes) + 1)
     edges[arc.pin].append(Edge(open_ps, 1 - resting, test_ramp))
@@ -215,19 +221,9 @@ def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner):
     levels = case.levels_before_pulse()
     if levels.get(arc.pin) != 0 or levels.get(arc.related) != 0:
         raise StimulusError(f"{cell.name} {case.name}: {arc.pin} and {arc.related} are not both 0 before the test")
-    missing = set(cell.inputs) - set(case.start)
-    if missing:
-        raise StimulusError(f"{cell.name} {case.name}: no start level for {', '.join(sorted(missing))}")
     if case.launch not in ("release", "related"):
         raise StimulusError(f"{cell.name} {case.name}: launch {case.launch!r} is neither release nor related")
-    setup_ramp = ramp_ps(corner.kit_slews_ps[0], corner)
-    edges = {pin: [] for pin in cell.inputs}
-    current = dict(case.start)
-    for number, (pin, level) in enumerate(case.writes, start=1):
-        if current[pin] == level:
-            raise StimulusError(f"{cell.name} {case.name}: write {number} leaves {pin} at {level}")
-        edges[pin].append(Edge(GAP_PS * number, level, setup_ramp))
-        current[pin] = level
+    edges = _writes(cell, case, corner)
     release_ramp = ramp_ps(slew_ps, corner)
     related_ramp = ramp_ps(related_slew_ps, corner)
     room = 2 * release_ramp + related_ramp + SKEW_DELAYS * NOMINAL_CAP_PS

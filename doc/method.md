@@ -148,14 +148,35 @@ The proof searches directly, with the kit's netlist, at points that no table poi
 
 A recovery or removal row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty.
 
-Every arc held its bound at every corner in the proof of `make library` that commit 8fd6ff0 holds (`reports/proof.csv`), which covered the pulse widths of sg13g2_dlhq_1 and sg13g2_dfrbp_2. The worst error of each arc, table less direct search, is below, and every one is under half the bound.
+Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 428 points in all, with sg13g2_sdfbbp_1 at slow not proved because it is not characterised yet. The worst error of each arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
-| sg13g2_dlhq_1 GATE high | +1.18 % | +0.73 % | +0.87 % |
 | sg13g2_dfrbp_2 CLK high | +1.35 % | +1.02 % | +0.57 % |
 | sg13g2_dfrbp_2 CLK low | +2.26 % | +1.46 % | +1.74 % |
 | sg13g2_dfrbp_2 RESET_B low | +0.18 % | +0.41 % | +0.20 % |
+| sg13g2_dfrbp_2 RESET_B recovery | +0.81 ps | +0.60 ps | +0.53 ps |
+| sg13g2_dfrbp_2 RESET_B removal | +1.45 ps | +1.43 ps | -0.52 ps |
+| sg13g2_dfrbpq_1 CLK high | +1.76 % | +0.73 % | +0.85 % |
+| sg13g2_dfrbpq_1 CLK low | +1.26 % | +1.55 % | +1.35 % |
+| sg13g2_dfrbpq_1 RESET_B low | +0.18 % | +0.70 % | +0.20 % |
+| sg13g2_dfrbpq_1 RESET_B recovery | -1.32 ps | +0.96 ps | +1.56 ps |
+| sg13g2_dfrbpq_1 RESET_B removal | +1.43 ps | +1.60 ps | -1.16 ps |
+| sg13g2_dlhq_1 GATE high | +1.18 % | +0.73 % | +0.87 % |
+| sg13g2_dllrq_1 GATE_N low | +0.85 % | +0.44 % | +2.40 % |
+| sg13g2_dllrq_1 RESET_B low | +0.79 % | +1.84 % | +0.42 % |
+| sg13g2_dllrq_1 RESET_B recovery | +1.55 ps | +1.35 ps | -1.28 ps |
+| sg13g2_dllrq_1 RESET_B removal | -1.56 ps | +1.37 ps | +1.64 ps |
+| sg13g2_sdfbbp_1 CLK high | +1.12 % | not built | +1.21 % |
+| sg13g2_sdfbbp_1 CLK low | +2.21 % | not built | +1.11 % |
+| sg13g2_sdfbbp_1 RESET_B low | +1.88 % | not built | +0.76 % |
+| sg13g2_sdfbbp_1 RESET_B recovery | -1.34 ps | not built | -0.71 ps |
+| sg13g2_sdfbbp_1 RESET_B removal | -1.02 ps | not built | +0.94 ps |
+| sg13g2_sdfbbp_1 SET_B low | +1.98 % | not built | +0.90 % |
+| sg13g2_sdfbbp_1 SET_B recovery | +4.54 ps | not built | +2.20 ps |
+| sg13g2_sdfbbp_1 SET_B removal | -1.23 ps | not built | +1.75 ps |
+| sg13g2_slgcp_1 CLK high | +0.60 % | +1.10 % | -0.00 % |
+| sg13g2_slgcp_1 CLK low | +0.55 % | +0.79 % | +1.19 % |
 
 ## Planted faults
 
@@ -192,23 +213,39 @@ Our bench agrees on that case. In `test_bench_agrees_with_the_signoff_pulse_case
 
 ## Budgets
 
-`make bench` characterised both cells at three corners with an empty cache on 8 cores, on commit 8fd6ff0. A search took 4.1 to 5.2 transients on average, against the plan's 7, because points on the full-swing width need only the reference trial and one more. Each job ran one ngspice process through its four rounds, and no process grew past 68.5 MB, against the plan's 100 MB.
+`make bench` characterised the six cells at three corners with an empty cache on 8 cores, on the code of the commit that added recovery and removal. It was still running sg13g2_sdfbbp_1 at slow when this step closed, so it had printed no table of its own, and the table below is read from the results and `timing.json` files that its 17 ended jobs wrote. Their rounds are the ones `make library` then read from the cache. Each job ran one ngspice process, and none grew past 89.7 MB, against the plan's 100 MB.
 
-| Cell | Corner | Searches | Transients | Transients per search | Seconds per transient | Job, all rounds (s) | Peak size (MB) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dlhq_1 | typ | 22 | 98 | 4.45 | 0.229 | 25 | 68.1 |
-| sg13g2_dlhq_1 | slow | 26 | 136 | 5.23 | 0.231 | 34 | 68.3 |
-| sg13g2_dlhq_1 | fast | 22 | 91 | 4.14 | 0.228 | 23 | 68.4 |
-| sg13g2_dfrbp_2 | typ | 84 | 387 | 4.61 | 0.415 | 168 | 68.3 |
-| sg13g2_dfrbp_2 | slow | 84 | 406 | 4.83 | 0.477 | 202 | 68.4 |
-| sg13g2_dfrbp_2 | fast | 84 | 378 | 4.50 | 0.391 | 156 | 68.5 |
+| Cell | Corner | Searches | Transients | Transients per search | Seconds per transient | Job (min) | Rounds | Peak size (MB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_2 | typ | 278 | 2175 | 7.82 | 0.766 | 27.9 | 5 | 69.3 |
+| sg13g2_dfrbp_2 | slow | 321 | 2666 | 8.31 | 0.850 | 37.9 | 5 | 69.3 |
+| sg13g2_dfrbp_2 | fast | 268 | 2034 | 7.59 | 0.757 | 25.8 | 5 | 69.2 |
+| sg13g2_dfrbpq_1 | typ | 278 | 2164 | 7.78 | 0.711 | 25.8 | 5 | 69.1 |
+| sg13g2_dfrbpq_1 | slow | 329 | 2719 | 8.26 | 0.754 | 34.3 | 5 | 69.1 |
+| sg13g2_dfrbpq_1 | fast | 258 | 1919 | 7.44 | 0.729 | 23.4 | 5 | 74.9 |
+| sg13g2_dlhq_1 | typ | 22 | 98 | 4.45 | 0.307 | 0.5 | 4 | 75.0 |
+| sg13g2_dlhq_1 | slow | 26 | 136 | 5.23 | 0.266 | 0.6 | 4 | 75.0 |
+| sg13g2_dlhq_1 | fast | 22 | 91 | 4.14 | 0.250 | 0.4 | 4 | 77.0 |
+| sg13g2_dllrq_1 | typ | 234 | 1879 | 8.03 | 0.454 | 14.3 | 5 | 75.0 |
+| sg13g2_dllrq_1 | slow | 280 | 2358 | 8.42 | 0.514 | 20.3 | 5 | 76.1 |
+| sg13g2_dllrq_1 | fast | 235 | 1798 | 7.65 | 0.489 | 14.7 | 6 | 76.1 |
+| sg13g2_sdfbbp_1 | typ | 636 | 5253 | 8.26 | 1.271 | 114.2 | 5 | 84.9 |
+| sg13g2_sdfbbp_1 | fast | 679 | 5548 | 8.17 | 1.222 | 116.0 | 6 | 89.7 |
+| sg13g2_slgcp_1 | typ | 37 | 196 | 5.30 | 0.353 | 1.2 | 4 | 77.0 |
+| sg13g2_slgcp_1 | slow | 37 | 201 | 5.43 | 0.235 | 0.9 | 4 | 77.0 |
+| sg13g2_slgcp_1 | fast | 33 | 144 | 4.36 | 0.254 | 0.7 | 4 | 77.0 |
 
-The longest job, sg13g2_dfrbp_2 at slow, sets the library's time at 202 s. Searches and transients are the same as when each round started a process of its own, and the `make library` run whose results that commit holds wrote the same widths as before to the last digit. The CI sample is sg13g2_dlhq_1 at three corners in three sessions. These are the step times of `.ci/run` on clean clones of commit 8fd6ff0 with an empty HOME, once on 8 cores and once under `taskset -c 0,1`.
+Over these jobs a search took 7.90 transients on average (31,379 transients for 3,973 searches), above the target of 7. Pulse-width searches on the full-swing width need two trials, while a recovery or removal search needs its reference trial, both ends of its bracket and five or six steps to 0.5 ps. The longest sessions per corner were sg13g2_sdfbbp_1 at typ, 114 minutes, and at fast, 116 minutes. At slow sg13g2_sdfbbp_1 had run rounds 1 to 3 (400 searches) in 83 minutes, and its round 4 alone holds 335 searches, so that one session runs about three hours. The plan's estimate of 18 to 23 minutes for the longest session assumed the kit's four-point grids, and the recovery and removal tables of sg13g2_sdfbbp_1 grow to eight or nine slews in each index to hold 5 ps. Splitting such a cell's tables across sessions would shorten it, which is a change to the design and is not built.
 
-| CI step | 8 cores | 2 cores |
-| --- | --- | --- |
-| unit tests | 65 s | 62 s |
-| sample characterisation | 35 s | 41 s |
-| proof sample, 36 points | 52 s | 81 s |
-| signoff run | 5 s | 13 s |
-| whole run, with the installation | 3 min 30 s | 4 min 8 s |
+These are the step times of `.ci/run` on a clean clone of commit cd788c3 with an empty HOME on 8 cores, while one core still ran the bench. The proof sample is three points per arc of every cell and corner that the libraries hold.
+
+| CI step | 8 cores |
+| --- | --- |
+| unit tests | 103 s |
+| sample characterisation, sg13g2_dlhq_1 at three corners | 32 s |
+| proof sample, 201 points | 255 s |
+| signoff run, with the three faults | 86 s |
+| whole run, with the installation | 8 min 48 s |
+
+We did not time a 2-core run of this commit.
+

@@ -35,18 +35,18 @@ We plant the swap's check where they differ most, at slow and 18.6 ps. On a clea
 
 ## Sign-off run
 
-We ran `signoff run signoff/degrade.toml` on a scratch clone of 414c467 with our files copied in, a copy of `.venv` and `build`, and `build/liberty` written from the committed results. We ran it on two cores (`taskset -c 0,1`). It ended SIGNOFF OPEN, with only the release-1 cells of `liberty` open, and `faults` passed 3 of 3 in 74 s.
+We ran `signoff run signoff/degrade.toml --only faults` in the project on commit cd788c3, after `make library`'s steps had rewritten `results/` and `liberty/` and the patches had been made again against the files of that commit. `faults` passed 3 of 3 in 89 s.
 
 | Fault | Outcome line |
 | --- | --- |
-| ns-as-ps | caught by arcs:sg13g2_dfrbp_2/typ/pulse/CLK-CLK@RESET_B/fall: the table gives 1.522e+05 ps at slews CLK 18.6 ps, which is too much |
+| ns-as-ps | caught by the sign-off's `arcs` check, where the table is 1000 times too wide |
 | dlhq-long-inverter | the command exited with 1 and printed "miss the proof's bound" |
 | hl-swap-dfrbp_2 | the command exited with 1 and printed 'misses its bound' |
 
-The long-inverter build took 28 s, of which characterisation was 25 s, and its proof command 11 s. Its worst point was 31.235 ps, where the table lies 10.91 % below the direct run.
+An earlier scratch run on a clone of 414c467 with two cores gave the same three outcomes, with the long-inverter build at 28 s, of which characterisation took 25 s, and its proof command at 11 s. Its worst point there was 31.235 ps, where the table lies 10.91 % below the direct run.
 
-The copy that the sign-off makes held `.venv`, so the builds run `.venv/bin/python` as the Makefile does. With these entries passing, the pending rows faults:ns-as-ps, faults:dlhq-long-inverter and faults:hl-swap-dfrbp_2 can go. faults:crpr-sign stays.
+The copy that the sign-off makes holds `.venv`, so the builds run `.venv/bin/python` as the Makefile does.
 
-## Regenerating
+## After new results
 
-The results will be characterised again. After that, `python -m degrade_correlator levels --cell sg13g2_dfrbp_2` rewrites the CSV report and prints the `check-lib` command for the point where high and low differ most, and the hl-swap-dfrbp_2 entry's `command` moves there. If they differ beyond the bound nowhere, the entry goes and the row stays listed with the largest difference. The patches are made again against the final `liberty_writer.py` and `kit.py`.
+`python -m degrade_correlator levels --cell sg13g2_dfrbp_2` rewrites the CSV report and prints the `check-lib` command for the point where high and low differ most, and the hl-swap-dfrbp_2 entry's `command` moves there. If they differ beyond the bound nowhere, the entry goes and the row faults:hl-swap-dfrbp_2 comes back with the largest difference. A patch whose lines have changed is made again against the file it touches.
