@@ -16,10 +16,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import cells, limits, liberty_writer, prove, search, stimulus, tables
-from .cache import Cache
-from .characterise import load_ff, widest
+from .characterise import widest
 from .kit import CORNERS, UNIT_SCALE, Kit
-from .session import Session
 
 LIBRARY_NAME = re.compile(rf"{liberty_writer.PREFIX}_(\w+)")
 TIME_UNIT = re.compile(r"(\d+(?:\.\d+)?)\s*([a-zA-Z]+)")
@@ -146,12 +144,7 @@ def check(path, cell_name, arc_name, slews_ps, build_dir, kit=None, bound=None):
         for case in arc.cases:
             line = stimulus.timeline(cell, arc, case, slew, corner)
             searches.append(search.Search(len(searches), arc, case, slew, line, predicted[slew]))
-    ports, _ = kit.subcircuit(cell.name)
-    folder = Path(build_dir) / "library_check" / corner.name / cell.name
-    text = search.session_deck(cell, corner, kit, kit.netlist, ports, load_ff(corner))
-    with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name="check") as session:
-        output = session.run(search.round_commands(cell, corner, searches))
-    _, outcomes = search.parse(output, searches, corner)
+    outcomes = prove.direct_searches(cell, corner, kit, searches, build_dir, "library_check")
 
     by_slew = {}
     for found, outcome in zip(searches, outcomes):

@@ -107,12 +107,21 @@ def skew_tables(results, cell, skip=()):
     return [(cell.skew(name), found[name]) for name in found if name not in skip]
 
 
+def direct_searches(cell, corner, kit, searches, build_dir, name):
+    """Outcomes of searches run in one session on the kit's own netlist, never the characteriser's copy."""
+    ports, _ = kit.subcircuit(cell.name)
+    folder = Path(build_dir) / name / corner.name / cell.name
+    text = search.session_deck(cell, corner, kit, kit.netlist, ports, load_ff(corner))
+    with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name=name) as session:
+        output = session.run(search.round_commands(cell, corner, searches))
+    return search.parse(output, searches, corner)[1]
+
+
 def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
     kit = kit or Kit()
     bound = bound or limits.arc_bound()
     cell = cells.cell(results["cell"])
     corner = kit.corner(results["corner"])
-    ports, _ = kit.subcircuit(cell.name)
     requests = []
     for arc_result in results["pulse_width"]:
         arc = cell.arc(f"{arc_result['pin']}_{arc_result['level']}")
@@ -143,11 +152,7 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
             line = stimulus.timeline(cell, arc, case, point, corner)
             searches.append(search.Search(number, arc, case, point, line,
                                           table_prediction(arc_result, case.name, point, corner)))
-    folder = Path(build_dir) / "proof" / corner.name / cell.name
-    text = search.session_deck(cell, corner, kit, kit.netlist, ports, load_ff(corner))
-    with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name="proof") as session:
-        output = session.run(search.round_commands(cell, corner, searches))
-    _, outcomes = search.parse(output, searches, corner)
+    outcomes = direct_searches(cell, corner, kit, searches, build_dir, "proof")
 
     points = {}
     for (arc, arc_result, case, point), outcome in zip(requests, outcomes):

@@ -4,7 +4,7 @@ Design review findings
 The architecture had a first review of ten findings before it was built, a second review of the
 plan that raised four cases, and a review of the changed plan with four more findings (R11 to R14).
 The first release was then read and run against the specification, which gave the repairs A1 to
-A8, and building recovery and removal gave the repairs B1 to B4 at the end of this page. Each row
+A8, and building recovery and removal gave the items B1 to B9 at the end of this page. Each row
 names the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet names the step of the build order and the row
 of ``signoff/pending`` that holds it.
@@ -363,3 +363,13 @@ Repairs while building recovery and removal
      - The reader takes the per-index form and refuses any other.
      - The unsettled cases of ``test_impossible_skew_table_fails`` in
        ``tests/test_liberty_writer.py``.
+   * - B9
+     - The plan timed the longest session at 18 to 23 minutes on the kit's four-point grids. To
+       hold 5 ps the recovery and removal tables of sg13g2_sdfbbp_1 grow to between 8 and 15 slews
+       in each index, and its session at slow ran 786 searches in 164 minutes, peaking at
+       100.5 MB against the plan's 100 MB.
+     - ``make library`` takes close to three hours, set by one session; CI does not characterise
+       this cell.
+     - None built. Splitting a cell's tables across sessions would shorten it, and that changes
+       the design, which first needs its own review.
+     - The ``make bench`` table in ``doc/method.md``.

@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, and the recovery and removal of their asynchronous set and reset pins, with ngspice and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and the clock gate sg13g2_slgcp_1 at the typ, slow and fast corners, except sg13g2_sdfbbp_1 at slow, whose characterisation has not finished yet. `signoff/pending` lists what is not built yet.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, and the recovery and removal of their asynchronous set and reset pins, with ngspice and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and the clock gate sg13g2_slgcp_1 at the typ, slow and fast corners. `signoff/pending` lists what is not built yet.
 
 ## Set-up and use
 

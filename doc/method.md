@@ -148,7 +148,7 @@ The proof searches directly, with the kit's netlist, at points that no table poi
 
 A recovery or removal row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty.
 
-Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 428 points in all, with sg13g2_sdfbbp_1 at slow not proved because it is not characterised yet. The worst error of each arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
+Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 493 points in all. The worst error of each arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
@@ -167,14 +167,14 @@ Every arc held its bound at every corner in the proof that `reports/proof.csv` h
 | sg13g2_dllrq_1 RESET_B low | +0.79 % | +1.84 % | +0.42 % |
 | sg13g2_dllrq_1 RESET_B recovery | +1.55 ps | +1.35 ps | -1.28 ps |
 | sg13g2_dllrq_1 RESET_B removal | -1.56 ps | +1.37 ps | +1.64 ps |
-| sg13g2_sdfbbp_1 CLK high | +1.12 % | not built | +1.21 % |
-| sg13g2_sdfbbp_1 CLK low | +2.21 % | not built | +1.11 % |
-| sg13g2_sdfbbp_1 RESET_B low | +1.88 % | not built | +0.76 % |
-| sg13g2_sdfbbp_1 RESET_B recovery | -1.34 ps | not built | -0.71 ps |
-| sg13g2_sdfbbp_1 RESET_B removal | -1.02 ps | not built | +0.94 ps |
-| sg13g2_sdfbbp_1 SET_B low | +1.98 % | not built | +0.90 % |
-| sg13g2_sdfbbp_1 SET_B recovery | +4.54 ps | not built | +2.20 ps |
-| sg13g2_sdfbbp_1 SET_B removal | -1.23 ps | not built | +1.75 ps |
+| sg13g2_sdfbbp_1 CLK high | +1.12 % | +0.97 % | +1.21 % |
+| sg13g2_sdfbbp_1 CLK low | +2.21 % | +2.13 % | +1.11 % |
+| sg13g2_sdfbbp_1 RESET_B low | +1.88 % | +0.68 % | +0.76 % |
+| sg13g2_sdfbbp_1 RESET_B recovery | -1.34 ps | +1.87 ps | -0.71 ps |
+| sg13g2_sdfbbp_1 RESET_B removal | -1.02 ps | -1.30 ps | +0.94 ps |
+| sg13g2_sdfbbp_1 SET_B low | +1.98 % | +1.21 % | +0.90 % |
+| sg13g2_sdfbbp_1 SET_B recovery | +4.54 ps | +3.20 ps | +2.20 ps |
+| sg13g2_sdfbbp_1 SET_B removal | -1.23 ps | +1.34 ps | +1.75 ps |
 | sg13g2_slgcp_1 CLK high | +0.60 % | +1.10 % | -0.00 % |
 | sg13g2_slgcp_1 CLK low | +0.55 % | +0.79 % | +1.19 % |
 
@@ -194,16 +194,37 @@ The proof reads the results files, so it cannot see a fault in the writer. `pyth
 
 ## Results
 
-The widths at the kit's smallest slew, 18.6 ps, in the libraries that commit 8fd6ff0 holds are below with the shipped tables' values beside them, both in ps, as the sign-off's kit comparison of `signoff run signoff/degrade.toml` lists them (`build/signoff/degrade/models/reference.CORNER.csv`). From 516 ps on both sit on the full-swing width. The median error against the shipped tables over all entries is 1.0 % at each corner, against the goal of 25 %.
+The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps with the shipped tables' values beside them, as the sign-off's kit comparison lists them (`build/signoff/degrade/models/reference.CORNER.csv` of `signoff run signoff/degrade.toml` on the tree of the commit that adds sg13g2_sdfbbp_1 at slow, which ended in SIGNOFF PASS). From 516 ps on the pulse widths sit on the full-swing width. The median error against the shipped tables over all entries is 7.5 % at typ, 6.2 % at slow and 9.6 % at fast, against the goal of 25 %.
 
 | Arc | typ | typ kit | slow | slow kit | fast | fast kit |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dlhq_1 GATE high | 76.3 | 79.8 | 122.3 | 121.5 | 50.7 | 54.2 |
 | sg13g2_dfrbp_2 CLK high | 143.6 | 137.5 | 225.8 | 214.4 | 93.6 | 89.4 |
 | sg13g2_dfrbp_2 CLK low | 152.2 | 131.1 | 243.1 | 214.4 | 93.6 | 86.2 |
 | sg13g2_dfrbp_2 RESET_B low | 113.5 | 115.1 | 172.4 | 172.7 | 76.0 | 76.6 |
+| sg13g2_dfrbp_2 RESET_B recovery | 132.9 | 117.4 | 227.9 | 200.5 | 87.7 | 78.2 |
+| sg13g2_dfrbp_2 RESET_B removal | -101.6 | -102.7 | -172.4 | -171.2 | -67.3 | -68.5 |
+| sg13g2_dfrbpq_1 CLK high | 81.3 | 92.6 | 129.2 | 143.9 | 55.5 | 63.8 |
+| sg13g2_dfrbpq_1 CLK low | 147.6 | 131.1 | 237.3 | 214.4 | 91.1 | 86.2 |
+| sg13g2_dfrbpq_1 RESET_B low | 109.9 | 111.8 | 166.8 | 166.3 | 73.5 | 76.6 |
+| sg13g2_dfrbpq_1 RESET_B recovery | 131.6 | 119.8 | 225.0 | 203.0 | 85.9 | 80.7 |
+| sg13g2_dfrbpq_1 RESET_B removal | -98.3 | -100.3 | -167.3 | -166.3 | -65.4 | -66.0 |
+| sg13g2_dlhq_1 GATE high | 76.3 | 79.8 | 122.3 | 121.5 | 50.7 | 54.2 |
+| sg13g2_dllrq_1 GATE_N low | 105.0 | 108.6 | 166.1 | 166.3 | 65.3 | 70.2 |
+| sg13g2_dllrq_1 RESET_B low | 77.3 | 179.1 | 117.9 | 291.3 | 52.0 | 118.3 |
+| sg13g2_dllrq_1 RESET_B recovery | -21.4 | -34.2 | -31.9 | -53.8 | -15.1 | -22.0 |
+| sg13g2_dllrq_1 RESET_B removal | 41.2 | 48.9 | 67.6 | 78.2 | 27.1 | 31.8 |
+| sg13g2_sdfbbp_1 CLK high | 106.1 | 95.8 | 170.5 | 159.9 | 70.1 | 67.0 |
+| sg13g2_sdfbbp_1 CLK low | 182.3 | 127.9 | 291.0 | 208.0 | 116.4 | 83.0 |
+| sg13g2_sdfbbp_1 RESET_B low | 147.5 | 140.7 | 232.5 | 224.0 | 97.6 | 95.8 |
+| sg13g2_sdfbbp_1 SET_B low | 93.1 | 92.6 | 142.9 | 137.5 | 61.4 | 60.6 |
+| sg13g2_sdfbbp_1 RESET_B recovery | 74.1 | 68.5 | 119.0 | 110.0 | 47.7 | 44.0 |
+| sg13g2_sdfbbp_1 SET_B recovery | 34.2 | 19.6 | 57.5 | 39.1 | 22.0 | 12.2 |
+| sg13g2_sdfbbp_1 RESET_B removal | -39.0 | -44.0 | -61.9 | -66.0 | -26.3 | -29.3 |
+| sg13g2_sdfbbp_1 SET_B removal | 30.3 | 39.1 | 50.0 | 61.1 | 19.6 | 24.5 |
+| sg13g2_slgcp_1 CLK low | 115.5 | 102.2 | 182.4 | 159.9 | 75.8 | 67.0 |
+| sg13g2_slgcp_1 CLK high | 67.3 | 230.4 | 105.8 | 361.8 | 48.2 | 150.3 |
 
-The knee sits between 33 ps (sg13g2_dlhq_1 at fast) and 211 ps (RESET_B at slow). The low width of the CLK of sg13g2_dfrbp_2 stays flat with slew, so its knee is at 0.6 times its width, and the knee point there lands on the full-swing width.
+Two of our widths lie far below the shipped ones, RESET_B low of sg13g2_dllrq_1 and CLK high of sg13g2_slgcp_1. Our proof passes both, and the sign-off's re-simulation passes the first. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof is the only check on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
 
 ## Comparison with the sign-off
 
@@ -213,7 +234,7 @@ Our bench agrees on that case. In `test_bench_agrees_with_the_signoff_pulse_case
 
 ## Budgets
 
-`make bench` characterised the six cells at three corners with an empty cache on 8 cores, on the code of the commit that added recovery and removal. It was still running sg13g2_sdfbbp_1 at slow when this step closed, so it had printed no table of its own, and the table below is read from the results and `timing.json` files that its 17 ended jobs wrote. Their rounds are the ones `make library` then read from the cache. Each job ran one ngspice process, and none grew past 89.7 MB, against the plan's 100 MB.
+`make bench` characterised the six cells at three corners with an empty cache on 8 cores, on the code of commit cd788c3, and all 18 jobs ended. Its own printout of the table stopped with an error, because while its last job ran we had read the typ and fast results back through the cache into the same folder, which rewrote those jobs' `timing.json` files. The table below is read from the timing files as the bench wrote them, copied before that, and from the results the bench wrote. Each job ran one ngspice process.
 
 | Cell | Corner | Searches | Transients | Transients per search | Seconds per transient | Job (min) | Rounds | Peak size (MB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -230,12 +251,13 @@ Our bench agrees on that case. In `test_bench_agrees_with_the_signoff_pulse_case
 | sg13g2_dllrq_1 | slow | 280 | 2358 | 8.42 | 0.514 | 20.3 | 5 | 76.1 |
 | sg13g2_dllrq_1 | fast | 235 | 1798 | 7.65 | 0.489 | 14.7 | 6 | 76.1 |
 | sg13g2_sdfbbp_1 | typ | 636 | 5253 | 8.26 | 1.271 | 114.2 | 5 | 84.9 |
+| sg13g2_sdfbbp_1 | slow | 786 | 6836 | 8.70 | 1.410 | 163.7 | 5 | 100.5 |
 | sg13g2_sdfbbp_1 | fast | 679 | 5548 | 8.17 | 1.222 | 116.0 | 6 | 89.7 |
 | sg13g2_slgcp_1 | typ | 37 | 196 | 5.30 | 0.353 | 1.2 | 4 | 77.0 |
 | sg13g2_slgcp_1 | slow | 37 | 201 | 5.43 | 0.235 | 0.9 | 4 | 77.0 |
 | sg13g2_slgcp_1 | fast | 33 | 144 | 4.36 | 0.254 | 0.7 | 4 | 77.0 |
 
-Over these jobs a search took 7.90 transients on average (31,379 transients for 3,973 searches), above the target of 7. Pulse-width searches on the full-swing width need two trials, while a recovery or removal search needs its reference trial, both ends of its bracket and five or six steps to 0.5 ps. The longest sessions per corner were sg13g2_sdfbbp_1 at typ, 114 minutes, and at fast, 116 minutes. At slow sg13g2_sdfbbp_1 had run rounds 1 to 3 (400 searches) in 83 minutes, and its round 4 alone holds 335 searches, so that one session runs about three hours. The plan's estimate of 18 to 23 minutes for the longest session assumed the kit's four-point grids, and the recovery and removal tables of sg13g2_sdfbbp_1 grow to eight or nine slews in each index to hold 5 ps. Splitting such a cell's tables across sessions would shorten it, which is a change to the design and is not built.
+Over all jobs a search took 8.03 transients on average (38,215 transients for 4,759 searches), above the target of 7. Pulse-width searches on the full-swing width need two trials, while a recovery or removal search needs its reference trial, both ends of its bracket and five or six steps to 0.5 ps. The longest session at every corner is sg13g2_sdfbbp_1, 114 minutes at typ, 164 minutes at slow and 116 minutes at fast, against the plan's 18 to 23 minutes. The plan assumed the kit's four-point grids, and the recovery and removal tables of sg13g2_sdfbbp_1 grow to between 8 and 15 slews in each index to hold 5 ps. Its session at slow also peaked at 100.5 MB, just over the plan's 100 MB, and every other session stayed under 90 MB. Splitting a cell's tables across sessions would shorten its time, and that is a change to the design that is not built.
 
 These are the step times of `.ci/run` on a clean clone of commit cd788c3 with an empty HOME on 8 cores, while one core still ran the bench. The proof sample is three points per arc of every cell and corner that the libraries hold.
 
