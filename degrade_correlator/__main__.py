@@ -166,15 +166,17 @@ def _prove_job(job):
     return prove.prove_cell(results, points, seed, build, kit=kit, skip=skip)
 
 
-def _write_report(rows, report, command):
-    """Writes the proof report beside its old copy and moves it in once whole."""
+def _write_report(rows, report, command, write=None):
+    """Writes a report beside its old copy and moves it in once whole; the proof report unless
+    another writer is given."""
     from . import prove
+    write = write or prove.write_report
     report = Path(report)
     report.absolute().parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=report.absolute().parent, prefix=f".{report.name}.", suffix=".part")
     os.close(handle)
     try:
-        prove.write_report(rows, temporary, command)
+        write(rows, temporary, command)
         os.replace(temporary, report)
     finally:
         Path(temporary).unlink(missing_ok=True)
@@ -236,14 +238,7 @@ def _levels(arguments):
     paths = {corner: Path(arguments.results) / corner / f"{arguments.cell}.json" for corner in arguments.corners}
     rows = library_check.levels(paths, arguments.cell)
     report = Path(arguments.report or f"reports/levels-{arguments.cell}.csv")
-    report.absolute().parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=report.absolute().parent, prefix=f".{report.name}.", suffix=".part")
-    os.close(handle)
-    try:
-        library_check.write_levels(rows, temporary, command)
-        os.replace(temporary, report)
-    finally:
-        Path(temporary).unlink(missing_ok=True)
+    _write_report(rows, report, command, library_check.write_levels)
     print(f"wrote {report} with {len(rows)} points")
 
     row = library_check.largest(rows)
