@@ -1,12 +1,13 @@
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 RUN := $(PYTHON) -m degrade_correlator
-CELLS := sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_slgcp_1
+SEQUENTIAL := sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_slgcp_1
+CELLS := $(SEQUENTIAL) sg13g2_buf_4 sg13g2_inv_2
 CORNERS := typ slow fast
 PROOF_POINTS := 0
 SAMPLE_POINTS := 3
 
-.PHONY: run test unit library bench
+.PHONY: run test unit library bench report
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -39,4 +40,9 @@ library: .venv/ready
 	$(RUN) write-lib --results results --out liberty --proof reports/proof.csv --corners $(CORNERS)
 
 bench: .venv/ready
-	$(RUN) bench --cells $(CELLS) --corners $(CORNERS)
+	$(RUN) bench --cells $(SEQUENTIAL) --corners $(CORNERS)
+
+# error histograms of every cell and corner, against our direct runs and against the kit
+report: .venv/ready
+	signoff run signoff/degrade.toml --only reference
+	$(RUN) report --proof reports/proof.csv --reference build/signoff/degrade/models --out reports

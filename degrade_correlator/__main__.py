@@ -17,6 +17,8 @@ def _refusals():
     from .bench import BenchError
     from .cache import CacheError
     from .capacitance import CapacitanceError
+    from .delay import DelayError
+    from .report import ReportError
     from .kit import KitError
     from .liberty_writer import LibertyWriterError
     from .library_check import LibraryCheckError
@@ -28,7 +30,8 @@ def _refusals():
     from .stimulus import StimulusError
     from .tables import TableError
     return (BenchError, KitError, SearchError, NgspiceError, CacheError, LibertyWriterError, ProofError, PendingError,
-            LimitsError, CapacitanceError, StimulusError, TableError, LibraryCheckError, OSError)
+            LimitsError, CapacitanceError, StimulusError, TableError, LibraryCheckError, DelayError, ReportError,
+            OSError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -82,20 +85,22 @@ def _results_entry(text):
 def _characterise(arguments):
     from .characterise import characterise_all
     started = time.monotonic()
-    done = characterise_all(arguments.cells, arguments.corners, arguments.results, arguments.build, arguments.jobs)
-    for cell, corner, seconds in done:
-        print(f"characterised {cell} at {corner} in {seconds:.0f} s")
+    done = characterise_all(arguments.cells, arguments.corners, arguments.results, arguments.build, arguments.jobs,
+                            arguments.parts)
+    for cell, corner, part, seconds in done:
+        print(f"characterised {cell} at {corner} ({part}) in {seconds:.0f} s")
     print(f"characterisation took {time.monotonic() - started:.0f} s")
 
 
 def _results_paths(entries, corners, pending_path=None):
-    """The results file of every cell at every corner, from the first entry that holds the cell.
+    """Both results files of every cell at every corner, CELL.json and CELL.delay.json, from the
+    first entry that holds the cell.
 
-    A cell whose file is missing at a corner where the pending rows leave it out of the library
+    A cell lacking either file at a corner where the pending rows leave it out of the library
     is left out there, and said so; any other missing file is an error.
     """
     from . import pending
-    from .liberty_writer import LibertyWriterError
+    from .liberty_writer import LibertyWriterError, cell_of, results_files
     chosen = {}
     absent = set()
     rows = []
@@ -106,24 +111,24 @@ def _results_paths(entries, corners, pending_path=None):
         if not root.is_dir():
             raise LibertyWriterError(f"results folder {folder} is missing")
         if names is None:
-            names = sorted({path.stem for corner in corners for path in (root / corner).glob("*.json")})
+            names = sorted({cell_of(path)[0] for corner in corners for path in (root / corner).glob("*.json")})
             if not names:
                 raise LibertyWriterError(f"results folder {folder} holds no results at {', '.join(corners)}")
         for name in names:
             if name in chosen:
                 continue
             for corner in corners:
-                path = root / corner / f"{name}.json"
-                if path.is_file():
+                missing = [path for path in results_files(root / corner, name) if not path.is_file()]
+                if not missing:
                     continue
                 if not pending.absent(rows, name, corner):
-                    raise LibertyWriterError(f"results file {path} is missing")
+                    raise LibertyWriterError(f"results file {missing[0]} is missing")
                 absent.add((name, corner))
             chosen[name] = root
     for name, corner in sorted(absent):
         print(f"left out: {name} at {corner}, which signoff/pending lists as not present")
-    return {corner: [chosen[name] / corner / f"{name}.json" for name in sorted(chosen)
-                     if (name, corner) not in absent] for corner in corners}
+    return {corner: [path for name in sorted(chosen) if (name, corner) not in absent
+                     for path in results_files(chosen[name] / corner, name)] for corner in corners}
 
 
 def _write_lib(arguments):
@@ -160,10 +165,13 @@ def _write_lib(arguments):
 def _prove_job(job):
     from . import liberty_writer, prove
     from .kit import Kit
-    path, corner, skip, points, seed, build = job
+    path, delay_path, corner, skip, points, seed, build = job
     kit = Kit()
+
+    # both files are read before any run, so that a bad one fails at once
     results = liberty_writer.read_results(path, kit.corner(corner))
-    return prove.prove_cell(results, points, seed, build, kit=kit, skip=skip)
+    delays = liberty_writer.read_delay_results(delay_path, kit.corner(corner)) if delay_path else None
+    return prove.prove_cell(results, points, seed, build, kit=kit, skip=skip, delays=delays)
 
 
 def _write_report(rows, report, command, write=None):
@@ -184,28 +192,33 @@ def _write_report(rows, report, command, write=None):
 
 def _prove(arguments):
     from concurrent.futures import ProcessPoolExecutor
-    from . import pending, prove
+    from . import cells, liberty_writer, pending, prove
     from .characterise import longest_first
     command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     skipped = prove.missed_arcs(prove.read_report(arguments.known)) if arguments.known else {}
     jobs = []
     for cell in longest_first(arguments.cells):
+        plan = cells.CELLS.get(cell)
         for corner in arguments.corners:
-            path = Path(arguments.results) / corner / f"{cell}.json"
-            if not path.is_file() and pending.absent(pending.read(arguments.pending), cell, corner):
+            path, delay_path = liberty_writer.results_files(Path(arguments.results) / corner, cell)
+            if not (plan and plan.delays):
+                delay_path = None
+            files = [path] + ([delay_path] if delay_path else [])
+            missing = not all(file.is_file() for file in files)
+            if missing and pending.absent(pending.read(arguments.pending), cell, corner):
                 print(f"not proved: {cell} at {corner}, which signoff/pending lists as not present")
                 continue
             left = {arc for (c, name, arc) in skipped if c == corner and name == cell}
             for arc in sorted(left):
                 print(f"not proved again: {cell} {corner} {arc}, left out of the library by the committed proof")
-            jobs.append((path, corner, left, arguments.points, arguments.seed, arguments.build))
+            jobs.append((path, delay_path, corner, left, arguments.points, arguments.seed, arguments.build))
     if not jobs:
         raise prove.ProofError("nothing to prove: signoff/pending lists every cell asked as not present")
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=min(arguments.jobs or os.cpu_count(), len(jobs))) as pool:
         rows = [row for found in pool.map(_prove_job, jobs) for row in found]
     _write_report(rows, arguments.report, command)
-    print(f"proof of {len(rows)} points took {time.monotonic() - started:.0f} s")
+    print(f"proof of {len(rows)} rows took {time.monotonic() - started:.0f} s")
     for _, row in sorted(prove.worst(rows).items()):
         print(prove.summary(row))
     missed = prove.missed_arcs(rows)
@@ -274,6 +287,16 @@ def _bench(arguments):
     bench(arguments.cells, arguments.corners, arguments.build, arguments.jobs)
 
 
+def _report(arguments):
+    from . import report
+    command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    table, notes = report.report(arguments.proof, arguments.reference, arguments.out, command)
+    for note in notes:
+        print(note)
+    out = Path(arguments.out)
+    print(f"wrote {len(table)} figures in {out / 'histograms'} and their table {out / 'histograms.csv'}")
+
+
 def _parser():
     parser = Parser(prog=PROGRAM)
     parser.add_argument("--debug", action="store_true", help="show the full traceback of a refusal")
@@ -295,8 +318,10 @@ def _parser():
         found.add_argument("--jobs", type=_positive, default=None)
         return found
 
-    run = common("characterise", "measure pulse widths and pin capacitances")
+    run = common("characterise", "measure constraints, pin capacitances, delays and transitions")
     run.add_argument("--results", default="build/run/results")
+    run.add_argument("--parts", nargs="+", default=["constraints", "delay"], choices=["constraints", "delay"],
+                     help="constraints and capacitances into CELL.json, delays into CELL.delay.json")
     run.set_defaults(handler=_characterise)
 
     write = command("write-lib", "write one Liberty library per corner from results")
@@ -343,6 +368,13 @@ def _parser():
 
     benchmark = common("bench", "transients per search and session times, uncached")
     benchmark.set_defaults(handler=_bench)
+
+    histograms = command("report", "error histograms of every cell and corner, against our runs and the kit")
+    histograms.add_argument("--proof", default="reports/proof.csv")
+    histograms.add_argument("--reference", default="build/signoff/degrade/models",
+                            help="folder of the sign-off's reference.CORNER.csv, with report.json beside it")
+    histograms.add_argument("--out", default="reports", help="folder for histograms/CELL-CORNER.png and histograms.csv")
+    histograms.set_defaults(handler=_report)
     return parser
 
 

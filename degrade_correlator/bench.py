@@ -17,12 +17,12 @@ def bench(cell_names, corner_names, build_dir, jobs=None):
     if folder.exists():
         shutil.rmtree(folder)
     started = time.monotonic()
-    done = characterise_all(cell_names, corner_names, folder / "results", folder, jobs)
+    done = characterise_all(cell_names, corner_names, folder / "results", folder, jobs, parts=("constraints",))
     wall = time.monotonic() - started
     print(f"{'cell':18s} {'corner':6s} {'searches':>8s} {'transients':>10s} {'per search':>10s} "
           f"{'s/transient':>11s} {'job s':>7s} {'processes':>9s} {'rounds':>6s} {'peak MB':>7s}")
     longest = {}
-    for cell, corner, seconds in done:
+    for cell, corner, _, seconds in done:
         results = json.loads((folder / "results" / corner / f"{cell}.json").read_text())
         timing = json.loads((folder / "runs" / corner / cell / "timing.json").read_text())
         rounds = [t for t in timing if "transients" in t]

@@ -8,6 +8,13 @@ and the edge that launches the output change.
 from dataclasses import dataclass, field
 
 
+def _after_writes(start, writes):
+    levels = dict(start)
+    for pin, level in writes:
+        levels[pin] = level
+    return levels
+
+
 @dataclass(frozen=True)
 class Case:
     name: str
@@ -20,10 +27,7 @@ class Case:
     quiet: tuple = ()
 
     def levels_before_pulse(self):
-        levels = dict(self.start)
-        for pin, level in self.writes:
-            levels[pin] = level
-        return levels
+        return _after_writes(self.start, self.writes)
 
 
 @dataclass(frozen=True)
@@ -44,10 +48,13 @@ class PulseArc:
 
 @dataclass(frozen=True)
 class SkewArc:
-    """Recovery or removal of an active-low set or reset pin against the rising related edge.
+    """Recovery or removal of an active-low set or reset pin, or setup or hold of an enable,
+    against the rising related edge.
 
-    The searched skew is positive when the release edge comes first for recovery and when
-    the related edge comes first for removal, so a larger skew always passes.
+    The searched skew is positive when the constrained edge comes first for recovery and
+    setup, and when the related edge comes first for removal and hold, so a larger skew
+    always passes. Recovery and removal time the rising release; setup and hold time either
+    edge of the constrained pin, as rise_constraint and fall_constraint.
     """
 
     pin: str
@@ -55,9 +62,12 @@ class SkewArc:
     kind: str
     when: dict
     cases: tuple
+    edge: int = 1
 
     @property
     def name(self):
+        if self.kind in ("setup", "hold"):
+            return f"{self.pin}_{self.kind}_{'rise' if self.edge else 'fall'}"
         return f"{self.pin}_{self.kind}"
 
     @property
@@ -66,7 +76,46 @@ class SkewArc:
 
     @property
     def table(self):
-        return "rise_constraint"
+        return "rise_constraint" if self.edge else "fall_constraint"
+
+    @property
+    def leads(self):
+        """Whether the constrained edge comes first at a positive skew."""
+        return self.kind in ("recovery", "setup")
+
+
+@dataclass(frozen=True)
+class DelayCase:
+    """Writes that set the state, then one edge of the related pin that switches the outputs."""
+
+    name: str
+    start: dict
+    writes: tuple
+    pin: str
+    level: int
+    outputs: dict
+
+    def levels_before_edge(self):
+        return _after_writes(self.start, self.writes)
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    """Delay and transition from a related pin to one output, the slowest case at each point."""
+
+    related: str
+    output: str
+    timing_type: str
+    sense: str
+    when: dict
+    cases: tuple
+
+    @property
+    def name(self):
+        return f"{self.related}_{self.output}"
+
+    def directions(self):
+        return sorted({"rise" if case.outputs[self.output] else "fall" for case in self.cases})
 
 
 @dataclass(frozen=True)
@@ -78,6 +127,13 @@ class Cell:
     storage: dict
     arcs: tuple = field(default_factory=tuple)
     skews: tuple = field(default_factory=tuple)
+    delays: tuple = field(default_factory=tuple)
+
+    def delay(self, name):
+        for arc in self.delays:
+            if arc.name == name:
+                return arc
+        raise KeyError(f"{self.name} has no delay arc {name}")
 
     def arc(self, name):
         for arc in self.arcs:
@@ -243,6 +299,147 @@ def _gate_clock_cases(level):
     )
 
 
+def _edge_cases(pin, output, inverting):
+    return tuple(DelayCase(f"{output}_{'rise' if (1 - level if inverting else level) else 'fall'}",
+                           {pin: 1 - level}, (), pin, level, {output: 1 - level if inverting else level})
+                 for level in (1, 0))
+
+
+def _flop_clock_delays(side, outputs):
+    """CLK rising with D written to the other value, so that Q and Q_N switch."""
+    cases = []
+    for new in (1, 0):
+        cases.append(DelayCase(
+            name="Q_rise" if new else "Q_fall",
+            start={"CLK": 0, "D": 1 - new, **side},
+            writes=(("CLK", 1), ("CLK", 0), ("D", new)),
+            pin="CLK",
+            level=1,
+            outputs=_levels(outputs, new),
+        ))
+    return tuple(cases)
+
+
+def _flop_force_delays(pin, side, outputs):
+    """An active-low reset or set forcing the outputs, from either clock level and D."""
+    forced = 0 if pin == "RESET_B" else 1
+    cases = []
+    for clock in (0, 1):
+        for data in (0, 1):
+            writes = [("CLK", 1)]
+            if clock == 0:
+                writes.append(("CLK", 0))
+            if data != 1 - forced:
+                writes.append(("D", data))
+            cases.append(DelayCase(
+                name=f"CLK{clock}_D{data}",
+                start={"CLK": 0, "D": 1 - forced, pin: 1, **side},
+                writes=tuple(writes),
+                pin=pin,
+                level=0,
+                outputs=_levels(outputs, forced),
+            ))
+    return tuple(cases)
+
+
+def _flop_delays(outputs, side_clock, resets):
+    """CLK to every output, and each reset or set to every output, with its Liberty kind."""
+    arcs = []
+    for output in outputs:
+        arcs.append(DelayArc("CLK", output, "rising_edge", "non_unate", dict(side_clock),
+                             _flop_clock_delays(side_clock, outputs)))
+    for pin, when in resets:
+        forced = 0 if pin == "RESET_B" else 1
+        for output in outputs:
+            level = forced if output == "Q" else 1 - forced
+            arcs.append(DelayArc(pin, output, "preset" if level else "clear",
+                                 "negative_unate" if level else "positive_unate", dict(when),
+                                 _flop_force_delays(pin, when, outputs)))
+    return tuple(arcs)
+
+
+def _latch_delays(gate, active, side):
+    cases = []
+    for new in (1, 0):
+        cases.append(DelayCase(
+            name="Q_rise" if new else "Q_fall",
+            start={"D": 1 - new, gate: 1 - active, **side},
+            writes=((gate, active), (gate, 1 - active), ("D", new)),
+            pin=gate,
+            level=active,
+            outputs={"Q": new},
+        ))
+    return DelayArc(gate, "Q", "rising_edge" if active else "falling_edge", "non_unate", dict(side), tuple(cases))
+
+
+def _latch_reset_delays():
+    """RESET_B low on sg13g2_dllrq_1 holding 1: closed with either D, or open with D high."""
+    cases = []
+    for closed, data in ((1, 0), (1, 1), (0, 1)):
+        writes = [("GATE_N", 0)]
+        if closed:
+            writes.append(("GATE_N", 1))
+        if data == 0:
+            writes.append(("D", 0))
+        cases.append(DelayCase(
+            name=f"GATE_N{closed}_D{data}",
+            start={"D": 1, "GATE_N": 1, "RESET_B": 1},
+            writes=tuple(writes),
+            pin="RESET_B",
+            level=0,
+            outputs={"Q": 0},
+        ))
+    return DelayArc("RESET_B", "Q", "clear", "positive_unate", {}, tuple(cases))
+
+
+def _gate_check_cases(pin, kind, edge):
+    """The enable latch of the clock gate taking, or ignoring, an edge of GATE or SCE near CLK rising.
+
+    A rising edge before CLK (setup) and a falling edge after it (hold) must leave the latch
+    open to the new or old 1, so GCLK rises with CLK and stays high. A falling edge before
+    CLK and a rising edge after it must leave GCLK low throughout.
+    """
+    other = "SCE" if pin == "GATE" else "GATE"
+    enabled = (kind == "setup") == bool(edge)
+    return (Case(
+        name=f"GCLK_{'enabled' if enabled else 'quiet'}",
+        start={"CLK": 0, pin: 1 - edge, other: 0},
+        writes=(),
+        before={"GCLK": 0},
+        after={"GCLK": 1 if enabled else 0},
+        launch="related",
+        quiet=() if enabled else ("GCLK",),
+    ),)
+
+
+def _gate_checks():
+    return tuple(SkewArc(pin, "CLK", kind, {"SCE" if pin == "GATE" else "GATE": 0},
+                         _gate_check_cases(pin, kind, edge), edge)
+                 for pin in ("GATE", "SCE") for kind in ("setup", "hold") for edge in (1, 0))
+
+
+def _gate_delays():
+    """CLK to GCLK of the clock gate with its enable latch holding 1.
+
+    GCLK rises with CLK under every enabling pair of GATE and SCE, and falls with CLK under
+    every pair, since the latch opens as CLK falls.
+    """
+    cases = []
+    for gate, test in ((1, 0), (0, 1), (1, 1)):
+        cases.append(DelayCase(f"GCLK_rise_GATE{gate}_SCE{test}", {"CLK": 0, "GATE": gate, "SCE": test}, (),
+                               "CLK", 1, {"GCLK": 1}))
+    for gate in (0, 1):
+        for test in (0, 1):
+            writes = [("CLK", 1)]
+            if gate == 0:
+                writes.append(("GATE", 0))
+            if test == 1:
+                writes.append(("SCE", 1))
+            cases.append(DelayCase(f"GCLK_fall_GATE{gate}_SCE{test}", {"CLK": 0, "GATE": 1, "SCE": 0},
+                                   tuple(writes), "CLK", 0, {"GCLK": 0}))
+    return (DelayArc("CLK", "GCLK", "combinational", "positive_unate", {}, tuple(cases)),)
+
+
 FUNCTIONAL = {"SCE": 0, "SCD": 0}
 
 CELLS = {
@@ -253,6 +450,7 @@ CELLS = {
         clock_pins=("GATE",),
         storage={"group": "latch", "enable": "GATE", "data_in": "D"},
         arcs=(PulseArc("GATE", "high", {}, _latch_cases("GATE", 1)),),
+        delays=(_latch_delays("GATE", 1, {}),),
     ),
     "sg13g2_dfrbp_2": Cell(
         name="sg13g2_dfrbp_2",
@@ -267,6 +465,7 @@ CELLS = {
         ),
         skews=tuple(SkewArc("RESET_B", "CLK", kind, {}, _flop_skew_cases("RESET_B", kind, {}))
                     for kind in ("recovery", "removal")),
+        delays=_flop_delays(("Q", "Q_N"), {"RESET_B": 1}, (("RESET_B", {}),)),
     ),
     "sg13g2_dfrbpq_1": Cell(
         name="sg13g2_dfrbpq_1",
@@ -281,6 +480,7 @@ CELLS = {
         ),
         skews=tuple(SkewArc("RESET_B", "CLK", kind, {}, _flop_skew_cases("RESET_B", kind, {}, ("Q",)))
                     for kind in ("recovery", "removal")),
+        delays=_flop_delays(("Q",), {"RESET_B": 1}, (("RESET_B", {}),)),
     ),
     "sg13g2_dllrq_1": Cell(
         name="sg13g2_dllrq_1",
@@ -296,6 +496,7 @@ CELLS = {
         ),
         skews=tuple(SkewArc("RESET_B", "GATE_N", kind, {}, _latch_skew_cases("GATE_N", kind))
                     for kind in ("recovery", "removal")),
+        delays=(_latch_delays("GATE_N", 0, {"RESET_B": 1}), _latch_reset_delays()),
     ),
     "sg13g2_sdfbbp_1": Cell(
         name="sg13g2_sdfbbp_1",
@@ -319,6 +520,8 @@ CELLS = {
                             _flop_skew_cases(pin, kind, {other: 1, **FUNCTIONAL}))
                     for pin, other in (("RESET_B", "SET_B"), ("SET_B", "RESET_B"))
                     for kind in ("recovery", "removal")),
+        delays=_flop_delays(("Q", "Q_N"), {"RESET_B": 1, "SET_B": 1, **FUNCTIONAL},
+                            (("RESET_B", {"SET_B": 1, **FUNCTIONAL}), ("SET_B", {"RESET_B": 1, **FUNCTIONAL}))),
     ),
     "sg13g2_slgcp_1": Cell(
         name="sg13g2_slgcp_1",
@@ -331,6 +534,23 @@ CELLS = {
             PulseArc("CLK", "high", {"GATE": 1, "SCE": 0}, _gate_clock_cases("high")),
             PulseArc("CLK", "low", {"SCE": 0}, _gate_clock_cases("low")),
         ),
+        delays=_gate_delays(),
+    ),
+    "sg13g2_buf_4": Cell(
+        name="sg13g2_buf_4",
+        inputs=("A",),
+        outputs={"X": "A"},
+        clock_pins=(),
+        storage={"group": "none"},
+        delays=(DelayArc("A", "X", "combinational", "positive_unate", {}, _edge_cases("A", "X", False)),),
+    ),
+    "sg13g2_inv_2": Cell(
+        name="sg13g2_inv_2",
+        inputs=("A",),
+        outputs={"Y": "!A"},
+        clock_pins=(),
+        storage={"group": "none"},
+        delays=(DelayArc("A", "Y", "combinational", "negative_unate", {}, _edge_cases("A", "Y", True)),),
     ),
 }
 
@@ -342,6 +562,12 @@ RELEASE1 = (
     "sg13g2_sdfbbp_1",
     "sg13g2_slgcp_1",
 )
+
+CLOCK_PATH = ("sg13g2_buf_4", "sg13g2_inv_2")
+
+# Setup and hold of the clock gate's enables, built and tested on their own but not yet in the
+# plan of sg13g2_slgcp_1: its session with them ran past this step's budget (signoff/pending).
+GATE_CHECKS = _gate_checks()
 
 
 def cell(name):

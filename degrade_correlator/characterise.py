@@ -13,7 +13,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import capacitance, cells, limits, ngspice, search, stimulus, tables
+from . import capacitance, cells, delay, limits, ngspice, search, stimulus, tables
 from .cache import Cache
 from .kit import Kit
 from .session import Session
@@ -299,6 +299,7 @@ class SkewTable:
             "pin": self.arc.pin,
             "related_pin": self.arc.related,
             "kind": self.arc.kind,
+            **({"table": self.arc.table} if self.arc.kind in ("setup", "hold") else {}),
             "when": dict(self.arc.when),
             "constrained_slews_ps": [round(x, 6) for x in xs],
             "related_slews_ps": [round(y, 6) for y in ys],
@@ -382,26 +383,10 @@ def run_round(session, cell, corner, round_number, requests):
     return nominal, outcomes, seconds, session.simulated > simulated
 
 
-def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound=None):
-    kit = kit or Kit()
-    bound = bound or limits.arc_bound()
-    cell = cells.cell(cell_name)
-    corner = kit.corner(corner_name)
-    run_folder = Path(build_dir) / "runs" / corner_name / cell_name
-    cache = Cache(Path(build_dir) / "cache")
-    ports, subcircuit = kit.subcircuit(cell_name)
-    if run_folder.exists():
-        shutil.rmtree(run_folder)
-    run_folder.mkdir(parents=True)
-    load = load_ff(corner)
-    timing = []
-
-    started = time.monotonic()
-    pins = capacitance.measure(cell_name, kit, corner, run_folder / "capacitance", cache=cache)
-    timing.append({"session": "capacitance", "seconds": round(time.monotonic() - started, 2)})
-
-    tables_by_arc = [Table(arc, corner, bound) for arc in cell.arcs]
-    skew_tables = [SkewTable(arc, corner) for arc in cell.skews]
+def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, load, tables_by_arc, skew_tables,
+                    timing):
+    """Every pulse-width and skew search of the cell in one ngspice session; returns the nominal delay."""
+    cell_name, corner_name = cell.name, corner.name
     requests = []
     for table in tables_by_arc:
         for case in table.arc.cases:
@@ -464,24 +449,47 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
     timing.append({"session": "ngspice", "processes": int(session.process is not None),
                    "rounds": session.rounds, "peak_rss_mb": peak})
 
+    return nominal
+
+
+def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound=None):
+    kit = kit or Kit()
+    bound = bound or limits.arc_bound()
+    cell = cells.cell(cell_name)
+    corner = kit.corner(corner_name)
+    run_folder = Path(build_dir) / "runs" / corner_name / cell_name
+    cache = Cache(Path(build_dir) / "cache")
+    ports, subcircuit = kit.subcircuit(cell_name)
+    if run_folder.exists():
+        shutil.rmtree(run_folder)
+    run_folder.mkdir(parents=True)
+    load = load_ff(corner)
+    timing = []
+
+    started = time.monotonic()
+    pins = capacitance.measure(cell_name, kit, corner, run_folder / "capacitance", cache=cache)
+    timing.append({"session": "capacitance", "seconds": round(time.monotonic() - started, 2)})
+
+    tables_by_arc = [Table(arc, corner, bound) for arc in cell.arcs]
+    skew_tables = [SkewTable(arc, corner) for arc in cell.skews]
+    nominal = None
+    if tables_by_arc or skew_tables:
+        nominal = _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, load, tables_by_arc,
+                                  skew_tables, timing)
     results = {
-        "note": "written by python -m degrade_correlator characterise; rewrite it by running that again",
-        "cell": cell_name,
-        "corner": corner_name,
-        "kit": kit.name,
-        "section": corner.section,
-        "vdd": corner.vdd,
-        "temperature": corner.temperature,
-        "ngspice": ngspice.version(),
+        **delay.results_header(cell_name, kit, corner),
         "load_ff": load,
-        "nominal_delay_ps": round(nominal, 3),
+        "nominal_delay_ps": None if nominal is None else round(nominal, 3),
         "capacitance_ff": pins,
         "pulse_width": [t.result() for t in tables_by_arc],
-        "recovery_removal": [t.result() for t in skew_tables],
+        "recovery_removal": [t.result() for t in skew_tables if t.arc.kind in ("recovery", "removal")],
         "searches": sum(t["searches"] for t in timing if "searches" in t),
         "transients": sum(t["transients"] for t in timing if "transients" in t),
         "rounds": len([t for t in timing if t["session"].startswith("round")]),
     }
+    checks = [t.result() for t in skew_tables if t.arc.kind in ("setup", "hold")]
+    if checks:
+        results["setup_hold"] = checks
     out = Path(results_dir) / corner_name / f"{cell_name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(results, indent=1) + "\n")
@@ -489,11 +497,21 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
     return results
 
 
+PARTS = ("constraints", "delay")
+
+
 def _job(arguments):
-    cell_name, corner_name, results_dir, build_dir = arguments
+    cell_name, corner_name, part, results_dir, build_dir = arguments
     started = time.monotonic()
-    characterise(cell_name, corner_name, results_dir, build_dir)
-    return cell_name, corner_name, time.monotonic() - started
+    if part == "delay":
+        delay.characterise(cell_name, corner_name, results_dir, build_dir)
+    else:
+        characterise(cell_name, corner_name, results_dir, build_dir)
+    return cell_name, corner_name, part, time.monotonic() - started
+
+
+def result_name(cell_name, part):
+    return f"{cell_name}.delay.json" if part == "delay" else f"{cell_name}.json"
 
 
 def longest_first(cell_names):
@@ -505,14 +523,28 @@ def longest_first(cell_names):
     return sorted(cell_names, key=weight)
 
 
-def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None):
+def _work(cell_names, corner_names, parts):
+    """Jobs in the order they should start: constraint sessions first, longest first, then delays
+    by their number of cases."""
+    work = []
+    if "constraints" in parts:
+        work += [(c, k, "constraints") for c in longest_first(cell_names) for k in corner_names]
+    if "delay" in parts:
+        def cases(name):
+            plan = cells.CELLS.get(name)
+            return -sum(len(arc.cases) for arc in plan.delays) if plan else 0
+        work += [(c, k, "delay") for c in sorted(cell_names, key=cases) for k in corner_names]
+    return work
+
+
+def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None, parts=PARTS):
     """Characterises every cell at every corner, and moves the results in only when all succeeded."""
     jobs = jobs or os.cpu_count()
     results_dir = Path(results_dir)
     results_dir.parent.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=f".{results_dir.name}.", dir=results_dir.parent))
     try:
-        work = [(c, k, str(staging), str(build_dir)) for c in longest_first(cell_names) for k in corner_names]
+        work = [(c, k, part, str(staging), str(build_dir)) for c, k, part in _work(cell_names, corner_names, parts)]
         with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
             futures = [pool.submit(_job, job) for job in work]
             try:
@@ -522,10 +554,11 @@ def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None
                 raise
 
         # all or none
-        for cell_name, corner_name, _ in done:
-            target = results_dir / corner_name / f"{cell_name}.json"
+        for cell_name, corner_name, part, _ in done:
+            name = result_name(cell_name, part)
+            target = results_dir / corner_name / name
             target.parent.mkdir(parents=True, exist_ok=True)
-            os.replace(staging / corner_name / f"{cell_name}.json", target)
+            os.replace(staging / corner_name / name, target)
         return done
     finally:
         shutil.rmtree(staging, ignore_errors=True)

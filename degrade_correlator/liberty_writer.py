@@ -1,8 +1,9 @@
-"""Writes the measured pulse-width, recovery and removal constraints of one corner as a Liberty library.
+"""Writes the measured delays, transitions and pulse-width, recovery and removal constraints
+of one corner as a Liberty library.
 
 The header comes from the shipped library of the same corner, so units, thresholds and
 operating conditions are the kit's own. Each cell carries what synthesis and timing need
-around its constraint tables: area, supply pins, signal pins and the storage group.
+around its tables: area, supply pins, signal pins and the storage group.
 """
 
 import copy
@@ -12,12 +13,15 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from . import cells, search, stimulus
+from . import cells, delay, search, stimulus
 from .kit import KIT_NAME, THRESHOLD_KEYS
 
 PREFIX = "sg13g2_dc"
 TEMPLATE = "pulse_width_template"
 SKEW_TEMPLATE = "recovery_removal_template"
+DELAY_TEMPLATE = "delay_template"
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DELAY_SUFFIX = ".delay.json"
 UNIT_KEYS = (
     "delay_model",
     "time_unit",
@@ -31,6 +35,7 @@ NOMINAL_KEYS = ("nom_process", "nom_temperature", "nom_voltage")
 STATES = ("IQ", "IQN")
 LEVELS = ("high", "low")
 SKEW_KINDS = ("recovery", "removal")
+CHECK_KINDS = ("setup", "hold")
 SKEW_CRITERIA = ("no_switch", "peak", "pushout", "glitch")
 BARE_STORAGE = ("clear_preset_var1", "clear_preset_var2")
 GATE_PINS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin"}
@@ -50,6 +55,7 @@ PRINTED_SHARE = 1e-5
 ROUNDING_PS = 0.0001
 NOMINAL_ROUNDING_PS = 0.0005
 SLEW_MATCH_PS = 1e-6
+LOAD_MATCH_FF = 1e-6
 CONDITION_MATCH = 1e-9
 
 
@@ -93,22 +99,27 @@ def _list(mapping, key, where, length):
     return values
 
 
-def _check_slews(slews, where, corner, key="slews_ps"):
-    if len(slews) < 2:
-        raise LibertyWriterError(f"{where}.{key} {slews} holds {len(slews)} point; a table needs two or more")
-    if slews[0] <= 0:
-        raise LibertyWriterError(f"{where}.{key}[0] {slews[0]} ps is not positive")
-    time_scale = PICOSECOND / corner.time_unit_s
-    for number in range(1, len(slews)):
-        earlier, later = slews[number - 1], slews[number]
-        if later <= earlier or _number(later * time_scale) == _number(earlier * time_scale):
+def _check_index(values, where, key, kit_points, scale, unit, what, match):
+    """An index must rise in the library's unit too, and hold every point of the kit's index."""
+    if len(values) < 2:
+        raise LibertyWriterError(f"{where}.{key} {values} holds {len(values)} point; a table needs two or more")
+    if values[0] <= 0:
+        raise LibertyWriterError(f"{where}.{key}[0] {values[0]} {unit} is not positive")
+    for number in range(1, len(values)):
+        earlier, later = values[number - 1], values[number]
+        if later <= earlier or _number(later * scale) == _number(earlier * scale):
             raise LibertyWriterError(
-                f"{where}.{key}[{number}] {later} ps does not rise above {key}[{number - 1}] {earlier} ps; "
-                "the slews are not ascending")
-    for slew in corner.kit_slews_ps:
-        if not any(abs(slew - s) <= SLEW_MATCH_PS for s in slews):
-            raise LibertyWriterError(f"{where}.{key} {slews} lacks the kit's slew {slew} ps, "
+                f"{where}.{key}[{number}] {later} {unit} does not rise above {key}[{number - 1}] {earlier} {unit}; "
+                f"the {what}s are not ascending")
+    for point in kit_points:
+        if not any(abs(point - v) <= match for v in values):
+            raise LibertyWriterError(f"{where}.{key} {values} lacks the kit's {what} {point} {unit}, "
                                      "where every table starts")
+
+
+def _check_slews(slews, where, corner, key="slews_ps", kit_slews=None):
+    kit_slews = corner.kit_slews_ps if kit_slews is None else kit_slews
+    _check_index(slews, where, key, kit_slews, PICOSECOND / corner.time_unit_s, "ps", "slew", SLEW_MATCH_PS)
 
 
 def _check_cases(arc, where, length):
@@ -191,16 +202,16 @@ def _check_arc(arc, where, corner, nominal_ps):
                                      f"{cases[name]['criteria'][number]!r} of its binding case {name}")
 
 
-def _grid(mapping, key, where, rows, columns):
-    """A table with one row per constrained slew and one entry per related slew."""
+def _grid(mapping, key, where, rows, columns, row_index="constrained slews", column_index="related slews"):
+    """A table with one row per point of its first index and one entry per point of its second."""
     values = _require(mapping, key, where)
     if not isinstance(values, list) or len(values) != rows:
         found = f"{len(values)} rows" if isinstance(values, list) else "no list"
-        raise LibertyWriterError(f"{where}.{key} holds {found} for {rows} constrained slews; table shapes differ")
+        raise LibertyWriterError(f"{where}.{key} holds {found} for {rows} {row_index}; table shapes differ")
     for number, row in enumerate(values):
         if not isinstance(row, list) or len(row) != columns:
             found = f"{len(row)} entries" if isinstance(row, list) else "no list"
-            raise LibertyWriterError(f"{where}.{key}[{number}] holds {found} for {columns} related slews; "
+            raise LibertyWriterError(f"{where}.{key}[{number}] holds {found} for {columns} {column_index}; "
                                      "table shapes differ")
     return values
 
@@ -251,12 +262,13 @@ def _check_skew(arc, where, corner, plan):
     related = _require(arc, "related_pin", where)
     kind = _require(arc, "kind", where)
     when = _require(arc, "when", where)
-    if kind not in SKEW_KINDS:
-        raise LibertyWriterError(f"{where}.kind {kind!r} is neither recovery nor removal")
+    if kind not in SKEW_KINDS + CHECK_KINDS:
+        raise LibertyWriterError(f"{where}.kind {kind!r} is none of {', '.join(SKEW_KINDS + CHECK_KINDS)}")
     _check_when(when, where)
-    planned = next((s for s in plan.skews if (s.pin, s.kind) == (pin, kind)), None)
+    table = _require(arc, "table", where) if kind in CHECK_KINDS else "rise_constraint"
+    planned = next((s for s in plan.skews if (s.pin, s.kind, s.table) == (pin, kind, table)), None)
     if planned is None:
-        raise LibertyWriterError(f"{where}.pin {pin!r} has no {kind} arc in the plan of {plan.name}")
+        raise LibertyWriterError(f"{where}.pin {pin!r} has no {kind} arc with a {table} in the plan of {plan.name}")
     if related != planned.related:
         raise LibertyWriterError(f"{where}.related_pin {related!r} is not {planned.related}, "
                                  f"the related pin of {planned.name} in the plan")
@@ -312,20 +324,38 @@ def _check_skew(arc, where, corner, plan):
                                      f"{cases[name]['criteria'][row][column]!r} of its binding case {name}")
 
 
+def _recovery_removal(plan):
+    return tuple(arc for arc in plan.skews if arc.kind in SKEW_KINDS)
+
+
+def _setup_hold(plan):
+    return tuple(arc for arc in plan.skews if arc.kind in CHECK_KINDS)
+
+
+def skew_name(arc):
+    """The plan's name of a recovery, removal, setup or hold table in a results file."""
+    if arc["kind"] in CHECK_KINDS:
+        return f"{arc['pin']}_{arc['kind']}_{'rise' if arc['table'] == 'rise_constraint' else 'fall'}"
+    return f"{arc['pin']}_{arc['kind']}"
+
+
 def _check_skews(results, source, corner, plan):
-    if "recovery_removal" not in results and not plan.skews:
-        return
-    arcs = _require(results, "recovery_removal", source)
-    if not isinstance(arcs, list):
-        raise LibertyWriterError(f"{source}: recovery_removal is not a list")
-    seen = set()
-    for number, arc in enumerate(arcs):
-        where = f"{source}: recovery_removal[{number}]"
-        _check_skew(arc, where, corner, plan)
-        name = f"{arc['pin']}_{arc['kind']}"
-        if name in seen:
-            raise LibertyWriterError(f"{where} repeats arc {name}")
-        seen.add(name)
+    for key, planned in (("recovery_removal", _recovery_removal(plan)), ("setup_hold", _setup_hold(plan))):
+        if key not in results and not planned:
+            continue
+        arcs = _require(results, key, source)
+        if not isinstance(arcs, list):
+            raise LibertyWriterError(f"{source}: {key} is not a list")
+        seen = set()
+        for number, arc in enumerate(arcs):
+            where = f"{source}: {key}[{number}]"
+            _check_skew(arc, where, corner, plan)
+            if (arc["kind"] in CHECK_KINDS) != (key == "setup_hold"):
+                raise LibertyWriterError(f"{where}.kind {arc['kind']!r} does not belong in {key}")
+            name = skew_name(arc)
+            if name in seen:
+                raise LibertyWriterError(f"{where} repeats arc {name}")
+            seen.add(name)
 
 
 def _check_conditions(results, source, corner):
@@ -341,7 +371,8 @@ def _check_conditions(results, source, corner):
             raise LibertyWriterError(f"{source}: {key} {found!r} is not {value}, the {corner.name} corner's")
 
 
-def _check_results(results, source, corner):
+def _check_cell(results, source, corner):
+    """The planned cell a results file names, once its conditions are the corner's."""
     if not isinstance(results, dict):
         raise LibertyWriterError(f"{source} is not a JSON object")
     name = _require(results, "cell", source)
@@ -350,8 +381,17 @@ def _check_results(results, source, corner):
     if name not in cells.CELLS:
         raise LibertyWriterError(f"{source}: cell {name} has no characterisation plan")
     _check_conditions(results, source, corner)
+    return name, cells.cell(name)
+
+
+def _check_results(results, source, corner):
+    name, plan = _check_cell(results, source, corner)
+
+    # a cell without constraint arcs runs no search session, which is what measures the nominal delay
     nominal = _require(results, "nominal_delay_ps", source)
-    if not _is_number(nominal) or nominal <= 0:
+    if nominal is None and (plan.arcs or plan.skews):
+        raise LibertyWriterError(f"{source}: nominal_delay_ps is null, but {name} has constraint arcs to search")
+    if nominal is not None and (not _is_number(nominal) or nominal <= 0):
         raise LibertyWriterError(f"{source}: nominal_delay_ps {nominal!r} is not a positive number")
 
     capacitance = _require(results, "capacitance_ff", source)
@@ -366,26 +406,151 @@ def _check_results(results, source, corner):
     arcs = _require(results, "pulse_width", source)
     if not isinstance(arcs, list):
         raise LibertyWriterError(f"{source}: pulse_width is not a list")
+    if arcs and nominal is None:
+        raise LibertyWriterError(f"{source}: pulse_width holds {len(arcs)} arcs, but nominal_delay_ps is null")
     for number, arc in enumerate(arcs):
         _check_arc(arc, f"{source}: pulse_width[{number}]", corner, nominal)
-    _check_skews(results, source, corner, cells.cell(name))
+    _check_skews(results, source, corner, plan)
 
 
-def read_results(path, corner):
-    """Reads one results file of a corner and refuses a table that no characterisation could have written."""
+def _kit_index(function, *arguments):
+    try:
+        return function(*arguments)
+    except delay.DelayError as error:
+        raise LibertyWriterError(str(error)) from None
+
+
+def _direction(planned, case):
+    return "rise" if case.outputs[planned.output] else "fall"
+
+
+def _table_direction(name):
+    return "rise" if "rise" in name else "fall"
+
+
+def _check_delay_table(table, name, where, planned, rows, columns, corner):
+    direction = _table_direction(name)
+    values = _grid(table, "values_ps", where, rows, columns, "slews", "loads")
+    time_scale = PICOSECOND / corner.time_unit_s
+    for row, column, value in _points(values):
+        place = f"{where}.values_ps[{row}][{column}]"
+        if not _is_number(value) or value <= 0:
+            raise LibertyWriterError(f"{place} {value!r} is not a finite positive number")
+        if _number(value * time_scale) == "0":
+            raise LibertyWriterError(f"{place} {value} ps prints as 0 in the library's time unit")
+    names = [case.name for case in planned.cases if _direction(planned, case) == direction]
+    binding = _grid(table, "binding_case", where, rows, columns, "slews", "loads")
+    for row, column, name in _points(binding):
+        if name not in names:
+            raise LibertyWriterError(f"{where}.binding_case[{row}][{column}] {name!r} names no {direction} case "
+                                     f"of {planned.name}; those are {', '.join(names)}")
+
+
+def _check_delay_arc(arc, where, corner, plan):
+    """Refuses an arc other than the plan's, and tables that no characterisation could have written."""
+    related = _require(arc, "related_pin", where)
+    pin = _require(arc, "pin", where)
+    if not any(p.related == related for p in plan.delays):
+        raise LibertyWriterError(f"{where}.related_pin {related!r} starts no delay arc in the plan of {plan.name}")
+    planned = next((p for p in plan.delays if (p.related, p.output) == (related, pin)), None)
+    if planned is None:
+        raise LibertyWriterError(f"{where}.pin {pin!r} ends no delay arc from {related} in the plan of {plan.name}")
+    for key, value in (("timing_type", planned.timing_type), ("timing_sense", planned.sense)):
+        found = _require(arc, key, where)
+        if found != value:
+            raise LibertyWriterError(f"{where}.{key} {found!r} is not {value}, the plan's for {planned.name}")
+    when = _require(arc, "when", where)
+    _check_when(when, where)
+    if when != planned.when:
+        raise LibertyWriterError(f"{where}.when {when} is not {planned.when}, the side inputs of {planned.name} "
+                                 "in the plan")
+
+    slews = _numbers(arc, "slews_ps", where)
+    _check_slews(slews, where, corner, kit_slews=_kit_index(delay.slew_index_ps, corner))
+    loads = _numbers(arc, "loads_ff", where)
+    _check_index(loads, where, "loads_ff", _kit_index(delay.load_index_ff, corner, plan.name, pin),
+                 FEMTOFARAD / corner.capacitance_unit_f, "fF", "load", LOAD_MATCH_FF)
+
+    tables = _require(arc, "tables", where)
+    directions = planned.directions()
+    expected = [name for name in DELAY_TABLES if _table_direction(name) in directions]
+    if not isinstance(tables, dict) or sorted(tables) != sorted(expected):
+        found = sorted(tables) if isinstance(tables, dict) else repr(tables)
+        raise LibertyWriterError(f"{where}.tables holds {found}, but the {' and '.join(directions)} output of "
+                                 f"{planned.name} in the plan gives {', '.join(expected)}")
+    for name in expected:
+        _check_delay_table(tables[name], name, f"{where}.tables.{name}", planned, len(slews), len(loads), corner)
+
+    checks = _require(arc, "checks", where)
+    if not isinstance(checks, dict) or sorted(checks) != sorted(expected):
+        raise LibertyWriterError(f"{where}.checks does not hold one entry for each of {', '.join(expected)}")
+    unsettled = _require(arc, "unsettled", where)
+    if not isinstance(unsettled, dict) or sorted(unsettled) != ["load", "slew"] or not all(
+            isinstance(v, list) for v in unsettled.values()):
+        raise LibertyWriterError(f"{where}.unsettled is not a list of slew and of load intervals")
+    return planned
+
+
+def _check_delay_results(results, source, corner):
+    name, plan = _check_cell(results, source, corner)
+
+    arcs = _require(results, "delay", source)
+    if not isinstance(arcs, list):
+        raise LibertyWriterError(f"{source}: delay is not a list")
+    seen = set()
+    for number, arc in enumerate(arcs):
+        where = f"{source}: delay[{number}]"
+        planned = _check_delay_arc(arc, where, corner, plan)
+        if planned.name in seen:
+            raise LibertyWriterError(f"{where} repeats arc {planned.name}")
+        seen.add(planned.name)
+    missing = [arc.name for arc in plan.delays if arc.name not in seen]
+    if missing:
+        raise LibertyWriterError(f"{source}: delay holds no arc {', '.join(missing)} of the plan of {name}")
+
+
+def _load(path, what):
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise LibertyWriterError(f"results file {path} is missing") from None
+        raise LibertyWriterError(f"{what} file {path} is missing") from None
     except OSError as error:
-        raise LibertyWriterError(f"cannot read results file {path}: {error}") from None
+        raise LibertyWriterError(f"cannot read {what} file {path}: {error}") from None
     try:
-        results = json.loads(text)
+        return json.loads(text)
     except json.JSONDecodeError as error:
         raise LibertyWriterError(f"{path}: invalid JSON: {error}") from None
-    _check_results(results, path, corner)
+
+
+def read_results(path, corner):
+    """Reads one results file of a corner and refuses a table that no characterisation could have written."""
+    results = _load(path, "results")
+    _check_results(results, Path(path), corner)
     return results
+
+
+def read_delay_results(path, corner):
+    """Reads one delay results file of a corner and refuses a table that no characterisation could have written."""
+    results = _load(path, "delay results")
+    _check_delay_results(results, Path(path), corner)
+    return results
+
+
+def results_files(folder, cell):
+    """The constraint and the delay results file of a cell in the folder of one corner."""
+    folder = Path(folder)
+    return [folder / f"{cell}.json", folder / f"{cell}{DELAY_SUFFIX}"]
+
+
+def cell_of(path):
+    """The cell of a results file and whether it holds delays, from the file's name."""
+    name = Path(path).name
+    if name.endswith(DELAY_SUFFIX):
+        return name[:-len(DELAY_SUFFIX)], True
+    if name.endswith(".json"):
+        return name[:-len(".json")], False
+    raise LibertyWriterError(f"{path} is neither a results file CELL.json nor a delay results file CELL{DELAY_SUFFIX}")
 
 
 def _number(value):
@@ -404,7 +569,7 @@ def _header_value(corner, key):
     return copy.deepcopy(values[0])
 
 
-def _header(corner, name):
+def _header(corner, name, loads):
     library = Group("library", [name])
     for key in UNIT_KEYS + THRESHOLD_KEYS + NOMINAL_KEYS:
         library.attributes.append(Attribute(key, _header_value(corner, key)))
@@ -430,6 +595,14 @@ def _header(corner, name):
         Attribute("variable_2", "related_pin_transition"),
         Attribute("index_1", [_row(corner.kit_slews_ps, time_scale)]),
         Attribute("index_2", [_row(corner.kit_slews_ps, time_scale)]),
+    ]))
+
+    # every delay table carries its own indexes, which override these
+    library.groups.append(Group("lu_table_template", [DELAY_TEMPLATE], attributes=[
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [_row(_kit_index(delay.slew_index_ps, corner), time_scale)]),
+        Attribute("index_2", [_row(loads, FEMTOFARAD / corner.capacitance_unit_f)]),
     ]))
     return library
 
@@ -476,12 +649,20 @@ def _planned_arcs(plan, entry, left_out, source):
 
 def _planned_skews(plan, entry, left_out, source):
     """Pairs each planned recovery or removal arc with its results, dropping the left-out ones."""
-    found = {f"{arc['pin']}_{arc['kind']}": arc for arc in entry.get("recovery_removal", [])}
-    missing = [a.name for a in plan.skews if a.name not in found and (plan.name, a.name) not in left_out]
+    found = {skew_name(arc): arc for arc in entry.get("recovery_removal", []) + entry.get("setup_hold", [])}
+    planned_skews = plan.skews
+    missing = [a.name for a in planned_skews if a.name not in found and (plan.name, a.name) not in left_out]
     if missing:
         raise LibertyWriterError(f"{source}: no results for arc {', '.join(missing)}")
-    return [(planned, found[planned.name]) for planned in plan.skews
+    return [(planned, found[planned.name]) for planned in planned_skews
             if planned.name in found and (plan.name, planned.name) not in left_out]
+
+
+def _planned_delays(plan, entry, left_out):
+    """Pairs each planned delay arc with its results, in the plan's order, dropping the left-out ones."""
+    found = {(arc["related_pin"], arc["pin"]): arc for arc in entry["delay"]}
+    return [(planned, found[(planned.related, planned.output)]) for planned in plan.delays
+            if (plan.name, planned.name) not in left_out]
 
 
 def _condition(timing, when):
@@ -492,20 +673,46 @@ def _condition(timing, when):
 
 
 def _skew_groups(pin, skews, time_scale):
-    groups = []
+    """One timing group per related pin, kind and condition; setup and hold hold a rise_constraint
+    and a fall_constraint side by side."""
+    groups = {}
     for planned, arc in skews:
         if planned.pin != pin:
             continue
-        timing = Group("timing", [], attributes=[
-            Attribute("related_pin", EscapedString(planned.related)),
-            Attribute("timing_type", planned.timing_type),
-        ])
-        _condition(timing, planned.when)
-        timing.groups.append(Group(planned.table, [SKEW_TEMPLATE], attributes=[
+        key = (planned.related, planned.timing_type, tuple(sorted(planned.when.items())))
+        if key not in groups:
+            timing = Group("timing", [], attributes=[
+                Attribute("related_pin", EscapedString(planned.related)),
+                Attribute("timing_type", planned.timing_type),
+            ])
+            _condition(timing, planned.when)
+            groups[key] = timing
+        groups[key].groups.append(Group(planned.table, [SKEW_TEMPLATE], attributes=[
             Attribute("index_1", [_row(arc["constrained_slews_ps"], time_scale)]),
             Attribute("index_2", [_row(arc["related_slews_ps"], time_scale)]),
             Attribute("values", [_row(row, time_scale) for row in arc["values_ps"]]),
         ]))
+    return list(groups.values())
+
+
+def _delay_groups(pin, delays, time_scale, capacitance_scale):
+    groups = []
+    for planned, arc in delays:
+        if planned.output != pin:
+            continue
+        timing = Group("timing", [], attributes=[
+            Attribute("related_pin", EscapedString(planned.related)),
+            Attribute("timing_sense", planned.sense),
+            Attribute("timing_type", planned.timing_type),
+        ])
+        _condition(timing, planned.when)
+        for name in DELAY_TABLES:
+            if name in arc["tables"]:
+                timing.groups.append(Group(name, [DELAY_TEMPLATE], attributes=[
+                    Attribute("index_1", [_row(arc["slews_ps"], time_scale)]),
+                    Attribute("index_2", [_row(arc["loads_ff"], capacitance_scale)]),
+                    Attribute("values", [_row(row, time_scale) for row in arc["tables"][name]["values_ps"]]),
+                ]))
         groups.append(timing)
     return groups
 
@@ -534,7 +741,7 @@ def _timing_groups(pin, arcs, time_scale):
     return groups
 
 
-def _cell(entry, kit, corner, left_out):
+def _cell(entry, delays, kit, corner, left_out):
     name = entry["cell"]
     source = f"results of {name} at {corner.name}"
     try:
@@ -550,6 +757,7 @@ def _cell(entry, kit, corner, left_out):
             f"{source}: capacitance_ff holds pins {sorted(capacitance)}, the cell's inputs are {list(plan.inputs)}")
     arcs = _planned_arcs(plan, entry, left_out, source)
     skews = _planned_skews(plan, entry, left_out, source)
+    timed = _planned_delays(plan, delays, left_out)
 
     storage = dict(plan.storage)
     kind = storage.pop("group")
@@ -568,7 +776,12 @@ def _cell(entry, kit, corner, left_out):
             attributes += [Attribute("clock_gate_out_pin", "true"), Attribute("state_function", EscapedString(state))]
         else:
             attributes.append(Attribute("function", EscapedString(state)))
-        group.groups.append(Group("pin", [pin], attributes=attributes + _supplies()))
+        attributes += _supplies()
+        loads = [max(arc["loads_ff"]) for planned, arc in timed if planned.output == pin]
+        if loads:
+            attributes.append(Attribute("max_capacitance", _number(max(loads) * capacitance_scale)))
+        group.groups.append(Group("pin", [pin], attributes=attributes,
+                                  groups=_delay_groups(pin, timed, time_scale, capacitance_scale)))
 
     roles = {storage[role]: attribute for role, attribute in GATE_PINS.items()} if gating else {}
     for pin in plan.inputs:
@@ -590,7 +803,7 @@ def _cell(entry, kit, corner, left_out):
 
     if gating:
         group.groups.extend(_clock_gate_state(storage))
-    else:
+    elif kind != "none":
         group.groups.append(Group(kind, list(STATES), attributes=[
             Attribute(key, value if key in BARE_STORAGE else EscapedString(value)) for key, value in storage.items()
         ]))
@@ -612,10 +825,12 @@ def _clock_gate_state(storage):
     ]
 
 
-def build_library(corner_name, results, kit, left_out=()):
-    """Returns the library Group of one corner; left_out holds (cell, arc name) pairs to leave out.
+def build_library(corner_name, results, delays, kit, left_out=()):
+    """Returns the library Group of one corner from the constraint and the delay results of its cells;
+    left_out holds (cell, arc name) pairs to leave out.
 
-    An arc name is a pulse-width arc's (CLK_high) or a recovery or removal arc's (RESET_B_recovery).
+    An arc name is a pulse-width arc's (CLK_high), a recovery or removal arc's (RESET_B_recovery)
+    or a delay arc's (CLK_Q).
     """
     corner = kit.corner(corner_name)
     left_out = set(left_out)
@@ -628,18 +843,31 @@ def build_library(corner_name, results, kit, left_out=()):
         by_cell[entry["cell"]] = entry
     if not by_cell:
         raise LibertyWriterError(f"no results for corner {corner_name}")
+    timed = {}
+    for number, entry in enumerate(delays):
+        _check_delay_results(entry, f"delay results entry {number}", corner)
+        if entry["cell"] in timed:
+            raise LibertyWriterError(f"two delay results for {entry['cell']} at {corner_name}")
+        timed[entry["cell"]] = entry
+    unpaired = sorted(set(by_cell) ^ set(timed))
+    if unpaired:
+        kind = "delay results" if unpaired[0] in by_cell else "constraint results"
+        raise LibertyWriterError(f"{unpaired[0]} has no {kind} at {corner_name}; a cell needs both")
 
     for cell_name, arc_name in sorted(left_out):
         if cell_name not in by_cell:
             raise LibertyWriterError(f"left-out arc {arc_name} names {cell_name}, which has no results at {corner_name}")
         plan = cells.cell(cell_name)
-        if arc_name not in [a.name for a in plan.arcs + plan.skews]:
-            raise LibertyWriterError(f"left-out arc: {cell_name} has no pulse-width, recovery or removal arc "
+        if arc_name not in [a.name for a in plan.arcs + plan.skews + plan.delays]:
+            raise LibertyWriterError(f"left-out arc: {cell_name} has no pulse-width, recovery, removal or delay arc "
                                      f"{arc_name}")
 
-    library = _header(corner, library_name(corner_name))
-    for name in sorted(by_cell):
-        library.groups.append(_cell(by_cell[name], kit, corner, left_out))
+    names = sorted(by_cell)
+    first = cells.cell(names[0])
+    loads = _kit_index(delay.load_index_ff, corner, first.name, next(iter(first.outputs)))
+    library = _header(corner, library_name(corner_name), loads)
+    for name in names:
+        library.groups.append(_cell(by_cell[name], timed[name], kit, corner, left_out))
     return library
 
 
@@ -652,8 +880,8 @@ def _text(library, source):
 def write_library(corner_name, paths, out_path, kit, left_out=()):
     """Writes the library of one corner from the given results files and returns its path.
 
-    out_path is the file itself when it ends in .lib, otherwise the folder that
-    receives sg13g2_dc_CORNER.lib.
+    paths holds both files of every cell, CELL.json and CELL.delay.json. out_path is the
+    file itself when it ends in .lib, otherwise the folder that receives sg13g2_dc_CORNER.lib.
     """
     if isinstance(paths, (str, Path)):
         raise LibertyWriterError(f"write_library takes a list of results files, not {paths}")
@@ -662,19 +890,26 @@ def write_library(corner_name, paths, out_path, kit, left_out=()):
     if not paths:
         raise LibertyWriterError(f"no results files for corner {corner_name}")
 
-    results = []
-    sources = {}
+    read = {False: [], True: []}
+    sources = {False: {}, True: {}}
     for path in paths:
-        entry = read_results(path, corner)
+        name, timed = cell_of(path)
+        entry = (read_delay_results if timed else read_results)(path, corner)
         cell = entry["cell"]
-        if cell != path.stem:
-            raise LibertyWriterError(f"{path} holds results of {cell}")
-        if cell in sources:
-            raise LibertyWriterError(f"{sources[cell]} and {path} both hold results of {cell} at {corner_name}")
-        sources[cell] = path
-        results.append(entry)
+        kind = "delay results" if timed else "results"
+        if cell != name:
+            raise LibertyWriterError(f"{path} holds {kind} of {cell}")
+        if cell in sources[timed]:
+            raise LibertyWriterError(f"{sources[timed][cell]} and {path} both hold {kind} of {cell} at {corner_name}")
+        sources[timed][cell] = path
+        read[timed].append(entry)
+    for timed in (True, False):
+        for cell, path in sorted(sources[not timed].items()):
+            if cell not in sources[timed]:
+                expected = results_files(path.parent, cell)[int(timed)]
+                raise LibertyWriterError(f"{path} comes without {expected}, which is not given; a cell needs both")
 
-    library = build_library(corner_name, results, kit, left_out)
+    library = build_library(corner_name, read[False], read[True], kit, left_out)
 
     out_path = Path(out_path)
     if out_path.suffix != ".lib":

@@ -1,4 +1,4 @@
-"""Direct ngspice searches at slews the tables never used, against the tables' interpolation.
+"""Direct ngspice runs at slews and loads the tables never used, against the tables' interpolation.
 
 The direct runs include the kit's netlist itself, not the characteriser's prepared copy, so
 a fault in that copy shows here as a table that disagrees with the kit.
@@ -11,23 +11,30 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, limits, ngspice, search, stimulus, tables
+from . import cells, delay, limits, ngspice, search, stimulus, tables
 from .cache import Cache
 from .characterise import load_ff, widest
 from .kit import CORNERS, Kit
+from .liberty_writer import skew_name
 from .session import Session
 
 # A recovery or removal row gives the constrained pin's slew as slew_ps and the related pin's as
 # related_slew_ps, which a pulse-width row leaves empty. A skew row leaves error_pct empty, since
 # its bound is absolute and a skew near zero would give any percentage at all.
-COLUMNS = ("cell", "corner", "arc", "slew_ps", "related_slew_ps", "table_ps", "direct_ps", "error_ps", "error_pct",
-           "allowed_ps", "criterion", "binding_case", "passed")
+# A delay row names its table and gives the input slew as slew_ps and the output load as load_ff,
+# which the other rows leave empty. It leaves related_slew_ps empty, and criterion too, since a
+# delay or transition is read at fixed crossings and no search criterion binds it.
+COLUMNS = ("cell", "corner", "arc", "table", "slew_ps", "related_slew_ps", "load_ff", "table_ps", "direct_ps",
+           "error_ps", "error_pct", "allowed_ps", "criterion", "binding_case", "passed")
 
-# reports written before recovery and removal were proved hold pulse-width rows only
-PULSE_COLUMNS = tuple(c for c in COLUMNS if c != "related_slew_ps")
+# reports written before delay arcs were proved, and before recovery and removal were
+SKEW_COLUMNS = tuple(c for c in COLUMNS if c not in ("table", "load_ff"))
+PULSE_COLUMNS = tuple(c for c in SKEW_COLUMNS if c != "related_slew_ps")
 
 # empty on one kind of row
-KIND_COLUMNS = ("related_slew_ps", "error_pct")
+KIND_COLUMNS = ("table", "related_slew_ps", "load_ff", "error_pct", "criterion")
+
+DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 class ProofError(Exception):
@@ -35,8 +42,8 @@ class ProofError(Exception):
 
 
 def sample(index, count, seed, *names, preferred=(), avoid=()):
-    """Fixed draw of off-grid slews: the last interval always, then the preferred intervals
-    and then the others, each group in a random order, without repeats.
+    """Fixed draw of off-grid points of one index: the last interval always, then the preferred
+    intervals and then the others, each group in a random order, without repeats.
 
     A count of 0 draws one point in every interval.
     """
@@ -55,7 +62,7 @@ def sample(index, count, seed, *names, preferred=(), avoid=()):
         points.append(round(low + generator.uniform(0.1, 0.9) * (high - low), 3))
     used = set(index) | {round(a, 3) for a in avoid}
     if set(points) & used or len(set(points)) != len(points):
-        raise ProofError(f"draw {points} repeats a point or lands on a slew the table used")
+        raise ProofError(f"draw {points} repeats a point or lands on one the table used")
     return sorted(points)
 
 
@@ -73,10 +80,32 @@ def skew_points(arc_result, count, seed, *names):
             probed["y"].append(check["related_ps"])
     constrained = sample(arc_result["constrained_slews_ps"], count, seed, *names, "constrained", avoid=probed["x"])
     related = sample(arc_result["related_slews_ps"], count, seed, *names, "related", avoid=probed["y"])
+    return _pairs(constrained, related, seed, names)
+
+
+def delay_points(arc_result, count, seed, *names):
+    """Fixed (slew, load) points of a delay arc's tables, off the grid in both axes.
+
+    The characteriser measured the middle of every interval of both indexes, so a draw that
+    lands on one is refused. Points pair as skew_points pairs them.
+    """
+    slews = arc_result["slews_ps"]
+    loads = arc_result["loads_ff"]
+    slew_points = sample(slews, count, seed, *names, "slew", avoid=_middles(slews))
+    load_points = sample(loads, count, seed, *names, "load", avoid=_middles(loads))
+    return _pairs(slew_points, load_points, seed, names)
+
+
+def _middles(index):
+    return [round((a + b) / 2, 4) for a, b in zip(index, index[1:])]
+
+
+def _pairs(first, second, seed, names):
+    """Both last points together, then the others in a fixed random order, the shorter draw taken round again."""
     generator = numpy.random.default_rng([seed] + [zlib.crc32(n.encode()) for n in names + ("pairs",)])
-    others = [related[int(i)] for i in generator.permutation(len(related) - 1)]
-    xs = [constrained[-1]] + constrained[:-1]
-    ys = [related[-1]] + others
+    others = [second[int(i)] for i in generator.permutation(len(second) - 1)]
+    xs = [first[-1]] + first[:-1]
+    ys = [second[-1]] + others
     return [(xs[i % len(xs)], ys[i % len(ys)]) for i in range(max(len(xs), len(ys)))]
 
 
@@ -93,8 +122,8 @@ def skew_table_ps(arc_result, constrained, related, case_name=None):
 
 
 def skew_tables(results, cell, skip=()):
-    """The recovery and removal tables to prove, refusing a planned arc that the results lack."""
-    found = {f"{r['pin']}_{r['kind']}": r for r in results.get("recovery_removal", [])}
+    """The recovery, removal, setup and hold tables to prove, refusing a planned arc that the results lack."""
+    found = {skew_name(r): r for r in results.get("recovery_removal", []) + results.get("setup_hold", [])}
     planned = [arc.name for arc in cell.skews]
     unplanned = [name for name in found if name not in planned]
     if unplanned:
@@ -102,9 +131,70 @@ def skew_tables(results, cell, skip=()):
                          "which the cell's plan lacks")
     missing = [arc.name for arc in cell.skews if arc.name not in found and arc.name not in skip]
     if missing:
-        raise ProofError(f"{cell.name} {results['corner']}: results hold no recovery or removal table "
+        raise ProofError(f"{cell.name} {results['corner']}: results hold no recovery, removal, setup or hold table "
                          f"for {', '.join(missing)}")
     return [(cell.skew(name), found[name]) for name in found if name not in skip]
+
+
+def delay_tables(results, cell, skip=()):
+    """The delay arcs to prove, refusing a planned arc that the results lack."""
+    found = {f"{r['related_pin']}_{r['pin']}": r for r in results.get("delay", [])}
+    unplanned = [name for name in found if name not in [arc.name for arc in cell.delays]]
+    if unplanned:
+        raise ProofError(f"{cell.name} {results['corner']}: delay results hold {', '.join(unplanned)}, "
+                         "which the cell's plan lacks")
+    missing = [arc.name for arc in cell.delays if arc.name not in found and arc.name not in skip]
+    if missing:
+        raise ProofError(f"{cell.name} {results['corner']}: delay results hold no table for {', '.join(missing)}")
+    return [(arc, found[arc.name]) for arc in cell.delays if arc.name in found and arc.name not in skip]
+
+
+def direct_delays(cell, corner, kit, requests, build_dir):
+    """Every case's delay and transition at each point of each arc, from one session on the kit's
+    own netlist, never the characteriser's copy."""
+    folder = Path(build_dir) / "proof" / corner.name / cell.name / "delay"
+    found = {}
+    try:
+        with delay.open_session(cell, corner, kit, folder, cache=Cache(Path(build_dir) / "cache"),
+                                netlist=kit.netlist) as session:
+            for arc, arc_result, points in requests:
+                sizing = delay.Sizing.from_table(arc, arc_result)
+                found[arc.name] = delay.measure(session, cell, corner, arc, points, sizing)
+    except delay.DelayError as error:
+        raise ProofError(f"{cell.name} {corner.name}: {error}") from None
+    return found
+
+
+def prove_delays(results, count, seed, build_dir, kit=None, bound=None, skip=()):
+    """Rows of every point of every delay and transition table of one cell at one corner."""
+    kit = kit or Kit()
+    bound = bound or limits.arc_bound()
+    cell = cells.cell(results["cell"])
+    corner = kit.corner(results["corner"])
+    requests = [(arc, arc_result, delay_points(arc_result, count, seed, cell.name, corner.name, arc.name))
+                for arc, arc_result in delay_tables(results, cell, skip)]
+    if not requests:
+        return []
+    found = direct_delays(cell, corner, kit, requests, build_dir)
+
+    rows = []
+    for arc, arc_result, points in requests:
+        # the characteriser's own rule: each table takes the slowest case of its direction
+        figures = delay.DelayTable(arc, arc_result["slews_ps"], arc_result["loads_ff"], bound)
+        figures.measured = found[arc.name]
+        for slew, load in points:
+            for name, (value, case_name) in figures.written((slew, load)).items():
+                table = tables.interpolate_2d(arc_result["slews_ps"], arc_result["loads_ff"],
+                                              arc_result["tables"][name]["values_ps"], slew, load)
+                error, allowed, passed = compare(table, value, bound)
+                rows.append({
+                    "cell": cell.name, "corner": corner.name, "arc": arc.name, "table": name, "slew_ps": slew,
+                    "related_slew_ps": None, "load_ff": load, "table_ps": round(table, 4),
+                    "direct_ps": round(value, 4), "error_ps": round(error, 4),
+                    "error_pct": round(100 * error / value, 3), "allowed_ps": round(allowed, 4),
+                    "criterion": None, "binding_case": case_name, "passed": passed,
+                })
+    return rows
 
 
 def direct_searches(cell, corner, kit, searches, build_dir, name):
@@ -117,7 +207,9 @@ def direct_searches(cell, corner, kit, searches, build_dir, name):
     return search.parse(output, searches, corner)[1]
 
 
-def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
+def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=(), delays=None):
+    """Rows of every proved point of one cell at one corner: its constraint results, and its
+    delay results when given."""
     kit = kit or Kit()
     bound = bound or limits.arc_bound()
     cell = cells.cell(results["cell"])
@@ -138,8 +230,13 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
         for point in skew_points(arc_result, count, seed, cell.name, corner.name, arc.name):
             for case in arc.cases:
                 requests.append((arc, arc_result, case, point))
-    if not requests:
+    if delays is not None and (delays["cell"], delays["corner"]) != (cell.name, corner.name):
+        raise ProofError(f"{cell.name} {corner.name}: delay results are of {delays['cell']} {delays['corner']}")
+    delay_rows = [] if delays is None else prove_delays(delays, count, seed, build_dir, kit, bound, skip)
+    if not requests and not delay_rows:
         raise ProofError(f"{cell.name} {corner.name}: no arc to prove")
+    if not requests:
+        return delay_rows
 
     searches = []
     for number, (arc, arc_result, case, point) in enumerate(requests):
@@ -176,7 +273,7 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=()):
             "error_pct": share, "allowed_ps": round(allowed, 4),
             "criterion": criterion, "binding_case": case_name, "passed": passed,
         })
-    return rows
+    return rows + delay_rows
 
 
 def compare(table_ps, direct_ps, bound):
@@ -214,8 +311,11 @@ def summary(row):
     where = f"{row['slew_ps']} ps"
     if not _empty(row.get("related_slew_ps")):
         where += f" and related slew {row['related_slew_ps']} ps"
-    return (f"{verdict} {row['cell']} {row['corner']} {row['arc']}: worst {float(row['error_ps']):+.2f} ps{share} "
-            f"at {where}, allowed {row['allowed_ps']} ps")
+    if not _empty(row.get("load_ff")):
+        where += f" and {row['load_ff']} fF"
+    table = "" if _empty(row.get("table")) else f" in {row['table']}"
+    return (f"{verdict} {row['cell']} {row['corner']} {row['arc']}: worst {float(row['error_ps']):+.2f} ps{share}"
+            f"{table} at {where}, allowed {row['allowed_ps']} ps")
 
 
 def write_report(rows, path, command):
@@ -223,8 +323,9 @@ def write_report(rows, path, command):
     buffer.write(f"# made by: {command} ({ngspice.version()})\n")
     writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
     writer.writeheader()
-    order = lambda r: (r["cell"], r["corner"], r["arc"], float(r["slew_ps"]),
-                       -1.0 if _empty(r.get("related_slew_ps")) else float(r["related_slew_ps"]))
+    order = lambda r: (r["cell"], r["corner"], r["arc"], r.get("table") or "", float(r["slew_ps"]),
+                       -1.0 if _empty(r.get("related_slew_ps")) else float(r["related_slew_ps"]),
+                       -1.0 if _empty(r.get("load_ff")) else float(r["load_ff"]))
     for row in sorted(rows, key=order):
         writer.writerow(row)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -253,7 +354,7 @@ def read_report(path):
     if not lines or not lines[0].startswith("# made by: "):
         raise ProofError(f"{path}: first line does not name the run that made it")
     reader = csv.DictReader(lines[1:])
-    if tuple(reader.fieldnames or ()) not in (COLUMNS, PULSE_COLUMNS):
+    if tuple(reader.fieldnames or ()) not in (COLUMNS, SKEW_COLUMNS, PULSE_COLUMNS):
         raise ProofError(f"{path}: columns {reader.fieldnames} are not {list(COLUMNS)}")
     bound = limits.arc_bound()
 
@@ -273,8 +374,28 @@ def read_report(path):
         if row["corner"] not in CORNERS:
             raise ProofError(f"{where}: corner {row['corner']} is not one of {', '.join(CORNERS)}")
         skew = row["arc"] in [arc.name for arc in plan.skews]
-        if not skew and row["arc"] not in [arc.name for arc in plan.arcs]:
-            raise ProofError(f"{where}: {row['cell']} has no pulse-width, recovery or removal arc {row['arc']}")
+        timed = row["arc"] in [arc.name for arc in plan.delays]
+        if not skew and not timed and row["arc"] not in [arc.name for arc in plan.arcs]:
+            raise ProofError(f"{where}: {row['cell']} has no pulse-width, recovery, removal or delay arc {row['arc']}")
+        row.update({key: "" for key in COLUMNS if key not in row})
+        if timed:
+            arc = plan.delay(row["arc"])
+            wanted = [t for direction in arc.directions() for t in DELAY_TABLES[direction]]
+            if row["table"] not in wanted:
+                raise ProofError(f"{where}: table {row['table']!r} is not one of {row['arc']}'s "
+                                 f"{', '.join(wanted)}")
+            if _empty(row["load_ff"]):
+                raise ProofError(f"{where}: load_ff is missing on delay arc {row['arc']}")
+            figures["load_ff"] = _figure(row, "load_ff", where)
+            if not _empty(row["criterion"]):
+                raise ProofError(f"{where}: criterion {row['criterion']} on delay arc {row['arc']}, "
+                                 "which no search criterion binds")
+        else:
+            for key in ("table", "load_ff"):
+                if not _empty(row[key]):
+                    raise ProofError(f"{where}: {key} {row[key]} on {row['arc']}, which is no delay arc")
+            if _empty(row["criterion"]):
+                raise ProofError(f"{where}: criterion is missing on {row['arc']}")
 
         related = row.get("related_slew_ps")
         if skew:
@@ -288,15 +409,16 @@ def read_report(path):
             specified = limits.SKEW_BOUND_PS
             basis = "for every recovery and removal arc"
         else:
+            kind = "delay" if timed else "pulse-width"
             if not _empty(related):
-                raise ProofError(f"{where}: related_slew_ps {related} on pulse-width arc {row['arc']}, "
+                raise ProofError(f"{where}: related_slew_ps {related} on {kind} arc {row['arc']}, "
                                  "which has no related pin")
             if _empty(row["error_pct"]):
-                raise ProofError(f"{where}: error_pct is missing on pulse-width arc {row['arc']}")
+                raise ProofError(f"{where}: error_pct is missing on {kind} arc {row['arc']}")
             figures["error_pct"] = _figure(row, "error_pct", where)
             specified = limits.allowed_ps(figures["direct_ps"], bound)
             basis = f"for direct_ps {row['direct_ps']}"
-        for key in ("slew_ps", "related_slew_ps"):
+        for key in ("slew_ps", "related_slew_ps", "load_ff"):
             if key in figures and figures[key] <= 0:
                 raise ProofError(f"{where}: {key} {row[key]} is not positive")
 

@@ -252,6 +252,7 @@ def _skew_fields(search, corner, counts):
         print_step=deck.seconds(PRINT_STEP_PS),
         max_step=deck.seconds(deck.MAX_STEP_PS),
         pin=line.pin,
+        pin_sense="rise" if line.edge else "fall",
         related=line.related,
         vmid=f"{vmid:.6g}",
         width_tolerance=deck.seconds(stimulus.WIDTH_TOLERANCE_PS),

@@ -191,6 +191,7 @@ class SkewTimeline:
     release_ps: float
     factor: int
     launch: str
+    edge: int = 1
 
     def span_ps(self, nominal_ps):
         """Half-width of the cold bracket, which spans both signs."""
@@ -219,8 +220,9 @@ def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner):
     searched skew: earlier for recovery, later for removal.
     """
     levels = case.levels_before_pulse()
-    if levels.get(arc.pin) != 0 or levels.get(arc.related) != 0:
-        raise StimulusError(f"{cell.name} {case.name}: {arc.pin} and {arc.related} are not both 0 before the test")
+    if levels.get(arc.pin) != 1 - arc.edge or levels.get(arc.related) != 0:
+        raise StimulusError(f"{cell.name} {case.name}: {arc.pin} is not {1 - arc.edge} or {arc.related} "
+                            f"is not 0 before the test")
     if case.launch not in ("release", "related"):
         raise StimulusError(f"{cell.name} {case.name}: launch {case.launch!r} is neither release nor related")
     edges = _writes(cell, case, corner)
@@ -229,22 +231,23 @@ def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner):
     room = 2 * release_ramp + related_ramp + SKEW_DELAYS * NOMINAL_CAP_PS
     related_ps = GAP_PS * (len(case.writes) + 1) + room
     release_ps = related_ps + related_ramp / 2 - release_ramp / 2
-    factor = -1 if arc.kind == "recovery" else 1
+    factor = -1 if arc.leads else 1
     edges[arc.related].append(Edge(related_ps, 1, related_ramp))
-    edges[arc.pin].append(Edge(release_ps, 1, release_ramp, factor=factor))
+    edges[arc.pin].append(Edge(release_ps, arc.edge, release_ramp, factor=factor))
     return SkewTimeline(dict(case.start), {p: tuple(e) for p, e in edges.items()}, arc.pin, arc.related,
-                        arc.kind, release_ramp, related_ramp, related_ps, release_ps, factor, case.launch)
+                        arc.kind, release_ramp, related_ramp, related_ps, release_ps, factor, case.launch,
+                        arc.edge)
 
 
 def measured_skew(line, skew_ps, vdd, fraction=0.5):
     """Signed skew between the 50 % crossings of the built release and related edges."""
     found = {}
-    for pin in (line.pin, line.related):
+    for pin, wanted in ((line.pin, "rise" if line.edge else "fall"), (line.related, "rise")):
         corners = points(line.start[pin], line.edges[pin], skew_ps, vdd)
-        rising = [t for t, sense in crossings(corners, fraction * vdd) if sense == "rise"]
-        if not rising:
-            raise StimulusError(f"{pin} never rises through {fraction:.0%}")
-        found[pin] = rising[-1]
+        moving = [t for t, sense in crossings(corners, fraction * vdd) if sense == wanted]
+        if not moving:
+            raise StimulusError(f"{pin} never {'rises' if wanted == 'rise' else 'falls'} through {fraction:.0%}")
+        found[pin] = moving[-1]
     return line.factor * (found[line.pin] - found[line.related])
 
 

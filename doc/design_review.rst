@@ -4,7 +4,8 @@ Design review findings
 The architecture had a first review of ten findings before it was built, a second review of the
 plan that raised four cases, and a review of the changed plan with four more findings (R11 to R14).
 The first release was then read and run against the specification, which gave the repairs A1 to
-A8, and building recovery and removal gave the items B1 to B9 at the end of this page. Each row
+A8, building recovery and removal gave the items B1 to B9, and building the clock-path arcs gave
+C1 to C7 at the end of this page. Each row
 names the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet names the step of the build order and the row
 of ``signoff/pending`` that holds it.
@@ -373,3 +374,80 @@ Repairs while building recovery and removal
      - None built. Splitting a cell's tables across sessions would shorten it, and that changes
        the design, which first needs its own review.
      - The ``make bench`` table in ``doc/method.md``.
+
+Building the clock-path arcs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Writes 500 ps apart left Q of sg13g2_dfrbp_2 still rising under 600 fF when the tested CLK
+       edge came, so ngspice found no 80 % crossing after the edge and the first delay run stopped.
+     - Stops the characterisation at large loads, or with a smaller fault, times an edge from a
+       rail not yet reached.
+     - The writes are spaced from the pilot's delay and transition at the run's load, and each run
+       refuses an output more than 5 % off its old rail before the edge.
+     - ``test_writes_come_one_gap_apart_before_the_measured_edge`` and
+       ``test_output_must_start_near_its_old_rail`` in ``tests/test_delay.py``.
+   * - C2
+     - At a 20 ps step ngspice read the 20.5 ps rising transition of Q of sg13g2_dfrbp_2 at typ,
+       18.6 ps and 1 fF as 29.5 ps, and at 5 ps as 21.4 ps, because a crossing between samples is
+       read on a straight line.
+     - Transitions at small loads would be off by up to half.
+     - The step is a twelfth of the output's transition at the run's load, and a transition that
+       holds fewer than eight steps is an error.
+     - ``test_transition_needs_its_count_of_steps`` in ``tests/test_delay.py`` and the second
+       simulation of sg13g2_inv_2 in ``tests/test_delay_second_simulation.py``.
+   * - C3
+     - The delay reader took ``nan`` and ``inf`` as figures, which pass every comparison, and
+       read a garbled probe number such as ``0.7`` as probe 0.
+     - A failed measure could have been written as a table value.
+     - Figures must be finite and a probe number whole, or the round is refused.
+     - ``test_garbled_value_fails`` and ``test_garbled_probe_number_fails`` in
+       ``tests/test_delay.py``.
+   * - C4
+     - On the kit's 7 by 7 grid the table of sg13g2_inv_2 at typ missed half of 5 % or 2 ps
+       between points along both indexes, in a scratch run before the library run.
+     - The sign-off checks one point between grid points and its help says the kit's grids are
+       often too coarse.
+     - Each table gains lines until its middles and centres hold half the bound. In that scratch
+       run the table ended with 13 slews and 12 loads.
+     - The delay rows of ``reports/proof.csv``.
+   * - C5
+     - The delay of a reset or set depends on the levels of CLK and D, which ``when`` leaves free,
+       and the sign-off compares each table with the slowest side state its ``when`` allows. A
+       first library chose that state from a pilot at the smallest slew alone, and the sign-off's
+       ``arcs`` check on it failed RESET_B to Q of sg13g2_dfrbp_2 at typ: 689.5 ps in the table
+       against 744.6 ps from CLK high and D low at 1263 ps and 129.6 fF, where the pilot had
+       chosen CLK low.
+     - An optimistic table on every reset arc whose slowest state changes with the slew.
+     - The pilot also runs at the largest slew where a direction has more than one case, and the
+       grid times every case that has the largest delay or transition somewhere, each table taking
+       its largest at each point. The pilot's delays are kept in the results. The proof of that
+       first library, whose direct runs time every state, missed the same way on nine reset and
+       set arcs, the largest RESET_B to Q_N of sg13g2_dfrbp_2 at typ, 16.7 % short.
+     - ``test_sizing_times_each_case_that_is_the_slowest_somewhere`` and
+       ``test_sizing_times_the_case_with_the_widest_edge_too`` in ``tests/test_delay.py``,
+       the delay rows of ``reports/proof.csv``, whose direct runs time every state, and the
+       sign-off's ``arcs`` check.
+   * - C6
+     - The skew deck measured the constrained pin only on a rising edge, so a setup or hold of a
+       falling GATE would have been bisected on the wrong edge.
+     - Wrong fall_constraint tables of the clock gate.
+     - The deck and the stimulus builder measure the pin's own edge, rising or falling.
+     - ``test_gate_check_skew_is_taken_on_the_pins_own_edge`` in ``tests/test_stimulus.py``.
+   * - C7
+     - A pilot of every side state at 20 ns between edges cost the proof of sg13g2_dfrbp_2 four
+       minutes for one point per arc.
+     - Too slow for the CI sample.
+     - A direct run against a written table takes its step and window from the table at its
+       smallest slew, and times every side state at the point.
+     - ``test_direct_delays_of_sg13g2_inv_2_against_tables_built_here`` in
+       ``tests/test_prove.py``.

@@ -118,12 +118,37 @@ def _fake_characterise(cell_name, corner_name, results_dir, build_dir):
     out.write_text('{"cell": "%s"}\n' % cell_name)
 
 
+def _fake_delays(cell_name, corner_name, results_dir, build_dir):
+    out = characterise.Path(results_dir) / corner_name / f"{cell_name}.delay.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text('{"cell": "%s"}\n' % cell_name)
+
+
 def test_results_move_in_when_every_job_succeeds(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "characterise", _fake_characterise)
-    done = characterise.characterise_all(["good", "other"], ["typ", "fast"], tmp_path / "results", tmp_path / "build", 2)
-    assert sorted((c, k) for c, k, _ in done) == [("good", "fast"), ("good", "typ"), ("other", "fast"), ("other", "typ")]
+    done = characterise.characterise_all(["good", "other"], ["typ", "fast"], tmp_path / "results", tmp_path / "build", 2,
+                                         parts=("constraints",))
+    assert sorted((c, k, p) for c, k, p, _ in done) == [
+        ("good", "fast", "constraints"), ("good", "typ", "constraints"),
+        ("other", "fast", "constraints"), ("other", "typ", "constraints")]
     assert sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*.json")) == [
         "results/fast/good.json", "results/fast/other.json", "results/typ/good.json", "results/typ/other.json"]
+
+
+def test_both_parts_write_both_files(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", _fake_characterise)
+    monkeypatch.setattr(characterise.delay, "characterise", _fake_delays)
+    done = characterise.characterise_all(["sg13g2_inv_2"], ["typ"], tmp_path / "results", tmp_path / "build", 2)
+    assert sorted(p for _, _, p, _ in done) == ["constraints", "delay"]
+    assert sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*.json")) == [
+        "results/typ/sg13g2_inv_2.delay.json", "results/typ/sg13g2_inv_2.json"]
+
+
+def test_constraint_sessions_start_before_delays_and_the_longest_first():
+    work = characterise._work(["sg13g2_inv_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1"], ["typ"], characterise.PARTS)
+    assert work[:3] == [("sg13g2_sdfbbp_1", "typ", "constraints"), ("sg13g2_dlhq_1", "typ", "constraints"),
+                        ("sg13g2_inv_2", "typ", "constraints")]
+    assert work[3] == ("sg13g2_sdfbbp_1", "typ", "delay")
 
 
 @pytest.mark.parametrize("names", [("good", "bad"), ("bad", "good")])
@@ -132,7 +157,8 @@ def test_one_failed_job_moves_no_results_in(tmp_path, monkeypatch, names):
     (tmp_path / "results" / "typ").mkdir(parents=True)
     (tmp_path / "results" / "typ" / "good.json").write_text("old\n")
     with pytest.raises(characterise.search.SearchError, match="bad at typ"):
-        characterise.characterise_all(list(names), ["typ"], tmp_path / "results", tmp_path / "build", 2)
+        characterise.characterise_all(list(names), ["typ"], tmp_path / "results", tmp_path / "build", 2,
+                                      parts=("constraints",))
     assert [p.name for p in tmp_path.iterdir()] == ["results"]
     assert (tmp_path / "results" / "typ" / "good.json").read_text() == "old\n"
     assert [p.name for p in (tmp_path / "results" / "typ").iterdir()] == ["good.json"]

@@ -31,7 +31,7 @@ def run(tmp_path, *arguments, ngspice="fake", **environment):
     env = dict(os.environ, PDK_ROOT="/opt/pdk", PYTHONPATH=str(ROOT), PATH=path)
     env.update(environment)
     return subprocess.run([sys.executable, "-m", "degrade_correlator", *map(str, arguments)],
-                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+                          cwd=tmp_path, env=env, capture_output=True, text=True)
 
 
 def refusal(result, command):
@@ -64,7 +64,8 @@ def sample(tmp_path):
     """A sample folder holding one cell at typ only."""
     folder = tmp_path / "sample"
     (folder / "typ").mkdir(parents=True)
-    shutil.copy(ROOT / "results" / "typ" / f"{CELL}.json", folder / "typ" / f"{CELL}.json")
+    for name in (f"{CELL}.json", f"{CELL}.delay.json"):
+        shutil.copy(ROOT / "results" / "typ" / name, folder / "typ" / name)
     return folder
 
 

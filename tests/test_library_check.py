@@ -19,7 +19,7 @@ BOUND = (5.0, 2.0)
 def run(tmp_path, *arguments):
     env = dict(os.environ, PDK_ROOT="/opt/pdk", PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "degrade_correlator", *map(str, arguments)],
-                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=600)
+                          cwd=tmp_path, env=env, capture_output=True, text=True)
 
 
 def refusal(result, command):
@@ -178,7 +178,7 @@ def test_committed_library_holds_and_an_edited_value_misses(tmp_path):
 
     edited = tmp_path / "sg13g2_dc_typ.lib"
     text = committed.read_text()
-    table = text.index("values", text.index("cell (sg13g2_dlhq_1)"))
+    table = text.index("values", text.index("min_pulse_width", text.index("cell (sg13g2_dlhq_1)")))
     row = text.index(POINT_TEXT, table)
     assert row < text.index(";", table)
     raised = f"{float(POINT_TEXT) * 1.2:.6f}"

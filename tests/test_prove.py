@@ -1,8 +1,17 @@
+import functools
+import json
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from degrade_correlator import cells, limits, prove
+import degrade_correlator.__main__
+import degrade_correlator.session
+from degrade_correlator import cells, delay, limits, prove
+from degrade_correlator.kit import Kit
+from degrade_correlator.liberty_writer import LibertyWriterError
 from degrade_correlator.prove import ProofError
 from degrade_correlator.tables import TableError
 
@@ -172,8 +181,8 @@ def test_figure_that_is_not_finite_fails(tmp_path, key, value):
 @pytest.mark.parametrize("change, what", [
     ({"cell": "sg13g2_inv_1"}, "cell sg13g2_inv_1 has no characterisation plan"),
     ({"corner": "worst"}, "corner worst is not one of typ, slow, fast"),
-    ({"arc": "D_high"}, "sg13g2_dfrbp_2 has no pulse-width, recovery or removal arc D_high"),
-    ({"cell": "sg13g2_dlhq_1"}, "sg13g2_dlhq_1 has no pulse-width, recovery or removal arc CLK_high"),
+    ({"arc": "D_high"}, "sg13g2_dfrbp_2 has no pulse-width, recovery, removal or delay arc D_high"),
+    ({"cell": "sg13g2_dlhq_1"}, "sg13g2_dlhq_1 has no pulse-width, recovery, removal or delay arc CLK_high"),
 ])
 def test_row_outside_the_plan_fails(tmp_path, change, what):
     _refused(_report(tmp_path, _proved(1.0, **change)), what)
@@ -265,7 +274,7 @@ def test_skew_bound_is_five_ps_whatever_the_skew(table, passed):
 def test_skew_tables_refuse_a_planned_arc_the_results_lack():
     plan = cells.cell("sg13g2_dfrbp_2")
     results = {"corner": "typ", "recovery_removal": [{"pin": "RESET_B", "kind": "removal"}]}
-    with pytest.raises(ProofError, match="no recovery or removal table for RESET_B_recovery"):
+    with pytest.raises(ProofError, match="no recovery, removal, setup or hold table for RESET_B_recovery"):
         prove.skew_tables(results, plan)
     assert [arc.name for arc, _ in prove.skew_tables(results, plan, skip={"RESET_B_recovery"})] == ["RESET_B_removal"]
     assert prove.skew_tables(results, plan, skip={"RESET_B_recovery", "RESET_B_removal"}) == []
@@ -352,7 +361,8 @@ def test_skew_error_other_than_table_less_direct_fails(tmp_path, error):
     (_skewed(1.0, error_pct=-1.0), "error_pct -1.0 on RESET_B_removal, whose bound is absolute"),
     (_proved(1.0, related_slew_ps=300.0), "related_slew_ps 300.0 on pulse-width arc CLK_high"),
     (_proved(1.0, error_pct=None), "error_pct is missing on pulse-width arc CLK_high"),
-    (_skewed(1.0, cell="sg13g2_dlhq_1"), "sg13g2_dlhq_1 has no pulse-width, recovery or removal arc RESET_B_removal"),
+    (_skewed(1.0, cell="sg13g2_dlhq_1"),
+     "sg13g2_dlhq_1 has no pulse-width, recovery, removal or delay arc RESET_B_removal"),
 ])
 def test_garbled_skew_row_fails(tmp_path, row, what):
     _refused(_report(tmp_path, row), what)
@@ -372,8 +382,8 @@ def test_related_slew_that_is_no_number_fails(tmp_path, value, what):
 def test_report_without_related_slews_reads_its_pulse_rows_and_refuses_a_skew_row(tmp_path):
     prove.write_report([_proved(1.0, corner="fast"), _proved(2.0), _skewed(1.0)], tmp_path / "proof.csv", COMMAND)
     lines = (tmp_path / "proof.csv").read_text().splitlines()
-    column = lines[1].split(",").index("related_slew_ps")
-    cut = [",".join(v for i, v in enumerate(line.split(",")) if i != column) for line in lines[1:]]
+    columns = [lines[1].split(",").index(name) for name in ("table", "related_slew_ps", "load_ff")]
+    cut = [",".join(v for i, v in enumerate(line.split(",")) if i not in columns) for line in lines[1:]]
     (tmp_path / "proof.csv").write_text("\n".join(lines[:1] + cut[:3]) + "\n")
     assert [row["error_ps"] for row in prove.read_report(tmp_path / "proof.csv")] == ["1.0", "2.0"]
     (tmp_path / "proof.csv").write_text("\n".join(lines[:1] + cut) + "\n")
@@ -386,3 +396,355 @@ def test_summary_names_the_related_slew_and_leaves_out_a_skew_percentage():
         "allowed 5.0 ps")
     assert prove.summary(_proved(-3.0, direct=50.0)) == (
         "MISS sg13g2_dfrbp_2 typ CLK_high: worst -3.00 ps (-6.00 %) at 30.0 ps, allowed 2.5 ps")
+
+
+def test_report_of_the_columns_before_delay_arcs_reads(tmp_path):
+    prove.write_report([_proved(1.0), _skewed(-2.0)], tmp_path / "proof.csv", COMMAND)
+    lines = (tmp_path / "proof.csv").read_text().splitlines()
+    columns = [lines[1].split(",").index(name) for name in ("table", "load_ff")]
+    cut = [",".join(v for i, v in enumerate(line.split(",")) if i not in columns) for line in lines[1:]]
+    (tmp_path / "proof.csv").write_text("\n".join(lines[:1] + cut) + "\n")
+    back = prove.read_report(tmp_path / "proof.csv")
+    assert [(r["arc"], r["table"], r["load_ff"], r["passed"]) for r in back] == [
+        ("CLK_high", "", "", True), ("RESET_B_removal", "", "", True)]
+
+
+SLEWS = [18.6, 37.2, 74.4, 148.8, 297.6, 595.2, 1190.4]
+LOADS = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0]
+DELAY_INDEXES = {"slews_ps": SLEWS, "loads_ff": LOADS}
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_delay_draw_lies_off_the_grid_in_both_axes_with_both_last_intervals_together(count):
+    points = prove.delay_points(DELAY_INDEXES, count, 1, "sg13g2_inv_2", "typ", "A_Y")
+    assert len(points) == count == len(set(points))
+    for slew, load in points:
+        assert slew not in SLEWS and SLEWS[0] < slew < SLEWS[-1]
+        assert load not in LOADS and LOADS[0] < load < LOADS[-1]
+    assert (_interval(points[0][0], SLEWS), _interval(points[0][1], LOADS)) == (5, 6)
+
+
+def test_delay_draw_of_every_interval_covers_each_axis_as_often_as_the_longer_index_has_intervals():
+    points = prove.delay_points(DELAY_INDEXES, 0, 1, "sg13g2_inv_2", "typ", "A_Y")
+    assert len(points) == len(set(points)) == 7
+    assert sorted({_interval(x, SLEWS) for x, _ in points}) == [0, 1, 2, 3, 4, 5]
+    assert sorted(_interval(y, LOADS) for _, y in points) == [0, 1, 2, 3, 4, 5, 6]
+
+
+def test_delay_draw_is_fixed_by_its_seed_and_names():
+    first = prove.delay_points(DELAY_INDEXES, 3, 1, "sg13g2_dfrbp_2", "typ", "CLK_Q")
+    assert first == prove.delay_points(DELAY_INDEXES, 3, 1, "sg13g2_dfrbp_2", "typ", "CLK_Q")
+    assert first != prove.delay_points(DELAY_INDEXES, 3, 1, "sg13g2_dfrbp_2", "typ", "CLK_Q_N")
+    assert first != prove.delay_points(DELAY_INDEXES, 3, 2, "sg13g2_dfrbp_2", "typ", "CLK_Q")
+
+
+def test_delay_draw_avoids_the_middle_of_every_interval_of_both_indexes(monkeypatch):
+    avoided = []
+    draw = prove.sample
+
+    def recording(index, *arguments, **options):
+        avoided.append((list(index), list(options["avoid"])))
+        return draw(index, *arguments, **options)
+
+    monkeypatch.setattr(prove, "sample", recording)
+    prove.delay_points(DELAY_INDEXES, 1, 1, "a", "b", "c")
+    assert avoided == [(SLEWS, [27.9, 55.8, 111.6, 223.2, 446.4, 892.8]),
+                       (LOADS, [1.5, 3.0, 6.0, 12.0, 24.0, 48.0, 96.0])]
+
+
+def test_delay_draw_on_an_index_of_one_point_is_an_error():
+    with pytest.raises(ProofError, match="cannot draw"):
+        prove.delay_points({"slews_ps": SLEWS, "loads_ff": [5.0]}, 1, 1, "a")
+
+
+@functools.lru_cache(maxsize=1)
+def _kit():
+    return Kit()
+
+
+def _others(*names):
+    """The planned delay arcs of sg13g2_dfrbp_2 other than those named."""
+    return {arc.name for arc in cells.cell("sg13g2_dfrbp_2").delays} - set(names)
+
+
+def _delay_results(cell="sg13g2_dfrbp_2", corner="typ", arcs=None, value=50.0):
+    """Delay results with flat tables, so that every point of a table reads the same value."""
+    plan = cells.cell(cell)
+    entries = []
+    for arc in plan.delays if arcs is None else [plan.delay(name) for name in arcs]:
+        names = [t for direction in arc.directions() for t in prove.DELAY_TABLES[direction]]
+        entries.append({"related_pin": arc.related, "pin": arc.output, "slews_ps": SLEWS[:4], "loads_ff": LOADS[:3],
+                        "tables": {name: {"values_ps": [[value] * 3] * 4} for name in names}})
+    section = _kit().corner(corner)
+    return {"cell": cell, "corner": corner, "kit": "ihp-sg13g2", "section": section.section, "vdd": section.vdd,
+            "temperature": section.temperature, "delay": entries}
+
+
+def _fake_direct(monkeypatch, figures, other=(50.0, 50.0)):
+    """Direct runs that give each named case its own figures and every other case the figures `other`."""
+    asked = []
+
+    def direct(cell, corner, kit, requests, build_dir):
+        asked.append([(arc.name, points) for arc, _, points in requests])
+        return {arc.name: {point: {case.name: figures.get(case.name, other) for case in arc.cases}
+                           for point in points} for arc, _, points in requests}
+
+    monkeypatch.setattr(prove, "direct_delays", direct)
+    return asked
+
+
+@pytest.mark.parametrize("direct, table, passed", [
+    (20.0, 21.99, True), (20.0, 22.01, False), (20.0, 18.01, True), (20.0, 17.99, False),
+    (300.0, 314.99, True), (300.0, 315.01, False), (300.0, 285.01, True), (300.0, 284.99, False),
+])
+def test_delay_row_is_bound_by_two_ps_on_a_small_value_and_five_percent_on_a_large_one(monkeypatch, direct, table,
+                                                                                        passed):
+    assert limits.arc_bound() == (5.0, 2.0)
+    _fake_direct(monkeypatch, {"CLK0_D0": (direct, direct)}, other=(10.0, 10.0))
+    rows = prove.prove_delays(_delay_results(arcs=["RESET_B_Q"], value=table), 1, 1, "build", kit=_kit(),
+                              skip=_others("RESET_B_Q"))
+    assert [row["table"] for row in rows] == ["cell_fall", "fall_transition"]
+    for row in rows:
+        assert (row["table_ps"], row["direct_ps"], row["passed"]) == (pytest.approx(table), direct, passed)
+        assert row["allowed_ps"] == max(2.0, direct / 20)
+        assert row["error_pct"] == pytest.approx(100 * (table - direct) / direct, abs=1e-3)
+        assert row["binding_case"] == "CLK0_D0" and row["criterion"] is None and row["related_slew_ps"] is None
+
+
+@pytest.mark.parametrize("slower", ["CLK0_D0", "CLK1_D1"])
+def test_delay_row_takes_the_slowest_case_of_its_direction_in_either_order(monkeypatch, slower):
+    _fake_direct(monkeypatch, {"CLK0_D0": (40.0, 10.0), "CLK1_D1": (40.0, 10.0), slower: (60.0, 12.0)})
+    rows = prove.prove_delays(_delay_results(arcs=["RESET_B_Q"], value=60.0), 1, 1, "build", kit=_kit(),
+                              bound=(5.0, 2.0), skip=_others("RESET_B_Q"))
+    found = {row["table"]: (row["direct_ps"], row["binding_case"]) for row in rows}
+    assert found["cell_fall"] == (60.0, slower)
+
+
+def test_delay_rows_cover_every_point_of_every_table_and_leave_out_skipped_arcs(monkeypatch):
+    asked = _fake_direct(monkeypatch, {})
+    rows = prove.prove_delays(_delay_results(), 2, 1, "build", kit=_kit(), bound=(5.0, 2.0),
+                              skip={"CLK_Q_N", "RESET_B_Q_N"})
+    assert [[name for name, _ in run] for run in asked] == [["CLK_Q", "RESET_B_Q"]]
+    tables = {}
+    for row in rows:
+        tables.setdefault(row["arc"], set()).add(row["table"])
+        assert row["passed"] and (row["slew_ps"], row["load_ff"]) in dict(asked[0])[row["arc"]]
+    assert tables == {"CLK_Q": {"cell_rise", "rise_transition", "cell_fall", "fall_transition"},
+                      "RESET_B_Q": {"cell_fall", "fall_transition"}}
+    assert len(rows) == 2 * 4 + 2 * 2
+
+
+@pytest.mark.parametrize("count", [1, 0])
+def test_delay_table_value_is_bilinear_in_slew_and_load(monkeypatch, count):
+    """A table linear in both axes, which bilinear lookup reads exactly off the grid."""
+    _fake_direct(monkeypatch, {})
+    results = _delay_results(arcs=["RESET_B_Q"])
+    entry = results["delay"][0]
+    entry["loads_ff"] = LOADS[:5]
+    for table in entry["tables"].values():
+        table["values_ps"] = [[2 * slew + 3 * load for load in LOADS[:5]] for slew in SLEWS[:4]]
+    rows = prove.prove_delays(results, count, 1, "build", kit=_kit(), skip=_others("RESET_B_Q"))
+    assert len(rows) == 2 * (4 if count == 0 else 1)
+    for row in rows:
+        assert row["table_ps"] == pytest.approx(2 * row["slew_ps"] + 3 * row["load_ff"], abs=1e-4)
+
+
+def test_delay_arc_that_the_results_lack_is_an_error(monkeypatch):
+    _fake_direct(monkeypatch, {})
+    with pytest.raises(ProofError, match="delay results hold no table for CLK_Q_N, RESET_B_Q_N"):
+        prove.prove_delays(_delay_results(arcs=["CLK_Q", "RESET_B_Q"]), 1, 1, "build", kit=_kit(), bound=(5.0, 2.0))
+
+
+INV_CONSTRAINTS = {"cell": "sg13g2_inv_2", "corner": "typ", "pulse_width": [], "recovery_removal": []}
+
+
+def test_cell_with_delay_arcs_only_is_proved_on_its_delay_results(monkeypatch):
+    _fake_direct(monkeypatch, {})
+    with pytest.raises(ProofError, match="sg13g2_inv_2 typ: no arc to prove"):
+        prove.prove_cell(INV_CONSTRAINTS, 1, 1, "build", kit=_kit(), bound=(5.0, 2.0))
+    rows = prove.prove_cell(INV_CONSTRAINTS, 1, 1, "build", kit=_kit(), bound=(5.0, 2.0),
+                            delays=_delay_results("sg13g2_inv_2"))
+    assert sorted(row["table"] for row in rows) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    with pytest.raises(ProofError, match="delay results are of sg13g2_buf_4 typ"):
+        prove.prove_cell(INV_CONSTRAINTS, 1, 1, "build", kit=_kit(), delays=_delay_results("sg13g2_buf_4"))
+
+
+def _delayed(error, direct=100.0, **changes):
+    """A delay row as a proof run writes it, then with the given columns changed."""
+    allowed = limits.allowed_ps(direct, limits.arc_bound())
+    row = {"cell": "sg13g2_dfrbp_2", "corner": "typ", "arc": "CLK_Q", "table": "cell_rise", "slew_ps": 30.0,
+           "related_slew_ps": None, "load_ff": 5.5, "table_ps": round(direct + error, 4), "direct_ps": direct,
+           "error_ps": error, "error_pct": round(100 * error / direct, 3), "allowed_ps": allowed, "criterion": None,
+           "binding_case": "Q_rise", "passed": abs(error) <= allowed}
+    row.update(changes)
+    return row
+
+
+def test_delay_rows_read_back_beside_pulse_and_skew_rows(tmp_path):
+    rows = [_delayed(1.0, table="fall_transition"), _delayed(-6.0, arc="RESET_B_Q", table="cell_fall"),
+            _skewed(1.0), _proved(1.0)]
+    prove.write_report(rows, tmp_path / "proof.csv", COMMAND)
+    back = prove.read_report(tmp_path / "proof.csv")
+    assert [(r["arc"], r["table"], r["load_ff"], r["related_slew_ps"], r["criterion"], r["passed"]) for r in back] == [
+        ("CLK_Q", "fall_transition", "5.5", "", "", True), ("CLK_high", "", "", "", "pushout", True),
+        ("RESET_B_Q", "cell_fall", "5.5", "", "", False), ("RESET_B_removal", "", "", "300.0", "no_switch", True)]
+    assert list(prove.missed_arcs(back)) == [("typ", "sg13g2_dfrbp_2", "RESET_B_Q")]
+
+
+@pytest.mark.parametrize("row", [
+    _delayed(1.0, passed=False),
+    _delayed(5.0002, passed=True),
+    _delayed(-4.9998, passed=False),
+    _delayed(2.0002, direct=20.0, passed=True),
+    _delayed(-1.9998, direct=20.0, passed=False),
+])
+def test_delay_verdict_that_disagrees_with_the_error_fails(tmp_path, row):
+    _refused(_report(tmp_path, row), "passed is")
+
+
+@pytest.mark.parametrize("row, passed", [
+    (_delayed(2.0001, direct=20.0, passed=True), True),
+    (_delayed(-2.0002, direct=20.0), False),
+    (_delayed(4.9998), True),
+])
+def test_delay_verdict_at_the_allowance_stands_within_the_rounding(tmp_path, row, passed):
+    assert prove.read_report(_report(tmp_path, row))[1]["passed"] is passed
+
+
+@pytest.mark.parametrize("row, what", [
+    (_delayed(1.0, allowed_ps=2.0), "allowed_ps 2.0 is not the specification's 5.0000 ps for direct_ps 100.0"),
+    (_delayed(1.0, error_ps=1.5), "is not table_ps - direct_ps"),
+    (_delayed(1.0, table="cell_rise", arc="RESET_B_Q"), "table 'cell_rise' is not one of RESET_B_Q's cell_fall"),
+    (_delayed(1.0, table=None), "table '' is not one of CLK_Q's"),
+    (_delayed(1.0, load_ff=None), "load_ff is missing on delay arc CLK_Q"),
+    (_delayed(1.0, load_ff=0.0), "load_ff 0.0 is not positive"),
+    (_delayed(1.0, criterion="pushout"), "criterion pushout on delay arc CLK_Q"),
+    (_delayed(1.0, related_slew_ps=300.0), "related_slew_ps 300.0 on delay arc CLK_Q"),
+    (_delayed(1.0, error_pct=None), "error_pct is missing on delay arc CLK_Q"),
+    (_delayed(1.0, cell="sg13g2_inv_2"), "sg13g2_inv_2 has no pulse-width, recovery, removal or delay arc CLK_Q"),
+    (_proved(1.0, table="cell_rise"), "table cell_rise on CLK_high, which is no delay arc"),
+    (_skewed(1.0, load_ff=5.5), "load_ff 5.5 on RESET_B_removal, which is no delay arc"),
+    (_proved(1.0, criterion=None), "criterion is missing on CLK_high"),
+])
+def test_garbled_delay_row_fails(tmp_path, row, what):
+    _refused(_report(tmp_path, row), what)
+
+
+@pytest.mark.parametrize("value, what", [("5.S", "load_ff '5.S' is not a number"),
+                                         ("nan", "load_ff nan is not a finite number"),
+                                         ("5.5,", "garbled row")])
+def test_load_that_is_no_number_fails(tmp_path, value, what):
+    path = _report(tmp_path, _delayed(1.0, load_ff=5.5))
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace(",5.5,", f",{value},")
+    path.write_text("\n".join(lines) + "\n")
+    _refused(path, what)
+
+
+@pytest.mark.parametrize("errors", [(1.5, -6.5), (-6.5, 1.5)])
+def test_worst_delay_row_spans_the_tables_of_its_arc_in_either_order(errors):
+    rows = [_delayed(errors[0], table="cell_rise"), _delayed(errors[1], table="rise_transition", slew_ps=40.0),
+            _delayed(0.5, arc="CLK_Q_N")]
+    found = prove.worst(rows)
+    assert found[("sg13g2_dfrbp_2", "typ", "CLK_Q")]["error_ps"] == -6.5
+    assert found[("sg13g2_dfrbp_2", "typ", "CLK_Q_N")]["error_ps"] == 0.5
+    missed = prove.missed_arcs(rows)
+    assert list(missed) == [("typ", "sg13g2_dfrbp_2", "CLK_Q")] and missed[("typ", "sg13g2_dfrbp_2", "CLK_Q")][
+        "error_ps"] == -6.5
+
+
+@pytest.mark.parametrize("errors", [(1.9, 2.1), (2.1, 1.9)])
+def test_worst_delay_row_is_the_largest_share_of_its_allowance_in_either_order(errors):
+    rows = [_delayed(errors[0], direct=20.0, table="cell_rise"), _delayed(errors[1], direct=20.0, table="cell_fall")]
+    assert prove.worst(rows)[("sg13g2_dfrbp_2", "typ", "CLK_Q")]["error_ps"] == 2.1
+    assert list(prove.missed_arcs(rows)) == [("typ", "sg13g2_dfrbp_2", "CLK_Q")]
+
+
+def test_summary_names_the_table_and_the_load_of_a_delay_row():
+    assert prove.summary(_delayed(-6.0, table="cell_fall", slew_ps=30.5, load_ff=12.25)) == (
+        "MISS sg13g2_dfrbp_2 typ CLK_Q: worst -6.00 ps (-6.00 %) in cell_fall at 30.5 ps and 12.25 fF, "
+        "allowed 5.0 ps")
+
+
+def _inv_files(folder, value):
+    """Constraint and delay results of sg13g2_inv_2 at typ on the kit's indexes, with flat tables."""
+    corner = _kit().corner("typ")
+    conditions = {"cell": "sg13g2_inv_2", "corner": "typ", "kit": "ihp-sg13g2", "section": corner.section,
+                  "vdd": corner.vdd, "temperature": corner.temperature, "ngspice": "ngspice-45"}
+    constraints = dict(conditions, load_ff=1.0, nominal_delay_ps=None, capacitance_ff={"A": {"rise": 4.0, "fall": 4.0}},
+                       pulse_width=[], recovery_removal=[])
+    slews = delay.slew_index_ps(corner)
+    loads = delay.load_index_ff(corner, "sg13g2_inv_2", "Y")
+    tables = {}
+    for name in delay.TABLES:
+        case = "Y_rise" if "rise" in name else "Y_fall"
+        tables[name] = {"values_ps": [[value[name]] * len(loads)] * len(slews),
+                        "binding_case": [[case] * len(loads)] * len(slews)}
+    arc = {"related_pin": "A", "pin": "Y", "timing_type": "combinational", "timing_sense": "negative_unate",
+           "when": {}, "slews_ps": slews, "loads_ff": loads, "tables": tables,
+           "checks": {name: {"count": 0, "worst": None} for name in delay.TABLES},
+           "unsettled": {"slew": [], "load": []}}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sg13g2_inv_2.json").write_text(json.dumps(constraints))
+    (folder / "sg13g2_inv_2.delay.json").write_text(json.dumps(dict(conditions, delay=[arc])))
+    return folder / "sg13g2_inv_2.json", folder / "sg13g2_inv_2.delay.json"
+
+
+def test_direct_delays_of_sg13g2_inv_2_against_tables_built_here(tmp_path, monkeypatch):
+    """One point of sg13g2_inv_2 at typ simulated on the kit's netlist, first against tables far off
+    and then against tables of the direct values themselves."""
+    build = tmp_path / "build"
+    job = (*_inv_files(tmp_path / "far", dict.fromkeys(delay.TABLES, 5000.0)), "typ", set(), 1, 1, build)
+    rows = degrade_correlator.__main__._prove_job(job)
+    assert sorted(row["table"] for row in rows) == sorted(delay.TABLES)
+    assert len({(row["slew_ps"], row["load_ff"]) for row in rows}) == 1
+    slew, load = rows[0]["slew_ps"], rows[0]["load_ff"]
+    assert 1263.0 < slew < 2507.4 and 360.0 < load < 600.0
+    for row in rows:
+        assert 0 < row["direct_ps"] < 5000.0 and row["table_ps"] == 5000.0 and not row["passed"]
+        assert row["binding_case"] == ("Y_rise" if "rise" in row["table"] else "Y_fall")
+    assert list(prove.missed_arcs(rows)) == [("typ", "sg13g2_inv_2", "A_Y")]
+
+    folder = build / "proof" / "typ" / "sg13g2_inv_2" / "delay"
+    assert f".include {_kit().netlist}\n" in (folder / "delay.sp").read_text()
+    logs = sorted(folder.glob("delay.round*.log"))
+    # the runs are sized from the table, so no pilot round comes first
+    assert [log.name for log in logs] == ["delay.round1.log"]
+
+    direct = {row["table"]: row["direct_ps"] for row in rows}
+    job = (*_inv_files(tmp_path / "near", direct), "typ", set(), 1, 1, build)
+    again = degrade_correlator.__main__._prove_job(job)
+    assert [row["table"] for row in again] == [row["table"] for row in rows]
+    for row in again:
+        assert row["passed"] and abs(row["error_pct"]) < 0.5
+
+
+def test_missing_delay_results_fail_before_any_run(tmp_path):
+    constraints, delays = _inv_files(tmp_path / "results", dict.fromkeys(delay.TABLES, 50.0))
+    delays.unlink()
+    with pytest.raises(LibertyWriterError, match=f"delay results file {delays} is missing"):
+        degrade_correlator.__main__._prove_job((constraints, delays, "typ", set(), 1, 1, tmp_path / "build"))
+    assert not (tmp_path / "build").exists()
+
+
+def _prove_command(tmp_path, *arguments):
+    environment = dict(os.environ, PDK_ROOT="/opt/pdk", PYTHONPATH=str(Path(__file__).resolve().parent.parent))
+    return subprocess.run([sys.executable, "-m", "degrade_correlator", "prove", "--cells", "sg13g2_inv_2",
+                           "--results", "results", "--points", "1", "--report", "proof.csv", "--build", "build",
+                           "--jobs", "1", *arguments], cwd=tmp_path, env=environment, capture_output=True, text=True)
+
+
+def test_missed_delay_arc_fails_the_command_unless_recorded(tmp_path):
+    _inv_files(tmp_path / "results" / "typ", dict.fromkeys(delay.TABLES, 5000.0))
+    result = _prove_command(tmp_path)
+    assert result.returncode == 1
+    assert result.stderr == "python -m degrade_correlator prove: 1 arcs miss the proof's bound, as proof.csv shows\n"
+    assert "MISS sg13g2_inv_2 typ A_Y: worst " in result.stdout
+    rows = prove.read_report(tmp_path / "proof.csv")
+    assert sorted(row["table"] for row in rows) == sorted(delay.TABLES)
+    assert list(prove.missed_arcs(rows)) == [("typ", "sg13g2_inv_2", "A_Y")]
+
+    (tmp_path / "proof.csv").unlink()
+    result = _prove_command(tmp_path, "--record")
+    assert result.returncode == 0, result.stderr
+    assert [row["direct_ps"] for row in prove.read_report(tmp_path / "proof.csv")] == [row["direct_ps"] for row in rows]

@@ -122,3 +122,28 @@ def test_width_tolerance_just_either_side(corner, stretch, refused):
             stimulus.check(bent, 60.0, corner.vdd)
     else:
         assert stimulus.check(bent, 60.0, corner.vdd) == pytest.approx(60.0 + stretch / 2)
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)])
+def test_gate_check_skew_is_taken_on_the_pins_own_edge(corner, kind, edge):
+    cell = cells.cell("sg13g2_slgcp_1")
+    arc = next(a for a in cells.GATE_CHECKS if (a.pin, a.kind, a.edge) == ("GATE", kind, edge))
+    line = stimulus.skew_timeline(cell, arc, arc.cases[0], 100.0, 300.0, corner)
+    assert line.edge == edge and line.factor == (-1 if kind == "setup" else 1)
+    for skew in (-40.0, 0.0, 25.0):
+        assert stimulus.check_skew(line, skew, corner.vdd) == pytest.approx(skew, abs=1e-9)
+
+    # the pin's 50 % crossing leads CLK's by the skew for setup and trails it for hold
+    corners = stimulus.points(line.start["GATE"], line.edges["GATE"], 25.0, corner.vdd)
+    crossing, sense = stimulus.crossings(corners, corner.vdd / 2)[-1]
+    assert sense == ("rise" if edge else "fall")
+    assert (line.related_mid_ps() - crossing) * line.factor == pytest.approx(-25.0)
+
+
+def test_gate_check_refuses_a_pin_already_at_its_new_level(corner):
+    cell = cells.cell("sg13g2_slgcp_1")
+    arc = next(a for a in cells.GATE_CHECKS if (a.pin, a.kind, a.edge) == ("GATE", "setup", 1))
+    case = arc.cases[0]
+    wrong = cells.Case(case.name, {**case.start, "GATE": 1}, case.writes, case.before, case.after, case.launch)
+    with pytest.raises(stimulus.StimulusError, match="GATE is not 0"):
+        stimulus.skew_timeline(cell, arc, wrong, 100.0, 300.0, corner)

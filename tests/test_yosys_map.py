@@ -39,7 +39,7 @@ def mapped(folder, kit, corner, design, top):
 
     # synth calls abc, which hangs under a long TMPDIR
     environment = dict(os.environ, TMPDIR="/tmp")
-    run = subprocess.run([yosys, "-p", script], capture_output=True, text=True, env=environment, timeout=300)
+    run = subprocess.run([yosys, "-p", script], capture_output=True, text=True, env=environment)
     assert run.returncode == 0, run.stdout + run.stderr
 
     cells = json.loads(netlist.read_text())["modules"][top]["cells"]

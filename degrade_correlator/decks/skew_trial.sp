@@ -12,7 +12,7 @@
   set tsv = "$&ts"
   set tfv = "$&tf"
   tran @print_step@ $tsv 0 @max_step@
-  meas tran ta when v(@pin@)=@vmid@ rise=1 from=$tfv
+  meas tran ta when v(@pin@)=@vmid@ @pin_sense@=1 from=$tfv
   meas tran tb when v(@related@)=@vmid@ rise=1 from=$tfv
   let sk = @release_factor@*(ta - tb)
   let tlast = time[length(time)-1]

@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, and the recovery and removal of their asynchronous set and reset pins, with ngspice and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and the clock gate sg13g2_slgcp_1 at the typ, slow and fast corners. `signoff/pending` lists what is not built yet.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of the clock gate's enables with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. `signoff/pending` lists what is not built yet.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 | Command | What it does |
 | --- | --- |
 | `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 and sg13g2_dfrbp_2 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib` |
-| `make test` | what CI runs: the unit tests, the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on three unseen points per arc of all six cells, except arcs the committed proof left out, the pending list, and `signoff run signoff/degrade.toml` |
+| `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on three unseen points per arc of all eight cells, except arcs the committed proof left out, the pending list, and `signoff run signoff/degrade.toml` |
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
 
@@ -21,15 +21,16 @@ Characterisation prints its progress as the searches of each cell, corner and ro
 
 | Command | What it does |
 | --- | --- |
-| `characterise` | pulse widths, recovery and removal, and pin capacitances of the given cells and corners, into a results folder |
+| `characterise` | pulse widths, recovery and removal, setup and hold and pin capacitances (`--parts constraints`, into `CORNER/CELL.json`) and delay and transition tables (`--parts delay`, into `CORNER/CELL.delay.json`) of the given cells and corners, into a results folder |
 | `write-lib` | one Liberty library per corner from results folders, leaving out the arcs that the proof report shows missing their bound |
-| `prove` | direct searches at points the tables never used, into a proof report |
+| `prove` | direct searches and delay runs at points the tables never used, into a proof report |
 | `check-lib` | direct searches against one `min_pulse_width` table of a written library at the given slews |
 | `levels` | the high and low widths of each clock pin of a cell at every corner, into `reports/levels-CELL.csv`, with the `check-lib` command for the point where they differ most |
 | `pending` | prints `signoff/pending` and refuses an accuracy row on it |
 | `bench` | characterisation with an empty cache, timed per session |
+| `report` | error histograms per cell and corner, against our direct runs and against the shipped tables, into `reports/histograms/` and `reports/histograms.csv` |
 
-`write-lib` takes its results from one or more folders of `CORNER/CELL.json`. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner (`degrade:liberty:CELL/CORNER/present`): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so.
+`write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner (`degrade:liberty:CELL/CORNER/present`): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so.
 
 ## Tools the project needs
 
@@ -47,8 +48,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/degrade.toml` is si
 
 | Target | What it does |
 | --- | --- |
-| `make library` | characterises the six cells at three corners into `results/`, proves every interval of every table into `reports/proof.csv`, and writes `liberty/` |
-| `make bench` | characterises the six cells at three corners with an empty cache and prints transients per search, seconds per transient, peak size and the longest session per corner |
+| `make library` | characterises the eight cells at three corners into `results/`, proves every interval of every table into `reports/proof.csv`, and writes `liberty/` |
+| `make report` | runs the sign-off's kit comparison (`signoff run signoff/degrade.toml --only reference`) and draws the histograms from it and from `reports/proof.csv` |
+| `make bench` | characterises the constraints of the six sequential cells at three corners with an empty cache and prints transients per search, seconds per transient, peak size and the longest session per corner |
 | `make unit` | the unit tests alone |
 
 The method, its figures and the runs that made them are in `doc/method.md`. The review findings and the tests that cover them are in `doc/design_review.rst`.
@@ -57,11 +59,12 @@ The method, its figures and the runs that made them are in `doc/method.md`. The 
 
 | Path | Contents |
 | --- | --- |
-| `degrade_correlator/` | the package: kit access, cell plans, stimulus, search, characterisation, capacitance, cache, Liberty writer, proof, written-library check |
+| `degrade_correlator/` | the package: kit access, cell plans, stimulus, search, characterisation, delay tables, capacitance, cache, Liberty writer, proof, written-library check, histograms |
 | `degrade_correlator/decks/` | ngspice deck templates |
+| `degrade_correlator/tcl/` | OpenSTA scripts |
 | `results/` | measured values per corner and cell, with binding criteria and trial counts, written by `make library` |
 | `liberty/` | the libraries, generated from `results/` |
-| `reports/` | the proof report, the high and low widths of sg13g2_dfrbp_2, and the note on the planted faults |
+| `reports/` | the proof report, the histograms and their table, the high and low widths of sg13g2_dfrbp_2, and the note on the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, `tests/cases/` for inputs we write, `tests/faults/` for the planted faults |
+| `tests/` | unit tests, `tests/cases/` for inputs we write, `tests/fixtures/` for files from elsewhere, `tests/faults/` for the planted faults |
 | `doc/` | method notes and the review table |

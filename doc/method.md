@@ -122,6 +122,46 @@ Each later round probes the middle of every unsettled interval of either index, 
 
 The results file keeps each probe under `checks`, the span of each point under `span_ps`, and the intervals of either index still unsettled under `unsettled`.
 
+## Clock-gating setup and hold
+
+The enable latch of sg13g2_slgcp_1 is open while CLK is low and closes as CLK rises. GATE and SCE therefore have setup and hold against the rising CLK, which Liberty holds as `setup_rising` and `hold_rising` groups on those pins, with a `rise_constraint` for a rising edge of the pin and a `fall_constraint` for a falling one. Each is a signed-skew search on the same 2-D tables as recovery and removal, against the same 5 ps bound. GATE is timed with SCE low and SCE with GATE low, each written as `when`, because the other pin high enables the gate whatever the timed pin does.
+
+| Arc | Edge of the pin | A trial passes when | Role of GCLK |
+| --- | --- | --- | --- |
+| setup, rise | before CLK rises | GCLK rises with CLK and stays high | switch, with pushout |
+| setup, fall | before CLK rises | GCLK stays low | quiet |
+| hold, rise | after CLK rises | GCLK stays low | quiet |
+| hold, fall | after CLK rises | GCLK rises with CLK and stays high | switch, with pushout |
+
+The skew is positive when the pin's edge comes first for setup and when CLK comes first for hold, so a larger skew always passes, as for recovery and removal. The deck measures the skew on the pin's own edge, rising or falling, and `write-lib` writes a pin's setup or hold as one timing group holding both tables.
+
+These eight tables are not characterised yet, and `signoff/pending` says so under `release1:clock-path-timing`. Their arcs stand in `cells.GATE_CHECKS`, outside the plan of sg13g2_slgcp_1. With them in the plan, the cell's one session at each corner ran round 1 (140 searches) and round 2 (105) in about 50 minutes and had 276 to 348 searches in its third round when we stopped it after an hour, so it would have run past this step's time. In round 1 at typ with both slews at 18.6 ps, GATE needed a setup of 94 ps rising and 93 ps falling and a hold of -50 ps rising and -74 ps falling.
+
+## Delay and transition
+
+Each delay arc of a cell is one timing group of Liberty: CLK to Q and Q_N of the flops, GATE to Q and GATE_N to Q of the latches, the set and reset pins to every output, CLK to GCLK of the clock gate, and A to the output of sg13g2_buf_4 and sg13g2_inv_2. The related pin gets one ramp at the table's slew while the output carries the table's load, and the other outputs carry the kit's smallest load. Delay runs from the 50 % crossing of the input to that of the output, and transition from the 20 % to the 80 % crossing of the output, divided by `slew_derate_from_library`, all read from the kit header.
+
+| Cell | Arcs | Liberty timing type | Side inputs (`when`) |
+| --- | --- | --- | --- |
+| sg13g2_buf_4 | A to X | combinational, positive_unate | none |
+| sg13g2_inv_2 | A to Y | combinational, negative_unate | none |
+| sg13g2_dlhq_1 | GATE to Q | rising_edge, non_unate | none |
+| sg13g2_dllrq_1 | GATE_N to Q | falling_edge, non_unate | RESET_B high |
+| sg13g2_dllrq_1 | RESET_B to Q | clear, positive_unate | none |
+| sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | CLK to Q and Q_N | rising_edge, non_unate | RESET_B high |
+| sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | RESET_B to Q and Q_N | clear on Q, preset on Q_N | none |
+| sg13g2_sdfbbp_1 | CLK to Q and Q_N | rising_edge, non_unate | RESET_B and SET_B high, SCE and SCD low |
+| sg13g2_sdfbbp_1 | RESET_B and SET_B to Q and Q_N | clear and preset | the other one high, SCE and SCD low |
+| sg13g2_slgcp_1 | CLK to GCLK | combinational, positive_unate | none |
+
+Before the tested edge the state is set by writes through the cell's own inputs, as for the searches. A side input that `when` leaves free gets a case for each of its levels where the output switches: CLK and D low and high for a reset or set, the open latch and the closed one with either D for RESET_B of sg13g2_dllrq_1, and each enabling pair of GATE and SCE for the clock gate. A pilot run times every case at every load, at the smallest slew and, where a direction has more than one case, at the largest slew too. Each case that has the largest delay or transition of its direction at some pilot point is timed on the grid, and each table takes the largest of them at each point. The slowest state of a reset can change with the slew (C5 in `doc/design_review.rst`). The pilot runs with 20 ps steps and 10 ns between edges, and its figures at the smallest slew size the grid runs.
+
+Each grid run steps at most a twelfth of the pilot's output transition at its load (at least 0.5 ps and at most 20 ps), and a transition that holds fewer than eight steps is an error. The input is a straight ramp between breakpoints, so its crossing is exact at any step, and only the output edge needs samples. A 20 ps step read a 20.5 ps transition of sg13g2_dfrbp_2 as 29.5 ps (C2 in `doc/design_review.rst`). Writes are spaced by the ramp plus 1.2 pilot delays, four pilot transitions and 100 ps at their load, and never closer than 300 ps, because the writes switch the loaded output too (C1). Each run checks that the output sits within 5 % of its old rail before the edge and within 2 % of its new rail at the end.
+
+The grid of each arc starts on the kit's seven slews and the kit's seven loads of that cell's output. The first round times the grid, the middle of every interval along the first and the last line of the other index, and the centre of every cell. A middle or centre that the table misses by more than half of 5 % or 2 ps, whichever is larger, adds a line through it. A centre adds the line across the index whose middles on the edge lines miss more. A new line opens every interval of the other index to checks along it again. At most five rounds run, the fifth only filling lines the fourth added, and an index stops at 14 points.
+
+`characterise --parts delay` writes `results/CORNER/CELL.delay.json`, with each arc's indexes, the four tables and the case that binds each point, the pilot's delay of every case, and for each table the worst of all measured points off the final grid. `--parts constraints` writes `CELL.json` as before, which for sg13g2_buf_4 and sg13g2_inv_2 holds only the pin capacitances.
+
 ## Pin capacitance
 
 Each input is toggled once so that the cell's own inputs set its state, then ramped up and down at the kit's first slew, in every combination of static levels of the other inputs. The charge that the pin's source delivers over each ramp and 1 ns of settling, divided by the swing, is the capacitance. The written rise and fall figures are the means over the states. In `test_rc_delay_agrees_with_the_charge` a second simulation drives pin D of sg13g2_dlhq_1 through 10 MΩ and reads C from the 50 % delay, which agrees with the charge within 30 %.
@@ -146,9 +186,11 @@ Before it writes, `write-lib` refuses a results file that no characterisation co
 
 The proof searches directly, with the kit's netlist, at points that no table point or probe used, and compares the worst case with the table's interpolation. A pulse-width arc is proved at unseen slews against the specification's bound, 5 % or 2 ps whichever is larger, per arc. A recovery or removal arc is proved at points off the grid in both axes, the last interval of both included, against 5 ps absolute, one class for all such arcs. Its direct search starts from the case's own bilinear table value as its prediction. `make library` draws one point in every interval of every index with seed 1, and `make test` draws three per arc, the last interval first and then, for pulse width, intervals with an end below the knee. Either fails when an arc misses.
 
-A recovery or removal row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty.
+A delay arc is proved at points off the grid in both indexes, the last interval of both included and the middles the characteriser probed avoided, against 5 % or 2 ps, whichever is larger, per arc and for each of its tables. The direct runs time every side state of the arc at each point on the kit's netlist, and the slowest of each output direction is compared. They take their step and window from the written table at its smallest slew, so they need no pilot (C7). The setup and hold of the clock gate are proved as recovery and removal are, against 5 ps absolute.
 
-Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 493 points in all. The worst error of each arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
+A recovery, removal, setup or hold row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty. A delay row names its table (`cell_rise`, `rise_transition`, `cell_fall` or `fall_transition`) under `table` and its load under `load_ff`, and leaves `related_slew_ps` and `criterion` empty.
+
+Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 493 points of constraint arcs and 1,354 rows of delay tables. The worst error of each constraint arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
@@ -177,6 +219,39 @@ Every arc held its bound at every corner in the proof that `reports/proof.csv` h
 | sg13g2_sdfbbp_1 SET_B removal | -1.23 ps | +1.34 ps | +1.75 ps |
 | sg13g2_slgcp_1 CLK high | +0.60 % | +1.10 % | -0.00 % |
 | sg13g2_slgcp_1 CLK low | +0.55 % | +0.79 % | +1.19 % |
+
+The worst error of each delay arc over its four tables, in percent of the direct run, is below. The largest share of its bound is 0.51, the fall transition of RESET_B to Q of sg13g2_sdfbbp_1 at slow (+2.54 %).
+
+| Arc | typ | slow | fast |
+| --- | --- | --- | --- |
+| sg13g2_buf_4 A to X | +2.00 % | -1.94 % | -2.17 % |
+| sg13g2_dfrbp_2 CLK to Q | -1.07 % | -1.37 % | -1.30 % |
+| sg13g2_dfrbp_2 CLK to Q_N | -1.42 % | -1.50 % | -1.17 % |
+| sg13g2_dfrbp_2 RESET_B to Q | -1.53 % | -1.22 % | +1.32 % |
+| sg13g2_dfrbp_2 RESET_B to Q_N | -1.35 % | -1.59 % | -0.96 % |
+| sg13g2_dfrbpq_1 CLK to Q | +1.37 % | +1.51 % | -1.93 % |
+| sg13g2_dfrbpq_1 RESET_B to Q | +1.79 % | +2.04 % | +2.33 % |
+| sg13g2_dlhq_1 GATE to Q | +1.24 % | +0.98 % | -1.16 % |
+| sg13g2_dllrq_1 GATE_N to Q | -1.52 % | +2.14 % | -1.45 % |
+| sg13g2_dllrq_1 RESET_B to Q | -1.72 % | -1.28 % | -1.93 % |
+| sg13g2_inv_2 A to Y | -1.98 % | -1.86 % | +1.44 % |
+| sg13g2_sdfbbp_1 CLK to Q | +2.12 % | +1.54 % | +2.88 % |
+| sg13g2_sdfbbp_1 CLK to Q_N | -1.70 % | -2.20 % | -2.20 % |
+| sg13g2_sdfbbp_1 RESET_B to Q | +2.55 % | +2.54 % | +1.41 % |
+| sg13g2_sdfbbp_1 RESET_B to Q_N | -2.18 % | -1.12 % | -1.01 % |
+| sg13g2_sdfbbp_1 SET_B to Q | -1.16 % | +1.15 % | -1.10 % |
+| sg13g2_sdfbbp_1 SET_B to Q_N | -1.55 % | -0.74 % | -1.70 % |
+| sg13g2_slgcp_1 CLK to GCLK | -1.23 % | -1.01 % | -1.84 % |
+
+The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of sg13g2_inv_2, which needed 12 or 13 slews and 12 loads and still lists open intervals after its five rounds. Its measured points off the grid all lie within half the bound, and its proof passes. In `signoff run signoff/degrade.toml` on these libraries the sign-off's median error of all entries against the shipped tables, delays and transitions with the constraints, is 2.61 % at typ, 2.55 % at slow and 2.56 % at fast against its limit of 25 %, and its `arcs` check passed 474 of 474 items.
+
+## Histograms
+
+`make report` runs the sign-off's kit comparison alone (`signoff run signoff/degrade.toml --only reference`, a few seconds) and then `python -m degrade_correlator report`, which draws one figure per cell and corner into `reports/histograms/CELL-CORNER.png` and writes `reports/histograms.csv`. The left histogram is the error of every row of `reports/proof.csv`, table against our direct run, in percent of the direct value, with recovery, removal, setup and hold in ps below it. The right one is the error of every entry of the sign-off's `models/reference.CORNER.csv` against the shipped tables, in percent of the shipped value, with entries beyond 100 % counted in the end bins. Each figure's footnote gives the report's command line, the proof report's first line and the sign-off's version. The table gives for each cell and corner the count, signed median and worst of both errors, and its first line names the run that made it.
+
+## OpenSTA on a clock path
+
+`tests/test_clock_path.py` has OpenSTA read each written library with `degrade_correlator/tcl/clock_path.tcl` and time one clock path, from the clock port through sg13g2_buf_4, sg13g2_slgcp_1 and sg13g2_inv_2 to CLK of sg13g2_dfrbp_2 (`tests/cases/clock_path/clock_path.v`), with propagated clocks and a 4 ns period. The test fails on any line with a warning or an error, and checks that every reported path's capture clock runs through the three cells, that the clock latency is positive and that the flop's CLK has a pulse-width check with a slack. OpenSTA checks pulse width only where the clock ends, so the clock gate's own CLK has no check in this run, which release 2 handles with the disabled runs of the architecture.
 
 ## Planted faults
 
@@ -233,6 +308,9 @@ We ran `signoff run` (signoff 1.6c) on a trial configuration that includes our l
 Our bench agrees on that case. In `test_bench_agrees_with_the_signoff_pulse_case` the falling write fails at 47.29 ps with `no_switch` and captures at 55.29 ps, and in `test_plain_latch_deck_fails_at_50_and_works_at_52_ps` a plain deck fails at 50 ps and works at 52 ps. With the pushout criterion the falling write needs 55.92 ps, and the rising write binds the written width at 76.31 ps. The sign-off's run of `signoff/degrade.toml` finds the cell working at 82.31 ps and disturbed at 53.42 ps at typ.
 
 ## Budgets
+
+The delay tables of the eight cells at three corners were written by `python -m degrade_correlator characterise --parts delay` with all cells and corners and `--build build`, whose cache held the rounds of two earlier passes of the same command. The first pass stopped at fast on a transition with too few steps, which the rerun of C2 answers, and the second found the slowest-state fault C5 through the sign-off. The third pass re-timed every reset and set and the clock gate with the rule of C5 in 51 minutes on 8 cores, and its longest job was sg13g2_sdfbbp_1. The final pass read every round from the cache in 17 s. In the second pass the jobs of sg13g2_sdfbbp_1 took 16 to 35 minutes, partly read from the cache of the first, and the uncached jobs of sg13g2_buf_4 and sg13g2_inv_2 about a minute each.
+
 
 `make bench` characterised the six cells at three corners with an empty cache on 8 cores, on the code of commit cd788c3, and all 18 jobs ended. Its own printout of the table stopped with an error, because while its last job ran we had read the typ and fast results back through the cache into the same folder, which rewrote those jobs' `timing.json` files. The table below is read from the timing files as the bench wrote them, copied before that, and from the results the bench wrote. Each job ran one ngspice process.
 

@@ -18,7 +18,7 @@ Three faults are planted by the sign-off, each from a patch in `tests/faults/` (
 | Fault | Build in the copy | Caught by |
 | --- | --- | --- |
 | ns-as-ps | `write-lib` rewrites `liberty/` from the committed results | the sign-off check `arcs` |
-| dlhq-long-inverter | `characterise` runs sg13g2_dlhq_1 at typ | `prove` on sg13g2_dlhq_1 at typ with three points, which prints "miss the proof's bound" |
+| dlhq-long-inverter | `characterise --parts constraints` runs sg13g2_dlhq_1 at typ | `prove` on sg13g2_dlhq_1 at typ with three points, which prints "miss the proof's bound" |
 | hl-swap-dfrbp_2 | `write-lib` as for ns-as-ps | `check-lib` on sg13g2_dfrbp_2 CLK_high at slow and 18.6 ps, which prints "misses its bound" |
 
 ## High and low widths of sg13g2_dfrbp_2 CLK

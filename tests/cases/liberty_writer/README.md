@@ -4,4 +4,6 @@ These results files are made up for the tests of the Liberty writer and the Yosy
 
 They hold one file per planned cell at each of the three corners, in the schema that the characteriser writes, recovery and removal tables included. The tests that check a refusal copy one of them, change one field and write the copy into a temporary folder.
 
+Each cell also has a delay results file, CELL.delay.json, in the schema of the delay characterisation. We made their values up from a simple formula in slew and load, with rise and fall apart and no table equal to its own transpose, so that a swapped table or index shows. Their indexes are the kit's seven slews and the seven loads of the cell's output, except for CLK to Q of sg13g2_dfrbp_2 and A to Y of sg13g2_inv_2, which hold one more slew (57.6 ps) and one more load (12 fF) each. The constraint files of sg13g2_buf_4 and sg13g2_inv_2 hold their pin capacitances only, as the characteriser writes them for cells without constraint arcs.
+
 `reset_latch.v` is a latch with an active-low enable and an active-low reset, which the Yosys test maps onto sg13g2_dllrq_1.
