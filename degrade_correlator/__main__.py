@@ -327,7 +327,8 @@ def _parser():
     write = command("write-lib", "write one Liberty library per corner from results")
     write.add_argument("--results", nargs="+", type=_results_entry, default=[("build/run/results", None)],
                        metavar="FOLDER[:CELL,...]",
-                       help="folders of CORNER/CELL.json, each with all its cells or the listed ones; "
+                       help="folders of CORNER/CELL.json and CORNER/CELL.delay.json, each with all its cells or "
+                            "the listed ones; "
                             "the first folder that holds a cell gives it")
     write.add_argument("--out", default="build/run/liberty")
     write.add_argument("--corners", nargs="+", default=["typ"], choices=CORNERS)
@@ -335,7 +336,7 @@ def _parser():
     write.add_argument("--pending", default="signoff/pending")
     write.set_defaults(handler=_write_lib)
 
-    proof = common("prove", "direct searches at unseen slews")
+    proof = common("prove", "direct searches and delay runs at points the tables never used")
     proof.add_argument("--results", default="build/run/results")
     proof.add_argument("--points", type=_whole, default=3,
                        help="points per arc, the last interval first; 0 puts one in every interval")

@@ -175,21 +175,26 @@ def _flop_clock_cases(level, side, outputs=("Q", "Q_N")):
     return tuple(cases)
 
 
+def _force_writes(forced, clock, data):
+    """A clock edge that stores the level the reset or set will override, then CLK and D as asked."""
+    writes = [("CLK", 1)]
+    if clock == 0:
+        writes.append(("CLK", 0))
+    if data != 1 - forced:
+        writes.append(("D", data))
+    return tuple(writes)
+
+
 def _flop_force_cases(pin, side, outputs=("Q", "Q_N")):
     """Low pulse on an active-low reset (Q falls) or set (Q rises), from either clock level and D."""
     forced = 0 if pin == "RESET_B" else 1
     cases = []
     for clock in (0, 1):
         for data in (0, 1):
-            writes = [("CLK", 1)]
-            if clock == 0:
-                writes.append(("CLK", 0))
-            if data != 1 - forced:
-                writes.append(("D", data))
             cases.append(Case(
                 name=f"Q_{'fall' if forced == 0 else 'rise'}_CLK{clock}_D{data}",
                 start={"CLK": 0, "D": 1 - forced, pin: 1, **side},
-                writes=tuple(writes),
+                writes=_force_writes(forced, clock, data),
                 before=_levels(outputs, 1 - forced),
                 after=_levels(outputs, forced),
                 launch="open",
@@ -326,15 +331,10 @@ def _flop_force_delays(pin, side, outputs):
     cases = []
     for clock in (0, 1):
         for data in (0, 1):
-            writes = [("CLK", 1)]
-            if clock == 0:
-                writes.append(("CLK", 0))
-            if data != 1 - forced:
-                writes.append(("D", data))
             cases.append(DelayCase(
                 name=f"CLK{clock}_D{data}",
                 start={"CLK": 0, "D": 1 - forced, pin: 1, **side},
-                writes=tuple(writes),
+                writes=_force_writes(forced, clock, data),
                 pin=pin,
                 level=0,
                 outputs=_levels(outputs, forced),

@@ -1,6 +1,6 @@
 """Second figures for sg13g2_inv_2 at typ: its delay and transition from a plain ngspice deck
 that shares no stimulus or measure code with the characteriser, and the pin capacitance of A
-worked out by hand from gate area."""
+against the textbook formula of gate area and overlap."""
 
 import re
 import shutil
@@ -164,7 +164,7 @@ def test_characteriser_agrees_with_the_plain_deck(both_runs, direction, figure):
     assert measured[direction][figure] == pytest.approx(plain[direction][figure], abs=TOLERANCE_PS)
 
 
-# Gate capacitance by hand, after Rabaey, Chandrakasan and Nikolic, "Digital Integrated Circuits:
+# Gate capacitance from the textbook formula of Rabaey, Chandrakasan and Nikolic, "Digital Integrated Circuits:
 # A Design Perspective", 2nd ed., section 3.3.2: the channel between the overlaps, L - 2 Lov,
 # under Cox = eps_ox / tox, and the overlaps on both sides, Cov = eps_ox / toxov times Lov per
 # width. The oxide thicknesses and overlap length are the kit's own PSP parameters.
