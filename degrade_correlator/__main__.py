@@ -162,7 +162,9 @@ def _write_lib(arguments):
         print(f"wrote {out / name}" + (f", leaving out {sorted(left_out)}" if left_out else ""))
 
 
-def _prove_job(job):
+def _prove_job(job, part=None):
+    """Proof rows of one cell at one corner: its constraint arcs, its delay arcs, or both when no
+    part is given."""
     from . import liberty_writer, prove
     from .kit import Kit
     path, delay_path, corner, skip, points, seed, build = job
@@ -171,7 +173,31 @@ def _prove_job(job):
     # both files are read before any run, so that a bad one fails at once
     results = liberty_writer.read_results(path, kit.corner(corner))
     delays = liberty_writer.read_delay_results(delay_path, kit.corner(corner)) if delay_path else None
-    return prove.prove_cell(results, points, seed, build, kit=kit, skip=skip, delays=delays)
+    if part == "delay":
+        return prove.prove_delays(delays, points, seed, build, kit=kit, skip=skip)
+    return prove.prove_cell(results, points, seed, build, kit=kit, skip=skip,
+                            delays=None if part == "constraints" else delays)
+
+
+def _prove_part(work):
+    return _prove_job(work[1], work[0])
+
+
+def _proof_work(jobs):
+    """The constraint and the delay proof of each job as separate pieces of work, the heaviest
+    first, so that one cell's two sessions run side by side."""
+    from . import cells
+    from .liberty_writer import cell_of
+    work = []
+    for number, job in enumerate(jobs):
+        plan = cells.CELLS.get(cell_of(job[0])[0])
+
+        # a cell without a plan keeps a constraint job, whose reader refuses it in one line
+        if plan is None or plan.arcs or plan.skews:
+            work.append((4 * len(plan.skews) + len(plan.arcs) if plan else 0, number, "constraints"))
+        if job[1]:
+            work.append((sum(len(arc.cases) for arc in plan.delays), number, "delay"))
+    return sorted(work, key=lambda item: -item[0])
 
 
 def _write_report(rows, report, command, write=None):
@@ -215,8 +241,14 @@ def _prove(arguments):
     if not jobs:
         raise prove.ProofError("nothing to prove: signoff/pending lists every cell asked as not present")
     started = time.monotonic()
-    with ProcessPoolExecutor(max_workers=min(arguments.jobs or os.cpu_count(), len(jobs))) as pool:
-        rows = [row for found in pool.map(_prove_job, jobs) for row in found]
+    work = _proof_work(jobs)
+    with ProcessPoolExecutor(max_workers=min(arguments.jobs or os.cpu_count(), len(work))) as pool:
+        found = dict(zip(((number, part) for _, number, part in work),
+                         pool.map(_prove_part, [(part, jobs[number]) for _, number, part in work])))
+
+    # rows in the order of the jobs, each cell's constraint rows before its delay rows
+    rows = [row for number in range(len(jobs)) for part in ("constraints", "delay")
+            for row in found.get((number, part), [])]
     _write_report(rows, arguments.report, command)
     print(f"proof of {len(rows)} rows took {time.monotonic() - started:.0f} s")
     for _, row in sorted(prove.worst(rows).items()):

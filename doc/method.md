@@ -337,15 +337,17 @@ The delay tables of the eight cells at three corners were written by `python -m 
 
 Over all jobs a search took 8.03 transients on average (38,215 transients for 4,759 searches), above the target of 7. Pulse-width searches on the full-swing width need two trials, while a recovery or removal search needs its reference trial, both ends of its bracket and five or six steps to 0.5 ps. The longest session at every corner is sg13g2_sdfbbp_1, 114 minutes at typ, 164 minutes at slow and 116 minutes at fast, against the plan's 18 to 23 minutes. The plan assumed the kit's four-point grids, and the recovery and removal tables of sg13g2_sdfbbp_1 grow to between 8 and 15 slews in each index to hold 5 ps. Its session at slow also peaked at 100.5 MB, just over the plan's 100 MB, and every other session stayed under 90 MB. Splitting a cell's tables across sessions would shorten its time, and that is a change to the design that is not built.
 
-These are the step times of `.ci/run` on a clean clone of commit cd788c3 with an empty HOME on 8 cores, while one core still ran the bench. The proof sample is three points per arc of every cell and corner that the libraries hold.
+These are the step times of `.ci/run` on a clean clone of commit 8776eb0 with an empty HOME on 8 cores, with nothing else running. The proof sample is three points per arc of every cell and corner that the libraries hold, constraint and delay arcs alike.
 
 | CI step | 8 cores |
 | --- | --- |
-| unit tests | 103 s |
-| sample characterisation, sg13g2_dlhq_1 at three corners | 32 s |
-| proof sample, 201 points | 255 s |
-| signoff run, with the three faults | 86 s |
-| whole run, with the installation | 8 min 48 s |
+| unit tests | 303 s |
+| sample characterisation, sg13g2_dlhq_1 at three corners, constraints and delays | 203 s |
+| proof sample, 729 rows | 701 s |
+| signoff run, with the three faults | 4 min 38 s |
+| whole run, with the installation | 26 min 33 s |
+
+The proof sample overran the architecture's 4 minutes because each cell's constraint searches and delay runs ran one after the other in one job, so sg13g2_sdfbbp_1 set the time twice over. `prove` now runs them as separate jobs, heaviest first, and writes the same report (the full proof gave the same 1,847 rows in the same order).
 
 We did not time a 2-core run of this commit.
 
