@@ -347,7 +347,7 @@ These are the step times of `.ci/run` on a clean clone of commit 8776eb0 with an
 | signoff run, with the three faults | 4 min 38 s |
 | whole run, with the installation | 26 min 33 s |
 
-The proof sample overran the architecture's 4 minutes because each cell's constraint searches and delay runs ran one after the other in one job, so sg13g2_sdfbbp_1 set the time twice over. `prove` now runs them as separate jobs, heaviest first, and writes the same report (the full proof gave the same 1,847 rows in the same order).
+The proof sample overran the architecture's 4 minutes. `prove` now runs each cell's constraint searches and delay runs as separate jobs, heaviest first, and writes the same report (the full proof gave the same 1,847 rows in the same order), but that saved little. On the clean clone of 2843f62 the proof sample took 662 s, set by the constraint searches of sg13g2_sdfbbp_1, whose three sessions ran 8 to 11 minutes each while the delay runs of the same cell ended within 2 minutes.
 
 We did not time a 2-core run of this commit.
 
