@@ -5,7 +5,7 @@ SEQUENTIAL := sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2
 CELLS := $(SEQUENTIAL) sg13g2_buf_4 sg13g2_inv_2
 CORNERS := typ slow fast
 PROOF_POINTS := 0
-SAMPLE_POINTS := 3
+SAMPLE_POINTS := 1
 
 .PHONY: run test unit library bench report
 
@@ -14,7 +14,7 @@ SAMPLE_POINTS := 3
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# main job on the embedded default: both cells at typ, into build/
+# main job on the embedded default: sg13g2_dlhq_1 at typ, into build/run
 run: .venv/ready
 	$(RUN) characterise
 	$(RUN) write-lib

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 PROGRAM = "python -m degrade_correlator"
-DEFAULT_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_2")
+DEFAULT_CELLS = ("sg13g2_dlhq_1",)
 CORNERS = ("typ", "slow", "fast")
 
 
@@ -103,9 +103,7 @@ def _results_paths(entries, corners, pending_path=None):
     from .liberty_writer import LibertyWriterError, cell_of, results_files
     chosen = {}
     absent = set()
-    rows = []
-    if pending_path is not None and Path(pending_path).is_file():
-        rows = pending.read(pending_path)
+    rows = pending.read_without_accuracy(pending_path)
     for folder, names in entries:
         root = Path(folder)
         if not root.is_dir():
@@ -131,13 +129,34 @@ def _results_paths(entries, corners, pending_path=None):
                      for path in results_files(chosen[name] / corner, name)] for corner in corners}
 
 
+def _unproved(rows, paths, proof):
+    """Refuses a proof report that lacks an arc of a cell being written, at its corner."""
+    from . import cells
+    from .liberty_writer import cell_of
+    from .prove import ProofError
+    proved = {(row["cell"], row["corner"], row["arc"]) for row in rows}
+    lacking = []
+    for corner, files in paths.items():
+        for name in sorted({cell_of(path)[0] for path in files}):
+            plan = cells.cell(name)
+            lacking += [f"{name}/{corner}/{arc.name}" for arc in plan.arcs + plan.skews + plan.delays
+                        if (name, corner, arc.name) not in proved]
+    if lacking:
+        shown = ", ".join(lacking[:6]) + (f" and {len(lacking) - 6} more" if len(lacking) > 6 else "")
+        raise ProofError(f"proof report {proof} holds no row for {len(lacking)} arcs being written: {shown}")
+
+
 def _write_lib(arguments):
-    from . import liberty_writer, pending, prove
+    from . import files, liberty_writer, pending, prove
     from .kit import Kit
     paths = _results_paths(arguments.results, arguments.corners, arguments.pending)
     kit = Kit()
-    missed = prove.missed_arcs(prove.read_report(arguments.proof)) if arguments.proof else {}
-    unlisted = pending.unlisted_misses(pending.read(arguments.pending), missed)
+    missed = {}
+    if arguments.proof:
+        rows = prove.read_report(arguments.proof)
+        _unproved(rows, paths, arguments.proof)
+        missed = prove.missed_arcs(rows)
+    unlisted = pending.unlisted_misses(pending.read_without_accuracy(arguments.pending), missed)
     if unlisted:
         raise pending.PendingError(
             f"arcs missed their bound but {arguments.pending} does not list them: {', '.join(unlisted)}")
@@ -154,8 +173,7 @@ def _write_lib(arguments):
             liberty_writer.write_library(corner, paths[corner], staging / name, kit, left_out=left_out)
             written.append((name, left_out))
         out.mkdir(parents=True, exist_ok=True)
-        for name, _ in written:
-            os.replace(staging / name, out / name)
+        files.move_in([(staging / name, out / name) for name, _ in written])
     finally:
         shutil.rmtree(staging, ignore_errors=True)
     for name, left_out in written:
@@ -203,24 +221,16 @@ def _proof_work(jobs):
 def _write_report(rows, report, command, write=None):
     """Writes a report beside its old copy and moves it in once whole; the proof report unless
     another writer is given."""
-    from . import prove
+    from . import files, prove
     write = write or prove.write_report
-    report = Path(report)
-    report.absolute().parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=report.absolute().parent, prefix=f".{report.name}.", suffix=".part")
-    os.close(handle)
-    try:
-        write(rows, temporary, command)
-        os.replace(temporary, report)
-    finally:
-        Path(temporary).unlink(missing_ok=True)
+    files.write_whole(report, lambda temporary: write(rows, temporary, command))
 
 
 def _prove(arguments):
-    from concurrent.futures import ProcessPoolExecutor
-    from . import cells, liberty_writer, pending, prove
+    from . import cells, liberty_writer, pending, prove, workers
     from .characterise import longest_first
     command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    listed = pending.read_without_accuracy(arguments.pending)
     skipped = prove.missed_arcs(prove.read_report(arguments.known)) if arguments.known else {}
     jobs = []
     for cell in longest_first(arguments.cells):
@@ -231,7 +241,7 @@ def _prove(arguments):
                 delay_path = None
             files = [path] + ([delay_path] if delay_path else [])
             missing = not all(file.is_file() for file in files)
-            if missing and pending.absent(pending.read(arguments.pending), cell, corner):
+            if missing and pending.absent(listed, cell, corner):
                 print(f"not proved: {cell} at {corner}, which signoff/pending lists as not present")
                 continue
             left = {arc for (c, name, arc) in skipped if c == corner and name == cell}
@@ -242,9 +252,15 @@ def _prove(arguments):
         raise prove.ProofError("nothing to prove: signoff/pending lists every cell asked as not present")
     started = time.monotonic()
     work = _proof_work(jobs)
-    with ProcessPoolExecutor(max_workers=min(arguments.jobs or os.cpu_count(), len(work))) as pool:
-        found = dict(zip(((number, part) for _, number, part in work),
-                         pool.map(_prove_part, [(part, jobs[number]) for _, number, part in work])))
+
+    def done(item, rows):
+        part, (path, _, corner, *_) = item
+        print(f"proved {liberty_writer.cell_of(path)[0]} at {corner} ({part}): {len(rows)} rows after "
+              f"{time.monotonic() - started:.0f} s", flush=True)
+
+    items = [(part, jobs[number]) for _, number, part in work]
+    found = dict(zip(((number, part) for _, number, part in work),
+                     workers.run(_prove_part, items, arguments.jobs or os.cpu_count(), done)))
 
     # rows in the order of the jobs, each cell's constraint rows before its delay rows
     rows = [row for number in range(len(jobs)) for part in ("constraints", "delay")
@@ -308,10 +324,7 @@ def _pending(arguments):
     print(f"{arguments.pending} holds {len(rows)} rows")
     for key, reason in rows:
         print(f"  {key:40s} {reason}")
-    accuracy = pending.accuracy_rows(rows)
-    if accuracy:
-        names = ", ".join(key for key, _ in accuracy)
-        raise pending.PendingError(f"{arguments.pending}: accuracy gates may not stand on the pending list: {names}")
+    pending.refuse_accuracy(rows, arguments.pending)
 
 
 def _bench(arguments):
@@ -416,9 +429,17 @@ def _one_line(text):
 
 
 def main(argv=None):
+    from .workers import Stopped, stops
     arguments = _parser().parse_args(argv)
     try:
-        arguments.handler(arguments)
+        with stops():
+            arguments.handler(arguments)
+    except Stopped as stop:
+        if arguments.debug:
+            raise
+        print(f"{PROGRAM} {arguments.command}: stopped by {stop}; its workers and ngspice runs are killed and "
+              "its results, libraries and reports are as they were", file=sys.stderr)
+        sys.exit(128 + stop.number)
     except Exception as error:
         if arguments.debug:
             raise

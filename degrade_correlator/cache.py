@@ -2,8 +2,8 @@
 
 The key follows a deck's includes and library sections the way ngspice 45 resolves them, so a
 changed model file, OSDI file or cell netlist gives a new key and an untouched one does not.
-Each entry begins with the digest and length of its output, so an entry cut short or edited in
-place is deleted and simulated again.
+Each entry begins with the digest and length of its output and the key it was made for, so an
+entry cut short, edited in place or filed under another key is deleted and simulated again.
 """
 
 import hashlib
@@ -14,7 +14,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice
+from . import files, ngspice
 
 INCLUDE = re.compile(r"\.inc\S*(.*)$", re.I)
 LIBRARY = re.compile(r"\.lib\S*(.*)$", re.I)
@@ -22,7 +22,7 @@ SECTION_END = re.compile(r"\.endl", re.I)
 SOURCEPATH = re.compile(r"set(?:cs)?\s+sourcepath\s*=\s*\((.*)\)", re.I)
 VARIABLE = re.compile(r"\$(\w+)")
 KEY = re.compile(r"[0-9a-f]{64}")
-HEADER = re.compile(r"sha256 ([0-9a-f]{64}) (\d+)")
+HEADER = re.compile(r"sha256 ([0-9a-f]{64}) (\d+) key ([0-9a-f]{64})")
 
 
 class CacheError(Exception):
@@ -254,12 +254,12 @@ def key(deck_text, folder, kit, cell_text=None, commands=None):
     return digest.hexdigest()
 
 
-def _entry(text):
+def _entry(key, text):
     body = text.encode("utf-8")
-    return f"sha256 {hashlib.sha256(body).hexdigest()} {len(text)}\n".encode() + body
+    return f"sha256 {hashlib.sha256(body).hexdigest()} {len(text)} key {key}\n".encode() + body
 
 
-def _check(data):
+def _check(data, key):
     """The output an entry holds and None, or None and what is wrong with it."""
     try:
         text = data.decode("utf-8")
@@ -271,6 +271,8 @@ def _check(data):
     match = HEADER.fullmatch(header)
     if not newline or not match:
         return None, "no digest line"
+    if match.group(3) != key:
+        return None, f"made for key {match.group(3)}, filed under another"
 
     # length before digest, so a file cut short says so
     length = int(match.group(2))
@@ -304,7 +306,7 @@ class Cache:
         except OSError as error:
             raise CacheError(f"cannot read cache entry {path}: {error.strerror}") from None
 
-        text, problem = _check(data)
+        text, problem = _check(data, key)
         if problem is None:
             return text
         print(f"discarded cache entry {path}: {problem}", file=sys.stderr)
@@ -330,8 +332,11 @@ class Cache:
         handle, temporary = tempfile.mkstemp(dir=self.directory, prefix=f".{key}.", suffix=".part")
         try:
             with os.fdopen(handle, "wb") as stream:
-                stream.write(_entry(text))
+                stream.write(_entry(key, text))
             os.replace(temporary, target)
+        except OSError as error:
+            Path(temporary).unlink(missing_ok=True)
+            raise files.named(error, target) from None
         except BaseException:
             Path(temporary).unlink(missing_ok=True)
             raise
@@ -348,8 +353,8 @@ class Cache:
 
         # hit
         if stored is not None:
-            (folder / f"{name}.sp").write_text(deck_text)
-            (folder / f"{name}.log").write_text(stored)
+            files.write_text(folder / f"{name}.sp", deck_text)
+            files.write_text(folder / f"{name}.log", stored)
             return stored
 
         # miss

@@ -9,7 +9,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, deck, ngspice
+from . import cells, deck, files, ngspice
 from .kit import KitError
 
 # A nanosecond settles the internal nodes even at the slow corner. Four move no
@@ -171,7 +171,7 @@ def measure(cell_name, kit, corner, folder, netlist=None, cache=None):
     if netlist is None:
         ngspice.prepare(folder, kit)
         netlist = f"{cell_name}.spice"
-        (folder / netlist).write_text(subcircuit)
+        files.write_text(folder / netlist, subcircuit)
 
     text, windows = deck_text(cell_name, kit, corner, netlist, ports, plan)
     try:

@@ -10,10 +10,9 @@ import os
 import shutil
 import tempfile
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import capacitance, cells, delay, limits, ngspice, search, stimulus, tables
+from . import capacitance, cells, delay, files, limits, ngspice, search, stimulus, tables, workers
 from .cache import Cache
 from .kit import Kit
 from .session import Session
@@ -404,7 +403,7 @@ def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, loa
     table_probes = {}
     text = search.session_deck(cell, corner, kit, f"{cell_name}.spice", ports, load)
     folder = ngspice.prepare(run_folder / "session", kit)
-    (folder / f"{cell_name}.spice").write_text(subcircuit)
+    files.write_text(folder / f"{cell_name}.spice", subcircuit)
     with Session(text, folder, kit, cache=cache, cell_text=subcircuit) as session:
         for round_number in range(1, ROUND_LIMIT + SKEW_FILL_ROUNDS + 1):
             delay, outcomes, seconds, simulated = run_round(session, cell, corner, round_number, requests)
@@ -492,8 +491,8 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
         results["setup_hold"] = checks
     out = Path(results_dir) / corner_name / f"{cell_name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(results, indent=1) + "\n")
-    (run_folder / "timing.json").write_text(json.dumps(timing, indent=1) + "\n")
+    files.write_text(out, json.dumps(results, indent=1) + "\n")
+    files.write_text(run_folder / "timing.json", json.dumps(timing, indent=1) + "\n")
     return results
 
 
@@ -537,28 +536,28 @@ def _work(cell_names, corner_names, parts):
     return work
 
 
+def _writable(folder):
+    """Makes a results folder and writes a file into it, so that one that cannot take the
+    results is found before any simulation."""
+    folder.mkdir(parents=True, exist_ok=True)
+    handle, probe = tempfile.mkstemp(dir=folder, prefix=".writable.")
+    os.close(handle)
+    os.unlink(probe)
+
+
 def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None, parts=PARTS):
     """Characterises every cell at every corner, and moves the results in only when all succeeded."""
     jobs = jobs or os.cpu_count()
     results_dir = Path(results_dir)
-    results_dir.parent.mkdir(parents=True, exist_ok=True)
+    for corner_name in corner_names:
+        _writable(results_dir / corner_name)
     staging = Path(tempfile.mkdtemp(prefix=f".{results_dir.name}.", dir=results_dir.parent))
     try:
         work = [(c, k, part, str(staging), str(build_dir)) for c, k, part in _work(cell_names, corner_names, parts)]
-        with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
-            futures = [pool.submit(_job, job) for job in work]
-            try:
-                done = [future.result() for future in futures]
-            except BaseException:
-                pool.shutdown(wait=True, cancel_futures=True)
-                raise
-
-        # all or none
-        for cell_name, corner_name, part, _ in done:
-            name = result_name(cell_name, part)
-            target = results_dir / corner_name / name
-            target.parent.mkdir(parents=True, exist_ok=True)
-            os.replace(staging / corner_name / name, target)
+        done = workers.run(_job, work, jobs)
+        files.move_in([(staging / corner_name / result_name(cell_name, part),
+                        results_dir / corner_name / result_name(cell_name, part))
+                       for cell_name, corner_name, part, _ in done])
         return done
     finally:
         shutil.rmtree(staging, ignore_errors=True)

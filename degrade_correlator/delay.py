@@ -18,7 +18,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParser
 
-from . import capacitance, cells, deck, limits, ngspice, stimulus, tables
+from . import capacitance, cells, deck, files, limits, ngspice, stimulus, tables
 from .cache import Cache
 from .kit import Kit
 from .session import Session
@@ -43,6 +43,10 @@ GAP_FLOOR_PS = 300.0
 # a crossing between samples is read on a straight line; fewer samples than this on the
 # measured output edge would misread its transition
 SAMPLES_PER_TRANSITION = 8
+
+# a rerun halves the step at most once, so no run measures an edge shorter than this
+FINEST_STEP_PS = STEP_FLOOR_PS / 2
+SMALLEST_TRANSITION_PS = SAMPLES_PER_TRANSITION * FINEST_STEP_PS
 BEFORE_SHARE = 0.05
 END_SHARE = 0.02
 FIELD = re.compile(r"(\w+)=(\S*)")
@@ -553,7 +557,8 @@ def _run(session, cell, corner, probes):
     figures = read_probes(session.run(round_commands(cell, corner, probes)), probes, corner, coarse)
     if not coarse:
         return figures
-    again = [replace(probe, number=number, step_ps=min(step_ps(coarse[probe.number]), probe.step_ps / 2))
+    again = [replace(probe, number=number,
+                     step_ps=max(FINEST_STEP_PS, min(step_ps(coarse[probe.number]), probe.step_ps / 2)))
              for number, probe in enumerate(p for p in probes if p.number in coarse)]
     finer = read_probes(session.run(round_commands(cell, corner, again)), again, corner)
     for probe, retry in zip((p for p in probes if p.number in coarse), again):
@@ -603,7 +608,7 @@ def open_session(cell, corner, kit, folder, cache=None, netlist=None):
     folder = ngspice.prepare(folder, kit)
     if netlist is None:
         netlist = f"{cell.name}.spice"
-        (folder / netlist).write_text(subcircuit)
+        files.write_text(folder / netlist, subcircuit)
     text = session_deck(cell, corner, kit, str(netlist), ports)
     return Session(text, folder, kit, cache=cache, cell_text=subcircuit, name="delay")
 
@@ -661,8 +666,8 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
     }
     out = Path(results_dir) / corner_name / f"{cell_name}.delay.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(results, indent=1) + "\n")
+    files.write_text(out, json.dumps(results, indent=1) + "\n")
     timing = {"seconds": round(time.monotonic() - started, 1), "simulated_rounds": session.simulated,
               "rounds": session.rounds}
-    (run_folder / "timing.json").write_text(json.dumps(timing, indent=1) + "\n")
+    files.write_text(run_folder / "timing.json", json.dumps(timing, indent=1) + "\n")
     return results

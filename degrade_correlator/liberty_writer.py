@@ -13,7 +13,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from . import cells, delay, search, stimulus
+from . import cells, delay, files, limits, search, stimulus, tables
 from .kit import KIT_NAME, THRESHOLD_KEYS
 
 PREFIX = "sg13g2_dc"
@@ -57,6 +57,9 @@ NOMINAL_ROUNDING_PS = 0.0005
 SLEW_MATCH_PS = 1e-6
 LOAD_MATCH_FF = 1e-6
 CONDITION_MATCH = 1e-9
+
+# a table read back at its own probe gives the probe's figure to the rounding of both, 0.0001 ps each
+CHECK_MATCH_PS = 0.001
 
 
 class LibertyWriterError(Exception):
@@ -115,6 +118,11 @@ def _check_index(values, where, key, kit_points, scale, unit, what, match):
         if not any(abs(point - v) <= match for v in values):
             raise LibertyWriterError(f"{where}.{key} {values} lacks the kit's {what} {point} {unit}, "
                                      "where every table starts")
+    low, high = min(kit_points), max(kit_points)
+    for number, value in enumerate(values):
+        if not low - match <= value <= high + match:
+            raise LibertyWriterError(f"{where}.{key}[{number}] {value} {unit} lies outside the kit's {what}s, "
+                                     f"{low} to {high} {unit}, and characterisation adds points inside them only")
 
 
 def _check_slews(slews, where, corner, key="slews_ps", kit_slews=None):
@@ -286,8 +294,7 @@ def _check_skew(arc, where, corner, plan):
     criteria = _criterion_grid(arc, "criteria", where, rows, columns)
     binding = _grid(arc, "binding_case", where, rows, columns)
     cases = _check_skew_cases(arc, where, planned, rows, columns)
-    if not isinstance(_require(arc, "checks", where), list):
-        raise LibertyWriterError(f"{where}.checks is not a list")
+    _check_skew_probes(arc, where, constrained, related_slews, values)
     unsettled = _require(arc, "unsettled", where)
     if not isinstance(unsettled, dict) or sorted(unsettled) != ["constrained", "related"] or not all(
             isinstance(v, list) for v in unsettled.values()):
@@ -322,6 +329,70 @@ def _check_skew(arc, where, corner, plan):
         if criteria[row][column] != cases[name]["criteria"][row][column]:
             raise LibertyWriterError(f"{where}.criteria{place} {criteria[row][column]!r} is not the criterion "
                                      f"{cases[name]['criteria'][row][column]!r} of its binding case {name}")
+
+
+def _probe_figure(check, key, where):
+    value = _require(check, key, where)
+    if not _is_number(value):
+        raise LibertyWriterError(f"{where}.{key} {value!r} is not a finite number")
+    return value
+
+
+def _on_index(index, value):
+    return next((number for number, point in enumerate(index) if abs(point - value) <= SLEW_MATCH_PS), None)
+
+
+def _check_skew_probes(arc, where, constrained, related, values):
+    """Each probe sits on the axis it names and the table gives back what the probe found there.
+
+    A probe lies at the middle of an interval of its own axis, on the first or last line of the
+    other. A probe that was added is a table point and holds its direct value; one that was not
+    lies between two neighbours, whose line gives its interpolated value.
+    """
+    checks = _require(arc, "checks", where)
+    if not isinstance(checks, list) or not checks:
+        raise LibertyWriterError(f"{where}.checks holds no probe, so the table's axes cannot be checked")
+    for number, check in enumerate(checks):
+        place = f"{where}.checks[{number}]"
+        axis = _require(check, "axis", place)
+        if axis not in ("x", "y"):
+            raise LibertyWriterError(f"{place}.axis {axis!r} is neither x (constrained) nor y (related)")
+        x = _probe_figure(check, "constrained_ps", place)
+        y = _probe_figure(check, "related_ps", place)
+        direct = _probe_figure(check, "direct_ps", place)
+        interpolated = _probe_figure(check, "interpolated_ps", place)
+        own, other = (constrained, related) if axis == "x" else (related, constrained)
+        along, across = (x, y) if axis == "x" else (y, x)
+        names = ("constrained", "related") if axis == "x" else ("related", "constrained")
+
+        line = _on_index(other, across)
+        if line not in (0, len(other) - 1):
+            raise LibertyWriterError(f"{place} at {names[1]} slew {across} ps lies on neither the first nor the "
+                                     f"last {names[1]} slew, where an axis-{axis} probe runs; the axes may be "
+                                     "swapped")
+
+        def value(point):
+            return values[point][line] if axis == "x" else values[line][point]
+
+        point = _on_index(own, along)
+        if point is not None:
+            found, expected, figure = value(point), direct, "direct_ps"
+        else:
+            upper = next((n for n, v in enumerate(own) if v > along), None)
+            if upper in (None, 0) or abs(round((own[upper - 1] + own[upper]) / 2, 3) - along) > SLEW_MATCH_PS:
+                raise LibertyWriterError(f"{place} at {names[0]} slew {along} ps is neither a point nor the middle "
+                                         f"of an interval of the {names[0]} slews; the axes may be swapped")
+            low, high = own[upper - 1], own[upper]
+            found = value(upper - 1) + (value(upper) - value(upper - 1)) * (along - low) / (high - low)
+            expected, figure = interpolated, "interpolated_ps"
+            if abs(found - direct) > limits.SKEW_BOUND_PS:
+                raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at its own probe, "
+                                         f"{found - direct:+.4f} ps off the direct {direct} ps, beyond the "
+                                         f"{limits.SKEW_BOUND_PS} ps bound")
+        if abs(found - expected) > CHECK_MATCH_PS:
+            raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at constrained slew {x} ps and related "
+                                     f"slew {y} ps, where the probe holds {figure} {expected} ps; the table was "
+                                     "changed or its axes swapped")
 
 
 def _recovery_removal(plan):
@@ -438,12 +509,44 @@ def _check_delay_table(table, name, where, planned, rows, columns, corner):
             raise LibertyWriterError(f"{place} {value!r} is not a finite positive number")
         if _number(value * time_scale) == "0":
             raise LibertyWriterError(f"{place} {value} ps prints as 0 in the library's time unit")
+        if name.endswith("_transition") and value < delay.SMALLEST_TRANSITION_PS:
+            raise LibertyWriterError(f"{place} {value} ps is shorter than {delay.SMALLEST_TRANSITION_PS} ps, "
+                                     f"{delay.SAMPLES_PER_TRANSITION} of the finest step a run takes, so no "
+                                     "run could have measured it")
     names = [case.name for case in planned.cases if _direction(planned, case) == direction]
     binding = _grid(table, "binding_case", where, rows, columns, "slews", "loads")
     for row, column, name in _points(binding):
         if name not in names:
             raise LibertyWriterError(f"{where}.binding_case[{row}][{column}] {name!r} names no {direction} case "
                                      f"of {planned.name}; those are {', '.join(names)}")
+
+
+def _check_delay_probe(check, where, values, slews, loads, corner):
+    """The table read back at the worst of its own points off the grid gives what was measured there."""
+    count = _require(check, "count", where)
+    if type(count) is not int or count < 1:
+        raise LibertyWriterError(f"{where}.count {count!r} is no count of measured points off the grid, "
+                                 "so the table cannot be checked against its own runs")
+    worst = _require(check, "worst", f"{where}")
+    place = f"{where}.worst"
+    slew = _probe_figure(worst, "slew_ps", place)
+    load = _probe_figure(worst, "load_ff", place)
+    direct = _probe_figure(worst, "direct_ps", place)
+    interpolated = _probe_figure(worst, "interpolated_ps", place)
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise LibertyWriterError(f"{place} at {slew} ps and {load} fF lies outside the table")
+    if _on_index(slews, slew) is not None and any(abs(load - y) <= LOAD_MATCH_FF for y in loads):
+        raise LibertyWriterError(f"{place} at {slew} ps and {load} fF is a grid point, not a point off the grid")
+    found = tables.interpolate_2d(slews, loads, values, slew, load)
+    allowed = limits.allowed_ps(direct, limits.arc_bound())
+    if abs(found - direct) > allowed:
+        raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at {slew} ps and {load} fF, where its own "
+                                 f"run measured {direct} ps; {found - direct:+.4f} ps is beyond the "
+                                 f"{allowed:.4f} ps bound")
+    if abs(found - interpolated) > CHECK_MATCH_PS:
+        raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at {slew} ps and {load} fF, where the "
+                                 f"check holds interpolated_ps {interpolated} ps; the table was changed after "
+                                 "it was measured")
 
 
 def _check_delay_arc(arc, where, corner, plan):
@@ -484,6 +587,8 @@ def _check_delay_arc(arc, where, corner, plan):
     checks = _require(arc, "checks", where)
     if not isinstance(checks, dict) or sorted(checks) != sorted(expected):
         raise LibertyWriterError(f"{where}.checks does not hold one entry for each of {', '.join(expected)}")
+    for name in expected:
+        _check_delay_probe(checks[name], f"{where}.checks.{name}", tables[name]["values_ps"], slews, loads, corner)
     unsettled = _require(arc, "unsettled", where)
     if not isinstance(unsettled, dict) or sorted(unsettled) != ["load", "slew"] or not all(
             isinstance(v, list) for v in unsettled.values()):
@@ -915,5 +1020,5 @@ def write_library(corner_name, paths, out_path, kit, left_out=()):
     if out_path.suffix != ".lib":
         out_path = out_path / file_name(corner_name)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(_text(library, corner_name))
+    files.write_text(out_path, _text(library, corner_name))
     return out_path

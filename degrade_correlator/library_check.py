@@ -7,15 +7,13 @@ never shows there. This check reads the table that was written.
 
 import csv
 import io
-import json
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import cells, limits, liberty_writer, prove, search, stimulus, tables
+from . import cells, files, limits, liberty_writer, prove, search, stimulus, tables
 from .characterise import widest
 from .kit import CORNERS, UNIT_SCALE, Kit
 
@@ -41,12 +39,12 @@ class LibraryTable:
     slews_ps: list
     widths_ps: list
 
-    def width(self, slew_ps, corner):
-        """The table at one slew as timing reads it, never below the full-swing width."""
+    def width(self, slew_ps):
+        """The table at one slew as OpenSTA reads it, a straight line between index points with no floor."""
         if not self.slews_ps[0] <= slew_ps <= self.slews_ps[-1]:
             raise LibraryCheckError(f"{self.path}: slew {slew_ps:g} ps lies outside the {self.arc.name} table "
                                     f"of {self.cell}, {self.slews_ps[0]:g} to {self.slews_ps[-1]:g} ps")
-        return max(stimulus.floor_ps(slew_ps, corner), tables.interpolate(self.slews_ps, self.widths_ps, slew_ps))
+        return tables.interpolate(self.slews_ps, self.widths_ps, slew_ps)
 
 
 def _plain(value):
@@ -137,7 +135,7 @@ def check(path, cell_name, arc_name, slews_ps, build_dir, kit=None, bound=None):
         raise LibraryCheckError("no slew to check")
     if len(set(slews_ps)) != len(slews_ps):
         raise LibraryCheckError(f"slews {list(slews_ps)} repeat a slew")
-    predicted = {slew: table.width(slew, corner) for slew in slews_ps}
+    predicted = {slew: table.width(slew) for slew in slews_ps}
 
     searches = []
     for slew in slews_ps:
@@ -162,41 +160,16 @@ def check(path, cell_name, arc_name, slews_ps, build_dir, kit=None, bound=None):
     return rows
 
 
-def _pulse_tables(path, cell_name, corner_name):
-    """Slews and widths of every pulse-width arc in one results file, by arc name.
-
-    Only what the comparison reads is checked here; the writer checks the rest of the file.
-    """
-    path = Path(path)
+def _pulse_tables(path, cell_name, corner):
+    """Slews and widths of every pulse-width arc in one results file, by arc name, read through the
+    same reader as the Liberty writer's."""
     try:
-        results = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise LibraryCheckError(f"results file {path} is missing") from None
-    except (OSError, ValueError) as error:
-        raise LibraryCheckError(f"{path}: cannot read the results: {' '.join(str(error).split())}") from None
-    if not isinstance(results, dict) or not isinstance(results.get("pulse_width"), list):
-        raise LibraryCheckError(f"{path}: no pulse_width list")
-    if (results.get("cell"), results.get("corner")) != (cell_name, corner_name):
-        raise LibraryCheckError(f"{path} holds results of {results.get('cell')} at {results.get('corner')}, "
-                                f"not {cell_name} at {corner_name}")
-    found = {}
-    for number, arc in enumerate(results["pulse_width"]):
-        where = f"{path}: pulse_width[{number}]"
-        try:
-            name = f"{arc['pin']}_{arc['level']}"
-            slews = [float(v) for v in arc["slews_ps"]]
-            widths = [float(v) for v in arc["widths_ps"]]
-        except (TypeError, KeyError, ValueError):
-            raise LibraryCheckError(f"{where} lacks a pin, level, slews_ps or widths_ps, or holds no numbers") from None
-        if len(slews) < 2 or len(widths) != len(slews):
-            raise LibraryCheckError(f"{where} holds {len(widths)} widths for {len(slews)} slews; "
-                                    "table lengths differ")
-        if any(b <= a for a, b in zip(slews, slews[1:])) or not all(map(math.isfinite, slews + widths)):
-            raise LibraryCheckError(f"{where}.slews_ps is not ascending or a figure is not finite")
-        if name in found:
-            raise LibraryCheckError(f"{path}: arc {name} appears twice")
-        found[name] = (slews, widths)
-    return found
+        results = liberty_writer.read_results(path, corner)
+    except liberty_writer.LibertyWriterError as error:
+        raise LibraryCheckError(str(error)) from None
+    if results["cell"] != cell_name:
+        raise LibraryCheckError(f"{path} holds results of {results['cell']}, not {cell_name}")
+    return {f"{arc['pin']}_{arc['level']}": (arc["slews_ps"], arc["widths_ps"]) for arc in results["pulse_width"]}
 
 
 def levels(results_paths, cell_name, bound=None, kit=None):
@@ -219,7 +192,7 @@ def levels(results_paths, cell_name, bound=None, kit=None):
     rows = []
     for corner_name, path in results_paths.items():
         corner = kit.corner(corner_name)
-        arcs = _pulse_tables(path, cell_name, corner_name)
+        arcs = _pulse_tables(path, cell_name, corner)
         for pin in pins:
             found = [arcs.get(f"{pin}_{level}") for level in liberty_writer.LEVELS]
             if None in found:
@@ -263,4 +236,4 @@ def write_levels(rows, path, command):
     writer.writeheader()
     for row in rows:
         writer.writerow(row)
-    Path(path).write_text(buffer.getvalue())
+    files.write_text(path, buffer.getvalue())

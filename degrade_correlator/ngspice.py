@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import files
+
 # one word after the sign; ngspice's own measure lines go on with at= or targ= and are not read
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|timestep too small|singular matrix", re.I)
@@ -53,12 +55,12 @@ def run(deck_text, folder, kit, name="deck"):
     """
     folder = prepare(folder, kit)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
+    files.write_text(deck, deck_text)
     require_one_thread(deck_text, deck)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=kit.environment(),
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
+    files.write_text(folder / f"{name}.log", output)
     if result.returncode != 0:
         raise NgspiceError(f"{deck}: ngspice exited with {result.returncode}; see {name}.log")
     reported = errors(output.splitlines())

@@ -92,16 +92,31 @@ def accuracy_rows(rows):
     return [(key, reason) for key, reason in rows if is_accuracy(key)]
 
 
-def listed(rows, key):
-    return any(fnmatch.fnmatchcase(key, pattern) for pattern, _ in rows)
+def refuse_accuracy(rows, path=PENDING):
+    accuracy = accuracy_rows(rows)
+    if accuracy:
+        names = ", ".join(key for key, _ in accuracy)
+        raise PendingError(f"{path}: accuracy gates may not stand on the pending list: {names}")
+
+
+def read_without_accuracy(path=PENDING):
+    """The rows of the list, refusing it when an accuracy gate stands on it."""
+    rows = read(path)
+    refuse_accuracy(rows, path)
+    return rows
+
+
+def named(rows, key):
+    """Whether a row names the key itself; a wildcard row excuses no missing file and no missed arc."""
+    return any(pattern == key for pattern, _ in rows)
 
 
 def unlisted_misses(rows, missed):
     """Arcs that the proof missed and that the list does not name."""
     return sorted(f"arcs:{cell}/{corner}/{arc}" for corner, cell, arc in missed
-                  if not listed(rows, f"arcs:{cell}/{corner}/{arc}"))
+                  if not named(rows, f"arcs:{cell}/{corner}/{arc}"))
 
 
 def absent(rows, cell, corner):
     """Whether the list leaves a cell out of the library of a corner, so its results may be missing."""
-    return listed(rows, f"degrade:liberty:{cell}/{corner}/present")
+    return named(rows, f"degrade:liberty:{cell}/{corner}/present")

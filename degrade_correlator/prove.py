@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, delay, limits, ngspice, search, stimulus, tables
+from . import cells, delay, files, limits, ngspice, search, stimulus, tables
 from .cache import Cache
 from .characterise import load_ff, widest
 from .kit import CORNERS, Kit
@@ -33,6 +33,9 @@ PULSE_COLUMNS = tuple(c for c in SKEW_COLUMNS if c != "related_slew_ps")
 
 # empty on one kind of row
 KIND_COLUMNS = ("table", "related_slew_ps", "load_ff", "error_pct", "criterion")
+
+# with cell, corner, arc and table, these name a row's point, which a report holds once
+POINT_COLUMNS = ("slew_ps", "related_slew_ps", "load_ff")
 
 DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -329,7 +332,7 @@ def write_report(rows, path, command):
     for row in sorted(rows, key=order):
         writer.writerow(row)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(buffer.getvalue())
+    files.write_text(path, buffer.getvalue())
 
 
 def _figure(row, key, where):
@@ -359,6 +362,7 @@ def read_report(path):
     bound = limits.arc_bound()
 
     rows = []
+    seen = {}
     for row in reader:
         where = f"{path}:{reader.line_num + 1}"
         if (None in row or any(v is None for v in row.values())
@@ -432,6 +436,8 @@ def read_report(path):
         difference = figures["table_ps"] - figures["direct_ps"]
         if abs(error - difference) > 3 * half_unit:
             raise ProofError(f"{where}: error_ps {row['error_ps']} is not table_ps - direct_ps, {difference:.4f} ps")
+        if not skew:
+            _check_share(figures, row, where, half_unit)
 
         passed = row["passed"] == "True"
         if abs(abs(error) - allowed) > 2 * half_unit and passed != (abs(error) <= allowed):
@@ -439,8 +445,26 @@ def read_report(path):
             raise ProofError(f"{where}: passed is {row['passed']} but error_ps {row['error_ps']} lies {verdict} "
                              f"allowed_ps {row['allowed_ps']}")
         row["passed"] = passed
+
+        point = tuple(figures[key] if row[key] else None for key in POINT_COLUMNS)
+        key = (row["cell"], row["corner"], row["arc"], row["table"]) + point
+        if key in seen:
+            raise ProofError(f"{where}: the point of this row stands already on line {seen[key]}; a proof report "
+                             "holds each cell, corner, arc, table and point once")
+        seen[key] = reader.line_num + 1
         rows.append(row)
     return rows
+
+
+def _check_share(figures, row, where, half_unit):
+    """error_pct must be error_ps over direct_ps, to the rounding of all three."""
+    direct = figures["direct_ps"]
+    if direct == 0:
+        raise ProofError(f"{where}: direct_ps is 0, so the row's error has no percentage")
+    share = 100 * figures["error_ps"] / direct
+    rounding = 100 * half_unit * (1 + abs(figures["error_ps"] / direct)) / abs(direct) + 0.0005 + 1e-9
+    if abs(figures["error_pct"] - share) > rounding:
+        raise ProofError(f"{where}: error_pct {row['error_pct']} is not 100 error_ps / direct_ps, {share:.3f} %")
 
 
 def missed_arcs(rows):

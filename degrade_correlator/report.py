@@ -8,7 +8,6 @@ import csv
 import io
 import json
 import math
-import os
 import re
 import shutil
 import statistics
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import numpy
 
-from . import prove
+from . import files, prove
 from .kit import CORNERS
 
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
@@ -80,7 +79,10 @@ def read_reference(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"reference {path} is missing")
-    reader = csv.reader(io.StringIO(path.read_text(), newline=""))
+    text = path.read_text()
+    if text and not text.endswith("\n"):
+        raise ReportError(f"{path}: the last line has no end, so the file may be cut short")
+    reader = csv.reader(io.StringIO(text, newline=""))
     header = next(reader, None)
     if header is None:
         raise ReportError(f"{path}:1: no header")
@@ -88,11 +90,16 @@ def read_reference(path):
         raise ReportError(f"{path}:1: columns {header} are not {list(REFERENCE_COLUMNS)}")
 
     rows = []
+    seen = {}
     for fields in reader:
         where = f"{path}:{reader.line_num}"
         if len(fields) != len(REFERENCE_COLUMNS):
             raise ReportError(f"{where}: {len(fields)} fields, not {len(REFERENCE_COLUMNS)}")
         row = dict(zip(REFERENCE_COLUMNS, fields))
+        entry = tuple(fields[:REFERENCE_COLUMNS.index("own_ps")])
+        if entry in seen:
+            raise ReportError(f"{where}: the entry {', '.join(entry)} stands already on line {seen[entry]}")
+        seen[entry] = reader.line_num
         if not CELL_NAME.fullmatch(row["cell"]):
             raise ReportError(f"{where}: cell {row['cell']!r} is not a cell name")
         row["own_ps"] = _number(row["own_ps"], "own_ps", where)
@@ -267,7 +274,10 @@ def figure(path, cell, corner, ours, kit, run, ours_name="proof report", kit_nam
                f"not in the {kit_name}", FOLD_PCT)
         shown.text(0.01, 0.01, "\n".join(_wrapped(run.footnote())), ha="left", va="bottom", fontsize=5,
                    family="monospace")
-        shown.savefig(path, format="png", dpi=DPI, metadata=PNG_METADATA)
+        try:
+            shown.savefig(path, format="png", dpi=DPI, metadata=PNG_METADATA)
+        except OSError as error:
+            raise files.named(error, path) from None
 
 
 def _wrapped(lines, width=135):
@@ -300,7 +310,7 @@ def write_table(rows, path, run):
     writer = csv.DictWriter(buffer, fieldnames=TABLE_COLUMNS, lineterminator="\n")
     writer.writeheader()
     writer.writerows(rows)
-    Path(path).write_text(buffer.getvalue())
+    files.write_text(path, buffer.getvalue())
 
 
 def report(proof, reference, out, command, signoff=None):
@@ -335,26 +345,7 @@ def report(proof, reference, out, command, signoff=None):
             table.append(summary(cell, corner, ours.get((cell, corner)), kit.get((cell, corner)),
                                  f"histograms/{name}"))
         write_table(table, staging / "histograms.csv", run)
-        _move_in(staging, out)
+        files.move_in([(figures, out / "histograms"), (staging / "histograms.csv", out / "histograms.csv")])
     finally:
         shutil.rmtree(staging, ignore_errors=True)
     return table, notes
-
-
-def _move_in(staging, out):
-    """Swaps the staged folder and table in, putting the old folder back if the table cannot follow."""
-    target = out / "histograms"
-    old = staging / "old"
-    if target.exists():
-        os.replace(target, old)
-    moved = False
-    try:
-        os.replace(staging / "histograms", target)
-        moved = True
-        os.replace(staging / "histograms.csv", out / "histograms.csv")
-    except OSError:
-        if moved:
-            os.replace(target, staging / "histograms")
-        if old.exists():
-            os.replace(old, target)
-        raise

@@ -12,7 +12,7 @@ import threading
 from pathlib import Path
 
 from . import cache as cache_module
-from . import ngspice
+from . import files, ngspice
 
 
 class Session:
@@ -25,7 +25,7 @@ class Session:
         self.cell_text = cell_text
         self.name = name
         self.deck = self.folder / f"{name}.sp"
-        self.deck.write_text(deck_text)
+        files.write_text(self.deck, deck_text)
         self.process = None
         self.rounds = 0
         self.simulated = 0
@@ -56,7 +56,7 @@ class Session:
             digest = cache_module.key(self.deck_text, self.folder, self.kit, self.cell_text, commands=commands)
             stored = self.cache.get(digest)
             if stored is not None:
-                log.write_text(stored)
+                files.write_text(log, stored)
                 if on_line:
                     for line in stored.splitlines():
                         on_line(line)
@@ -86,7 +86,7 @@ class Session:
                 on_line(line)
         else:
             writer.join()
-            log.write_text("".join(lines))
+            files.write_text(log, "".join(lines))
             status = self._reap()
             aborted = [line.strip() for line in lines if line.startswith("abort")]
             reason = f": {aborted[0]}" if aborted else ""
@@ -94,7 +94,7 @@ class Session:
                                        f"{status}{reason}; see {log.name}")
         writer.join()
         output = "".join(lines)
-        log.write_text(output)
+        files.write_text(log, output)
         reported = ngspice.errors(lines)
         if reported:
             self.kill()

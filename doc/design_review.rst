@@ -5,7 +5,7 @@ The architecture had a first review of ten findings before it was built, a secon
 plan that raised four cases, and a review of the changed plan with four more findings (R11 to R14).
 The first release was then read and run against the specification, which gave the repairs A1 to
 A8, building recovery and removal gave the items B1 to B9, and building the clock-path arcs gave
-C1 to C7 at the end of this page. Each row
+C1 to C7, and the second review's probe gave the repairs E1 to E11 at the end of this page. Each row
 names the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet names the step of the build order and the row
 of ``signoff/pending`` that holds it.
@@ -450,4 +450,149 @@ Building the clock-path arcs
      - A direct run against a written table takes its step and window from the table at its
        smallest slew, and times every side state at the point.
      - ``test_direct_delays_of_sg13g2_inv_2_against_tables_built_here`` in
+       ``tests/test_prove.py``.
+
+Repairs from the second review
+------------------------------
+
+A probe of 52 bad inputs and interruptions on 9f00441 found eleven holes, E1 to E11. Each test
+named below fails on the code of 9f00441.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - A ``rise_transition`` table divided by 1000 (17 fs) or a ``fall_transition`` times 1000
+       (14.9 ns) passed ``write-lib``, because the reader checked only that values are positive.
+     - Wrong numbers shipped.
+     - Each delay table is read back at the worst of its own points off the grid and must give
+       the ``interpolated_ps`` stored there within 0.001 ps and lie within the proof's bound of
+       ``direct_ps``. A transition below 2 ps, eight of the finest step a run takes, is refused.
+     - ``test_delay_table_a_thousand_times_off_fails``,
+       ``test_table_shifted_past_its_own_probe_fails``,
+       ``test_probe_just_past_the_bound_of_the_table_fails``, ``test_garbled_delay_probe_fails``
+       and ``test_transition_shorter_than_eight_finest_steps_fails`` in
+       ``tests/test_liberty_writer.py``.
+   * - E2
+     - An extra load of 100,000 fF gave ``max_capacitance : 100``, and an extra pulse-width slew
+       of 10 ns was written.
+     - Wrong numbers shipped.
+     - Every index point of a delay, pulse-width or skew table must lie inside the kit's index
+       it starts from, since characterisation adds points inside it only.
+     - ``test_pulse_width_slew_past_the_kits_last_fails``,
+       ``test_skew_slew_past_the_kits_last_fails``,
+       ``test_delay_load_of_a_hundred_thousand_ff_fails`` and
+       ``test_max_capacitance_is_the_kits_last_load_and_no_arc_goes_past_it`` in
+       ``tests/test_liberty_writer.py``.
+   * - E3
+     - The 8 by 8 removal table of sg13g2_dfrbp_2 RESET_B at typ with its two indexes swapped
+       passed, and nine committed skew tables are square.
+     - Wrong numbers shipped.
+     - Each probe of a skew table must sit at a point or a middle of the axis it names and on the
+       first or last line of the other axis, and the table must give back the probe's direct
+       value at a point it added, or its interpolated value along its line, within 0.001 ps. A
+       table without probes is refused.
+     - ``test_square_skew_table_with_its_axes_swapped_fails`` (four committed tables, two of
+       them on one index in both axes, whose values are transposed),
+       ``test_probe_off_its_axis_fails``, ``test_added_probe_off_its_table_point_fails``,
+       ``test_kept_probe_off_its_line_fails`` and ``test_kept_probe_past_the_skew_bound_fails``
+       in ``tests/test_liberty_writer.py``.
+   * - E4
+     - ``write-lib --proof`` with a proof report that held its header only kept every arc and
+       exited 0.
+     - A gate that could be got round.
+     - The proof report must hold a row for every arc of every cell at every corner being
+       written, and the refusal names what it lacks.
+     - ``test_header_only_proof_is_refused``, ``test_proof_lacking_one_arc_is_refused`` and
+       ``test_proof_lacking_an_arc_of_a_corner_not_written_is_taken`` in
+       ``tests/test_command_line.py``.
+   * - E5
+     - A repeated proof row, or two rows for one point, passed, and ``report`` counted 48 points
+       for 33. A row whose ``error_pct`` was set to -48.5 (true +1.24) gave ``worst_pct
+       -48.500`` in ``reports/histograms.csv``.
+     - Wrong figures reported.
+     - A row whose cell, corner, arc, table, slew, related slew and load stand on an earlier row
+       is refused, and ``error_pct`` must be ``100 error_ps / direct_ps`` to the rounding of the
+       three figures.
+     - ``test_repeated_row_fails``, ``test_two_rows_for_one_point_fail``,
+       ``test_rows_that_differ_in_one_coordinate_read``,
+       ``test_error_pct_other_than_error_over_direct_fails`` and
+       ``test_error_pct_of_a_small_delay_holds_the_rounding`` in ``tests/test_prove.py``, and
+       ``test_proof_with_a_row_twice_draws_nothing`` in ``tests/test_report.py``.
+   * - E6
+     - A pending row ``arcs:*`` let ``write-lib`` leave out any missed arc, and
+       ``degrade:liberty:*`` let ``write-lib`` and ``prove`` skip any missing results file, both
+       with exit 0, and only a later step of ``make test`` looked for accuracy rows.
+     - A gate that could be waived.
+     - A row excuses a missed arc or a missing file only when its key names the cell, corner and
+       arc itself, and ``write-lib`` and ``prove`` refuse a list that holds an accuracy row.
+     - ``test_wildcard_or_other_row_excuses_no_missed_arc``,
+       ``test_only_a_row_naming_the_cell_and_corner_leaves_a_cell_out`` and
+       ``test_list_with_an_accuracy_row_is_refused`` in ``tests/test_pending.py``, and
+       ``test_wildcard_row_excuses_no_missing_results`` and
+       ``test_list_with_an_accuracy_row_stops_write_lib_and_prove`` in
+       ``tests/test_command_line.py``.
+   * - E7
+     - ``check-lib`` lifted a GATE high table of sg13g2_dlhq_1 divided by 1000 to the full-swing
+       width, read 1500 ps at a 900 ps slew and passed, where OpenSTA would time with 1.5 ps.
+     - A check that could not fail on a table under the floor.
+     - ``check-lib`` compares the table's own straight line between index points, as OpenSTA
+       reads it, with no floor.
+     - ``test_width_is_the_tables_own_line_with_no_floor`` and
+       ``test_table_a_thousand_times_too_small_misses_at_900_ps`` (one direct search per case)
+       in ``tests/test_library_check.py``.
+   * - E8
+     - ``levels`` took a 900 ps CLK low width and slow results relabelled typ, both refused by
+       ``write-lib``, and printed the ``check-lib`` command that the hl-swap fault entry uses.
+     - A fault entry placed on a wrong point.
+     - ``levels`` reads each file through the results reader of ``write-lib``.
+     - ``test_levels_refuse_results_that_write_lib_refuses`` in ``tests/test_library_check.py``.
+   * - E9
+     - With the slow library's target blocked, ``write-lib --corners typ slow`` exited 1 after
+       replacing the typ library, and ``characterise`` replaced ``CELL.json`` when its
+       ``.delay.json`` target was blocked.
+     - Half-replaced output.
+     - One move for all files of a call. A folder where a file goes is refused before any
+       move, and a move that fails, or a stop during the moves, puts back every file it
+       replaced and takes back every new one.
+     - ``test_blocked_library_puts_back_none`` in ``tests/test_command_line.py``,
+       ``test_blocked_target_moves_no_results_in`` and
+       ``test_failed_second_move_puts_the_first_file_back`` in ``tests/test_characterise.py``,
+       and the move tests of ``tests/test_files.py``.
+   * - E10
+     - After SIGTERM to ``characterise`` both pool workers and their ngspice sessions ran on for
+       about 2.5 minutes under pid 1 and wrote into a staging folder that no later run removes,
+       and Ctrl-C to the main process alone waited for the running sessions.
+     - Runaway processes and litter.
+     - Each worker leads its own process group, which its ngspice runs join. SIGTERM or SIGINT
+       to the main process, or a failed job, kills every worker's group, removes the staging
+       folder and prints one line, with exit status 128 and the signal's number.
+     - ``test_stop_kills_the_workers_and_their_runs_and_leaves_the_results`` (SIGTERM to the
+       main process, and SIGINT to its group as a terminal sends it) and
+       ``test_a_failed_job_kills_the_job_still_running`` in ``tests/test_stops.py``.
+   * - E11
+     - The reference reader took a file cut mid-number and one with every row twice. A full
+       disk printed "[Errno 27] File too large" without the file. Reports written through the
+       whole-file writer were mode 0600. A cache entry filed under another key was read as a
+       wrong search result. A read-only results folder was found only after all simulation.
+       ``prove`` printed nothing for its whole run.
+     - Unclear refusals and wrong numbers from a damaged cache.
+     - The reference reader wants a last line with its end and each entry once. Every write
+       names its file when it fails. The whole-file writer gives the mode of a plain write.
+       Each cache entry's first line holds the key it was made for, and an entry under another
+       key is named, discarded and simulated again. ``characterise`` writes a file into every
+       corner folder of its results before any run. ``prove`` prints each job as it ends.
+     - ``test_reference_cut_mid_number_is_an_error`` and
+       ``test_reference_with_an_entry_twice_is_an_error`` in ``tests/test_report.py``,
+       ``test_write_past_the_file_size_limit_names_the_file`` and
+       ``test_whole_write_takes_the_mode_of_a_plain_write`` in ``tests/test_files.py``,
+       ``test_entry_of_another_key_is_simulated_again`` in ``tests/test_cache.py``,
+       ``test_results_folder_that_cannot_be_written_stops_before_any_run`` in
+       ``tests/test_command_line.py`` and ``test_prove_prints_each_job_as_it_ends`` in
        ``tests/test_prove.py``.

@@ -306,34 +306,50 @@ def test_entry_without_digest_line_is_simulated_again(kit, tmp_path, simulations
     check_run_again(kit, tmp_path, simulations, capsys, spoil, "no digest line")
 
 
+def test_entry_of_another_key_is_simulated_again(kit, tmp_path, simulations, capsys):
+    other = Cache(tmp_path / "other")
+    other.put("1" * 64, "cap_d = 9.5e-15\n")
+
+    def spoil(entry):
+        entry.write_bytes((tmp_path / "other" / f"{'1' * 64}.out").read_bytes())
+    check_run_again(kit, tmp_path, simulations, capsys, spoil, f"made for key {'1' * 64}, filed under another")
+
+
 def test_good_entry_is_a_hit(kit, tmp_path, simulations, capsys):
     store = Cache(tmp_path / "cache")
     text = deck_text(kit, kit.netlist)
     store.run(text, tmp_path / "run", kit, "pulse")
     digest = hashlib.sha256(b"cap_d = 1.5e-15\n").hexdigest()
-    assert entry_of(store).read_text() == f"sha256 {digest} 16\ncap_d = 1.5e-15\n"
+    entry = entry_of(store)
+    assert entry.read_text() == f"sha256 {digest} 16 key {entry.stem}\ncap_d = 1.5e-15\n"
 
     assert store.run(text, tmp_path / "run", kit, "pulse") == "cap_d = 1.5e-15\n"
     assert simulations == ["pulse"]
     assert capsys.readouterr().err == ""
 
 
-GOOD = "sha256 " + hashlib.sha256("v = 1\r\nw = ²\n".encode()).hexdigest() + " 13\nv = 1\r\nw = ²\n"
+ZEROS = "0" * 64
+OTHER = "1" * 64
+GOOD = ("sha256 " + hashlib.sha256("v = 1\r\nw = ²\n".encode()).hexdigest() + f" 13 key {ZEROS}\n"
+        + "v = 1\r\nw = ²\n")
 
 
 @pytest.mark.parametrize("content, problem", [
     (GOOD.encode()[:-1], "cut short, 12 of 13 characters"),
     (GOOD.encode() + b"\n", "14 characters where its digest line says 13"),
     (GOOD.replace("v = 1", "v = 7").encode(), "digest differs"),
-    (GOOD.replace(" 13\n", " 13 \n").encode(), "no digest line"),
+    (GOOD.replace(f"{ZEROS}\n", f"{ZEROS} \n").encode(), "no digest line"),
     (GOOD.replace("sha256 ", "sha512 ").encode(), "no digest line"),
+    (GOOD.replace(f" key {ZEROS}", "").encode(), "no digest line"),
+    (GOOD.replace(ZEROS, OTHER).encode(), f"made for key {OTHER}, filed under another"),
     (GOOD.split("\n")[0].encode(), "no digest line"),
     (b"", "empty"),
-    (GOOD.encode()[:-2], "cannot be decoded as UTF-8 at byte 86"),
-], ids=["short", "long", "digit", "blank", "algorithm", "header only", "empty", "undecodable"])
+    (GOOD.encode()[:-2], "cannot be decoded as UTF-8 at byte 155"),
+], ids=["short", "long", "digit", "blank", "algorithm", "no key", "other key", "header only", "empty",
+        "undecodable"])
 def test_bad_entry_is_named_and_deleted(tmp_path, capsys, content, problem):
     store = Cache(tmp_path / "cache")
-    digest = "0" * 64
+    digest = ZEROS
     store.put(digest, "v = 1\r\nw = ²\n")
     entry = entry_of(store)
     assert entry.read_bytes() == GOOD.encode()

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from degrade_correlator import cells, characterise
@@ -162,3 +164,47 @@ def test_one_failed_job_moves_no_results_in(tmp_path, monkeypatch, names):
     assert [p.name for p in tmp_path.iterdir()] == ["results"]
     assert (tmp_path / "results" / "typ" / "good.json").read_text() == "old\n"
     assert [p.name for p in (tmp_path / "results" / "typ").iterdir()] == ["good.json"]
+
+
+@pytest.mark.parametrize("blocked", ["sg13g2_inv_2.delay.json", "sg13g2_inv_2.json"])
+def test_blocked_target_moves_no_results_in(tmp_path, monkeypatch, blocked):
+    """Either file of a cell blocked by a folder leaves the other file as it was."""
+    monkeypatch.setattr(characterise, "characterise", _fake_characterise)
+    monkeypatch.setattr(characterise.delay, "characterise", _fake_delays)
+    folder = tmp_path / "results" / "typ"
+    folder.mkdir(parents=True)
+    for name in ("sg13g2_inv_2.json", "sg13g2_inv_2.delay.json"):
+        if name == blocked:
+            (folder / name).mkdir()
+        else:
+            (folder / name).write_text("old\n")
+    with pytest.raises(IsADirectoryError, match=f"a folder stands where a file is to be moved in: '{folder / blocked}'"):
+        characterise.characterise_all(["sg13g2_inv_2"], ["typ"], tmp_path / "results", tmp_path / "build", 2)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["results"]
+    assert [(p.name, p.read_text()) for p in folder.iterdir() if p.is_file()] == [
+        (name, "old\n") for name in ("sg13g2_inv_2.json", "sg13g2_inv_2.delay.json") if name != blocked]
+
+
+def test_failed_second_move_puts_the_first_file_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", _fake_characterise)
+    monkeypatch.setattr(characterise.delay, "characterise", _fake_delays)
+    folder = tmp_path / "results" / "typ"
+    folder.mkdir(parents=True)
+    for name in ("sg13g2_inv_2.json", "sg13g2_inv_2.delay.json"):
+        (folder / name).write_text("old\n")
+    real = characterise.os.replace
+    moved = []
+
+    def replace(source, target):
+        if Path(target) == folder / "sg13g2_inv_2.delay.json" and Path(source).name == Path(target).name:
+            raise OSError(28, "No space left on device")
+        moved.append(target)
+        real(source, target)
+
+    monkeypatch.setattr(characterise.files.os, "replace", replace)
+    with pytest.raises(OSError, match="No space left on device"):
+        characterise.characterise_all(["sg13g2_inv_2"], ["typ"], tmp_path / "results", tmp_path / "build", 2)
+    assert moved
+    assert {p.name: p.read_text() for p in folder.iterdir()} == {"sg13g2_inv_2.json": "old\n",
+                                                                 "sg13g2_inv_2.delay.json": "old\n"}
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["results"]

@@ -70,7 +70,8 @@ def sample(tmp_path):
 
 
 def test_missing_results_folder_is_refused(tmp_path, results):
-    result = run(tmp_path, "write-lib", "--results", tmp_path / "missing", results, "--out", tmp_path / "out")
+    result = run(tmp_path, "write-lib", "--results", tmp_path / "missing", results, "--out", tmp_path / "out",
+                 "--pending", PENDING)
     assert f"results folder {tmp_path / 'missing'} is missing" in refusal(result, "write-lib")
     assert output(tmp_path) == {}
 
@@ -83,7 +84,8 @@ def test_missing_results_folder_is_refused(tmp_path, results):
     ("sample", ["fast"], "no results at fast"),
 ])
 def test_folder_lacking_a_cell_or_corner_is_refused(tmp_path, results, sample, entry, corners, missing):
-    result = run(tmp_path, "write-lib", "--results", entry, results, "--out", tmp_path / "out", "--corners", *corners)
+    result = run(tmp_path, "write-lib", "--results", entry, results, "--out", tmp_path / "out", "--corners", *corners,
+                 "--pending", PENDING)
     assert missing in refusal(result, "write-lib")
     assert output(tmp_path) == {}
 
@@ -126,7 +128,8 @@ def test_bad_count_is_refused(tmp_path, arguments):
 
 
 def test_relative_pdk_root_is_refused(tmp_path, results):
-    result = run(tmp_path, "write-lib", "--results", results, "--out", tmp_path / "out", PDK_ROOT="pdk")
+    result = run(tmp_path, "write-lib", "--results", results, "--out", tmp_path / "out", "--pending", PENDING,
+                 PDK_ROOT="pdk")
     assert "PDK_ROOT is not an absolute path: pdk" in refusal(result, "write-lib")
     assert output(tmp_path) == {}
 
@@ -150,7 +153,7 @@ def test_failed_proof_keeps_the_old_report(tmp_path, results):
     (tmp_path / "out").mkdir()
     (tmp_path / "out" / "proof.csv").write_text("old\n")
     result = run(tmp_path, "prove", "--cells", CELL, "--results", results, "--report", tmp_path / "out" / "proof.csv",
-                 "--build", tmp_path / "build", "--jobs", "1", "--points", "1")
+                 "--build", tmp_path / "build", "--jobs", "1", "--points", "1", "--pending", PENDING)
     assert "ngspice" in refusal(result, "prove")
     assert output(tmp_path) == {"proof.csv": "old\n"}
 
@@ -210,3 +213,97 @@ def test_proof_skips_a_cell_missing_at_a_corner_only_when_listed(tmp_path, resul
         assert "nothing to prove" in refusal(result, "prove")
     else:
         assert f"results/fast/{CELL}.json" in refusal(result, "prove")
+
+
+# rows that excuse (E6)
+
+@pytest.mark.parametrize("key", ["degrade:liberty:*/present", "degrade:liberty:sg13g2_dlhq_1/*/present",
+                                 "degrade:liberty:*/fast/present"])
+def test_wildcard_row_excuses_no_missing_results(tmp_path, results, key):
+    (results / "fast" / f"{CELL}.json").unlink()
+    result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ", "fast",
+                 "--pending", _pending_leaving_out(tmp_path, key))
+    assert f"results/fast/{CELL}.json is missing" in refusal(result, "write-lib")
+    assert output(tmp_path) == {}
+
+    result = run(tmp_path, "prove", "--cells", CELL, "--corners", "fast", "--results", "results",
+                 "--report", "proof.csv", "--build", "build", "--pending", tmp_path / "pending")
+    assert f"results/fast/{CELL}.json is missing" in refusal(result, "prove")
+    assert not (tmp_path / "proof.csv").exists() and not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("command", ["write-lib", "prove"])
+def test_list_with_an_accuracy_row_stops_write_lib_and_prove(tmp_path, results, command):
+    listing = _pending_leaving_out(tmp_path, "kit_median:typ")
+    arguments = (["--out", "out"] if command == "write-lib" else ["--cells", CELL, "--report", "proof.csv",
+                                                                   "--build", "build"])
+    result = run(tmp_path, command, "--results", "results", *arguments, "--pending", listing)
+    assert f"{listing}: accuracy gates may not stand on the pending list: kit_median:typ" in refusal(result, command)
+    assert output(tmp_path) == {} and not (tmp_path / "proof.csv").exists() and not (tmp_path / "build").exists()
+
+
+# the proof report covers what is written (E4)
+
+def proof_without(tmp_path, cell, corner, arc):
+    lines = (ROOT / "reports" / "proof.csv").read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(f"{cell},{corner},{arc},")]
+    assert len(kept) < len(lines)
+    path = tmp_path / "proof.csv"
+    path.write_text("".join(kept))
+    return path
+
+
+def test_header_only_proof_is_refused(tmp_path, results):
+    path = tmp_path / "proof.csv"
+    path.write_text("".join((ROOT / "reports" / "proof.csv").read_text().splitlines(keepends=True)[:2]))
+    result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--proof", path,
+                 "--pending", PENDING)
+    assert f"proof report {path} holds no row for 43 arcs being written: sg13g2_buf_4/typ/A_X" in \
+        refusal(result, "write-lib")
+    assert output(tmp_path) == {}
+
+
+@pytest.mark.parametrize("cell, corner, arc", [("sg13g2_dlhq_1", "fast", "GATE_high"),
+                                               ("sg13g2_dfrbp_2", "fast", "RESET_B_removal"),
+                                               ("sg13g2_inv_2", "fast", "A_Y")])
+def test_proof_lacking_one_arc_is_refused(tmp_path, results, cell, corner, arc):
+    path = proof_without(tmp_path, cell, corner, arc)
+    result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ", corner,
+                 "--proof", path, "--pending", PENDING)
+    assert refusal(result, "write-lib").endswith(
+        f"proof report {path} holds no row for 1 arcs being written: {cell}/{corner}/{arc}")
+    assert output(tmp_path) == {}
+
+
+def test_proof_lacking_an_arc_of_a_corner_not_written_is_taken(tmp_path, results):
+    path = proof_without(tmp_path, CELL, "fast", "GATE_high")
+    result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ",
+                 "--proof", path, "--pending", PENDING)
+    assert result.returncode == 0, result.stderr
+    assert sorted(output(tmp_path)) == ["sg13g2_dc_typ.lib"]
+
+
+# all or none (E9)
+
+def test_blocked_library_puts_back_none(tmp_path, results):
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "sg13g2_dc_typ.lib").write_text("old typ\n")
+    (tmp_path / "out" / "sg13g2_dc_slow.lib").mkdir()
+    result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ", "slow",
+                 "--pending", PENDING)
+    assert f"a folder stands where a file is to be moved in: '{Path('out') / 'sg13g2_dc_slow.lib'}'" in \
+        refusal(result, "write-lib")
+    assert output(tmp_path) == {"sg13g2_dc_typ.lib": "old typ\n"}
+
+
+# a results folder that cannot take the results is found before any run (E11)
+
+def test_results_folder_that_cannot_be_written_stops_before_any_run(tmp_path):
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "typ").write_text("a file where the corner's folder goes\n")
+    result = run(tmp_path, "characterise", "--cells", CELL, "--results", tmp_path / "out", "--build",
+                 tmp_path / "build", "--jobs", "1")
+    assert "out/typ" in refusal(result, "characterise")
+    assert "fake ngspice" not in result.stderr
+    assert not (tmp_path / "build").exists()
+    assert output(tmp_path) == {"typ": "a file where the corner's folder goes\n"}

@@ -3,6 +3,7 @@ import json
 import re
 import shutil
 import subprocess
+from importlib.util import module_from_spec, spec_from_file_location
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,7 @@ from degrade_correlator import __main__ as command_line
 from degrade_correlator import cells, delay, prove, search, stimulus
 from degrade_correlator.kit import THRESHOLD_KEYS, Kit
 from degrade_correlator.liberty_writer import (
+    DELAY_SUFFIX,
     NOMINAL_KEYS,
     NOMINAL_ROUNDING_PS,
     PRINTED_SHARE,
@@ -26,6 +28,8 @@ from degrade_correlator.liberty_writer import (
 
 # CELL.json and CELL.delay.json of every planned cell at each corner, made up for these tests
 CASES = Path(__file__).parent / "cases" / "liberty_writer"
+PROBES = module_from_spec(spec_from_file_location("probes", CASES / "probes.py"))
+PROBES.__spec__.loader.exec_module(PROBES)
 COMMITTED = Path(__file__).parent.parent / "results"
 CORNERS = ("typ", "slow", "fast")
 SKEW_CELL = "sg13g2_dfrbp_2"
@@ -716,7 +720,8 @@ SKEW = "recovery_removal[0]"
     (lambda results, arc: arc.__setitem__("when", {"RESET_B": True}), f"{SKEW}.when {{'RESET_B': True}} does not"),
     (rename_case, f"{SKEW}.cases holds ['D0_capture'], the plan of RESET_B_recovery holds ['D1_capture']"),
     (lambda results, arc: arc.__setitem__("cases", {}), f"{SKEW}.cases holds no case"),
-    (lambda results, arc: arc.__setitem__("checks", None), f"{SKEW}.checks is not a list"),
+    (lambda results, arc: arc.__setitem__("checks", None), f"{SKEW}.checks holds no probe"),
+    (lambda results, arc: arc.__setitem__("checks", []), f"{SKEW}.checks holds no probe"),
     (lambda results, arc: arc.pop("unsettled"), f"{SKEW} has no key 'unsettled'"),
     (lambda results, arc: arc.__setitem__("unsettled", []), f"{SKEW}.unsettled is not a list of constrained"),
     (lambda results, arc: arc["unsettled"].pop("related"), f"{SKEW}.unsettled is not a list of constrained"),
@@ -979,13 +984,18 @@ def delay_copy(folder, cell, change, corner="typ"):
     return paths
 
 
-@pytest.mark.parametrize("larger", ["CLK_Q", "RESET_B_Q"])
-def test_max_capacitance_is_the_largest_load_in_either_arc(tmp_path, kit, larger):
-    paths = delay_copy(tmp_path / "results", SKEW_CELL, lambda results: add_load(delay_arc(results, larger), 750.0))
+@pytest.mark.parametrize("arc", ["CLK_Q", "RESET_B_Q"])
+@pytest.mark.parametrize("load, passes", [(750.0, False), (599.5, True)])
+def test_max_capacitance_is_the_kits_last_load_and_no_arc_goes_past_it(tmp_path, kit, arc, load, passes):
+    paths = delay_copy(tmp_path / "results", SKEW_CELL, lambda results: add_load(delay_arc(results, arc), load))
+    if not passes:
+        with pytest.raises(LibertyWriterError, match=f"{load} fF lies outside the kit's loads, 1.0 to 600.0 fF"):
+            write_library("typ", paths, tmp_path / "out", kit)
+        assert not (tmp_path / "out").exists()
+        return
     _, library = written(tmp_path / "out", kit, "typ", paths=paths)
-
     cell = select_cell(library, SKEW_CELL)
-    assert cell.get_group("pin", "Q")["max_capacitance"] == pytest.approx(0.75, abs=1e-9)
+    assert cell.get_group("pin", "Q")["max_capacitance"] == pytest.approx(0.6, abs=1e-9)
     assert cell.get_group("pin", "Q_N")["max_capacitance"] == pytest.approx(0.6, abs=1e-9)
     assert select_cell(library, "sg13g2_buf_4").get_group("pin", "X")["max_capacitance"] == pytest.approx(1.2)
 
@@ -1095,11 +1105,17 @@ def test_write_lib_takes_names_from_delay_files_too(tmp_path, capsys):
     assert refusal.endswith(f"results file {folder / 'typ' / 'sg13g2_buf_4.json'} is missing")
 
 
+def proved_everywhere():
+    """One passing row for every planned arc of every cell at every corner, as a proof report holds them."""
+    return [{"cell": cell, "corner": corner, "arc": arc.name, "passed": True} for cell, plan in cells.CELLS.items()
+            for corner in CORNERS for arc in plan.arcs + plan.skews + plan.delays]
+
+
 @pytest.fixture
 def missed_inverter(monkeypatch):
     """A proof report whose only missed arc is the inverter's delay arc at typ."""
     missed = {("typ", "sg13g2_inv_2", "A_Y"): {"cell": "sg13g2_inv_2", "corner": "typ", "arc": "A_Y"}}
-    monkeypatch.setattr(prove, "read_report", lambda path: [])
+    monkeypatch.setattr(prove, "read_report", lambda path: proved_everywhere())
     monkeypatch.setattr(prove, "missed_arcs", lambda rows: missed)
 
 
@@ -1246,13 +1262,13 @@ def test_impossible_delay_table_fails(tmp_path, kit, change, field):
     refused_delay(damaged_delay(tmp_path, change), kit.corner("typ"), field)
 
 
-@pytest.mark.parametrize("load, passes", [(1.0004, False), (1.001, True)])
+@pytest.mark.parametrize("load, passes", [(299.9996, False), (299.999, True)])
 def test_loads_that_print_alike_fail(tmp_path, kit, load, passes):
     path = damaged_delay(tmp_path, lambda results, arc: add_load(arc, load))
     if passes:
-        assert read_delay_results(path, kit.corner("typ"))["delay"][0]["loads_ff"][1] == load
+        assert read_delay_results(path, kit.corner("typ"))["delay"][0]["loads_ff"][6] == load
     else:
-        refused_delay(path, kit.corner("typ"), f"{DELAY}.loads_ff[1] {load} fF does not rise above loads_ff[0] 1.0 fF")
+        refused_delay(path, kit.corner("typ"), f"{DELAY}.loads_ff[7] 300.0 fF does not rise above loads_ff[6] {load} fF")
 
 
 @pytest.mark.parametrize("load, passes", [(64.800002, False), (64.8000005, True)])
@@ -1266,12 +1282,12 @@ def test_kit_load_match_is_tight(tmp_path, kit, load, passes):
 
 @pytest.mark.parametrize("value, passes", [(0.0004, False), (0.001, True)])
 def test_delay_that_prints_as_zero_fails(tmp_path, kit, value, passes):
-    path = damaged_delay(tmp_path, set_value("cell_fall", 0, 0, value))
+    path = damaged_delay(tmp_path, set_value("cell_fall", 6, 6, value))
     if passes:
         table = read_delay_results(path, kit.corner("typ"))["delay"][0]["tables"]["cell_fall"]
-        assert table["values_ps"][0][0] == value
+        assert table["values_ps"][6][6] == value
     else:
-        refused_delay(path, kit.corner("typ"), f"cell_fall.values_ps[0][0] {value} ps prints as 0")
+        refused_delay(path, kit.corner("typ"), f"cell_fall.values_ps[6][6] {value} ps prints as 0")
 
 
 def test_delay_results_read_at_the_wrong_corner_fail(kit):
@@ -1349,6 +1365,7 @@ def _with_gate_checks(monkeypatch, folder):
             "cases": {case: {"values_ps": values, "criteria": criteria, "trials": [[7] * 4 for _ in slews]}},
             "checks": [], "unsettled": {"constrained": [], "related": []},
         })
+        PROBES.skew_probes(results["setup_hold"][-1])
     path = folder / "typ" / "sg13g2_slgcp_1.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(results))
@@ -1386,3 +1403,232 @@ def test_setup_table_without_a_planned_arc_fails(tmp_path, kit, monkeypatch):
     results, path = _with_gate_checks(monkeypatch, tmp_path)
     monkeypatch.setitem(cells.CELLS, "sg13g2_slgcp_1", dataclasses.replace(cells.cell("sg13g2_slgcp_1"), skews=()))
     refused(path, kit.corner("typ"), "setup_hold[0].pin 'GATE' has no setup arc with a rise_constraint in the plan")
+
+# tables against their own probes (E1, E3) and indexes inside the kit's (E2)
+
+def committed_copy(folder, corner, cell, change, suffix=".json"):
+    results = json.loads((COMMITTED / corner / f"{cell}{suffix}").read_text())
+    change(results)
+    path = folder / corner / f"{cell}{suffix}"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(results))
+    return path
+
+
+def scaled(name, factor):
+    def change(results):
+        table = results["delay"][0]["tables"][name]
+        table["values_ps"] = [[round(value * factor, 4) for value in row] for row in table["values_ps"]]
+    return change
+
+
+@pytest.mark.parametrize("name, factor, field", [
+    ("rise_transition", 0.001, "rise_transition.values_ps[0][0] 0.0082 ps is shorter than 2.0 ps"),
+    ("fall_transition", 1000.0, "checks.fall_transition.worst: the table reads"),
+    ("cell_rise", 0.001, "checks.cell_rise.worst: the table reads"),
+    ("cell_fall", 1000.0, "checks.cell_fall.worst: the table reads"),
+])
+def test_delay_table_a_thousand_times_off_fails(tmp_path, kit, name, factor, field):
+    path = committed_copy(tmp_path, "typ", "sg13g2_inv_2", scaled(name, factor), DELAY_SUFFIX)
+    refused_delay(path, kit.corner("typ"), field)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.0011, False), (-0.0011, False), (0.0009, True), (-0.0009, True)])
+def test_table_shifted_past_its_own_probe_fails(tmp_path, kit, shift, passes):
+    path = committed_copy(tmp_path, "typ", "sg13g2_inv_2", scaled_by(shift), DELAY_SUFFIX)
+    if passes:
+        read_delay_results(path, kit.corner("typ"))
+    else:
+        refused_delay(path, kit.corner("typ"), "the table was changed after it was measured")
+
+
+def scaled_by(shift):
+    def change(results):
+        table = results["delay"][0]["tables"]["cell_fall"]
+        table["values_ps"] = [[value + shift for value in row] for row in table["values_ps"]]
+    return change
+
+
+def probe_at(name, direct):
+    def change(results):
+        worst = results["delay"][0]["checks"][name]["worst"]
+        worst["direct_ps"] = direct(worst["interpolated_ps"])
+    return change
+
+
+@pytest.mark.parametrize("direct, passes", [(lambda found: found / 1.05 - 0.001, False),
+                                            (lambda found: found / 1.05 + 0.001, True),
+                                            (lambda found: found / 0.95 + 0.001, False),
+                                            (lambda found: found / 0.95 - 0.001, True)])
+def test_probe_just_past_the_bound_of_the_table_fails(tmp_path, kit, direct, passes):
+    """The cell_rise probe of sg13g2_dfrbp_2 CLK to Q reads above 40 ps, so its bound is 5 %."""
+    path = committed_copy(tmp_path, "typ", SKEW_CELL, probe_at("cell_rise", direct), DELAY_SUFFIX)
+    if passes:
+        read_delay_results(path, kit.corner("typ"))
+    else:
+        refused_delay(path, kit.corner("typ"), "where its own run measured")
+
+
+@pytest.mark.parametrize("change, field", [
+    (lambda results: results["delay"][0]["checks"]["cell_fall"].__setitem__("count", 0), "count 0 is no count"),
+    (lambda results: results["delay"][0]["checks"]["cell_fall"].__setitem__("worst", None), "worst is not a JSON"),
+    (lambda results: results["delay"][0]["checks"]["cell_fall"]["worst"].__setitem__("direct_ps", "fast"),
+     "worst.direct_ps 'fast' is not a finite number"),
+    (lambda results: results["delay"][0]["checks"]["cell_fall"]["worst"].__setitem__("slew_ps", 18.6) or
+     results["delay"][0]["checks"]["cell_fall"]["worst"].__setitem__("load_ff", 1.0), "is a grid point"),
+    (lambda results: results["delay"][0]["checks"]["cell_fall"]["worst"].__setitem__("slew_ps", 2600.0),
+     "lies outside the table"),
+])
+def test_garbled_delay_probe_fails(tmp_path, kit, change, field):
+    path = committed_copy(tmp_path, "typ", "sg13g2_inv_2", change, DELAY_SUFFIX)
+    refused_delay(path, kit.corner("typ"), field)
+
+
+@pytest.mark.parametrize("value, passes", [(1.9999, False), (2.0, True)])
+def test_transition_shorter_than_eight_finest_steps_fails(tmp_path, kit, value, passes):
+    path = damaged_delay(tmp_path, set_value("rise_transition", 6, 6, value))
+    if passes:
+        assert read_delay_results(path, kit.corner("typ"))["delay"][0]["tables"]["rise_transition"]["values_ps"][6][6] \
+            == value
+    else:
+        refused_delay(path, kit.corner("typ"), f"rise_transition.values_ps[6][6] {value} ps is shorter than 2.0 ps")
+
+
+def test_smallest_transition_is_eight_of_the_finest_step():
+    assert delay.SMALLEST_TRANSITION_PS == delay.SAMPLES_PER_TRANSITION * delay.FINEST_STEP_PS == 2.0
+    assert delay.step_ps(0.001) == delay.STEP_FLOOR_PS == 2 * delay.FINEST_STEP_PS
+
+
+def add_pulse_slew(slew, kit):
+    """A slew added to the first pulse-width arc, on the full-swing width, as characterisation would write it."""
+    def change(results, arc):
+        width = round(stimulus.floor_ps(slew, kit.corner(results["corner"])), 4)
+        at = sum(1 for value in arc["slews_ps"] if value < slew)
+        arc["slews_ps"].insert(at, slew)
+        arc["widths_ps"].insert(at, width)
+        arc["criteria"].insert(at, "input_swing")
+        arc["binding_case"].insert(at, arc["binding_case"][-1])
+        for case in arc["cases"].values():
+            case["widths_ps"].insert(at, width)
+            case["criteria"].insert(at, "input_swing")
+            case["trials"].insert(at, 2)
+    return change
+
+
+@pytest.mark.parametrize("slew, passes", [(10000.0, False), (2600.0, False), (2400.0, True)])
+def test_pulse_width_slew_past_the_kits_last_fails(tmp_path, kit, slew, passes):
+    path = damaged(tmp_path, add_pulse_slew(slew, kit))
+    if passes:
+        assert slew in read_results(path, kit.corner("typ"))["pulse_width"][0]["slews_ps"]
+    else:
+        refused(path, kit.corner("typ"), f"{slew} ps lies outside the kit's slews, 18.6 to 2507.4 ps")
+
+
+@pytest.mark.parametrize("key", ["constrained_slews_ps", "related_slews_ps"])
+def test_skew_slew_past_the_kits_last_fails(tmp_path, kit, key):
+    def change(results, arc):
+        arc[key].append(2600.0)
+    path = damaged_skew(tmp_path, change)
+    refused(path, kit.corner("typ"), f"{SKEW}.{key}[{len(results_of('typ', SKEW_CELL)['recovery_removal'][0][key])}] "
+                                     "2600.0 ps lies outside the kit's slews, 18.6 to 2507.4 ps")
+
+
+def test_delay_load_of_a_hundred_thousand_ff_fails(tmp_path, kit):
+    path = damaged_delay(tmp_path, lambda results, arc: add_load(arc, 100000.0))
+    refused_delay(path, kit.corner("typ"), f"{DELAY}.loads_ff[7] 100000.0 fF lies outside the kit's loads")
+
+
+def swap_indexes(results):
+    arc = results["recovery_removal"][1]
+    arc["constrained_slews_ps"], arc["related_slews_ps"] = arc["related_slews_ps"], arc["constrained_slews_ps"]
+
+
+def transposed(number):
+    def change(results):
+        arc = results["recovery_removal"][number]
+        arc["constrained_slews_ps"], arc["related_slews_ps"] = arc["related_slews_ps"], arc["constrained_slews_ps"]
+        for owner in [arc] + list(arc["cases"].values()):
+            for key in ("values_ps", "criteria", "binding_case", "span_ps", "trials"):
+                if key in owner:
+                    owner[key] = [list(row) for row in zip(*owner[key])]
+    return change
+
+
+@pytest.mark.parametrize("corner, cell, change, number", [
+    ("typ", SKEW_CELL, swap_indexes, 1),
+    ("typ", SKEW_CELL, transposed(1), 1),
+    ("typ", "sg13g2_sdfbbp_1", transposed(3), 3),
+    ("fast", "sg13g2_sdfbbp_1", transposed(0), 0),
+])
+def test_square_skew_table_with_its_axes_swapped_fails(tmp_path, kit, corner, cell, change, number):
+    """The committed removal of sg13g2_dfrbp_2 at typ is 8 by 8 on two indexes; SET_B removal of
+    sg13g2_sdfbbp_1 at typ and RESET_B recovery at fast have the same index on both axes."""
+    arc = json.loads((COMMITTED / corner / f"{cell}.json").read_text())["recovery_removal"][number]
+    assert len(arc["constrained_slews_ps"]) == len(arc["related_slews_ps"])
+    path = committed_copy(tmp_path, corner, cell, change)
+    refused(path, kit.corner(corner), f"recovery_removal[{number}].checks[")
+
+
+def probe(number, **changes):
+    def change(results):
+        results["recovery_removal"][1]["checks"][number].update(changes)
+    return change
+
+
+def first_probes(results):
+    """The first probe of the committed removal of sg13g2_dfrbp_2 at typ, and its first probe that
+    was not added to the index."""
+    arc = results["recovery_removal"][1]
+    kept = next(n for n, check in enumerate(arc["checks"])
+                if check["axis"] == "x" and check["constrained_ps"] not in arc["constrained_slews_ps"])
+    return arc, kept
+
+
+@pytest.mark.parametrize("changes, field", [
+    ({"related_ps": 80.82}, "lies on neither the first nor the last related slew"),
+    ({"axis": "y"}, "lies on neither the first nor the last constrained slew"),
+    ({"axis": "z"}, "is neither x (constrained) nor y (related)"),
+    ({"constrained_ps": 300.0}, "is neither a point nor the middle of an interval of the constrained slews"),
+    ({"direct_ps": None}, "direct_ps None is not a finite number"),
+])
+def test_probe_off_its_axis_fails(tmp_path, kit, changes, field):
+    path = committed_copy(tmp_path, "typ", SKEW_CELL, probe(0, **changes))
+    refused(path, kit.corner("typ"), field)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.0011, False), (0.0009, True)])
+def test_added_probe_off_its_table_point_fails(tmp_path, kit, shift, passes):
+    def change(results):
+        check = results["recovery_removal"][1]["checks"][0]
+        assert check["constrained_ps"] in results["recovery_removal"][1]["constrained_slews_ps"]
+        check["direct_ps"] = round(check["direct_ps"] + shift, 4)
+    path = committed_copy(tmp_path, "typ", SKEW_CELL, change)
+    if passes:
+        read_results(path, kit.corner("typ"))
+    else:
+        refused(path, kit.corner("typ"), "where the probe holds direct_ps")
+
+
+@pytest.mark.parametrize("shift, passes", [(-0.0011, False), (0.0011, False), (0.0009, True)])
+def test_kept_probe_off_its_line_fails(tmp_path, kit, shift, passes):
+    def change(results):
+        arc, kept = first_probes(results)
+        arc["checks"][kept]["interpolated_ps"] = round(arc["checks"][kept]["interpolated_ps"] + shift, 4)
+    path = committed_copy(tmp_path, "typ", SKEW_CELL, change)
+    if passes:
+        read_results(path, kit.corner("typ"))
+    else:
+        refused(path, kit.corner("typ"), "where the probe holds interpolated_ps")
+
+
+@pytest.mark.parametrize("miss, passes", [(5.001, False), (-5.001, False), (4.999, True)])
+def test_kept_probe_past_the_skew_bound_fails(tmp_path, kit, miss, passes):
+    def change(results):
+        arc, kept = first_probes(results)
+        check = arc["checks"][kept]
+        check["direct_ps"] = round(check["interpolated_ps"] - miss, 4)
+    path = committed_copy(tmp_path, "typ", SKEW_CELL, change)
+    if passes:
+        read_results(path, kit.corner("typ"))
+    else:
+        refused(path, kit.corner("typ"), "beyond the 5.0 ps bound")

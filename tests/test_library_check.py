@@ -85,7 +85,7 @@ def test_reader_refuses(name, cell, arc, what):
 def test_slew_just_outside_the_table_is_refused(slew):
     table = library_check.read_table(CASES / "plain.lib", "sg13g2_dfrbp_2", "CLK_high")
     with pytest.raises(LibraryCheckError, match="lies outside the CLK_high table"):
-        table.width(slew, None)
+        table.width(slew)
 
 
 # high and low
@@ -127,7 +127,7 @@ def test_levels_refuse_garbled_results(tmp_path):
 
 
 def test_levels_refuse_results_of_another_corner():
-    with pytest.raises(LibraryCheckError, match="at slow, not sg13g2_dfrbp_2 at typ"):
+    with pytest.raises(LibraryCheckError, match="corner 'slow' is not 'typ', the corner being written"):
         library_check.levels({"typ": ROOT / "results" / "slow" / "sg13g2_dfrbp_2.json"}, "sg13g2_dfrbp_2")
 
 
@@ -187,3 +187,60 @@ def test_committed_library_holds_and_an_edited_value_misses(tmp_path):
     assert result.returncode == 1
     assert "MISS" in result.stdout
     assert "misses its bound" in refusal(result, "check-lib")
+
+
+# the table as OpenSTA reads it (E7) and levels through the results reader (E8)
+
+def thousandth(text, cell):
+    """The library text with the first min_pulse_width values of a cell divided by 1000."""
+    table = text.index("values", text.index("min_pulse_width", text.index(f"cell ({cell})")))
+    start, end = text.index('"', table) + 1, text.index('"', text.index('"', table) + 1)
+    values = ", ".join(f"{float(v) / 1000:.9f}" for v in text[start:end].split(","))
+    return text[:start] + values + text[end:]
+
+
+def test_width_is_the_tables_own_line_with_no_floor(tmp_path):
+    path = tmp_path / "sg13g2_dc_slow.lib"
+    path.write_text(thousandth((CASES / "plain.lib").read_text(), "sg13g2_dfrbp_2"))
+    table = library_check.read_table(path, "sg13g2_dfrbp_2", "CLK_high")
+    assert table.width(900.0) == pytest.approx(0.3 + (4.179 - 0.3) * (900.0 - 200.0) / (2507.4 - 200.0), abs=1e-9)
+
+
+def test_table_a_thousand_times_too_small_misses_at_900_ps(tmp_path):
+    """One direct search per case of sg13g2_dlhq_1 GATE_high at typ and 900 ps, where the table
+    reads 1.5 ps and the cell needs its full-swing width of 1500 ps."""
+    edited = tmp_path / "sg13g2_dc_typ.lib"
+    edited.write_text(thousandth((ROOT / "liberty" / "sg13g2_dc_typ.lib").read_text(), "sg13g2_dlhq_1"))
+    result = run(tmp_path, "check-lib", "--lib", edited, "--cell", "sg13g2_dlhq_1", "--arc", "GATE_high",
+                 "--slews", "900", "--build", tmp_path / "build")
+    assert result.returncode == 1
+    first = result.stdout.splitlines()[0]
+    assert first.startswith("sg13g2_dlhq_1 typ GATE_high slew 900 ps: library 1.5000 ps, direct 1500.0")
+    assert first.endswith("MISS")
+    assert "misses its bound at 900 ps" in refusal(result, "check-lib")
+
+
+def results_copy(tmp_path, corner, change):
+    path = tmp_path / corner / "sg13g2_dfrbp_2.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    entry = json.loads((ROOT / "results" / corner / "sg13g2_dfrbp_2.json").read_text())
+    change(entry)
+    path.write_text(json.dumps(entry))
+    return path
+
+
+def wide_low(entry):
+    arc = next(a for a in entry["pulse_width"] if (a["pin"], a["level"]) == ("CLK", "low"))
+    arc["widths_ps"][0] = 900.0
+    for case in arc["cases"].values():
+        case["widths_ps"][0] = 900.0
+
+
+@pytest.mark.parametrize("corner, change, what", [
+    ("typ", wide_low, "lies above"),
+    ("slow", lambda entry: entry.__setitem__("corner", "typ"), "section 'mos_ss' is not 'mos_tt'"),
+])
+def test_levels_refuse_results_that_write_lib_refuses(tmp_path, corner, change, what):
+    path = results_copy(tmp_path, corner, change)
+    with pytest.raises(LibraryCheckError, match=what):
+        library_check.levels({"typ": path}, "sg13g2_dfrbp_2")

@@ -43,9 +43,31 @@ def test_other_rows_are_not_accuracy_rows(key):
 
 
 def test_missed_arc_must_be_listed():
-    rows = [("arcs:sg13g2_dfrbp_2/typ/*", "left out")]
+    rows = [("arcs:sg13g2_dfrbp_2/typ/CLK_low", "left out")]
     missed = {("typ", "sg13g2_dfrbp_2", "CLK_low"): {}, ("slow", "sg13g2_dfrbp_2", "CLK_low"): {}}
     assert pending.unlisted_misses(rows, missed) == ["arcs:sg13g2_dfrbp_2/slow/CLK_low"]
+
+
+@pytest.mark.parametrize("key", ["arcs:*", "arcs:sg13g2_dfrbp_2/typ/*", "arcs:*/typ/CLK_low",
+                                 "arcs:sg13g2_dfrbp_2/typ/CLK_lo"])
+def test_wildcard_or_other_row_excuses_no_missed_arc(key):
+    missed = {("typ", "sg13g2_dfrbp_2", "CLK_low"): {}}
+    assert pending.unlisted_misses([(key, "left out")], missed) == ["arcs:sg13g2_dfrbp_2/typ/CLK_low"]
+
+
+@pytest.mark.parametrize("key, absent", [("degrade:liberty:sg13g2_dlhq_1/fast/present", True),
+                                         ("degrade:liberty:*/present", False),
+                                         ("degrade:liberty:sg13g2_dlhq_1/*/present", False),
+                                         ("degrade:liberty:sg13g2_dlhq_1/slow/present", False)])
+def test_only_a_row_naming_the_cell_and_corner_leaves_a_cell_out(key, absent):
+    assert pending.absent([(key, "not built")], "sg13g2_dlhq_1", "fast") is absent
+
+
+def test_list_with_an_accuracy_row_is_refused(tmp_path):
+    listing = tmp_path / "pending"
+    listing.write_text("release2:clock-trees    not built\nkit_median:typ    waived\n")
+    with pytest.raises(pending.PendingError, match="accuracy gates may not stand on the pending list: kit_median:typ"):
+        pending.read_without_accuracy(listing)
 
 
 COMMITTED = Path(__file__).parent.parent / "signoff" / "pending"

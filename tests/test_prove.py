@@ -9,7 +9,7 @@ import pytest
 
 import degrade_correlator.__main__
 import degrade_correlator.session
-from degrade_correlator import cells, delay, limits, prove
+from degrade_correlator import cells, delay, limits, pending, prove
 from degrade_correlator.kit import Kit
 from degrade_correlator.liberty_writer import LibertyWriterError
 from degrade_correlator.prove import ProofError
@@ -159,7 +159,7 @@ def test_allowance_other_than_the_specification_fails(tmp_path, allowed):
 
 
 def test_allowance_within_the_rounding_reads(tmp_path):
-    rows = prove.read_report(_report(tmp_path, _proved(1.0, allowed_ps=5.0001), _proved(1.0, direct=30.0)))
+    rows = prove.read_report(_report(tmp_path, _proved(1.0, allowed_ps=5.0001), _proved(1.0, direct=30.0, slew_ps=40.0)))
     assert [row["allowed_ps"] for row in rows[1:]] == ["5.0001", "2.0"]
 
 
@@ -682,7 +682,11 @@ def _inv_files(folder, value):
                         "binding_case": [[case] * len(loads)] * len(slews)}
     arc = {"related_pin": "A", "pin": "Y", "timing_type": "combinational", "timing_sense": "negative_unate",
            "when": {}, "slews_ps": slews, "loads_ff": loads, "tables": tables,
-           "checks": {name: {"count": 0, "worst": None} for name in delay.TABLES},
+           "checks": {name: {"count": 1, "worst": {"slew_ps": 57.6, "load_ff": loads[0], "direct_ps": value[name],
+                                                   "interpolated_ps": value[name], "error_ps": 0.0,
+                                                   "tolerance_ps": 0.5 * limits.allowed_ps(value[name],
+                                                                                           limits.arc_bound())}}
+                      for name in delay.TABLES},
            "unsettled": {"slew": [], "load": []}}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sg13g2_inv_2.json").write_text(json.dumps(constraints))
@@ -731,7 +735,8 @@ def _prove_command(tmp_path, *arguments):
     environment = dict(os.environ, PDK_ROOT="/opt/pdk", PYTHONPATH=str(Path(__file__).resolve().parent.parent))
     return subprocess.run([sys.executable, "-m", "degrade_correlator", "prove", "--cells", "sg13g2_inv_2",
                            "--results", "results", "--points", "1", "--report", "proof.csv", "--build", "build",
-                           "--jobs", "1", *arguments], cwd=tmp_path, env=environment, capture_output=True, text=True)
+                           "--jobs", "1", "--pending", pending.PENDING, *arguments],
+                          cwd=tmp_path, env=environment, capture_output=True, text=True)
 
 
 def test_missed_delay_arc_fails_the_command_unless_recorded(tmp_path):
@@ -748,3 +753,51 @@ def test_missed_delay_arc_fails_the_command_unless_recorded(tmp_path):
     result = _prove_command(tmp_path, "--record")
     assert result.returncode == 0, result.stderr
     assert [row["direct_ps"] for row in prove.read_report(tmp_path / "proof.csv")] == [row["direct_ps"] for row in rows]
+
+
+# each point once, and error_pct from the row (E5)
+
+def test_repeated_row_fails(tmp_path):
+    path = _report(tmp_path, _proved(1.0), _proved(1.0))
+    _refused(path, "the point of this row stands already on line 4", line=5)
+
+
+@pytest.mark.parametrize("first, second", [
+    (_proved(1.0), _proved(-1.5, direct=101.0)),
+    (_delayed(1.0), _delayed(2.0, direct=90.0)),
+    (_skewed(1.0), _skewed(-2.0)),
+])
+def test_two_rows_for_one_point_fail(tmp_path, first, second):
+    _refused(_report(tmp_path, first, second), "stands already on line 4", line=5)
+
+
+@pytest.mark.parametrize("row", [_proved(1.0, slew_ps=30.5), _delayed(1.0, table="cell_fall"),
+                                 _delayed(1.0, load_ff=6.5), _skewed(1.0, related_slew_ps=301.0)])
+def test_rows_that_differ_in_one_coordinate_read(tmp_path, row):
+    first = _delayed(1.0) if "load_ff" in row else _skewed(1.0) if "related_slew_ps" in row else _proved(1.0)
+    assert len(prove.read_report(_report(tmp_path, first, row))) == 3
+
+
+@pytest.mark.parametrize("share, passes", [(-48.5, False), (1.0007, False), (0.9993, False), (1.0004, True),
+                                           (0.9996, True)])
+def test_error_pct_other_than_error_over_direct_fails(tmp_path, share, passes):
+    path = _report(tmp_path, _proved(1.0, error_pct=share))
+    if passes:
+        assert prove.read_report(path)[1]["error_pct"] == str(share)
+    else:
+        _refused(path, "is not 100 error_ps / direct_ps, 1.000 %")
+
+
+def test_error_pct_of_a_small_delay_holds_the_rounding():
+    """A 2.5 ps transition with an error of 0.0001 ps prints as 0.004 %, within the rounding of both figures."""
+    row = {"error_pct": "0.004", "error_ps": "0.0001", "direct_ps": "2.5"}
+    prove._check_share({"error_pct": 0.004, "error_ps": 0.0001, "direct_ps": 2.5}, row, "here", 0.00005 + 1e-9)
+    with pytest.raises(ProofError, match="is not 100 error_ps / direct_ps"):
+        prove._check_share({"error_pct": 0.01, "error_ps": 0.0001, "direct_ps": 2.5}, row, "here", 0.00005 + 1e-9)
+
+
+def test_prove_prints_each_job_as_it_ends(tmp_path):
+    _inv_files(tmp_path / "results" / "typ", dict.fromkeys(delay.TABLES, 5000.0))
+    result = _prove_command(tmp_path, "--record")
+    assert result.returncode == 0, result.stderr
+    assert "proved sg13g2_inv_2 at typ (delay): 4 rows after " in result.stdout

@@ -216,3 +216,44 @@ def test_command_writes_the_report(tmp_path, capsys, monkeypatch):
         f"{tmp_path / 'reports' / 'histograms.csv'}")
     first = (tmp_path / "reports" / "histograms.csv").read_text().splitlines()[0]
     assert first.startswith(f"# made by: python -m degrade_correlator report --proof {CASE} ")
+
+
+# a reference cut short or repeated (E11)
+
+@pytest.mark.parametrize("cut", [1, 3])
+def test_reference_cut_mid_number_is_an_error(tmp_path, cut):
+    text = REFERENCE.read_text()
+    path = tmp_path / "reference.typ.csv"
+    path.write_text(text.rstrip("\r\n")[:-cut])
+    with pytest.raises(ReportError, match=f"^{path}: the last line has no end"):
+        report.read_reference(path)
+
+
+def test_reference_ending_its_last_line_reads(tmp_path):
+    path = tmp_path / "reference.typ.csv"
+    path.write_text(REFERENCE.read_text().rstrip("\r\n") + "\n")
+    assert len(report.read_reference(path)) == len(report.read_reference(REFERENCE))
+
+
+@pytest.mark.parametrize("repeat", ["every", "one changed"])
+def test_reference_with_an_entry_twice_is_an_error(tmp_path, repeat):
+    lines = REFERENCE.read_text().splitlines()
+    if repeat == "every":
+        lines += lines[1:]
+        where = len(REFERENCE.read_text().splitlines()) + 1
+    else:
+        lines.append(_field(lines[3], "own_ps", "999.0"))
+        where = len(lines)
+    path = tmp_path / "reference.typ.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ReportError, match=f"^{path}:{where}: the entry .* stands already on line "):
+        report.read_reference(path)
+
+
+def test_proof_with_a_row_twice_draws_nothing(tmp_path):
+    lines = CASE.read_text().splitlines()
+    proof = tmp_path / "proof.csv"
+    proof.write_text("\n".join(lines + lines[2:3]) + "\n")
+    with pytest.raises(report.prove.ProofError, match="stands already on line 3"):
+        report.report(proof, MODELS, tmp_path / "reports", COMMAND)
+    assert not (tmp_path / "reports").exists()

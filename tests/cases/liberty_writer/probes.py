@@ -1,0 +1,68 @@
+"""Rewrites the probes of the made-up results here so that each table reads back what its probes hold.
+
+The results reader checks every delay and skew table against its own probes, so a made-up table
+needs made-up probes that agree with it. Each delay table's worst probe is the bilinear value at
+the point it names, with a direct figure 0.05 ps below it. Each recovery and removal table gets
+one probe per axis at the middle of the axis's last interval, on the other axis's last line,
+with a direct figure 0.5 ps below the line's value. Run from the project's top folder:
+PYTHONPATH=. python tests/cases/liberty_writer/probes.py
+"""
+
+import json
+from pathlib import Path
+
+from degrade_correlator import tables
+
+FOLDER = Path(__file__).parent
+
+
+def delay_probes(arc):
+    for name, check in arc["checks"].items():
+        worst = check["worst"]
+        value = tables.interpolate_2d(arc["slews_ps"], arc["loads_ff"], arc["tables"][name]["values_ps"],
+                                      worst["slew_ps"], worst["load_ff"])
+        worst.update(direct_ps=round(value - 0.05, 4), interpolated_ps=round(value, 4), error_ps=0.05)
+
+
+def skew_probes(arc):
+    xs, ys, values = arc["constrained_slews_ps"], arc["related_slews_ps"], arc["values_ps"]
+    checks = []
+    for axis, index in (("x", xs), ("y", ys)):
+        a, b = index[-2], index[-1]
+        middle = round((a + b) / 2, 3)
+        if axis == "x":
+            point = (middle, ys[-1])
+            value = values[-2][-1] + (values[-1][-1] - values[-2][-1]) * (middle - a) / (b - a)
+        else:
+            point = (xs[-1], middle)
+            value = values[-1][-2] + (values[-1][-1] - values[-1][-2]) * (middle - a) / (b - a)
+        checks.append({"axis": axis, "constrained_ps": point[0], "related_ps": point[1],
+                       "direct_ps": round(value - 0.5, 4), "interpolated_ps": round(value, 4), "error_ps": 0.5})
+    arc["checks"] = checks
+
+
+def dump(value, depth=0):
+    """JSON with one space a level and each list of plain values on one line, as the delay files are laid out."""
+    inner = " " * (depth + 1)
+    if isinstance(value, dict) and value:
+        items = [f"{inner}{json.dumps(key)}: {dump(item, depth + 1)}" for key, item in value.items()]
+        return "{\n" + ",\n".join(items) + "\n" + " " * depth + "}"
+    if isinstance(value, list) and any(isinstance(item, (dict, list)) for item in value):
+        items = [f"{inner}{dump(item, depth + 1)}" for item in value]
+        return "[\n" + ",\n".join(items) + "\n" + " " * depth + "]"
+    return json.dumps(value)
+
+
+def main():
+    for path in sorted(FOLDER.glob("*/*.json")):
+        results = json.loads(path.read_text())
+        for arc in results.get("delay", []):
+            delay_probes(arc)
+        for arc in results.get("recovery_removal", []) + results.get("setup_hold", []):
+            skew_probes(arc)
+        text = dump(results) if "delay" in results else json.dumps(results, indent=1)
+        path.write_text(text + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -8,12 +8,14 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 
 | Command | What it does |
 | --- | --- |
-| `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 and sg13g2_dfrbp_2 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib` |
-| `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on three unseen points per arc of all eight cells, except arcs the committed proof left out, the pending list, and `signoff run signoff/degrade.toml` |
+| `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib`, in RUNTIME on two cores |
+| `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on one unseen point in the last interval of every arc of all eight cells at three corners, except arcs the committed proof left out, the pending list, and `signoff run signoff/degrade.toml` |
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
 
-Characterisation prints its progress as the searches of each cell, corner and round finish. A refusal is one line naming what was wrong and where, with a non-zero exit, and it leaves the results, libraries and reports of the call as they were. Give `--debug` to `python -m degrade_correlator` to see the traceback instead.
+Characterisation prints its progress as the searches of each cell, corner and round finish, and the proof prints each of its jobs as it ends. A refusal is one line naming what was wrong and where, with a non-zero exit, and it leaves the results, libraries and reports of the call as they were. Give `--debug` to `python -m degrade_correlator` to see the traceback instead. Ctrl-C or SIGTERM stops a command at once, with its workers and their ngspice runs, and also leaves its results, libraries and reports as they were.
+
+The full characterisation of the eight cells at three corners is `make library`, whose longest session, sg13g2_sdfbbp_1 at slow, ran 164 minutes in the bench of `doc/method.md`.
 
 ## Commands
 
@@ -30,7 +32,7 @@ Characterisation prints its progress as the searches of each cell, corner and ro
 | `bench` | characterisation with an empty cache, timed per session |
 | `report` | error histograms per cell and corner, against our direct runs and against the shipped tables, into `reports/histograms/` and `reports/histograms.csv` |
 
-`write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner (`degrade:liberty:CELL/CORNER/present`): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so.
+`write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner by a row naming both (`degrade:liberty:CELL/CORNER/present`, no wildcard): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so. A proof report given to `write-lib` must hold a row for every arc being written, and an arc it shows missing is left out only when `signoff/pending` names it (`arcs:CELL/CORNER/ARC`). Both commands refuse a pending list that holds an accuracy row.
 
 ## Tools the project needs
 

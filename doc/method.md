@@ -170,7 +170,7 @@ Each input is toggled once so that the cell's own inputs set its state, then ram
 
 Each round is cached in `build/cache/` under the SHA-256 of the deck it runs in, the round's commands, the cell's own subcircuit, the path and bytes of every file ngspice opens (the `.lib` section followed through its includes, the copied `.spiceinit` and its OSDI files) and the ngspice version. A session whose rounds are all in the cache starts no process, and a round after a cached one starts the process then. The path of a file in the run folder is part of the key, so the same deck in another checkout is simulated again.
 
-Each entry begins with a line holding the SHA-256 and the length of the output stored after it. An entry that is cut short, edited in place or has no such line is named on the terminal, discarded and simulated again.
+Each entry begins with a line holding the SHA-256 and the length of the output stored after it and the key the entry was made for. An entry that is cut short, edited in place, filed under another key or has no such line is named on the terminal, discarded and simulated again.
 
 ## Liberty
 
@@ -180,11 +180,15 @@ Each cell has its LEF area, `pg_pin` groups, input capacitances and output funct
 
 A cell that `signoff/pending` lists as not present at a corner (`degrade:liberty:CELL/CORNER/present`) may lack its results file there. `write-lib` then leaves it out of that library and `prove` skips it, each with a line saying so, and any other missing file is an error.
 
-Before it writes, `write-lib` refuses a results file that no characterisation could have written. Each slew index rises strictly, holds the kit's four slews and has two points or more. Each width lies at or above the full-swing width of its slew and at or below the wide reference trial that passed (the full-swing width plus two nominal delays), prints as a nonzero figure in ns, and is the widest case's width at its slew, with that case's criterion. A recovery or removal table holds the arcs of the cell's plan with their related pin and `when`, both its indexes are checked as a pulse-width index is, and every value lies above the lower end of its point's span and at most at its upper end, which a search may write as its passing end, and is the largest case value, with that case's criterion. A results file that lacks a planned recovery or removal arc is refused, and so is one that holds an arc the plan lacks. The kit, device section, supply and temperature must be those of the corner being written. Every refusal names the file the user gave and the field. The proof report is read the same way, and its verdicts, allowances and errors are recomputed from each row's figures, so a row cannot keep an arc that missed.
+Before it writes, `write-lib` refuses a results file that no characterisation could have written. Each slew index rises strictly, holds the kit's four slews and has two points or more. Each width lies at or above the full-swing width of its slew and at or below the wide reference trial that passed (the full-swing width plus two nominal delays), prints as a nonzero figure in ns, and is the widest case's width at its slew, with that case's criterion. A recovery or removal table holds the arcs of the cell's plan with their related pin and `when`, both its indexes are checked as a pulse-width index is, and every value lies above the lower end of its point's span and at most at its upper end, which a search may write as its passing end, and is the largest case value, with that case's criterion. A results file that lacks a planned recovery or removal arc is refused, and so is one that holds an arc the plan lacks. The kit, device section, supply and temperature must be those of the corner being written. Every refusal names the file the user gave and the field.
+
+Each table is also read back against its own probes, which the results file keeps. A recovery or removal probe must sit at a point or at the middle of an interval of the axis it names, on the first or the last line of the other axis. Where it became a table point, the table must give its direct value there, and elsewhere the line between its neighbours must give its interpolated value, each within 0.001 ps, and the direct value must lie within 5 ps. A square table with its axes swapped fails this (E3 in `doc/design_review.rst`). Each delay table is read back at the worst of its measured points off the grid, where it must give the stored interpolation within 0.001 ps and lie within 5 % or 2 ps of the direct figure. A transition under 2 ps is refused, since no run steps finer than 0.25 ps and a transition needs eight steps. Every index point lies inside the kit's index that its table starts from, because characterisation adds points inside it only.
+
+The proof report is read the same way. Its verdicts, allowances, errors and percentages are recomputed from each row's figures, so a row cannot keep an arc that missed, and a point may stand on one row only. `write-lib` refuses a proof report that lacks any arc of a cell at a corner being written. A missed arc is left out only when `signoff/pending` names it with its cell, corner and arc, and a wildcard row excuses no missed arc and no missing results file.
 
 ## Proof
 
-The proof searches directly, with the kit's netlist, at points that no table point or probe used, and compares the worst case with the table's interpolation. A pulse-width arc is proved at unseen slews against the specification's bound, 5 % or 2 ps whichever is larger, per arc. A recovery or removal arc is proved at points off the grid in both axes, the last interval of both included, against 5 ps absolute, one class for all such arcs. Its direct search starts from the case's own bilinear table value as its prediction. `make library` draws one point in every interval of every index with seed 1, and `make test` draws three per arc, the last interval first and then, for pulse width, intervals with an end below the knee. Either fails when an arc misses.
+The proof searches directly, with the kit's netlist, at points that no table point or probe used, and compares the worst case with the table's interpolation. A pulse-width arc is proved at unseen slews against the specification's bound, 5 % or 2 ps whichever is larger, per arc. A recovery or removal arc is proved at points off the grid in both axes, the last interval of both included, against 5 ps absolute, one class for all such arcs. Its direct search starts from the case's own bilinear table value as its prediction. `make library` draws one point in every interval of every index with seed 1, and `make test` draws one per arc, in its last interval. A larger count takes the last interval first and then, for pulse width, intervals with an end below the knee. Either fails when an arc misses.
 
 A delay arc is proved at points off the grid in both indexes, the last interval of both included and the middles the characteriser probed avoided, against 5 % or 2 ps, whichever is larger, per arc and for each of its tables. The direct runs time every side state of the arc at each point on the kit's netlist, and the slowest of each output direction is compared. They take their step and window from the written table at its smallest slew, so they need no pilot (C7). The setup and hold of the clock gate are proved as recovery and removal are, against 5 ps absolute.
 
@@ -265,7 +269,7 @@ The sign-off plants three faults, each a patch in `tests/faults/` with a `[[faul
 
 The long-inverter build characterises sg13g2_dlhq_1 at typ only, because the cache key takes the cell's own subcircuit (R8). It took 28 s in the scratch sign-off run of `reports/faults.md`.
 
-The proof reads the results files, so it cannot see a fault in the writer. `python -m degrade_correlator check-lib` reads one `min_pulse_width` table from a written library, interpolates it at the given slews as timing does (never below the full-swing width), runs the proof's direct searches there, and fails with "misses its bound" when a slew misses the proof's bound. The sign-off checks pulse width at one grid point, and from 516 ps up the high and low widths of sg13g2_dfrbp_2 both sit on the full-swing width, so the swap needs a point where they differ beyond the bound (R9). `python -m degrade_correlator levels --cell sg13g2_dfrbp_2` compares the two widths on the union of both slew indexes at every corner, writes `reports/levels-sg13g2_dfrbp_2.csv`, and prints the `check-lib` command for the point where they differ most. The fault entry's `command` is that command.
+The proof reads the results files, so it cannot see a fault in the writer. `python -m degrade_correlator check-lib` reads one `min_pulse_width` table from a written library, interpolates it at the given slews as OpenSTA does, on the table's straight line between index points with no floor, runs the proof's direct searches there, and fails with "misses its bound" when a slew misses the proof's bound. A table under the full-swing width therefore misses (E7). The sign-off checks pulse width at one grid point, and from 516 ps up the high and low widths of sg13g2_dfrbp_2 both sit on the full-swing width, so the swap needs a point where they differ beyond the bound (R9). `python -m degrade_correlator levels --cell sg13g2_dfrbp_2` reads the results through the reader of `write-lib`, compares the two widths on the union of both slew indexes at every corner, writes `reports/levels-sg13g2_dfrbp_2.csv`, and prints the `check-lib` command for the point where they differ most. The fault entry's `command` is that command.
 
 ## Results
 

@@ -7,3 +7,5 @@ They hold one file per planned cell at each of the three corners, in the schema 
 Each cell also has a delay results file, CELL.delay.json, in the schema of the delay characterisation. We made their values up from a simple formula in slew and load, with rise and fall apart and no table equal to its own transpose, so that a swapped table or index shows. Their indexes are the kit's seven slews and the seven loads of the cell's output, except for CLK to Q of sg13g2_dfrbp_2 and A to Y of sg13g2_inv_2, which hold one more slew (57.6 ps) and one more load (12 fF) each. The constraint files of sg13g2_buf_4 and sg13g2_inv_2 hold their pin capacitances only, as the characteriser writes them for cells without constraint arcs.
 
 `reset_latch.v` is a latch with an active-low enable and an active-low reset, which the Yosys test maps onto sg13g2_dllrq_1.
+
+The probes of these files were written by `probes.py` beside them, which puts each delay table's worst probe on the table's own bilinear value and gives each recovery and removal table one probe per axis on its own line, because the reader checks every table against its probes. Run it again after changing a table here.
