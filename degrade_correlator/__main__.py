@@ -92,7 +92,7 @@ def _characterise(arguments):
     print(f"characterisation took {time.monotonic() - started:.0f} s")
 
 
-def _results_paths(entries, corners, pending_path=None):
+def _results_paths(entries, corners, listed):
     """Both results files of every cell at every corner, CELL.json and CELL.delay.json, from the
     first entry that holds the cell.
 
@@ -103,7 +103,6 @@ def _results_paths(entries, corners, pending_path=None):
     from .liberty_writer import LibertyWriterError, cell_of, results_files
     chosen = {}
     absent = set()
-    rows = pending.read_without_accuracy(pending_path)
     for folder, names in entries:
         root = Path(folder)
         if not root.is_dir():
@@ -119,7 +118,7 @@ def _results_paths(entries, corners, pending_path=None):
                 missing = [path for path in results_files(root / corner, name) if not path.is_file()]
                 if not missing:
                     continue
-                if not pending.absent(rows, name, corner):
+                if not pending.absent(listed, name, corner):
                     raise LibertyWriterError(f"results file {missing[0]} is missing")
                 absent.add((name, corner))
             chosen[name] = root
@@ -149,14 +148,15 @@ def _unproved(rows, paths, proof):
 def _write_lib(arguments):
     from . import files, liberty_writer, pending, prove
     from .kit import Kit
-    paths = _results_paths(arguments.results, arguments.corners, arguments.pending)
+    listed = pending.read_without_accuracy(arguments.pending)
+    paths = _results_paths(arguments.results, arguments.corners, listed)
     kit = Kit()
     missed = {}
     if arguments.proof:
         rows = prove.read_report(arguments.proof)
         _unproved(rows, paths, arguments.proof)
         missed = prove.missed_arcs(rows)
-    unlisted = pending.unlisted_misses(pending.read_without_accuracy(arguments.pending), missed)
+    unlisted = pending.unlisted_misses(listed, missed)
     if unlisted:
         raise pending.PendingError(
             f"arcs missed their bound but {arguments.pending} does not list them: {', '.join(unlisted)}")

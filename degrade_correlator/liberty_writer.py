@@ -374,25 +374,29 @@ def _check_skew_probes(arc, where, constrained, related, values):
         def value(point):
             return values[point][line] if axis == "x" else values[line][point]
 
+        at = f"constrained slew {x} ps and related slew {y} ps"
         point = _on_index(own, along)
         if point is not None:
-            found, expected, figure = value(point), direct, "direct_ps"
-        else:
-            upper = next((n for n, v in enumerate(own) if v > along), None)
-            if upper in (None, 0) or abs(round((own[upper - 1] + own[upper]) / 2, 3) - along) > SLEW_MATCH_PS:
-                raise LibertyWriterError(f"{place} at {names[0]} slew {along} ps is neither a point nor the middle "
-                                         f"of an interval of the {names[0]} slews; the axes may be swapped")
-            low, high = own[upper - 1], own[upper]
-            found = value(upper - 1) + (value(upper) - value(upper - 1)) * (along - low) / (high - low)
-            expected, figure = interpolated, "interpolated_ps"
-            if abs(found - direct) > limits.SKEW_BOUND_PS:
-                raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at its own probe, "
-                                         f"{found - direct:+.4f} ps off the direct {direct} ps, beyond the "
-                                         f"{limits.SKEW_BOUND_PS} ps bound")
-        if abs(found - expected) > CHECK_MATCH_PS:
-            raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at constrained slew {x} ps and related "
-                                     f"slew {y} ps, where the probe holds {figure} {expected} ps; the table was "
-                                     "changed or its axes swapped")
+            _reads_back(place, at, value(point), direct, limits.SKEW_BOUND_PS, direct, "direct_ps")
+            continue
+        upper = next((n for n, v in enumerate(own) if v > along), None)
+        if upper in (None, 0) or abs(round((own[upper - 1] + own[upper]) / 2, 3) - along) > SLEW_MATCH_PS:
+            raise LibertyWriterError(f"{place} at {names[0]} slew {along} ps is neither a point nor the middle "
+                                     f"of an interval of the {names[0]} slews; the axes may be swapped")
+        low, high = own[upper - 1], own[upper]
+        found = value(upper - 1) + (value(upper) - value(upper - 1)) * (along - low) / (high - low)
+        _reads_back(place, at, found, direct, limits.SKEW_BOUND_PS, interpolated, "interpolated_ps")
+
+
+def _reads_back(place, at, found, direct, allowed, stored, figure):
+    """A table read at one of its own probes lies within the bound of the probe's direct figure and
+    gives the figure the probe stored, to the rounding of both."""
+    if abs(found - direct) > allowed:
+        raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at {at}, where its own run measured "
+                                 f"{direct} ps; {found - direct:+.4f} ps is beyond the {allowed:.4f} ps bound")
+    if abs(found - stored) > CHECK_MATCH_PS:
+        raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at {at}, where the probe holds {figure} "
+                                 f"{stored} ps; the table was changed after it was measured, or its axes swapped")
 
 
 def _recovery_removal(plan):
@@ -521,13 +525,13 @@ def _check_delay_table(table, name, where, planned, rows, columns, corner):
                                      f"of {planned.name}; those are {', '.join(names)}")
 
 
-def _check_delay_probe(check, where, values, slews, loads, corner):
+def _check_delay_probe(check, where, values, slews, loads):
     """The table read back at the worst of its own points off the grid gives what was measured there."""
     count = _require(check, "count", where)
     if type(count) is not int or count < 1:
         raise LibertyWriterError(f"{where}.count {count!r} is no count of measured points off the grid, "
                                  "so the table cannot be checked against its own runs")
-    worst = _require(check, "worst", f"{where}")
+    worst = _require(check, "worst", where)
     place = f"{where}.worst"
     slew = _probe_figure(worst, "slew_ps", place)
     load = _probe_figure(worst, "load_ff", place)
@@ -538,15 +542,8 @@ def _check_delay_probe(check, where, values, slews, loads, corner):
     if _on_index(slews, slew) is not None and any(abs(load - y) <= LOAD_MATCH_FF for y in loads):
         raise LibertyWriterError(f"{place} at {slew} ps and {load} fF is a grid point, not a point off the grid")
     found = tables.interpolate_2d(slews, loads, values, slew, load)
-    allowed = limits.allowed_ps(direct, limits.arc_bound())
-    if abs(found - direct) > allowed:
-        raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at {slew} ps and {load} fF, where its own "
-                                 f"run measured {direct} ps; {found - direct:+.4f} ps is beyond the "
-                                 f"{allowed:.4f} ps bound")
-    if abs(found - interpolated) > CHECK_MATCH_PS:
-        raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at {slew} ps and {load} fF, where the "
-                                 f"check holds interpolated_ps {interpolated} ps; the table was changed after "
-                                 "it was measured")
+    _reads_back(place, f"{slew} ps and {load} fF", found, direct, limits.allowed_ps(direct, limits.arc_bound()),
+                interpolated, "interpolated_ps")
 
 
 def _check_delay_arc(arc, where, corner, plan):
@@ -588,7 +585,7 @@ def _check_delay_arc(arc, where, corner, plan):
     if not isinstance(checks, dict) or sorted(checks) != sorted(expected):
         raise LibertyWriterError(f"{where}.checks does not hold one entry for each of {', '.join(expected)}")
     for name in expected:
-        _check_delay_probe(checks[name], f"{where}.checks.{name}", tables[name]["values_ps"], slews, loads, corner)
+        _check_delay_probe(checks[name], f"{where}.checks.{name}", tables[name]["values_ps"], slews, loads)
     unsettled = _require(arc, "unsettled", where)
     if not isinstance(unsettled, dict) or sorted(unsettled) != ["load", "slew"] or not all(
             isinstance(v, list) for v in unsettled.values()):

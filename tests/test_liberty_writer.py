@@ -1631,4 +1631,4 @@ def test_kept_probe_past_the_skew_bound_fails(tmp_path, kit, miss, passes):
     if passes:
         read_results(path, kit.corner("typ"))
     else:
-        refused(path, kit.corner("typ"), "beyond the 5.0 ps bound")
+        refused(path, kit.corner("typ"), "beyond the 5.0000 ps bound")

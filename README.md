@@ -8,7 +8,7 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 
 | Command | What it does |
 | --- | --- |
-| `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib`, in RUNTIME on two cores |
+| `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib`, in about four minutes on two cores with the set-up of `.venv` (`doc/method.md`) |
 | `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on one unseen point in the last interval of every arc of all eight cells at three corners, except arcs the committed proof left out, the pending list, and `signoff run signoff/degrade.toml` |
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.

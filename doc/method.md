@@ -355,3 +355,11 @@ The proof sample overran the architecture's 4 minutes. `prove` now runs each cel
 
 We did not time a 2-core run of this commit.
 
+
+### The main job and CI on two cores
+
+`make run` characterises sg13g2_dlhq_1 alone at typ and writes its library. On a clean clone of d7e2fef with an empty HOME under `taskset -c 2,3`, it took 250 s with the set-up of `.venv`, of which 62 s were the constraint session and 180 s the delay session, run side by side. sg13g2_dfrbp_2 left the default, because its constraint session alone took 3,830 s on a clean clone of 9f00441.
+
+On a clean clone of 9f00441, `.ci/run` on two cores took 58 min 35 s, 2,106 s of it the proof sample of three points per arc. We timed each job of that sample on two cores (the `prove` jobs of 9f00441 in a pool of two under `taskset -c 4,5`, `--points 3`, an empty cache): it ran 1,819 s, and its jobs took 3,632 s between them. The constraint jobs took 3,132 s and the delay jobs 500 s. The three constraint jobs of sg13g2_sdfbbp_1 took 1,738 s (583, 631 and 524 s for 24 rows each), those of sg13g2_dfrbp_2 730 s and those of sg13g2_dfrbpq_1 386 s, and no other job passed 100 s. A direct search costs about the same at every point of an arc, so the sample's time follows its count of points.
+
+`make test` therefore proves one point per arc, in the last interval of both indexes, at every cell, arc and corner that the libraries hold. With the code of d7e2fef, `prove --points 1` under `taskset -c 4,5` with an empty cache wrote 243 rows in 802 s, and every one of the 129 arcs held its bound. The full proof of `make library`, one point in every interval, is unchanged, and so is every bound.
