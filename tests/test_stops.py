@@ -26,6 +26,18 @@ def alive(pid):
     return state != "Z"
 
 
+def children(pid):
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+        except (FileNotFoundError, ProcessLookupError):
+            continue
+        if int(fields[1]) == pid:
+            found.append(int(stat.parent.name))
+    return found
+
+
 def started(folder, count):
     for _ in range(POLLS):
         found = [int(path.name) for path in folder.iterdir()]
@@ -54,8 +66,7 @@ def test_stop_kills_the_workers_and_their_runs_and_leaves_the_results(tmp_path, 
         cwd=tmp_path, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
         start_new_session=True)
     runs = started(tmp_path / "started", 2)
-    pool = [int(pid) for pid in subprocess.run(["pgrep", "-P", str(process.pid)], capture_output=True,
-                                               text=True).stdout.split()]
+    pool = children(process.pid)
     assert len(pool) == 2
 
     if number == signal.SIGTERM:
