@@ -363,3 +363,17 @@ We did not time a 2-core run of this commit.
 On a clean clone of 9f00441, `.ci/run` on two cores took 58 min 35 s, 2,106 s of it the proof sample of three points per arc. We timed each job of that sample on two cores (the `prove` jobs of 9f00441 in a pool of two under `taskset -c 4,5`, `--points 3`, an empty cache): it ran 1,819 s, and its jobs took 3,632 s between them. The constraint jobs took 3,132 s and the delay jobs 500 s. The three constraint jobs of sg13g2_sdfbbp_1 took 1,738 s (583, 631 and 524 s for 24 rows each), those of sg13g2_dfrbp_2 730 s and those of sg13g2_dfrbpq_1 386 s, and no other job passed 100 s. A direct search costs about the same at every point of an arc, so the sample's time follows its count of points.
 
 `make test` therefore proves one point per arc, in the last interval of both indexes, at every cell, arc and corner that the libraries hold. With the code of d7e2fef, `prove --points 1` under `taskset -c 4,5` with an empty cache wrote 243 rows in 802 s, and every one of the 129 arcs held its bound. The full proof of `make library`, one point in every interval, is unchanged, and so is every bound.
+
+These are the step times of `.ci/run` on a clean clone of d7e2fef with an empty HOME under `taskset -c 0,1`, with `make run` and a proof run on other cores at the same time. The sample characterisation includes writing its three libraries.
+
+| CI step | 2 cores |
+| --- | --- |
+| installation of `.venv` | 69 s |
+| unit tests, 1,024 of them | 406 s |
+| rewriting the libraries from `results/` | 17 s |
+| sample characterisation, sg13g2_dlhq_1 at three corners, constraints and delays | 447 s |
+| proof sample, 243 rows | 662 s |
+| signoff run, with the three faults (379 s) | 575 s |
+| whole run | 36 min 18 s |
+
+A clean clone of 7211992, which adds to d7e2fef two refactors, the planted patches on their new line numbers and the method note's timings, ran the whole of `.ci/run` in 32 min 48 s under `taskset -c 2,3` and ended in SIGNOFF PASS.
