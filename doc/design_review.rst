@@ -4,11 +4,11 @@ Design review findings
 The architecture had a first review of ten findings before it was built, a second review of the
 plan that raised four cases, and a review of the changed plan with four more findings (R11 to R14).
 The first release was then read and run against the specification, which gave the repairs A1 to
-A8, building recovery and removal gave the items B1 to B9, and building the clock-path arcs gave
-C1 to C7, and the second review's probe gave the repairs E1 to E11 at the end of this page. Each row
-names the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. A finding whose part is not built yet names the step of the build order and the row
-of ``signoff/pending`` that holds it.
+A8. Building recovery and removal gave the items B1 to B9, building the clock-path arcs gave C1 to
+C7, and a probe of bad inputs and interruptions gave the repairs E1 to E11 at the end of this
+page. Each row names the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. A finding whose part is not built yet names the step of the build order
+and the row of ``signoff/pending`` that holds it.
 
 First review
 ------------
@@ -455,8 +455,11 @@ Building the clock-path arcs
 Repairs from the second review
 ------------------------------
 
-A probe of 52 bad inputs and interruptions on 9f00441 found eleven holes, E1 to E11. Each test
-named below fails on the code of 9f00441.
+A probe of 52 bad inputs and interruptions on 9f00441 found eleven holes, E1 to E11. We ran the
+tests named below against the package of 9f00441, and each failed there, except two that show an
+accepted case beside the refused ones, ``test_proof_lacking_an_arc_of_a_corner_not_written_is_taken``
+and ``test_rows_that_differ_in_one_coordinate_read``. The stop test did not end on 9f00441,
+because the two orphaned workers still held its pipes an hour later.
 
 .. list-table::
    :header-rows: 1
