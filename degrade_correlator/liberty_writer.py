@@ -525,7 +525,7 @@ def _check_delay_table(table, name, where, planned, rows, columns, corner):
                                      f"of {planned.name}; those are {', '.join(names)}")
 
 
-def _check_delay_probe(check, where, values, slews, loads):
+def _check_delay_probe(check, where, values, slews, loads, bound):
     """The table read back at the worst of its own points off the grid gives what was measured there."""
     count = _require(check, "count", where)
     if type(count) is not int or count < 1:
@@ -542,11 +542,11 @@ def _check_delay_probe(check, where, values, slews, loads):
     if _on_index(slews, slew) is not None and any(abs(load - y) <= LOAD_MATCH_FF for y in loads):
         raise LibertyWriterError(f"{place} at {slew} ps and {load} fF is a grid point, not a point off the grid")
     found = tables.interpolate_2d(slews, loads, values, slew, load)
-    _reads_back(place, f"{slew} ps and {load} fF", found, direct, limits.allowed_ps(direct, limits.arc_bound()),
+    _reads_back(place, f"{slew} ps and {load} fF", found, direct, limits.allowed_ps(direct, bound),
                 interpolated, "interpolated_ps")
 
 
-def _check_delay_arc(arc, where, corner, plan):
+def _check_delay_arc(arc, where, corner, plan, bound):
     """Refuses an arc other than the plan's, and tables that no characterisation could have written."""
     related = _require(arc, "related_pin", where)
     pin = _require(arc, "pin", where)
@@ -585,7 +585,7 @@ def _check_delay_arc(arc, where, corner, plan):
     if not isinstance(checks, dict) or sorted(checks) != sorted(expected):
         raise LibertyWriterError(f"{where}.checks does not hold one entry for each of {', '.join(expected)}")
     for name in expected:
-        _check_delay_probe(checks[name], f"{where}.checks.{name}", tables[name]["values_ps"], slews, loads)
+        _check_delay_probe(checks[name], f"{where}.checks.{name}", tables[name]["values_ps"], slews, loads, bound)
     unsettled = _require(arc, "unsettled", where)
     if not isinstance(unsettled, dict) or sorted(unsettled) != ["load", "slew"] or not all(
             isinstance(v, list) for v in unsettled.values()):
@@ -595,6 +595,7 @@ def _check_delay_arc(arc, where, corner, plan):
 
 def _check_delay_results(results, source, corner):
     name, plan = _check_cell(results, source, corner)
+    bound = limits.arc_bound()
 
     arcs = _require(results, "delay", source)
     if not isinstance(arcs, list):
@@ -602,7 +603,7 @@ def _check_delay_results(results, source, corner):
     seen = set()
     for number, arc in enumerate(arcs):
         where = f"{source}: delay[{number}]"
-        planned = _check_delay_arc(arc, where, corner, plan)
+        planned = _check_delay_arc(arc, where, corner, plan, bound)
         if planned.name in seen:
             raise LibertyWriterError(f"{where} repeats arc {planned.name}")
         seen.add(planned.name)

@@ -1433,6 +1433,13 @@ def test_delay_table_a_thousand_times_off_fails(tmp_path, kit, name, factor, fie
     refused_delay(path, kit.corner("typ"), field)
 
 
+def scaled_by(shift):
+    def change(results):
+        table = results["delay"][0]["tables"]["cell_fall"]
+        table["values_ps"] = [[value + shift for value in row] for row in table["values_ps"]]
+    return change
+
+
 @pytest.mark.parametrize("shift, passes", [(0.0011, False), (-0.0011, False), (0.0009, True), (-0.0009, True)])
 def test_table_shifted_past_its_own_probe_fails(tmp_path, kit, shift, passes):
     path = committed_copy(tmp_path, "typ", "sg13g2_inv_2", scaled_by(shift), DELAY_SUFFIX)
@@ -1440,13 +1447,6 @@ def test_table_shifted_past_its_own_probe_fails(tmp_path, kit, shift, passes):
         read_delay_results(path, kit.corner("typ"))
     else:
         refused_delay(path, kit.corner("typ"), "the table was changed after it was measured")
-
-
-def scaled_by(shift):
-    def change(results):
-        table = results["delay"][0]["tables"]["cell_fall"]
-        table["values_ps"] = [[value + shift for value in row] for row in table["values_ps"]]
-    return change
 
 
 def probe_at(name, direct):
