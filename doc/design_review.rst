@@ -488,9 +488,9 @@ because the two orphaned workers still held its pipes an hour later.
      - Wrong numbers shipped.
      - Every index point of a delay, pulse-width or skew table must lie inside the kit's index
        it starts from, since characterisation adds points inside it only.
-     - ``test_pulse_width_slew_past_the_kits_last_fails``,
+     - ``test_pulse_width_slew_past_either_end_of_the_kits_fails``,
        ``test_skew_slew_past_the_kits_last_fails``,
-       ``test_delay_load_of_a_hundred_thousand_ff_fails`` and
+       ``test_delay_load_past_the_kits_last_fails`` and
        ``test_max_capacitance_is_the_kits_last_load_and_no_arc_goes_past_it`` in
        ``tests/test_liberty_writer.py``.
    * - E3

@@ -242,6 +242,15 @@ def test_list_with_an_accuracy_row_stops_write_lib_and_prove(tmp_path, results, 
     assert output(tmp_path) == {} and not (tmp_path / "proof.csv").exists() and not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize("command", ["write-lib", "prove"])
+def test_missing_pending_list_stops_write_lib_and_prove(tmp_path, results, command):
+    arguments = (["--out", "out"] if command == "write-lib" else ["--cells", CELL, "--report", "proof.csv",
+                                                                   "--build", "build"])
+    result = run(tmp_path, command, "--results", "results", *arguments, "--pending", tmp_path / "pending")
+    assert refusal(result, command).endswith(f"{tmp_path / 'pending'} is missing")
+    assert output(tmp_path) == {} and not (tmp_path / "proof.csv").exists() and not (tmp_path / "build").exists()
+
+
 # the proof report covers what is written (E4)
 
 def proof_without(tmp_path, cell, corner, arc):

@@ -75,6 +75,14 @@ def test_failed_move_of_a_new_file_takes_back_the_files_before_it(tmp_path, stag
     assert contents(tmp_path / "out") == {"first": "old first\n"}
 
 
+def test_missing_source_puts_back_the_files_before_it(tmp_path, staged):
+    missing = (tmp_path / "staging" / "third", tmp_path / "out" / "third")
+    with pytest.raises(FileNotFoundError):
+        files.move_in(staged + [missing])
+    assert contents(tmp_path / "out") == {"first": "old first\n"}
+    assert contents(tmp_path / "staging") == {"first": "new first\n", "second": "new second\n"}
+
+
 def test_whole_write_takes_the_mode_of_a_plain_write(tmp_path):
     before = os.umask(0o022)
     try:

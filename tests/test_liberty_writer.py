@@ -1515,8 +1515,9 @@ def add_pulse_slew(slew, kit):
     return change
 
 
-@pytest.mark.parametrize("slew, passes", [(10000.0, False), (2600.0, False), (2400.0, True)])
-def test_pulse_width_slew_past_the_kits_last_fails(tmp_path, kit, slew, passes):
+@pytest.mark.parametrize("slew, passes", [(10000.0, False), (2507.41, False), (2507.39, True), (18.59, False),
+                                         (18.61, True)])
+def test_pulse_width_slew_past_either_end_of_the_kits_fails(tmp_path, kit, slew, passes):
     path = damaged(tmp_path, add_pulse_slew(slew, kit))
     if passes:
         assert slew in read_results(path, kit.corner("typ"))["pulse_width"][0]["slews_ps"]
@@ -1525,17 +1526,19 @@ def test_pulse_width_slew_past_the_kits_last_fails(tmp_path, kit, slew, passes):
 
 
 @pytest.mark.parametrize("key", ["constrained_slews_ps", "related_slews_ps"])
-def test_skew_slew_past_the_kits_last_fails(tmp_path, kit, key):
+@pytest.mark.parametrize("slew", [2600.0, 2507.41])
+def test_skew_slew_past_the_kits_last_fails(tmp_path, kit, key, slew):
     def change(results, arc):
-        arc[key].append(2600.0)
+        arc[key].append(slew)
     path = damaged_skew(tmp_path, change)
     refused(path, kit.corner("typ"), f"{SKEW}.{key}[{len(results_of('typ', SKEW_CELL)['recovery_removal'][0][key])}] "
-                                     "2600.0 ps lies outside the kit's slews, 18.6 to 2507.4 ps")
+                                     f"{slew} ps lies outside the kit's slews, 18.6 to 2507.4 ps")
 
 
-def test_delay_load_of_a_hundred_thousand_ff_fails(tmp_path, kit):
-    path = damaged_delay(tmp_path, lambda results, arc: add_load(arc, 100000.0))
-    refused_delay(path, kit.corner("typ"), f"{DELAY}.loads_ff[7] 100000.0 fF lies outside the kit's loads")
+@pytest.mark.parametrize("load", [100000.0, 300.002])
+def test_delay_load_past_the_kits_last_fails(tmp_path, kit, load):
+    path = damaged_delay(tmp_path, lambda results, arc: add_load(arc, load))
+    refused_delay(path, kit.corner("typ"), f"{DELAY}.loads_ff[7] {load} fF lies outside the kit's loads, 1.0 to 300.0 fF")
 
 
 def swap_indexes(results):
