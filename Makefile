@@ -7,7 +7,7 @@ CORNERS := typ slow fast
 PROOF_POINTS := 0
 SAMPLE_POINTS := 1
 
-.PHONY: run test unit library bench report
+.PHONY: run test unit library paths bench report
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -30,6 +30,10 @@ test: unit
 	$(RUN) write-lib --results build/sample:sg13g2_dlhq_1 results --out build/liberty --proof reports/proof.csv --corners $(CORNERS)
 	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(SAMPLE_POINTS) \
 		--known reports/proof.csv --report build/proof-sample.csv
+	$(RUN) correlate --corners $(CORNERS) --out build/paths
+	for corner in $(CORNERS); do \
+		diff <(tail -n +2 reports/paths/$$corner.csv) <(tail -n +2 build/paths/$$corner.csv) || exit 1; \
+	done
 	$(RUN) pending
 	time signoff run signoff/degrade.toml
 
@@ -38,6 +42,10 @@ library: .venv/ready
 	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(PROOF_POINTS) \
 		--report reports/proof.csv --record
 	$(RUN) write-lib --results results --out liberty --proof reports/proof.csv --corners $(CORNERS)
+
+# OpenSTA's pulse-width checks on the fixed clock trees, one table per corner
+paths: .venv/ready
+	$(RUN) correlate --corners $(CORNERS) --out reports/paths
 
 bench: .venv/ready
 	$(RUN) bench --cells $(SEQUENTIAL) --corners $(CORNERS)

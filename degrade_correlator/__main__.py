@@ -29,7 +29,15 @@ def _refusals():
     from .search import SearchError
     from .stimulus import StimulusError
     from .tables import TableError
-    return (BenchError, KitError, SearchError, NgspiceError, CacheError, LibertyWriterError, ProofError, PendingError,
+    from .paths.checks import CheckError
+    from .paths.constraints import ConstraintsError
+    from .paths.correlate import CorrelateError
+    from .paths.library import LibraryError
+    from .paths.parasitics import ParasiticsError
+    from .paths.sta import StaError
+    from .paths.trees import TreeError
+    return (CheckError, ConstraintsError, CorrelateError, LibraryError, ParasiticsError, StaError, TreeError,
+            BenchError, KitError, SearchError, NgspiceError, CacheError, LibertyWriterError, ProofError, PendingError,
             LimitsError, CapacitanceError, StimulusError, TableError, LibraryCheckError, DelayError, ReportError,
             OSError)
 
@@ -342,6 +350,22 @@ def _report(arguments):
     print(f"wrote {len(table)} figures in {out / 'histograms'} and their table {out / 'histograms.csv'}")
 
 
+def _correlate(arguments):
+    from .paths import correlate, trees
+    command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    plans = [trees.fixed(name) for name in arguments.trees] if arguments.trees else list(trees.FIXED)
+    started = time.monotonic()
+
+    def done(job, rows):
+        plan, corner, *_ = job
+        print(f"timed {plan.name} at {corner}: {len(rows)} checks after {time.monotonic() - started:.1f} s", flush=True)
+
+    counts = correlate.correlate(plans, arguments.corners, arguments.liberty, arguments.out, arguments.build,
+                                 arguments.jobs, command, done)
+    for corner, count in counts.items():
+        print(f"wrote {Path(arguments.out) / (corner + '.csv')} with {count} checks")
+
+
 def _parser():
     parser = Parser(prog=PROGRAM)
     parser.add_argument("--debug", action="store_true", help="show the full traceback of a refusal")
@@ -421,6 +445,15 @@ def _parser():
                             help="folder of the sign-off's reference.CORNER.csv, with report.json beside it")
     histograms.add_argument("--out", default="reports", help="folder for histograms/CELL-CORNER.png and histograms.csv")
     histograms.set_defaults(handler=_report)
+
+    paths = command("correlate", "time clock trees with OpenSTA: one row per sink pin and pulse level")
+    paths.add_argument("--trees", nargs="+", default=None, help="trees of the fixed set; all unless given")
+    paths.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    paths.add_argument("--liberty", default="liberty", help="folder of sg13g2_dc_CORNER.lib")
+    paths.add_argument("--out", default="build/paths", help="folder for CORNER.csv")
+    paths.add_argument("--build", default="build")
+    paths.add_argument("--jobs", type=_positive, default=None)
+    paths.set_defaults(handler=_correlate)
     return parser
 
 

@@ -62,7 +62,10 @@ First review
      - Wrong verdicts, silently.
      - An extra OpenSTA run with CLK to GCLK disabled on every gate, and the correlator fails on a
        sink pin without a check.
-     - Not built yet. Release 2 (issue 9), row ``release2:sta-checks``.
+     - ``tests/test_path_checks.py``: ``test_recorded_reports_give_one_row_per_check`` (the gate's
+       CLK in tree mixed expected and taken from the disabled runs),
+       ``test_tree_without_disabled_runs_fails``, ``test_gate_reported_with_clk_to_gclk_kept_fails``
+       and ``test_sink_left_out_fails``, and the fixed trees at three corners in ``make test``.
    * - R5
      - A latency of 0.05 ns standing for 20 ps of jitter and 30 ps of uncertainty gave a
        recomputed slack of 0.8003 ns against OpenSTA's 0.8440 ns.
@@ -143,7 +146,11 @@ Second review of the plan
      - Blocks release 2.
      - CI times a fixed set of trees at three corners with OpenSTA and ngspice playback, failing
        on either path bound or a missing result.
-     - Not built yet. Row ``release2:clock-trees``.
+     - The OpenSTA part runs in ``make test``: ``correlate`` times the three trees of
+       ``trees.FIXED`` at three corners, fails on a missing or unexpected check, and the tables
+       must equal ``reports/paths/``. The slack bound, the playback and the width bound are not
+       built yet (rows ``release2:slack-recompute``, ``release2:path-spice`` and
+       ``release2:verdicts``).
    * - 4
      - A capture at the edge of metastability still switches, only late, and passes.
      - Optimistic widths.
@@ -174,16 +181,19 @@ Review of the changed plan
      - Blocks release 2.
      - Every run asks for as many checks as the tree has, and the correlator compares the
        reported set of sink pins and levels with the set expected from the netlist and Liberty.
-     - Not built yet. Release 2 (issue 9), a reader test with one check removed from a recorded
-       report, under row ``release2:sta-checks``.
+     - ``test_report_with_one_check_removed_fails`` in ``tests/test_path_checks.py`` on the
+       recorded reports of ``tests/cases/paths/mixed/``, and ``-max_count`` at twice the expected
+       checks in ``degrade_correlator/paths/correlate.py``.
    * - R12
      - The clock gate's CLK behind sg13g2_buf_4 at typ with 50 ps of latency on the rising edge
        only: the low check's closing edge moves out by the latency, 100 ps optimistic.
      - Wrong verdicts on the pin the users ask about.
      - Every configuration (latency on rise, on fall, none) runs again with CLK to GCLK disabled,
        six runs per tree and corner.
-     - Not built yet. Release 2 (issue 9), a planted case with the latency on the closing edge
-       of a gate behind sg13g2_inv_2, under row ``release2:sta-checks``.
+     - ``test_latency_on_the_closing_edge_fails`` in ``tests/test_path_checks.py`` swaps the
+       rising and falling disabled runs of tree mixed, whose gate sits behind sg13g2_inv_2, and the
+       reader fails because the opening arrival does not move by the latency. The 1 ps comparison
+       of the recomputed slack follows in issue 10 (row ``release2:slack-recompute``).
    * - R13
      - sg13g2_dfrbp_2 CLK high at 516 ps passes at both ends, which the Search section made an
        error, and a quiet sg13g2_slgcp_1 case passes at any width.

@@ -1,0 +1,93 @@
+"""Times clock trees with OpenSTA at each corner and writes one row per sink pin and pulse level."""
+
+import csv
+import dataclasses
+import io
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+from .. import files, workers
+from . import checks, constraints, library, parasitics, sta, trees
+
+COLUMNS = tuple(field.name for field in dataclasses.fields(checks.Row))
+
+
+class CorrelateError(Exception):
+    pass
+
+
+def liberty_path(folder, corner):
+    return Path(folder) / f"sg13g2_dc_{corner}.lib"
+
+
+def time_tree(plan, corner, liberty, build):
+    """The rows of one tree at one corner, from its six runs in build/paths/CORNER/TREE."""
+    folder = Path(build) / "paths" / corner / plan.name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist, _ = trees.write(plan, folder)
+    module, instances = trees.read(netlist)
+    sdc = constraints.write(module, corner, folder)
+    spef = parasitics.write(module, instances, folder)
+    figures = constraints.read(sdc)
+
+    levels = library.levels(liberty)
+    clock_pins = set(levels)
+    kept = checks.expected(trees.sinks(instances, clock_pins), levels)
+    kept = {key: sink for key, sink in kept.items() if sink.cell != trees.GATE}
+    disabled = checks.expected(trees.sinks(instances, clock_pins, through_gates=False), levels)
+    gates = [i.name for i in instances if i.cell == trees.GATE]
+    count = 2 * len(set(kept) | set(disabled))
+
+    reports = {}
+    for run in sta.RUNS:
+        text = sta.script(run, module, liberty, netlist, sdc, spef, figures.latency_ps, gates, count)
+        where = folder / f"{run.name}.txt"
+        found = checks.read(sta.run(run, folder, text), run.name, where)
+        checks.compare(found, disabled if run.disabled else kept, where)
+        reports[run.name] = {check.key: check for check in found}
+
+    wanted = dict(kept)
+    wanted.update({key: sink for key, sink in disabled.items() if sink.cell == trees.GATE})
+    return checks.choose(plan.name, reports, wanted, figures.latency_ps)
+
+
+def rows_text(rows, command, version):
+    text = io.StringIO()
+    text.write(f"# made by: {command} ({version})\n")
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for row in rows:
+        writer.writerow([f"{value:g}" if isinstance(value, float) else value
+                         for value in dataclasses.astuple(row)])
+    return text.getvalue()
+
+
+def _job(job):
+    plan, corner, liberty, build = job
+    return time_tree(plan, corner, liberty, build)
+
+
+def correlate(plans, corners, liberty_dir, out, build, count, command, on_done=None):
+    """Times every tree at every corner and writes OUT/CORNER.csv for all corners or none."""
+    version = sta.version()
+    missing = [str(liberty_path(liberty_dir, c)) for c in corners if not liberty_path(liberty_dir, c).is_file()]
+    if missing:
+        raise CorrelateError(f"no library {', '.join(missing)}")
+    jobs = [(plan, corner, str(liberty_path(liberty_dir, corner)), str(build)) for corner in corners for plan in plans]
+    results = workers.run(_job, jobs, count or os.cpu_count() or 1, on_done)
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(dir=out, prefix=".paths.", suffix=".part"))
+    try:
+        written = []
+        for corner in corners:
+            rows = [row for (plan, c, *_), found in zip(jobs, results) if c == corner for row in found]
+            files.write_text(staging / f"{corner}.csv", rows_text(rows, command, version))
+            written.append((staging / f"{corner}.csv", out / f"{corner}.csv"))
+        files.move_in(written)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return {corner: sum(len(found) for (_, c, *_), found in zip(jobs, results) if c == corner) for corner in corners}

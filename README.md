@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of the clock gate's enables with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. `signoff/pending` lists what is not built yet.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of the clock gate's enables with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. `signoff/pending` lists what is not built yet.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 | Command | What it does |
 | --- | --- |
 | `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib`, in about four minutes on two cores with the set-up of `.venv` (`doc/method.md`) |
-| `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on one unseen point in the last interval of every arc of all eight cells at three corners, except arcs the committed proof left out, the pending list, and `signoff run signoff/degrade.toml` |
+| `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on one unseen point in the last interval of every arc of all eight cells at three corners, except arcs the committed proof left out, OpenSTA's pulse-width checks on the fixed clock trees at three corners compared with `reports/paths/`, the pending list, and `signoff run signoff/degrade.toml` |
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
 
@@ -31,6 +31,7 @@ The full characterisation of the eight cells at three corners is `make library`,
 | `pending` | prints `signoff/pending` and refuses an accuracy row on it |
 | `bench` | characterisation with an empty cache, timed per session |
 | `report` | error histograms per cell and corner, against our direct runs and against the shipped tables, into `reports/histograms/` and `reports/histograms.csv` |
+| `correlate` | times the fixed clock trees with OpenSTA at the given corners, six runs per tree and corner, and writes one row per sink pin and pulse level into `CORNER.csv` of its `--out` folder |
 
 `write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner by a row naming both (`degrade:liberty:CELL/CORNER/present`, no wildcard): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so. A proof report given to `write-lib` must hold a row for every arc being written, and an arc it shows missing is left out only when `signoff/pending` names it (`arcs:CELL/CORNER/ARC`). Both commands refuse a pending list that holds an accuracy row.
 
@@ -40,7 +41,7 @@ The full characterisation of the eight cells at three corners is `make library`,
 | --- | --- |
 | Python 3.11 and make | the package, its tests and the targets above |
 | ngspice 45 | every simulation |
-| OpenSTA 3.1 (`sta`) | reading the written libraries in the tests |
+| OpenSTA 3.1 (`sta`) | the pulse-width checks of the clock trees, and reading the written libraries in the tests |
 | Yosys | reading the libraries and mapping a small design in the tests |
 | `signoff` | the project's sign-off, run whole by `make test` |
 
@@ -52,6 +53,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/degrade.toml` is si
 | --- | --- |
 | `make library` | characterises the eight cells at three corners into `results/`, proves every interval of every table into `reports/proof.csv`, and writes `liberty/` |
 | `make report` | runs the sign-off's kit comparison (`signoff run signoff/degrade.toml --only reference`) and draws the histograms from it and from `reports/proof.csv` |
+| `make paths` | times the fixed clock trees at three corners with OpenSTA into `reports/paths/CORNER.csv` (`doc/method.md`, "Clock trees") |
 | `make bench` | characterises the constraints of the six sequential cells at three corners with an empty cache and prints transients per search, seconds per transient, peak size and the longest session per corner |
 | `make unit` | the unit tests alone |
 
@@ -63,10 +65,11 @@ The method, its figures and the runs that made them are in `doc/method.md`. The 
 | --- | --- |
 | `degrade_correlator/` | the package: kit access, cell plans, stimulus, search, characterisation, delay tables, capacitance, cache, Liberty writer, proof, written-library check, histograms |
 | `degrade_correlator/decks/` | ngspice deck templates |
-| `degrade_correlator/tcl/` | OpenSTA scripts |
+| `degrade_correlator/paths/` | clock trees: the tree generator, the SPEF and SDC writers, the OpenSTA runs and their reader |
+| `degrade_correlator/tcl/` | OpenSTA scripts and the template of the pulse-width runs |
 | `results/` | measured values per corner and cell, with binding criteria and trial counts, written by `make library` |
 | `liberty/` | the libraries, generated from `results/` |
-| `reports/` | the proof report, the histograms and their table, the high and low widths of sg13g2_dfrbp_2, and the note on the planted faults |
+| `reports/` | the proof report, the histograms and their table, the high and low widths of sg13g2_dfrbp_2, the note on the planted faults, and the clock trees' checks per corner in `paths/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, `tests/cases/` for inputs we write, `tests/fixtures/` for files from elsewhere, `tests/faults/` for the planted faults |
 | `doc/` | method notes and the review table |

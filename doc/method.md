@@ -257,6 +257,36 @@ The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of 
 
 `tests/test_clock_path.py` has OpenSTA read each written library with `degrade_correlator/tcl/clock_path.tcl` and time one clock path, from the clock port through sg13g2_buf_4, sg13g2_slgcp_1 and sg13g2_inv_2 to CLK of sg13g2_dfrbp_2 (`tests/cases/clock_path/clock_path.v`), with propagated clocks and a 4 ns period. The test fails on any line with a warning or an error, and checks that every reported path's capture clock runs through the three cells, that the clock latency is positive and that the flop's CLK has a pulse-width check with a slack. OpenSTA checks pulse width only where the clock ends, so the clock gate's own CLK has no check in this run, which release 2 handles with the disabled runs of the architecture.
 
+## Clock trees
+
+`python -m degrade_correlator correlate` times small clock trees with OpenSTA on the written libraries and answers, for every flop and latch of a tree, whether the clock is still wide enough high and low where it arrives (`degrade_correlator/paths/`). Each tree is grown from a fixed seed out of sg13g2_buf_4, sg13g2_inv_2 and sg13g2_slgcp_1, and ends on CLK of the three flops, GATE of sg13g2_dlhq_1, GATE_N of sg13g2_dllrq_1 and CLK of sg13g2_slgcp_1. The port always drives one buffer or inverter first, so every sink has a reconvergence credit. At each net the generator keeps some sinks and splits the rest into one to three branches, each behind a new stage, until the tree's depth is used. The data, reset and set pins of each sink go to ports, and SCD and SCE of the scan flop and SCE of the clock gate are tied low, as the `when` conditions of our Liberty ask.
+
+The fixed set that CI times has three trees (`trees.FIXED`). Together they hold flops behind an even and an odd number of inversions, latch enables behind one inversion, a clock gate with flops behind it, nets of one to five loads in each tree and a sink of every pin kind. `tests/test_trees.py` checks this on the netlists themselves.
+
+| Tree | Seed | Sinks | Checks |
+| --- | --- | --- | --- |
+| mixed | 3 | two sg13g2_dfrbp_2, sg13g2_dfrbpq_1 behind the gate, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, one sg13g2_slgcp_1 | 12 |
+| inverted | 5 | sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1 three stages down | 6 |
+| gated | 7 | sg13g2_dfrbp_2 and sg13g2_dlhq_1 behind one inverter, sg13g2_dfrbpq_1 behind the gate | 7 |
+
+Each clock net gets a trunk of 3 fF and 10 Ω from its driver to a branch point and a branch of 1.5 fF and 5 Ω from there to each load, about 20 µm and 10 µm of Metal2 (`parasitics.WIRE`). It is written as SPEF, which OpenSTA reads with no warning and which annotates every clock net (`test_opensta_reads_what_we_write_cleanly`).
+
+One SDC per tree and corner holds the clock, its jitter and uncertainty and on-chip-variation derates on the cell delays of the clock network. OpenSTA has no jitter command, so the SDC carries the figure as the Tcl variable `half_cycle_jitter`, which the correlator reads back with the rest. The figures are those of `constraints.CORNERS`.
+
+| Corner | Period | Half-cycle jitter | Uncertainty | Port slew | Early derate | Late derate |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ | 1.0 ns | 20 ps | 30 ps | 40 ps | 0.95 | 1.05 |
+| slow | 1.6 ns | 30 ps | 40 ps | 60 ps | 0.93 | 1.07 |
+| fast | 0.8 ns | 15 ps | 25 ps | 30 ps | 0.96 | 1.04 |
+
+OpenSTA 3.1 ignores the uncertainty in its pulse-width check and knows no jitter, so both go onto the opening edge as a source latency on one clock edge, equal early and late. Each tree and corner gets six runs with propagated clocks: the latency on the rising source edge, on the falling one and none, each once as it is and once with CLK to GCLK disabled on every clock gate (`degrade_correlator/tcl/pulse_width.tcl`). Each run reports with `report_check_types -min_pulse_width -verbose -digits 4 -max_count N`, with N twice the checks the tree should have.
+
+The reader takes every report line by line against OpenSTA's layout and fails on a line that fits no place of it, on a check that lacks a line, and on a figure that disagrees with the report's own sums by more than the printed rounding. The checks a run must report are each sink the clock reaches in the netlist, with the levels its pin has in our Liberty (`rise_constraint` high, `fall_constraint` low). A run with CLK to GCLK kept must report every sink but the gates' own CLK. A run with it disabled must report the gates' CLK and every sink not behind a gate. Any other set fails with the names that differ. The gate's own CLK is taken from the disabled runs alone and every other pin from the kept ones. Each check comes from the run whose latency sits on the source edge that opens the pulse at the pin, found from the inversions on the way, which must also be the edge the report names. Against its twin without latency, that run must move the opening arrival by the latency and the closing arrival by nothing, within 0.1 ps.
+
+`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps. The committed tables were made by `make paths`. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
+
+The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. OpenSTA 3.1 reports a required width of 0 on GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1, because no other check of those cells relates to the pin yet. The rows carry the 0 as OpenSTA reports it, and `signoff/pending` lists it until setup and hold relate to both pins.
+
 ## Planted faults
 
 The sign-off plants three faults, each a patch in `tests/faults/` with a `[[fault]]` entry in `signoff/degrade.toml`, and must see each caught. `reports/faults.md` gives the design, the outcome of a sign-off run and how to move the entries after new results.
