@@ -255,7 +255,7 @@ The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of 
 
 ## OpenSTA on a clock path
 
-`tests/test_clock_path.py` has OpenSTA read each written library with `degrade_correlator/tcl/clock_path.tcl` and time one clock path, from the clock port through sg13g2_buf_4, sg13g2_slgcp_1 and sg13g2_inv_2 to CLK of sg13g2_dfrbp_2 (`tests/cases/clock_path/clock_path.v`), with propagated clocks and a 4 ns period. The test fails on any line with a warning or an error, and checks that every reported path's capture clock runs through the three cells, that the clock latency is positive and that the flop's CLK has a pulse-width check with a slack. OpenSTA checks pulse width only where the clock ends, so the clock gate's own CLK has no check in this run, which release 2 handles with the disabled runs of the architecture.
+`tests/test_clock_path.py` has OpenSTA read each written library with `degrade_correlator/tcl/clock_path.tcl` and time one clock path, from the clock port through sg13g2_buf_4, sg13g2_slgcp_1 and sg13g2_inv_2 to CLK of sg13g2_dfrbp_2 (`tests/cases/clock_path/clock_path.v`), with propagated clocks and a 4 ns period. The test fails on any line with a warning or an error, and checks that every reported path's capture clock runs through the three cells, that the clock latency is positive and that the flop's CLK has a pulse-width check with a slack. OpenSTA checks pulse width only where the clock ends, so the clock gate's own CLK has no check in this run. The clock trees below take it from runs with CLK to GCLK disabled.
 
 ## Clock trees
 
