@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -87,6 +88,19 @@ def test_one_garbled_line_fails(recorded, old, new, said):
 
     with pytest.raises(checks.CheckError, match=said):
         checks.read(text.replace(old, new, 1), "rise", "rise")
+
+
+def test_check_without_credit_fails(recorded):
+    text = recorded[2]["rise"]
+    for old, new in [("0.0086    0.5911   clock reconvergence", "0.0000    0.5825   clock reconvergence"),
+                     ("0.5911   close edge arrival time", "0.5825   close edge arrival time"),
+                     ("0.4394   actual pulse width", "0.4308   actual pulse width"),
+                     ("0.2933   slack (MET)", "0.2847   slack (MET)")]:
+        assert old in text
+        text = text.replace(old, new, 1)
+
+    with pytest.raises(checks.CheckError, match="flop1/CLK high has no reconvergence credit"):
+        checks.read(text, "rise", "rise")
 
 
 @pytest.mark.parametrize("line", ["clock reconvergence pessimism", "required pulse width", "close edge arrival time"])
@@ -248,6 +262,11 @@ def test_opensta_error_stops_the_run(tmp_path):
         sta.run(sta.RUNS[2], tmp_path, "read_liberty {/nonexistent/none.lib}\n")
 
 
+def test_opensta_warning_stops_the_run(tmp_path):
+    with pytest.raises(sta.StaError, match="Warning 1: planted"):
+        sta.run(sta.RUNS[2], tmp_path, 'puts "Warning 1: planted"\n')
+
+
 def test_missing_opensta_fails(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
 
@@ -288,3 +307,23 @@ def test_correlate_refuses_an_unknown_tree(tmp_path):
 
     assert done.returncode == 1
     assert "no tree 'nokit'" in done.stderr and len(done.stderr.strip().splitlines()) == 1
+
+
+def test_failed_run_leaves_the_tables_as_they_were(tmp_path):
+    liberty = tmp_path / "liberty"
+    liberty.mkdir()
+    for corner in ("typ", "fast"):
+        shutil.copy(LIBERTY / f"sg13g2_dc_{corner}.lib", liberty)
+    fast = liberty / "sg13g2_dc_fast.lib"
+    fast.write_text(fast.read_text().replace("cell (sg13g2_dfrbpq_1)", "cell (sg13g2_dfrbpq_9)"))
+    out = tmp_path / "paths"
+    out.mkdir()
+    (out / "typ.csv").write_text("as it was\n")
+
+    done = _command("--trees", "gated", "--corners", "typ", "fast", "--liberty", str(liberty), "--out", str(out),
+                    "--build", str(tmp_path / "build"))
+
+    assert done.returncode == 1
+    assert len(done.stderr.strip().splitlines()) == 1 and "module sg13g2_dfrbpq_1 not found" in done.stderr
+    assert sorted(p.name for p in out.iterdir()) == ["typ.csv"]
+    assert (out / "typ.csv").read_text() == "as it was\n"

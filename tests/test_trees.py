@@ -245,3 +245,20 @@ def test_two_stage_arrival_matches_our_tables(tmp_path):
     credit = (given.late - given.early) * min(first + second, other_first + other_second)
     for level in ("high", "low"):
         assert found[("flop1/CLK", level)].reconvergence_ps == pytest.approx(credit, abs=0.2)
+
+
+def test_clock_net_that_drives_nothing_fails():
+    instances = [trees.Instance("buffer1", trees.BUFFER, (("A", "clock"), ("X", "net1")))]
+
+    with pytest.raises(parasitics.ParasiticsError, match="net1 drives nothing"):
+        parasitics.spef("lone", instances)
+
+
+def test_net_reached_twice_fails():
+    instances = [
+        trees.Instance("buffer1", trees.BUFFER, (("A", "clock"), ("X", "net1"))),
+        trees.Instance("buffer2", trees.BUFFER, (("A", "clock"), ("X", "net1"))),
+    ]
+
+    with pytest.raises(trees.TreeError, match="net1 is reached twice"):
+        trees.sinks(instances, {("sg13g2_dfrbp_2", "CLK")})

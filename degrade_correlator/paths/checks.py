@@ -106,6 +106,9 @@ def _check(run, fields, where):
         if not _near(expected, read):
             raise CheckError(f"{where}: {pin} {check.level}: {name} reads {read:g} ps where its terms give "
                              f"{expected:g} ps")
+    if check.reconvergence_ps <= 0:
+        raise CheckError(f"{where}: {pin} {check.level} has no reconvergence credit; the SDC's derates give every "
+                         "clock path one")
     if (check.slack_ps < 0) != (fields["slack"][1] == "VIOLATED"):
         raise CheckError(f"{where}: {pin} {check.level}: slack {check.slack_ps:g} ps is marked {fields['slack'][1]}")
     return check

@@ -1,5 +1,6 @@
 """The six OpenSTA pulse-width runs of one tree at one corner."""
 
+import re
 import shutil
 import string
 import subprocess
@@ -11,6 +12,7 @@ from .. import files
 from . import constraints
 
 TEMPLATE = "pulse_width.tcl"
+FLAGGED = re.compile(r"(Warning|Error)\b")
 
 
 class StaError(Exception):
@@ -76,6 +78,11 @@ def run(run, folder, text):
     if done.returncode != 0 or done.stderr.strip():
         said = " ".join((done.stderr or done.stdout).split())[:300]
         raise StaError(f"OpenSTA run {tcl} ended with exit {done.returncode}: {said}")
+
+    # OpenSTA prints its warnings on stdout and still exits 0
+    flagged = [line for line in done.stdout.splitlines() if FLAGGED.match(line)]
+    if flagged:
+        raise StaError(f"OpenSTA run {tcl}: {' '.join(flagged[0].split())[:300]}")
     return done.stdout
 
 

@@ -281,7 +281,7 @@ One SDC per tree and corner holds the clock, its jitter and uncertainty and on-c
 
 OpenSTA 3.1 ignores the uncertainty in its pulse-width check and knows no jitter, so both go onto the opening edge as a source latency on one clock edge, equal early and late. Each tree and corner gets six runs with propagated clocks: the latency on the rising source edge, on the falling one and none, each once as it is and once with CLK to GCLK disabled on every clock gate (`degrade_correlator/tcl/pulse_width.tcl`). Each run reports with `report_check_types -min_pulse_width -verbose -digits 4 -max_count N`, with N twice the checks the tree should have.
 
-The reader takes every report line by line against OpenSTA's layout and fails on a line that fits no place of it, on a check that lacks a line, and on a figure that disagrees with the report's own sums by more than the printed rounding. The checks a run must report are each sink the clock reaches in the netlist, with the levels its pin has in our Liberty (`rise_constraint` high, `fall_constraint` low). A run with CLK to GCLK kept must report every sink but the gates' own CLK. A run with it disabled must report the gates' CLK and every sink not behind a gate. Any other set fails with the names that differ. The gate's own CLK is taken from the disabled runs alone and every other pin from the kept ones. Each check comes from the run whose latency sits on the source edge that opens the pulse at the pin, found from the inversions on the way, which must also be the edge the report names. Against its twin without latency, that run must move the opening arrival by the latency and the closing arrival by nothing, within 0.1 ps.
+A run fails on a non-zero exit and on any warning or error that OpenSTA prints, which it does on stdout with an exit of 0. The reader takes every report line by line against OpenSTA's layout and fails on a line that fits no place of it, on a check that lacks a line, on a figure that disagrees with the report's own sums by more than the printed rounding, and on a check without a reconvergence credit. The checks a run must report are each sink the clock reaches in the netlist, with the levels its pin has in our Liberty (`rise_constraint` high, `fall_constraint` low). A run with CLK to GCLK kept must report every sink but the gates' own CLK. A run with it disabled must report the gates' CLK and every sink not behind a gate. Any other set fails with the names that differ. The gate's own CLK is taken from the disabled runs alone and every other pin from the kept ones. Each check comes from the run whose latency sits on the source edge that opens the pulse at the pin, found from the inversions on the way, which must also be the edge the report names. Against its twin without latency, that run must move the opening arrival by the latency and the closing arrival by nothing, within 0.1 ps.
 
 `reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps. The committed tables were made by `make paths`. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
