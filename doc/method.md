@@ -283,9 +283,9 @@ OpenSTA 3.1 ignores the uncertainty in its pulse-width check and knows no jitter
 
 A run fails on a non-zero exit and on any warning or error that OpenSTA prints, which it does on stdout with an exit of 0. The reader takes every report line by line against OpenSTA's layout and fails on a line that fits no place of it, on a check that lacks a line, on a figure that disagrees with the report's own sums by more than the printed rounding, and on a check without a reconvergence credit. The checks a run must report are each sink the clock reaches in the netlist, with the levels its pin has in our Liberty (`rise_constraint` high, `fall_constraint` low). A run with CLK to GCLK kept must report every sink but the gates' own CLK. A run with it disabled must report the gates' CLK and every sink not behind a gate. Any other set fails with the names that differ. The gate's own CLK is taken from the disabled runs alone and every other pin from the kept ones. Each check comes from the run whose latency sits on the source edge that opens the pulse at the pin, found from the inversions on the way, which must also be the edge the report names. Against its twin without latency, that run must move the opening arrival by the latency and the closing arrival by nothing, within 0.1 ps.
 
-`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps. The committed tables were made by `make paths`. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
+`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps. The committed tables were made by `make paths` on the code of 0e90047. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
-The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. OpenSTA 3.1 reports a required width of 0 on GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1, because no other check of those cells relates to the pin yet. The rows carry the 0 as OpenSTA reports it, and `signoff/pending` lists it until setup and hold relate to both pins.
+On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables`). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. OpenSTA 3.1 reports a required width of 0 on GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1, because no other check of those cells relates to the pin yet. The rows carry the 0 as OpenSTA reports it, and `signoff/pending` lists it until setup and hold relate to both pins.
 
 ## Planted faults
 
