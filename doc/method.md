@@ -407,3 +407,5 @@ These are the step times of `.ci/run` on a clean clone of d7e2fef with an empty 
 | whole run | 36 min 18 s |
 
 A clean clone of 7211992, which adds to d7e2fef two refactors, the planted patches on their new line numbers and the method note's timings, ran the whole of `.ci/run` in 32 min 48 s under `taskset -c 2,3` and ended in SIGNOFF PASS.
+
+A clean clone of 43a31fa, which adds the clock trees, ran `.ci/run` in 37 min 6 s under `taskset -c 0,1` with an empty HOME and ended in SIGNOFF PASS. Its 1,100 unit tests took 392 s, and `correlate` timed the three trees at three corners, 54 OpenSTA runs, in 3 s.
