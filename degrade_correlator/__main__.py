@@ -31,12 +31,10 @@ def _refusals():
     from .tables import TableError
     from .paths.checks import CheckError
     from .paths.constraints import ConstraintsError
-    from .paths.correlate import CorrelateError
-    from .paths.library import LibraryError
     from .paths.parasitics import ParasiticsError
     from .paths.sta import StaError
     from .paths.trees import TreeError
-    return (CheckError, ConstraintsError, CorrelateError, LibraryError, ParasiticsError, StaError, TreeError,
+    return (CheckError, ConstraintsError, ParasiticsError, StaError, TreeError,
             BenchError, KitError, SearchError, NgspiceError, CacheError, LibertyWriterError, ProofError, PendingError,
             LimitsError, CapacitanceError, StimulusError, TableError, LibraryCheckError, DelayError, ReportError,
             OSError)

@@ -78,15 +78,46 @@ def _row(group, key, where):
     return [float(v) for v in array[0]]
 
 
-def read_table(path, cell_name, arc_name):
-    """The min_pulse_width table of one arc of one cell in a written library, in picoseconds."""
+def _parse(path):
     path = Path(path)
     if not path.is_file():
         raise LibraryCheckError(f"library {path} is missing")
     try:
-        library = parse_liberty(path.read_text())
+        return parse_liberty(path.read_text())
     except Exception as error:
         raise LibraryCheckError(f"{path}: cannot parse the library: {' '.join(str(error).split())}") from None
+
+
+def pulse_levels(path):
+    """{(cell, pin): levels} of every pin with a min_pulse_width group related to itself, high for
+    a rise_constraint and low for a fall_constraint. The clock trees' reports are read in ns, so
+    another time unit is refused."""
+    library = _parse(path)
+    if abs(_time_unit_ps(library, path) - 1000) > 1e-6:
+        raise LibraryCheckError(f"{path}: time_unit is {_plain(library.get('time_unit'))!r}; the clock trees' "
+                                "reports are read in ns")
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            name = _plain(pin.args[0])
+            for timing in pin.get_groups("timing"):
+                if _plain(timing.get("timing_type")) != TIMING_TYPE:
+                    continue
+                if _plain(timing.get("related_pin")) != name:
+                    raise LibraryCheckError(f"{path}: cell {_plain(cell.args[0])} pin {name}: a {TIMING_TYPE} "
+                                            "group relates to another pin")
+                for level in liberty_writer.LEVELS:
+                    if timing.get_groups(cells.PulseArc(name, level, {}, ()).table):
+                        found.setdefault((_plain(cell.args[0]), name), set()).add(level)
+    if not found:
+        raise LibraryCheckError(f"{path}: no {TIMING_TYPE} group")
+    return {key: tuple(level for level in liberty_writer.LEVELS if level in value) for key, value in found.items()}
+
+
+def read_table(path, cell_name, arc_name):
+    """The min_pulse_width table of one arc of one cell in a written library, in picoseconds."""
+    path = Path(path)
+    library = _parse(path)
     name = _plain(library.args[0]) if library.args else ""
     match = LIBRARY_NAME.fullmatch(name)
     if library.group_name != "library" or not match or match.group(1) not in CORNERS:

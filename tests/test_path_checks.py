@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from degrade_correlator.paths import checks, correlate, library, sta, trees
+from degrade_correlator import library_check
+from degrade_correlator.paths import checks, correlate, sta, trees
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDED = ROOT / "tests" / "cases" / "paths" / "mixed"
@@ -16,21 +17,19 @@ LATENCY_PS = 50.0
 
 @pytest.fixture(scope="module")
 def levels():
-    return library.levels(LIBERTY / "sg13g2_dc_typ.lib")
+    return library_check.pulse_levels(LIBERTY / "sg13g2_dc_typ.lib")
 
 
 @pytest.fixture(scope="module")
 def recorded(levels):
     module, instances = trees.read(RECORDED / "mixed.v")
-    pins = set(levels)
-    kept = {k: s for k, s in checks.expected(trees.sinks(instances, pins), levels).items() if s.cell != trees.GATE}
-    disabled = checks.expected(trees.sinks(instances, pins, through_gates=False), levels)
+    kept, disabled, wanted = checks.expected_sets(instances, levels)
     texts = {run.name: (RECORDED / f"{run.name}.txt").read_text() for run in sta.RUNS}
-    return kept, disabled, texts
+    return kept, disabled, texts, wanted
 
 
 def _reports(recorded, texts=None):
-    kept, disabled, recorded_texts = recorded
+    kept, disabled, recorded_texts, _ = recorded
     reports = {}
     for name, text in (texts or recorded_texts).items():
         found = checks.read(text, name, name)
@@ -40,10 +39,7 @@ def _reports(recorded, texts=None):
 
 
 def _wanted(recorded):
-    kept, disabled, _ = recorded
-    wanted = dict(kept)
-    wanted.update({k: s for k, s in disabled.items() if s.cell == trees.GATE})
-    return wanted
+    return dict(recorded[3])
 
 
 def _blocks(text):
@@ -216,7 +212,8 @@ def test_opening_source_edge_follows_the_inversions():
 
 
 def test_odd_inversion_takes_the_falling_edge_run(tmp_path):
-    rows = correlate.time_tree(trees.fixed("gated"), "typ", LIBERTY / "sg13g2_dc_typ.lib", tmp_path)
+    liberty = LIBERTY / "sg13g2_dc_typ.lib"
+    rows = correlate.time_tree(trees.fixed("gated"), "typ", liberty, library_check.pulse_levels(liberty), tmp_path)
     found = {(row.pin, row.level): row for row in rows}
 
     # flop1 sits behind one sg13g2_inv_2
@@ -236,25 +233,36 @@ def test_library_without_pulse_widths_fails(tmp_path):
     path = tmp_path / "empty.lib"
     path.write_text('library (empty) {\n  time_unit : "1ns";\n  cell (x) {\n  }\n}\n')
 
-    with pytest.raises(library.LibraryError, match="no min_pulse_width"):
-        library.levels(path)
+    with pytest.raises(library_check.LibraryCheckError, match="no min_pulse_width"):
+        library_check.pulse_levels(path)
+
+
+def test_pulse_width_related_to_another_pin_fails(tmp_path):
+    path = tmp_path / "other.lib"
+    text = (LIBERTY / "sg13g2_dc_typ.lib").read_text()
+    old = 'related_pin : "CLK";\n        timing_type : min_pulse_width;'
+    assert old in text
+    path.write_text(text.replace(old, old.replace('"CLK"', '"D"'), 1))
+
+    with pytest.raises(library_check.LibraryCheckError, match="pin CLK: a min_pulse_width group relates to another"):
+        library_check.pulse_levels(path)
 
 
 def test_library_in_ps_fails(tmp_path):
     path = tmp_path / "ps.lib"
     path.write_text((LIBERTY / "sg13g2_dc_typ.lib").read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
 
-    with pytest.raises(library.LibraryError, match="time_unit"):
-        library.levels(path)
+    with pytest.raises(library_check.LibraryCheckError, match="time_unit"):
+        library_check.pulse_levels(path)
 
 
 def test_missing_and_garbled_library_fail(tmp_path):
-    with pytest.raises(library.LibraryError, match="cannot read"):
-        library.levels(tmp_path / "none.lib")
+    with pytest.raises(library_check.LibraryCheckError, match="is missing"):
+        library_check.pulse_levels(tmp_path / "none.lib")
     garbled = tmp_path / "garbled.lib"
     garbled.write_text("library (g) {\n cell (x) {\n")
-    with pytest.raises(library.LibraryError, match="cannot parse"):
-        library.levels(garbled)
+    with pytest.raises(library_check.LibraryCheckError, match="cannot parse"):
+        library_check.pulse_levels(garbled)
 
 
 def test_opensta_error_stops_the_run(tmp_path):
@@ -298,8 +306,9 @@ def test_correlate_without_a_library_writes_nothing(tmp_path):
                     "--build", str(tmp_path / "build"))
 
     assert done.returncode == 1
-    assert len(done.stderr.strip().splitlines()) == 1 and "no library" in done.stderr
-    assert not list((tmp_path / "paths").glob("*.csv")) if (tmp_path / "paths").exists() else True
+    assert len(done.stderr.strip().splitlines()) == 1 and "sg13g2_dc_typ.lib is missing" in done.stderr
+    assert not (tmp_path / "paths").exists()
+    assert not (tmp_path / "build" / "runs").exists()
 
 
 def test_correlate_refuses_an_unknown_tree(tmp_path):

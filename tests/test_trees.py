@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from degrade_correlator import tables
-from degrade_correlator.paths import checks, constraints, library, parasitics, sta, trees
+from degrade_correlator import library_check, tables
+from degrade_correlator.paths import checks, constraints, parasitics, sta, trees
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "liberty"
@@ -16,7 +16,7 @@ FLAGGED = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
 
 @pytest.fixture(scope="module")
 def levels():
-    return library.levels(LIBERTY / "sg13g2_dc_typ.lib")
+    return library_check.pulse_levels(LIBERTY / "sg13g2_dc_typ.lib")
 
 
 def fixed_sinks(levels, through_gates=True):
@@ -143,6 +143,7 @@ def test_latency_is_jitter_and_uncertainty():
     (lambda t: t.replace("set_clock_uncertainty 0.0300", "set_clock_uncertainty 0.0300 0.0100"), "unparsed"),
     (lambda t: t + "set half_cycle_jitter 0.0100\n", "second jitter"),
     (lambda t: t.replace("{0.0000 0.5000}", "{0.0000 0.4000}"), "not half"),
+    (lambda t: t.replace("{0.0000 0.5000}", "{0.0000 0.5001}"), "not half"),
     (lambda t: t.replace("set_propagated_clock [all_clocks]\n", ""), "no propagated"),
 ])
 def test_garbled_sdc_fails(tmp_path, change, said):

@@ -8,7 +8,7 @@ place of it, or a check that lacks a line, fails the report.
 import re
 from dataclasses import dataclass
 
-from . import trees
+from . import sta, trees
 
 PS_PER_NS = 1000.0
 PIN_EDGES = {"high": "rise", "low": "fall"}
@@ -150,6 +150,18 @@ def expected(sinks, levels):
     return {(sink.name, level): sink for sink in sinks for level in levels[(sink.cell, sink.pin)]}
 
 
+def expected_sets(instances, levels):
+    """The checks of the runs with CLK to GCLK kept, of the runs with it disabled, and the checks
+    the tree's rows come from: the gates' own CLK from the disabled runs, the rest from the kept."""
+    pins = set(levels)
+    reached = expected(trees.sinks(instances, pins), levels)
+    kept = {key: sink for key, sink in reached.items() if sink.cell != trees.GATE}
+    disabled = expected(trees.sinks(instances, pins, through_gates=False), levels)
+    wanted = dict(kept)
+    wanted.update({key: sink for key, sink in disabled.items() if sink.cell == trees.GATE})
+    return kept, disabled, wanted
+
+
 def compare(found, wanted, where):
     """Fails with the names that differ when a run reports another set of checks."""
     reported = {check.key for check in found}
@@ -199,8 +211,8 @@ def choose(tree, reports, wanted, latency_ps):
         pin, level = key
         disabled = sink.cell == trees.GATE
         edge = opening_source_edge(sink, level)
-        twin = "plain" + ("_disabled" if disabled else "")
-        name = edge + ("_disabled" if disabled else "")
+        twin = sta.Run("plain", disabled).name
+        name = sta.Run(edge, disabled).name
         for run in (name, twin):
             if run not in reports:
                 raise CheckError(f"tree {tree}: no {run} run for {pin} {level}")

@@ -8,23 +8,20 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from .. import files, workers
-from . import checks, constraints, library, parasitics, sta, trees
+from .. import files, library_check, workers
+from . import checks, constraints, parasitics, sta, trees
 
 COLUMNS = tuple(field.name for field in dataclasses.fields(checks.Row))
-
-
-class CorrelateError(Exception):
-    pass
 
 
 def liberty_path(folder, corner):
     return Path(folder) / f"sg13g2_dc_{corner}.lib"
 
 
-def time_tree(plan, corner, liberty, build):
-    """The rows of one tree at one corner, from its six runs in build/paths/CORNER/TREE."""
-    folder = Path(build) / "paths" / corner / plan.name
+def time_tree(plan, corner, liberty, levels, build):
+    """The rows of one tree at one corner, from its six runs in build/runs/paths/CORNER/TREE.
+    `levels` are those of library_check.pulse_levels on the library."""
+    folder = Path(build) / "runs" / "paths" / corner / plan.name
     folder.mkdir(parents=True, exist_ok=True)
     netlist, _ = trees.write(plan, folder)
     module, instances = trees.read(netlist)
@@ -32,11 +29,7 @@ def time_tree(plan, corner, liberty, build):
     spef = parasitics.write(module, instances, folder)
     figures = constraints.read(sdc)
 
-    levels = library.levels(liberty)
-    clock_pins = set(levels)
-    kept = checks.expected(trees.sinks(instances, clock_pins), levels)
-    kept = {key: sink for key, sink in kept.items() if sink.cell != trees.GATE}
-    disabled = checks.expected(trees.sinks(instances, clock_pins, through_gates=False), levels)
+    kept, disabled, wanted = checks.expected_sets(instances, levels)
     gates = [i.name for i in instances if i.cell == trees.GATE]
     count = 2 * len(set(kept) | set(disabled))
 
@@ -47,9 +40,6 @@ def time_tree(plan, corner, liberty, build):
         found = checks.read(sta.run(run, folder, text), run.name, where)
         checks.compare(found, disabled if run.disabled else kept, where)
         reports[run.name] = {check.key: check for check in found}
-
-    wanted = dict(kept)
-    wanted.update({key: sink for key, sink in disabled.items() if sink.cell == trees.GATE})
     return checks.choose(plan.name, reports, wanted, figures.latency_ps)
 
 
@@ -65,17 +55,17 @@ def rows_text(rows, command, version):
 
 
 def _job(job):
-    plan, corner, liberty, build = job
-    return time_tree(plan, corner, liberty, build)
+    return time_tree(*job)
 
 
 def correlate(plans, corners, liberty_dir, out, build, count, command, on_done=None):
     """Times every tree at every corner and writes OUT/CORNER.csv for all corners or none."""
     version = sta.version()
-    missing = [str(liberty_path(liberty_dir, c)) for c in corners if not liberty_path(liberty_dir, c).is_file()]
-    if missing:
-        raise CorrelateError(f"no library {', '.join(missing)}")
-    jobs = [(plan, corner, str(liberty_path(liberty_dir, corner)), str(build)) for corner in corners for plan in plans]
+
+    # each library is read once, and a bad one stops the call before any run
+    libraries = {corner: liberty_path(liberty_dir, corner) for corner in corners}
+    levels = {corner: library_check.pulse_levels(path) for corner, path in libraries.items()}
+    jobs = [(plan, corner, str(libraries[corner]), levels[corner], str(build)) for corner in corners for plan in plans]
     results = workers.run(_job, jobs, count or os.cpu_count() or 1, on_done)
 
     out = Path(out)

@@ -6,6 +6,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from degrade_correlator import library_check
 from degrade_correlator.paths import correlate, sta, trees
 
 HERE = Path(__file__).resolve().parent
@@ -16,8 +17,9 @@ CORNER = "typ"
 def main():
     target = HERE / TREE
     with tempfile.TemporaryDirectory() as build:
-        correlate.time_tree(trees.fixed(TREE), CORNER, correlate.liberty_path("liberty", CORNER), build)
-        made = Path(build) / "paths" / CORNER / TREE
+        liberty = correlate.liberty_path("liberty", CORNER)
+        correlate.time_tree(trees.fixed(TREE), CORNER, liberty, library_check.pulse_levels(liberty), build)
+        made = Path(build) / "runs" / "paths" / CORNER / TREE
         if target.exists():
             shutil.rmtree(target)
         target.mkdir()

@@ -285,7 +285,7 @@ A run fails on a non-zero exit and on any warning or error that OpenSTA prints, 
 
 `reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps. The committed tables were made by `make paths` on the code of 0e90047. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
-On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables`). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. OpenSTA 3.1 reports a required width of 0 on GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1, because no other check of those cells relates to the pin yet. The rows carry the 0 as OpenSTA reports it, and `signoff/pending` lists it until setup and hold relate to both pins.
+On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. OpenSTA 3.1 reports a required width of 0 on GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1, because no other check of those cells relates to the pin yet. The rows carry the 0 as OpenSTA reports it, and `signoff/pending` lists it until setup and hold relate to both pins.
 
 ## Planted faults
 
