@@ -109,4 +109,4 @@ while ph lt 9
   end
 end
 let r@id@ = hi*(status eq 1) - (status ne 1)
-echo result search=@id@ status=$&status value=$&hi lo=$&lo res=$&res trials=$&n widened=$&wide
+echo result search=@id@ status=$&status value=$&hi lo=$&lo res=$&res trials=$&n widened=$&wide pred=$&pred

@@ -125,4 +125,4 @@ while ph lt 9
 end
 let r@id@ = hi
 let k@id@ = (status eq 1)
-echo result search=@id@ status=$&status value=$&hi lo=$&lo res=$&res span=$&span trials=$&n widened=$&wide
+echo result search=@id@ status=$&status value=$&hi lo=$&lo res=$&res span=$&span trials=$&n widened=$&wide pred=$&pred havepred=$&havepred
