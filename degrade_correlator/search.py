@@ -30,6 +30,11 @@ PRINT_STEP_PS = 1.0
 
 CRITERIA = ("no_switch", "peak", "pushout", "glitch")
 
+# secant steps stay this many resolutions inside the bracket, so that a step landing next to the
+# root on the passing side is followed by one that closes the bracket
+LOW_GUARD = 0.5
+HIGH_GUARD = 0.9
+
 # skew bisection: the bound on recovery and removal is absolute, so the step is too
 SKEW_MARGIN = 0.02
 SKEW_MARGIN_ABSOLUTE_PS = 4.0
@@ -123,6 +128,15 @@ def _alter(values):
                      else f"alterparam {name.lower()} = {value}" for name, value in values.items())
 
 
+def origin(search):
+    """Where a search's prediction comes from: earlier searches of its round, the table, or nowhere."""
+    if search.weights or search.follows:
+        return "followed"
+    if search.prediction_ps is not None and (search.kind == "skew" or search.prediction_ps > 0):
+        return "table"
+    return "cold"
+
+
 def _prediction(search):
     """Nutmeg expressions for the predicted width or skew in seconds, and whether there is one."""
     at = search.slew_ps
@@ -157,6 +171,7 @@ def _rail_deviation(pin, level, vdd, start):
 
 def _judge_blocks(case, vdd, vmid):
     measures, collect, report, settled, passes, pushout, init, keep = [], [], [], [], [], [], [], []
+    delayed = []
     rail = SETTLED_SHARE * vdd
     for pin, (role, glitch) in roles(case).items():
         name = _name(pin)
@@ -190,6 +205,7 @@ def _judge_blocks(case, vdd, vmid):
             end = f"(ve_{name} gt {vmid:.6g})" if end_level == 1 else f"(ve_{name} lt {vmid:.6g})"
             passes.append(f"{end}*{peak}")
             pushout.append(f"(dq_{name} le {PUSHOUT_FACTOR}*dref_{name})")
+            delayed.append(name)
             init.append(f"let dref_{name} = 1")
             keep.append(f"      let dref_{name} = dq_{name}")
             if glitch:
@@ -223,7 +239,28 @@ def _judge_blocks(case, vdd, vmid):
         "pushout": "*".join(pushout) or "1",
         "reference_init": "\n".join(init),
         "reference_keep": "\n".join(keep),
+        "margin": _margin(delayed, "*".join(passes) or "1"),
     }
+
+
+def _margin(delayed, passes):
+    """Nutmeg lines for mg, the largest delay over its reference less the pushout factor, and mv, which
+    is 1 where every other criterion passes and every delayed output switched, so mg alone decides."""
+    if not delayed:
+        return "  let mg = -1\n  let mv = 0"
+    lines = [f"  let mg = dq_{delayed[0]}/dref_{delayed[0]} - {PUSHOUT_FACTOR}"]
+    for name in delayed[1:]:
+        lines += [f"  let mt = dq_{name}/dref_{name} - {PUSHOUT_FACTOR}", "  let mg = mg + (mt - mg)*(mt gt mg)"]
+    switched = "*".join(f"(dq_{name} gt 0)" for name in delayed)
+    lines.append(f"  let mv = {passes}*{switched}")
+    return "\n".join(lines)
+
+
+def _next():
+    """The bracket's next trial: a secant step on the pushout margin where both ends carry one and the
+    passing end's delay is already above its reference, a halving otherwise."""
+    return deck.fill(deck.template("next.sp"), falling=f"{1 - PUSHOUT_FACTOR:.6g}", low_guard=LOW_GUARD,
+                     high_guard=HIGH_GUARD)
 
 
 def _skew_fields(search, corner, counts):
@@ -256,7 +293,8 @@ def _skew_fields(search, corner, counts):
         related=line.related,
         vmid=f"{vmid:.6g}",
         width_tolerance=deck.seconds(stimulus.WIDTH_TOLERANCE_PS),
-        **{k: judge_blocks[k] for k in ("measures", "collect", "report", "settled", "passes", "pushout")},
+        **{k: judge_blocks[k] for k in ("measures", "collect", "report", "settled", "passes", "pushout",
+                                        "margin")},
     )
     prediction, has_prediction = _prediction(search)
     return deck.fill(
@@ -278,6 +316,8 @@ def _skew_fields(search, corner, counts):
         reference_init=judge_blocks["reference_init"],
         reference_keep=judge_blocks["reference_keep"],
         trial=trial,
+        next=_next(),
+        origin=origin(search),
     )
 
 
@@ -300,7 +340,8 @@ def _fields(search, corner, counts):
         open_sense=sense[0],
         close_sense=sense[1],
         width_tolerance=deck.seconds(stimulus.WIDTH_TOLERANCE_PS),
-        **{k: judge_blocks[k] for k in ("measures", "collect", "report", "settled", "passes", "pushout")},
+        **{k: judge_blocks[k] for k in ("measures", "collect", "report", "settled", "passes", "pushout",
+                                        "margin")},
     )
     return {
         "id": search.number,
@@ -328,6 +369,8 @@ def search_block(search, corner, counts):
         resolution_absolute=deck.seconds(RESOLUTION_ABSOLUTE_PS),
         widen_limit=WIDEN_LIMIT,
         trial_limit=TRIAL_LIMIT,
+        next=_next(),
+        origin=origin(search),
         **_fields(search, corner, counts),
     )
 

@@ -34,6 +34,8 @@ TRIAL = """  set wv = "$&w"
 {figures}
   let settled = {settled}
   let formed = 1
+  let mg = -1
+  let mv = 0
   echo trial search={number} n=$&n phase=$&ph w=$&w ok=$&ok skew=$&sk tlast=$&tlast tstop=$&ts {report}
 """
 

@@ -8,11 +8,23 @@ let wref = floor + @reference_factor@*dnom
 let pred = @prediction@
 let n = 0
 let ph = 0
+let p0 = 0
 let wide = 0
 let status = 0
-let known = 0
-let lo = 0
-let hi = 0
+let lo = floor
+let hi = wref
+let ga = floor
+let gb = wref
+let dir = -1
+let lok = 0
+let hok = 0
+let mlo = 0
+let mhi = -1
+let vlo = 0
+let vhi = 0
+let flo = 1
+let fhi = 1
+let side = 0
 let res = 0
 @reference_init@
 let w = wref
@@ -31,70 +43,100 @@ while ph lt 9
       echo broken search=@id@ n=$&n reference=fails
     else
 @reference_keep@
-      let known = 0
-      let lo = floor
-      let hi = wref
       if pred gt 0
-        let lo = pred*(1 - @margin@) - @margin_absolute@
-        let lo = lo + (floor - lo)*(floor gt lo)
-        let hi = pred*(1 + @margin@) + @margin_absolute@
-        let hi = hi + (lo + @margin_absolute@ - hi)*(lo + @margin_absolute@ gt hi)
-      else
-        let known = 1
+        let ga = pred*(1 - @margin@) - @margin_absolute@
+        let ga = ga + (floor - ga)*(floor gt ga)
+        let gb = pred*(1 + @margin@) + @margin_absolute@
+        let gb = gb + (ga + @margin_absolute@ - gb)*(ga + @margin_absolute@ gt gb)
       end
-      let w = lo
+      let w = ga
       let ph = 1
     end
   end
-  if p0 eq 1
+  if (p0 gt 0) & (p0 lt 9)
     if ok eq 1
-      if lo le floor*1.000001
-        let hi = floor
-        let status = 1
-        let ph = 9
-      else
-        let span = hi - lo
-        let hi = lo
-        let lo = lo - 2*span
-        let lo = lo + (floor - lo)*(floor gt lo)
-        let known = 1
-        let wide = wide + 1
-        let w = lo
+      if (hok eq 0) | (w lt hi)
+        if (p0 eq 5) & (side eq 1)
+          let flo = flo/2
+        end
+        let hi = w
+        let mhi = mg
+        let vhi = mv
+        let fhi = 1
+        let hok = 1
+        let side = 1
       end
     else
-      if known eq 1
-        let ph = 3
-        let res = @resolution_relative@*(hi - lo)
-        let res = res + (@resolution_absolute@ - res)*(@resolution_absolute@ gt res)
-      else
-        let ph = 2
-        let w = hi
+      if (lok eq 0) | (w gt lo)
+        if (p0 eq 5) & (side eq -1)
+          let fhi = fhi/2
+        end
+        let lo = w
+        let mlo = mg
+        let vlo = mv
+        let flo = 1
+        let lok = 1
+        let side = -1
       end
     end
   end
-  if p0 eq 2
+  if (p0 eq 1) | (p0 eq 2) | (p0 eq 4)
     if ok eq 1
-      let ph = 3
+      if dir eq 1
+        let ph = 3
+      else
+        if ga le floor*1.000001
+          let hi = floor
+          let status = 1
+          let ph = 9
+        else
+          let gap = gb - ga
+          let gb = ga
+          let ga = ga - 2*gap
+          let ga = ga + (floor - ga)*(floor gt ga)
+          let wide = wide + 1
+          let w = ga
+          let ph = 4
+        end
+      end
+    else
+      if dir eq -1
+        if hok eq 1
+          let ph = 3
+        else
+          if gb ge wref*0.999999
+            let hi = wref
+            let hok = 1
+            let ph = 3
+          else
+            let dir = 1
+            let w = gb
+            let ph = 2 + 2*(wide gt 0)
+          end
+        end
+      else
+        let gap = gb - ga
+        let ga = gb
+        let gb = gb + 2*gap
+        let wide = wide + 1
+        if gb ge wref*0.999999
+          let hi = wref
+          let hok = 1
+          let ph = 3
+        else
+          let w = gb
+          let ph = 4
+        end
+      end
+    end
+    if ph eq 3
       let res = @resolution_relative@*(hi - lo)
       let res = res + (@resolution_absolute@ - res)*(@resolution_absolute@ gt res)
-    else
-      let span = hi - lo
-      let lo = hi
-      let hi = hi + 2*span
-      let wide = wide + 1
-      let w = hi
     end
   end
-  if p0 eq 3
-    if ok eq 1
-      let hi = w
-    else
-      let lo = w
-    end
-  end
-  if ph eq 3
+  if (ph eq 3) | (ph eq 5)
     if (hi - lo) gt res
-      let w = (lo + hi)/2
+@next@
     else
       let status = 1
       let ph = 9
@@ -109,4 +151,4 @@ while ph lt 9
   end
 end
 let r@id@ = hi*(status eq 1) - (status ne 1)
-echo result search=@id@ status=$&status value=$&hi lo=$&lo res=$&res trials=$&n widened=$&wide pred=$&pred
+echo result search=@id@ status=$&status value=$&hi lo=$&lo res=$&res trials=$&n widened=$&wide pred=$&pred origin=@origin@

@@ -7,23 +7,35 @@ let pred = @prediction@
 let havepred = @has_prediction@
 let n = 0
 let ph = 0
+let p0 = 0
 let wide = 0
 let status = 0
 let lo = 0 - span
 let hi = span
+let ga = 0 - span
+let gb = span
+let dir = -1
+let lok = 0
+let hok = 0
+let mlo = 0
+let mhi = -1
+let vlo = 0
+let vhi = 0
+let flo = 1
+let fhi = 1
+let side = 0
 let res = @resolution@
 let refdone = 0
-let hiknown = 0
 @reference_init@
 let w = span
 * a case with no delay to compare needs no reference trial once a prediction brackets it
 if (havepred gt 0) & (@needs_reference@ eq 0)
   let margin = @margin_absolute@ + @margin@*abs(pred)
-  let lo = pred - margin
-  let lo = lo + (0 - span - lo)*(0 - span gt lo)
-  let hi = pred + margin
-  let hi = hi + (span - hi)*(hi gt span)
-  let w = lo
+  let ga = pred - margin
+  let ga = ga + (0 - span - ga)*(0 - span gt ga)
+  let gb = pred + margin
+  let gb = gb + (span - gb)*(gb gt span)
+  let w = ga
   let ph = 1
 end
 while ph lt 9
@@ -44,72 +56,102 @@ while ph lt 9
       let refdone = 1
       if havepred gt 0
         let margin = @margin_absolute@ + @margin@*abs(pred)
-        let lo = pred - margin
-        let lo = lo + (0 - span - lo)*(0 - span gt lo)
-        let hi = pred + margin
-        let hi = hi + (span - hi)*(hi gt span)
+        let ga = pred - margin
+        let ga = ga + (0 - span - ga)*(0 - span gt ga)
+        let gb = pred + margin
+        let gb = gb + (span - gb)*(gb gt span)
       end
-      let w = lo
+      let w = ga
       let ph = 1
     end
   end
-  if p0 eq 1
+  if (p0 gt 0) & (p0 lt 9)
     if ok eq 1
-      if lo le (0 - span)*0.999999
-        let status = 2
-        let ph = 9
-        echo broken search=@id@ n=$&n ends=pass
-      else
-        let gap = hi - lo
-        let hi = lo
-        let hiknown = 1
-        let lo = lo - 2*gap
-        let lo = lo + (0 - span - lo)*(0 - span gt lo)
-        let wide = wide + 1
-        let w = lo
+      if (hok eq 0) | (w lt hi)
+        if (p0 eq 5) & (side eq 1)
+          let flo = flo/2
+        end
+        let hi = w
+        let mhi = mg
+        let vhi = mv
+        let fhi = 1
+        let hok = 1
+        let side = 1
       end
     else
-      if (hiknown eq 1) | ((hi ge span*0.999999) & (refdone eq 1))
+      if (lok eq 0) | (w gt lo)
+        if (p0 eq 5) & (side eq -1)
+          let fhi = fhi/2
+        end
+        let lo = w
+        let mlo = mg
+        let vlo = mv
+        let flo = 1
+        let lok = 1
+        let side = -1
+      end
+    end
+  end
+  if (p0 eq 1) | (p0 eq 2) | (p0 eq 4)
+    if ok eq 1
+      if dir eq 1
         let ph = 3
       else
-        let ph = 2
-        let w = hi
+        if ga le (0 - span)*0.999999
+          let status = 2
+          let ph = 9
+          echo broken search=@id@ n=$&n ends=pass
+        else
+          let gap = gb - ga
+          let gb = ga
+          let ga = ga - 2*gap
+          let ga = ga + (0 - span - ga)*(0 - span gt ga)
+          let wide = wide + 1
+          let w = ga
+          let ph = 4
+        end
       end
-    end
-  end
-  if p0 eq 2
-    if ok eq 1
-      let ph = 3
     else
-      if hi ge span*0.999999
-        let status = 2
-        let ph = 9
-        echo broken search=@id@ n=$&n ends=fail
-      else
-        let gap = hi - lo
-        let lo = hi
-        let hi = hi + 2*gap
-        let wide = wide + 1
-        if hi ge span*0.999999
-          let hi = span
-          if refdone eq 1
+      if dir eq -1
+        if hok eq 1
+          let ph = 3
+        else
+          if (gb ge span*0.999999) & (refdone eq 1)
+            let hi = span
+            let hok = 1
             let ph = 3
+          else
+            let dir = 1
+            let w = gb
+            let ph = 2 + 2*(wide gt 0)
           end
         end
-        let w = hi
+      else
+        if gb ge span*0.999999
+          let status = 2
+          let ph = 9
+          echo broken search=@id@ n=$&n ends=fail
+        else
+          let gap = gb - ga
+          let ga = gb
+          let gb = gb + 2*gap
+          let gb = gb + (span - gb)*(gb gt span)
+          let wide = wide + 1
+          if (gb ge span*0.999999) & (refdone eq 1)
+            let hi = span
+            let hok = 1
+            let ph = 3
+          else
+            let w = gb
+            let ph = 4
+          end
+        end
       end
     end
   end
-  if p0 eq 3
-    if ok eq 1
-      let hi = w
-    else
-      let lo = w
-    end
-  end
-  if ph eq 3
+  if (ph eq 3) | (ph eq 5)
     if (hi - lo) gt res
-      let w = (lo + hi)/2
+@next@
     else
       let status = 1
       let ph = 9
@@ -125,4 +167,4 @@ while ph lt 9
 end
 let r@id@ = hi
 let k@id@ = (status eq 1)
-echo result search=@id@ status=$&status value=$&hi lo=$&lo res=$&res span=$&span trials=$&n widened=$&wide pred=$&pred havepred=$&havepred
+echo result search=@id@ status=$&status value=$&hi lo=$&lo res=$&res span=$&span trials=$&n widened=$&wide pred=$&pred havepred=$&havepred origin=@origin@

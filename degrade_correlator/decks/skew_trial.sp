@@ -28,4 +28,5 @@
   let formed = (abs(sk - w) le @width_tolerance@ + 1e-5*abs(w))*(tlast ge ts*0.99999)
   let push = (ph eq 0) + (ph ne 0)*(@pushout@)
   let ok = @passes@*push
+@margin@
   echo trial search=@id@ n=$&n phase=$&ph w=$&w ok=$&ok skew=$&sk tlast=$&tlast tstop=$&ts @report@

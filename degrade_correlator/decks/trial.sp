@@ -27,4 +27,5 @@
   let formed = (abs(pw - w) le @width_tolerance@ + 1e-5*w)*(tlast ge ts*0.99999)
   let push = (ph eq 0) + (ph ne 0)*(@pushout@)
   let ok = @passes@*push
+@margin@
   echo trial search=@id@ n=$&n phase=$&ph w=$&w ok=$&ok width=$&pw tlast=$&tlast tstop=$&ts @report@
