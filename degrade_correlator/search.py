@@ -30,10 +30,10 @@ PRINT_STEP_PS = 1.0
 
 CRITERIA = ("no_switch", "peak", "pushout", "glitch")
 
-# secant steps stay this many resolutions inside the bracket, so that a step landing next to the
-# root on the passing side is followed by one that closes the bracket
-LOW_GUARD = 0.5
-HIGH_GUARD = 0.9
+# a secant step within one resolution of an end moves to this share of it, so that one trial closes
+# the bracket when the estimate was right
+CLOSE = 0.95
+EXCESS_FLOOR = 1e-6
 
 # skew bisection: the bound on recovery and removal is absolute, so the step is too
 SKEW_MARGIN = 0.02
@@ -244,23 +244,29 @@ def _judge_blocks(case, vdd, vmid):
 
 
 def _margin(delayed, passes):
-    """Nutmeg lines for mg, the largest delay over its reference less the pushout factor, and mv, which
-    is 1 where every other criterion passes and every delayed output switched, so mg alone decides."""
+    """Nutmeg lines for mg, the log of the largest delay excess over its reference against the
+    pushout limit's excess, and mv, which is 1 where every other criterion passes, every delayed
+    output switched and the excess is above zero, so that mg alone decides the trial.
+
+    The delay rises roughly exponentially as the searched value shrinks towards the capture
+    failing, so the log of the excess is close to a straight line there and a secant on it lands
+    near the root. Where the delay is still at or below its reference there is no such line.
+    """
     if not delayed:
         return "  let mg = -1\n  let mv = 0"
-    lines = [f"  let mg = dq_{delayed[0]}/dref_{delayed[0]} - {PUSHOUT_FACTOR}"]
+    lines = [f"  let ex = dq_{delayed[0]}/dref_{delayed[0]} - 1"]
     for name in delayed[1:]:
-        lines += [f"  let mt = dq_{name}/dref_{name} - {PUSHOUT_FACTOR}", "  let mg = mg + (mt - mg)*(mt gt mg)"]
+        lines += [f"  let et = dq_{name}/dref_{name} - 1", "  let ex = ex + (et - ex)*(et gt ex)"]
     switched = "*".join(f"(dq_{name} gt 0)" for name in delayed)
-    lines.append(f"  let mv = {passes}*{switched}")
+    lines += [f"  let mv = {passes}*{switched}*(ex gt {EXCESS_FLOOR:g})",
+              f"  let ex = ex + ({EXCESS_FLOOR:g} - ex)*(ex lt {EXCESS_FLOOR:g})",
+              f"  let mg = ln(ex/{PUSHOUT_FACTOR - 1:.6g})"]
     return "\n".join(lines)
 
 
 def _next():
-    """The bracket's next trial: a secant step on the pushout margin where both ends carry one and the
-    passing end's delay is already above its reference, a halving otherwise."""
-    return deck.fill(deck.template("next.sp"), falling=f"{1 - PUSHOUT_FACTOR:.6g}", low_guard=LOW_GUARD,
-                     high_guard=HIGH_GUARD)
+    """The bracket's next trial: a secant step on mg where both ends carry it, a halving otherwise."""
+    return deck.fill(deck.template("next.sp"), close=CLOSE)
 
 
 def _skew_fields(search, corner, counts):

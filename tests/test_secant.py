@@ -37,7 +37,8 @@ TRIAL = """  set wv = "$&w"
   let x = (w - {flip})/{scale}
   let up = (x gt 0)*((w lt {window_low}) + (w gt {window_high}))
   let late = {late}*(w lt {window_low})
-  let dly = {reference}*(1 + late + {rise}*exp(-x*(x gt 0)) - {dip}*x*exp(1 - x)*(x gt 0))
+  let y = (w - {start})/{scale}
+  let dly = {reference}*(1 + late + {rise}*exp(-y*(y gt 0)) - {dip}*y*exp(1 - y)*(y gt 0))
 {figures}
   let {measured} = w
   let tlast = 10n
@@ -89,10 +90,11 @@ def _figures(case, vdd):
 
 
 def _run(monkeypatch, tmp_path, found, corner, flip_ps, scale_ps=3.0, rise=2.0, dip=0.0, nominal_ps=NOMINAL_PS,
-         window_ps=(-1e6, -1e6), late=0.0):
+         window_ps=(-1e6, -1e6), late=0.0, start_ps=None):
     blocks = search._judge_blocks(found.case, corner.vdd, corner.delay_fraction * corner.vdd)
     measured = "skew" if found.kind == "skew" else "width"
-    trial = TRIAL.format(flip=f"({flip_ps * 1e-12:.9e})", scale=f"({scale_ps * 1e-12:.9e})",
+    start_ps = flip_ps if start_ps is None else start_ps
+    trial = TRIAL.format(flip=f"({flip_ps * 1e-12:.9e})", start=f"({start_ps * 1e-12:.9e})", scale=f"({scale_ps * 1e-12:.9e})",
                          reference=f"({REFERENCE_PS * 1e-12:.9e})", rise=rise, dip=dip, late=late,
                          window_low=f"({window_ps[0] * 1e-12:.9e})", window_high=f"({window_ps[1] * 1e-12:.9e})",
                          figures=_figures(found.case, corner.vdd), measured=measured,
@@ -172,8 +174,8 @@ def test_secant_step_into_a_flipped_capture_still_closes_the_bracket(monkeypatch
     """Between 74 and 77 ps the capture flips, below it the output is late: the secant from a late
     failing end lands among the flipped trials, and the bracket must still close on 77 ps."""
     found = _skew_search(corner, 76.0)
-    output = _run(monkeypatch, tmp_path, found, corner, flip_ps=0.0, scale_ps=3.0, rise=0.05,
-                  window_ps=(74.0, 77.0), late=1.0)
+    output = _run(monkeypatch, tmp_path, found, corner, flip_ps=0.0, scale_ps=3.0, rise=0.09,
+                  window_ps=(74.0, 77.0), late=1.0, start_ps=77.0)
     outcome = _outcome(output, found, corner)
     assert any(not t.passed and t.criterion == "no_switch" and t.phase == 5 for t in outcome.trials), output
     assert outcome.failing_ps <= 77.0 < outcome.width_ps

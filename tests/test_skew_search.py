@@ -108,7 +108,8 @@ def _result(output, number=3):
     lines = [line for line in output.splitlines() if line.startswith(f"result search={number} ")]
     assert len(lines) == 1, output
     fields = dict(re.findall(r"(\w+)=(\S+)", lines[0]))
-    return {k: float(v) * (1e12 if k in ("value", "lo", "res", "span") else 1) for k, v in fields.items()}
+    return {k: float(v) * (1e12 if k in ("value", "lo", "res", "span") else 1) for k, v in fields.items()
+            if k != "origin"}
 
 
 def _trials(output):
