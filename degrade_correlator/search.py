@@ -17,12 +17,12 @@ PUSHOUT_FACTOR = 1.1
 SETTLE_FACTOR = 5
 REFERENCE_FACTOR = 2
 
-# bisection
-MARGIN = 0.05
-MARGIN_ABSOLUTE_PS = 1.0
+# bracket around a prediction, sized from how far the committed probes missed theirs (doc/method.md)
+MARGIN = 0.0
+MARGIN_ABSOLUTE_PS = 0.5
 RESOLUTION_RELATIVE = 0.0025
 RESOLUTION_ABSOLUTE_PS = 0.25
-WIDEN_LIMIT = 4
+WIDEN_LIMIT = 8
 TRIAL_LIMIT = 40
 NOMINAL_WIDTH_PS = 2000.0
 NOMINAL_WINDOW_PS = 3000.0
@@ -36,8 +36,8 @@ CLOSE = 0.95
 EXCESS_FLOOR = 1e-6
 
 # skew bisection: the bound on recovery and removal is absolute, so the step is too
-SKEW_MARGIN = 0.02
-SKEW_MARGIN_ABSOLUTE_PS = 4.0
+SKEW_MARGIN = 0.0
+SKEW_MARGIN_ABSOLUTE_PS = 1.0
 SKEW_RESOLUTION_PS = 0.5
 FIELD = re.compile(r"(\w+)=(\S*)")
 

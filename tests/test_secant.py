@@ -158,8 +158,9 @@ def test_skew_secant_ends_on_a_pass_and_a_fail_within_half_a_ps(monkeypatch, tmp
 
 
 def test_secant_takes_fewer_trials_than_halving(monkeypatch, tmp_path, corner):
-    """Both ends switch late, so every step after them is a secant step."""
-    found = _skew_search(corner, 80.0)
+    """On a 10 ps bracket whose ends both switch late, every step after them is a secant step."""
+    monkeypatch.setattr(search, "SKEW_MARGIN_ABSOLUTE_PS", 5.0)
+    found = _skew_search(corner, 79.5)
     output = _run(monkeypatch, tmp_path, found, corner, flip_ps=70.0)
     phases = _phases(output)
     assert phases[:3] == [0, 1, 2]
@@ -173,8 +174,8 @@ def test_secant_takes_fewer_trials_than_halving(monkeypatch, tmp_path, corner):
 def test_secant_step_into_a_flipped_capture_still_closes_the_bracket(monkeypatch, tmp_path, corner):
     """Between 74 and 77 ps the capture flips, below it the output is late: the secant from a late
     failing end lands among the flipped trials, and the bracket must still close on 77 ps."""
-    found = _skew_search(corner, 76.0)
-    output = _run(monkeypatch, tmp_path, found, corner, flip_ps=0.0, scale_ps=3.0, rise=0.09,
+    found = _skew_search(corner, None)
+    output = _run(monkeypatch, tmp_path, found, corner, flip_ps=-1e5, scale_ps=3.0, rise=0.09,
                   window_ps=(74.0, 77.0), late=1.0, start_ps=77.0)
     outcome = _outcome(output, found, corner)
     assert any(not t.passed and t.criterion == "no_switch" and t.phase == 5 for t in outcome.trials), output

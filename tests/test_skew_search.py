@@ -177,7 +177,7 @@ def test_predicted_search_is_read_back(monkeypatch, tmp_path, corner, kind, pred
 
 def test_predicted_search_needs_fewer_trials_than_a_cold_one(monkeypatch, tmp_path, corner):
     cold = _result(_run(monkeypatch, tmp_path, _search(corner, "removal"), corner, -37.3))
-    near = _result(_run(monkeypatch, tmp_path, _search(corner, "removal", -40.0), corner, -37.3))
+    near = _result(_run(monkeypatch, tmp_path, _search(corner, "removal", -37.9), corner, -37.3))
     assert near["widened"] == 0
     assert near["trials"] < cold["trials"]
 
