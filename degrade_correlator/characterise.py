@@ -224,15 +224,53 @@ class SkewTable:
         known = sorted(b for b in self.ys if (x, b) in self.points)
         return known, [self.value(case, x, b) for b in known]
 
-    def prediction(self, case, x, y):
-        """Interpolation along the grid line the point lies on."""
-        if y in self.ys:
-            index, values = self._line(case, y=y)
-            at = x
+    def _across(self, case, x, y, axis):
+        """Value at (x, y) along the axis through the other searched points of that line.
+
+        Between two searched points the line takes a polynomial through up to two of them on
+        either side, which follows the bend of these tables where a straight line cuts across it.
+        """
+        if axis == "x":
+            known = sorted(a for a in self.xs if (a, y) in self.points and a != x)
+            at, values = x, [self.value(case, a, y) for a in known]
         else:
-            index, values = self._line(case, x=x)
-            at = y
-        return tables.interpolate(index, values, min(max(at, index[0]), index[-1]))
+            known = sorted(b for b in self.ys if (x, b) in self.points and b != y)
+            at, values = y, [self.value(case, x, b) for b in known]
+        if len(known) < 2:
+            return None
+        if not known[0] < at < known[-1]:
+            return tables.interpolate(known, values, min(max(at, known[0]), known[-1]))
+        upper = next(i for i, k in enumerate(known) if k > at)
+        chosen = range(max(0, upper - 2), min(len(known), upper + 2))
+        return _polynomial([known[i] for i in chosen], [values[i] for i in chosen], at)
+
+    def prediction(self, case, x, y):
+        """Interpolation along the fuller of the two lines through the point, corrected by how far
+        that interpolation missed at the points already searched on the other line.
+
+        A point of a line added in the last round is predicted from its old neighbours along the
+        other axis, plus the misses of its two probes interpolated along the new line, since
+        the bend along one axis changes little across the other.
+        """
+        row = [a for a in self.xs if (a, y) in self.points and a != x]
+        column = [b for b in self.ys if (x, b) in self.points and b != y]
+        axis = "x" if len(row) >= len(column) else "y"
+        base = self._across(case, x, y, axis)
+        if base is None:
+            raise CharacteriseError(f"{self.arc.name} {case}: no line through ({x:g}, {y:g}) to predict it from")
+        misses = []
+        for other in (column if axis == "x" else row):
+            point = (x, other) if axis == "x" else (other, y)
+            across = self._across(case, *point, axis)
+            if across is not None:
+                misses.append((other, self.value(case, *point) - across))
+        if not misses:
+            return base
+        if len(misses) == 1:
+            return base + misses[0][1]
+        index, values = [m[0] for m in misses], [m[1] for m in misses]
+        at = y if axis == "x" else x
+        return base + tables.interpolate(index, values, min(max(at, index[0]), index[-1]))
 
     def fills(self):
         """Grid points of added lines that no probe searched yet."""
@@ -321,6 +359,18 @@ class SkewTable:
                 "related": [[a, b] for a, b in zip(ys, ys[1:]) if (a, b) not in self.settled["y"]],
             },
         }
+
+
+def _polynomial(index, values, at):
+    """Lagrange polynomial through the points, at one place between them."""
+    total = 0.0
+    for i, (point, value) in enumerate(zip(index, values)):
+        term = value
+        for j, other in enumerate(index):
+            if j != i:
+                term *= (at - other) / (point - other)
+        total += term
+    return total
 
 
 def _extrapolation(known, at):
