@@ -18,6 +18,7 @@ def _refusals():
     from .cache import CacheError
     from .capacitance import CapacitanceError
     from .delay import DelayError
+    from .differences import DifferencesError
     from .report import ReportError
     from .kit import KitError
     from .liberty_writer import LibertyWriterError
@@ -37,7 +38,7 @@ def _refusals():
     return (CheckError, ConstraintsError, ParasiticsError, StaError, TreeError,
             BenchError, KitError, SearchError, NgspiceError, CacheError, LibertyWriterError, ProofError, PendingError,
             LimitsError, CapacitanceError, StimulusError, TableError, LibraryCheckError, DelayError, ReportError,
-            OSError)
+            DifferencesError, OSError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -338,6 +339,20 @@ def _bench(arguments):
     bench(arguments.cells, arguments.corners, arguments.build, arguments.jobs)
 
 
+def _differences(arguments):
+    from . import differences
+    rows = differences.compare(arguments.old, arguments.new, arguments.cells, arguments.corners)
+    print(f"{'cell':18s} {'corner':6s} {'kind':5s} {'compared':>8s} {'largest ps':>10s} {'allowed ps':>10s} "
+          f"{'beyond':>6s} {'only old':>8s} {'only new':>8s}  at")
+    for row in rows:
+        allowed = "" if row["allowed_ps"] is None else f"{row['allowed_ps']:10.3f}"
+        print(f"{row['cell']:18s} {row['corner']:6s} {row['kind']:5s} {row['compared']:8d} {row['largest_ps']:10.3f} "
+              f"{allowed:>10s} {row['beyond']:6d} {row['only_old']:8d} {row['only_new']:8d}  {row['at']}")
+    if arguments.report:
+        differences.write(rows, arguments.report)
+        print(f"wrote {arguments.report}")
+
+
 def _report(arguments):
     from . import report
     command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
@@ -436,6 +451,14 @@ def _parser():
 
     benchmark = common("bench", "transients per search and session times, uncached")
     benchmark.set_defaults(handler=_bench)
+
+    compared = command("differences", "every table point of two sets of results, where both hold it")
+    compared.add_argument("--old", required=True, help="folder of CORNER/CELL.json, the committed results")
+    compared.add_argument("--new", required=True, help="folder of CORNER/CELL.json to set beside them")
+    compared.add_argument("--cells", nargs="+", required=True)
+    compared.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    compared.add_argument("--report", default=None, help="CSV of the rows printed")
+    compared.set_defaults(handler=_differences)
 
     histograms = command("report", "error histograms of every cell and corner, against our runs and the kit")
     histograms.add_argument("--proof", default="reports/proof.csv")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from degrade_correlator import cells, ngspice, search, stimulus, tables
+from degrade_correlator import cells, deck, ngspice, search, stimulus, tables
 from degrade_correlator.characterise import load_ff
 from degrade_correlator.kit import Kit
 from degrade_correlator.session import Session
@@ -80,7 +80,7 @@ def skews(kit, tmp_path_factory):
     return searches, _run(kit, tmp_path_factory.mktemp("skews"), cell, searches), values[:3]
 
 
-@pytest.mark.parametrize("index, kind, transients", [(0, "cold", 11), (1, "followed", 7), (2, "table", 6)])
+@pytest.mark.parametrize("index, kind, transients", [(0, "cold", 10), (1, "followed", 10), (2, "table", 5)])
 def test_width_search_lands_within_its_resolution_of_the_committed_value(widths, index, kind, transients):
     searches, outcomes, committed = widths
     assert search.origin(searches[index]) == kind
@@ -90,10 +90,33 @@ def test_width_search_lands_within_its_resolution_of_the_committed_value(widths,
     assert len(outcome.trials) == transients
 
 
-@pytest.mark.parametrize("index, kind, transients", [(0, "cold", 14), (1, "followed", 6), (2, "table", 6)])
+@pytest.mark.parametrize("index, kind, transients", [(0, "cold", 11), (1, "followed", 8), (2, "table", 5)])
 def test_skew_search_lands_within_half_a_ps_of_the_committed_value(skews, index, kind, transients):
     searches, outcomes, committed = skews
     assert search.origin(searches[index]) == kind
     outcome = outcomes[index]
     assert abs(outcome.width_ps - committed[index]) <= search.SKEW_RESOLUTION_PS
     assert len(outcome.trials) == transients
+
+
+def test_final_bracket_gives_the_same_outcome_at_a_one_ps_step(kit, tmp_path):
+    """R17: both ends of the final bracket of GATE high of sg13g2_dlhq_1 at slow, 18.6 ps, case
+    Q_rise, run again at a 1 ps maximum step in place of 5 ps."""
+    cell = cells.cell("sg13g2_dlhq_1")
+    corner = kit.corner("slow")
+    arc = cell.arc("GATE_high")
+    case = next(c for c in arc.cases if c.name == "Q_rise")
+    line = stimulus.timeline(cell, arc, case, 18.6, corner)
+    found = search.Search(0, arc, case, 18.6, line, 0.0, ())
+    ports, subcircuit = kit.subcircuit(cell.name)
+    folder = ngspice.prepare(tmp_path, kit)
+    (folder / f"{cell.name}.spice").write_text(subcircuit)
+    text = search.session_deck(cell, corner, kit, f"{cell.name}.spice", ports, load_ff(corner))
+    with Session(text, folder, kit) as session:
+        [outcome] = search.parse(session.run(search.round_commands(cell, corner, [found])), [found], corner)[1]
+        ends = [outcome.failing_ps, outcome.width_ps]
+        fine = search.round_commands(cell, corner, [found], widths={0: ends}).replace(
+            deck.seconds(deck.MAX_STEP_PS), deck.seconds(1.0))
+        assert fine.count(deck.seconds(1.0)) >= 2
+        trials = search.read_session(session.run(fine), [found], corner)[1][0]
+    assert [t.passed for t in trials[1:]] == [False, True], (ends, trials)

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import pytest
 
@@ -281,3 +282,74 @@ def test_result_with_a_point_missing_fails(corner):
     del table.points[(table.xs[1], table.ys[2])]
     with pytest.raises(KeyError):
         table.result()
+
+
+# predictions of later points
+
+def _curved(x, y):
+    """Bends along both slews, with cross terms, so a straight line across a gap misses."""
+    return -50.0 + 0.00004 * x * x - 0.03 * y + 0.00001 * x * y + 0.00002 * y * y + 0.5 * math.sqrt(x) * (1 + y / 2507.4)
+
+
+def _table_without(corner, missing):
+    table = SkewTable(_arc(), corner)
+    table.xs = [18.6, 267.48, 516.36, 889.68, 1263.0, 2507.4]
+    table.ys = [18.6, 516.36, 1263.0, 2507.4]
+    for x in table.xs:
+        for y in table.ys:
+            if (x, y) not in missing:
+                table.points[(x, y)] = {case.name: _outcome(_curved(x, y)) for case in table.arc.cases}
+    return table
+
+
+def test_polynomial_passes_through_a_cubic_between_its_points():
+    index = [1.0, 2.0, 4.0, 7.0]
+    cubic = [x ** 3 - 2 * x for x in index]
+    assert characterise._polynomial(index, cubic, 3.1) == pytest.approx(3.1 ** 3 - 6.2)
+
+
+def test_point_of_an_added_column_takes_its_probes_misses(corner):
+    """Column 889.68 ps holds only its two probes; the point at 1263 ps related is predicted from
+    the polynomial along the constrained slew plus the probes' misses interpolated between them."""
+    column = 889.68
+    table = _table_without(corner, {(column, 516.36), (column, 1263.0)})
+    case = table.arc.cases[0].name
+    xs = [267.48, 516.36, 1263.0, 2507.4]
+
+    def across(y):
+        return characterise._polynomial(xs, [_curved(x, y) for x in xs], column)
+
+    first_miss = _curved(column, 18.6) - across(18.6)
+    last_miss = _curved(column, 2507.4) - across(2507.4)
+    by_hand = across(1263.0) + first_miss + (last_miss - first_miss) * (1263.0 - 18.6) / (2507.4 - 18.6)
+    assert table.prediction(case, column, 1263.0) == pytest.approx(by_hand, abs=1e-9)
+    assert table.prediction(case, column, 1263.0) == pytest.approx(_curved(column, 1263.0), abs=0.05)
+
+
+@pytest.mark.parametrize("added", ["column", "row"])
+def test_added_line_is_predicted_across_its_old_neighbours_either_way(corner, added):
+    """An added row is predicted along the related slew, an added column along the constrained one,
+    and both land where a straight line between the line's own probes would miss by more than 1 ps."""
+    table = SkewTable(_arc(), corner)
+    table.xs = [18.6, 267.48, 516.36, 889.68, 1263.0, 2507.4]
+    table.ys = [18.6, 267.48, 516.36, 889.68, 1263.0, 2507.4]
+    function = _curved if added == "column" else (lambda x, y: _curved(y, x))
+    for x in table.xs:
+        for y in table.ys:
+            inner = (x == 889.68 and 18.6 < y < 2507.4) if added == "column" else (y == 889.68 and 18.6 < x < 2507.4)
+            if not inner:
+                table.points[(x, y)] = {case.name: _outcome(function(x, y)) for case in table.arc.cases}
+    case = table.arc.cases[0].name
+    point = (889.68, 1263.0) if added == "column" else (1263.0, 889.68)
+    straight = function(*((889.68, 18.6) if added == "column" else (18.6, 889.68)))
+    straight += (function(*((889.68, 2507.4) if added == "column" else (2507.4, 889.68))) - straight) * (
+        (1263.0 - 18.6) / (2507.4 - 18.6))
+    assert abs(straight - function(*point)) > 1.0
+    assert table.prediction(case, *point) == pytest.approx(function(*point), abs=0.05)
+
+
+def test_point_with_no_line_to_predict_from_fails(corner):
+    table = SkewTable(_arc(), corner)
+    table.points[(18.6, 18.6)] = {case.name: _outcome(-100.0) for case in table.arc.cases}
+    with pytest.raises(characterise.CharacteriseError, match="no line"):
+        table.prediction(table.arc.cases[0].name, 516.36, 516.36)

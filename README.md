@@ -54,7 +54,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/degrade.toml` is si
 | `make library` | characterises the eight cells at three corners into `results/`, proves every interval of every table into `reports/proof.csv`, and writes `liberty/` |
 | `make report` | runs the sign-off's kit comparison (`signoff run signoff/degrade.toml --only reference`) and draws the histograms from it and from `reports/proof.csv` |
 | `make paths` | times the fixed clock trees at three corners with OpenSTA into `reports/paths/CORNER.csv` (`doc/method.md`, "Clock trees") |
-| `make bench` | characterises the constraints of the six sequential cells at three corners with an empty cache and prints transients per search, seconds per transient, peak size and the longest session per corner |
+| `make bench` | characterises the constraints of the six sequential cells at three corners with an empty cache and prints transients per search by kind of search and phase, how far the predictions landed, seconds per transient, peak size and the longest session per corner, beside the figures of cd788c3 |
 | `make unit` | the unit tests alone |
 
 The method, its figures and the runs that made them are in `doc/method.md`. The review findings and the tests that cover them are in `doc/design_review.rst`.

@@ -88,8 +88,10 @@ Each round first measures the nominal delay, from a wide pulse of the cell's fir
 A pulse-width search runs as follows.
 
 1. A reference trial at the full-swing width plus two nominal delays gives each output's reference delay. It must pass.
-2. A cold search brackets from the full-swing width to the reference width. A search that follows earlier points of its table takes a bracket of 5 % and 1 ps around their linear extrapolation, or around a prediction from the table, and widens it up to four times when both ends agree.
-3. Bisection stops when the bracket is below 0.25 ps or 0.25 % of the bracket it started from, whichever is larger, and the passing end is written.
+2. A cold search brackets from the full-swing width to the reference width. A search that follows earlier points of its table takes a bracket of 0.5 ps on either side of their linear extrapolation, or of a prediction from the table. When both ends agree the bracket widens away from them, each time twice as wide as the bracket before, up to ten times.
+3. Inside the final bracket each trial is a secant step where both ends carry a pushout margin, and a halving where they do not (see below). The search stops when the bracket is below 0.25 ps or 0.25 % of the bracket it started from, whichever is larger, and the passing end is written.
+
+The secant works on the pushout criterion. For a trial whose outputs all switched on time or late, and which passes every other criterion, the excess is the largest delay over its reference delay less one. The trial fails on pushout when the excess passes 0.1. Near the root the delay rises roughly exponentially as the width or skew shrinks, so we take the secant on the logarithm of the excess against the logarithm of 0.1, which is close to a straight line there. A plain regula falsi on a curve that bends this way keeps landing on the passing side, so we use the Illinois weighting: when the same end moves twice in a row, the margin kept at the other end is halved. A step that lands within one resolution of an end is moved to 0.95 resolutions from it, so that one trial closes the bracket when the estimate was right. An end whose output did not switch, failed another criterion, or whose delay is still at or below its reference carries no margin, and then the step is a halving. The output delay first drops and then rises as the skew shrinks, so secant steps start only where the passing end's delay is already above its reference (R15). Every trial is still judged again in Python, and the written value is the passing end of a final bracket no wider than the resolution, with both ends simulated.
 
 A trial that ngspice cannot finish, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error, and so does a line of the round's output that reads as an ngspice error or a process that ends before the sentinel. No failed search is replaced by anything. A judged output that the cell never drives is an error too, never an `input_swing` pass (R13).
 
@@ -99,7 +101,7 @@ Each round prints its progress as its searches finish, as the cell, the corner, 
 
 A recovery or removal search bisects the signed skew. Its cold bracket runs from minus to plus the span, where the span is both full ramps plus three nominal delays, so it covers both signs and has no floor. Both ends are simulated first, the upper end as the reference trial and then the lower end. The upper end must pass and the lower end must fail. A bracket whose ends agree ends the search with an error, which the deck prints as `ends=pass`, `reference=fails` or `ends=fail`, and never gives a value. Bisection stops at a bracket of 0.5 ps, an absolute step because the proof's bound on these arcs is absolute, and the passing end is written.
 
-A search with a prediction takes a bracket of 4 ps plus 2 % of the predicted skew on either side of it, cut at the span, and widens it up to four times when both ends agree. A recovery search still runs its reference trial first, because pushout compares its delay. A removal case has no delay to compare, so a removal search with a prediction skips the reference trial.
+A search with a prediction takes a bracket of 1 ps on either side of it, cut at the span, and widens it as a pulse-width search does. Inside the final bracket the steps are secant steps or halvings as above. The stop rule is 0.5 ps at any bracket width, so a cold bracket of 2,769 ps such as the first point of RESET_B recovery of sg13g2_sdfbbp_1 at slow still ends at 0.5 ps and not at 0.25 % of its width (R18). A recovery search still runs its reference trial first, because pushout compares its delay. A removal case has no delay to compare, so a removal search with a prediction skips the reference trial.
 
 The worst case at a point is the largest skew, since a larger skew always passes.
 
@@ -116,7 +118,7 @@ Every probe is kept in the results file under `checks`, with its direct width, t
 
 ### Recovery and removal tables
 
-A recovery or removal table has two indexes, the constrained pin's slew and the related pin's slew, and both start on the kit's four slews. The first round searches all sixteen points. The first point is cold, and every other point follows searches earlier in the same round. An inner point takes its neighbour at the lower slew of each index and subtracts the point at the lower slew of both, and a point on an edge extends a line through the two points before it on that edge. Later points take the table's interpolation along the grid line they lie on.
+A recovery or removal table has two indexes, the constrained pin's slew and the related pin's slew, and both start on the kit's four slews. The first round searches all sixteen points. The first point is cold, and every other point follows searches earlier in the same round. An inner point takes its neighbour at the lower slew of each index and subtracts the point at the lower slew of both, and a point on an edge extends a line through the two points before it on that edge. Later points are predicted from the table. A probe takes a polynomial along its line through up to two searched points on either side, which follows the bend where a straight line between its neighbours cuts across it. A point of a line added in the last round takes the same polynomial across the line from its old neighbours, plus the misses of the line's two probes, interpolated along the line between them. That rests on the same assumption as the probes, that the bend along one axis changes little across the other.
 
 Each later round probes the middle of every unsettled interval of either index, along the first and the last line of the other index. When either probe misses half the 5 ps bound, the middle becomes a new index point, and the rest of its line is filled in the round after. Probes run in rounds 2 to 6, and a seventh round only fills the lines the sixth added. Probing two lines and not all of them assumes that the bend along one axis changes little across the other, which the proof's unseen points then test. In a scratch run of sg13g2_dllrq_1 at typ before the library run, the errors of the two probes of one interval agreed within about 1 ps (-11.6 and -11.1 ps, 18.3 and 18.0 ps). That run ended with 7 constrained and 9 related slews, after 234 searches and 1,879 transients in 13.2 minutes.
 
