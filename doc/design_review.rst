@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The architecture had a first review of ten findings before it was built, a second review of the
-plan that raised four cases, and a review of the changed plan with four more findings (R11 to R14).
+plan that raised four cases, a review of the changed plan with four more findings (R11 to R14),
+and a review of the second change (R15 to R19).
 The first release was then read and run against the specification, which gave the repairs A1 to
 A8. Building recovery and removal gave the items B1 to B9, building the clock-path arcs gave C1 to
 C7, and a probe of bad inputs and interruptions gave the repairs E1 to E11 at the end of this
@@ -216,6 +217,55 @@ Review of the changed plan
        the sources are saved.
      - ``make bench`` prints the peak resident size of each session, 68 MB at most for the two
        cells of the bench on commit 8fd6ff0 (figures in ``doc/method.md``).
+
+Review of the second change
+---------------------------
+
+This review of the changed plan gave R15 to R19. R16 (setup and hold in the CI budget) and R19
+(the closing edge's slew) belong to step 6 of the build order and are not built yet, and the
+rows below are those of step 5, the search's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - sg13g2_sdfbbp_1 at slow took 786 searches and 6,836 transients, 164 minutes, in the bench
+       of cd788c3, and the committed probes missed their prediction by a median of 1.5 ps.
+     - Blocks the cost step as written.
+     - Secant steps on the log of the pushout excess with the Illinois weighting, started only
+       where the passing end's delay is above its reference, a closing step one resolution from
+       an end, brackets of 1 ps (skew) and 0.5 ps (width) around a prediction, and points of
+       added lines predicted from their old neighbours plus their probes' misses. The figures
+       against the targets are in the method note under "The search's cost".
+     - ``make bench`` prints transients by kind and phase, the prediction errors and the longest
+       session per corner beside cd788c3 (``test_bench.py``). Each kind of search on a recorded
+       point in ``tests/test_search_cost.py``, the secant cases in ``tests/test_secant.py`` and
+       the predictions in ``tests/test_skew_table.py``.
+   * - R17
+     - A coarse maximum step moves the threshold: our study on sg13g2_sdfbbp_1 at typ moved RESET_B
+       recovery from 74.28 ps at 5 ps to 73.12 ps at 10 ps and 70.05 ps at 20 ps.
+     - Wrong values shipped.
+     - No arc takes a coarser step or a shorter window. Every trial keeps the 5 ps step from its
+       start to its end, and the proof too. A shorter quiet time before the tested edges also
+       moved the threshold in the study, because the cell had not settled (see the method note).
+     - The step study's table in the method note, and
+       ``test_final_bracket_gives_the_same_outcome_at_a_one_ps_step`` in
+       ``tests/test_search_cost.py``, which runs both ends of the final bracket of GATE high of
+       sg13g2_dlhq_1 at slow again at a 1 ps step.
+   * - R18
+     - 0.25 % of the 2,769 ps cold bracket of RESET_B recovery of sg13g2_sdfbbp_1 at slow is 6.9 ps,
+       above the 5 ps bound.
+     - Wrong values possible.
+     - A skew search stops at 0.5 ps at any bracket width, and the relative term applies to pulse
+       widths only, as the built code already did.
+     - ``test_skew_stop_rule_ends_at_half_a_ps_on_a_2769_ps_bracket`` in
+       ``tests/test_secant.py``.
 
 Repairs after the first release
 -------------------------------

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from pathlib import Path
 
 import pytest
 
@@ -353,3 +354,44 @@ def test_point_with_no_line_to_predict_from_fails(corner):
     table.points[(18.6, 18.6)] = {case.name: _outcome(-100.0) for case in table.arc.cases}
     with pytest.raises(characterise.CharacteriseError, match="no line"):
         table.prediction(table.arc.cases[0].name, 516.36, 516.36)
+
+
+def test_added_lines_of_the_committed_tables_are_predicted_within_1_ps_at_most_points():
+    """Every inner line of every committed skew table is taken out but for its two end points, which
+    stand for its probes, and its points are predicted as a fill would be. The method note gives
+    the figures this prints."""
+    import glob
+    import json
+    from types import SimpleNamespace
+    kit = Kit()
+    errors = []
+    for path in sorted(glob.glob(str(Path(__file__).parent.parent / "results" / "*" / "*.json"))):
+        if path.endswith(".delay.json"):
+            continue
+        results = json.loads(Path(path).read_text())
+        cell = cells.cell(results["cell"])
+        corner = kit.corner(results["corner"])
+        for table_result in results.get("recovery_removal", []):
+            arc = next(a for a in cell.skews if a.pin == table_result["pin"] and a.kind == table_result["kind"])
+            xs, ys = table_result["constrained_slews_ps"], table_result["related_slews_ps"]
+            for axis, count in (("x", len(xs)), ("y", len(ys))):
+                for line in range(1, count - 1):
+                    table = SkewTable(arc, corner)
+                    table.xs, table.ys = list(xs), list(ys)
+                    hidden = []
+                    for i, x in enumerate(xs):
+                        for j, y in enumerate(ys):
+                            inner = (i == line and 0 < j < len(ys) - 1) if axis == "x" else (
+                                j == line and 0 < i < len(xs) - 1)
+                            values = {name: case["values_ps"][i][j] for name, case in table_result["cases"].items()}
+                            if inner:
+                                hidden.append(((x, y), values))
+                            else:
+                                table.points[(x, y)] = {n: SimpleNamespace(width_ps=v) for n, v in values.items()}
+                    for point, values in hidden:
+                        errors += [abs(table.prediction(name, *point) - value) for name, value in values.items()]
+    errors.sort()
+    share = sum(error <= 1.0 for error in errors) / len(errors)
+    print(f"{len(errors)} points, median {errors[len(errors) // 2]:.2f} ps, {100 * share:.0f} % within 1 ps")
+    assert len(errors) > 1000
+    assert share >= 0.9
