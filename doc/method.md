@@ -373,6 +373,43 @@ The delay tables of the eight cells at three corners were written by `python -m 
 
 Over all jobs a search took 8.03 transients on average (38,215 transients for 4,759 searches), above the target of 7. Pulse-width searches on the full-swing width need two trials, while a recovery or removal search needs its reference trial, both ends of its bracket and five or six steps to 0.5 ps. The longest session at every corner is sg13g2_sdfbbp_1, 114 minutes at typ, 164 minutes at slow and 116 minutes at fast, against the plan's 18 to 23 minutes. The plan assumed the kit's four-point grids, and the recovery and removal tables of sg13g2_sdfbbp_1 grow to between 8 and 15 slews in each index to hold 5 ps. Its session at slow also peaked at 100.5 MB, just over the plan's 100 MB, and every other session stayed under 90 MB. Splitting a cell's tables across sessions would shorten its time, and that is a change to the design that is not built.
 
+### The search's cost
+
+A transient costs about twice on our machine what the bench of cd788c3 recorded, for the same code. With the method of cd788c3, on commit df296cf (which only adds the prediction to each result line), round 1 of sg13g2_dfrbp_2 at typ ran 454 transients in 734 s, 1.62 s a transient, and its round 2 ran 1.76 s a transient, with three sessions on three cores and three more on other cores. Rounds 1 to 3 of sg13g2_dllrq_1 at typ in the same run took 1.03 to 1.36 s a transient, where the bench of cd788c3 gave 0.766 s and 0.454 s over whole sessions. Round 1 of sg13g2_dfrbp_2 is therefore not dearer than its later rounds, and the 1.7 s a trial of 9f00441 comes from the machine and its load, not from the code or the round. One search of sg13g2_dlhq_1 alone on an idle machine took 0.40 s a transient with its session's start, and the same search eight times in parallel took 0.50 to 0.65 s. We compare times only within runs on this machine, and the figures of cd788c3 only as transients per search.
+
+Where the transients went with the method of cd788c3 is below, from the same run on df296cf, in the completed rounds of sg13g2_dfrbp_2 (rounds 1 and 2) and sg13g2_dllrq_1 (rounds 1 to 3) at typ. A cold search has no prediction, a followed one takes its prediction from earlier searches of round 1, and a table search from the table in a later round. The prediction error is the distance from the prediction to the written value.
+
+| Kind | Searches | Transients per search | Reference | Ends | Widening | Halving | Median prediction error (ps) | Within 1 ps | 90 % within (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| skew, cold | 4 | 14.00 | 1.00 | 1.00 | 0 | 12.00 | | | |
+| skew, followed | 60 | 9.38 | 0.50 | 1.77 | 0.87 | 6.25 | 6.60 | 23 % | 102.3 |
+| skew, table | 102 | 8.61 | 0.50 | 1.77 | 0.53 | 5.80 | 5.21 | 8 % | 31.5 |
+| width, cold | 12 | 11.00 | 1.00 | 1.00 | 0 | 9.00 | | | |
+| width, followed | 36 | 2.00 | 1.00 | 1.00 | 0 | 0 | 114.8 | 33 % | 770.3 |
+| width, table | 44 | 4.80 | 1.00 | 1.36 | 0.25 | 2.18 | 0.00 | 73 % | 10.7 |
+
+Halving inside the final bracket took two thirds of a skew search's transients, and the table searches of later rounds, most of them points of added lines, missed their prediction by a median of 5.2 ps. A followed width search that lands on the full-swing width costs two transients whatever its prediction, so its large errors cost nothing. The method now takes three steps against these figures (see "Search" and "Recovery and removal tables"):
+
+1. Secant steps on the logarithm of the pushout excess replace halving where pushout binds, with the Illinois weighting and a closing step one resolution from an end.
+2. A point of an added line is predicted from its old neighbours plus its line's probe misses, and a probe by a polynomial through two neighbours on either side. Taking each inner line of every committed skew table out but for its two end points and predicting its 3,108 points so, the median error is 0.21 ps and 96 % lie within 1 ps (`test_added_lines_of_the_committed_tables_are_predicted_within_1_ps_at_most_points`), where interpolation along the line through its neighbours had a median of 3.7 ps and 5 % within 1 ps.
+3. The bracket around a prediction is 1 ps for a skew and 0.5 ps for a width, where it was 4 ps plus 2 % and 1 ps plus 5 %. Against the committed probe errors (median 1.55 ps, 1,644 probes), a bracket of 1 ps halved to 0.5 ps costs 5.9 transients a search where one of 4 ps costs 6.5. Each widening doubles the bracket beyond the end that agreed, up to ten times.
+
+The time of a transient is set by the maximum step, the settle window after the tested edges and the quiet time before them. We ran one search of sg13g2_sdfbbp_1 at typ per setting on commit 765e2a6, with the full run of that commit on six other cores, for RESET_B recovery of case D1_capture at 18.6 ps on both pins and for CLK high of case Q_rise at 18.6 ps. The time is per transient, with the nominal run of the round counted as one.
+
+| Setting | Recovery (ps) | Final bracket (ps) | s a transient | CLK high (ps) | s a transient |
+| --- | --- | --- | --- | --- | --- |
+| 5 ps step, window 5 nominal delays, full quiet time (as built) | 74.282 | 73.807 to 74.282 | 1.78 | 99.329 | 1.40 |
+| 1 ps step | 73.970 | 73.543 to 73.970 | 7.03 | 99.329 | 5.58 |
+| 2 ps step | 73.954 | 73.535 to 73.954 | 2.82 | 99.329 | 2.56 |
+| 10 ps step | 73.116 | 72.641 to 73.116 | 0.75 | 99.091 | 0.69 |
+| 20 ps step | 70.049 | 69.583 to 70.049 | 0.45 | 97.091 | 0.44 |
+| window 3 nominal delays | 74.282 | 73.807 to 74.282 | 1.11 | 99.329 | 0.97 |
+| quiet time 300 ps before the tested edges (2,193 ps as built) | 73.591 | 73.116 to 73.591 | 1.10 | | |
+| quiet time 1,300 ps | 74.066 | 73.591 to 74.066 | 1.08 | | |
+| quiet time 4,300 ps | 74.544 | 74.070 to 74.544 | 1.71 | | |
+
+At a 1 ps step both thresholds lie inside the final bracket of the 5 ps step. A 10 ps step moves recovery by 1.2 ps and a 20 ps step by 4.2 ps, as R17 found on sg13g2_dlhq_1, so no trial takes a coarser step. The quiet time moves recovery by 0.95 ps from 300 ps to 4,300 ps, in one direction, so the cell has not settled within the quiet time as built and its state drifts after the writes. Cutting the quiet time would change the values by more than the resolution, so we keep it. A window of three nominal delays kept both values and saved 31 to 37 % of the time a transient. R17 allows it only after the judged output has passed its pushout limit, and only for an arc whose final bracket ends give the same outcome again at a 1 ps step. That check per arc and the proof's long window are not built, so no arc takes the shorter window, and the time a transient is what it was.
+
 These are the step times of `.ci/run` on a clean clone of commit 8776eb0 with an empty HOME on 8 cores, with nothing else running. The proof sample is three points per arc of every cell and corner that the libraries hold, constraint and delay arcs alike.
 
 | CI step | 8 cores |
