@@ -45,7 +45,10 @@ def _move_skew(delta, i=2, j=3):
 
 def test_same_results_differ_nowhere(folders):
     rows = _rows(folders)
-    assert rows["width"]["compared"] == 14 and rows["skew"]["compared"] == 126
+    results = json.loads((folders[0] / "typ" / f"{CELL}.json").read_text())
+    widths = sum(len(table["slews_ps"]) for table in results["pulse_width"])
+    skews = sum(len(row) for table in results["recovery_removal"] for row in table["values_ps"])
+    assert (rows["width"]["compared"], rows["skew"]["compared"]) == (widths, skews)
     assert rows["width"]["beyond"] == rows["skew"]["beyond"] == 0
     assert rows["width"]["largest_ps"] == rows["skew"]["largest_ps"] == 0
 
@@ -60,6 +63,9 @@ def test_width_just_either_side_of_a_quarter_ps(folders, delta, beyond):
 
 def test_first_slew_allows_a_quarter_percent_of_two_nominal_delays(folders):
     """197.387 ps nominal at typ: 0.25 % of 394.774 ps is 0.987 ps."""
+    def nominal(results):
+        results["nominal_delay_ps"] = 197.387
+    _edit(folders[0], nominal)
     _edit(folders[1], _move_width(0.98, index=0))
     row = _rows(folders)["width"]
     assert (row["beyond"], row["allowed_ps"]) == (0, pytest.approx(0.987, abs=1e-3))
@@ -85,9 +91,10 @@ def test_points_only_one_side_holds_are_counted_not_compared(folders):
         table = results["pulse_width"][0]
         table["slews_ps"].pop()
         table["widths_ps"].pop()
+    compared = _rows(folders)["width"]["compared"]
     _edit(folders[1], drop_last_slew)
     row = _rows(folders)["width"]
-    assert (row["compared"], row["only_old"], row["only_new"]) == (13, 1, 0)
+    assert (row["compared"], row["only_old"], row["only_new"]) == (compared - 1, 1, 0)
 
 
 def test_missing_results_fail(folders):

@@ -1,11 +1,9 @@
-"""Each kind of search run in ngspice on a recorded point of the committed results.
+"""Each kind of search run in ngspice on a recorded point of results written by the bisection of
+cd788c3, whose values are copied here from the results files of that commit.
 
-The committed values were written by the bisection of cd788c3. Each search here must land within
-its resolution of that value, and take the number of transients we counted when it was written.
+Each search here must land within its resolution of that value, and take the number of
+transients we counted when this test was written.
 """
-
-import json
-from pathlib import Path
 
 import pytest
 
@@ -14,17 +12,18 @@ from degrade_correlator.characterise import load_ff
 from degrade_correlator.kit import Kit
 from degrade_correlator.session import Session
 
-RESULTS = Path(__file__).parent.parent / "results" / "typ"
+# results/typ of cd788c3: GATE high of sg13g2_dlhq_1, case Q_rise, and RESET_B recovery of
+# sg13g2_dllrq_1, case D1_capture, at a constrained slew of 18.6 ps
+WIDTH_SLEWS_PS = [18.6, 45.7875, 51.462867, 516.36]
+WIDTHS_PS = [76.3125, 84.1379, 87.0936, 860.6]
+RELATED_SLEWS_PS = [18.6, 80.82, 143.04, 267.48]
+RECOVERY_PS = [-21.4008, -47.8901, -67.0527, -94.6431]
 
 
 @pytest.fixture(scope="module")
 def kit():
     ngspice.version()
     return Kit()
-
-
-def _committed(cell_name):
-    return json.loads((RESULTS / f"{cell_name}.json").read_text())
 
 
 def _run(kit, folder, cell, searches):
@@ -46,8 +45,7 @@ def widths(kit, tmp_path_factory):
     corner = kit.corner("typ")
     arc = cell.arc("GATE_high")
     case = next(c for c in arc.cases if c.name == "Q_rise")
-    table = next(t for t in _committed(cell.name)["pulse_width"] if t["pin"] == "GATE" and t["level"] == "high")
-    slews, values = table["slews_ps"], table["cases"]["Q_rise"]["widths_ps"]
+    slews, values = WIDTH_SLEWS_PS, WIDTHS_PS
     lines = [stimulus.timeline(cell, arc, case, slew, corner) for slew in slews[:3]]
     table_prediction = tables.interpolate([slews[1], slews[3]], [values[1], values[3]], slews[2])
     searches = [
@@ -66,10 +64,8 @@ def skews(kit, tmp_path_factory):
     corner = kit.corner("typ")
     arc = cell.skew("RESET_B_recovery")
     case = arc.cases[0]
-    table = next(t for t in _committed(cell.name)["recovery_removal"]
-                 if t["pin"] == "RESET_B" and t["kind"] == "recovery")
-    related, values = table["related_slews_ps"], table["cases"][case.name]["values_ps"][0]
-    x = table["constrained_slews_ps"][0]
+    assert case.name == "D1_capture"
+    related, values, x = RELATED_SLEWS_PS, RECOVERY_PS, 18.6
     lines = [stimulus.skew_timeline(cell, arc, case, x, y, corner) for y in related[:3]]
     table_prediction = tables.interpolate([related[1], related[3]], [values[1], values[3]], related[2])
     searches = [
