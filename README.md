@@ -15,7 +15,7 @@ Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on 
 
 Characterisation prints its progress as the searches of each cell, corner and round finish, and the proof prints each of its jobs as it ends. A refusal is one line naming what was wrong and where, with a non-zero exit, and it leaves the results, libraries and reports of the call as they were. Give `--debug` to `python -m degrade_correlator` to see the traceback instead. Ctrl-C or SIGTERM stops a command at once, with its workers and their ngspice runs, and also leaves its results, libraries and reports as they were.
 
-The full characterisation of the eight cells at three corners is `make library`, whose longest session, sg13g2_sdfbbp_1 at slow, ran 164 minutes in the bench of `doc/method.md`.
+The full characterisation of the eight cells at three corners is `make library`. Its longest session is sg13g2_sdfbbp_1 at slow, which ran 164 minutes in the bench of cd788c3 on a faster machine than ours. On ours a transient takes about twice as long, and the session runs for hours even with the search of this commit (`doc/method.md`, "The search's cost").
 
 ## Commands
 

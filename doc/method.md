@@ -305,34 +305,34 @@ The proof reads the results files, so it cannot see a fault in the writer. `pyth
 
 ## Results
 
-The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps with the shipped tables' values beside them, as the sign-off's kit comparison lists them (`build/signoff/degrade/models/reference.CORNER.csv` of `signoff run signoff/degrade.toml` on the tree of the commit that adds sg13g2_sdfbbp_1 at slow, which ended in SIGNOFF PASS). From 516 ps on the pulse widths sit on the full-swing width. The median error against the shipped tables over all entries is 7.5 % at typ, 6.2 % at slow and 9.6 % at fast, against the goal of 25 %.
+The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps, ours from `results/` with the shipped tables' values beside them, as the sign-off's kit comparison lists them (`build/signoff/degrade/models/reference.CORNER.csv` of `make report` on the tree of the commit that rewrote the tables with the search of "The search's cost"). The tables of sg13g2_sdfbbp_1 at typ and slow are still those of cd788c3. From 516 ps on the pulse widths sit on the full-swing width. In the same run the sign-off put our constraints 8 % from the kit's at the median at typ, 6 % at slow and 10 % at fast, against the goal of 25 %.
 
 | Arc | typ | typ kit | slow | slow kit | fast | fast kit |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_2 CLK high | 143.6 | 137.5 | 225.8 | 214.4 | 93.6 | 89.4 |
-| sg13g2_dfrbp_2 CLK low | 152.2 | 131.1 | 243.1 | 214.4 | 93.6 | 86.2 |
-| sg13g2_dfrbp_2 RESET_B low | 113.5 | 115.1 | 172.4 | 172.7 | 76.0 | 76.6 |
-| sg13g2_dfrbp_2 RESET_B recovery | 132.9 | 117.4 | 227.9 | 200.5 | 87.7 | 78.2 |
+| sg13g2_dfrbp_2 CLK high | 143.5 | 137.5 | 226.3 | 214.4 | 93.6 | 89.4 |
+| sg13g2_dfrbp_2 CLK low | 151.4 | 131.1 | 244.4 | 214.4 | 93.4 | 86.2 |
+| sg13g2_dfrbp_2 RESET_B low | 113.5 | 115.1 | 172.8 | 172.7 | 75.8 | 76.6 |
+| sg13g2_dfrbp_2 RESET_B recovery | 133.0 | 117.4 | 227.8 | 200.5 | 87.4 | 78.2 |
 | sg13g2_dfrbp_2 RESET_B removal | -101.6 | -102.7 | -172.4 | -171.2 | -67.3 | -68.5 |
 | sg13g2_dfrbpq_1 CLK high | 81.3 | 92.6 | 129.2 | 143.9 | 55.5 | 63.8 |
-| sg13g2_dfrbpq_1 CLK low | 147.6 | 131.1 | 237.3 | 214.4 | 91.1 | 86.2 |
-| sg13g2_dfrbpq_1 RESET_B low | 109.9 | 111.8 | 166.8 | 166.3 | 73.5 | 76.6 |
-| sg13g2_dfrbpq_1 RESET_B recovery | 131.6 | 119.8 | 225.0 | 203.0 | 85.9 | 80.7 |
+| sg13g2_dfrbpq_1 CLK low | 147.9 | 131.1 | 237.2 | 214.4 | 90.8 | 86.2 |
+| sg13g2_dfrbpq_1 RESET_B low | 109.9 | 111.8 | 166.9 | 166.3 | 73.4 | 76.6 |
+| sg13g2_dfrbpq_1 RESET_B recovery | 131.3 | 119.8 | 224.6 | 203.0 | 86.1 | 80.7 |
 | sg13g2_dfrbpq_1 RESET_B removal | -98.3 | -100.3 | -167.3 | -166.3 | -65.4 | -66.0 |
-| sg13g2_dlhq_1 GATE high | 76.3 | 79.8 | 122.3 | 121.5 | 50.7 | 54.2 |
-| sg13g2_dllrq_1 GATE_N low | 105.0 | 108.6 | 166.1 | 166.3 | 65.3 | 70.2 |
+| sg13g2_dlhq_1 GATE high | 76.3 | 79.8 | 122.7 | 121.5 | 50.8 | 54.2 |
+| sg13g2_dllrq_1 GATE_N low | 105.0 | 108.6 | 166.5 | 166.3 | 65.1 | 70.2 |
 | sg13g2_dllrq_1 RESET_B low | 77.3 | 179.1 | 117.9 | 291.3 | 52.0 | 118.3 |
-| sg13g2_dllrq_1 RESET_B recovery | -21.4 | -34.2 | -31.9 | -53.8 | -15.1 | -22.0 |
+| sg13g2_dllrq_1 RESET_B recovery | -21.2 | -34.2 | -31.9 | -53.8 | -15.1 | -22.0 |
 | sg13g2_dllrq_1 RESET_B removal | 41.2 | 48.9 | 67.6 | 78.2 | 27.1 | 31.8 |
-| sg13g2_sdfbbp_1 CLK high | 106.1 | 95.8 | 170.5 | 159.9 | 70.1 | 67.0 |
-| sg13g2_sdfbbp_1 CLK low | 182.3 | 127.9 | 291.0 | 208.0 | 116.4 | 83.0 |
+| sg13g2_sdfbbp_1 CLK high | 106.1 | 95.8 | 170.5 | 159.9 | 70.0 | 67.0 |
+| sg13g2_sdfbbp_1 CLK low | 182.3 | 127.9 | 291.0 | 208.0 | 116.2 | 83.0 |
 | sg13g2_sdfbbp_1 RESET_B low | 147.5 | 140.7 | 232.5 | 224.0 | 97.6 | 95.8 |
 | sg13g2_sdfbbp_1 SET_B low | 93.1 | 92.6 | 142.9 | 137.5 | 61.4 | 60.6 |
-| sg13g2_sdfbbp_1 RESET_B recovery | 74.1 | 68.5 | 119.0 | 110.0 | 47.7 | 44.0 |
-| sg13g2_sdfbbp_1 SET_B recovery | 34.2 | 19.6 | 57.5 | 39.1 | 22.0 | 12.2 |
+| sg13g2_sdfbbp_1 RESET_B recovery | 74.1 | 68.5 | 119.0 | 110.0 | 47.6 | 44.0 |
+| sg13g2_sdfbbp_1 SET_B recovery | 34.2 | 19.6 | 57.5 | 39.1 | 22.3 | 12.2 |
 | sg13g2_sdfbbp_1 RESET_B removal | -39.0 | -44.0 | -61.9 | -66.0 | -26.3 | -29.3 |
 | sg13g2_sdfbbp_1 SET_B removal | 30.3 | 39.1 | 50.0 | 61.1 | 19.6 | 24.5 |
-| sg13g2_slgcp_1 CLK low | 115.5 | 102.2 | 182.4 | 159.9 | 75.8 | 67.0 |
+| sg13g2_slgcp_1 CLK low | 115.7 | 102.2 | 182.3 | 159.9 | 76.0 | 67.0 |
 | sg13g2_slgcp_1 CLK high | 67.3 | 230.4 | 105.8 | 361.8 | 48.2 | 150.3 |
 
 Two of our widths lie far below the shipped ones, RESET_B low of sg13g2_dllrq_1 and CLK high of sg13g2_slgcp_1. Our proof passes both, and the sign-off's re-simulation passes the first. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof is the only check on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
@@ -409,6 +409,70 @@ The time of a transient is set by the maximum step, the settle window after the 
 | quiet time 4,300 ps | 74.544 | 74.070 to 74.544 | 1.71 | | |
 
 At a 1 ps step both thresholds lie inside the final bracket of the 5 ps step. A 10 ps step moves recovery by 1.2 ps and a 20 ps step by 4.2 ps, as R17 found on sg13g2_dlhq_1, so no trial takes a coarser step. The quiet time moves recovery by 0.95 ps from 300 ps to 4,300 ps, in one direction, so the cell has not settled within the quiet time as built and its state drifts after the writes. Cutting the quiet time would change the values by more than the resolution, so we keep it. A window of three nominal delays kept both values and saved 31 to 37 % of the time a transient. R17 allows it only after the judged output has passed its pushout limit, and only for an arc whose final bracket ends give the same outcome again at a 1 ps step. That check per arc and the proof's long window are not built, so no arc takes the shorter window, and the time a transient is what it was.
+
+We characterised the six cells at three corners with the new search on commit a76aad5, as `make bench` does, on six cores of our machine (cores 2 to 7) with an empty cache, while two more cores ran tests and proofs. Sixteen of the eighteen jobs ended, all but sg13g2_sdfbbp_1 at typ and slow. The table gives each job's searches and transients, the transients per search of the same job in the bench of cd788c3, and the seconds per transient and the job's minutes on our machine.
+
+| Cell | Corner | Searches | Transients | Per search | Per search at cd788c3 | s a transient | Job (min) | Rounds | Peak size (MB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_2 | typ | 278 | 1508 | 5.42 | 7.82 | 1.713 | 43.4 | 5 | 70.2 |
+| sg13g2_dfrbp_2 | slow | 321 | 1790 | 5.58 | 8.31 | 1.876 | 56.3 | 5 | 70.3 |
+| sg13g2_dfrbp_2 | fast | 268 | 1415 | 5.28 | 7.59 | 1.664 | 39.6 | 5 | 70.3 |
+| sg13g2_dfrbpq_1 | typ | 292 | 1556 | 5.33 | 7.78 | 1.513 | 39.5 | 5 | 76.3 |
+| sg13g2_dfrbpq_1 | slow | 329 | 1825 | 5.55 | 8.26 | 1.623 | 49.7 | 5 | 77.6 |
+| sg13g2_dfrbpq_1 | fast | 248 | 1263 | 5.09 | 7.44 | 1.344 | 28.5 | 5 | 78.2 |
+| sg13g2_dlhq_1 | typ | 22 | 84 | 3.82 | 4.45 | 0.451 | 0.7 | 4 | 78.2 |
+| sg13g2_dlhq_1 | slow | 26 | 105 | 4.04 | 5.23 | 0.508 | 0.9 | 4 | 78.2 |
+| sg13g2_dlhq_1 | fast | 22 | 78 | 3.55 | 4.14 | 0.552 | 0.8 | 4 | 78.2 |
+| sg13g2_dllrq_1 | typ | 245 | 1345 | 5.49 | 8.03 | 0.982 | 22.1 | 5 | 78.2 |
+| sg13g2_dllrq_1 | slow | 270 | 1538 | 5.70 | 8.42 | 1.047 | 27.0 | 5 | 78.2 |
+| sg13g2_dllrq_1 | fast | 235 | 1246 | 5.30 | 7.65 | 0.933 | 19.5 | 6 | 77.8 |
+| sg13g2_sdfbbp_1 | fast | 686 | 3712 | 5.41 | 8.17 | 2.325 | 150.5 | 6 | 109.8 |
+| sg13g2_slgcp_1 | typ | 37 | 158 | 4.27 | 5.30 | 0.502 | 1.5 | 4 | 78.2 |
+| sg13g2_slgcp_1 | slow | 37 | 170 | 4.59 | 5.43 | 0.506 | 1.6 | 4 | 78.2 |
+| sg13g2_slgcp_1 | fast | 33 | 126 | 3.82 | 4.36 | 0.373 | 1.0 | 4 | 78.2 |
+
+Over these 16 jobs a search took 5.35 transients, where the same jobs took 7.83 at cd788c3. By kind and phase:
+
+| Kind | Searches | Transients per search | Reference | Ends | Widening | Halving | Secant | Median prediction error (ps) | Within 1 ps | 90 % within (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| skew, cold | 22 | 12.00 | 1.00 | 1.00 | 0 | 8.36 | 1.64 | | | |
+| skew, followed | 330 | 8.04 | 0.50 | 1.53 | 2.43 | 2.55 | 1.04 | 6.82 | 22 % | 95.2 |
+| skew, table | 2016 | 5.52 | 0.56 | 1.78 | 0.77 | 1.54 | 0.89 | 0.53 | 60 % | 12.0 |
+| width, cold | 87 | 9.29 | 1.00 | 1.00 | 0 | 5.59 | 1.70 | | | |
+| width, followed | 261 | 2.00 | 1.00 | 1.00 | 0 | 0 | 0 | 91.2 | 33 % | 784.8 |
+| width, table | 633 | 4.00 | 1.00 | 1.30 | 0.68 | 0.49 | 0.53 | 0.00 | 77 % | 4.7 |
+
+The table searches of later rounds now miss their prediction by a median of 0.53 ps, and a skew search of that kind takes 5.52 transients where it took 8.61. The followed searches of round 1 still miss by several ps, because each extends one or two points of the kit's coarse grid, and they widen 2.4 times a search on average.
+
+Against the targets:
+
+- Transients per search: 5.35 over the 16 jobs that ended, within the target of 6. sg13g2_sdfbbp_1 at fast took 5.41, where it took 8.17.
+- Time per transient: unchanged, since no arc takes a shorter window or a coarser step (see the step study above). The target of a third off is not met.
+- The session of sg13g2_sdfbbp_1: at fast it took 686 searches and 150.5 minutes on our machine, 2.3 s a transient beside five to seven other sessions, where the bench of cd788c3 took 116 minutes at 1.22 s a transient. The 90 minutes are not met on our machine. Its sessions at typ and slow had not ended when we wrote the libraries, after about 150 minutes and in rounds 4 and 5, so their tables are still those of cd788c3. Its session at fast peaked at 109.8 MB, over the plan's 100 MB.
+- A search is never optimistic by more than its resolution: the written value is still the passing end of a simulated final bracket within the resolution, which the reader checks for every search.
+
+The new tables of the five cells and of sg13g2_sdfbbp_1 at fast are committed in `results/`, and every table point that the old and the new results both hold was compared by `python -m degrade_correlator differences --old OLD --new results --cells CELL ...`, with the results of 571413c taken out by `git archive` as OLD. A width may differ by 0.25 ps, or at the first slew of a table by 0.25 % of its cold bracket of two nominal delays. A skew may differ by 0.5 ps. No point differs by more. The knee points of a width table and the lines that refinement adds sit where the values put them, so some points are held by one side only, and those are counted, not compared.
+
+| Cell | Corner | Widths compared | Largest (ps) | Skews compared | Largest (ps) | Points of one side only |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_2 | typ | 14 | -0.801 (allowed 1.100) | 136 | -0.438 | 6 |
+| sg13g2_dfrbp_2 | slow | 12 | 1.334 (allowed 1.708) | 171 | -0.493 | 10 |
+| sg13g2_dfrbp_2 | fast | 12 | -0.203 | 128 | 0.423 | 10 |
+| sg13g2_dfrbpq_1 | typ | 13 | 0.281 | 136 | 0.447 | 17 |
+| sg13g2_dfrbpq_1 | slow | 14 | 0.161 | 171 | -0.479 | 10 |
+| sg13g2_dfrbpq_1 | fast | 13 | -0.300 | 112 | 0.467 | 16 |
+| sg13g2_dlhq_1 | typ | 5 | 0.018 | | | 2 |
+| sg13g2_dlhq_1 | slow | 4 | 0.419 (allowed 1.134) | | | 6 |
+| sg13g2_dlhq_1 | fast | 4 | 0.140 | | | 4 |
+| sg13g2_dllrq_1 | typ | 12 | 0.112 | 126 | 0.422 | 13 |
+| sg13g2_dllrq_1 | slow | 9 | 0.337 | 142 | 0.472 | 40 |
+| sg13g2_dllrq_1 | fast | 9 | -0.202 | 133 | 0.422 | 6 |
+| sg13g2_slgcp_1 | typ | 9 | 0.177 | | | 8 |
+| sg13g2_slgcp_1 | slow | 9 | -0.063 | | | 8 |
+| sg13g2_slgcp_1 | fast | 9 | 0.195 | | | 6 |
+| sg13g2_sdfbbp_1 | fast | 18 | -0.241 | 392 | 0.487 | 37 |
+
+The full proof of these results, `prove --points 0` on all eight cells at three corners as `make library` runs it, with the rounds of the five cells proved earlier read from the cache and two sessions of sg13g2_sdfbbp_1 still running beside it, wrote 1,848 rows in 962 s, and every one of the 129 arcs held its bound. The constraint searches of sg13g2_sdfbbp_1 took 747 to 962 s of that. The libraries, `reports/paths/`, `reports/levels-sg13g2_dfrbp_2.csv` and the histograms were written again from them.
 
 These are the step times of `.ci/run` on a clean clone of commit 8776eb0 with an empty HOME on 8 cores, with nothing else running. The proof sample is three points per arc of every cell and corner that the libraries hold, constraint and delay arcs alike.
 
