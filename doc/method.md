@@ -410,7 +410,7 @@ The time of a transient is set by the maximum step, the settle window after the 
 
 At a 1 ps step both thresholds lie inside the final bracket of the 5 ps step. A 10 ps step moves recovery by 1.2 ps and a 20 ps step by 4.2 ps, as R17 found on sg13g2_dlhq_1, so no trial takes a coarser step. The quiet time moves recovery by 0.95 ps from 300 ps to 4,300 ps, in one direction, so the cell has not settled within the quiet time as built and its state drifts after the writes. Cutting the quiet time would change the values by more than the resolution, so we keep it. A window of three nominal delays kept both values and saved 31 to 37 % of the time a transient. R17 allows it only after the judged output has passed its pushout limit, and only for an arc whose final bracket ends give the same outcome again at a 1 ps step. That check per arc and the proof's long window are not built, so no arc takes the shorter window, and the time a transient is what it was.
 
-We characterised the six cells at three corners with the new search on commit a76aad5, as `make bench` does, on six cores of our machine (cores 2 to 7) with an empty cache, while two more cores ran tests and proofs. Sixteen of the eighteen jobs ended, all but sg13g2_sdfbbp_1 at typ and slow. The table gives each job's searches and transients, the transients per search of the same job in the bench of cd788c3, and the seconds per transient and the job's minutes on our machine.
+We characterised the six cells at three corners with the new search on commit a76aad5, as `make bench` does, on six cores of our machine (cores 2 to 7) with an empty cache, while two more cores ran tests and proofs. Seventeen of the eighteen jobs ended, all but sg13g2_sdfbbp_1 at slow. The table gives each job's searches and transients, the transients per search of the same job in the bench of cd788c3, and the seconds per transient and the job's minutes on our machine.
 
 | Cell | Corner | Searches | Transients | Per search | Per search at cd788c3 | s a transient | Job (min) | Rounds | Peak size (MB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -426,29 +426,30 @@ We characterised the six cells at three corners with the new search on commit a7
 | sg13g2_dllrq_1 | typ | 245 | 1345 | 5.49 | 8.03 | 0.982 | 22.1 | 5 | 78.2 |
 | sg13g2_dllrq_1 | slow | 270 | 1538 | 5.70 | 8.42 | 1.047 | 27.0 | 5 | 78.2 |
 | sg13g2_dllrq_1 | fast | 235 | 1246 | 5.30 | 7.65 | 0.933 | 19.5 | 6 | 77.8 |
+| sg13g2_sdfbbp_1 | typ | 702 | 3933 | 5.60 | 8.26 | 2.509 | 171.3 | 5 | 111.4 |
 | sg13g2_sdfbbp_1 | fast | 686 | 3712 | 5.41 | 8.17 | 2.325 | 150.5 | 6 | 109.8 |
 | sg13g2_slgcp_1 | typ | 37 | 158 | 4.27 | 5.30 | 0.502 | 1.5 | 4 | 78.2 |
 | sg13g2_slgcp_1 | slow | 37 | 170 | 4.59 | 5.43 | 0.506 | 1.6 | 4 | 78.2 |
 | sg13g2_slgcp_1 | fast | 33 | 126 | 3.82 | 4.36 | 0.373 | 1.0 | 4 | 78.2 |
 
-Over these 16 jobs a search took 5.35 transients, where the same jobs took 7.83 at cd788c3. By kind and phase:
+Over these 17 jobs a search took 5.39 transients, where the same jobs took 7.90 at cd788c3. By kind and phase:
 
 | Kind | Searches | Transients per search | Reference | Ends | Widening | Halving | Secant | Median prediction error (ps) | Within 1 ps | 90 % within (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| skew, cold | 22 | 12.00 | 1.00 | 1.00 | 0 | 8.36 | 1.64 | | | |
-| skew, followed | 330 | 8.04 | 0.50 | 1.53 | 2.43 | 2.55 | 1.04 | 6.82 | 22 % | 95.2 |
-| skew, table | 2016 | 5.52 | 0.56 | 1.78 | 0.77 | 1.54 | 0.89 | 0.53 | 60 % | 12.0 |
-| width, cold | 87 | 9.29 | 1.00 | 1.00 | 0 | 5.59 | 1.70 | | | |
-| width, followed | 261 | 2.00 | 1.00 | 1.00 | 0 | 0 | 0 | 91.2 | 33 % | 784.8 |
-| width, table | 633 | 4.00 | 1.00 | 1.30 | 0.68 | 0.49 | 0.53 | 0.00 | 77 % | 4.7 |
+| skew, cold | 26 | 12.00 | 1.00 | 1.00 | 0 | 8.27 | 1.73 | | | |
+| skew, followed | 390 | 8.09 | 0.50 | 1.52 | 2.49 | 2.52 | 1.06 | 6.82 | 22 % | 106.4 |
+| skew, table | 2514 | 5.55 | 0.57 | 1.77 | 0.79 | 1.51 | 0.91 | 0.53 | 60 % | 14.7 |
+| width, cold | 99 | 9.32 | 1.00 | 1.00 | 0 | 5.70 | 1.63 | | | |
+| width, followed | 297 | 2.00 | 1.00 | 1.00 | 0 | 0 | 0 | 93.9 | 33 % | 784.3 |
+| width, table | 725 | 4.03 | 1.00 | 1.30 | 0.69 | 0.50 | 0.54 | 0.00 | 76 % | 4.9 |
 
-The table searches of later rounds now miss their prediction by a median of 0.53 ps, and a skew search of that kind takes 5.52 transients where it took 8.61. The followed searches of round 1 still miss by several ps, because each extends one or two points of the kit's coarse grid, and they widen 2.4 times a search on average.
+The table searches of later rounds now miss their prediction by a median of 0.53 ps, and a skew search of that kind takes 5.55 transients where it took 8.61. The followed searches of round 1 still miss by several ps, because each extends one or two points of the kit's coarse grid, and they widen 2.4 times a search on average.
 
 Against the targets:
 
-- Transients per search: 5.35 over the 16 jobs that ended, within the target of 6. sg13g2_sdfbbp_1 at fast took 5.41, where it took 8.17.
+- Transients per search: 5.39 over the 17 jobs that ended, within the target of 6. sg13g2_sdfbbp_1 took 5.60 at typ and 5.41 at fast, where it took 8.26 and 8.17.
 - Time per transient: unchanged, since no arc takes a shorter window or a coarser step (see the step study above). The target of a third off is not met.
-- The session of sg13g2_sdfbbp_1: at fast it took 686 searches and 150.5 minutes on our machine, 2.3 s a transient beside five to seven other sessions, where the bench of cd788c3 took 116 minutes at 1.22 s a transient. The 90 minutes are not met on our machine. Its sessions at typ and slow had not ended when we wrote the libraries, after about 150 minutes and in rounds 4 and 5, so their tables are still those of cd788c3. Its session at fast peaked at 109.8 MB, over the plan's 100 MB.
+- The session of sg13g2_sdfbbp_1: at typ it took 171.3 minutes and at fast 150.5 minutes on our machine, 2.5 and 2.3 s a transient beside two to seven other sessions, where the bench of cd788c3 took 114 and 116 minutes at 1.27 and 1.22 s a transient. The 90 minutes are not met on our machine. Its session at slow had not ended when we wrote the libraries, after about three hours and in round 4, so its tables at slow are still those of cd788c3, and so are those at typ (see below). The sessions at typ and fast peaked at 111.4 MB and 109.8 MB, over the plan's 100 MB.
 - A search is never optimistic by more than its resolution: the written value is still the passing end of a simulated final bracket within the resolution, which the reader checks for every search.
 
 The new tables of the five cells and of sg13g2_sdfbbp_1 at fast are committed in `results/`, and every table point that the old and the new results both hold was compared by `python -m degrade_correlator differences --old OLD --new results --cells CELL ...`, with the results of 571413c taken out by `git archive` as OLD. A width may differ by 0.25 ps, or at the first slew of a table by 0.25 % of its cold bracket of two nominal delays. A skew may differ by 0.5 ps. No point differs by more. The knee points of a width table and the lines that refinement adds sit where the values put them, so some points are held by one side only, and those are counted, not compared.
@@ -470,9 +471,12 @@ The new tables of the five cells and of sg13g2_sdfbbp_1 at fast are committed in
 | sg13g2_slgcp_1 | typ | 9 | 0.177 | | | 8 |
 | sg13g2_slgcp_1 | slow | 9 | -0.063 | | | 8 |
 | sg13g2_slgcp_1 | fast | 9 | 0.195 | | | 6 |
+| sg13g2_sdfbbp_1 | typ | 18 | 1.204 (allowed 1.394) | 364 | -0.472 | 65 |
 | sg13g2_sdfbbp_1 | fast | 18 | -0.241 | 392 | 0.487 | 37 |
 
 The full proof of these results, `prove --points 0` on all eight cells at three corners as `make library` runs it, with the rounds of the five cells proved earlier read from the cache and two sessions of sg13g2_sdfbbp_1 still running beside it, wrote 1,848 rows in 962 s, and every one of the 129 arcs held its bound. The constraint searches of sg13g2_sdfbbp_1 took 747 to 962 s of that. The libraries, `reports/paths/`, `reports/levels-sg13g2_dfrbp_2.csv` and the histograms were written again from them.
+
+The new tables of sg13g2_sdfbbp_1 at typ held every compared point within the resolution (row above), and we proved them the same way once their session ended, with every other round read from the cache. That proof wrote 1,851 rows in 751 s and found SET_B recovery at typ off by 5.00 ps at 988.5 ps and a related slew of 310.3 ps, which is not within the 5 ps bound. The tables of cd788c3 at typ hold at their own unseen points, so we kept them and the proof above, and did not write a library without that arc. The new table has a line of the related slew that the old one lacks (52 points of one side only), so its intervals and unseen points differ from the old table's. We did not run the search again at that point to split the 5.00 ps between the table's interpolation and the two searches' resolution of 0.5 ps, and the refinement that places the lines is unchanged by this step.
 
 These are the step times of `.ci/run` on a clean clone of commit 8776eb0 with an empty HOME on 8 cores, with nothing else running. The proof sample is three points per arc of every cell and corner that the libraries hold, constraint and delay arcs alike.
 
