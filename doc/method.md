@@ -443,7 +443,7 @@ Over these 17 jobs a search took 5.39 transients, where the same jobs took 7.90 
 | width, followed | 297 | 2.00 | 1.00 | 1.00 | 0 | 0 | 0 | 93.9 | 33 % | 784.3 |
 | width, table | 725 | 4.03 | 1.00 | 1.30 | 0.69 | 0.50 | 0.54 | 0.00 | 76 % | 4.9 |
 
-The table searches of later rounds now miss their prediction by a median of 0.53 ps, and a skew search of that kind takes 5.55 transients where it took 8.61. The followed searches of round 1 still miss by several ps, because each extends one or two points of the kit's coarse grid, and they widen 2.4 times a search on average.
+The table searches of later rounds now miss their prediction by a median of 0.53 ps, and a skew search of that kind takes 5.55 transients where it took 8.61. The followed searches of round 1 still miss by several ps, because each extends one or two points of the kit's coarse grid, and they widen 2.5 times a search on average.
 
 Against the targets:
 
