@@ -39,10 +39,16 @@ def _key(value):
     return round(value, 6)
 
 
+def _field(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise DifferencesError(f"{where}: a table has no {key}")
+    return table[key]
+
+
 def _width_points(results, where):
     points = {}
     for table in results.get("pulse_width", []):
-        name = f"{table['pin']}_{table['level']}"
+        name = f"{_field(table, 'pin', where)}_{_field(table, 'level', where)}"
         slews, widths = table.get("slews_ps"), table.get("widths_ps")
         if not isinstance(slews, list) or not isinstance(widths, list) or len(slews) != len(widths):
             raise DifferencesError(f"{where} {name}: slews and widths differ in length or are missing")
@@ -57,9 +63,10 @@ def _skew_points(results, where):
     points = {}
     for group in ("recovery_removal", "setup_hold"):
         for table in results.get(group, []):
-            name = f"{table['pin']}_{table['kind']}"
+            name = f"{_field(table, 'pin', where)}_{_field(table, 'kind', where)}"
             xs, ys, rows = table.get("constrained_slews_ps"), table.get("related_slews_ps"), table.get("values_ps")
-            if not isinstance(rows, list) or len(rows) != len(xs) or any(len(row) != len(ys) for row in rows):
+            if (not all(isinstance(v, list) for v in (xs, ys, rows)) or len(rows) != len(xs)
+                    or any(not isinstance(row, list) or len(row) != len(ys) for row in rows)):
                 raise DifferencesError(f"{where} {name}: values do not fill the grid of their slews")
             for x, row in zip(xs, rows):
                 for y, value in zip(ys, row):

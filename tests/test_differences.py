@@ -123,3 +123,19 @@ def test_short_grid_fails(folders):
     _edit(folders[1], shorten)
     with pytest.raises(DifferencesError, match="do not fill the grid"):
         _rows(folders)
+
+
+def test_table_without_its_pin_fails(folders):
+    def drop(results):
+        del results["recovery_removal"][0]["pin"]
+    _edit(folders[1], drop)
+    with pytest.raises(DifferencesError, match="a table has no pin"):
+        _rows(folders)
+
+
+def test_skew_table_without_its_slews_fails(folders):
+    def drop(results):
+        del results["recovery_removal"][0]["related_slews_ps"]
+    _edit(folders[1], drop)
+    with pytest.raises(DifferencesError, match="do not fill the grid"):
+        _rows(folders)
