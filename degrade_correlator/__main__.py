@@ -351,6 +351,7 @@ def _differences(arguments):
     if arguments.report:
         differences.write(rows, arguments.report)
         print(f"wrote {arguments.report}")
+    differences.refuse_beyond(rows)
 
 
 def _report(arguments):
@@ -364,7 +365,9 @@ def _report(arguments):
 
 
 def _correlate(arguments):
+    from . import pending
     from .paths import correlate, trees
+    listed = pending.read_without_accuracy(arguments.pending)
     command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     plans = [trees.fixed(name) for name in arguments.trees] if arguments.trees else list(trees.FIXED)
     started = time.monotonic()
@@ -374,7 +377,7 @@ def _correlate(arguments):
         print(f"timed {plan.name} at {corner}: {len(rows)} checks after {time.monotonic() - started:.1f} s", flush=True)
 
     counts = correlate.correlate(plans, arguments.corners, arguments.liberty, arguments.out, arguments.build,
-                                 arguments.jobs, command, done)
+                                 arguments.jobs, command, done, listed)
     for corner, count in counts.items():
         print(f"wrote {Path(arguments.out) / (corner + '.csv')} with {count} checks")
 
@@ -452,7 +455,8 @@ def _parser():
     benchmark = common("bench", "transients per search and session times, uncached")
     benchmark.set_defaults(handler=_bench)
 
-    compared = command("differences", "every table point of two sets of results, where both hold it")
+    compared = command("differences", "every table point of two sets of results, failing on a point beyond "
+                       "its resolution or a table that one side lacks")
     compared.add_argument("--old", required=True, help="folder of CORNER/CELL.json, the committed results")
     compared.add_argument("--new", required=True, help="folder of CORNER/CELL.json to set beside them")
     compared.add_argument("--cells", nargs="+", required=True)
@@ -474,6 +478,8 @@ def _parser():
     paths.add_argument("--out", default="build/paths", help="folder for CORNER.csv")
     paths.add_argument("--build", default="build")
     paths.add_argument("--jobs", type=_positive, default=None)
+    paths.add_argument("--pending", default="signoff/pending",
+                       help="pending list, whose exact arcs: rows excuse a pulse-width arc the library lacks")
     paths.set_defaults(handler=_correlate)
     return parser
 
@@ -484,7 +490,13 @@ def _one_line(text):
 
 def main(argv=None):
     from .workers import Stopped, stops
-    arguments = _parser().parse_args(argv)
+    parser = _parser()
+    arguments = parser.parse_args(argv)
+    for name in ("cells", "corners", "trees"):
+        given = getattr(arguments, name, None) or []
+        repeated = sorted({item for item in given if given.count(item) > 1})
+        if repeated:
+            parser.error(f"--{name} names {', '.join(repeated)} more than once")
     try:
         with stops():
             arguments.handler(arguments)

@@ -2,83 +2,83 @@
 
 A pulse width may differ by the search's resolution, 0.25 ps, or 0.25 % of the cold bracket of
 two nominal delays at the first slew of a table, where the search has no prediction. A skew may
-differ by 0.5 ps. Points that only one set holds are counted, not compared.
+differ by 0.5 ps. A point beyond its allowance fails the comparison, and so does a table that one
+side lacks. Points of a shared table that only one side holds are counted, not compared.
 """
 
 import csv
-import json
-import math
 from pathlib import Path
 
-from . import files, search
+from . import cells, files, liberty_writer, search
+from .kit import Kit
 
 FIELDS = ("cell", "corner", "kind", "compared", "largest_ps", "at", "allowed_ps", "beyond", "only_old", "only_new")
+KINDS = ("width", "skew")
 
 
 class DifferencesError(Exception):
     pass
 
 
-def _load(folder, corner, cell):
-    path = Path(folder) / corner / f"{cell}.json"
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DifferencesError(f"{path}: no results") from None
-    except json.JSONDecodeError as error:
-        raise DifferencesError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
-
-
-def _number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DifferencesError(f"{where}: {value!r} is not a number")
-    return float(value)
-
-
 def _key(value):
     return round(value, 6)
 
 
-def _field(table, key, where):
-    if not isinstance(table, dict) or key not in table:
-        raise DifferencesError(f"{where}: a table has no {key}")
-    return table[key]
+def _tables(results, path):
+    """Each table of a results file by name, as its kind, its points and the key of its first slew."""
+    tables = {}
 
+    def add(name, kind, points, first=None):
+        if name in tables:
+            raise DifferencesError(f"{path}: table {name} appears twice")
+        tables[name] = (kind, points, first)
 
-def _width_points(results, where):
-    points = {}
-    for table in results.get("pulse_width", []):
-        name = f"{_field(table, 'pin', where)}_{_field(table, 'level', where)}"
-        slews, widths = table.get("slews_ps"), table.get("widths_ps")
-        if not isinstance(slews, list) or not isinstance(widths, list) or len(slews) != len(widths):
-            raise DifferencesError(f"{where} {name}: slews and widths differ in length or are missing")
-        first = min(_number(s, f"{where} {name} slew") for s in slews) if slews else None
-        for slew, width in zip(slews, widths):
-            slew = _number(slew, f"{where} {name} slew")
-            points[(name, _key(slew))] = (_number(width, f"{where} {name} at {slew:g} ps"), slew == first)
-    return points
-
-
-def _skew_points(results, where):
-    points = {}
+    for table in results["pulse_width"]:
+        slews = [_key(slew) for slew in table["slews_ps"]]
+        add(f"{table['pin']}_{table['level']}", "width", dict(zip(slews, table["widths_ps"])), slews[0])
     for group in ("recovery_removal", "setup_hold"):
         for table in results.get(group, []):
-            name = f"{_field(table, 'pin', where)}_{_field(table, 'kind', where)}"
-            xs, ys, rows = table.get("constrained_slews_ps"), table.get("related_slews_ps"), table.get("values_ps")
-            if (not all(isinstance(v, list) for v in (xs, ys, rows)) or len(rows) != len(xs)
-                    or any(not isinstance(row, list) or len(row) != len(ys) for row in rows)):
-                raise DifferencesError(f"{where} {name}: values do not fill the grid of their slews")
-            for x, row in zip(xs, rows):
-                for y, value in zip(ys, row):
-                    points[(name, _key(_number(x, f"{where} {name}")), _key(_number(y, f"{where} {name}")))] = (
-                        _number(value, f"{where} {name} at {x:g}, {y:g} ps"))
-    return points
+            points = {(_key(x), _key(y)): value
+                      for x, row in zip(table["constrained_slews_ps"], table["values_ps"])
+                      for y, value in zip(table["related_slews_ps"], row)}
+            add(liberty_writer.skew_name(table), "skew", points)
+    if not tables:
+        raise DifferencesError(f"{path}: no table to compare")
+    plan = cells.cell(results["cell"])
+    lacking = [arc.name for arc in plan.arcs + plan.skews if arc.name not in tables]
+    if lacking:
+        raise DifferencesError(f"{path}: no table {', '.join(lacking)} of the plan of {plan.name}")
+    return tables
 
 
-def _width_allowed(cold, nominal):
-    if cold:
-        return max(search.RESOLUTION_ABSOLUTE_PS, search.RESOLUTION_RELATIVE * search.REFERENCE_FACTOR * nominal)
-    return search.RESOLUTION_ABSOLUTE_PS
+def _read(folder, corner, cell, kit):
+    """The path, nominal delay and tables of one results file, read as write-lib reads it."""
+    path = Path(folder) / corner / f"{cell}.json"
+    try:
+        results = liberty_writer.read_results(path, kit.corner(corner))
+    except liberty_writer.LibertyWriterError as error:
+        raise DifferencesError(str(error)) from None
+    if results["cell"] != cell:
+        raise DifferencesError(f"{path}: cell {results['cell']} is not {cell}, the cell its name gives")
+    return path, results["nominal_delay_ps"], _tables(results, path)
+
+
+def _cold_ps(nominal):
+    return max(search.RESOLUTION_ABSOLUTE_PS, search.RESOLUTION_RELATIVE * search.REFERENCE_FACTOR * nominal)
+
+
+def _allowed_ps(kind, key, sides):
+    """The larger of the allowances that the two sides give a point, each from its own first slew
+    and nominal delay, so that the verdict does not depend on which side is old."""
+    if kind == "skew":
+        return search.SKEW_RESOLUTION_PS
+    return max(_cold_ps(nominal) if key == first else search.RESOLUTION_ABSOLUTE_PS for first, nominal in sides)
+
+
+def _label(name, key):
+    if isinstance(key, tuple):
+        return f"{name} {key[0]:g}/{key[1]:g} ps"
+    return f"{name} {key:g} ps"
 
 
 def _row(cell, corner, kind, pairs, only_old, only_new):
@@ -96,33 +96,46 @@ def _row(cell, corner, kind, pairs, only_old, only_new):
             "only_old": only_old, "only_new": only_new}
 
 
-def compare(old_folder, new_folder, cells, corners):
+def _compare_cell(old_folder, new_folder, cell, corner, kit):
+    (old_path, old_nominal, old), (new_path, new_nominal, new) = (
+        _read(folder, corner, cell, kit) for folder in (old_folder, new_folder))
+    for name in list(old) + list(new):
+        if name not in old or name not in new:
+            lacking, holding = (new_path, old_path) if name in old else (old_path, new_path)
+            raise DifferencesError(f"{lacking}: no table {name}, which {holding} holds")
+
+    pairs = {kind: [] for kind in KINDS}
+    only = {kind: [0, 0] for kind in KINDS}
+    for name, (kind, old_points, old_first) in old.items():
+        _, new_points, new_first = new[name]
+        shared = [key for key in old_points if key in new_points]
+        if not shared:
+            raise DifferencesError(f"{old_path} and {new_path}: table {name} shares no point")
+        sides = ((old_first, old_nominal), (new_first, new_nominal))
+        pairs[kind] += [(_label(name, key), old_points[key], new_points[key], _allowed_ps(kind, key, sides))
+                        for key in shared]
+        only[kind][0] += len(old_points) - len(shared)
+        only[kind][1] += len(new_points) - len(shared)
+    return [_row(cell, corner, kind, pairs[kind], *only[kind]) for kind in KINDS if pairs[kind]]
+
+
+def compare(old_folder, new_folder, cells, corners, kit=None):
     """One row per cell, corner and kind of table (width or skew)."""
-    rows = []
-    for corner in corners:
-        for cell in cells:
-            old, new = _load(old_folder, corner, cell), _load(new_folder, corner, cell)
-            nominal = old.get("nominal_delay_ps")
-            old_widths = _width_points(old, f"{old_folder} {corner} {cell}")
-            new_widths = _width_points(new, f"{new_folder} {corner} {cell}")
-            shared = sorted(set(old_widths) & set(new_widths))
-            if shared and nominal is None:
-                raise DifferencesError(f"{old_folder} {corner} {cell}: no nominal delay to size the cold bracket")
-            pairs = [(f"{name} {slew:g} ps", old_widths[key][0], new_widths[key][0],
-                      _width_allowed(old_widths[key][1], nominal))
-                     for key in shared for name, slew in [key]]
-            if old_widths or new_widths:
-                rows.append(_row(cell, corner, "width", pairs, len(set(old_widths) - set(new_widths)),
-                                 len(set(new_widths) - set(old_widths))))
-            old_skews = _skew_points(old, f"{old_folder} {corner} {cell}")
-            new_skews = _skew_points(new, f"{new_folder} {corner} {cell}")
-            shared = sorted(set(old_skews) & set(new_skews))
-            pairs = [(f"{name} {x:g}/{y:g} ps", old_skews[key], new_skews[key], search.SKEW_RESOLUTION_PS)
-                     for key in shared for name, x, y in [key]]
-            if old_skews or new_skews:
-                rows.append(_row(cell, corner, "skew", pairs, len(set(old_skews) - set(new_skews)),
-                                 len(set(new_skews) - set(old_skews))))
-    return rows
+    kit = Kit() if kit is None else kit
+    return [row for corner in corners for cell in cells
+            for row in _compare_cell(old_folder, new_folder, cell, corner, kit)]
+
+
+def refuse_beyond(rows):
+    """Refuses rows holding a point beyond its allowance, once they are printed and written."""
+    beyond = [row for row in rows if row["beyond"]]
+    if not beyond:
+        return
+    count = sum(row["beyond"] for row in beyond)
+    places = ", ".join(f"{row['beyond']} in the {row['kind']} tables of {row['cell']} at {row['corner']}"
+                       for row in beyond)
+    counted = "1 point lies beyond its" if count == 1 else f"{count} points lie beyond their"
+    raise DifferencesError(f"{counted} allowance, {places}")
 
 
 def write(rows, path):

@@ -459,6 +459,20 @@ def _check_cell(results, source, corner):
     return name, cells.cell(name)
 
 
+def _longest_nominal_ps(plan, corner, source, results):
+    """The window a session measures the nominal delay in, and for a cell with skew tables the cap
+    beyond which the session refuses to search."""
+    try:
+        first, _ = search.nominal_case(plan, corner)
+    except search.SearchError as error:
+        raise LibertyWriterError(f"{source}: {error}") from None
+    longest = (first.close_end_ps(search.NOMINAL_WIDTH_PS) + search.NOMINAL_WINDOW_PS
+               - first.launch_ps(search.NOMINAL_WIDTH_PS))
+    if results.get("recovery_removal") or results.get("setup_hold"):
+        return min(longest, stimulus.NOMINAL_CAP_PS)
+    return longest
+
+
 def _check_results(results, source, corner):
     name, plan = _check_cell(results, source, corner)
 
@@ -468,6 +482,11 @@ def _check_results(results, source, corner):
         raise LibertyWriterError(f"{source}: nominal_delay_ps is null, but {name} has constraint arcs to search")
     if nominal is not None and (not _is_number(nominal) or nominal <= 0):
         raise LibertyWriterError(f"{source}: nominal_delay_ps {nominal!r} is not a positive number")
+    if nominal is not None and plan.arcs:
+        longest = _longest_nominal_ps(plan, corner, source, results)
+        if nominal > longest:
+            raise LibertyWriterError(f"{source}: nominal_delay_ps {nominal} ps lies beyond {longest:g} ps, "
+                                     f"the longest nominal delay a session writes for {name}")
 
     capacitance = _require(results, "capacitance_ff", source)
     if not isinstance(capacitance, dict) or not capacitance:

@@ -37,10 +37,26 @@ def stops():
             signal.signal(number, handler)
 
 
+@contextmanager
+def _held():
+    """SIGINT and SIGTERM wait while a pool starts its threads and workers.
+
+    A stop raised between the creation and the start of the pool's manager thread leaves a
+    thread that shutdown cannot join."""
+    signal.pthread_sigmask(signal.SIG_BLOCK, SIGNALS)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, SIGNALS)
+
+
 def _own_group():
     os.setpgid(0, 0)
     for number in SIGNALS:
         signal.signal(number, signal.SIG_DFL)
+
+    # the mask of the starting pool is inherited, and ngspice would keep it
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, SIGNALS)
 
 
 def _kill(pool):
@@ -62,16 +78,19 @@ def run(function, items, count, on_done=None):
     """
     items = list(items)
     results = [None] * len(items)
-    pool = ProcessPoolExecutor(max_workers=max(1, min(count, len(items))), initializer=_own_group)
+    pool = None
     try:
-        futures = {pool.submit(function, item): number for number, item in enumerate(items)}
+        with _held():
+            pool = ProcessPoolExecutor(max_workers=max(1, min(count, len(items))), initializer=_own_group)
+            futures = {pool.submit(function, item): number for number, item in enumerate(items)}
         for future in as_completed(futures):
             number = futures[future]
             results[number] = future.result()
             if on_done is not None:
                 on_done(items[number], results[number])
     except BaseException:
-        _kill(pool)
+        if pool is not None:
+            _kill(pool)
         raise
     pool.shutdown(wait=True)
     return results

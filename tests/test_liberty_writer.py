@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell
 
 from degrade_correlator import __main__ as command_line
-from degrade_correlator import cells, delay, prove, search, stimulus
+from degrade_correlator import cells, delay, liberty_writer, prove, search, stimulus
 from degrade_correlator.kit import THRESHOLD_KEYS, Kit
 from degrade_correlator.liberty_writer import (
     DELAY_SUFFIX,
@@ -1635,3 +1635,14 @@ def test_kept_probe_past_the_skew_bound_fails(tmp_path, kit, miss, passes):
         read_results(path, kit.corner("typ"))
     else:
         refused(path, kit.corner("typ"), "beyond the 5.0000 ps bound")
+
+
+@pytest.mark.parametrize("beyond", [0.0, 0.01])
+def test_nominal_delay_past_its_measuring_window_fails(tmp_path, kit, beyond):
+    corner = kit.corner("typ")
+    longest = liberty_writer._longest_nominal_ps(cells.cell("sg13g2_dlhq_1"), corner, "here", {})
+    path = damaged(tmp_path, lambda results, arc: results.__setitem__("nominal_delay_ps", longest + beyond))
+    if beyond:
+        refused(path, corner, "lies beyond")
+    else:
+        assert read_results(path, corner)["nominal_delay_ps"] == longest

@@ -106,3 +106,21 @@ def test_a_failed_job_kills_the_job_still_running(items):
     with pytest.raises(ValueError, match="job fails"):
         workers.run(_job, items, 2)
     assert multiprocessing.active_children() == []
+
+
+def test_stop_while_the_pool_starts_its_manager_thread(monkeypatch):
+    """A SIGTERM that lands between the creation and the start of the pool's manager thread,
+    which once in six stops of correlate ended in "cannot join thread before it is started"."""
+    import concurrent.futures.process as pool_module
+
+    created = pool_module._ExecutorManagerThread.__init__
+
+    def signalled(self, *arguments):
+        created(self, *arguments)
+        os.kill(os.getpid(), signal.SIGTERM)
+
+    monkeypatch.setattr(pool_module._ExecutorManagerThread, "__init__", signalled)
+    with pytest.raises(workers.Stopped, match="SIGTERM"):
+        with workers.stops():
+            workers.run(_job, ["waits", "waits"], 2)
+    assert multiprocessing.active_children() == []

@@ -219,7 +219,8 @@ def test_two_stage_arrival_matches_our_tables(tmp_path):
     spef = parasitics.write("two_stage", instances, tmp_path)
     liberty = LIBERTY / "sg13g2_dc_typ.lib"
     plain = sta.RUNS[2]
-    text = sta.script(plain, "two_stage", liberty, netlist, sdc, spef, 50.0, [], 4)
+    text = sta.script(plain, "two_stage", liberty, netlist, sdc, spef, 50.0, [], 4, ["flop1/CLK"],
+                      sta.arrivals_path(tmp_path, plain))
     found = {c.key: c for c in checks.read(sta.run(plain, tmp_path, text), "plain", "two_stage")}
 
     lib = parse_liberty(liberty.read_text())

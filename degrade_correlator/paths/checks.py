@@ -5,9 +5,12 @@ A report is read line by line against the one layout OpenSTA 3.1 prints, so a li
 place of it, or a check that lacks a line, fails the report.
 """
 
+import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
+from .. import cells
 from . import sta, trees
 
 PS_PER_NS = 1000.0
@@ -106,6 +109,8 @@ def _check(run, fields, where):
         if not _near(expected, read):
             raise CheckError(f"{where}: {pin} {check.level}: {name} reads {read:g} ps where its terms give "
                              f"{expected:g} ps")
+    if check.width_ps < 0:
+        raise CheckError(f"{where}: {pin} {check.level} requires a negative width, {check.width_ps:g} ps")
     if check.reconvergence_ps <= 0:
         raise CheckError(f"{where}: {pin} {check.level} has no reconvergence credit; the SDC's derates give every "
                          "clock path one")
@@ -141,6 +146,92 @@ def read(text, run, where):
     repeated = sorted({key for key in keys if keys.count(key) > 1})
     if repeated:
         raise CheckError(f"{where}: {', '.join(f'{p} {l}' for p, l in repeated)} reported twice")
+    return found
+
+
+def planned_levels():
+    """{(cell, pin): levels} of every pulse-width arc in the cells' own plans, which set the checks a
+    tree must report whatever the library under test holds."""
+    found = {}
+    for plan in cells.CELLS.values():
+        for arc in plan.arcs:
+            found.setdefault((plan.name, arc.pin), set()).add(arc.level)
+    return {key: tuple(level for level in PIN_EDGES if level in value) for key, value in found.items()}
+
+
+def unwritten(expected_checks, library_levels):
+    """The expected checks whose arc the library lacks, so OpenSTA cannot report them."""
+    return {key: sink for key, sink in expected_checks.items()
+            if key[1] not in library_levels.get((sink.cell, sink.pin), ())}
+
+
+def pending_key(cell, corner, level, pin):
+    return f"arcs:{cell}/{corner}/{pin}_{level}"
+
+
+def excuse(missing, corner, rows, tree):
+    """{key: reason} of the pending rows that name each missing arc exactly; an arc they do not
+    name fails the tree."""
+    reasons, unlisted = {}, []
+    for (pin, level), sink in sorted(missing.items()):
+        key = pending_key(sink.cell, corner, level, sink.pin)
+        reason = next((reason for name, reason in rows if name == key), None)
+        if reason is None:
+            unlisted.append(f"{pin} {level} ({key})")
+        else:
+            reasons[(pin, level)] = f"{key} in signoff/pending: {reason}"
+    if unlisted:
+        raise CheckError(f"tree {tree} at {corner}: the library lacks the pulse-width arc of "
+                         f"{', '.join(unlisted)}, which signoff/pending does not name")
+    return reasons
+
+
+@dataclass(frozen=True)
+class Arrivals:
+    """OpenSTA's arrivals and slews at one sink pin, in ps, with the source edge times in them."""
+
+    pin: str
+    max_rise_ps: float
+    min_rise_ps: float
+    max_fall_ps: float
+    min_fall_ps: float
+    slew_rise_ps: float
+    slew_fall_ps: float
+
+    def latest(self, edge):
+        return self.max_rise_ps if edge == "rise" else self.max_fall_ps
+
+    def earliest(self, edge):
+        return self.min_rise_ps if edge == "rise" else self.min_fall_ps
+
+
+def read_arrivals(path, pins):
+    """{pin: Arrivals} of one run, which must give every pin asked once and nothing else."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CheckError(f"cannot read arrivals {path}: {error.strerror}") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        where = f"{path}:{number}"
+        if len(fields) != 7:
+            raise CheckError(f"{where}: expected a pin and six figures, read {line.strip()!r}")
+        try:
+            figures = [float(value) * PS_PER_NS for value in fields[1:]]
+        except ValueError:
+            figures = []
+        if len(figures) != 6 or not all(math.isfinite(value) for value in figures):
+            raise CheckError(f"{where}: {fields[0]} has a figure that is not a number: {line.strip()!r}")
+        if fields[0] in found:
+            raise CheckError(f"{where}: {fields[0]} appears twice")
+        found[fields[0]] = Arrivals(fields[0], *(round(value, 4) for value in figures))
+    missing, extra = sorted(set(pins) - set(found)), sorted(set(found) - set(pins))
+    if missing or extra:
+        said = ([f"no arrivals of {', '.join(missing)}"] if missing else []) + (
+            [f"arrivals of {', '.join(extra)} not asked"] if extra else [])
+        raise CheckError(f"{path}: {'; '.join(said)}")
     return found
 
 
@@ -184,6 +275,9 @@ def opening_source_edge(sink, level):
 
 @dataclass(frozen=True)
 class Row:
+    """One check of a tree. A check whose arc the library lacks carries OpenSTA's pin arrivals
+    without reconvergence credit, no width, actual width or slack, and the reason in its note."""
+
     tree: str
     pin: str
     cell: str
@@ -198,14 +292,41 @@ class Row:
     width_ps: float
     actual_ps: float
     slack_ps: float
+    note: str = ""
 
 
-def choose(tree, reports, wanted, latency_ps):
+def pin_arrivals(arrivals, level, period_ps, where):
+    """The latest opening and earliest closing arrival of a pulse at a pin, the closing one in the
+    period after the opening."""
+    edge = PIN_EDGES[level]
+    opening = arrivals.latest(edge)
+    closing = arrivals.earliest(FLIP[edge])
+    while closing <= opening:
+        closing += period_ps
+    if closing - opening >= period_ps:
+        raise CheckError(f"{where}: {arrivals.pin} {level} closes {closing - opening:g} ps after it opens, "
+                         f"beyond the period of {period_ps:g} ps")
+    return opening, closing
+
+
+def _agrees(check, arrivals, period_ps, where):
+    """A reported check's arrivals are the pin's own, its closing one before the credit."""
+    opening, closing = pin_arrivals(arrivals, check.level, period_ps, where)
+    if not (_near(check.open_ps, opening) and _near(check.close_ps - check.reconvergence_ps, closing)):
+        raise CheckError(f"{where}: {check.pin} {check.level} opens at {check.open_ps:g} ps and closes at "
+                         f"{check.close_ps - check.reconvergence_ps:g} ps before its credit in the report, where "
+                         f"the pin's arrivals give {opening:g} and {closing:g} ps")
+
+
+def choose(tree, reports, wanted, latency_ps, arrivals, period_ps, missing=None):
     """One row per expected check: a clock gate's own pin from the disabled runs, every other pin
     from the kept ones, each from the run whose latency sits on its opening source edge.
 
-    `reports` maps each run name to its checks by key. The chosen run must differ from its plain
-    twin by the latency on the opening arrival and by nothing on the closing one."""
+    `reports` maps each run name to its checks by key and `arrivals` to its pins' arrivals. The
+    chosen run must differ from its plain twin by the latency on the opening arrival and by
+    nothing on the closing one. `missing` maps the checks whose arc the library lacks to the
+    pending row's reason; they are timed from the arrivals alone."""
+    missing = missing or {}
     rows = []
     for key, sink in wanted.items():
         pin, level = key
@@ -214,21 +335,42 @@ def choose(tree, reports, wanted, latency_ps):
         twin = sta.Run("plain", disabled).name
         name = sta.Run(edge, disabled).name
         for run in (name, twin):
-            if run not in reports:
+            if run not in reports or run not in arrivals:
                 raise CheckError(f"tree {tree}: no {run} run for {pin} {level}")
-            if key not in reports[run]:
+            if key not in reports[run] and key not in missing:
                 raise CheckError(f"tree {tree}: the {run} run has no check of {pin} {level}")
-        chosen, plain = reports[name][key], reports[twin][key]
-        if chosen.source_edge != edge or plain.source_edge != edge:
-            raise CheckError(f"tree {tree}: {pin} {level} opens on the source's {chosen.source_edge} edge in the "
-                             f"report, and on its {edge} edge after {sink.inversions} inversions in the netlist")
-        if not (_near(chosen.open_ps - plain.open_ps, latency_ps) and _near(chosen.close_ps, plain.close_ps)):
+            if key in reports[run] and key in missing:
+                raise CheckError(f"tree {tree}: the {run} run reports {pin} {level}, whose arc the library lacks")
+            if pin not in arrivals[run]:
+                raise CheckError(f"tree {tree}: the {run} run has no arrivals of {pin}")
+            if key in reports[run]:
+                _agrees(reports[run][key], arrivals[run][pin], period_ps, f"tree {tree} {run} run")
+
+        if key in missing:
+            chosen_open, chosen_close = pin_arrivals(arrivals[name][pin], level, period_ps, f"tree {tree}")
+            plain_open, plain_close = pin_arrivals(arrivals[twin][pin], level, period_ps, f"tree {tree}")
+        else:
+            chosen, plain = reports[name][key], reports[twin][key]
+            if chosen.source_edge != edge or plain.source_edge != edge:
+                raise CheckError(f"tree {tree}: {pin} {level} opens on the source's {chosen.source_edge} edge in "
+                                 f"the report, and on its {edge} edge after {sink.inversions} inversions in the "
+                                 "netlist")
+            chosen_open, chosen_close = chosen.open_ps, chosen.close_ps
+            plain_open, plain_close = plain.open_ps, plain.close_ps
+        if not (_near(chosen_open - plain_open, latency_ps) and _near(chosen_close, plain_close)):
             raise CheckError(f"tree {tree}: {pin} {level}: the {name} run moves the opening arrival by "
-                             f"{chosen.open_ps - plain.open_ps:g} ps and the closing one by "
-                             f"{chosen.close_ps - plain.close_ps:g} ps against the {twin} run, where the latency "
+                             f"{chosen_open - plain_open:g} ps and the closing one by "
+                             f"{chosen_close - plain_close:g} ps against the {twin} run, where the latency "
                              f"of {latency_ps:g} ps belongs on the opening edge alone")
-        rows.append(Row(tree=tree, pin=pin, cell=sink.cell, level=level, source_edge=edge,
-                        pin_edge=PIN_EDGES[level], run=name, latency_ps=latency_ps, open_ps=chosen.open_ps,
-                        close_ps=chosen.close_ps, reconvergence_ps=chosen.reconvergence_ps,
-                        width_ps=chosen.width_ps, actual_ps=chosen.actual_ps, slack_ps=chosen.slack_ps))
+
+        common = dict(tree=tree, pin=pin, cell=sink.cell, level=level, source_edge=edge, pin_edge=PIN_EDGES[level],
+                      run=name, latency_ps=latency_ps)
+        if key in missing:
+            rows.append(Row(**common, open_ps=chosen_open, close_ps=chosen_close, reconvergence_ps=None,
+                            width_ps=None, actual_ps=None, slack_ps=None,
+                            note=f"no library width, arrivals without credit; {missing[key]}"))
+        else:
+            rows.append(Row(**common, open_ps=chosen.open_ps, close_ps=chosen.close_ps,
+                            reconvergence_ps=chosen.reconvergence_ps, width_ps=chosen.width_ps,
+                            actual_ps=chosen.actual_ps, slack_ps=chosen.slack_ps))
     return rows

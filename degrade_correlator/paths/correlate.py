@@ -18,9 +18,12 @@ def liberty_path(folder, corner):
     return Path(folder) / f"sg13g2_dc_{corner}.lib"
 
 
-def time_tree(plan, corner, liberty, levels, build):
+def time_tree(plan, corner, liberty, levels, build, listed=()):
     """The rows of one tree at one corner, from its six runs in build/runs/paths/CORNER/TREE.
-    `levels` are those of library_check.pulse_levels on the library."""
+
+    `levels` are those of library_check.pulse_levels on the library and `listed` the rows of
+    signoff/pending. The checks expected come from the cells' own arcs; one whose arc the library
+    lacks fails unless a pending row names its cell, corner and arc."""
     folder = Path(build) / "runs" / "paths" / corner / plan.name
     folder.mkdir(parents=True, exist_ok=True)
     netlist, _ = trees.write(plan, folder)
@@ -29,18 +32,27 @@ def time_tree(plan, corner, liberty, levels, build):
     spef = parasitics.write(module, instances, folder)
     figures = constraints.read(sdc)
 
-    kept, disabled, wanted = checks.expected_sets(instances, levels)
+    kept, disabled, wanted = checks.expected_sets(instances, checks.planned_levels())
+    missing = checks.unwritten({**kept, **disabled}, levels)
+    reasons = checks.excuse(missing, corner, listed, plan.name)
     gates = [i.name for i in instances if i.cell == trees.GATE]
     count = 2 * len(set(kept) | set(disabled))
 
-    reports = {}
+    reports, arrivals = {}, {}
     for run in sta.RUNS:
-        text = sta.script(run, module, liberty, netlist, sdc, spef, figures.latency_ps, gates, count)
+        expected = disabled if run.disabled else kept
+        sinks = sorted({pin for pin, _ in expected})
+        arrival_file = sta.arrivals_path(folder, run)
+        arrival_file.unlink(missing_ok=True)
+        text = sta.script(run, module, liberty, netlist, sdc, spef, figures.latency_ps, gates, count, sinks,
+                          arrival_file)
         where = folder / f"{run.name}.txt"
         found = checks.read(sta.run(run, folder, text), run.name, where)
-        checks.compare(found, disabled if run.disabled else kept, where)
+        checks.compare(found, {key: sink for key, sink in expected.items() if key not in missing}, where)
         reports[run.name] = {check.key: check for check in found}
-    return checks.choose(plan.name, reports, wanted, figures.latency_ps)
+        arrivals[run.name] = checks.read_arrivals(arrival_file, sinks)
+    return checks.choose(plan.name, reports, wanted, figures.latency_ps, arrivals, figures.period_ps,
+                         {key: reasons[key] for key in wanted if key in reasons})
 
 
 def rows_text(rows, command, version):
@@ -58,14 +70,20 @@ def _job(job):
     return time_tree(*job)
 
 
-def correlate(plans, corners, liberty_dir, out, build, count, command, on_done=None):
+def correlate(plans, corners, liberty_dir, out, build, count, command, on_done=None, listed=()):
     """Times every tree at every corner and writes OUT/CORNER.csv for all corners or none."""
+    names = [plan.name for plan in plans]
+    for what, given in (("tree", names), ("corner", list(corners))):
+        repeated = sorted({item for item in given if given.count(item) > 1})
+        if repeated:
+            raise checks.CheckError(f"{what} {', '.join(repeated)} is asked more than once")
     version = sta.version()
 
     # each library is read once, and a bad one stops the call before any run
     libraries = {corner: liberty_path(liberty_dir, corner) for corner in corners}
     levels = {corner: library_check.pulse_levels(path) for corner, path in libraries.items()}
-    jobs = [(plan, corner, str(libraries[corner]), levels[corner], str(build)) for corner in corners for plan in plans]
+    jobs = [(plan, corner, str(libraries[corner]), levels[corner], str(build), tuple(listed))
+            for corner in corners for plan in plans]
     results = workers.run(_job, jobs, count or os.cpu_count() or 1, on_done)
 
     out = Path(out)

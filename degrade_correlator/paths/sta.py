@@ -14,6 +14,9 @@ from . import constraints
 TEMPLATE = "pulse_width.tcl"
 FLAGGED = re.compile(r"(Warning|Error)\b")
 
+# a run takes a few seconds; this only ends a hung one, which then fails
+LIMIT_S = 600
+
 
 class StaError(Exception):
     pass
@@ -39,7 +42,11 @@ class _Fields(string.Template):
     delimiter = "@"
 
 
-def script(run, module, liberty, netlist, sdc, parasitics, latency_ps, gates, count):
+def arrivals_path(folder, run):
+    return Path(folder) / f"{run.name}.arrivals"
+
+
+def script(run, module, liberty, netlist, sdc, parasitics, latency_ps, gates, count, sinks, arrivals):
     if run.edge == "plain":
         latency = "# none"
     else:
@@ -55,7 +62,8 @@ def script(run, module, liberty, netlist, sdc, parasitics, latency_ps, gates, co
     return _Fields(template).substitute(liberty=Path(liberty).resolve(), netlist=Path(netlist).resolve(),
                                         module=module, constraints=Path(sdc).resolve(),
                                         parasitics=Path(parasitics).resolve(), latency=latency,
-                                        disabled=disabled, count=count)
+                                        disabled=disabled, count=count, sinks=" ".join(sinks),
+                                        arrivals=Path(arrivals).resolve())
 
 
 def tool():
@@ -71,8 +79,11 @@ def run(run, folder, text):
     folder = Path(folder)
     tcl = folder / f"{run.name}.tcl"
     files.write_text(tcl, text)
-    done = subprocess.run([tool(), "-no_init", "-no_splash", "-exit", tcl.name], cwd=folder,
-                          capture_output=True, text=True)
+    try:
+        done = subprocess.run([tool(), "-no_init", "-no_splash", "-exit", tcl.name], cwd=folder,
+                              capture_output=True, text=True, timeout=LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise StaError(f"OpenSTA run {tcl} had not ended after {LIMIT_S} s, in run folder {folder}") from None
     report = folder / f"{run.name}.txt"
     files.write_text(report, done.stdout)
     if done.returncode != 0 or done.stderr.strip():

@@ -12,3 +12,15 @@ read_spef {@parasitics}
 @disabled
 
 report_check_types -min_pulse_width -verbose -digits 4 -max_count @count
+
+# OpenSTA 3.1 crashes when a pin's arrivals are asked before any report
+set arrivals [open {@arrivals} w]
+foreach name {@sinks} {
+    set pin [get_pins $name]
+    set figures [list $name]
+    foreach property {arrival_max_rise arrival_min_rise arrival_max_fall arrival_min_fall slew_max_rise slew_max_fall} {
+        lappend figures [get_property $pin $property]
+    }
+    puts $arrivals [join $figures " "]
+}
+close $arrivals

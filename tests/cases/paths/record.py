@@ -27,9 +27,11 @@ def main():
         shutil.copy(made / f"{TREE}.{CORNER}.sdc", target)
         for run in sta.RUNS:
             shutil.copy(made / f"{run.name}.txt", target)
+            shutil.copy(sta.arrivals_path(made, run), target)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     (target / "NOTE").write_text(
-        f"The .txt files here are the reports of OpenSTA's six runs of tree {TREE} at {CORNER}, with the\n"
+        f"The .txt files here are the reports of OpenSTA's six runs of tree {TREE} at {CORNER}, and the\n"
+        f".arrivals files the pin arrivals and slews of each run, with the\n"
         f"netlist and SDC they timed, recorded by tests/cases/paths/record.py on liberty/sg13g2_dc_{CORNER}.lib\n"
         f"at commit {commit} ({sta.version()}).\n")
 
