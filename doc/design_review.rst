@@ -6,8 +6,8 @@ plan that raised four cases, a review of the changed plan with four more finding
 and a review of the second change (R15 to R19).
 The first release was then read and run against the specification, which gave the repairs A1 to
 A8. Building recovery and removal gave the items B1 to B9, building the clock-path arcs gave C1 to
-C7, and a probe of bad inputs and interruptions gave the repairs E1 to E11 at the end of this
-page. Each row names the failing case, its severity, the fix or the reason for none, and the test
+C7, a probe of bad inputs and interruptions gave the repairs E1 to E11, and a probe of the clock
+trees and the differences command gave the repairs F1 to F5 at the end of this page. Each row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet names the step of the build order
 and the row of ``signoff/pending`` that holds it.
 
@@ -659,3 +659,98 @@ because the two orphaned workers still held its pipes an hour later.
        ``test_results_folder_that_cannot_be_written_stops_before_any_run`` in
        ``tests/test_command_line.py`` and ``test_prove_prints_each_job_as_it_ends`` in
        ``tests/test_prove.py``.
+
+Repairs from the third review
+-----------------------------
+
+A probe of 33 bad inputs and interruptions on e43938f found five holes, F1 to F5, in the newest
+parts, ``correlate`` and ``differences``, and the smaller items of F6. We ran 52 of the tests
+named below on a checkout of e43938f with the new test files and recorded reports. All failed or
+stopped in their fixtures there but ``test_command_exits_zero_when_no_point_is_beyond``, which
+shows the accepted case beside the refused ones. The manager-thread test failed there with
+"cannot join thread before it is started". The outside-the-plan test came later and was not run
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With the CLK pulse-width group of sg13g2_dfrbp_2 deleted from the typical library,
+       ``correlate --corners typ`` exited 0 with 17 of 25 checks, because the checks it expects
+       came from the library under test. R24 of the architecture's third review is the same case
+       with a pending row: a left-out arc switched off its sink's timing.
+     - A check that cannot run passes.
+     - The expected checks come from the netlist and the pulse-width arcs of ``cells.py``. A
+       check whose arc the library lacks fails the tree by name, unless ``signoff/pending`` names
+       its cell, corner and arc exactly. Such a check is then timed from OpenSTA's pin arrivals,
+       asked after the report, and its row carries no width, with the pending row in its note.
+       Every reported check's arrivals must agree with the pin's own within 0.1 ps.
+     - ``test_arc_the_library_lacks_fails_by_name``,
+       ``test_only_an_exact_pending_row_excuses_a_missing_arc`` (wildcard, other corner and other
+       level), ``test_missing_arc_under_an_exact_pending_row_is_timed_from_its_arrivals``,
+       ``test_arrivals_that_disagree_with_the_report_fail``, ``test_garbled_arrivals_fail`` and
+       ``test_missing_arrivals_fail`` in ``tests/test_path_checks.py``.
+   * - F2
+     - A library width of -0.143544 gave a row with a width of -73.8 ps and a slack of
+       513.3 ps, and exit 0.
+     - Wrong verdicts.
+     - A reported required width below zero fails the run. The comparison of every width with
+       our tables waits for the load-axis step (``release2:sta-checks`` in ``signoff/pending``).
+     - ``test_negative_required_width_fails`` (0 passes, -0.1 ps fails) in
+       ``tests/test_path_checks.py``.
+   * - F3
+     - ``differences`` with slow results placed under ``typ/`` printed 120 skew points beyond
+       their allowance and exited 0.
+     - A check that cannot fail.
+     - Each file is read through the results reader of ``write-lib``, which checks its corner,
+       and its ``cell`` must be the cell its name gives. A point beyond its allowance ends the
+       command with a non-zero exit after the table is printed and written.
+     - ``test_command_fails_on_a_point_beyond_after_printing_and_writing``,
+       ``test_command_exits_zero_when_no_point_is_beyond``, ``test_results_of_another_corner_fail``
+       and ``test_results_of_another_cell_fail`` in ``tests/test_differences.py``.
+   * - F4
+     - Results with no tables on both sides, or a ``pulse_width`` key renamed, printed no row and
+       exited 0.
+     - A check that cannot fail.
+     - A side without tables, a table that one side lacks, a table of the cell's plan that both
+       lack and a table that shares no point fail by name.
+     - ``test_cell_without_tables_fails``, ``test_renamed_pulse_width_key_fails``,
+       ``test_table_one_side_lacks_fails_by_name``,
+       ``test_table_outside_the_plan_on_one_side_fails_by_name``,
+       ``test_table_sharing_no_point_fails_by_name``
+       and ``test_table_of_the_plan_that_both_sides_lack_fails`` in
+       ``tests/test_differences.py``.
+   * - F5
+     - With the first copy of a table 5 ps off and an unchanged copy after it, ``differences``
+       reported nothing beyond.
+     - Wrong figures reported.
+     - A repeated table fails by name.
+     - ``test_repeated_width_table_fails`` and ``test_repeated_skew_table_fails`` in
+       ``tests/test_differences.py``.
+   * - F6
+     - A nominal delay of 1e6 ps gave an allowance of 5,000 ps, NaN gave 0.25 ps and a string a
+       TypeError, a list root or a null table an AttributeError, and negative widths and slews
+       were compared. The cold allowance took the old side's first slew and nominal delay, so a
+       verdict could change with the order. ``correlate --trees mixed mixed`` wrote every row
+       twice. A hung ``sta`` hung ``correlate``. One SIGTERM in six ended with "cannot join
+       thread before it is started".
+     - Unclear refusals and wrong figures.
+     - The results reader refuses the bad fields with the file named, and a nominal delay past
+       the window a session measures it in. A point's allowance is the larger of those both sides
+       give it. A repeated cell, corner or tree is refused in one line. An OpenSTA run that has
+       not ended after 600 s fails with its run folder named. SIGINT and SIGTERM are held while
+       a pool starts its threads and workers, and land once it has.
+     - ``test_nominal_delay_that_no_session_writes_fails``, ``test_results_that_are_a_list_fail``,
+       ``test_null_table_fails``, ``test_negative_width_fails``, ``test_negative_slew_fails``,
+       ``test_first_slew_takes_the_larger_cold_allowance_of_either_side`` and
+       ``test_table_lacking_the_lowest_slew_fails`` in ``tests/test_differences.py``,
+       ``test_nominal_delay_past_its_measuring_window_fails`` in ``tests/test_liberty_writer.py``,
+       ``test_repeated_tree_or_corner_is_refused``, ``test_correlate_refuses_a_repeated_corner``
+       and ``test_hung_opensta_fails_with_its_run_folder`` in ``tests/test_path_checks.py``, and
+       ``test_stop_while_the_pool_starts_its_manager_thread`` in ``tests/test_stops.py``.

@@ -30,8 +30,9 @@ The full characterisation of the eight cells at three corners is `make library`.
 | `levels` | the high and low widths of each clock pin of a cell at every corner, into `reports/levels-CELL.csv`, with the `check-lib` command for the point where they differ most |
 | `pending` | prints `signoff/pending` and refuses an accuracy row on it |
 | `bench` | characterisation with an empty cache, timed per session |
+| `differences` | compares every table point of two results folders, and fails on a point beyond its resolution or a table that one side lacks |
 | `report` | error histograms per cell and corner, against our direct runs and against the shipped tables, into `reports/histograms/` and `reports/histograms.csv` |
-| `correlate` | times the fixed clock trees with OpenSTA at the given corners, six runs per tree and corner, and writes one row per sink pin and pulse level into `CORNER.csv` of its `--out` folder |
+| `correlate` | times the fixed clock trees with OpenSTA at the given corners, six runs per tree and corner, and writes one row per sink pin and pulse level into `CORNER.csv` of its `--out` folder; a sink whose pulse-width arc the library lacks fails, unless `signoff/pending` names that arc (`arcs:CELL/CORNER/ARC`), and is then timed from its arrivals alone |
 
 `write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner by a row naming both (`degrade:liberty:CELL/CORNER/present`, no wildcard): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so. A proof report given to `write-lib` must hold a row for every arc being written, and an arc it shows missing is left out only when `signoff/pending` names it (`arcs:CELL/CORNER/ARC`). Both commands refuse a pending list that holds an accuracy row.
 

@@ -283,9 +283,11 @@ One SDC per tree and corner holds the clock, its jitter and uncertainty and on-c
 
 OpenSTA 3.1 ignores the uncertainty in its pulse-width check and knows no jitter, so both go onto the opening edge as a source latency on one clock edge, equal early and late. Each tree and corner gets six runs with propagated clocks: the latency on the rising source edge, on the falling one and none, each once as it is and once with CLK to GCLK disabled on every clock gate (`degrade_correlator/tcl/pulse_width.tcl`). Each run reports with `report_check_types -min_pulse_width -verbose -digits 4 -max_count N`, with N twice the checks the tree should have.
 
-A run fails on a non-zero exit and on any warning or error that OpenSTA prints, which it does on stdout with an exit of 0. The reader takes every report line by line against OpenSTA's layout and fails on a line that fits no place of it, on a check that lacks a line, on a figure that disagrees with the report's own sums by more than the printed rounding, and on a check without a reconvergence credit. The checks a run must report are each sink the clock reaches in the netlist, with the levels its pin has in our Liberty (`rise_constraint` high, `fall_constraint` low). A run with CLK to GCLK kept must report every sink but the gates' own CLK. A run with it disabled must report the gates' CLK and every sink not behind a gate. Any other set fails with the names that differ. The gate's own CLK is taken from the disabled runs alone and every other pin from the kept ones. Each check comes from the run whose latency sits on the source edge that opens the pulse at the pin, found from the inversions on the way, which must also be the edge the report names. Against its twin without latency, that run must move the opening arrival by the latency and the closing arrival by nothing, within 0.1 ps.
+A run fails on a non-zero exit and on any warning or error that OpenSTA prints, which it does on stdout with an exit of 0. The reader takes every report line by line against OpenSTA's layout and fails on a line that fits no place of it, on a check that lacks a line, on a figure that disagrees with the report's own sums by more than the printed rounding, and on a check without a reconvergence credit. The checks a run must report are each sink the clock reaches in the netlist, with the levels that the cell's own pulse-width arcs in `cells.py` give its pin, never the levels of the library under test. A check whose arc the library lacks fails the tree by name, unless `signoff/pending` names its cell, corner and arc exactly (`arcs:CELL/CORNER/PIN_LEVEL`). Such a check is then not asked of OpenSTA, and its row is timed from the pin's own arrivals. A run with CLK to GCLK kept must report every sink but the gates' own CLK. A run with it disabled must report the gates' CLK and every sink not behind a gate. Any other set fails with the names that differ. The gate's own CLK is taken from the disabled runs alone and every other pin from the kept ones. Each check comes from the run whose latency sits on the source edge that opens the pulse at the pin, found from the inversions on the way, which must also be the edge the report names. Against its twin without latency, that run must move the opening arrival by the latency and the closing arrival by nothing, within 0.1 ps. A required width below zero fails the run.
 
-`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps. The committed tables were made by `make paths` on the code of 0e90047. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
+After its report each run asks OpenSTA for the latest and earliest rising and falling arrivals and the slews of every sink pin it must report (`get_property`, asked after the report because OpenSTA 3.1 crashes when they come first) and writes them to `RUN.arrivals` in its run folder. A check's opening arrival must be the latest arrival of its opening pin edge, and its closing arrival less the reconvergence line the earliest arrival of its closing edge, within 0.1 ps, so every reported check also tests the arrivals. A check whose arc the library lacks takes both arrivals from there, carries no reconvergence line, width, actual width or slack, and its row's note names the pending row and its reason. An OpenSTA run that has not ended after 600 s fails with its run folder named, far above the few seconds a run takes.
+
+`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps, and a note that is empty unless the library lacks the check's arc. The committed tables were made by `make paths` on the code of 51328cd. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
 On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. OpenSTA 3.1 reports a required width of 0 on GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1, because no other check of those cells relates to the pin yet. The rows carry the 0 as OpenSTA reports it, and `signoff/pending` lists it until setup and hold relate to both pins.
 
