@@ -13,6 +13,14 @@ def named(error, path):
     return OSError(error.errno, error.strerror or str(error), str(path))
 
 
+def read_text(path, what, error):
+    """The text of a file, or error("cannot read WHAT PATH: reason")."""
+    try:
+        return Path(path).read_text()
+    except OSError as failure:
+        raise error(f"cannot read {what} {path}: {failure.strerror}") from None
+
+
 def write_text(path, text):
     try:
         Path(path).write_text(text)

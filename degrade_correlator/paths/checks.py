@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells
+from .. import cells, files
 from . import sta, trees
 
 PS_PER_NS = 1000.0
@@ -208,10 +208,7 @@ class Arrivals:
 def read_arrivals(path, pins):
     """{pin: Arrivals} of one run, which must give every pin asked once and nothing else."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read arrivals {path}: {error.strerror}") from None
+    text = files.read_text(path, "arrivals", CheckError)
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()

@@ -89,10 +89,7 @@ LINES = {
 def read(path):
     """The figures of an SDC that `write` made, in ps; every line must be one of its own."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ConstraintsError(f"cannot read constraints {path}: {error.strerror}") from None
+    text = files.read_text(path, "constraints", ConstraintsError)
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):

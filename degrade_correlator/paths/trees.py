@@ -189,10 +189,7 @@ CONNECTION = re.compile(r"\.(\w+)\(([\w']*)\)")
 def read(path):
     """(module name, instances) of a tree written by `write`."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TreeError(f"cannot read tree {path}: {error.strerror}") from None
+    text = files.read_text(path, "tree", TreeError)
     module, instances, ended = None, [], False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
