@@ -463,11 +463,10 @@ def _longest_nominal_ps(plan, corner, source, results):
     """The window a session measures the nominal delay in, and for a cell with skew tables the cap
     beyond which the session refuses to search."""
     try:
-        first, _ = search.nominal_case(plan, corner)
+        launch, end = search.nominal_window(plan, corner)
     except search.SearchError as error:
         raise LibertyWriterError(f"{source}: {error}") from None
-    longest = (first.close_end_ps(search.NOMINAL_WIDTH_PS) + search.NOMINAL_WINDOW_PS
-               - first.launch_ps(search.NOMINAL_WIDTH_PS))
+    longest = end - launch
     if results.get("recovery_removal") or results.get("setup_hold"):
         return min(longest, stimulus.NOMINAL_CAP_PS)
     return longest

@@ -106,15 +106,25 @@ def read_without_accuracy(path=PENDING):
     return rows
 
 
+def reason(rows, key):
+    """The reason of the row that names the key itself, or None; a wildcard row excuses no missing
+    file and no missed arc."""
+    return next((text for pattern, text in rows if pattern == key), None)
+
+
 def named(rows, key):
-    """Whether a row names the key itself; a wildcard row excuses no missing file and no missed arc."""
-    return any(pattern == key for pattern, _ in rows)
+    return reason(rows, key) is not None
+
+
+def arc_key(cell, corner, arc):
+    """The row that leaves one arc of a cell out of the library of a corner."""
+    return f"arcs:{cell}/{corner}/{arc}"
 
 
 def unlisted_misses(rows, missed):
     """Arcs that the proof missed and that the list does not name."""
-    return sorted(f"arcs:{cell}/{corner}/{arc}" for corner, cell, arc in missed
-                  if not named(rows, f"arcs:{cell}/{corner}/{arc}"))
+    return sorted(arc_key(cell, corner, arc) for corner, cell, arc in missed
+                  if not named(rows, arc_key(cell, corner, arc)))
 
 
 def absent(rows, cell, corner):

@@ -434,6 +434,12 @@ def nominal_case(cell, corner):
     raise SearchError(f"{cell.name} has no pulse case with a switching output to time")
 
 
+def nominal_window(cell, corner):
+    """The launch and the end of the window in which the wide pulse's delay is measured, in ps."""
+    first, _ = nominal_case(cell, corner)
+    return first.launch_ps(NOMINAL_WIDTH_PS), first.close_end_ps(NOMINAL_WIDTH_PS) + NOMINAL_WINDOW_PS
+
+
 def round_commands(cell, corner, searches, widths=None):
     """Control commands of one round: the nominal delay, then every search, or fixed widths."""
     if not searches:
@@ -441,8 +447,7 @@ def round_commands(cell, corner, searches, widths=None):
     counts = slot_counts(cell, corner)
     first, output = nominal_case(cell, corner)
     vmid = corner.delay_fraction * corner.vdd
-    launch = first.launch_ps(NOMINAL_WIDTH_PS)
-    window_end = first.close_end_ps(NOMINAL_WIDTH_PS) + NOMINAL_WINDOW_PS
+    launch, window_end = nominal_window(cell, corner)
     nominal_measures = "\n".join([
         f"meas tran dn when v({output})={vmid:.6g} cross=LAST from={deck.seconds(launch)} to={deck.seconds(window_end)}",
         f"let dnom_here = dn - {deck.seconds(launch)}",

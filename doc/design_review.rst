@@ -694,7 +694,7 @@ there.
      - ``test_arc_the_library_lacks_fails_by_name``,
        ``test_only_an_exact_pending_row_excuses_a_missing_arc`` (wildcard, other corner and other
        level), ``test_missing_arc_under_an_exact_pending_row_is_timed_from_its_arrivals``,
-       ``test_arrivals_that_disagree_with_the_report_fail``, ``test_garbled_arrivals_fail`` and
+       ``test_arrivals_within_the_printed_rounding_of_the_report``, ``test_garbled_arrivals_fail`` and
        ``test_missing_arrivals_fail`` in ``tests/test_path_checks.py``.
    * - F2
      - A library width of -0.143544 gave a row with a width of -73.8 ps and a slack of

@@ -326,19 +326,12 @@ def test_short_grid_fails(folders):
         _rows(folders)
 
 
-def test_table_without_its_pin_fails(folders):
+@pytest.mark.parametrize("key", ["pin", "related_slews_ps"])
+def test_skew_table_without_a_key_fails(folders, key):
     def drop(results):
-        del results["recovery_removal"][0]["pin"]
+        del results["recovery_removal"][0][key]
     _edit(folders[1], drop)
-    with pytest.raises(DifferencesError, match=r"recovery_removal\[0\] has no key 'pin'"):
-        _rows(folders)
-
-
-def test_skew_table_without_its_slews_fails(folders):
-    def drop(results):
-        del results["recovery_removal"][0]["related_slews_ps"]
-    _edit(folders[1], drop)
-    with pytest.raises(DifferencesError, match=r"recovery_removal\[0\] has no key 'related_slews_ps'"):
+    with pytest.raises(DifferencesError, match=rf"recovery_removal\[0\] has no key '{key}'"):
         _rows(folders)
 
 

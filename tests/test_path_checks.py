@@ -425,15 +425,20 @@ def test_missing_arc_under_an_exact_pending_row_is_timed_from_its_arrivals(tmp_p
     assert all(row.note == "" for key, row in found.items() if key != ("flop1/CLK", "low"))
 
 
-def test_arrivals_that_disagree_with_the_report_fail(recorded, arrivals):
+@pytest.mark.parametrize("shift, passes", [(0.09, True), (-0.09, True), (0.11, False), (-0.11, False)])
+def test_arrivals_within_the_printed_rounding_of_the_report(recorded, arrivals, shift, passes):
     moved = dict(arrivals)
     plain = dict(arrivals["plain"])
     pin = plain["flop1/CLK"]
-    plain["flop1/CLK"] = checks.Arrivals(pin.pin, pin.max_rise_ps + 0.2, *dataclasses.astuple(pin)[2:])
+    opening = round(101.7 + shift, 4)
+    plain["flop1/CLK"] = checks.Arrivals(pin.pin, opening, *dataclasses.astuple(pin)[2:])
     moved["plain"] = plain
 
-    with pytest.raises(checks.CheckError, match="flop1/CLK high opens at 101.7 ps .* arrivals give 101.9"):
-        _choose(recorded, moved)
+    if passes:
+        assert len(_choose(recorded, moved)) == 12
+    else:
+        with pytest.raises(checks.CheckError, match=f"flop1/CLK high opens at 101.7 ps .* arrivals give {opening:g}"):
+            _choose(recorded, moved)
 
 
 def test_pin_arrivals_take_the_latest_opening_and_the_earliest_closing():

@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, files
+from .. import cells, files, pending
 from . import sta, trees
 
 PS_PER_NS = 1000.0
@@ -165,17 +165,13 @@ def unwritten(expected_checks, library_levels):
             if key[1] not in library_levels.get((sink.cell, sink.pin), ())}
 
 
-def pending_key(cell, corner, level, pin):
-    return f"arcs:{cell}/{corner}/{pin}_{level}"
-
-
 def excuse(missing, corner, rows, tree):
     """{key: reason} of the pending rows that name each missing arc exactly; an arc they do not
     name fails the tree."""
     reasons, unlisted = {}, []
     for (pin, level), sink in sorted(missing.items()):
-        key = pending_key(sink.cell, corner, level, sink.pin)
-        reason = next((reason for name, reason in rows if name == key), None)
+        key = pending.arc_key(sink.cell, corner, f"{sink.pin}_{level}")
+        reason = pending.reason(rows, key)
         if reason is None:
             unlisted.append(f"{pin} {level} ({key})")
         else:
@@ -234,7 +230,7 @@ def read_arrivals(path, pins):
 
 def expected(sinks, levels):
     """{(pin, level): sink} of every check the tree should report, from the sinks the clock
-    reaches and the levels our Liberty gives each (cell, pin)."""
+    reaches and the levels given for each (cell, pin)."""
     return {(sink.name, level): sink for sink in sinks for level in levels[(sink.cell, sink.pin)]}
 
 

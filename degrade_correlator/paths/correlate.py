@@ -51,8 +51,7 @@ def time_tree(plan, corner, liberty, levels, build, listed=()):
         checks.compare(found, {key: sink for key, sink in expected.items() if key not in missing}, where)
         reports[run.name] = {check.key: check for check in found}
         arrivals[run.name] = checks.read_arrivals(arrival_file, sinks)
-    return checks.choose(plan.name, reports, wanted, figures.latency_ps, arrivals, figures.period_ps,
-                         {key: reasons[key] for key in wanted if key in reasons})
+    return checks.choose(plan.name, reports, wanted, figures.latency_ps, arrivals, figures.period_ps, reasons)
 
 
 def rows_text(rows, command, version):
