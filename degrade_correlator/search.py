@@ -57,6 +57,7 @@ class Search:
     follows: tuple = ()
     related_slew_ps: float = None
     weights: tuple = ()
+    resolution_ps: float = SKEW_RESOLUTION_PS
 
     @property
     def kind(self):
@@ -313,7 +314,7 @@ def _skew_fields(search, corner, counts):
         open=deck.seconds(line.related_ps),
         prediction=prediction,
         has_prediction=has_prediction,
-        resolution=deck.seconds(SKEW_RESOLUTION_PS),
+        resolution=deck.seconds(search.resolution_ps),
         margin=SKEW_MARGIN,
         margin_absolute=deck.seconds(SKEW_MARGIN_ABSOLUTE_PS),
         widen_limit=WIDEN_LIMIT,
@@ -597,7 +598,7 @@ def _skew_outcome(search, fields, trials):
     if not -span <= low < value <= span:
         raise SearchError(f"{search.label}: final bracket {low:.4f} to {value:.4f} ps is not inside "
                           f"the span of {span:.4f} ps")
-    if value - low > SKEW_RESOLUTION_PS * 1.00001:
+    if value - low > search.resolution_ps * 1.00001:
         raise SearchError(f"{search.label}: final bracket {low:.4f} to {value:.4f} ps is wider than its step")
     return Outcome(search, value, low, failing[-1].criterion, trials, span)
 

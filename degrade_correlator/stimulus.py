@@ -176,6 +176,8 @@ def source_lines(counts):
 SKEW_DELAYS = 3
 # the timeline leaves room for a nominal delay up to this; the session refuses a longer one
 NOMINAL_CAP_PS = 700.0
+# least time from the slot after the last write to the related edge (doc/method.md, quiet time)
+QUIET_PS = 2193.0
 
 
 @dataclass(frozen=True)
@@ -213,7 +215,7 @@ class SkewTimeline:
         return max(self.release_ps + self.factor * skew_ps + self.ramp_ps, self.related_ps + self.related_ramp_ps)
 
 
-def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner):
+def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner, quiet_ps=QUIET_PS):
     """Writes, then the release edge of arc.pin and the rising related edge at a signed skew.
 
     The release edge sits at skew zero when both 50 % crossings coincide, and moves by the
@@ -228,7 +230,7 @@ def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner):
     edges = _writes(cell, case, corner)
     release_ramp = ramp_ps(slew_ps, corner)
     related_ramp = ramp_ps(related_slew_ps, corner)
-    room = 2 * release_ramp + related_ramp + SKEW_DELAYS * NOMINAL_CAP_PS
+    room = max(quiet_ps, 2 * release_ramp + related_ramp + SKEW_DELAYS * NOMINAL_CAP_PS)
     related_ps = GAP_PS * (len(case.writes) + 1) + room
     release_ps = related_ps + related_ramp / 2 - release_ramp / 2
     factor = -1 if arc.leads else 1
