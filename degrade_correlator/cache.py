@@ -230,11 +230,13 @@ def opened_files(deck_text, folder, kit):
     return sorted(reader.used)
 
 
-def key(deck_text, folder, kit, cell_text=None, commands=None):
+def key(deck_text, folder, kit, cell_text=None, commands=None, tail=None):
     """SHA-256 of everything that decides a run's output.
 
     commands is control-language text sent to an ngspice session already running the deck. It is
-    its own part, so the same deck given other commands has another key.
+    its own part, so the same deck given other commands has another key. tail is the name and text
+    of the deck that resumed trials load; the voltages it includes are written during the run and
+    follow from the rest, so they are never part of the key.
     """
     digest = hashlib.sha256()
 
@@ -247,6 +249,8 @@ def key(deck_text, folder, kit, cell_text=None, commands=None):
         part("cell", cell_text.encode())
     if commands is not None:
         part("commands", commands.encode())
+    if tail is not None:
+        part("tail", f"{tail[0]}\n{tail[1]}".encode())
     for path in opened_files(deck_text, folder, kit):
         part("path", str(path).encode())
         part("file", path.read_bytes())

@@ -12,7 +12,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import capacitance, cells, delay, files, limits, ngspice, search, stimulus, tables, workers
+from . import capacitance, cells, deck, delay, files, limits, ngspice, search, stimulus, tables, workers
 from .cache import Cache
 from .kit import Kit
 from .session import Session
@@ -411,18 +411,26 @@ class Progress:
             print(f"{self.label}: {self.done} of {self.total} searches", flush=True)
 
 
-def run_round(session, cell, corner, round_number, requests):
-    """One round of (table, case, slew, prediction, follows) requests in the open session."""
+def _searches(cell, corner, requests, windows, step_ps=deck.MAX_STEP_PS):
     searches = []
     for number, (table, case, point, prediction, follows) in enumerate(requests):
+        settle = windows.get(table.arc.name, search.SETTLE_FACTOR)
         if isinstance(table, SkewTable):
             x, y = point
             line = stimulus.skew_timeline(cell, table.arc, case, x, y, corner)
-            searches.append(search.Search(number, table.arc, case, x, line, prediction, (), y, weights=follows))
+            searches.append(search.Search(number, table.arc, case, x, line, prediction, (), y, weights=follows,
+                                          settle_factor=settle, max_step_ps=step_ps))
         else:
             line = stimulus.timeline(cell, table.arc, case, point, corner)
-            searches.append(search.Search(number, table.arc, case, point, line, prediction, follows))
-    commands = search.round_commands(cell, corner, searches)
+            searches.append(search.Search(number, table.arc, case, point, line, prediction, follows,
+                                          settle_factor=settle, max_step_ps=step_ps))
+    return searches
+
+
+def run_round(session, cell, corner, round_number, requests, nodes=None, windows=None):
+    """One round of (table, case, slew, prediction, follows) requests in the open session."""
+    searches = _searches(cell, corner, requests, windows or {})
+    commands = search.round_commands(cell, corner, searches, nodes=nodes)
     progress = Progress(cell.name, corner.name, round_number, len(searches))
     simulated = session.simulated
     started = time.monotonic()
@@ -432,8 +440,69 @@ def run_round(session, cell, corner, round_number, requests):
     return nominal, outcomes, seconds, session.simulated > simulated
 
 
+def window_checks(corner, requests, outcomes):
+    """The final brackets whose ends decide whether an arc keeps the short settle window: each case
+    at the smallest and largest kit slew, on both indexes of a skew arc."""
+    ends = (corner.kit_slews_ps[0], corner.kit_slews_ps[-1])
+    chosen = []
+    for (table, case, point, _, _), outcome in zip(requests, outcomes):
+        on_ends = all(p in ends for p in point) if isinstance(table, SkewTable) else point in ends
+        if on_ends:
+            values = [outcome.width_ps] + ([outcome.failing_ps] if outcome.failing_ps is not None else [])
+            chosen.append(((table, case, point, None, ()), values))
+    return chosen
+
+
+def window_verdict(short, long):
+    """Whether the short window gave every end's long-window outcome, and whether the long window gave
+    the outcomes the bracket was searched with, a pass then a fail."""
+    return short == long, long == [True, False][:len(long)]
+
+
+def check_windows(session, cell, corner, chosen, timing):
+    """Runs both ends of each chosen bracket again in full at a 1 ps step, once with the short settle
+    window and once with the long one, and returns each arc's checks. An arc agrees when every end
+    gives the same outcome in both windows (R17)."""
+    requests = [request for request, _ in chosen] * 2
+    short = _searches(cell, corner, requests[:len(chosen)], {}, search.CHECK_STEP_PS)
+    long = _searches(cell, corner, requests[len(chosen):], {t.arc.name: search.LONG_SETTLE_FACTOR
+                                                            for (t, *_), _ in chosen}, search.CHECK_STEP_PS)
+    for number, found in enumerate(long, start=len(chosen)):
+        found.number = number
+    searches = short + long
+    values = {found.number: list(chosen[found.number % len(chosen)][1]) for found in searches}
+    started = time.monotonic()
+    output = session.run(search.round_commands(cell, corner, searches, widths=values))
+    _, trials, _ = search.read_session(output, searches, corner)
+    timing.append({"session": "window check", "seconds": round(time.monotonic() - started, 2),
+                   "searches": len(searches), "transients": sum(len(t) for t in trials.values())})
+
+    checks = {}
+    for number, ((table, case, point, _, _), ends) in enumerate(chosen):
+        outcomes = []
+        for found in (number, number + len(chosen)):
+            tried = [t for t in trials[found] if t.phase != 0]
+            if len(tried) != len(ends):
+                raise CharacteriseError(f"{cell.name} {corner.name} {table.arc.name}: the window check ran "
+                                        f"{len(tried)} trials for {len(ends)} ends")
+            outcomes.append([t.passed for t in tried])
+        checks.setdefault(table.arc.name, []).append({
+            "case": case.name, "point": list(point) if isinstance(point, tuple) else point,
+            "ends_ps": [round(v, 4) for v in ends], "short_passes": outcomes[0], "long_passes": outcomes[1],
+            **dict(zip(("agrees", "as_searched"), window_verdict(*outcomes)))})
+    return checks
+
+
+def _subset(requests, tables):
+    """The requests of some tables, with the round's own references renumbered."""
+    kept = [number for number, request in enumerate(requests) if request[0] in tables]
+    renumber = {old: new for new, old in enumerate(kept)}
+    return [(table, case, point, prediction, tuple((renumber[n], w) for n, w in follows))
+            for table, case, point, prediction, follows in (requests[n] for n in kept)]
+
+
 def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, load, tables_by_arc, skew_tables,
-                    timing):
+                    timing, windows):
     """Every pulse-width and skew search of the cell in one ngspice session; returns the nominal delay."""
     cell_name, corner_name = cell.name, corner.name
     requests = []
@@ -454,13 +523,32 @@ def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, loa
     text = search.session_deck(cell, corner, kit, f"{cell_name}.spice", ports, load)
     folder = ngspice.prepare(run_folder / "session", kit)
     files.write_text(folder / f"{cell_name}.spice", subcircuit)
-    with Session(text, folder, kit, cache=cache, cell_text=subcircuit) as session:
+    nodes = search.ic_nodes(cell, ports, subcircuit)
+    with Session(text, folder, kit, cache=cache, cell_text=subcircuit,
+                 tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
         for round_number in range(1, ROUND_LIMIT + SKEW_FILL_ROUNDS + 1):
-            delay, outcomes, seconds, simulated = run_round(session, cell, corner, round_number, requests)
+            delay, outcomes, seconds, simulated = run_round(session, cell, corner, round_number, requests, nodes,
+                                                            {a: w["delays"] for a, w in windows.items()})
             nominal = nominal or delay
             timing.append({"session": f"round{round_number}", "seconds": round(seconds, 2),
                            "searches": len(outcomes), "transients": sum(len(o.trials) for o in outcomes),
                            "simulated": simulated})
+            if round_number == 1:
+                checks = check_windows(session, cell, corner, window_checks(corner, requests, outcomes), timing)
+                for table in tables_by_arc + skew_tables:
+                    arc_checks = checks.get(table.arc.name, [])
+                    agrees = bool(arc_checks) and all(c["agrees"] for c in arc_checks)
+                    delays = search.SETTLE_FACTOR if agrees else search.LONG_SETTLE_FACTOR
+                    windows[table.arc.name] = {"delays": delays, "checks": arc_checks}
+                again = [t for t in tables_by_arc + skew_tables if windows[t.arc.name]["delays"] != search.SETTLE_FACTOR]
+                if again:
+                    subset = _subset(requests, again)
+                    _, redone, seconds, _ = run_round(session, cell, corner, round_number, subset, nodes,
+                                                      {a: w["delays"] for a, w in windows.items()})
+                    timing.append({"session": "long window", "seconds": round(seconds, 2),
+                                   "searches": len(redone), "transients": sum(len(o.trials) for o in redone)})
+                    replaced = dict(zip(((id(r[0]), r[1].name, r[2]) for r in subset), redone))
+                    outcomes = [replaced.get((id(r[0]), r[1].name, r[2]), o) for r, o in zip(requests, outcomes)]
             found = {}
             for (table, case, point, _, _), outcome in zip(requests, outcomes):
                 found.setdefault(id(table), {}).setdefault(point, {})[case.name] = outcome
@@ -522,9 +610,10 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
     tables_by_arc = [Table(arc, corner, bound) for arc in cell.arcs]
     skew_tables = [SkewTable(arc, corner) for arc in cell.skews]
     nominal = None
+    windows = {}
     if tables_by_arc or skew_tables:
         nominal = _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, load, tables_by_arc,
-                                  skew_tables, timing)
+                                  skew_tables, timing, windows)
     results = {
         **delay.results_header(cell_name, kit, corner),
         "load_ff": load,
@@ -535,6 +624,7 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
         "searches": sum(t["searches"] for t in timing if "searches" in t),
         "transients": sum(t["transients"] for t in timing if "transients" in t),
         "rounds": len([t for t in timing if t["session"].startswith("round")]),
+        "settle_window": windows,
     }
     checks = [t.result() for t in skew_tables if t.arc.kind in ("setup", "hold")]
     if checks:

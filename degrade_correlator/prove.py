@@ -202,11 +202,13 @@ def prove_delays(results, count, seed, build_dir, kit=None, bound=None, skip=())
 
 def direct_searches(cell, corner, kit, searches, build_dir, name):
     """Outcomes of searches run in one session on the kit's own netlist, never the characteriser's copy."""
-    ports, _ = kit.subcircuit(cell.name)
+    ports, subcircuit = kit.subcircuit(cell.name)
     folder = Path(build_dir) / name / corner.name / cell.name
     text = search.session_deck(cell, corner, kit, kit.netlist, ports, load_ff(corner))
-    with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name=name) as session:
-        output = session.run(search.round_commands(cell, corner, searches))
+    with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name=name,
+                 tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
+        output = session.run(search.round_commands(cell, corner, searches,
+                                                   nodes=search.ic_nodes(cell, ports, subcircuit)))
     return search.parse(output, searches, corner)[1]
 
 

@@ -14,7 +14,10 @@ from . import deck, stimulus
 PEAK_SHARE = 0.9
 SETTLED_SHARE = 0.1
 PUSHOUT_FACTOR = 1.1
-SETTLE_FACTOR = 5
+# settle windows in nominal delays: the short one holds for an arc once its check agrees (R17)
+SETTLE_FACTOR = 3
+LONG_SETTLE_FACTOR = 5
+CHECK_STEP_PS = 1.0
 REFERENCE_FACTOR = 2
 
 # bracket around a prediction, sized from how far the committed probes missed theirs (doc/method.md)
@@ -41,6 +44,14 @@ SKEW_MARGIN_ABSOLUTE_PS = 1.0
 SKEW_RESOLUTION_PS = 0.5
 FIELD = re.compile(r"(\w+)=(\S*)")
 
+# the shared stretch ends this long before the earliest tested edge of the bracket
+STRETCH_MARGIN_PS = 20.0
+# a full run that flips a final end moves the bracket by this share of the resolution
+CONFIRM_STEP = 0.99
+TAIL_DECK = "tail.sp"
+STRETCH_IC = "stretch.ic"
+IC_PER_LINE = 8
+
 
 class SearchError(Exception):
     pass
@@ -58,6 +69,8 @@ class Search:
     related_slew_ps: float = None
     weights: tuple = ()
     resolution_ps: float = SKEW_RESOLUTION_PS
+    settle_factor: int = SETTLE_FACTOR
+    max_step_ps: float = deck.MAX_STEP_PS
 
     @property
     def kind(self):
@@ -123,10 +136,130 @@ def figure_names(case):
     return names
 
 
-def _alter(values):
-    # ngspice keeps netlist parameters in lower case, and a command sent on stdin is not folded
-    return "\n".join(f"alterparam {name.lower()} = {value:.6f}" if isinstance(value, float)
-                     else f"alterparam {name.lower()} = {value}" for name, value in values.items())
+def _slots(line, counts):
+    """Each input pin's slots as (start, factor, ramp, level before, level after), in ps."""
+    values = stimulus.slot_values(line, counts)
+    found = {}
+    for pin, count in counts.items():
+        found[pin] = [(values[f"{pin}_t{slot}"], values[f"{pin}_f{slot}"], values[f"{pin}_r{slot}"],
+                       values[f"{pin}_v{slot - 1}"], values[f"{pin}_v{slot}"]) for slot in range(1, count + 1)]
+    return values, found
+
+
+def _writes_per_pin(line):
+    """Edges of each pin before its tested edges: the writes, which every trial of a search shares."""
+    tested = {line.pin: 1 if isinstance(line, stimulus.SkewTimeline) else 2}
+    if isinstance(line, stimulus.SkewTimeline):
+        tested[line.related] = 1
+    return {pin: len(edges) - tested.get(pin, 0) for pin, edges in line.edges.items()}
+
+
+def _earliest_ps(line):
+    """The earliest a tested edge can start over every bracket the search may try."""
+    if isinstance(line, stimulus.SkewTimeline):
+        widest = line.span_ps(stimulus.NOMINAL_CAP_PS)
+        return min(line.first_ps(-widest), line.first_ps(widest))
+    return line.open_ps
+
+
+def _vectors(line, counts, vdd, shifted=False, indent="  "):
+    """Nutmeg lines that set every source's PWL vector for the trial's w, by alter and without a
+    new parse. A shifted vector starts at the stretch's end tstr, holding the level the writes left."""
+    _, slots = _slots(line, counts)
+    writes = _writes_per_pin(line)
+    earliest = _earliest_ps(line) - STRETCH_MARGIN_PS
+    lines = []
+    for pin, pin_slots in slots.items():
+        name = f"{'qv' if shifted else 'pv'}_{_name(pin)}"
+        skip = writes.get(pin, 0) if shifted else 0
+        for start, factor, ramp, _, _ in pin_slots[:writes.get(pin, 0)]:
+            if factor or start + ramp >= earliest:
+                raise SearchError(f"{line.pin}: a write of {pin} ends at {start + ramp:.3f} ps, after the "
+                                  f"earliest stretch end {earliest:.3f} ps")
+        level = pin_slots[skip - 1][4] if skip else pin_slots[0][3] if pin_slots else None
+        if level is None:
+            level = stimulus.slot_values(line, counts)[f"{pin}_v0"]
+        corners = [("0", f"{level * vdd:.6g}")]
+        shift = " - tstr" if shifted else ""
+        for start, factor, ramp, before, after in pin_slots[skip:]:
+            moving = f" + {factor}*w" if factor else ""
+            corners.append((f"{deck.seconds(start)}{moving}{shift}", f"{before * vdd:.6g}"))
+            corners.append((f"{deck.seconds(start + ramp)}{moving}{shift}", f"{after * vdd:.6g}"))
+        lines.append(f"let {name} = vector({2 * len(corners)})")
+        for index, (time, value) in enumerate(corners):
+            lines.append(f"let {name}[{2 * index}] = {time}")
+            lines.append(f"let {name}[{2 * index + 1}] = {value}")
+        lines.append(f"alter @v{_name(pin)}[pwl] = {name}")
+    return "\n".join(indent + text for text in lines)
+
+
+def _minimum(terms):
+    """A nutmeg expression for the least of several expressions."""
+    found = terms[0]
+    for term in terms[1:]:
+        found = f"(({found})*(({found}) lt ({term})) + ({term})*(({found}) ge ({term})))"
+    return found
+
+
+def _stretch(search, corner, counts, nodes, key):
+    """The lines that run the stretch before the tested edges once, keep every node voltage at its
+    end for the tail circuit, and set the sources for a full or a resumed trial."""
+    line = search.line
+    if isinstance(line, stimulus.SkewTimeline):
+        release = lambda skew: f"({deck.seconds(line.release_ps)} + {line.factor}*{skew})"
+        related = deck.seconds(line.related_ps)
+        first = _minimum([release("w"), related])
+        bracket_first = _minimum([release("ga"), release("gb"), release("w"), related])
+    else:
+        first = bracket_first = "topen"
+    dump = []
+    if nodes:
+        dump = [f"      let icv{index} = v({node})[last]" for index, node in enumerate(nodes)]
+        for start in range(0, len(nodes), IC_PER_LINE):
+            chunk = " ".join(f"v({node})=$&icv{index}" for index, node in
+                             list(enumerate(nodes))[start:start + IC_PER_LINE])
+            dump.append(f"      echo .ic {chunk} {'>' if start == 0 else '>>'} {STRETCH_IC}")
+    return deck.fill(
+        deck.template("stretch.sp"),
+        first=first,
+        bracket_first=bracket_first,
+        margin=deck.seconds(STRETCH_MARGIN_PS),
+        key=key,
+        print_step=deck.seconds(PRINT_STEP_PS),
+        max_step=deck.seconds(search.max_step_ps),
+        full_vectors=_vectors(line, counts, corner.vdd, indent="      "),
+        tail_vectors=_vectors(line, counts, corner.vdd, shifted=True, indent="    "),
+        dump="\n".join(dump),
+        tail=TAIL_DECK,
+    ).rstrip("\n")
+
+
+def _full_rule(search, nodes):
+    """When a trial runs in full: always without the nodes to resume from, else the reference of a
+    skew search, the full-swing width, every confirming run, and any trial that can close the bracket."""
+    if not nodes:
+        return "1"
+    closing = "((ph eq 3) + (ph eq 5))*(((w - lo) le res*1.00001) + ((hi - w) le res*1.00001))"
+    if search.kind == "skew":
+        return f"(ph eq 6) + (ph eq 0) + {closing}"
+    return f"(ph eq 6) + (w le floor*1.000001) + {closing}"
+
+
+def stretch_keys(searches, counts):
+    """One key per stretch: width searches whose sources agree up to their opening edge share one."""
+    keys, found = {}, {}
+    for item in searches:
+        line = item.line
+        if item.kind == "skew":
+            found[item.number] = len(keys) + 1
+            keys[("skew", item.number)] = found[item.number]
+            continue
+        _, slots = _slots(line, counts)
+        writes = _writes_per_pin(line)
+        identity = (line.open_ps,) + tuple((pin, tuple(pin_slots[:writes.get(pin, 0)])) for pin, pin_slots
+                                          in sorted(slots.items()))
+        found[item.number] = keys.setdefault(identity, len(keys) + 1)
+    return found
 
 
 def origin(search):
@@ -270,7 +403,7 @@ def _next():
     return deck.fill(deck.template("next.sp"), close=CLOSE)
 
 
-def _skew_fields(search, corner, counts):
+def _skew_trial(search, corner, counts, nodes, key):
     vdd = corner.vdd
     vmid = corner.delay_fraction * vdd
     line = search.line
@@ -282,9 +415,10 @@ def _skew_fields(search, corner, counts):
         launch_base, launch_factor = line.release_ps + line.ramp_ps / 2, line.factor
     else:
         launch_base, launch_factor = line.related_mid_ps(), 0
-    trial = deck.fill(
+    return judge_blocks, deck.fill(
         deck.template("skew_trial.sp"),
         id=search.number,
+        stretch=_stretch(search, corner, counts, nodes, key),
         launch_base=deck.seconds(launch_base),
         launch_factor=launch_factor,
         release_base=deck.seconds(line.release_ps),
@@ -292,9 +426,9 @@ def _skew_fields(search, corner, counts):
         release_ramp=deck.seconds(line.ramp_ps),
         related_start=deck.seconds(line.related_ps),
         related_end=deck.seconds(line.related_ps + line.related_ramp_ps),
-        settle_factor=SETTLE_FACTOR,
+        settle_factor=search.settle_factor,
         print_step=deck.seconds(PRINT_STEP_PS),
-        max_step=deck.seconds(deck.MAX_STEP_PS),
+        max_step=deck.seconds(search.max_step_ps),
         pin=line.pin,
         pin_sense="rise" if line.edge else "fall",
         related=line.related,
@@ -303,12 +437,18 @@ def _skew_fields(search, corner, counts):
         **{k: judge_blocks[k] for k in ("measures", "collect", "report", "settled", "passes", "pushout",
                                         "margin")},
     )
+
+
+def _skew_fields(search, corner, counts, nodes, key):
+    judge_blocks, trial = _skew_trial(search, corner, counts, nodes, key)
+    line = search.line
     prediction, has_prediction = _prediction(search)
     return deck.fill(
         deck.template("skew.sp"),
         id=search.number,
         label=search.label,
-        alter=_alter(stimulus.slot_values(line, counts)),
+        full=_full_rule(search, nodes),
+        step=CONFIRM_STEP,
         ramps=deck.seconds(line.ramp_ps + line.related_ramp_ps),
         delays=stimulus.SKEW_DELAYS,
         open=deck.seconds(line.related_ps),
@@ -328,7 +468,7 @@ def _skew_fields(search, corner, counts):
     )
 
 
-def _fields(search, corner, counts):
+def _fields(search, corner, counts, nodes, key):
     vdd = corner.vdd
     vmid = corner.delay_fraction * vdd
     line = search.line
@@ -337,11 +477,12 @@ def _fields(search, corner, counts):
     trial = deck.fill(
         deck.template("trial.sp"),
         id=search.number,
+        stretch=_stretch(search, corner, counts, nodes, key),
         launch_offset=deck.seconds(line.ramp_ps / 2),
         launch_after_width=1 if line.launch == "close" else 0,
-        settle_factor=SETTLE_FACTOR,
+        settle_factor=search.settle_factor,
         print_step=deck.seconds(PRINT_STEP_PS),
-        max_step=deck.seconds(deck.MAX_STEP_PS),
+        max_step=deck.seconds(search.max_step_ps),
         pin=line.pin,
         vmid=f"{vmid:.6g}",
         open_sense=sense[0],
@@ -353,7 +494,6 @@ def _fields(search, corner, counts):
     return {
         "id": search.number,
         "label": search.label,
-        "alter": _alter(stimulus.slot_values(line, counts)),
         "floor": deck.seconds(stimulus.floor_ps(search.slew_ps, corner)),
         "ramp": deck.seconds(line.ramp_ps),
         "open": deck.seconds(line.open_ps),
@@ -364,11 +504,13 @@ def _fields(search, corner, counts):
     }
 
 
-def search_block(search, corner, counts):
+def search_block(search, corner, counts, nodes=None, key=0):
     if search.kind == "skew":
-        return _skew_fields(search, corner, counts)
+        return _skew_fields(search, corner, counts, nodes, key)
     return deck.fill(
         deck.template("search.sp"),
+        full=_full_rule(search, nodes),
+        step=CONFIRM_STEP,
         prediction=_prediction(search)[0],
         margin=MARGIN,
         margin_absolute=deck.seconds(MARGIN_ABSOLUTE_PS),
@@ -378,7 +520,7 @@ def search_block(search, corner, counts):
         trial_limit=TRIAL_LIMIT,
         next=_next(),
         origin=origin(search),
-        **_fields(search, corner, counts),
+        **_fields(search, corner, counts, nodes, key),
     )
 
 
@@ -390,8 +532,61 @@ def widths_block(search, corner, counts, widths_ps):
     return deck.fill(
         deck.template("widths.sp"),
         widths=" ".join(f"{w * 1e-12:.6e}" for w in widths_ps),
-        **_fields(search, corner, counts),
+        **_fields(search, corner, counts, None, 0),
     )
+
+
+def skews_block(search, corner, counts, skews_ps):
+    """Trials at fixed skews, after the reference trial where the case times a delay, with no bisection."""
+    line = search.line
+    for skew in skews_ps:
+        stimulus.check_skew(line, skew, corner.vdd, corner.delay_fraction)
+    judge_blocks, trial = _skew_trial(search, corner, counts, None, 0)
+    needs_reference = bool(judge_blocks["reference_keep"])
+    listed = " ".join(f"{w * 1e-12:.6e}" for w in skews_ps)
+    return deck.fill(
+        deck.template("skews.sp"),
+        id=search.number,
+        label=search.label,
+        ramps=deck.seconds(line.ramp_ps + line.related_ramp_ps),
+        delays=stimulus.SKEW_DELAYS,
+        first_phase=0 if needs_reference else 4,
+        skews=f"$spanv {listed}" if needs_reference else listed,
+        reference_init=judge_blocks["reference_init"],
+        reference_keep=judge_blocks["reference_keep"],
+        trial=trial,
+    )
+
+
+def fixed_block(search, corner, counts, values_ps):
+    if search.kind == "skew":
+        return skews_block(search, corner, counts, values_ps)
+    return widths_block(search, corner, counts, values_ps)
+
+
+def ic_nodes(cell, ports, subcircuit):
+    """The nodes whose voltages start a resumed trial: the cell's outputs and its own internal nets.
+    Inputs are driven by sources, and nodes inside the device models are solved by ngspice."""
+    outside = {port.lower() for port in ports}
+    inside = []
+    for number, text in enumerate(subcircuit.splitlines(), start=1):
+        words = text.split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends"):
+            continue
+        if words[0].startswith("+") or words[0][0].lower() not in "xm":
+            raise SearchError(f"{cell.name}: subcircuit line {number} is not a transistor: {text.strip()}")
+        named = [word for word in words[1:] if "=" not in word]
+        for net in named[:-1]:
+            if net.lower() not in outside and f"xcell.{net.lower()}" not in inside:
+                inside.append(f"xcell.{net.lower()}")
+    return [pin.lower() for pin in cell.outputs] + inside
+
+
+def tail_deck(session_text):
+    """The session's circuit that starts from the voltages the stretch wrote."""
+    if "\n.control\n" not in session_text:
+        raise SearchError("the session deck has no control block to put the initial voltages before")
+    return session_text.replace("\n.control\n", f"\n.include {STRETCH_IC}\n.control\n", 1)
 
 
 def slot_counts(cell, corner):
@@ -441,8 +636,12 @@ def nominal_window(cell, corner):
     return first.launch_ps(NOMINAL_WIDTH_PS), first.close_end_ps(NOMINAL_WIDTH_PS) + NOMINAL_WINDOW_PS
 
 
-def round_commands(cell, corner, searches, widths=None):
-    """Control commands of one round: the nominal delay, then every search, or fixed widths."""
+def round_commands(cell, corner, searches, widths=None, nodes=None):
+    """Control commands of one round: the nominal delay, then every search, or fixed widths.
+
+    With the cell's nodes (ic_nodes), each search runs the stretch before its tested edges once and
+    resumes its trials from every node voltage at the stretch's end; without them every trial is full.
+    """
     if not searches:
         raise SearchError(f"{cell.name} {corner.name}: no search to run")
     counts = slot_counts(cell, corner)
@@ -453,12 +652,13 @@ def round_commands(cell, corner, searches, widths=None):
         f"meas tran dn when v({output})={vmid:.6g} cross=LAST from={deck.seconds(launch)} to={deck.seconds(window_end)}",
         f"let dnom_here = dn - {deck.seconds(launch)}",
     ])
-    blocks = [widths_block(s, corner, counts, widths[s.number]) if widths else search_block(s, corner, counts)
-              for s in searches]
+    keys = stretch_keys(searches, counts)
+    blocks = [fixed_block(s, corner, counts, widths[s.number]) if widths
+              else search_block(s, corner, counts, nodes, keys[s.number]) for s in searches]
     return deck.fill(
         deck.template("round.sp"),
         title=f"{len(searches)} searches of {cell.name} at {corner.name}",
-        alter_nominal=_alter(stimulus.slot_values(first, counts)) + f"\nalterparam w = {deck.seconds(NOMINAL_WIDTH_PS)}",
+        alter_nominal=f"let w = {deck.seconds(NOMINAL_WIDTH_PS)}\n" + _vectors(first, counts, corner.vdd, indent=""),
         print_step=deck.seconds(PRINT_STEP_PS),
         nominal_stop=deck.seconds(window_end + 10),
         max_step=deck.seconds(deck.MAX_STEP_PS),
@@ -547,7 +747,7 @@ def read_session(output, searches, corner):
         phase = int(figures.get("phase", -1))
         names = figure_names(search.case)
         measured = "skew" if search.kind == "skew" else "width"
-        expected = {"n", "phase", "w", "ok", measured, "tlast", "tstop"} | {
+        expected = {"n", "phase", "w", "ok", "full", "begin", measured, "tlast", "tstop"} | {
             f"{o}_{k}" for o, keys in names.items() for k in keys}
         if set(figures) != expected:
             raise SearchError(f"{search.label}: trial line with fields {sorted(set(figures) ^ expected)} off")
@@ -560,6 +760,9 @@ def read_session(output, searches, corner):
         if passed != (figures["ok"] == 1):
             raise SearchError(f"{search.label}: the deck says ok={figures['ok']:g} but our judge "
                               f"says {'pass' if passed else criterion} at {figures['w'] * 1e12:.4f} ps")
+        if figures["full"] not in (0, 1) or (figures["full"] == 1) != (figures["begin"] == 0):
+            raise SearchError(f"{search.label}: trial {figures['n']:g} says full={figures['full']:g} "
+                              f"but begins at {figures['begin'] * 1e12:.3f} ps")
         trials[number].append(Trial(int(figures["n"]), phase, figures["w"] * 1e12, passed, criterion, figures))
     if nominal is None or nominal <= 0:
         raise SearchError("the session printed no nominal delay")
@@ -584,17 +787,25 @@ def parse(output, searches, corner):
     return nominal, [_outcome(s, results[s.number], trials[s.number], corner) for s in searches]
 
 
+def _end(search, trials, at, passed, near, what):
+    """The full trials at one end of the final bracket, which must all give that end's outcome."""
+    full = [t for t in trials if near(t.width_ps, at) and t.figures["full"] == 1]
+    if not any(t.passed == passed for t in full):
+        raise SearchError(f"{search.label}: no full {'passing' if passed else 'failing'} trial at {what} "
+                          f"{at:.4f} ps")
+    if any(t.passed != passed for t in full):
+        raise SearchError(f"{search.label}: full trials at {what} {at:.4f} ps disagree")
+    return [t for t in full if t.passed == passed]
+
+
 def _skew_outcome(search, fields, trials):
     """The passing end of the final bracket; the skew bracket has no floor, so both ends were run."""
     value = _number(fields["value"], "value") * 1e12
     low = _number(fields["lo"], "lo") * 1e12
     span = _number(fields["span"], "span") * 1e12
     near = lambda a, b: abs(a - b) <= 1e-5 * max(abs(a), abs(b), 1.0)
-    if not any(t.passed and near(t.width_ps, value) for t in trials):
-        raise SearchError(f"{search.label}: no passing trial at the written {value:.4f} ps")
-    failing = [t for t in trials if not t.passed and near(t.width_ps, low)]
-    if not failing:
-        raise SearchError(f"{search.label}: no failing trial at the bracket's end {low:.4f} ps")
+    _end(search, trials, value, True, near, "the written")
+    failing = _end(search, trials, low, False, near, "the bracket's end")
     if not -span <= low < value <= span:
         raise SearchError(f"{search.label}: final bracket {low:.4f} to {value:.4f} ps is not inside "
                           f"the span of {span:.4f} ps")
@@ -609,14 +820,11 @@ def _outcome(search, fields, trials, corner):
     width = _number(fields["value"], "value") * 1e12
     low = _number(fields["lo"], "lo") * 1e12
     floor = stimulus.floor_ps(search.slew_ps, corner)
-    passing = [t for t in trials if t.passed and abs(t.width_ps - width) <= 1e-5 * width]
-    if not passing:
-        raise SearchError(f"{search.label}: no passing trial at the written {width:.4f} ps")
+    near = lambda a, b: abs(a - b) <= 1e-5 * max(a, b, 1.0)
+    _end(search, trials, width, True, near, "the written")
     if abs(width - floor) <= 1e-5 * floor:
         return Outcome(search, width, None, "input_swing", trials)
-    failing = [t for t in trials if not t.passed and abs(t.width_ps - low) <= 1e-5 * max(low, 1.0)]
-    if not failing:
-        raise SearchError(f"{search.label}: no failing trial at the bracket's end {low:.4f} ps")
+    failing = _end(search, trials, low, False, near, "the bracket's end")
     resolution = _number(fields["res"], "res") * 1e12
     if resolution < RESOLUTION_ABSOLUTE_PS * 0.99999 or width - low > resolution * 1.00001:
         raise SearchError(f"{search.label}: final bracket {low:.4f} to {width:.4f} ps is wider than its step")

@@ -16,7 +16,7 @@ from . import files, ngspice
 
 
 class Session:
-    def __init__(self, deck_text, folder, kit, cache=None, cell_text=None, name="session"):
+    def __init__(self, deck_text, folder, kit, cache=None, cell_text=None, name="session", tail=None):
         ngspice.require_one_thread(deck_text, Path(folder) / f"{name}.sp")
         self.deck_text = deck_text
         self.folder = ngspice.prepare(folder, kit)
@@ -26,6 +26,11 @@ class Session:
         self.name = name
         self.deck = self.folder / f"{name}.sp"
         files.write_text(self.deck, deck_text)
+        self.tail = tail
+        if tail is not None:
+            tail_name, tail_text = tail
+            ngspice.require_one_thread(tail_text, self.folder / tail_name)
+            files.write_text(self.folder / tail_name, tail_text)
         self.process = None
         self.rounds = 0
         self.simulated = 0
@@ -53,7 +58,8 @@ class Session:
         log = self.folder / f"{self.name}.round{self.rounds}.log"
         digest = None
         if self.cache is not None:
-            digest = cache_module.key(self.deck_text, self.folder, self.kit, self.cell_text, commands=commands)
+            digest = cache_module.key(self.deck_text, self.folder, self.kit, self.cell_text, commands=commands,
+                                      tail=self.tail)
             stored = self.cache.get(digest)
             if stored is not None:
                 files.write_text(log, stored)

@@ -96,7 +96,7 @@ def _search(corner):
 
 
 def _trial(n, phase, width_ps, ok, end=0.0, peak=0.0, delay=62e-12, glitch=0.08):
-    return (f"trial search=0 n={n} phase={phase} w={width_ps * 1e-12:.6g} ok={ok} width={width_ps * 1e-12:.6g} "
+    return (f"trial search=0 n={n} phase={phase} w={width_ps * 1e-12:.6g} ok={ok} full=1 begin=0 width={width_ps * 1e-12:.6g} "
             f"tlast=2e-09 tstop=2e-09 gclk_ve={end} gclk_vb=1.2 gclk_pk={peak} gclk_dq={delay} gclk_gl={glitch}")
 
 

@@ -78,8 +78,10 @@ def _search(corner, number=0, arc_name="GATE_high", case_name="Q_fall"):
     return search.Search(number, arc, case, 18.6, stimulus.timeline(cell, arc, case, 18.6, corner))
 
 
-def _trial(n, phase, width_ps, ok, end=0.0, peak=0.0, delay=150e-12):
-    return (f"trial search=0 n={n} phase={phase} w={width_ps * 1e-12:.6g} ok={ok} width={width_ps * 1e-12:.6g} "
+def _trial(n, phase, width_ps, ok, end=0.0, peak=0.0, delay=150e-12, full=1):
+    begin = 0 if full else 1.9e-9
+    return (f"trial search=0 n={n} phase={phase} w={width_ps * 1e-12:.6g} ok={ok} full={full} begin={begin} "
+            f"width={width_ps * 1e-12:.6g} "
             f"tlast=3e-09 tstop=3e-09 q_ve={end} q_vb=1.2 q_pk={peak} q_dq={delay}")
 
 
@@ -125,6 +127,38 @@ def test_trial_line_missing_a_figure_is_an_error(corner):
         search.parse(_session(*lines), [_search(corner)], corner)
 
 
+def test_resumed_trials_inside_a_bracket_of_full_ends_are_read(corner):
+    lines = [GOOD[0], _trial(2, 1, 31.0, 0, end=1.2, peak=1.19, delay=-1, full=0),
+             _trial(3, 3, 56.0, 1, delay=160e-12, full=0), _trial(4, 3, 55.5, 0, delay=170e-12),
+             _trial(5, 6, 56.0, 1, delay=160e-12), GOOD[-1].replace("trials=4", "trials=5")]
+    _, [outcome] = search.parse(_session(*lines), [_search(corner)], corner)
+    assert outcome.width_ps == pytest.approx(56.0)
+    assert [t.figures["full"] for t in outcome.trials] == [1, 0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("end", [2, 3])
+def test_an_end_of_the_final_bracket_without_a_full_run_is_an_error(corner, end):
+    lines = list(GOOD)
+    number, phase, width, ok, delay = [(3, 3, 56.0, 1, 160e-12), (4, 3, 55.5, 0, 170e-12)][end - 2]
+    lines[end] = _trial(number, phase, width, ok, delay=delay, full=0)
+    with pytest.raises(SearchError, match="no full (passing|failing) trial"):
+        search.parse(_session(*lines), [_search(corner)], corner)
+
+
+def test_full_runs_that_disagree_at_an_end_are_an_error(corner):
+    lines = GOOD[:-1] + [_trial(5, 6, 55.5, 1, delay=160e-12), GOOD[-1].replace("trials=4", "trials=5")]
+    with pytest.raises(SearchError, match="disagree"):
+        search.parse(_session(*lines), [_search(corner)], corner)
+
+
+@pytest.mark.parametrize("full, begin", [(1, "1.9e-09"), (0, "0"), (2, "0")])
+def test_a_trial_whose_start_does_not_match_its_kind_is_an_error(corner, full, begin):
+    lines = list(GOOD)
+    lines[2] = lines[2].replace("full=1 begin=0", f"full={full} begin={begin}")
+    with pytest.raises(SearchError, match="says full="):
+        search.parse(_session(*lines), [_search(corner)], corner)
+
+
 def test_missing_result_is_an_error(corner):
     with pytest.raises(SearchError, match="no result"):
         search.parse(_session(*GOOD[:-1]), [_search(corner)], corner)
@@ -143,7 +177,7 @@ def test_broken_search_is_an_error(corner):
 def test_result_without_its_passing_trial_is_an_error(corner):
     lines = list(GOOD)
     lines[-1] = lines[-1].replace("value=5.6e-11", "value=5.58e-11")
-    with pytest.raises(SearchError, match="no passing trial"):
+    with pytest.raises(SearchError, match="no full passing trial"):
         search.parse(_session(*lines), [_search(corner)], corner)
 
 

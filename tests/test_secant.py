@@ -48,7 +48,7 @@ TRIAL = """  set wv = "$&w"
   let push = (ph eq 0) + (ph ne 0)*({pushout})
   let ok = {passes}*push
 {margin}
-  echo trial search={number} n=$&n phase=$&ph w=$&w ok=$&ok {measured}=$&{measured} tlast=$&tlast tstop=$&ts {report}
+  echo trial search={number} n=$&n phase=$&ph w=$&w ok=$&ok full=$&full begin=0 {measured}=$&{measured} tlast=$&tlast tstop=$&ts {report}
 """
 
 
@@ -105,7 +105,7 @@ def _run(monkeypatch, tmp_path, found, corner, flip_ps, scale_ps=3.0, rise=2.0, 
 
     def synthetic(text, **values):
         if text == template:
-            values = dict(values, alter="* no circuit to alter", trial=trial)
+            values = dict(values, trial=trial)
         return fill(text, **values)
 
     monkeypatch.setattr(deck, "fill", synthetic)

@@ -36,7 +36,7 @@ TRIAL = """  set wv = "$&w"
   let formed = 1
   let mg = -1
   let mv = 0
-  echo trial search={number} n=$&n phase=$&ph w=$&w ok=$&ok skew=$&sk tlast=$&tlast tstop=$&ts {report}
+  echo trial search={number} n=$&n phase=$&ph w=$&w ok=$&ok full=$&full begin=0 skew=$&sk tlast=$&tlast tstop=$&ts {report}
 """
 
 
@@ -83,7 +83,7 @@ def _block(monkeypatch, found, corner, threshold_ps):
 
     def synthetic(text, **values):
         if text == template:
-            values = dict(values, alter="* no circuit to alter", trial=trial)
+            values = dict(values, trial=trial)
         return fill(text, **values)
 
     monkeypatch.setattr(deck, "fill", synthetic)
@@ -281,7 +281,7 @@ def test_garbled_skew_is_an_error(monkeypatch, tmp_path, corner):
 def test_result_whose_passing_end_was_never_run_is_an_error(monkeypatch, tmp_path, corner):
     found, output = _cold_output(monkeypatch, tmp_path, corner)
     moved = re.sub(r"(result search=3 status=1 value=)(\S+)", lambda m: m.group(1) + "-3.7e-11", output)
-    with pytest.raises(SearchError, match="no passing trial"):
+    with pytest.raises(SearchError, match="no full passing trial"):
         search.parse(moved, [found], corner)
 
 

@@ -1,9 +1,13 @@
 * @title@
 let dnom = 0
+let tailed = 0
+let skey = -1
+let tstr = 0
+let off = 0
+let full = 1
 
 * nominal delay: a wide pulse on the first search's case sets the settle window
 @alter_nominal@
-reset
 tran @print_step@ @nominal_stop@ 0 @max_step@
 @nominal_measures@
 set dnomv = "$&dnom_here"
@@ -16,3 +20,7 @@ if dnom le 0
 end
 
 @searches@
+if tailed eq 1
+  setcirc 1
+  remcirc
+end

@@ -1,6 +1,5 @@
 
 * skew @id@ @label@
-@alter@
 let span = @ramps@ + @delays@*dnom
 let topen = @open@
 let pred = @prediction@
@@ -25,6 +24,10 @@ let flo = 1
 let fhi = 1
 let side = 0
 let res = @resolution@
+let hfull = 0
+let lfull = 0
+let reffull = 0
+let cend = 0
 let refdone = 0
 @reference_init@
 let w = span
@@ -39,6 +42,8 @@ if (havepred gt 0) & (@needs_reference@ eq 0)
   let ph = 1
 end
 while ph lt 9
+  let full = @full@
+  let full = (full gt 0)
 @trial@
   let p0 = ph
   if (settled eq 0) | (formed eq 0)
@@ -47,6 +52,7 @@ while ph lt 9
     echo broken search=@id@ n=$&n settled=$&settled formed=$&formed
   end
   if p0 eq 0
+    let reffull = full
     if ok eq 0
       let status = 2
       let ph = 9
@@ -72,6 +78,7 @@ while ph lt 9
           let flo = flo/2
         end
         let hi = w
+        let hfull = full
         let mhi = mg
         let vhi = mv
         let fhi = 1
@@ -84,6 +91,7 @@ while ph lt 9
           let fhi = fhi/2
         end
         let lo = w
+        let lfull = full
         let mlo = mg
         let vlo = mv
         let flo = 1
@@ -119,6 +127,7 @@ while ph lt 9
           if (gb ge span*0.999999) & (refdone eq 1)
             let hi = span
             let hok = 1
+            let hfull = reffull
             let ph = 3
           else
             let dir = 1
@@ -140,6 +149,7 @@ while ph lt 9
           if (gb ge span*0.999999) & (refdone eq 1)
             let hi = span
             let hok = 1
+            let hfull = reffull
             let ph = 3
           else
             let w = gb
@@ -149,12 +159,43 @@ while ph lt 9
       end
     end
   end
-  if (ph eq 3) | (ph eq 5)
-    if (hi - lo) gt res
+  if p0 eq 6
+    if cend eq 1
+      let hfull = ok
+      let hok = ok
+    end
+    if cend eq -1
+      let lfull = 1 - ok
+      let lok = 1 - ok
+    end
+    let ph = 7
+  end
+  if (ph eq 3) | (ph eq 5) | (ph eq 7)
+    if (hok eq 1) & (lok eq 1) & ((hi - lo) gt res*1.00001)
 @next@
     else
-      let status = 1
-      let ph = 9
+      let cend = 0
+      let ph = 6
+      if hok eq 0
+        let w = lo + @step@*res
+      else
+        if lok eq 0
+          let w = hi - @step@*res
+        else
+          if hfull eq 0
+            let w = hi
+            let cend = 1
+          else
+            if lfull eq 0
+              let w = lo
+              let cend = -1
+            else
+              let status = 1
+              let ph = 9
+            end
+          end
+        end
+      end
     end
   end
   if (wide gt @widen_limit@) | (n ge @trial_limit@)

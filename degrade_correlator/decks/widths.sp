@@ -1,6 +1,5 @@
 
 * widths @id@ @label@
-@alter@
 let floor = @floor@
 let ramp = @ramp@
 let topen = @open@
@@ -8,6 +7,7 @@ let wref = floor + @reference_factor@*dnom
 let n = 0
 let ph = 0
 let status = 1
+let full = 1
 @reference_init@
 set wrefv = "$&wref"
 foreach wv $wrefv @widths@
