@@ -27,6 +27,7 @@ def _refusals():
     from .ngspice import NgspiceError
     from .pending import PendingError
     from .prove import ProofError
+    from .quiet import QuietError
     from .search import SearchError
     from .stimulus import StimulusError
     from .tables import TableError
@@ -38,7 +39,7 @@ def _refusals():
     return (CheckError, ConstraintsError, ParasiticsError, StaError, TreeError,
             BenchError, KitError, SearchError, NgspiceError, CacheError, LibertyWriterError, ProofError, PendingError,
             LimitsError, CapacitanceError, StimulusError, TableError, LibraryCheckError, DelayError, ReportError,
-            DifferencesError, OSError)
+            DifferencesError, QuietError, OSError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -65,6 +66,16 @@ def _whole(text):
         value = -1
     if value < 0:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
+    return value
+
+
+def _quiet_time(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not value > 0 or value == float("inf"):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive time in ps")
     return value
 
 
@@ -382,6 +393,26 @@ def _correlate(arguments):
         print(f"wrote {Path(arguments.out) / (corner + '.csv')} with {count} checks")
 
 
+def _quiet(arguments):
+    from . import quiet
+    command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    started = time.monotonic()
+    times = arguments.quiet or quiet.QUIET_TIMES_PS
+    rows, note = quiet.study(arguments.cell, arguments.corner, times, arguments.results, arguments.build)
+    _write_report(rows, arguments.out, command, quiet.write_report)
+    print(f"{'pin':8s} {'kind':8s} {'quiet ps':>8s} {'passing ps':>10s} {'failing ps':>10s} {'criterion':9s} "
+          f"{'trials':>6s} {'change ps':>9s}")
+    for row in rows:
+        print(f"{row['pin']:8s} {row['kind']:8s} {row['quiet_ps']:8g} {row['passing_ps']:10.4f} "
+              f"{row['failing_ps']:10.4f} {row['criterion']:9s} {row['trials']:6d} {row['change_ps']:+9.4f}")
+    print(note)
+    print(f"wrote {arguments.out} with {len(rows)} rows after {time.monotonic() - started:.0f} s")
+    chosen, arc, spread = quiet.choose(quiet.values(rows))
+    longest = max(row["quiet_ps"] for row in rows)
+    print(f"quiet time {chosen:g} ps: every arc stays within {quiet.LIMIT_PS:g} ps from there to {longest:g} ps, "
+          f"the most {spread:.4f} ps in {arc}")
+
+
 def _parser():
     parser = Parser(prog=PROGRAM)
     parser.add_argument("--debug", action="store_true", help="show the full traceback of a refusal")
@@ -470,6 +501,17 @@ def _parser():
                             help="folder of the sign-off's reference.CORNER.csv, with report.json beside it")
     histograms.add_argument("--out", default="reports", help="folder for histograms/CELL-CORNER.png and histograms.csv")
     histograms.set_defaults(handler=_report)
+
+    study = command("quiet", "recovery and removal at the kit's smallest slews on 0.01 ps brackets, one search per "
+                    "quiet time, and the least quiet time at which they have settled")
+    study.add_argument("--cell", required=True)
+    study.add_argument("--corner", default="typ", choices=CORNERS)
+    study.add_argument("--quiet", nargs="+", type=_quiet_time, default=None, metavar="PS",
+                       help="quiet times before the related edge; 2193 3000 4300 6000 8000 10000 unless given")
+    study.add_argument("--results", default="results", help="folder of the committed CORNER/CELL.json")
+    study.add_argument("--build", default="build")
+    study.add_argument("--out", default="reports/quiet.csv")
+    study.set_defaults(handler=_quiet)
 
     paths = command("correlate", "time clock trees with OpenSTA: one row per sink pin and pulse level")
     paths.add_argument("--trees", nargs="+", default=None, help="trees of the fixed set; all unless given")
