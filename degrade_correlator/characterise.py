@@ -175,11 +175,13 @@ SKEW_BOUND_PS = limits.SKEW_BOUND_PS
 class SkewTable:
     """One recovery or removal arc over constrained and related slews.
 
-    Both indexes start on the kit's slews. A later round probes the middle of each interval
-    along the first and last lines of the other index, and adds the middle as a new index
-    point when either probe misses half the bound. The rest of an added line is filled in
-    the round after. Probing two lines and not all of them assumes the bend along one axis
-    changes little across the other, which the proof's unseen points then test.
+    Both indexes start on the kit's slews. A later round probes the middle of each unsettled
+    interval along the first and last lines of the other index, and the centre of every grid
+    cell with an unsettled interval. A middle that the table misses by more than half the
+    bound adds its line. A centre that the bilinear table misses by more than that adds the
+    line across whichever of its unsettled intervals had the larger miss at its middles, the
+    constrained one on a tie, and is not kept as a point. The rest of an added line is filled
+    in the round after.
     """
 
     def __init__(self, arc, corner):
@@ -250,8 +252,11 @@ class SkewTable:
 
         A point of a line added in the last round is predicted from its old neighbours along the
         other axis, plus the misses of its two probes interpolated along the new line, since
-        the bend along one axis changes little across the other.
+        the bend along one axis changes little across the other. A centre lies on no line and
+        takes the bilinear value of its cell's corners.
         """
+        if x not in self.xs and y not in self.ys:
+            return self._centre(case, x, y)
         row = [a for a in self.xs if (a, y) in self.points and a != x]
         column = [b for b in self.ys if (x, b) in self.points and b != y]
         axis = "x" if len(row) >= len(column) else "y"
@@ -272,6 +277,16 @@ class SkewTable:
         at = y if axis == "x" else x
         return base + tables.interpolate(index, values, min(max(at, index[0]), index[-1]))
 
+    def _centre(self, case, x, y):
+        """Bilinear value of the cell around (x, y); a corner still to be filled takes its own prediction."""
+        if not (self.xs[0] < x < self.xs[-1] and self.ys[0] < y < self.ys[-1]):
+            raise CharacteriseError(f"{self.arc.name} {case}: ({x:g}, {y:g}) lies outside the grid")
+        a, b = _bracket(self.xs, x)
+        c, d = _bracket(self.ys, y)
+        corners = [[self.value(case, p, q) if (p, q) in self.points else self.prediction(case, p, q)
+                    for q in (c, d)] for p in (a, b)]
+        return tables.interpolate_2d((a, b), (c, d), corners, x, y)
+
     def fills(self):
         """Grid points of added lines that no probe searched yet."""
         found = [(x, y) for x in self.xs for y in self.ys if (x, y) not in self.points]
@@ -279,7 +294,8 @@ class SkewTable:
         return found
 
     def probes(self):
-        """Points to search next: fills of the grid, then the middles of unsettled intervals."""
+        """Points to search next: fills of the grid, the middles of unsettled intervals, then the
+        centres of cells with an unsettled interval."""
         found = []
         for x in self.xs:
             for y in self.ys:
@@ -293,19 +309,32 @@ class SkewTable:
                 for o in (other[0], other[-1]):
                     point = (middle, o) if axis == "x" else (o, middle)
                     found.append((point, (axis, (a, b))))
+        for a, b in zip(self.xs, self.xs[1:]):
+            for c, d in zip(self.ys, self.ys[1:]):
+                if (a, b) in self.settled["x"] and (c, d) in self.settled["y"]:
+                    continue
+                centre = (round((a + b) / 2, 3), round((c + d) / 2, 3))
+                found.append((centre, ("centre", ((a, b), (c, d)))))
         self.pending = dict(found)
         return [point for point, _ in found]
 
     def settle(self, found):
-        """Takes one round's outcomes: fills go in, and each probed interval is added or settled."""
-        lines = {}
+        """Takes one round's outcomes: fills go in, and each probed interval is added or settled.
+
+        An interval settles only when neither its middles nor a centre that chose it missed.
+        """
+        lines, centres = {}, {}
         for point, outcomes in found.items():
             kind, interval = self.pending[point]
             if kind == "fill":
                 self.points[point] = outcomes
+            elif kind == "centre":
+                centres[point] = (interval, outcomes)
             else:
                 lines.setdefault((kind, interval), {})[point] = outcomes
         tolerance = TARGET_SHARE * SKEW_BOUND_PS
+
+        misses = {}
         for (axis, (a, b)), probes in sorted(lines.items(), key=lambda item: (item[0][0], item[0][1])):
             worst = 0.0
             for (x, y), outcomes in probes.items():
@@ -321,13 +350,39 @@ class SkewTable:
                 self.checks.append({"axis": axis, "constrained_ps": x, "related_ps": y,
                                     "direct_ps": round(direct, 4), "interpolated_ps": round(interpolated, 4),
                                     "error_ps": round(error, 4)})
-            if worst > tolerance:
-                middle = round((a + b) / 2, 3)
-                (self.xs if axis == "x" else self.ys).append(middle)
-                (self.xs if axis == "x" else self.ys).sort()
-                self.points.update(probes)
+            misses[(axis, (a, b))] = worst
+        added = {key for key, worst in misses.items() if worst > tolerance}
+
+        grid = self._grid() if centres else None
+        for (x, y), (intervals, outcomes) in sorted(centres.items()):
+            direct = widest(outcomes, self.arc.cases)[0]
+            interpolated = tables.interpolate_2d(self.xs, self.ys, grid, x, y)
+            error = interpolated - direct
+            self.checks.append({"axis": "centre", "constrained_ps": x, "related_ps": y,
+                                "direct_ps": round(direct, 4), "interpolated_ps": round(interpolated, 4),
+                                "error_ps": round(error, 4)})
+            if abs(error) <= tolerance:
+                continue
+            open_intervals = [(axis, interval) for axis, interval in zip(("x", "y"), intervals)
+                              if interval not in self.settled[axis]]
+            added.add(max(open_intervals, key=lambda key: misses.get(key, 0.0)))
+
+        for axis, (a, b) in sorted(set(misses) | added):
+            if (axis, (a, b)) in added:
+                index = self.xs if axis == "x" else self.ys
+                index.append(round((a + b) / 2, 3))
+                index.sort()
+                self.points.update(lines.get((axis, (a, b)), {}))
             else:
                 self.settled[axis].add((a, b))
+
+    def _grid(self):
+        """Written values of the whole grid, which every fill of the round must have completed."""
+        missing = [(x, y) for x in self.xs for y in self.ys if (x, y) not in self.points]
+        if missing:
+            raise CharacteriseError(f"{self.arc.name}: no outcome at ({missing[0][0]:g}, {missing[0][1]:g}) "
+                                    f"to judge the centres against")
+        return [[self.written(x, y)[0] for y in self.ys] for x in self.xs]
 
     def result(self):
         xs, ys = self.xs, self.ys
@@ -359,6 +414,12 @@ class SkewTable:
                 "related": [[a, b] for a, b in zip(ys, ys[1:]) if (a, b) not in self.settled["y"]],
             },
         }
+
+
+def _bracket(index, at):
+    """The two index points either side of a place strictly between the ends."""
+    upper = next(i for i, point in enumerate(index) if point > at)
+    return index[upper - 1], index[upper]
 
 
 def _polynomial(index, values, at):

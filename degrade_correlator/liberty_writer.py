@@ -347,7 +347,8 @@ def _check_skew_probes(arc, where, constrained, related, values):
 
     A probe lies at the middle of an interval of its own axis, on the first or last line of the
     other. A probe that was added is a table point and holds its direct value; one that was not
-    lies between two neighbours, whose line gives its interpolated value.
+    lies between two neighbours, whose line gives its interpolated value. A centre probe only
+    has to lie inside the table, since a line added later through its cell changes the table there.
     """
     checks = _require(arc, "checks", where)
     if not isinstance(checks, list) or not checks:
@@ -355,12 +356,17 @@ def _check_skew_probes(arc, where, constrained, related, values):
     for number, check in enumerate(checks):
         place = f"{where}.checks[{number}]"
         axis = _require(check, "axis", place)
-        if axis not in ("x", "y"):
-            raise LibertyWriterError(f"{place}.axis {axis!r} is neither x (constrained) nor y (related)")
+        if axis not in ("x", "y", "centre"):
+            raise LibertyWriterError(f"{place}.axis {axis!r} is neither x (constrained), y (related) nor centre")
         x = _probe_figure(check, "constrained_ps", place)
         y = _probe_figure(check, "related_ps", place)
         direct = _probe_figure(check, "direct_ps", place)
         interpolated = _probe_figure(check, "interpolated_ps", place)
+        if axis == "centre":
+            if not (constrained[0] < x < constrained[-1] and related[0] < y < related[-1]):
+                raise LibertyWriterError(f"{place} at constrained slew {x} ps and related slew {y} ps lies "
+                                         "outside the table, where no centre probe runs")
+            continue
         own, other = (constrained, related) if axis == "x" else (related, constrained)
         along, across = (x, y) if axis == "x" else (y, x)
         names = ("constrained", "related") if axis == "x" else ("related", "constrained")

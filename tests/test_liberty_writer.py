@@ -1590,13 +1590,34 @@ def first_probes(results):
 @pytest.mark.parametrize("changes, field", [
     ({"related_ps": 80.82}, "lies on neither the first nor the last related slew"),
     ({"axis": "y"}, "lies on neither the first nor the last constrained slew"),
-    ({"axis": "z"}, "is neither x (constrained) nor y (related)"),
+    ({"axis": "z"}, "is neither x (constrained), y (related) nor centre"),
     ({"constrained_ps": 300.0}, "is neither a point nor the middle of an interval of the constrained slews"),
     ({"direct_ps": None}, "direct_ps None is not a finite number"),
 ])
 def test_probe_off_its_axis_fails(tmp_path, kit, changes, field):
     path = committed_copy(tmp_path, "typ", SKEW_CELL, probe(0, **changes))
     refused(path, kit.corner("typ"), field)
+
+
+def centre_probe(constrained, related):
+    """A centre probe of the committed removal of sg13g2_dfrbp_2 at typ, with made-up figures."""
+    def change(results):
+        results["recovery_removal"][1]["checks"].append({
+            "axis": "centre", "constrained_ps": constrained, "related_ps": related,
+            "direct_ps": -80.0, "interpolated_ps": -86.0, "error_ps": -6.0})
+    return change
+
+
+def test_centre_probe_inside_the_table_passes(tmp_path, kit):
+    """A centre's own figures are not read back, since a line added later through its cell
+    changes the table there."""
+    read_results(committed_copy(tmp_path, "typ", SKEW_CELL, centre_probe(1076.34, 329.7)), kit.corner("typ"))
+
+
+@pytest.mark.parametrize("constrained, related", [(2507.4, 329.7), (1076.34, 18.6), (3000.0, 329.7)])
+def test_centre_probe_on_an_edge_or_outside_fails(tmp_path, kit, constrained, related):
+    path = committed_copy(tmp_path, "typ", SKEW_CELL, centre_probe(constrained, related))
+    refused(path, kit.corner("typ"), "lies outside the table, where no centre probe runs")
 
 
 @pytest.mark.parametrize("shift, passes", [(0.0011, False), (0.0009, True)])
