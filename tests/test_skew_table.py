@@ -702,7 +702,7 @@ def _run_session(corner, monkeypatch, tmp_path, truth):
     with the kind of each point, and the timing."""
     rounds = []
 
-    def run_round(session, cell, corner_given, round_number, requests):
+    def run_round(session, cell, corner_given, round_number, requests, nodes=None, windows=None):
         rounds.append([(request, request[0].pending[request[2]][0] if round_number > 1 else "first")
                        for request in requests])
         if round_number > 1:
@@ -712,10 +712,14 @@ def _run_session(corner, monkeypatch, tmp_path, truth):
     monkeypatch.setattr(characterise, "run_round", run_round)
     monkeypatch.setattr(characterise, "Session", _QuietSession)
     monkeypatch.setattr(characterise.search, "session_deck", lambda *arguments: "")
+    monkeypatch.setattr(characterise.search, "tail_deck", lambda text: "")
+    monkeypatch.setattr(characterise, "check_windows",
+                        lambda session, cell, corner, chosen, timing: {request[0].arc.name: [{"agrees": True}]
+                                                                      for request, _ in chosen})
     table = SkewTable(_arc(), corner)
     timing = []
     nominal = characterise._search_session(cells.cell(CELL), corner, Kit(), tmp_path, None, "", [], 0.0, [],
-                                           [table], timing)
+                                           [table], timing, {})
     assert nominal == 150.0
     result = table.result()
     liberty_writer._check_skew_probes(result, "RESET_B_removal", result["constrained_slews_ps"],
