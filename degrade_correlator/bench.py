@@ -19,7 +19,7 @@ class BenchError(Exception):
     pass
 
 
-PHASES = {0: "reference", 1: "ends", 2: "ends", 3: "halving", 4: "widening", 5: "secant"}
+PHASES = {0: "reference", 1: "ends", 2: "ends", 3: "halving", 4: "widening", 5: "secant", 6: "confirm"}
 ORIGINS = ("cold", "followed", "table")
 FIELD = re.compile(r"(\w+)=(\S*)")
 
@@ -65,9 +65,11 @@ def tally(text, where):
     """Searches, transients by phase and prediction errors of one round's log.
 
     Returns a list with one entry per search: its quantity (width or skew), origin, transients per
-    phase name and, where it had a prediction, the distance from prediction to result in ps.
+    phase name, resumed transients and, where it had a prediction, the distance from prediction to
+    result in ps. The fixed trials of a window check count as the origin "check".
     """
     phases = {}
+    resumed = {}
     found = []
     for line in text.splitlines():
         words = line.split()
@@ -81,8 +83,15 @@ def tally(text, where):
                 raise BenchError(f"{where}: search {number} has a trial of unknown phase {phase}")
             counts = phases.setdefault(number, {})
             counts[PHASES[phase]] = counts.get(PHASES[phase], 0) + 1
+            if fields.get("full") not in ("0", "1"):
+                raise BenchError(f"{where}: a trial of search {number} says neither full nor resumed")
+            resumed[number] = resumed.get(number, 0) + (fields["full"] == "0")
             continue
         counts = phases.pop(number, {})
+        if "value" not in fields and "origin" not in fields:
+            found.append({"quantity": "fixed", "origin": "check", "phases": counts,
+                          "resumed": resumed.pop(number, 0), "error_ps": None})
+            continue
         if "origin" not in fields or fields["origin"] not in ORIGINS:
             raise BenchError(f"{where}: result of search {number} names no origin")
         if int(_number(fields["trials"], "trials", where)) != sum(counts.values()):
@@ -92,7 +101,8 @@ def tally(text, where):
         error = None
         if fields["origin"] != "cold" and fields.get("status") == "1":
             error = abs(_number(fields["value"], "value", where) - _number(fields["pred"], "pred", where)) * 1e12
-        found.append({"quantity": quantity, "origin": fields["origin"], "phases": counts, "error_ps": error})
+        found.append({"quantity": quantity, "origin": fields["origin"], "phases": counts,
+                      "resumed": resumed.pop(number, 0), "error_ps": error})
     if phases:
         raise BenchError(f"{where}: trials of search {', '.join(sorted(phases))} without a result")
     return found
@@ -114,9 +124,10 @@ def summary(entries):
     rows = {}
     for entry in entries:
         key = (entry["quantity"], entry["origin"])
-        row = rows.setdefault(key, {"searches": 0, "transients": 0, "phases": {}, "errors": []})
+        row = rows.setdefault(key, {"searches": 0, "transients": 0, "resumed": 0, "phases": {}, "errors": []})
         row["searches"] += 1
         row["transients"] += sum(entry["phases"].values())
+        row["resumed"] += entry["resumed"]
         for phase, count in entry["phases"].items():
             row["phases"][phase] = row["phases"].get(phase, 0) + count
         if entry["error_ps"] is not None:
@@ -126,7 +137,7 @@ def summary(entries):
 
 def print_summary(rows):
     names = sorted(set(PHASES.values()), key=list(PHASES.values()).index)
-    print(f"{'kind':16s} {'searches':>8s} {'per search':>10s} " + " ".join(f"{n:>9s}" for n in names)
+    print(f"{'kind':16s} {'searches':>8s} {'per search':>10s} {'resumed':>7s} " + " ".join(f"{n:>9s}" for n in names)
           + f" {'errors':>6s} {'median ps':>9s} {'<=1 ps':>6s} {'90 % ps':>7s}")
     for (quantity, origin), row in sorted(rows.items()):
         searches = row["searches"]
@@ -137,7 +148,8 @@ def print_summary(rows):
                     f" {errors[min(len(errors) - 1, int(0.9 * len(errors)))]:7.2f}")
         else:
             tail = f" {0:6d} {'':>9s} {'':>6s} {'':>7s}"
-        print(f"{quantity + ' ' + origin:16s} {searches:8d} {row['transients'] / searches:10.2f} {phases}{tail}")
+        print(f"{quantity + ' ' + origin:16s} {searches:8d} {row['transients'] / searches:10.2f} "
+              f"{row['resumed'] / searches:7.2f} {phases}{tail}")
 
 
 def compare(jobs):

@@ -4,8 +4,10 @@ from degrade_correlator import bench
 from degrade_correlator.bench import BenchError
 
 
-def _trial(search, n, phase):
-    return f"trial search={search} n={n} phase={phase} w=1e-11 ok=1 skew=1e-11 tlast=1e-9 tstop=1e-9"
+def _trial(search, n, phase, full=1):
+    begin = 0 if full else 3.6e-9
+    return (f"trial search={search} n={n} phase={phase} w=1e-11 ok=1 full={full} begin={begin} skew=1e-11 "
+            f"tlast=1e-9 tstop=1e-9")
 
 
 def _result(search, trials, value, pred, origin="followed", skew=True):
@@ -16,7 +18,7 @@ def _result(search, trials, value, pred, origin="followed", skew=True):
 
 LOG = "\n".join([
     "nominal delay=2.2e-10",
-    _trial(0, 1, 0), _trial(0, 2, 1), _trial(0, 3, 2), _trial(0, 4, 5), _trial(0, 5, 5),
+    _trial(0, 1, 0), _trial(0, 2, 1, 0), _trial(0, 3, 2, 0), _trial(0, 4, 5), _trial(0, 5, 6),
     _result(0, 5, "7.38e-11", "7.54e-11"),
     _trial(1, 1, 0), _trial(1, 2, 1), _trial(1, 3, 4), _trial(1, 4, 3),
     _result(1, 4, "9.9e-11", "0", origin="cold", skew=False),
@@ -25,16 +27,30 @@ LOG = "\n".join([
 
 def test_tally_counts_each_phase_and_the_prediction_error():
     first, second = bench.tally(LOG, "recorded")
-    assert first == {"quantity": "skew", "origin": "followed", "error_ps": pytest.approx(1.6),
-                     "phases": {"reference": 1, "ends": 2, "secant": 2}}
-    assert second == {"quantity": "width", "origin": "cold", "error_ps": None,
+    assert first == {"quantity": "skew", "origin": "followed", "error_ps": pytest.approx(1.6), "resumed": 2,
+                     "phases": {"reference": 1, "ends": 2, "secant": 1, "confirm": 1}}
+    assert second == {"quantity": "width", "origin": "cold", "error_ps": None, "resumed": 0,
                       "phases": {"reference": 1, "ends": 1, "widening": 1, "halving": 1}}
+
+
+def test_window_check_trials_count_apart():
+    log = "\n".join(["nominal delay=2.2e-10", _trial(0, 1, 0), _trial(0, 2, 4), _trial(0, 3, 4),
+                     "result search=0 status=1 trials=3"])
+    [entry] = bench.tally(log, "recorded")
+    assert entry["quantity"] == "fixed" and entry["origin"] == "check"
+    assert entry["phases"] == {"reference": 1, "widening": 2}
+
+
+def test_trial_neither_full_nor_resumed_fails():
+    with pytest.raises(BenchError, match="neither full nor resumed"):
+        bench.tally(LOG.replace("n=4 phase=5 w=1e-11 ok=1 full=1", "n=4 phase=5 w=1e-11 ok=1 full=2"), "recorded")
 
 
 def test_summary_gives_transients_per_search_of_each_kind():
     rows = bench.summary(bench.tally(LOG, "recorded") * 2)
     assert rows["skew", "followed"]["searches"] == 2
     assert rows["skew", "followed"]["transients"] == 10
+    assert rows["skew", "followed"]["resumed"] == 4
     assert rows["width", "cold"]["phases"] == {"reference": 2, "ends": 2, "widening": 2, "halving": 2}
 
 
