@@ -69,24 +69,20 @@ def _whole(text):
     return value
 
 
-def _quiet_time(text):
-    try:
-        value = float(text)
-    except ValueError:
-        value = float("nan")
-    if not value > 0 or value == float("inf"):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive time in ps")
-    return value
+def _positive_ps(what):
+    def parse(text):
+        try:
+            value = float(text)
+        except ValueError:
+            value = float("nan")
+        if not value > 0 or value == float("inf"):
+            raise argparse.ArgumentTypeError(f"{text!r} is not a positive {what} in ps")
+        return value
+    return parse
 
 
-def _slew(text):
-    try:
-        value = float(text)
-    except ValueError:
-        value = float("nan")
-    if not value > 0 or value == float("inf"):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive slew in ps")
-    return value
+_quiet_time = _positive_ps("time")
+_slew = _positive_ps("slew")
 
 
 def _results_entry(text):

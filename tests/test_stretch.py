@@ -6,6 +6,7 @@ import pytest
 from degrade_correlator import cache, cells, characterise, deck, ngspice, search, stimulus
 from degrade_correlator.kit import Kit
 from degrade_correlator.session import Session
+from test_skew_search import _figures
 
 CELL = "sg13g2_dfrbp_2"
 SLEW_PS = 18.6
@@ -258,20 +259,6 @@ TRIAL = """  set wv = "$&w"
   let mv = 0
   echo trial search=0 n=$&n phase=$&ph w=$&w ok=$&ok full=$&full begin=$&off skew=$&sk tlast=$&tlast tstop=$&ts {report}
 """
-
-
-def _figures(case, vdd):
-    lines = []
-    for pin, (role, _) in search.roles(case).items():
-        name = pin.lower()
-        before = case.before[pin]
-        final = before if role == "pulse" else case.after[pin]
-        rising = final == 1 if role == "switch" else before == 0
-        good = {"ve": final * vdd, "vb": before * vdd, "pk": vdd if rising else 0.0, "dq": 100e-12, "gl": 0.01}
-        bad = {"ve": (1 - final) * vdd, "vb": before * vdd, "pk": before * vdd, "dq": -1.0, "gl": vdd}
-        for key in search.figure_names(case)[name]:
-            lines.append(f"  let {key}_{name} = {good[key]:.6g}*ok + {bad[key]:.6g}*(1 - ok)")
-    return "\n".join(lines)
 
 
 def _flipped(monkeypatch, tmp_path, corner, full_ps, resumed_ps, prediction_ps):
