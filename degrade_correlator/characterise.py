@@ -514,12 +514,15 @@ def run_round(session, cell, corner, round_number, requests, nodes=None, windows
 
 def window_checks(corner, requests, outcomes):
     """The final brackets whose ends decide whether an arc keeps the short settle window: each case
-    at the smallest and largest kit slew, on both indexes of a skew arc."""
-    ends = (corner.kit_slews_ps[0], corner.kit_slews_ps[-1])
+    at the kit's smallest slew, on both indexes of a skew arc.
+
+    The largest slews are left out because a 1 ps step over their 10 to 20 ns transients would cost
+    more than the short window saves, and the window follows the last tested edge whatever its slew.
+    """
+    smallest = corner.kit_slews_ps[0]
     chosen = []
     for (table, case, point, _, _), outcome in zip(requests, outcomes):
-        on_ends = all(p in ends for p in point) if isinstance(table, SkewTable) else point in ends
-        if on_ends:
+        if point == ((smallest, smallest) if isinstance(table, SkewTable) else smallest):
             values = [outcome.width_ps] + ([outcome.failing_ps] if outcome.failing_ps is not None else [])
             chosen.append(((table, case, point, None, ()), values))
     return chosen

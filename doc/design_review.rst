@@ -3,7 +3,7 @@ Design review findings
 
 The architecture had a first review of ten findings before it was built, a second review of the
 plan that raised four cases, a review of the changed plan with four more findings (R11 to R14),
-and a review of the second change (R15 to R19).
+a review of the second change (R15 to R19) and a review of the third change (R21 to R25).
 The first release was then read and run against the specification, which gave the repairs A1 to
 A8. Building recovery and removal gave the items B1 to B9, building the clock-path arcs gave C1 to
 C7, a probe of bad inputs and interruptions gave the repairs E1 to E11, and a probe of the clock
@@ -266,6 +266,85 @@ rows below are those of step 5, the search's cost.
        widths only, as the built code already did.
      - ``test_skew_stop_rule_ends_at_half_a_ps_on_a_2769_ps_bracket`` in
        ``tests/test_secant.py``.
+
+Review of the third change
+--------------------------
+
+This review of the plan for the second step on the search's cost, the trees and the correlator
+gave R21 to R25. R24 was built with the repairs of the third review, as F1 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R21
+     - In a pipe-mode session with a circuit loaded, ``snload`` does nothing and an error line
+       ends the session. ``snload`` reads the circuit file again, and its snapshots never hash
+       the same twice.
+     - Blocks the snapshot route.
+     - Both ways were measured on sg13g2_sdfbbp_1 at typ. Snapshots around a fresh parse moved the
+       judged crossing by 0.15 to 0.24 ps, every node voltage given as ``.ic`` by less than the
+       printed resolution of 0.001 ps, so resumed trials start from the voltages (method note,
+       "The shared stretch"). The cache key holds the session's and the tail's decks and the
+       round's commands, never the voltages.
+     - ``test_resumed_trial_gives_its_full_run_outcome_and_crossing`` (within 0.2 ps, on RESET_B
+       recovery of sg13g2_dfrbp_2 at typ) and ``test_a_changed_tail_or_stretch_simulates_again``
+       in ``tests/test_stretch.py``.
+   * - R22
+     - The stretch ended at the bracket's widest end, so a skew search saved almost nothing.
+     - The cost targets could not be met.
+     - The stretch ends 20 ps before the earliest edge of the bracket actually searched, and a
+       widening past it runs a new one. Trials that can close the bracket run in full, the other
+       end is run again in full, and a full run that flips an end moves the bracket in full
+       runs. The side-by-side bench is in the method note under "The search's cost, second step".
+     - ``test_stretch_ends_before_both_edges_of_every_resumed_trial``,
+       ``test_cold_bracket_spanning_both_signs_resumes_from_one_stretch``,
+       ``test_widening_past_the_stretch_starts_a_new_one`` and
+       ``test_full_run_that_flips_an_end_moves_the_bracket_in_full_runs`` (both senses) in
+       ``tests/test_stretch.py``, and the side-by-side bench.
+   * - R23
+     - The refinement never probed inside a grid cell: SET_B recovery of sg13g2_sdfbbp_1 at typ
+       missed the proof by 5.00 ps at (988.5 ps, 310.3 ps), on neither probed line.
+     - Arcs leave the library.
+     - Half the bound stays the tolerance, and each grid cell with an unsettled interval has a
+       probe at its centre. A centre that misses adds the lines through it on both indexes, and
+       its search becomes their crossing point, because one line alone left a bump inside a cell
+       unresolved in every round.
+     - ``test_bend_inside_a_cell_of_a_recorded_table_adds_both_lines_and_keeps_the_centre`` and
+       ``test_session_rounds_settle_a_bump_that_is_nothing_on_every_grid_line`` in
+       ``tests/test_skew_table.py``, and the proof of the remade tables.
+   * - R24
+     - CLK low of sg13g2_sdfbbp_1 left out at slow under a pending row switched off its sink's
+       timing.
+     - A check that cannot run passes.
+     - Built as F1 below.
+     - As F1.
+   * - R25
+     - Each value is the passing end of a 0.5 ps bracket, so a drift of 0.3 ps reads as 0 until
+       it crosses a trial point, and the stop rule for the quiet time could not be decided.
+     - An undecidable stop rule.
+     - The quiet time is judged at one point per skew arc on brackets of 0.01 ps in full runs.
+       On sg13g2_sdfbbp_1 at typ every arc moved by 0.22 to 0.31 ps per doubling from 2,193 ps
+       to 40,000 ps, because nets between two transistors that are both off discharge through
+       leakage, so no quiet time meets the rule. The quiet time stays at 2,193 ps and the table
+       states what a longer hold costs.
+     - ``reports/quiet.csv`` and its table in the method note, and ``tests/test_quiet.py`` for the
+       choice, which refuses to choose here.
+
+The settle window of three nominal delays is the lever that R17 allows only after a check. The
+first round of each session runs both ends of the final brackets at the kit's smallest slew
+again at a 1 ps step, in the short and the long window, and an arc that gives any other
+outcome in the short window searches with the long one. ``test_window_check_runs_both_ends_again_in_both_windows``
+and ``test_window_check_disagrees_when_the_long_window_changes_an_outcome`` in
+``tests/test_stretch.py`` cover it. Run at a 1 ps step, the final bracket of GATE high, Q_rise,
+of sg13g2_dlhq_1 at typ and 18.6 ps fails at both ends in both windows, where the 5 ps step passes
+its upper end, so the step alone moves that threshold by up to a resolution, as the step study
+of R17 found. The results file records this as ``as_searched`` beside each check.
 
 Repairs after the first release
 -------------------------------

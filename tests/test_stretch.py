@@ -318,7 +318,7 @@ def test_full_runs_that_agree_end_the_search_on_the_resumed_bracket(monkeypatch,
 
 # the settle window check (R17)
 
-def test_window_checks_take_the_corners_of_the_kit_grid(corner):
+def test_window_checks_take_the_kit_grid_at_its_smallest_slew(corner):
     cell = cells.cell(CELL)
     table = characterise.SkewTable(cell.skew("RESET_B_recovery"), corner)
     pulse = characterise.Table(cell.arc("CLK_high"), corner, None)
@@ -329,10 +329,17 @@ def test_window_checks_take_the_corners_of_the_kit_grid(corner):
     outcomes[-1] = search.Outcome(None, 4179.0, None, "input_swing")
     chosen = characterise.window_checks(corner, requests, outcomes)
     points = [request[2] for request, _ in chosen]
-    assert points == [(slews[0], slews[0]), (slews[0], slews[-1]), (slews[-1], slews[0]), (slews[-1], slews[-1]),
-                      slews[0], slews[-1], slews[0], slews[-1]]
+    assert points == [(slews[0], slews[0]), slews[0], slews[0]]
     assert chosen[0][1] == [10.0, 9.5]
-    assert chosen[-1][1] == [4179.0]
+    assert chosen[1][1] == [26.0, 25.5]
+
+
+def test_window_check_of_a_full_swing_end_runs_that_end_alone(corner):
+    cell = cells.cell(CELL)
+    pulse = characterise.Table(cell.arc("CLK_high"), corner, None)
+    requests = [(pulse, pulse.arc.cases[0], corner.kit_slews_ps[0], None, ())]
+    chosen = characterise.window_checks(corner, requests, [search.Outcome(None, 31.0, None, "input_swing")])
+    assert chosen[0][1] == [31.0]
 
 
 def test_window_check_runs_both_ends_again_in_both_windows(kit, corner, tmp_path):

@@ -81,9 +81,11 @@ The glitch criterion answers case 2 of the second review. In `test_quiet_gclk_in
 
 ## Search
 
-All searches of one cell at one corner run in one ngspice process, on one thread (`set num_threads=1`). The process loads the cell's circuit once and stays open in pipe mode (`ngspice -p`). Each round of searches is a block of control commands sent on its standard input, ending with an echo of a sentinel line, and the next round is sent once the output up to that sentinel has been read. A round holds one bisection per search, sets the width or skew with `alterparam` and `reset`, and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the round when our verdict differs from the deck's. The circuit provides the input slots of every case of the cell, recovery and removal included, so the same circuit serves every round. Parameter names in `alterparam` are written in lower case, because ngspice folds the netlist's names but not a command read from its input.
+All searches of one cell at one corner run in one ngspice process, on one thread (`set num_threads=1`). The process loads the cell's circuit once and stays open in pipe mode (`ngspice -p`). Each round of searches is a block of control commands sent on its standard input, ending with an echo of a sentinel line, and the next round is sent once the output up to that sentinel has been read. A round holds one bisection per search, sets each source's piecewise-linear vector for the trial's width or skew with `alter`, so that the circuit is parsed only once, and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the round when our verdict differs from the deck's. The circuit provides the input slots of every case of the cell, recovery and removal included, so the same circuit serves every round. The source names in `alter` are written in lower case, because ngspice folds the netlist's names but not a command read from its input.
 
 Each round first measures the nominal delay, from a wide pulse of the cell's first case with a switching output at the kit's smallest slew. It sets the settle window and the skew bracket of that round.
+
+A trial runs until three nominal delays after its last tested edge, the settle window. Before an arc takes this window, the first round checks it. The final brackets of the arc's searches at the kit's smallest slew (on both indexes of a recovery or removal arc) are run again in full at a 1 ps step, once with the window of three nominal delays and once with five, and the arc keeps the short window only when every end gives the same outcome in both. Otherwise its first round is searched again with five nominal delays, which it keeps. The largest slews are not checked, because a 1 ps step over their transients of 10 to 20 ns costs more than the short window saves, and the window follows the last tested edge whatever its slew. The results file holds each arc's window and its checks under `settle_window`, with whether the 1 ps runs gave the outcomes the bracket was searched with (`as_searched`).
 
 A pulse-width search runs as follows.
 
@@ -97,6 +99,20 @@ A trial that ngspice cannot finish, a measure that fails, a reference trial that
 
 Each round prints its progress as its searches finish, as the cell, the corner, the round and the searches done of all. `characterise` starts the cells with the most tables first, counting a recovery or removal table as four pulse-width tables, so sg13g2_sdfbbp_1 starts at once.
 
+### The shared stretch
+
+Every trial of a search repeats the same writes and quiet time before its tested edges, and two thirds of a trial's Newton iterations fall there. A search therefore runs that stretch once, up to 20 ps before the earliest tested edge of the bracket it searches, and starts its other trials there. At the stretch's end the session writes the voltage of every output and internal net of the cell as `.ic` lines to `stretch.ic`, and loads `tail.sp`, the session's circuit with that file included, as a second circuit. A resumed trial sets that circuit's sources shifted by the stretch's end and runs only the tail, and ngspice solves the nodes inside the device models around the given voltages. A width search opens at the same time at every trial, so one stretch serves all its trials, and the width searches of one case share it, since their writes agree. The earliest edge of a recovery or removal search moves with the skew, so its stretch ends before both edges of every skew in the bracket, and a widening past that edge runs a new stretch. The cache key of a round holds the session's deck, the tail deck and the round's commands, which include the stretch's end, but never the voltages written during the run.
+
+A resumed trial is not bit for bit the full one, so some trials run in full in the session's own circuit: the reference trial of a recovery or removal search, the trial at the full-swing width, and every trial that can close the final bracket whatever its outcome. Once the bracket is closed, an end not yet run in full is run again in full. A full run that flips that end's outcome moves the bracket by 0.99 of the resolution at a time in full runs until it closes again. The written value is therefore the passing end of a final bracket whose two ends are full transients, and the reader refuses a result whose ends lack a full run or whose full runs at one end disagree. Each trial line says whether it ran in full and where it began.
+
+We measured two ways of keeping the state on one search of each kind of sg13g2_sdfbbp_1 at typ, with scratch decks around the session deck of aaab195 (which this step leaves as it was), against the full run of the same trial: ngspice's snapshot (`snsave` at the stretch's end, then `remcirc`, `snload` and `resume` for each trial, since `snload` refuses while a circuit is loaded), and the node voltages as `.ic` without `uic`. The snapshot moved the judged crossing of Q by 0.15 to 0.24 ps, and the voltages moved it by less than the printed resolution of the crossing (0.001 ps at 2 ns, 0.01 ps at 19 ns), so we use the voltages. The snapshot also parses the circuit again for every trial.
+
+| Search | Snapshot, trials (ps) | Crossing moved | Node voltages, trials (ps) | Crossing moved |
+| --- | --- | --- | --- | --- |
+| CLK high, Q_rise, 18.6 ps | 99.0, 99.5, 100.0 | +0.24 ps | 99.0, 100.0 | 0.000 ps |
+| RESET_B recovery, D1_capture, 18.6 ps on both pins | 74.0, 74.5, 75.0 | +0.15 ps | 74.0 | 0.000 ps |
+| RESET_B recovery, D1_capture, 2,507 ps on both pins | 156.5 to 158.0, four | -0.21 ps | 156.5 | 0.00 ps |
+
 ### Recovery and removal
 
 A recovery or removal search bisects the signed skew. Its cold bracket runs from minus to plus the span, where the span is both full ramps plus three nominal delays, so it covers both signs and has no floor. Both ends are simulated first, the upper end as the reference trial and then the lower end. The upper end must pass and the lower end must fail. A bracket whose ends agree ends the search with an error, which the deck prints as `ends=pass`, `reference=fails` or `ends=fail`, and never gives a value. Bisection stops at a bracket of 0.5 ps, an absolute step because the proof's bound on these arcs is absolute, and the passing end is written.
@@ -104,6 +120,15 @@ A recovery or removal search bisects the signed skew. Its cold bracket runs from
 A search with a prediction takes a bracket of 1 ps on either side of it, cut at the span, and widens it as a pulse-width search does. Inside the final bracket the steps are secant steps or halvings as above. The stop rule is 0.5 ps at any bracket width, so a cold bracket of 2,769 ps such as the first point of RESET_B recovery of sg13g2_sdfbbp_1 at slow still ends at 0.5 ps and not at 0.25 % of its width (R18). A recovery search still runs its reference trial first, because pushout compares its delay. A removal case has no delay to compare, so a removal search with a prediction skips the reference trial.
 
 The worst case at a point is the largest skew, since a larger skew always passes.
+
+The quiet time runs from 500 ps after the last write to the related edge. It is 2,193 ps at the kit's smallest slews, the room the cold bracket needs, and longer where the slews are. We judged it on sg13g2_sdfbbp_1 at typ, at both pins' smallest slews, with one search of 0.01 ps resolution in full runs per arc and quiet time (`python -m degrade_correlator quiet`, on the code of 3350c8a, which wrote `reports/quiet.csv` in 242 s). The rule was to lengthen the quiet time until the value moved by less than a tenth of the 0.5 ps resolution. Every arc moved in one direction at every step, by 0.22 to 0.31 ps for each doubling of the quiet time, from 2,193 ps to 40,000 ps in a longer scratch run of the same command (not committed), so no quiet time meets the rule and the study refuses to choose one. In a scratch transient per recovery arc with a 40,000 ps quiet time, which printed every internal net, the nets that drift sit between two transistors in series that are both off (net7, net8 and net14 while RESET_B is held, net11 and net12 while SET_B is held), and each moves by about 0.02 V for each doubling of the time, as a node that nothing drives does while it leaks. We keep 2,193 ps, so every recovery and removal value holds for a set or reset pin released 2.2 ns or more after the cell's state was written, which the table below prices. Recovery grows and removal shrinks with a longer hold.
+
+| Arc | 2,193 ps | 3,000 ps | 4,300 ps | 6,000 ps | 8,000 ps | 10,000 ps |
+| --- | --- | --- | --- | --- | --- | --- |
+| RESET_B recovery | 73.818 | 73.949 | 74.092 | 74.215 | 74.330 | 74.419 |
+| RESET_B removal | -39.383 | -39.524 | -39.680 | -39.829 | -39.961 | -40.063 |
+| SET_B recovery | 34.125 | 34.229 | 34.348 | 34.461 | 34.558 | 34.634 |
+| SET_B removal | 29.893 | 29.784 | 29.659 | 29.542 | 29.448 | 29.370 |
 
 At typ with 18.6 ps on both pins, a scratch run of the search on sg13g2_dfrbp_2 before the library run found recovery at 132.946 ps, bound by the pushout of Q_N, and removal at -101.56 ps, bound by `no_switch`. The plain deck of `tests/test_second_simulation.py`, which shares no stimulus or judge with the characteriser, puts the passing ends of 0.05 ps brackets at 132.69 ps for recovery and -101.54 ps for removal. It also shows that the cell still captures with a release only 101.6 ps before the clock, so recovery there is set by the pushout criterion and not by the capture.
 
@@ -120,7 +145,7 @@ Every probe is kept in the results file under `checks`, with its direct width, t
 
 A recovery or removal table has two indexes, the constrained pin's slew and the related pin's slew, and both start on the kit's four slews. The first round searches all sixteen points. The first point is cold, and every other point follows searches earlier in the same round. An inner point takes its neighbour at the lower slew of each index and subtracts the point at the lower slew of both, and a point on an edge extends a line through the two points before it on that edge. Later points are predicted from the table. A probe takes a polynomial along its line through up to two searched points on either side, which follows the bend where a straight line between its neighbours cuts across it. A point of a line added in the last round takes the same polynomial across the line from its old neighbours, plus the misses of the line's two probes, interpolated along the line between them. That rests on the same assumption as the probes, that the bend along one axis changes little across the other.
 
-Each later round probes the middle of every unsettled interval of either index, along the first and the last line of the other index. When either probe misses half the 5 ps bound, the middle becomes a new index point, and the rest of its line is filled in the round after. Probes run in rounds 2 to 6, and a seventh round only fills the lines the sixth added. Probing two lines and not all of them assumes that the bend along one axis changes little across the other, which the proof's unseen points then test. In a scratch run of sg13g2_dllrq_1 at typ before the library run, the errors of the two probes of one interval agreed within about 1 ps (-11.6 and -11.1 ps, 18.3 and 18.0 ps). That run ended with 7 constrained and 9 related slews, after 234 searches and 1,879 transients in 13.2 minutes.
+Each later round probes the middle of every unsettled interval of either index, along the first and the last line of the other index. When either probe misses half the 5 ps bound, the middle becomes a new index point, and the rest of its line is filled in the round after. The round also probes the centre of every grid cell that has an unsettled interval on either index, as the delay grids do, because a table can bend inside a cell and be straight on both probed lines: a table made without centres missed the proof by 5.00 ps at such a point (R23). A centre that the table's bilinear value misses by more than half the bound adds the lines through it on both indexes, and its search becomes the grid point where they cross. We first added only the line across the index whose middles missed more, as the delay grids do, and a scratch table with an 8 ps bump inside one cell and nothing on its grid lines then added lines across one index in every round without settling, since along the new line the table was still straight where the bump was. With both lines it settled in three rounds (`test_session_rounds_settle_a_bump_that_is_nothing_on_every_grid_line`). Probes run in rounds 2 to 6, and a seventh round only fills the lines the sixth added. Probing two lines and not all of them assumes that the bend along one axis changes little across the other, which the proof's unseen points then test. In a scratch run of sg13g2_dllrq_1 at typ before the library run, the errors of the two probes of one interval agreed within about 1 ps (-11.6 and -11.1 ps, 18.3 and 18.0 ps). That run ended with 7 constrained and 9 related slews, after 234 searches and 1,879 transients in 13.2 minutes.
 
 The results file keeps each probe under `checks`, the span of each point under `span_ps`, and the intervals of either index still unsettled under `unsettled`.
 
