@@ -31,6 +31,7 @@ The full characterisation of the eight cells at three corners is `make library`.
 | `pending` | prints `signoff/pending` and refuses an accuracy row on it |
 | `bench` | characterisation with an empty cache, timed per session |
 | `differences` | compares every table point of two results folders, and fails on a point beyond its resolution or a table that one side lacks |
+| `quiet` | recovery and removal of a cell at the kit's smallest slews at several quiet times before the tested edges, on 0.01 ps brackets, and the least quiet time from which every arc stays within a tenth of the resolution |
 | `report` | error histograms per cell and corner, against our direct runs and against the shipped tables, into `reports/histograms/` and `reports/histograms.csv` |
 | `correlate` | times the fixed clock trees with OpenSTA at the given corners, six runs per tree and corner, and writes one row per sink pin and pulse level into `CORNER.csv` of its `--out` folder; a sink whose pulse-width arc the library lacks fails, unless `signoff/pending` names that arc (`arcs:CELL/CORNER/ARC`), and is then timed from its arrivals alone |
 
