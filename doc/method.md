@@ -520,6 +520,20 @@ The proof sample overran the architecture's 4 minutes. `prove` now runs each cel
 We did not time a 2-core run of this commit.
 
 
+### The search's cost, second step
+
+The second step shares the stretch before the tested edges across a search's trials, sets the sources with `alter`, and takes the settle window of three nominal delays once an arc's check agrees (see "The shared stretch" and "Search"). We timed it side by side with the method of aaab195 (which is that of a76aad5 with two hooks that change no value), on the same searches: round 1 of sg13g2_dfrbp_2 and of sg13g2_sdfbbp_1 at typ, the kit's grid with its predictions from earlier searches of the round, each in its own process with an empty cache, all four started together beside other sessions on our 8 cores. For sg13g2_dfrbp_2 we also ran the new code with every trial in full, which shows what the stretch adds on its own. The run with the new method ended with its window check, timed apart.
+
+| Cell | Method | Round 1 (s) | Transients | Full | Resumed | Window check (s) | Against aaab195 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_2 | aaab195 | 374.7 | 389 | 389 | 0 | | 1 |
+| sg13g2_dfrbp_2 | new, every trial full | 347.2 | 385 | 385 | 0 | | 0.93 |
+| sg13g2_dfrbp_2 | new | 333.4 | 423 | 129 | 294 | not run | 0.89 |
+| sg13g2_sdfbbp_1 | aaab195 | 1446.6 | 738 | 738 | 0 | | 1 |
+| sg13g2_sdfbbp_1 | new | 1277.9 | 804 | 235 | 569 | 564.5 | 0.88 |
+
+The new method takes 0.88 to 0.89 of the old one's time a search, not 0.6. A resumed trial cost about two thirds of a full one here, not a third, because the tested edges, their ramps of up to 4.2 ns at a 5 ps step and the settle window all lie after the stretch. Each search also runs its closing step and its other end in full, so 29 % of its transients are full and it runs 8 to 9 % more of them than before, and each stretch parses the tail deck once (106 stretches in the 112 searches of sg13g2_sdfbbp_1). The shorter window saved 7 % on its own (the full-trial row). The window check at a 1 ps step cost 564.5 s once per session of sg13g2_sdfbbp_1, 44 % of its first round. Its first version also checked the kit's largest slews, where a 1 ps step costs about four times a 5 ps one (the step study above) over transients of 10 to 20 ns, so we stopped the library run that had started with it once its first rounds had ended, and check the smallest slew only.
+
 ### The main job and CI on two cores
 
 `make run` characterises sg13g2_dlhq_1 alone at typ and writes its library. On a clean clone of d7e2fef with an empty HOME under `taskset -c 2,3`, it took 250 s with the set-up of `.venv`, of which 62 s were the constraint session and 180 s the delay session, run side by side. sg13g2_dfrbp_2 left the default, because its constraint session alone took 3,830 s on a clean clone of 9f00441.
