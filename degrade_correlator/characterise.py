@@ -178,10 +178,10 @@ class SkewTable:
     Both indexes start on the kit's slews. A later round probes the middle of each unsettled
     interval along the first and last lines of the other index, and the centre of every grid
     cell with an unsettled interval. A middle that the table misses by more than half the
-    bound adds its line, and a centre that the bilinear table misses by more than that adds
-    the lines across both of its intervals, a settled one included. Every probe that an added
-    line puts on the grid is kept as its point, and the rest of the line is filled in the round
-    after.
+    bound adds its line. A centre that the bilinear table misses by more than that adds the
+    line across whichever of its unsettled intervals had the larger miss at its middles, the
+    constrained one on a tie, and is not kept as a point. The rest of an added line is filled
+    in the round after.
     """
 
     def __init__(self, arc, corner):
@@ -191,8 +191,6 @@ class SkewTable:
         self.xs = list(corner.kit_slews_ps)
         self.ys = list(corner.kit_slews_ps)
         self.settled = {"x": set(), "y": set()}
-        self.added = {"x": set(), "y": set()}
-        self.probed = {}
         self.pending = {}
         self.checks = []
 
@@ -253,9 +251,9 @@ class SkewTable:
         that interpolation missed at the points already searched on the other line.
 
         A point of a line added in the last round is predicted from its old neighbours along the
-        other axis, plus the misses of its probes on old lines interpolated along the new line,
-        since the bend along one axis changes little across the other. A centre lies on no line
-        and takes the bilinear value of its cell's corners.
+        other axis, plus the misses of its two probes interpolated along the new line, since
+        the bend along one axis changes little across the other. A centre lies on no line and
+        takes the bilinear value of its cell's corners.
         """
         if x not in self.xs and y not in self.ys:
             return self._centre(case, x, y)
@@ -267,9 +265,6 @@ class SkewTable:
             raise CharacteriseError(f"{self.arc.name} {case}: no line through ({x:g}, {y:g}) to predict it from")
         misses = []
         for other in (column if axis == "x" else row):
-            # A kept centre's line across is new too, with no old neighbours to miss against.
-            if other in self.added["y" if axis == "x" else "x"]:
-                continue
             point = (x, other) if axis == "x" else (other, y)
             across = self._across(case, *point, axis)
             if across is not None:
@@ -326,18 +321,14 @@ class SkewTable:
     def settle(self, found):
         """Takes one round's outcomes: fills go in, and each probed interval is added or settled.
 
-        An interval settles only when neither its middles nor a centre inside it missed, and a
-        centre that misses opens its settled interval again. The middles an interval had when it
-        settled then become points of its line.
+        An interval settles only when neither its middles nor a centre that chose it missed.
         """
         lines, centres = {}, {}
         for point, outcomes in found.items():
             kind, interval = self.pending[point]
             if kind == "fill":
                 self.points[point] = outcomes
-                continue
-            self.probed[point] = outcomes
-            if kind == "centre":
+            elif kind == "centre":
                 centres[point] = (interval, outcomes)
             else:
                 lines.setdefault((kind, interval), {})[point] = outcomes
@@ -370,22 +361,20 @@ class SkewTable:
             self.checks.append({"axis": "centre", "constrained_ps": x, "related_ps": y,
                                 "direct_ps": round(direct, 4), "interpolated_ps": round(interpolated, 4),
                                 "error_ps": round(error, 4)})
-            if abs(error) > tolerance:
-                added.update(zip(("x", "y"), intervals))
+            if abs(error) <= tolerance:
+                continue
+            open_intervals = [(axis, interval) for axis, interval in zip(("x", "y"), intervals)
+                              if interval not in self.settled[axis]]
+            added.add(max(open_intervals, key=lambda key: misses.get(key, 0.0)))
 
-        self.added = {"x": set(), "y": set()}
         for axis, (a, b) in sorted(set(misses) | added):
             if (axis, (a, b)) in added:
-                middle = round((a + b) / 2, 3)
                 index = self.xs if axis == "x" else self.ys
-                index.append(middle)
+                index.append(round((a + b) / 2, 3))
                 index.sort()
-                self.added[axis].add(middle)
-                self.settled[axis].discard((a, b))
+                self.points.update(lines.get((axis, (a, b)), {}))
             else:
                 self.settled[axis].add((a, b))
-        xs, ys = set(self.xs), set(self.ys)
-        self.points.update({(x, y): outcomes for (x, y), outcomes in self.probed.items() if x in xs and y in ys})
 
     def _grid(self):
         """Written values of the whole grid, which every fill of the round must have completed."""

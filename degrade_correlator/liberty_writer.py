@@ -347,10 +347,8 @@ def _check_skew_probes(arc, where, constrained, related, values):
 
     A probe lies at the middle of an interval of its own axis, on the first or last line of the
     other. A probe that was added is a table point and holds its direct value; one that was not
-    lies between two neighbours, whose line gives its interpolated value. A centre probe lies
-    inside the table. One where two added lines cross is a table point and holds its direct
-    value, and any other is not read back, since a line added later through its cell changes
-    the table there.
+    lies between two neighbours, whose line gives its interpolated value. A centre probe only
+    has to lie inside the table, since a line added later through its cell changes the table there.
     """
     checks = _require(arc, "checks", where)
     if not isinstance(checks, list) or not checks:
@@ -368,10 +366,6 @@ def _check_skew_probes(arc, where, constrained, related, values):
             if not (constrained[0] < x < constrained[-1] and related[0] < y < related[-1]):
                 raise LibertyWriterError(f"{place} at constrained slew {x} ps and related slew {y} ps lies "
                                          "outside the table, where no centre probe runs")
-            row, column = _on_index(constrained, x), _on_index(related, y)
-            if row is not None and column is not None:
-                _reads_back(place, f"constrained slew {x} ps and related slew {y} ps", values[row][column], direct,
-                            limits.SKEW_BOUND_PS, direct, "direct_ps")
             continue
         own, other = (constrained, related) if axis == "x" else (related, constrained)
         along, across = (x, y) if axis == "x" else (y, x)

@@ -1599,32 +1599,19 @@ def test_probe_off_its_axis_fails(tmp_path, kit, changes, field):
     refused(path, kit.corner("typ"), field)
 
 
-def centre_probe(constrained, related, direct=-80.0):
+def centre_probe(constrained, related):
     """A centre probe of the committed removal of sg13g2_dfrbp_2 at typ, with made-up figures."""
     def change(results):
         results["recovery_removal"][1]["checks"].append({
             "axis": "centre", "constrained_ps": constrained, "related_ps": related,
-            "direct_ps": direct, "interpolated_ps": direct - 6.0, "error_ps": -6.0})
+            "direct_ps": -80.0, "interpolated_ps": -86.0, "error_ps": -6.0})
     return change
 
 
-@pytest.mark.parametrize("constrained, related", [(1076.34, 329.7), (889.68, 329.7), (1076.34, 516.36)])
-def test_centre_probe_inside_the_table_and_off_a_crossing_passes(tmp_path, kit, constrained, related):
-    """A centre's own figures are not read back off a crossing of two lines, since a line added
-    later through its cell changes the table there."""
-    path = committed_copy(tmp_path, "typ", SKEW_CELL, centre_probe(constrained, related))
-    read_results(path, kit.corner("typ"))
-
-
-@pytest.mark.parametrize("shift, passes", [(0.0, True), (0.0009, True), (0.0011, False), (-0.0011, False)])
-def test_centre_probe_at_a_crossing_holds_its_direct_value(tmp_path, kit, shift, passes):
-    """A centre where two added lines cross is the table point there, 889.68 ps constrained by
-    516.36 ps related in the committed table."""
-    path = committed_copy(tmp_path, "typ", SKEW_CELL, centre_probe(889.68, 516.36, round(-251.162 + shift, 4)))
-    if passes:
-        read_results(path, kit.corner("typ"))
-    else:
-        refused(path, kit.corner("typ"), "where the probe holds direct_ps")
+def test_centre_probe_inside_the_table_passes(tmp_path, kit):
+    """A centre's own figures are not read back, since a line added later through its cell
+    changes the table there."""
+    read_results(committed_copy(tmp_path, "typ", SKEW_CELL, centre_probe(1076.34, 329.7)), kit.corner("typ"))
 
 
 @pytest.mark.parametrize("constrained, related", [(2507.4, 329.7), (1076.34, 18.6), (3000.0, 329.7)])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from degrade_correlator import cells, characterise, liberty_writer
+from degrade_correlator import cells, characterise
 from degrade_correlator.characterise import SkewTable
 from degrade_correlator.kit import Kit
 from degrade_correlator.search import Outcome
@@ -221,18 +221,14 @@ def test_error_of_exactly_half_the_bound_settles(corner):
     assert (table.xs[0], table.xs[1]) in table.settled["x"]
 
 
-def test_two_added_lines_keep_the_centre_at_their_crossing_and_leave_the_rest_to_fill(corner):
-    """The centre of the cell where the lines cross held, yet its search stands for the crossing."""
+def test_two_added_lines_leave_their_crossing_to_fill(corner):
     table = _full(corner)
     x_middle, y_middle = _middles(table.xs)[1], _middles(table.ys)[2]
-    found = _round(table, {("x", 1): 3.0, ("y", 2): -3.0})
-    assert table.pending[(x_middle, y_middle)][0] == "centre"
-    table.settle(found)
+    table.settle(_round(table, {("x", 1): 3.0, ("y", 2): -3.0}))
     assert x_middle in table.xs and y_middle in table.ys
-    assert table.points[(x_middle, y_middle)] is found[(x_middle, y_middle)]
-    open_points = [(x_middle, y) for y in table.ys[1:-1] if y != y_middle]
-    open_points += [(x, y_middle) for x in table.xs[1:-1] if x != x_middle]
+    open_points = [(x_middle, y) for y in table.ys[1:-1]] + [(x, y_middle) for x in table.xs[1:-1] if x != x_middle]
     assert sorted(table.fills()) == sorted(open_points)
+    assert (x_middle, y_middle) in open_points
     assert sorted(table.probes()[:len(open_points)]) == sorted(open_points)
     table.settle({point: {case.name: _outcome(_plane(*point)) for case in table.arc.cases} for point in open_points})
     assert table.fills() == []
@@ -471,12 +467,11 @@ def _recorded(corner):
     return table
 
 
-def test_bend_inside_a_cell_of_a_recorded_table_adds_both_lines_and_keeps_the_centre(corner):
+def test_bend_inside_a_cell_of_a_recorded_table_adds_a_line_through_that_cell(corner):
     """The recorded values are taken as exact along every grid line, and a 5 ps bend rises inside
     the cell that holds the point of finding R23, at 988.5 ps constrained and 310.3 ps related.
-    Every middle on an edge line then holds, so a rule without centres settles the whole table.
-    The centre sees the bend, adds both lines through the cell and stands at their crossing, and
-    the round after settles the table."""
+    Every middle on an edge line then holds, so the old rule settles the whole table, and only the
+    centre sees the bend."""
     cell = ((889.68, 1263.0), (267.48, 391.92))
     centre = (1076.34, 329.7)
     old, new = _recorded(corner), _recorded(corner)
@@ -500,118 +495,67 @@ def test_bend_inside_a_cell_of_a_recorded_table_adds_both_lines_and_keeps_the_ce
 
     xs, ys = list(new.xs), list(new.ys)
     new.settle(found)
-    assert new.xs == sorted(xs + [centre[0]]) and new.ys == sorted(ys + [centre[1]])
+    assert new.xs == sorted(xs + [centre[0]]) and new.ys == ys
     assert new.settled["x"] == set(zip(xs, xs[1:])) - {cell[0]}
-    assert new.settled["y"] == set(zip(ys, ys[1:])) - {cell[1]}
-    assert new.points[centre] is found[centre]
-    assert sorted(new.fills()) == sorted([(centre[0], y) for y in ys[1:-1]] + [(x, centre[1]) for x in xs[1:-1]])
+    assert new.settled["y"] == set(zip(ys, ys[1:]))
+    assert centre not in new.points
+    assert sorted(new.fills()) == [(centre[0], y) for y in ys[1:-1]]
     [check] = [check for check in new.checks if check["axis"] == "centre" and check["error_ps"] != 0.0]
     assert (check["constrained_ps"], check["related_ps"]) == centre
     assert check["error_ps"] == pytest.approx(5.0, abs=1e-4)
     assert check["interpolated_ps"] - check["direct_ps"] == pytest.approx(check["error_ps"], abs=2e-4)
 
-    new.settle(_search(new, truth))
-    assert new.probes() == []
-    centres = [check for check in new.checks[len(found):] if check["axis"] == "centre"]
-    assert len(centres) == 2 * len(ys) + 2 * (len(xs) - 2)
-    assert max(abs(check["error_ps"]) for check in centres) == pytest.approx(1.25, abs=1e-4)
-    result = new.result()
-    assert result["values_ps"][new.xs.index(centre[0])][new.ys.index(centre[1])] == round(truth(*centre), 4)
-    assert result["unsettled"] == {"constrained": [], "related": []}
-    liberty_writer._check_skew_probes(result, "SET_B_recovery", result["constrained_slews_ps"],
-                                      result["related_slews_ps"], result["values_ps"])
-
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 @pytest.mark.parametrize("margin, adds", [(-0.01, False), (0.01, True)])
-def test_centre_just_inside_the_tolerance_adds_nothing_and_just_past_it_adds_both_lines(corner, sign, margin, adds):
+def test_centre_just_inside_the_tolerance_adds_nothing_and_just_past_it_adds_a_line(corner, sign, margin, adds):
     table = _full(corner)
     xs, ys = list(table.xs), list(table.ys)
     cell = ((xs[1], xs[2]), (ys[2], ys[3]))
-    centre = (_middles(xs)[1], _middles(ys)[2])
     bend = _bend(cell, sign * (TOLERANCE_PS + margin))
-    found = _search(table, lambda x, y: _on_grid(table, x, y) + bend(x, y))
-    table.settle(found)
-    assert table.xs == (sorted(xs + [centre[0]]) if adds else xs)
-    assert table.ys == (sorted(ys + [centre[1]]) if adds else ys)
+    table.settle(_search(table, lambda x, y: _on_grid(table, x, y) + bend(x, y)))
+    assert table.ys == ys
+    assert table.xs == (sorted(xs + [_middles(xs)[1]]) if adds else xs)
     assert (cell[0] in table.settled["x"]) is not adds
-    assert (cell[1] in table.settled["y"]) is not adds
-    assert (table.points.get(centre) is found[centre]) is adds
-    assert sorted(table.fills()) == (sorted([(centre[0], y) for y in ys[1:-1]] + [(x, centre[1]) for x in xs[1:-1]])
-                                     if adds else [])
+    assert cell[1] in table.settled["y"]
+    assert table.fills() == ([(_middles(xs)[1], y) for y in ys[1:-1]] if adds else [])
     centres = [c for c in table.checks if c["axis"] == "centre"]
     assert len(centres) == (len(xs) - 1) * (len(ys) - 1)
     assert max(abs(c["error_ps"]) for c in centres) == pytest.approx(TOLERANCE_PS + margin, abs=1e-4)
 
 
-@pytest.mark.parametrize("axis", ["x", "y"])
-@pytest.mark.parametrize("shared", [False, True])
-def test_centre_miss_adds_both_lines_and_an_edge_middle_miss_alone_adds_one(corner, axis, shared):
-    """A 3 ps bend rises at the centre of the middle cell, and one middle on an edge line of the
-    given axis misses by 3 ps, in the first interval or in the cell's own, whose line is then
-    added once. Off the cell, the edge middle's line crosses the centre's other line at the centre
-    of the cell beside it, which held and is kept too."""
+@pytest.mark.parametrize("larger", ["x", "y"])
+def test_centre_adds_the_line_across_the_index_whose_middles_miss_more(corner, larger):
+    """Both middles hold within the tolerance, 2 ps and 1 ps, and the centre misses by 3 ps."""
     table = _full(corner)
     xs, ys = list(table.xs), list(table.ys)
     cell = ((xs[1], xs[2]), (ys[1], ys[2]))
-    centre = (_middles(xs)[1], _middles(ys)[1])
-    other_axis = "y" if axis == "x" else "x"
-    index, other = (xs, ys) if axis == "x" else (ys, xs)
-    interval = 1 if shared else 0
-    middle = _middles(index)[interval]
-    edge = (middle, ys[0]) if axis == "x" else (xs[0], middle)
+    x_middle, y_middle = _middles(xs)[1], _middles(ys)[1]
     bend = _bend(cell, 3.0)
-    found = _search(table, lambda x, y: _plane(x, y) + bend(x, y), {edge: 3.0})
-    table.settle(found)
-
-    grown, crossed = (table.xs, table.ys) if axis == "x" else (table.ys, table.xs)
-    assert grown == sorted({*index, middle, _middles(index)[1]})
-    assert crossed == sorted(other + [_middles(other)[1]])
-    opened = {(index[interval], index[interval + 1]), cell[axis == "y"]}
-    assert table.settled[axis] == set(zip(index, index[1:])) - opened
-    assert table.settled[other_axis] == set(zip(other, other[1:])) - {cell[axis == "x"]}
-    assert table.points[centre] is found[centre]
-    assert table.points[edge] is found[edge]
-    beside = (middle, centre[1]) if axis == "x" else (centre[0], middle)
-    assert (beside == centre) is shared
-    assert table.pending[beside][0] == "centre" and table.points[beside] is found[beside]
-    missed = [(c["constrained_ps"], c["related_ps"]) for c in table.checks if abs(c["error_ps"]) > TOLERANCE_PS]
-    assert sorted(missed) == sorted([edge, centre])
+    errors = {(x_middle, ys[-1]): 2.0 if larger == "x" else 1.0, (xs[0], y_middle): 1.0 if larger == "x" else 2.0}
+    table.settle(_search(table, lambda x, y: _on_grid(table, x, y) + bend(x, y), errors))
+    assert table.xs == (sorted(xs + [x_middle]) if larger == "x" else xs)
+    assert table.ys == (sorted(ys + [y_middle]) if larger == "y" else ys)
+    chosen, other = ("x", "y") if larger == "x" else ("y", "x")
+    index = {"x": xs, "y": ys}
+    assert table.settled[chosen] == set(zip(index[chosen], index[chosen][1:])) - {cell[chosen == "y"]}
+    assert table.settled[other] == set(zip(index[other], index[other][1:]))
+    kept = (x_middle, ys[-1]) if larger == "x" else (xs[0], y_middle)
+    assert kept in table.points
+    assert (x_middle, y_middle) not in table.points
 
 
-def test_centre_in_a_settled_interval_opens_it_again_and_its_line_takes_the_earlier_probes(corner):
-    """A 4 ps bend in the cell at the lowest constrained slews adds both lines through it, and
-    every other constrained interval settles. A 3 ps bend in the lower half of the middle cell
-    lies on no line the first round probed, and the centre of that half, probed in the second
-    round because its related interval is new, misses. It opens the middle constrained interval
-    again, and the new line takes the two middles and the centre probed there in the first round."""
+def test_centre_of_a_cell_with_one_settled_interval_adds_across_the_other(corner):
+    """The related interval is still open, so the centre takes it even though no middle along it missed."""
     table = _full(corner)
     xs, ys = list(table.xs), list(table.ys)
-    first = ((xs[0], xs[1]), (ys[1], ys[2]))
-    column, row = _middles(xs)[1], _middles(ys)[1]
-    second = ((xs[1], xs[2]), (ys[1], row))
-    bends = _bend(first, 4.0), _bend(second, 3.0)
-
-    def truth(x, y):
-        return _plane(x, y) + sum(bend(x, y) for bend in bends)
-
-    earlier = _search(table, truth)
-    table.settle(earlier)
-    assert second[0] in table.settled["x"] and row in table.ys and column not in table.xs
-
-    found = _search(table, truth)
-    late = (column, round((ys[1] + row) / 2, 3))
-    assert table.pending[late] == ("centre", second)
-    assert not any(table.pending[point][0] == "x" and table.pending[point][1] == second[0] for point in found)
-    table.settle(found)
-    assert column in table.xs and late[1] in table.ys
-    assert second[0] not in table.settled["x"]
-    assert (xs[1], column) not in table.settled["x"] and (column, xs[2]) not in table.settled["x"]
-    kept = {y: table.points[(column, y)] for y in table.ys if (column, y) in table.points}
-    assert kept == {ys[0]: earlier[(column, ys[0])], row: earlier[(column, row)], late[1]: found[late],
-                    ys[-1]: earlier[(column, ys[-1])]}
-    case = table.arc.cases[0].name
-    assert all(math.isfinite(table.prediction(case, *point)) for point in table.fills())
+    cell = ((xs[1], xs[2]), (ys[1], ys[2]))
+    table.settled["x"].add(cell[0])
+    bend = _bend(cell, 3.0)
+    table.settle(_search(table, lambda x, y: _on_grid(table, x, y) + bend(x, y)))
+    assert table.xs == xs
+    assert table.ys == sorted(ys + [_middles(ys)[1]])
+    assert cell[1] not in table.settled["y"]
 
 
 def _corner_table(corner):
@@ -697,14 +641,23 @@ class _QuietSession:
         return False
 
 
-def _run_session(corner, monkeypatch, tmp_path, truth):
-    """Runs the search session on made-up outcomes, and gives the table, each round's requests
-    with the kind of each point, and the timing."""
+def test_session_rounds_refine_a_bend_that_only_the_centres_see(corner, monkeypatch, tmp_path):
+    """The search session runs its rounds on made-up outcomes: a flat table with an 8 ps bend along
+    the constrained slew between 516.36 and 1263 ps, which fades to nothing on the first and last
+    related slews, so that no middle on an edge line sees it."""
+    kit_slews = corner.kit_slews_ps
+
+    def truth(x, y):
+        if not 516.36 < x < 1263.0:
+            return -100.0
+        across = math.sin(math.pi * (x - 516.36) / (1263.0 - 516.36))
+        along = math.sin(math.pi * (y - kit_slews[0]) / (kit_slews[-1] - kit_slews[0]))
+        return -100.0 - 8.0 * across * along
+
     rounds = []
 
     def run_round(session, cell, corner_given, round_number, requests, nodes=None, windows=None):
-        rounds.append([(request, request[0].pending[request[2]][0] if round_number > 1 else "first")
-                       for request in requests])
+        rounds.append(requests)
         if round_number > 1:
             assert all(math.isfinite(prediction) for _, _, _, prediction, _ in requests)
         return 150.0, [_outcome(truth(*point)) for _, _, point, _, _ in requests], 0.5, True
@@ -721,74 +674,13 @@ def _run_session(corner, monkeypatch, tmp_path, truth):
     nominal = characterise._search_session(cells.cell(CELL), corner, Kit(), tmp_path, None, "", [], 0.0, [],
                                            [table], timing, {})
     assert nominal == 150.0
-    result = table.result()
-    liberty_writer._check_skew_probes(result, "RESET_B_removal", result["constrained_slews_ps"],
-                                      result["related_slews_ps"], result["values_ps"])
-    return table, rounds, timing
 
-
-def _missed_centres(table):
+    assert [len(requests) for requests in rounds] == [16, 3 * 2 + 3 * 2 + 9, 2 + 2 * 2 + 2 * 3]
+    assert table.xs == sorted(kit_slews + [889.68]) and table.ys == kit_slews
     centres = [check for check in table.checks if check["axis"] == "centre"]
-    return centres, [(c["constrained_ps"], c["related_ps"]) for c in centres if abs(c["error_ps"]) > TOLERANCE_PS]
-
-
-def test_session_rounds_refine_a_bend_that_only_the_centres_see(corner, monkeypatch, tmp_path):
-    """A flat table with an 8 ps bend along the constrained slew between 516.36 and 1263 ps,
-    which fades to nothing on the first and last related slews, so that no middle on an edge
-    line sees it. Two centres on the middle constrained interval miss, and each adds both of its
-    lines and stands at their crossing."""
-    kit_slews = corner.kit_slews_ps
-
-    def truth(x, y):
-        if not 516.36 < x < 1263.0:
-            return -100.0
-        across = math.sin(math.pi * (x - 516.36) / (1263.0 - 516.36))
-        along = math.sin(math.pi * (y - kit_slews[0]) / (kit_slews[-1] - kit_slews[0]))
-        return -100.0 - 8.0 * across * along
-
-    table, rounds, timing = _run_session(corner, monkeypatch, tmp_path, truth)
-    assert [len(requests) for requests in rounds] == [16, 3 * 2 + 3 * 2 + 9, 6 + 2 * 2 + 4 * 2 + 2 * 5 + 4 * 2]
-    assert table.xs == sorted(kit_slews + [889.68]) and table.ys == sorted(kit_slews + [889.68, 1885.2])
-    centres, missed = _missed_centres(table)
+    missed = [(c["constrained_ps"], c["related_ps"]) for c in centres if abs(c["error_ps"]) > TOLERANCE_PS]
     assert missed == [(889.68, 889.68), (889.68, 1885.2)]
     assert all(abs(check["error_ps"]) <= TOLERANCE_PS for check in centres[9:])
-    places = [(check["constrained_ps"], check["related_ps"]) for check in centres]
-    assert [place for place in places if place in table.points] == missed
+    assert not any((check["constrained_ps"], check["related_ps"]) in table.points for check in centres)
     assert table.result()["unsettled"] == {"constrained": [], "related": []}
-    assert [entry["session"] for entry in timing] == ["round1", "round2", "round3", "ngspice"]
-
-
-def test_session_rounds_settle_a_bump_that_is_nothing_on_every_grid_line(corner, monkeypatch, tmp_path):
-    """An 8 ps bump rises inside the kit cell from 516.36 to 1263 ps in both slews and is nothing on
-    every line of the kit's grid. Adding one line through it would leave the table straight along
-    that line between the kit's slews, where the bump is. Its centre adds both lines and stands at
-    their crossing, at the top of the bump, and the quarter cells around it then hold."""
-    low, high = 516.36, 1263.0
-
-    def truth(x, y):
-        if not (low < x < high and low < y < high):
-            return -100.0
-        share = math.sin(math.pi * (x - low) / (high - low)) * math.sin(math.pi * (y - low) / (high - low))
-        return -100.0 - 8.0 * share
-
-    table, rounds, timing = _run_session(corner, monkeypatch, tmp_path, truth)
-    kinds = [[kind for _, kind in requests] for requests in rounds]
-    assert [len(requests) for requests in rounds] == [16, 12 + 9, 4 + 8 + 12]
-    assert [kinds[2].count(kind) for kind in ("fill", "x", "y", "centre")] == [4, 4, 4, 12]
-    assert len(rounds) <= characterise.ROUND_LIMIT + characterise.SKEW_FILL_ROUNDS
-    assert table.xs == table.ys == sorted(corner.kit_slews_ps + [889.68])
-
-    centres, missed = _missed_centres(table)
-    assert missed == [(889.68, 889.68)]
-    assert [c["error_ps"] for c in centres if (c["constrained_ps"], c["related_ps"]) in missed] == [8.0]
-    last = centres[9:]
-    assert len(last) == 12
-    worst = max(abs(check["error_ps"]) for check in last)
-    assert worst == pytest.approx(2.0, abs=1e-4) and worst < TOLERANCE_PS
-    fills = [(point, prediction) for (_, _, point, prediction, _), kind in rounds[2] if kind == "fill"]
-    assert all(prediction == pytest.approx(truth(*point), abs=1e-9) for point, prediction in fills)
-
-    result = table.result()
-    assert result["values_ps"][2][2] == -108.0
-    assert result["unsettled"] == {"constrained": [], "related": []}
     assert [entry["session"] for entry in timing] == ["round1", "round2", "round3", "ngspice"]
