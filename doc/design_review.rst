@@ -312,11 +312,13 @@ gave R21 to R25. R24 was built with the repairs of the third review, as F1 below
        missed the proof by 5.00 ps at (988.5 ps, 310.3 ps), on neither probed line.
      - Arcs leave the library.
      - Half the bound stays the tolerance, and each grid cell with an unsettled interval has a
-       probe at its centre. A centre that misses adds the lines through it on both indexes, and
-       its search becomes their crossing point, because one line alone left a bump inside a cell
-       unresolved in every round.
-     - ``test_bend_inside_a_cell_of_a_recorded_table_adds_both_lines_and_keeps_the_centre`` and
-       ``test_session_rounds_settle_a_bump_that_is_nothing_on_every_grid_line`` in
+       probe at its centre. A centre that misses adds one line through it, across the index whose
+       edge middles miss more, as the delay grids do. A bump inside a cell that needs lines across
+       both indexes still does not settle this way. Adding both lines settled it, but made round 4
+       of sg13g2_dfrbpq_1 hold over 320 searches, so we went back to one line.
+     - ``test_bend_inside_a_cell_of_a_recorded_table_adds_a_line_through_that_cell``,
+       ``test_centre_adds_the_line_across_the_index_whose_middles_miss_more`` and
+       ``test_session_rounds_refine_a_bend_that_only_the_centres_see`` in
        ``tests/test_skew_table.py``, and the proof of the remade tables.
    * - R24
      - CLK low of sg13g2_sdfbbp_1 left out at slow under a pending row switched off its sink's

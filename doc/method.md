@@ -145,7 +145,7 @@ Every probe is kept in the results file under `checks`, with its direct width, t
 
 A recovery or removal table has two indexes, the constrained pin's slew and the related pin's slew, and both start on the kit's four slews. The first round searches all sixteen points. The first point is cold, and every other point follows searches earlier in the same round. An inner point takes its neighbour at the lower slew of each index and subtracts the point at the lower slew of both, and a point on an edge extends a line through the two points before it on that edge. Later points are predicted from the table. A probe takes a polynomial along its line through up to two searched points on either side, which follows the bend where a straight line between its neighbours cuts across it. A point of a line added in the last round takes the same polynomial across the line from its old neighbours, plus the misses of the line's two probes, interpolated along the line between them. That rests on the same assumption as the probes, that the bend along one axis changes little across the other.
 
-Each later round probes the middle of every unsettled interval of either index, along the first and the last line of the other index. When either probe misses half the 5 ps bound, the middle becomes a new index point, and the rest of its line is filled in the round after. The round also probes the centre of every grid cell that has an unsettled interval on either index, as the delay grids do, because a table can bend inside a cell and be straight on both probed lines: a table made without centres missed the proof by 5.00 ps at such a point (R23). A centre that the table's bilinear value misses by more than half the bound adds the lines through it on both indexes, and its search becomes the grid point where they cross. We first added only the line across the index whose middles missed more, as the delay grids do, and a scratch table with an 8 ps bump inside one cell and nothing on its grid lines then added lines across one index in every round without settling, since along the new line the table was still straight where the bump was. With both lines it settled in three rounds (`test_session_rounds_settle_a_bump_that_is_nothing_on_every_grid_line`). Probes run in rounds 2 to 6, and a seventh round only fills the lines the sixth added. Probing two lines and not all of them assumes that the bend along one axis changes little across the other, which the proof's unseen points then test. In a scratch run of sg13g2_dllrq_1 at typ before the library run, the errors of the two probes of one interval agreed within about 1 ps (-11.6 and -11.1 ps, 18.3 and 18.0 ps). That run ended with 7 constrained and 9 related slews, after 234 searches and 1,879 transients in 13.2 minutes.
+Each later round probes the middle of every unsettled interval of either index, along the first and the last line of the other index. When either probe misses half the 5 ps bound, the middle becomes a new index point, and the rest of its line is filled in the round after. The round also probes the centre of every grid cell that has an unsettled interval on either index, as the delay grids do, because a table can bend inside a cell and be straight on both probed lines: a table made without centres missed the proof by 5.00 ps at such a point (R23). A centre that the table's bilinear value misses by more than half the bound adds one line through it, across the index whose middles on the edge lines missed more, as the delay grids do, and its search is not kept, since it lies on no line of the other index. This leaves one case open. A bend that needs lines across both indexes, such as a scratch table with an 8 ps bump inside one cell and nothing on its grid lines, adds lines across one index in every round without settling, because along the new line the table is still straight where the bump is. Adding both lines and keeping the centre at their crossing settled that table in three rounds, but in the library run it made round 4 of sg13g2_dfrbpq_1 at typ and slow hold 327 and 331 searches, so we went back to one line. An interval still unsettled after the sixth round is listed under `unsettled`, and the proof's unseen points test it. Probes run in rounds 2 to 6, and a seventh round only fills the lines the sixth added. Probing two lines and not all of them assumes that the bend along one axis changes little across the other, which the proof's unseen points then test. In a scratch run of sg13g2_dllrq_1 at typ before the library run, the errors of the two probes of one interval agreed within about 1 ps (-11.6 and -11.1 ps, 18.3 and 18.0 ps). That run ended with 7 constrained and 9 related slews, after 234 searches and 1,879 transients in 13.2 minutes.
 
 The results file keeps each probe under `checks`, the span of each point under `span_ps`, and the intervals of either index still unsettled under `unsettled`.
 
