@@ -371,3 +371,22 @@ def test_window_check_disagrees_when_the_long_window_changes_an_outcome():
     assert characterise.window_verdict([True, False], [False, False]) == (False, False)
     assert characterise.window_verdict([False, False], [True, False]) == (False, True)
     assert characterise.window_verdict([True], [True]) == (True, True)
+
+
+def test_stretch_that_ended_off_the_print_grid_now_ends_on_it(kit, tmp_path):
+    """RESET_B removal of sg13g2_dllrq_1 at fast, 889.68 ps against 391.92 ps: a stretch that stopped
+    at 6,808.4985 ps ended in "timestep too small" at its last point. It now stops on the 1 ps grid."""
+    corner = kit.corner("fast")
+    cell = cells.cell("sg13g2_dllrq_1")
+    arc = cell.skew("RESET_B_removal")
+    line = stimulus.skew_timeline(cell, arc, arc.cases[0], 889.68, 391.92, corner)
+    found = search.Search(0, arc, arc.cases[0], 889.68, line, 25.4985, (), 391.92)
+    ports, subcircuit = kit.subcircuit(cell.name)
+    text = search.session_deck(cell, corner, kit, kit.netlist, ports, characterise.load_ff(corner))
+    with Session(text, tmp_path, kit, tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
+        output = session.run(search.round_commands(cell, corner, [found],
+                                                   nodes=search.ic_nodes(cell, ports, subcircuit)))
+    _, [outcome] = search.parse(output, [found], corner)
+    begins = {t.figures["begin"] * 1e12 for t in outcome.trials if t.figures["full"] == 0}
+    assert begins and all(abs(begin - round(begin)) < 1e-3 for begin in begins)
+    assert outcome.width_ps - outcome.failing_ps <= search.SKEW_RESOLUTION_PS * 1.00001

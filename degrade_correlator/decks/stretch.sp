@@ -3,6 +3,7 @@
     if (skey ne @key@) | (tstr gt tfirst - @margin@)
       let tstr = @bracket_first@ - @margin@
       let tstr = tstr + (tfirst - @margin@ - tstr)*(tstr gt tfirst - @margin@)
+      let tstr = floor(tstr/@print_step@)*@print_step@
       set tstrv = "$&tstr"
       let tstr = $tstrv
       if tailed eq 1
