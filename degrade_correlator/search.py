@@ -32,6 +32,8 @@ NOMINAL_WINDOW_PS = 3000.0
 PRINT_STEP_PS = 1.0
 
 CRITERIA = ("no_switch", "peak", "pushout", "glitch")
+# a figure this close to its limit, relative, is a tie at the printed digits
+TIE = 1e-9
 
 # a secant step within one resolution of an end moves to this share of it, so that one trial closes
 # the bracket when the estimate was right
@@ -678,34 +680,43 @@ def _line_fields(line):
     return dict(FIELD.findall(line))
 
 
-def judge(case, figures, reference, corner, phase):
+def judge(case, figures, reference, corner, phase, slack=0.0):
     """Our own verdict on one trial from the figures the deck printed.
 
     Returns (passed, criterion); the criterion names the first that failed, in the order
-    no_switch, peak, pushout, glitch, checked over the judged outputs.
+    no_switch, peak, pushout, glitch, checked over the judged outputs. A positive slack moves
+    every limit by that share towards passing, a negative one towards failing.
     """
     vdd = corner.vdd
     vmid = corner.delay_fraction * vdd
+    looser, stricter = 1 + slack, 1 - slack
     failed = set()
     for pin, (role, glitch) in roles(case).items():
         name = _name(pin)
         end = figures[f"{name}_ve"]
         level = case.before[pin] if role == "pulse" else case.after[pin]
-        if (end > vmid) != (level == 1) or end == vmid:
+        if (end <= vmid * stricter) if level == 1 else (end >= vmid * looser):
             failed.add("no_switch")
         if role != "quiet":
             peak, delay = figures[f"{name}_pk"], figures[f"{name}_dq"]
             rising = case.after[pin] == 1 if role == "switch" else case.before[pin] == 0
-            if (peak < PEAK_SHARE * vdd) if rising else (peak > (1 - PEAK_SHARE) * vdd):
+            if (peak < PEAK_SHARE * vdd * stricter) if rising else (peak > (1 - PEAK_SHARE) * vdd * looser):
                 failed.add("peak")
-            if phase != 0 and delay > PUSHOUT_FACTOR * reference[name]:
+            if phase != 0 and delay > PUSHOUT_FACTOR * reference[name] * looser:
                 failed.add("pushout")
-        if glitch and figures[f"{name}_gl"] > SETTLED_SHARE * vdd:
+        if glitch and figures[f"{name}_gl"] > SETTLED_SHARE * vdd * looser:
             failed.add("glitch")
     for criterion in CRITERIA:
         if criterion in failed:
             return False, criterion
     return True, ""
+
+
+def _tied(case, figures, reference, corner, phase):
+    """Whether a figure sits on its limit within what the printed digits can tell, where ngspice's
+    reading of those digits and ours may differ in the last bit."""
+    return (judge(case, figures, reference, corner, phase, TIE)[0]
+            != judge(case, figures, reference, corner, phase, -TIE)[0])
 
 
 def read_session(output, searches, corner):
@@ -757,6 +768,9 @@ def read_session(output, searches, corner):
         elif number not in references and delays:
             raise SearchError(f"{search.label}: a trial before the reference trial")
         passed, criterion = judge(search.case, figures, references.get(number), corner, phase)
+        if passed != (figures["ok"] == 1) and _tied(search.case, figures, references.get(number), corner, phase):
+            passed = figures["ok"] == 1
+            criterion = "" if passed else judge(search.case, figures, references.get(number), corner, phase, -TIE)[1]
         if passed != (figures["ok"] == 1):
             raise SearchError(f"{search.label}: the deck says ok={figures['ok']:g} but our judge "
                               f"says {'pass' if passed else criterion} at {figures['w'] * 1e12:.4f} ps")

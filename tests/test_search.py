@@ -113,6 +113,28 @@ def test_deck_verdict_that_differs_from_ours_is_an_error(corner):
         search.parse(_session(*lines), [_search(corner)], corner)
 
 
+@pytest.mark.parametrize("ok", [0, 1])
+def test_delay_on_its_pushout_limit_at_the_printed_digits_takes_the_decks_verdict(corner, ok):
+    """RESET_B recovery of sg13g2_dfrbpq_1 at fast printed a delay equal to its limit, and ngspice's
+    reading of the printed digits put it just over where ours put it just under."""
+    lines = list(GOOD)
+    lines[2] = _trial(3, 3, 56.0, ok, delay=165e-12)
+    if not ok:
+        lines[3] = _trial(4, 3, 55.5, 1, delay=160e-12)
+        lines[-1] = "result search=0 status=1 value=5.55e-11 lo=5.6e-11 res=5e-13 trials=4 widened=0"
+    _, trials, _ = search.read_session(_session(*lines), [_search(corner)], corner)
+    assert trials[0][2].passed is bool(ok)
+    assert trials[0][2].criterion == ("" if ok else "pushout")
+
+
+@pytest.mark.parametrize("delay, ok", [(166e-12, 1), (164e-12, 0)])
+def test_delay_a_printed_digit_past_its_limit_is_no_tie(corner, delay, ok):
+    lines = list(GOOD)
+    lines[2] = _trial(3, 3, 56.0, ok, delay=delay)
+    with pytest.raises(SearchError, match="our judge"):
+        search.read_session(_session(*lines), [_search(corner)], corner)
+
+
 def test_garbled_trial_line_is_an_error(corner):
     lines = list(GOOD)
     lines[1] = lines[1].replace("q_pk=1.19", "q_pk=1.1.9")
