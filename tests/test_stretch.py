@@ -390,3 +390,22 @@ def test_stretch_that_ended_off_the_print_grid_now_ends_on_it(kit, tmp_path):
     begins = {t.figures["begin"] * 1e12 for t in outcome.trials if t.figures["full"] == 0}
     assert begins and all(abs(begin - round(begin)) < 1e-3 for begin in begins)
     assert outcome.width_ps - outcome.failing_ps <= search.SKEW_RESOLUTION_PS * 1.00001
+
+
+def test_full_trial_that_stopped_off_the_print_grid_now_stops_on_it(kit, tmp_path):
+    """RESET_B recovery of sg13g2_dfrbpq_1 at slow, 703.02 ps against 1,574.1 ps: a full trial after
+    the stretch stopped at 11,886.4 ps and ended in "timestep too small" at its last point."""
+    corner = kit.corner("slow")
+    cell = cells.cell("sg13g2_dfrbpq_1")
+    arc = cell.skew("RESET_B_recovery")
+    line = stimulus.skew_timeline(cell, arc, arc.cases[0], 703.02, 1574.1, corner)
+    found = search.Search(0, arc, arc.cases[0], 703.02, line, 251.641, (), 1574.1)
+    ports, subcircuit = kit.subcircuit(cell.name)
+    text = search.session_deck(cell, corner, kit, kit.netlist, ports, characterise.load_ff(corner))
+    with Session(text, tmp_path, kit, tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
+        output = session.run(search.round_commands(cell, corner, [found],
+                                                   nodes=search.ic_nodes(cell, ports, subcircuit)))
+    _, [outcome] = search.parse(output, [found], corner)
+    stops = {t.figures["tstop"] * 1e12 for t in outcome.trials}
+    assert all(abs(stop - round(stop)) < 1e-3 for stop in stops)
+    assert any(t.figures["full"] == 1 for t in outcome.trials if t.phase != 0)

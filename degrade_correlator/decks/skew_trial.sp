@@ -6,6 +6,7 @@
   let tf = trel*(trel lt @related_start@) + @related_start@*(trel ge @related_start@) - 1p - off
   let te = (trel + @release_ramp@)*(trel + @release_ramp@ gt @related_end@) + @related_end@*(trel + @release_ramp@ le @related_end@) + @settle_factor@*dnom - off
   let ts = te + off + 10p
+  let ts = ceil(ts/@print_step@)*@print_step@
   let tr = ts - off
   set tlv = "$&tl"
   set tev = "$&te"

@@ -4,6 +4,7 @@
   let tl = topen + @launch_offset@ + @launch_after_width@*w - off
   let te = topen + w + ramp + @settle_factor@*dnom - off
   let ts = te + off + 10p
+  let ts = ceil(ts/@print_step@)*@print_step@
   let tr = ts - off
   let tf = topen - 1p - off
   set tlv = "$&tl"
