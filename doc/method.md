@@ -95,6 +95,8 @@ A pulse-width search runs as follows.
 
 The secant works on the pushout criterion. For a trial whose outputs all switched on time or late, and which passes every other criterion, the excess is the largest delay over its reference delay less one. The trial fails on pushout when the excess passes 0.1. Near the root the delay rises roughly exponentially as the width or skew shrinks, so we take the secant on the logarithm of the excess against the logarithm of 0.1, which is close to a straight line there. A plain regula falsi on a curve that bends this way keeps landing on the passing side, so we use the Illinois weighting: when the same end moves twice in a row, the margin kept at the other end is halved. A step that lands within one resolution of an end is moved to 0.95 resolutions from it, so that one trial closes the bracket when the estimate was right. An end whose output did not switch, failed another criterion, or whose delay is still at or below its reference carries no margin, and then the step is a halving. The output delay first drops and then rises as the skew shrinks, so secant steps start only where the passing end's delay is already above its reference (R15). Every trial is still judged again in Python, and the written value is the passing end of a final bracket no wider than the resolution, with both ends simulated.
 
+We judge every trial again from the figures it printed, and a trial whose figure lies on its limit within a relative 1e-9 takes the deck's verdict, since ngspice reads the printed digits into a number that can differ from ours in the last bit. A delay of Q_N of sg13g2_dfrbp_2 at slow printed as 5.2294E-10 against a reference of 4.754E-10 was a pass to us and a fail to the deck, and this ended three sessions of the library run and the session of sg13g2_sdfbbp_1 at slow before it. Any other disagreement still ends the session.
+
 A trial that ngspice cannot finish, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error, and so does a line of the round's output that reads as an ngspice error or a process that ends before the sentinel. No failed search is replaced by anything. A judged output that the cell never drives is an error too, never an `input_swing` pass (R13).
 
 Each round prints its progress as its searches finish, as the cell, the corner, the round and the searches done of all. `characterise` starts the cells with the most tables first, counting a recovery or removal table as four pulse-width tables, so sg13g2_sdfbbp_1 starts at once.
@@ -104,6 +106,8 @@ Each round prints its progress as its searches finish, as the cell, the corner, 
 Every trial of a search repeats the same writes and quiet time before its tested edges, and two thirds of a trial's Newton iterations fall there. A search therefore runs that stretch once, up to 20 ps before the earliest tested edge of the bracket it searches, and starts its other trials there. At the stretch's end the session writes the voltage of every output and internal net of the cell as `.ic` lines to `stretch.ic`, and loads `tail.sp`, the session's circuit with that file included, as a second circuit. A resumed trial sets that circuit's sources shifted by the stretch's end and runs only the tail, and ngspice solves the nodes inside the device models around the given voltages. A width search opens at the same time at every trial, so one stretch serves all its trials, and the width searches of one case share it, since their writes agree. The earliest edge of a recovery or removal search moves with the skew, so its stretch ends before both edges of every skew in the bracket, and a widening past that edge runs a new stretch. The cache key of a round holds the session's deck, the tail deck and the round's commands, which include the stretch's end, but never the voltages written during the run.
 
 A resumed trial is not bit for bit the full one, so some trials run in full in the session's own circuit: the reference trial of a recovery or removal search, the trial at the full-swing width, and every trial that can close the final bracket whatever its outcome. Once the bracket is closed, an end not yet run in full is run again in full. A full run that flips that end's outcome moves the bracket by 0.99 of the resolution at a time in full runs until it closes again. The written value is therefore the passing end of a final bracket whose two ends are full transients, and the reader refuses a result whose ends lack a full run or whose full runs at one end disagree. Each trial line says whether it ran in full and where it began.
+
+Every transient of a search stops on the 1 ps grid of the print step, the stretch rounded down and a trial's stop rounded up. Once trials stopped reusing a freshly parsed circuit, ngspice ended three sessions of the library run with "timestep too small" at the last point of a transient that stopped off that grid: a stretch of RESET_B removal of sg13g2_dllrq_1 at fast at 6,808.4985 ps, a stretch of sg13g2_dfrbpq_1 at typ, and a full trial of RESET_B recovery of sg13g2_dfrbpq_1 at slow at 11,886.4 ps after its search's stretch. Each case failed again alone, and passed on the grid (`test_stretch_that_ended_off_the_print_grid_now_ends_on_it`, `test_full_trial_that_stopped_off_the_print_grid_now_stops_on_it`).
 
 We measured two ways of keeping the state on one search of each kind of sg13g2_sdfbbp_1 at typ, with scratch decks around the session deck of aaab195 (which this step leaves as it was), against the full run of the same trial: ngspice's snapshot (`snsave` at the stretch's end, then `remcirc`, `snload` and `resume` for each trial, since `snload` refuses while a circuit is loaded), and the node voltages as `.ic` without `uic`. The snapshot moved the judged crossing of Q by 0.15 to 0.24 ps, and the voltages moved it by less than the printed resolution of the crossing (0.001 ps at 2 ns, 0.01 ps at 19 ns), so we use the voltages. The snapshot also parses the circuit again for every trial.
 
