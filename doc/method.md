@@ -95,7 +95,7 @@ A pulse-width search runs as follows.
 
 The secant works on the pushout criterion. For a trial whose outputs all switched on time or late, and which passes every other criterion, the excess is the largest delay over its reference delay less one. The trial fails on pushout when the excess passes 0.1. Near the root the delay rises roughly exponentially as the width or skew shrinks, so we take the secant on the logarithm of the excess against the logarithm of 0.1, which is close to a straight line there. A plain regula falsi on a curve that bends this way keeps landing on the passing side, so we use the Illinois weighting: when the same end moves twice in a row, the margin kept at the other end is halved. A step that lands within one resolution of an end is moved to 0.95 resolutions from it, so that one trial closes the bracket when the estimate was right. An end whose output did not switch, failed another criterion, or whose delay is still at or below its reference carries no margin, and then the step is a halving. The output delay first drops and then rises as the skew shrinks, so secant steps start only where the passing end's delay is already above its reference (R15). Every trial is still judged again in Python, and the written value is the passing end of a final bracket no wider than the resolution, with both ends simulated.
 
-We judge every trial again from the figures it printed, and a trial whose figure lies on its limit within a relative 1e-9 takes the deck's verdict, since ngspice reads the printed digits into a number that can differ from ours in the last bit. A delay of Q_N of sg13g2_dfrbp_2 at slow printed as 5.2294E-10 against a reference of 4.754E-10 was a pass to us and a fail to the deck, and this ended three sessions of the library run and the session of sg13g2_sdfbbp_1 at slow before it. Any other disagreement still ends the session.
+We judge every trial again from the figures it printed, and a trial whose figure lies on its limit within a relative 1e-9 takes the deck's verdict, since ngspice reads the printed digits into a number that can differ from ours in the last bit. A delay of Q_N of sg13g2_dfrbp_2 at slow printed as 5.2294E-10 against a reference of 4.754E-10 was a pass to us and a fail to the deck, and such ties ended two sessions of the library run, our scratch remake of SET_B recovery of sg13g2_sdfbbp_1 at typ, and earlier the session of sg13g2_sdfbbp_1 at slow. Any other disagreement still ends the session.
 
 A trial that ngspice cannot finish, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error, and so does a line of the round's output that reads as an ngspice error or a process that ends before the sentinel. No failed search is replaced by anything. A judged output that the cell never drives is an error too, never an `input_swing` pass (R13).
 
