@@ -319,7 +319,10 @@ gave R21 to R25. R24 was built with the repairs of the third review, as F1 below
      - ``test_bend_inside_a_cell_of_a_recorded_table_adds_a_line_through_that_cell``,
        ``test_centre_adds_the_line_across_the_index_whose_middles_miss_more`` and
        ``test_session_rounds_refine_a_bend_that_only_the_centres_see`` in
-       ``tests/test_skew_table.py``, and the proof of the remade tables.
+       ``tests/test_skew_table.py``, and the proof of the skew tables remade with centres
+       (sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at typ and fast, sg13g2_dllrq_1 at three corners).
+       SET_B recovery of sg13g2_sdfbbp_1 at typ was not made again in the time we had, so its
+       table stays that of cd788c3, which holds at its own unseen points.
    * - R24
      - CLK low of sg13g2_sdfbbp_1 left out at slow under a pending row switched off its sink's
        timing.

@@ -538,6 +538,50 @@ The second step shares the stretch before the tested edges across a search's tri
 
 The new method takes 0.88 to 0.89 of the old one's time a search, not 0.6. A resumed trial cost about two thirds of a full one here, not a third, because the tested edges, their ramps of up to 4.2 ns at a 5 ps step and the settle window all lie after the stretch. Each search also runs its closing step and its other end in full, so 29 % of its transients are full and it runs 8 to 9 % more of them than before, and each stretch parses the tail deck once (106 stretches in the 112 searches of sg13g2_sdfbbp_1). The shorter window saved 7 % on its own (the full-trial row). The window check at a 1 ps step cost 564.5 s once per session of sg13g2_sdfbbp_1, 44 % of its first round. Its first version also checked the kit's largest slews, where a 1 ps step costs about four times a 5 ps one (the step study above) over transients of 10 to 20 ns, so we stopped the library run that had started with it once its first rounds had ended, and check the smallest slew only.
 
+The library run characterised each cell and corner as its own `characterise --parts constraints` job, eight at a time on our 8 cores with an empty cache (`build/library`), and was restarted as the repairs above came in. Thirteen of the eighteen jobs ended. The table gives each job's last launch, with the searches and transients of its search rounds (the window check apart), its minutes beside the same job at a76aad5 on this machine, and the commit whose code made it. Rounds 1 and 2 of sg13g2_dfrbp_2 and sg13g2_dllrq_1 came from the cache of an earlier launch of the same code, so their minutes leave those rounds out, and every job shared the cores with up to twelve other sessions and proofs.
+
+| Cell | Corner | Searches | Transients | Window check (s) | Job (min) | Job at a76aad5 (min) | Rounds | Peak size (MB) | Code |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_2 | typ | 436 | 2854 | cached | 45.3, rounds 3 to 5 | 43.4 | 5 | 109.6 | 153a103, 92e5b6e from round 4 |
+| sg13g2_dfrbp_2 | fast | 418 | 2631 | cached | 39.3, rounds 3 to 5 | 39.6 | 5 | 102.2 | 153a103, 92e5b6e from round 4 |
+| sg13g2_dfrbpq_1 | typ | 440 | 2836 | 68.9 | 44.5 | 39.5 | 5 | 136.8 | 8c76011 |
+| sg13g2_dfrbpq_1 | fast | 400 | 2462 | 65.9 | 37.2 | 28.5 | 5 | 124.4 | 8c76011 |
+| sg13g2_dllrq_1 | typ | 409 | 2600 | cached | 30.1, rounds 3 to 5 | 22.1 | 5 | 103.9 | 153a103, 92e5b6e from round 5 |
+| sg13g2_dllrq_1 | slow | 452 | 3024 | cached | 42.0, rounds 3 to 5 | 27.0 | 5 | 119.9 | 153a103, 92e5b6e from round 5 |
+| sg13g2_dllrq_1 | fast | 401 | 2467 | cached | 15.6, rounds 3 to 6 | 19.5 | 6 | 94.5 | 8c76011 |
+| sg13g2_dlhq_1 | typ | 22 | 102 | 11.6 | 0.6 | 0.7 | 4 | 69.8 | bee4cc1 |
+| sg13g2_dlhq_1 | slow | 26 | 128 | 13.3 | 0.7 | 0.9 | 4 | 69.7 | bee4cc1 |
+| sg13g2_dlhq_1 | fast | 22 | 96 | 11.1 | 0.6 | 0.8 | 4 | 69.7 | bee4cc1 |
+| sg13g2_slgcp_1 | typ | 37 | 190 | 12.5 | 0.8 | 1.5 | 4 | 69.7 | bee4cc1 |
+| sg13g2_slgcp_1 | slow | 37 | 201 | 9.1 | 0.8 | 1.6 | 4 | 69.8 | bee4cc1 |
+| sg13g2_slgcp_1 | fast | 33 | 152 | 9.8 | 0.7 | 1.0 | 4 | 69.8 | bee4cc1 |
+
+The results file's own `searches` counts the window check's fixed trials as searches too. The code changed under the longer jobs only in where a transient stops, by less than 1 ps, and in how a tie at the printed digits is read, and the jobs of sg13g2_dlhq_1 and sg13g2_slgcp_1 made again on bee4cc1 gave the same files as those made on 153a103. Every arc of these cells took the short window. The new skew grids are the old ones but for RESET_B recovery of sg13g2_dfrbpq_1 at fast, which gained the related slew 889.68 ps, and RESET_B removal of the same cell at typ, which lacks the related slew 1,885.2 ps, so most of the extra searches confirm the inside of the old grids. The peak size of a session now passes the plan's 100 MB, up to 136.8 MB, with the tail circuit loaded beside the session's own.
+
+Five jobs kept the tables of before: sg13g2_sdfbbp_1 at all three corners, and sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at slow. The sessions of sg13g2_sdfbbp_1 were in round 2 after 40 minutes, with rounds of 120 searches and more to come, which would have run for hours past the time we had, so we stopped them. sg13g2_dfrbp_2 at slow ended on a tie at the printed digits and sg13g2_dfrbpq_1 at slow on a stop off the grid, before those repairs, and their runs again had not ended when we stopped. The proof below ran on the code of bee4cc1 for every table, old and new. Our scratch remake of SET_B recovery of sg13g2_sdfbbp_1 at typ alone (R23) reached round 4 of the refinement, with 209 searches in that round, when we stopped it, so that table was not made again.
+
+`differences` against the results of be5ea07 compared every point that both sides hold, and none lies beyond its allowance.
+
+| Cell | Corner | Widths compared | Largest (ps) | Skews compared | Largest (ps) | Points of one side only |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_2 | typ | 15 | 0.001 | 136 | 0.455 | 4 |
+| sg13g2_dfrbp_2 | fast | 15 | -0.001 | 128 | 0.495 | 4 |
+| sg13g2_dfrbpq_1 | typ | 18 | 0.000 | 136 | -0.472 | 8 |
+| sg13g2_dfrbpq_1 | fast | 16 | 0.001 | 112 | 0.473 | 10 |
+| sg13g2_dlhq_1 | typ | 5 | 0.000 | | | 2 |
+| sg13g2_dlhq_1 | slow | 7 | 0.000 | | | 0 |
+| sg13g2_dlhq_1 | fast | 6 | 0.125 | | | 0 |
+| sg13g2_dllrq_1 | typ | 13 | 0.125 | 135 | 0.490 | 2 |
+| sg13g2_dllrq_1 | slow | 15 | 0.000 | 152 | -0.488 | 0 |
+| sg13g2_dllrq_1 | fast | 9 | 0.125 | 133 | 0.474 | 6 |
+| sg13g2_slgcp_1 | typ | 10 | 0.001 | | | 6 |
+| sg13g2_slgcp_1 | slow | 12 | 0.125 | | | 2 |
+| sg13g2_slgcp_1 | fast | 10 | -0.001 | | | 4 |
+
+The quiet time is unchanged, so none of these differences is its own.
+
+The full proof, `prove --points 0` on all eight cells at three corners as `make library` runs it, on the code of bee4cc1 with the delay runs read from the cache, wrote 1,847 rows in 459 s, and every one of the 129 arcs held its bound. The libraries, `reports/paths/`, `reports/levels-sg13g2_dfrbp_2.csv` and the histograms were written again from these results and that proof.
+
 ### The main job and CI on two cores
 
 `make run` characterises sg13g2_dlhq_1 alone at typ and writes its library. On a clean clone of d7e2fef with an empty HOME under `taskset -c 2,3`, it took 250 s with the set-up of `.venv`, of which 62 s were the constraint session and 180 s the delay session, run side by side. sg13g2_dfrbp_2 left the default, because its constraint session alone took 3,830 s on a clean clone of 9f00441.
