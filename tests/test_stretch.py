@@ -373,20 +373,24 @@ def test_window_check_disagrees_when_the_long_window_changes_an_outcome():
     assert characterise.window_verdict([True], [True]) == (True, True)
 
 
+def _one_search(kit, folder, corner_name, cell_name, arc_name, slews, prediction_ps):
+    corner = kit.corner(corner_name)
+    cell = cells.cell(cell_name)
+    arc = cell.skew(arc_name)
+    line = stimulus.skew_timeline(cell, arc, arc.cases[0], *slews, corner)
+    found = search.Search(0, arc, arc.cases[0], slews[0], line, prediction_ps, (), slews[1])
+    ports, subcircuit = kit.subcircuit(cell.name)
+    text = search.session_deck(cell, corner, kit, kit.netlist, ports, characterise.load_ff(corner))
+    with Session(text, folder, kit, tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
+        output = session.run(search.round_commands(cell, corner, [found],
+                                                   nodes=search.ic_nodes(cell, ports, subcircuit)))
+    return search.parse(output, [found], corner)[1][0]
+
+
 def test_stretch_that_ended_off_the_print_grid_now_ends_on_it(kit, tmp_path):
     """RESET_B removal of sg13g2_dllrq_1 at fast, 889.68 ps against 391.92 ps: a stretch that stopped
     at 6,808.4985 ps ended in "timestep too small" at its last point. It now stops on the 1 ps grid."""
-    corner = kit.corner("fast")
-    cell = cells.cell("sg13g2_dllrq_1")
-    arc = cell.skew("RESET_B_removal")
-    line = stimulus.skew_timeline(cell, arc, arc.cases[0], 889.68, 391.92, corner)
-    found = search.Search(0, arc, arc.cases[0], 889.68, line, 25.4985, (), 391.92)
-    ports, subcircuit = kit.subcircuit(cell.name)
-    text = search.session_deck(cell, corner, kit, kit.netlist, ports, characterise.load_ff(corner))
-    with Session(text, tmp_path, kit, tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
-        output = session.run(search.round_commands(cell, corner, [found],
-                                                   nodes=search.ic_nodes(cell, ports, subcircuit)))
-    _, [outcome] = search.parse(output, [found], corner)
+    outcome = _one_search(kit, tmp_path, "fast", "sg13g2_dllrq_1", "RESET_B_removal", (889.68, 391.92), 25.4985)
     begins = {t.figures["begin"] * 1e12 for t in outcome.trials if t.figures["full"] == 0}
     assert begins and all(abs(begin - round(begin)) < 1e-3 for begin in begins)
     assert outcome.width_ps - outcome.failing_ps <= search.SKEW_RESOLUTION_PS * 1.00001
@@ -395,17 +399,7 @@ def test_stretch_that_ended_off_the_print_grid_now_ends_on_it(kit, tmp_path):
 def test_full_trial_that_stopped_off_the_print_grid_now_stops_on_it(kit, tmp_path):
     """RESET_B recovery of sg13g2_dfrbpq_1 at slow, 703.02 ps against 1,574.1 ps: a full trial after
     the stretch stopped at 11,886.4 ps and ended in "timestep too small" at its last point."""
-    corner = kit.corner("slow")
-    cell = cells.cell("sg13g2_dfrbpq_1")
-    arc = cell.skew("RESET_B_recovery")
-    line = stimulus.skew_timeline(cell, arc, arc.cases[0], 703.02, 1574.1, corner)
-    found = search.Search(0, arc, arc.cases[0], 703.02, line, 251.641, (), 1574.1)
-    ports, subcircuit = kit.subcircuit(cell.name)
-    text = search.session_deck(cell, corner, kit, kit.netlist, ports, characterise.load_ff(corner))
-    with Session(text, tmp_path, kit, tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
-        output = session.run(search.round_commands(cell, corner, [found],
-                                                   nodes=search.ic_nodes(cell, ports, subcircuit)))
-    _, [outcome] = search.parse(output, [found], corner)
+    outcome = _one_search(kit, tmp_path, "slow", "sg13g2_dfrbpq_1", "RESET_B_recovery", (703.02, 1574.1), 251.641)
     stops = {t.figures["tstop"] * 1e12 for t in outcome.trials}
     assert all(abs(stop - round(stop)) < 1e-3 for stop in stops)
     assert any(t.figures["full"] == 1 for t in outcome.trials if t.phase != 0)
