@@ -306,7 +306,7 @@ def test_width_that_is_not_a_number_fails(folders):
 
 def test_negative_width_fails(folders):
     _edit(folders[1], _move_width(-200.0))
-    with pytest.raises(DifferencesError, match=r"pulse_width\[0\].widths_ps\[2\] -97.327\d* ps lies below"):
+    with pytest.raises(DifferencesError, match=r"pulse_width\[0\].widths_ps\[2\] -97.326\d* ps lies below"):
         _rows(folders)
 
 

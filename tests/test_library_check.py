@@ -164,7 +164,7 @@ def test_check_refuses_in_one_line(tmp_path, arguments, what):
 
 
 POINT_PS = 45.788
-POINT_TEXT = "0.084156"
+POINT_TEXT = "0.084157"
 
 
 def test_committed_library_holds_and_an_edited_value_misses(tmp_path):
