@@ -539,7 +539,7 @@ def check_windows(session, cell, corner, chosen, timing):
     output = session.run(search.round_commands(cell, corner, searches, widths=values))
     _, trials, _ = search.read_session(output, searches, corner)
     timing.append({"session": "window check", "seconds": round(time.monotonic() - started, 2),
-                   "searches": len(searches), "transients": sum(len(t) for t in trials.values())})
+                   "checks": len(searches), "transients": sum(len(t) for t in trials.values())})
 
     checks = {}
     for number, ((table, case, point, _, _), ends) in enumerate(chosen):

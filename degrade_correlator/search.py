@@ -167,7 +167,7 @@ def _earliest_ps(line):
 def _vectors(line, counts, vdd, shifted=False, indent="  "):
     """Nutmeg lines that set every source's PWL vector for the trial's w, by alter and without a
     new parse. A shifted vector starts at the stretch's end tstr, holding the level the writes left."""
-    _, slots = _slots(line, counts)
+    values, slots = _slots(line, counts)
     writes = _writes_per_pin(line)
     earliest = _earliest_ps(line) - STRETCH_MARGIN_PS
     lines = []
@@ -178,10 +178,7 @@ def _vectors(line, counts, vdd, shifted=False, indent="  "):
             if factor or start + ramp >= earliest:
                 raise SearchError(f"{line.pin}: a write of {pin} ends at {start + ramp:.3f} ps, after the "
                                   f"earliest stretch end {earliest:.3f} ps")
-        level = pin_slots[skip - 1][4] if skip else pin_slots[0][3] if pin_slots else None
-        if level is None:
-            level = stimulus.slot_values(line, counts)[f"{pin}_v0"]
-        corners = [("0", f"{level * vdd:.6g}")]
+        corners = [("0", f"{values[f'{pin}_v{skip}'] * vdd:.6g}")]
         shift = " - tstr" if shifted else ""
         for start, factor, ramp, before, after in pin_slots[skip:]:
             moving = f" + {factor}*w" if factor else ""

@@ -362,7 +362,7 @@ def test_window_check_runs_both_ends_again_in_both_windows(kit, corner, tmp_path
     assert check["agrees"] is True
     assert check["as_searched"] is False
     assert timing[0]["session"] == "window check"
-    assert timing[0]["searches"] == 2
+    assert timing[0]["checks"] == 2 and "searches" not in timing[0]
 
 
 def test_window_check_disagrees_when_the_long_window_changes_an_outcome():
@@ -403,3 +403,54 @@ def test_full_trial_that_stopped_off_the_print_grid_now_stops_on_it(kit, tmp_pat
     stops = {t.figures["tstop"] * 1e12 for t in outcome.trials}
     assert all(abs(stop - round(stop)) < 1e-3 for stop in stops)
     assert any(t.figures["full"] == 1 for t in outcome.trials if t.phase != 0)
+
+
+class _StandInSession:
+    simulated = 0
+    peak_kib = None
+    process = None
+    rounds = 0
+
+    def __init__(self, *arguments, **options):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
+def test_arc_whose_window_check_disagrees_searches_its_first_round_again_with_the_long_window(
+        corner, monkeypatch, tmp_path):
+    cell = cells.cell(CELL)
+    tables = [characterise.Table(cell.arc(name), corner, None) for name in ("CLK_high", "CLK_low")]
+    calls = []
+
+    def run_round(session, cell_given, corner_given, round_number, requests, nodes=None, windows=None):
+        calls.append(([(r[0].arc.name, r[1].name, r[2]) for r in requests], dict(windows)))
+        width = 100.0 + 10 * len(calls)
+        return 150.0, [search.Outcome(None, width, width - 0.25, "pushout") for _ in requests], 1.0, True
+
+    def check_windows(session, cell_given, corner_given, chosen, timing):
+        return {request[0].arc.name: [{"agrees": request[0].arc.name == "CLK_high"}] for request, _ in chosen}
+
+    monkeypatch.setattr(characterise, "run_round", run_round)
+    monkeypatch.setattr(characterise, "check_windows", check_windows)
+    monkeypatch.setattr(characterise, "Session", _StandInSession)
+    monkeypatch.setattr(characterise, "ROUND_LIMIT", 1)
+    monkeypatch.setattr(characterise, "SKEW_FILL_ROUNDS", 0)
+    monkeypatch.setattr(characterise.search, "session_deck", lambda *arguments: "")
+    monkeypatch.setattr(characterise.search, "tail_deck", lambda text: "")
+    timing, windows = [], {}
+    characterise._search_session(cell, corner, Kit(), tmp_path, None, "", [], 0.0, tables, [], timing, windows)
+
+    assert [w["delays"] for w in windows.values()] == [search.SETTLE_FACTOR, search.LONG_SETTLE_FACTOR]
+    assert len(calls) == 2
+    again, long_windows = calls[1]
+    assert {name for name, _, _ in again} == {"CLK_low"}
+    assert len(again) == len(tables[1].arc.cases) * len(corner.kit_slews_ps)
+    assert long_windows == {"CLK_high": search.SETTLE_FACTOR, "CLK_low": search.LONG_SETTLE_FACTOR}
+    assert [t["session"] for t in timing] == ["round1", "long window", "ngspice"]
+    assert tables[0].written(corner.kit_slews_ps[0])[0] == 110.0
+    assert tables[1].written(corner.kit_slews_ps[0])[0] == 120.0

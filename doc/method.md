@@ -526,7 +526,7 @@ We did not time a 2-core run of this commit.
 
 ### The search's cost, second step
 
-The second step shares the stretch before the tested edges across a search's trials, sets the sources with `alter`, and takes the settle window of three nominal delays once an arc's check agrees (see "The shared stretch" and "Search"). We timed it side by side with the method of aaab195 (which is that of a76aad5 with two hooks that change no value), on the same searches: round 1 of sg13g2_dfrbp_2 and of sg13g2_sdfbbp_1 at typ, the kit's grid with its predictions from earlier searches of the round, each in its own process with an empty cache, all four started together beside other sessions on our 8 cores. For sg13g2_dfrbp_2 we also ran the new code with every trial in full, which shows what the stretch adds on its own. The run with the new method ended with its window check, timed apart.
+The second step shares the stretch before the tested edges across a search's trials, sets the sources with `alter`, and takes the settle window of three nominal delays once an arc's check agrees (see "The shared stretch" and "Search"). We timed it side by side with the method of aaab195 (which is that of a76aad5 with two hooks that change no value), on the same searches: round 1 of sg13g2_dfrbp_2 and of sg13g2_sdfbbp_1 at typ, the kit's grid with its predictions from earlier searches of the round, each in its own process with an empty cache, all four started together beside other sessions on our 8 cores. For sg13g2_dfrbp_2 we also ran the new code with every trial in full, which shows what the stretch adds on its own. The new method ran on the code of 257c14c for sg13g2_dfrbp_2, before the window check existed, and of c29125c for sg13g2_sdfbbp_1, whose run ended with its window check, timed apart.
 
 | Cell | Method | Round 1 (s) | Transients | Full | Resumed | Window check (s) | Against aaab195 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -556,7 +556,7 @@ The library run characterised each cell and corner as its own `characterise --pa
 | sg13g2_slgcp_1 | slow | 37 | 201 | 9.1 | 0.8 | 1.6 | 4 | 69.8 | bee4cc1 |
 | sg13g2_slgcp_1 | fast | 33 | 152 | 9.8 | 0.7 | 1.0 | 4 | 69.8 | bee4cc1 |
 
-The results file's own `searches` counts the window check's fixed trials as searches too. The code changed under the longer jobs only in where a transient stops, by less than 1 ps, and in how a tie at the printed digits is read, and the jobs of sg13g2_dlhq_1 and sg13g2_slgcp_1 made again on bee4cc1 gave the same files as those made on 153a103. Every arc of these cells took the short window. The new skew grids are the old ones but for RESET_B recovery of sg13g2_dfrbpq_1 at fast, which gained the related slew 889.68 ps, and RESET_B removal of the same cell at typ, which lacks the related slew 1,885.2 ps, so most of the extra searches confirm the inside of the old grids. The peak size of a session now passes the plan's 100 MB, up to 136.8 MB, with the tail circuit loaded beside the session's own.
+The results file's `transients` include the window check's, and its `searches` leave the check out (we took the check's blocks out of the count after the run, and the files made again from the cache on the corrected code are the same). The code changed under the longer jobs only in where a transient stops, by less than 1 ps, and in how a tie at the printed digits is read, and the jobs of sg13g2_dlhq_1 and sg13g2_slgcp_1 made again on bee4cc1 gave the same files as those made on 153a103. Every arc of these cells took the short window. The new skew grids are the old ones but for RESET_B recovery of sg13g2_dfrbpq_1 at fast, which gained the related slew 889.68 ps, and RESET_B removal of the same cell at typ, which lacks the related slew 1,885.2 ps, so most of the extra searches confirm the inside of the old grids. The peak size of a session now passes the plan's 100 MB, up to 136.8 MB, with the tail circuit loaded beside the session's own.
 
 Five jobs kept the tables of before: sg13g2_sdfbbp_1 at all three corners, and sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at slow. The sessions of sg13g2_sdfbbp_1 were in round 2 after 40 minutes, with rounds of 120 searches and more to come, which would have run for hours past the time we had, so we stopped them. sg13g2_dfrbp_2 at slow ended on a tie at the printed digits and sg13g2_dfrbpq_1 at slow on a stop off the grid, before those repairs, and their runs again had not ended when we stopped. The proof below ran on the code of bee4cc1 for every table, old and new. Our scratch remake of SET_B recovery of sg13g2_sdfbbp_1 at typ alone (R23) reached round 4 of the refinement, with 209 searches in that round, when we stopped it, so that table was not made again.
 
