@@ -526,7 +526,7 @@ We did not time a 2-core run of this commit.
 
 ### The search's cost, second step
 
-The second step shares the stretch before the tested edges across a search's trials, sets the sources with `alter`, and takes the settle window of three nominal delays once an arc's check agrees (see "The shared stretch" and "Search"). We timed it side by side with the method of aaab195 (which is that of a76aad5 with two hooks that change no value), on the same searches: round 1 of sg13g2_dfrbp_2 and of sg13g2_sdfbbp_1 at typ, the kit's grid with its predictions from earlier searches of the round, each in its own process with an empty cache, all four started together beside other sessions on our 8 cores. For sg13g2_dfrbp_2 we also ran the new code with every trial in full, which shows what the stretch adds on its own. The new method ran on the code of 257c14c for sg13g2_dfrbp_2, before the window check existed, and of c29125c for sg13g2_sdfbbp_1, whose run ended with its window check, timed apart.
+The second step shares the stretch before the tested edges across a search's trials, sets the sources with `alter`, and takes the settle window of three nominal delays once an arc's check agrees (see "The shared stretch" and "Search"). We timed it side by side with the method of aaab195 (which is that of a76aad5 with two hooks that change no value), on the same searches: round 1 of sg13g2_dfrbp_2 and of sg13g2_sdfbbp_1 at typ, the kit's grid with its predictions from earlier searches of the round, each in its own process with an empty cache, all four started together beside other sessions on our 8 cores. For sg13g2_dfrbp_2 we also ran the new code with every trial in full, which shows what the stretch adds on its own. The new method ran for sg13g2_dfrbp_2 on the working tree that became 257c14c, before its window check was written, and for sg13g2_sdfbbp_1 on c29125c, whose run ended with its window check, timed apart.
 
 | Cell | Method | Round 1 (s) | Transients | Full | Resumed | Window check (s) | Against aaab195 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
