@@ -7,6 +7,9 @@ CORNERS := typ slow fast
 PROOF_POINTS := 0
 SAMPLE_POINTS := 1
 
+# the full proof, and the proof of the arcs added since it ran, which make library folds back in
+PROOF := $(sort $(wildcard reports/proof.csv reports/proof-added.csv))
+
 .PHONY: run test unit library paths bench report
 
 .venv/ready: requirements.txt
@@ -20,17 +23,18 @@ run: .venv/ready
 	$(RUN) write-lib
 
 unit: .venv/ready
-	$(PYTHON) -m pytest -q tests
+	time $(PYTHON) -m pytest -q tests
 
 # what CI runs; see doc/method.md for each step
 test: unit
-	$(RUN) write-lib --results results --out build/rewritten --proof reports/proof.csv --corners $(CORNERS)
+	time $(RUN) write-lib --results results --out build/rewritten --proof $(PROOF) --corners $(CORNERS)
 	diff -r liberty build/rewritten
-	$(RUN) characterise --cells sg13g2_dlhq_1 --corners $(CORNERS) --results build/sample
-	$(RUN) write-lib --results build/sample:sg13g2_dlhq_1 results --out build/liberty --proof reports/proof.csv --corners $(CORNERS)
-	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(SAMPLE_POINTS) \
-		--known reports/proof.csv --report build/proof-sample.csv
-	$(RUN) correlate --corners $(CORNERS) --out build/paths
+	time $(RUN) characterise --cells sg13g2_dlhq_1 --corners $(CORNERS) --parts constraints delay --results build/sample
+	time $(RUN) characterise --cells sg13g2_dlhq_1 --corners typ --parts checks --arcs D_setup_rise --results build/sample
+	time $(RUN) write-lib --results build/sample:sg13g2_dlhq_1 results --out build/liberty --proof $(PROOF) --corners $(CORNERS)
+	time $(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(SAMPLE_POINTS) \
+		--known $(PROOF) --report build/proof-sample.csv
+	time $(RUN) correlate --corners $(CORNERS) --out build/paths
 	for corner in $(CORNERS); do \
 		diff <(tail -n +2 reports/paths/$$corner.csv) <(tail -n +2 build/paths/$$corner.csv) || exit 1; \
 	done
@@ -41,6 +45,7 @@ library: .venv/ready
 	$(RUN) characterise --cells $(CELLS) --corners $(CORNERS) --results results
 	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(PROOF_POINTS) \
 		--report reports/proof.csv --record
+	rm -f reports/proof-added.csv
 	$(RUN) write-lib --results results --out liberty --proof reports/proof.csv --corners $(CORNERS)
 
 # OpenSTA's pulse-width checks on the fixed clock trees, one table per corner
@@ -53,4 +58,4 @@ bench: .venv/ready
 # error histograms of every cell and corner, against our direct runs and against the kit
 report: .venv/ready
 	signoff run signoff/degrade.toml --only reference
-	$(RUN) report --proof reports/proof.csv --reference build/signoff/degrade/models --out reports
+	$(RUN) report --proof $(PROOF) --reference build/signoff/degrade/models --out reports

@@ -17,6 +17,7 @@ def _refusals():
     from .bench import BenchError
     from .cache import CacheError
     from .capacitance import CapacitanceError
+    from .characterise import CharacteriseError
     from .delay import DelayError
     from .differences import DifferencesError
     from .report import ReportError
@@ -36,7 +37,7 @@ def _refusals():
     from .paths.parasitics import ParasiticsError
     from .paths.sta import StaError
     from .paths.trees import TreeError
-    return (CheckError, ConstraintsError, ParasiticsError, StaError, TreeError,
+    return (CharacteriseError, CheckError, ConstraintsError, ParasiticsError, StaError, TreeError,
             BenchError, KitError, SearchError, NgspiceError, CacheError, LibertyWriterError, ProofError, PendingError,
             LimitsError, CapacitanceError, StimulusError, TableError, LibraryCheckError, DelayError, ReportError,
             DifferencesError, QuietError, OSError)
@@ -100,7 +101,7 @@ def _characterise(arguments):
     from .characterise import characterise_all
     started = time.monotonic()
     done = characterise_all(arguments.cells, arguments.corners, arguments.results, arguments.build, arguments.jobs,
-                            arguments.parts)
+                            arguments.parts, arguments.arcs)
     for cell, corner, part, seconds in done:
         print(f"characterised {cell} at {corner} ({part}) in {seconds:.0f} s")
     print(f"characterisation took {time.monotonic() - started:.0f} s")
@@ -114,7 +115,7 @@ def _results_paths(entries, corners, listed):
     is left out there, and said so; any other missing file is an error.
     """
     from . import pending
-    from .liberty_writer import LibertyWriterError, cell_of, results_files
+    from .liberty_writer import LibertyWriterError, cell_of, checks_file, results_files
     chosen = {}
     absent = set()
     for folder, names in entries:
@@ -138,8 +139,19 @@ def _results_paths(entries, corners, listed):
             chosen[name] = root
     for name, corner in sorted(absent):
         print(f"left out: {name} at {corner}, which signoff/pending lists as not present")
+
+    # setup and hold tables come from every entry that holds them, the first one given first
+    checks = {}
+    for folder, names in entries:
+        for name in chosen:
+            if names is None or name in names:
+                for corner in corners:
+                    path = checks_file(Path(folder) / corner, name)
+                    if path.is_file() and (name, corner) not in absent:
+                        checks.setdefault((name, corner), []).append(path)
     return {corner: [path for name in sorted(chosen) if (name, corner) not in absent
-                     for path in results_files(chosen[name] / corner, name)] for corner in corners}
+                     for path in results_files(chosen[name] / corner, name) + checks.get((name, corner), [])]
+            for corner in corners}
 
 
 def _unproved(rows, paths, proof):
@@ -167,8 +179,8 @@ def _write_lib(arguments):
     kit = Kit()
     missed = {}
     if arguments.proof:
-        rows = prove.read_report(arguments.proof)
-        _unproved(rows, paths, arguments.proof)
+        rows = prove.read_reports(arguments.proof)
+        _unproved(rows, paths, " and ".join(arguments.proof))
         missed = prove.missed_arcs(rows)
     unlisted = pending.unlisted_misses(listed, missed)
     if unlisted:
@@ -199,36 +211,62 @@ def _prove_job(job, part=None):
     part is given."""
     from . import liberty_writer, prove
     from .kit import Kit
-    path, delay_path, corner, skip, points, seed, build = job
+    path, delay_path, checks_path, corner, skip, points, seed, build = job
     kit = Kit()
 
-    # both files are read before any run, so that a bad one fails at once
+    # every file is read before any run, so that a bad one fails at once
     results = liberty_writer.read_results(path, kit.corner(corner))
     delays = liberty_writer.read_delay_results(delay_path, kit.corner(corner)) if delay_path else None
+    checks = liberty_writer.read_checks_results(checks_path, kit.corner(corner)) if checks_path else None
+    if part == "checks":
+        return prove.prove_cell(checks, points, seed, build, kit=kit, skip=skip)
     if part == "delay":
         return prove.prove_delays(delays, points, seed, build, kit=kit, skip=skip)
     return prove.prove_cell(results, points, seed, build, kit=kit, skip=skip,
                             delays=None if part == "constraints" else delays)
 
 
+PROOF_PARTS = ("constraints", "checks", "delay")
+
+
 def _prove_part(work):
     return _prove_job(work[1], work[0])
 
 
-def _proof_work(jobs):
-    """The constraint and the delay proof of each job as separate pieces of work, the heaviest
-    first, so that one cell's two sessions run side by side."""
+def _part_arcs(plan, part):
+    from . import cells
+    if part == "delay":
+        return [arc.name for arc in plan.delays]
+    kinds = cells.CHECK_KINDS if part == "checks" else cells.SKEW_KINDS
+    return ([arc.name for arc in plan.arcs] if part == "constraints" else []) + [
+        arc.name for arc in plan.skews if arc.kind in kinds]
+
+
+def _proof_work(jobs, parts=PROOF_PARTS):
+    """The constraint, setup and hold, and delay proofs of each job as separate pieces of work, the
+    heaviest first, so that one cell's sessions run side by side. A part whose every arc is skipped
+    is left out."""
     from . import cells
     from .liberty_writer import cell_of
     work = []
     for number, job in enumerate(jobs):
         plan = cells.CELLS.get(cell_of(job[0])[0])
+        skip = job[4]
 
         # a cell without a plan keeps a constraint job, whose reader refuses it in one line
-        if plan is None or plan.arcs or plan.skews:
-            work.append((4 * len(plan.skews) + len(plan.arcs) if plan else 0, number, "constraints"))
-        if job[1]:
-            work.append((sum(len(arc.cases) for arc in plan.delays), number, "delay"))
+        if plan is None:
+            if "constraints" in parts:
+                work.append((0, number, "constraints"))
+            continue
+        for part, present in (("constraints", True), ("checks", job[2]), ("delay", job[1])):
+            names = [name for name in _part_arcs(plan, part) if name not in skip]
+            if part not in parts or not present or not names:
+                continue
+            if part == "delay":
+                weight = sum(len(arc.cases) for arc in plan.delays if arc.name in names)
+            else:
+                weight = len(names) + 3 * len([arc for arc in plan.skews if arc.name in names])
+            work.append((weight, number, part))
     return sorted(work, key=lambda item: -item[0])
 
 
@@ -245,15 +283,18 @@ def _prove(arguments):
     from .characterise import longest_first
     command = f"{PROGRAM} " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     listed = pending.read_without_accuracy(arguments.pending)
-    skipped = prove.missed_arcs(prove.read_report(arguments.known)) if arguments.known else {}
+    skipped = prove.missed_arcs(prove.read_reports(arguments.known)) if arguments.known else {}
     jobs = []
     for cell in longest_first(arguments.cells):
         plan = cells.CELLS.get(cell)
         for corner in arguments.corners:
             path, delay_path = liberty_writer.results_files(Path(arguments.results) / corner, cell)
+            checks_path = liberty_writer.checks_file(Path(arguments.results) / corner, cell)
             if not (plan and plan.delays):
                 delay_path = None
-            files = [path] + ([delay_path] if delay_path else [])
+            if not (plan and any(arc.kind in cells.CHECK_KINDS for arc in plan.skews)):
+                checks_path = None
+            files = [path] + [file for file in (delay_path, checks_path) if file]
             missing = not all(file.is_file() for file in files)
             if missing and pending.absent(listed, cell, corner):
                 print(f"not proved: {cell} at {corner}, which signoff/pending lists as not present")
@@ -261,14 +302,25 @@ def _prove(arguments):
             left = {arc for (c, name, arc) in skipped if c == corner and name == cell}
             for arc in sorted(left):
                 print(f"not proved again: {cell} {corner} {arc}, left out of the library by the committed proof")
-            jobs.append((path, delay_path, corner, left, arguments.points, arguments.seed, arguments.build))
+            if arguments.arcs and plan:
+                left |= {name for part in PROOF_PARTS for name in _part_arcs(plan, part) if name not in arguments.arcs}
+            jobs.append((path, delay_path, checks_path, corner, left, arguments.points, arguments.seed,
+                         arguments.build))
     if not jobs:
         raise prove.ProofError("nothing to prove: signoff/pending lists every cell asked as not present")
+    if arguments.arcs:
+        planned = {name for cell in arguments.cells if cell in cells.CELLS
+                   for part in PROOF_PARTS for name in _part_arcs(cells.CELLS[cell], part)}
+        unknown = sorted(set(arguments.arcs) - planned)
+        if unknown:
+            raise prove.ProofError(f"no cell asked has an arc {', '.join(unknown)}")
     started = time.monotonic()
-    work = _proof_work(jobs)
+    work = _proof_work(jobs, arguments.parts)
+    if not work:
+        raise prove.ProofError("nothing to prove: the parts and arcs asked leave no arc")
 
     def done(item, rows):
-        part, (path, _, corner, *_) = item
+        part, (path, _, _, corner, *_) = item
         print(f"proved {liberty_writer.cell_of(path)[0]} at {corner} ({part}): {len(rows)} rows after "
               f"{time.monotonic() - started:.0f} s", flush=True)
 
@@ -277,7 +329,7 @@ def _prove(arguments):
                      workers.run(_prove_part, items, arguments.jobs or os.cpu_count(), done)))
 
     # rows in the order of the jobs, each cell's constraint rows before its delay rows
-    rows = [row for number in range(len(jobs)) for part in ("constraints", "delay")
+    rows = [row for number in range(len(jobs)) for part in ("constraints", "checks", "delay")
             for row in found.get((number, part), [])]
     _write_report(rows, arguments.report, command)
     print(f"proof of {len(rows)} rows took {time.monotonic() - started:.0f} s")
@@ -432,8 +484,11 @@ def _parser():
 
     run = common("characterise", "measure constraints, pin capacitances, delays and transitions")
     run.add_argument("--results", default="build/run/results")
-    run.add_argument("--parts", nargs="+", default=["constraints", "delay"], choices=["constraints", "delay"],
-                     help="constraints and capacitances into CELL.json, delays into CELL.delay.json")
+    run.add_argument("--parts", nargs="+", default=["constraints", "delay", "checks"],
+                     choices=["constraints", "delay", "checks"],
+                     help="pulse width, recovery, removal and capacitances into CELL.json, delays into "
+                          "CELL.delay.json, setup and hold into CELL.checks.json")
+    run.add_argument("--arcs", nargs="+", default=None, help="setup and hold arcs of the checks part; all unless given")
     run.set_defaults(handler=_characterise)
 
     write = command("write-lib", "write one Liberty library per corner from results")
@@ -444,7 +499,8 @@ def _parser():
                             "the first folder that holds a cell gives it")
     write.add_argument("--out", default="build/run/liberty")
     write.add_argument("--corners", nargs="+", default=["typ"], choices=CORNERS)
-    write.add_argument("--proof", default=None, help="proof report whose missed arcs are left out")
+    write.add_argument("--proof", nargs="+", default=None,
+                       help="proof reports, together covering every arc written; their missed arcs are left out")
     write.add_argument("--pending", default="signoff/pending")
     write.set_defaults(handler=_write_lib)
 
@@ -454,7 +510,10 @@ def _parser():
                        help="points per arc, the last interval first; 0 puts one in every interval")
     proof.add_argument("--seed", type=int, default=1)
     proof.add_argument("--report", default="build/proof.csv")
-    proof.add_argument("--known", default=None, help="committed proof report; its missed arcs are not proved again")
+    proof.add_argument("--parts", nargs="+", default=list(PROOF_PARTS), choices=PROOF_PARTS)
+    proof.add_argument("--arcs", nargs="+", default=None, help="arcs to prove; all of the parts asked unless given")
+    proof.add_argument("--known", nargs="+", default=None,
+                       help="committed proof reports; their missed arcs are not proved again")
     proof.add_argument("--record", action="store_true", help="write the report and exit 0 even with misses")
     proof.add_argument("--pending", default="signoff/pending")
     proof.set_defaults(handler=_prove)
@@ -492,7 +551,7 @@ def _parser():
     compared.set_defaults(handler=_differences)
 
     histograms = command("report", "error histograms of every cell and corner, against our runs and the kit")
-    histograms.add_argument("--proof", default="reports/proof.csv")
+    histograms.add_argument("--proof", nargs="+", default=["reports/proof.csv"])
     histograms.add_argument("--reference", default="build/signoff/degrade/models",
                             help="folder of the sign-off's reference.CORNER.csv, with report.json beside it")
     histograms.add_argument("--out", default="reports", help="folder for histograms/CELL-CORNER.png and histograms.csv")

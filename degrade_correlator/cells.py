@@ -48,8 +48,8 @@ class PulseArc:
 
 @dataclass(frozen=True)
 class SkewArc:
-    """Recovery or removal of an active-low set or reset pin, or setup or hold of an enable,
-    against the rising related edge.
+    """Recovery or removal of an active-low set or reset pin, or setup or hold of a data or
+    enable pin, against the related edge that closes the cell.
 
     The searched skew is positive when the constrained edge comes first for recovery and
     setup, and when the related edge comes first for removal and hold, so a larger skew
@@ -63,6 +63,7 @@ class SkewArc:
     when: dict
     cases: tuple
     edge: int = 1
+    related_edge: int = 1
 
     @property
     def name(self):
@@ -72,7 +73,7 @@ class SkewArc:
 
     @property
     def timing_type(self):
-        return f"{self.kind}_rising"
+        return f"{self.kind}_{'rising' if self.related_edge else 'falling'}"
 
     @property
     def table(self):
@@ -109,10 +110,11 @@ class DelayArc:
     sense: str
     when: dict
     cases: tuple
+    suffix: str = ""
 
     @property
     def name(self):
-        return f"{self.related}_{self.output}"
+        return f"{self.related}_{self.output}" + (f"_{self.suffix}" if self.suffix else "")
 
     def directions(self):
         return sorted({"rise" if case.outputs[self.output] else "fall" for case in self.cases})
@@ -216,6 +218,55 @@ def _flop_skew_cases(pin, kind, side, outputs=("Q", "Q_N")):
         launch="related",
         quiet=() if captured else tuple(outputs),
     ),)
+
+
+def _flop_data_cases(kind, edge, side, outputs=("Q", "Q_N")):
+    """An edge of D near CLK rising, after a clock edge that stored the old D.
+
+    Setup must capture the new level, judged with pushout from the clock edge. Hold must keep
+    the old one, so the outputs stay quiet.
+    """
+    old = 1 - edge
+    captured = kind == "setup"
+    return (Case(
+        name=f"Q_{'rise' if edge else 'fall'}" if captured else f"Q{old}_kept",
+        start={"CLK": 0, "D": old, **side},
+        writes=(("CLK", 1), ("CLK", 0)),
+        before=_levels(outputs, old),
+        after=_levels(outputs, edge if captured else old),
+        launch="related",
+        quiet=() if captured else tuple(outputs),
+    ),)
+
+
+def _flop_data_checks(side, outputs=("Q", "Q_N")):
+    return tuple(SkewArc("D", "CLK", kind, dict(side), _flop_data_cases(kind, edge, side, outputs), edge)
+                 for kind in ("setup", "hold") for edge in (1, 0))
+
+
+def _latch_data_cases(gate, active, kind, edge, side):
+    """An edge of D near the closing edge of an open latch.
+
+    Setup must leave the new level in the closed latch, judged with pushout from the D edge
+    that passes through the open latch. Hold must keep the old level, so Q stays quiet.
+    """
+    old = 1 - edge
+    captured = kind == "setup"
+    return (Case(
+        name=f"Q_{'rise' if edge else 'fall'}" if captured else f"Q{old}_kept",
+        start={"D": old, gate: 1 - active, **side},
+        writes=((gate, active),),
+        before={"Q": old},
+        after={"Q": edge if captured else old},
+        launch="release" if captured else "related",
+        quiet=() if captured else ("Q",),
+    ),)
+
+
+def _latch_data_checks(gate, active, side):
+    return tuple(SkewArc("D", gate, kind, dict(side), _latch_data_cases(gate, active, kind, edge, side), edge,
+                         related_edge=1 - active)
+                 for kind in ("setup", "hold") for edge in (1, 0))
 
 
 def _latch_cases(gate, active):
@@ -372,6 +423,20 @@ def _latch_delays(gate, active, side):
     return DelayArc(gate, "Q", "rising_edge" if active else "falling_edge", "non_unate", dict(side), tuple(cases))
 
 
+def _latch_data_delays(gate, active, side):
+    """D to Q through the open latch, opened by a write of its enable."""
+    cases = tuple(DelayCase(f"Q_{'rise' if new else 'fall'}", {"D": 1 - new, gate: 1 - active, **side},
+                            ((gate, active),), "D", new, {"Q": new}) for new in (1, 0))
+    return DelayArc("D", "Q", "combinational", "positive_unate", {gate: active, **side}, cases)
+
+
+def _latch_release_delay():
+    """RESET_B rising on sg13g2_dllrq_1 while the latch is open with D high, so Q rises as the
+    reset lets go. Liberty keeps this rising arc apart from the clear arc, as a preset group."""
+    case = DelayCase("Q_rise", {"D": 1, "GATE_N": 0, "RESET_B": 1}, (("RESET_B", 0),), "RESET_B", 1, {"Q": 1})
+    return DelayArc("RESET_B", "Q", "preset", "positive_unate", {"D": 1, "GATE_N": 0}, (case,), "release")
+
+
 def _latch_reset_delays():
     """RESET_B low on sg13g2_dllrq_1 holding 1: closed with either D, or open with D high."""
     cases = []
@@ -412,10 +477,10 @@ def _gate_check_cases(pin, kind, edge):
     ),)
 
 
-def _gate_checks():
+def _gate_checks(pins=("GATE", "SCE")):
     return tuple(SkewArc(pin, "CLK", kind, {"SCE" if pin == "GATE" else "GATE": 0},
                          _gate_check_cases(pin, kind, edge), edge)
-                 for pin in ("GATE", "SCE") for kind in ("setup", "hold") for edge in (1, 0))
+                 for pin in pins for kind in ("setup", "hold") for edge in (1, 0))
 
 
 def _gate_delays():
@@ -450,7 +515,8 @@ CELLS = {
         clock_pins=("GATE",),
         storage={"group": "latch", "enable": "GATE", "data_in": "D"},
         arcs=(PulseArc("GATE", "high", {}, _latch_cases("GATE", 1)),),
-        delays=(_latch_delays("GATE", 1, {}),),
+        skews=_latch_data_checks("GATE", 1, {}),
+        delays=(_latch_delays("GATE", 1, {}), _latch_data_delays("GATE", 1, {})),
     ),
     "sg13g2_dfrbp_2": Cell(
         name="sg13g2_dfrbp_2",
@@ -479,7 +545,7 @@ CELLS = {
             PulseArc("RESET_B", "low", {}, _flop_force_cases("RESET_B", {}, ("Q",))),
         ),
         skews=tuple(SkewArc("RESET_B", "CLK", kind, {}, _flop_skew_cases("RESET_B", kind, {}, ("Q",)))
-                    for kind in ("recovery", "removal")),
+                    for kind in ("recovery", "removal")) + _flop_data_checks({"RESET_B": 1}, ("Q",)),
         delays=_flop_delays(("Q",), {"RESET_B": 1}, (("RESET_B", {}),)),
     ),
     "sg13g2_dllrq_1": Cell(
@@ -495,8 +561,9 @@ CELLS = {
             PulseArc("RESET_B", "low", {"GATE_N": 1}, _latch_reset_cases("GATE_N", {})),
         ),
         skews=tuple(SkewArc("RESET_B", "GATE_N", kind, {}, _latch_skew_cases("GATE_N", kind))
-                    for kind in ("recovery", "removal")),
-        delays=(_latch_delays("GATE_N", 0, {"RESET_B": 1}), _latch_reset_delays()),
+                    for kind in ("recovery", "removal")) + _latch_data_checks("GATE_N", 0, {"RESET_B": 1}),
+        delays=(_latch_delays("GATE_N", 0, {"RESET_B": 1}), _latch_reset_delays(),
+                _latch_data_delays("GATE_N", 0, {"RESET_B": 1}), _latch_release_delay()),
     ),
     "sg13g2_sdfbbp_1": Cell(
         name="sg13g2_sdfbbp_1",
@@ -534,6 +601,7 @@ CELLS = {
             PulseArc("CLK", "high", {"GATE": 1, "SCE": 0}, _gate_clock_cases("high")),
             PulseArc("CLK", "low", {"SCE": 0}, _gate_clock_cases("low")),
         ),
+        skews=_gate_checks(("GATE",)),
         delays=_gate_delays(),
     ),
     "sg13g2_buf_4": Cell(
@@ -565,8 +633,9 @@ RELEASE1 = (
 
 CLOCK_PATH = ("sg13g2_buf_4", "sg13g2_inv_2")
 
-# Setup and hold of the clock gate's enables, built and tested on their own but not yet in the
-# plan of sg13g2_slgcp_1: its session with them ran past this step's budget (signoff/pending).
+CHECK_KINDS = ("setup", "hold")
+SKEW_KINDS = ("recovery", "removal")
+# SCE of the clock gate is built and tested but not in its plan yet (signoff/pending)
 GATE_CHECKS = _gate_checks()
 
 

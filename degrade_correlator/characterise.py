@@ -653,85 +653,129 @@ def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, loa
     return nominal
 
 
-def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound=None):
+def checked_arcs(cell, names=None):
+    """The setup and hold arcs of a cell, or the named ones, refusing a name the plan lacks."""
+    planned = [arc for arc in cell.skews if arc.kind in cells.CHECK_KINDS]
+    if names is None:
+        return planned
+    unknown = sorted(set(names) - {arc.name for arc in planned})
+    if unknown:
+        raise CharacteriseError(f"{cell.name} has no setup or hold arc {', '.join(unknown)}")
+    return [arc for arc in planned if arc.name in names]
+
+
+def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound=None, part="constraints",
+                 arcs=None):
+    """The pulse-width, recovery and removal tables and pin capacitances of a cell in CELL.json, or
+    with part checks its setup and hold tables in CELL.checks.json, each from a session of its own."""
     kit = kit or Kit()
     bound = bound or limits.arc_bound()
     cell = cells.cell(cell_name)
     corner = kit.corner(corner_name)
-    run_folder = Path(build_dir) / "runs" / corner_name / cell_name
+    checks = part == "checks"
+    run_folder = Path(build_dir) / "runs" / corner_name / (f"{cell_name}.checks" if checks else cell_name)
     cache = Cache(Path(build_dir) / "cache")
     ports, subcircuit = kit.subcircuit(cell_name)
+    if checks:
+        skew_arcs = checked_arcs(cell, arcs)
+        if not skew_arcs:
+            raise CharacteriseError(f"{cell_name} has no setup or hold arc in its plan")
+    else:
+        skew_arcs = [arc for arc in cell.skews if arc.kind in cells.SKEW_KINDS]
     if run_folder.exists():
         shutil.rmtree(run_folder)
     run_folder.mkdir(parents=True)
     load = load_ff(corner)
     timing = []
 
-    started = time.monotonic()
-    pins = capacitance.measure(cell_name, kit, corner, run_folder / "capacitance", cache=cache)
-    timing.append({"session": "capacitance", "seconds": round(time.monotonic() - started, 2)})
+    pins = None
+    if not checks:
+        started = time.monotonic()
+        pins = capacitance.measure(cell_name, kit, corner, run_folder / "capacitance", cache=cache)
+        timing.append({"session": "capacitance", "seconds": round(time.monotonic() - started, 2)})
 
-    tables_by_arc = [Table(arc, corner, bound) for arc in cell.arcs]
-    skew_tables = [SkewTable(arc, corner) for arc in cell.skews]
+    tables_by_arc = [] if checks else [Table(arc, corner, bound) for arc in cell.arcs]
+    skew_tables = [SkewTable(arc, corner) for arc in skew_arcs]
     nominal = None
     windows = {}
     if tables_by_arc or skew_tables:
         nominal = _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, load, tables_by_arc,
                                   skew_tables, timing, windows)
-    results = {
-        **delay.results_header(cell_name, kit, corner),
-        "load_ff": load,
-        "nominal_delay_ps": None if nominal is None else round(nominal, 3),
-        "capacitance_ff": pins,
-        "pulse_width": [t.result() for t in tables_by_arc],
-        "recovery_removal": [t.result() for t in skew_tables if t.arc.kind in ("recovery", "removal")],
+    counts = {
         "searches": sum(t["searches"] for t in timing if "searches" in t),
         "transients": sum(t["transients"] for t in timing if "transients" in t),
         "rounds": len([t for t in timing if t["session"].startswith("round")]),
         "settle_window": windows,
     }
-    checks = [t.result() for t in skew_tables if t.arc.kind in ("setup", "hold")]
+    header = {
+        **delay.results_header(cell_name, kit, corner),
+        "load_ff": load,
+        "nominal_delay_ps": None if nominal is None else round(nominal, 3),
+    }
     if checks:
-        results["setup_hold"] = checks
-    out = Path(results_dir) / corner_name / f"{cell_name}.json"
+        results = {**header, "setup_hold": [t.result() for t in skew_tables], **counts}
+    else:
+        results = {**header, "capacitance_ff": pins, "pulse_width": [t.result() for t in tables_by_arc],
+                   "recovery_removal": [t.result() for t in skew_tables], **counts}
+    out = Path(results_dir) / corner_name / result_name(cell_name, part)
     out.parent.mkdir(parents=True, exist_ok=True)
     files.write_text(out, json.dumps(results, indent=1) + "\n")
     files.write_text(run_folder / "timing.json", json.dumps(timing, indent=1) + "\n")
     return results
 
 
-PARTS = ("constraints", "delay")
+PARTS = ("constraints", "delay", "checks")
+SUFFIXES = {"constraints": ".json", "delay": ".delay.json", "checks": ".checks.json"}
 
 
 def _job(arguments):
-    cell_name, corner_name, part, results_dir, build_dir = arguments
+    cell_name, corner_name, part, results_dir, build_dir, arcs = arguments
     started = time.monotonic()
     if part == "delay":
         delay.characterise(cell_name, corner_name, results_dir, build_dir)
     else:
-        characterise(cell_name, corner_name, results_dir, build_dir)
+        characterise(cell_name, corner_name, results_dir, build_dir, part=part, arcs=arcs)
     return cell_name, corner_name, part, time.monotonic() - started
 
 
 def result_name(cell_name, part):
-    return f"{cell_name}.delay.json" if part == "delay" else f"{cell_name}.json"
+    return f"{cell_name}{SUFFIXES[part]}"
 
 
-def longest_first(cell_names):
-    """Cells with the most tables first, a recovery or removal table counting as four, so the
-    longest session starts at once; a cell without a plan keeps its place and fails in its job."""
+def has_part(cell_name, part):
+    """Whether a cell's plan gives a part anything to characterise; a cell without a plan keeps
+    every part, so that its job fails on it by name."""
+    plan = cells.CELLS.get(cell_name)
+    if plan is None:
+        return True
+    if part == "delay":
+        return bool(plan.delays)
+    if part == "checks":
+        return any(arc.kind in cells.CHECK_KINDS for arc in plan.skews)
+    return True
+
+
+def longest_first(cell_names, part="constraints"):
+    """Cells with the most tables of a part first, a skew table counting as four, so the longest
+    session starts at once; a cell without a plan keeps its place and fails in its job."""
     def weight(name):
         plan = cells.CELLS.get(name)
-        return -(4 * len(plan.skews) + len(plan.arcs)) if plan else 0
+        if not plan:
+            return 0
+        kinds = cells.CHECK_KINDS if part == "checks" else cells.SKEW_KINDS
+        pulses = len(plan.arcs) if part == "constraints" else 0
+        return -(4 * len([arc for arc in plan.skews if arc.kind in kinds]) + pulses)
     return sorted(cell_names, key=weight)
 
 
 def _work(cell_names, corner_names, parts):
-    """Jobs in the order they should start: constraint sessions first, longest first, then delays
+    """Jobs in the order they should start: search sessions first, longest first, then delays
     by their number of cases."""
     work = []
-    if "constraints" in parts:
-        work += [(c, k, "constraints") for c in longest_first(cell_names) for k in corner_names]
+    for part in ("checks", "constraints"):
+        if part in parts:
+            work += [(c, k, part) for c in longest_first(cell_names, part) if has_part(c, part)
+                     for k in corner_names]
     if "delay" in parts:
         def cases(name):
             plan = cells.CELLS.get(name)
@@ -749,15 +793,22 @@ def _writable(folder):
     os.unlink(probe)
 
 
-def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None, parts=PARTS):
-    """Characterises every cell at every corner, and moves the results in only when all succeeded."""
+def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None, parts=PARTS, arcs=None):
+    """Characterises every cell at every corner, and moves the results in only when all succeeded.
+    Named arcs narrow the checks part to those setup and hold tables."""
     jobs = jobs or os.cpu_count()
     results_dir = Path(results_dir)
     for corner_name in corner_names:
         _writable(results_dir / corner_name)
     staging = Path(tempfile.mkdtemp(prefix=f".{results_dir.name}.", dir=results_dir.parent))
     try:
-        work = [(c, k, part, str(staging), str(build_dir)) for c, k, part in _work(cell_names, corner_names, parts)]
+        if arcs is not None:
+            if "checks" not in parts:
+                raise CharacteriseError("named arcs narrow the checks part, which is not asked for")
+            for name in cell_names:
+                checked_arcs(cells.cell(name), arcs)
+        work = [(c, k, part, str(staging), str(build_dir), arcs if part == "checks" else None)
+                for c, k, part in _work(cell_names, corner_names, parts)]
         done = workers.run(_job, work, jobs)
         files.move_in([(staging / corner_name / result_name(cell_name, part),
                         results_dir / corner_name / result_name(cell_name, part))

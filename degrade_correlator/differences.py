@@ -45,17 +45,24 @@ def _tables(results, path):
     if not tables:
         raise DifferencesError(f"{path}: no table to compare")
     plan = cells.cell(results["cell"])
-    lacking = [arc.name for arc in plan.arcs + plan.skews if arc.name not in tables]
+    kinds = cells.SKEW_KINDS + (cells.CHECK_KINDS if "setup_hold" in results else ())
+    planned = [arc.name for arc in plan.arcs] + [arc.name for arc in plan.skews if arc.kind in kinds]
+    lacking = [name for name in planned if name not in tables]
     if lacking:
         raise DifferencesError(f"{path}: no table {', '.join(lacking)} of the plan of {plan.name}")
     return tables
 
 
 def _read(folder, corner, cell, kit):
-    """The path, nominal delay and tables of one results file, read as write-lib reads it."""
+    """The path, nominal delay and tables of one results file, read as write-lib reads it, with the
+    setup and hold tables of its checks file where the folder holds one."""
     path = Path(folder) / corner / f"{cell}.json"
+    checks = liberty_writer.checks_file(Path(folder) / corner, cell)
     try:
         results = liberty_writer.read_results(path, kit.corner(corner))
+        if checks.is_file():
+            held = liberty_writer.read_checks_results(checks, kit.corner(corner))
+            results = liberty_writer.merge_checks(results, [held], str(checks))
     except liberty_writer.LibertyWriterError as error:
         raise DifferencesError(str(error)) from None
     if results["cell"] != cell:

@@ -22,6 +22,7 @@ SKEW_TEMPLATE = "recovery_removal_template"
 DELAY_TEMPLATE = "delay_template"
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 DELAY_SUFFIX = ".delay.json"
+CHECKS_SUFFIX = ".checks.json"
 UNIT_KEYS = (
     "delay_model",
     "time_unit",
@@ -420,9 +421,12 @@ def skew_name(arc):
     return f"{arc['pin']}_{arc['kind']}"
 
 
-def _check_skews(results, source, corner, plan):
+def _check_skews(results, source, corner, plan, keys=("recovery_removal",)):
+    """The skew tables of a results file: recovery and removal in CELL.json, setup and hold in
+    CELL.checks.json, which may hold some of the plan's setup and hold arcs only."""
     for key, planned in (("recovery_removal", _recovery_removal(plan)), ("setup_hold", _setup_hold(plan))):
-        if key not in results and not planned:
+        # setup and hold come from their own files, so a constraint entry may hold none of them yet
+        if key not in keys or (key not in results and (not planned or key == "setup_hold")):
             continue
         arcs = _require(results, key, source)
         if not isinstance(arcs, list):
@@ -478,7 +482,44 @@ def _longest_nominal_ps(plan, corner, source, results):
     return longest
 
 
-def _check_results(results, source, corner):
+def _check_checks_results(results, source, corner):
+    """A setup and hold results file: its conditions, the nominal delay its session measured and
+    each table it holds."""
+    name, plan = _check_cell(results, source, corner)
+    nominal = _require(results, "nominal_delay_ps", source)
+    if not _is_number(nominal) or nominal <= 0:
+        raise LibertyWriterError(f"{source}: nominal_delay_ps {nominal!r} is not a positive number")
+    longest = _longest_nominal_ps(plan, corner, source, results)
+    if nominal > longest:
+        raise LibertyWriterError(f"{source}: nominal_delay_ps {nominal} ps lies beyond {longest:g} ps, "
+                                 f"the longest nominal delay a session writes for {name}")
+    if not _require(results, "setup_hold", source):
+        raise LibertyWriterError(f"{source}: setup_hold holds no table")
+    _check_skews(results, source, corner, plan, keys=("setup_hold",))
+
+
+def read_checks_results(path, corner):
+    """Reads one setup and hold results file of a corner and refuses a table that no characterisation could have written."""
+    results = _load(path, "setup and hold results")
+    _check_checks_results(results, Path(path), corner)
+    return results
+
+
+def merge_checks(entry, checks, source):
+    """The constraint results of a cell with the setup and hold tables of its checks files, each
+    table from the first file that holds it."""
+    found = {}
+    for held in checks:
+        if held["cell"] != entry["cell"]:
+            raise LibertyWriterError(f"{source}: setup and hold results of {held['cell']} given for {entry['cell']}")
+        for arc in held["setup_hold"]:
+            found.setdefault(skew_name(arc), arc)
+    merged = dict(entry)
+    merged["setup_hold"] = list(found.values())
+    return merged
+
+
+def _check_results(results, source, corner, keys=("recovery_removal",)):
     name, plan = _check_cell(results, source, corner)
 
     # a cell without constraint arcs runs no search session, which is what measures the nominal delay
@@ -509,7 +550,7 @@ def _check_results(results, source, corner):
         raise LibertyWriterError(f"{source}: pulse_width holds {len(arcs)} arcs, but nominal_delay_ps is null")
     for number, arc in enumerate(arcs):
         _check_arc(arc, f"{source}: pulse_width[{number}]", corner, nominal)
-    _check_skews(results, source, corner, plan)
+    _check_skews(results, source, corner, plan, keys)
 
 
 def _kit_index(function, *arguments):
@@ -570,13 +611,28 @@ def _check_delay_probe(check, where, values, slews, loads, bound):
                 interpolated, "interpolated_ps")
 
 
+def delay_arcs(plan, related, pin):
+    return [p for p in plan.delays if (p.related, p.output) == (related, pin)]
+
+
+def delay_name(plan, arc):
+    """The plan's name of a delay table in a results file, told apart by its timing type where a
+    related pin and output carry two arcs."""
+    for planned in delay_arcs(plan, arc["related_pin"], arc["pin"]):
+        if planned.timing_type == arc.get("timing_type"):
+            return planned.name
+    return f"{arc['related_pin']}_{arc['pin']}"
+
+
 def _check_delay_arc(arc, where, corner, plan, bound):
     """Refuses an arc other than the plan's, and tables that no characterisation could have written."""
     related = _require(arc, "related_pin", where)
     pin = _require(arc, "pin", where)
     if not any(p.related == related for p in plan.delays):
         raise LibertyWriterError(f"{where}.related_pin {related!r} starts no delay arc in the plan of {plan.name}")
-    planned = next((p for p in plan.delays if (p.related, p.output) == (related, pin)), None)
+    timing_type = _require(arc, "timing_type", where)
+    planned = next((p for p in plan.delays if (p.related, p.output) == (related, pin)
+                    and (p.timing_type == timing_type or len(delay_arcs(plan, related, pin)) == 1)), None)
     if planned is None:
         raise LibertyWriterError(f"{where}.pin {pin!r} ends no delay arc from {related} in the plan of {plan.name}")
     for key, value in (("timing_type", planned.timing_type), ("timing_sense", planned.sense)):
@@ -670,14 +726,24 @@ def results_files(folder, cell):
     return [folder / f"{cell}.json", folder / f"{cell}{DELAY_SUFFIX}"]
 
 
+def checks_file(folder, cell):
+    return Path(folder) / f"{cell}{CHECKS_SUFFIX}"
+
+
+def kind_of(path):
+    """The cell of a results file and its part (constraints, delay or checks), from the file's name."""
+    name = Path(path).name
+    for suffix, part in ((DELAY_SUFFIX, "delay"), (CHECKS_SUFFIX, "checks"), (".json", "constraints")):
+        if name.endswith(suffix):
+            return name[:-len(suffix)], part
+    raise LibertyWriterError(f"{path} is neither a results file CELL.json, a delay results file "
+                             f"CELL{DELAY_SUFFIX} nor a setup and hold results file CELL{CHECKS_SUFFIX}")
+
+
 def cell_of(path):
     """The cell of a results file and whether it holds delays, from the file's name."""
-    name = Path(path).name
-    if name.endswith(DELAY_SUFFIX):
-        return name[:-len(DELAY_SUFFIX)], True
-    if name.endswith(".json"):
-        return name[:-len(".json")], False
-    raise LibertyWriterError(f"{path} is neither a results file CELL.json nor a delay results file CELL{DELAY_SUFFIX}")
+    name, part = kind_of(path)
+    return name, part == "delay"
 
 
 def _number(value):
@@ -787,8 +853,8 @@ def _planned_skews(plan, entry, left_out, source):
 
 def _planned_delays(plan, entry, left_out):
     """Pairs each planned delay arc with its results, in the plan's order, dropping the left-out ones."""
-    found = {(arc["related_pin"], arc["pin"]): arc for arc in entry["delay"]}
-    return [(planned, found[(planned.related, planned.output)]) for planned in plan.delays
+    found = {delay_name(plan, arc): arc for arc in entry["delay"]}
+    return [(planned, found[planned.name]) for planned in plan.delays
             if (plan.name, planned.name) not in left_out]
 
 
@@ -964,7 +1030,7 @@ def build_library(corner_name, results, delays, kit, left_out=()):
 
     by_cell = {}
     for number, entry in enumerate(results):
-        _check_results(entry, f"results entry {number}", corner)
+        _check_results(entry, f"results entry {number}", corner, ("recovery_removal", "setup_hold"))
         if entry["cell"] in by_cell:
             raise LibertyWriterError(f"two results for {entry['cell']} at {corner_name}")
         by_cell[entry["cell"]] = entry
@@ -1007,7 +1073,8 @@ def _text(library, source):
 def write_library(corner_name, paths, out_path, kit, left_out=()):
     """Writes the library of one corner from the given results files and returns its path.
 
-    paths holds both files of every cell, CELL.json and CELL.delay.json. out_path is the
+    paths holds both files of every cell, CELL.json and CELL.delay.json, and its setup and hold
+    files CELL.checks.json, the first one given taking precedence for each table. out_path is the
     file itself when it ends in .lib, otherwise the folder that receives sg13g2_dc_CORNER.lib.
     """
     if isinstance(paths, (str, Path)):
@@ -1019,8 +1086,16 @@ def write_library(corner_name, paths, out_path, kit, left_out=()):
 
     read = {False: [], True: []}
     sources = {False: {}, True: {}}
+    checks = {}
     for path in paths:
-        name, timed = cell_of(path)
+        name, part = kind_of(path)
+        if part == "checks":
+            held = read_checks_results(path, corner)
+            if held["cell"] != name:
+                raise LibertyWriterError(f"{path} holds setup and hold results of {held['cell']}")
+            checks.setdefault(name, []).append(held)
+            continue
+        timed = part == "delay"
         entry = (read_delay_results if timed else read_results)(path, corner)
         cell = entry["cell"]
         kind = "delay results" if timed else "results"
@@ -1036,7 +1111,12 @@ def write_library(corner_name, paths, out_path, kit, left_out=()):
                 expected = results_files(path.parent, cell)[int(timed)]
                 raise LibertyWriterError(f"{path} comes without {expected}, which is not given; a cell needs both")
 
-    library = build_library(corner_name, read[False], read[True], kit, left_out)
+    unpaired = sorted(set(checks) - set(sources[False]))
+    if unpaired:
+        raise LibertyWriterError(f"setup and hold results of {unpaired[0]} come without its results CELL.json")
+    constraints = [merge_checks(entry, checks.get(entry["cell"], []), f"results of {entry['cell']} at {corner_name}")
+                   for entry in read[False]]
+    library = build_library(corner_name, constraints, read[True], kit, left_out)
 
     out_path = Path(out_path)
     if out_path.suffix != ".lib":

@@ -15,7 +15,7 @@ from . import cells, delay, files, limits, ngspice, search, stimulus, tables
 from .cache import Cache
 from .characterise import load_ff, widest
 from .kit import CORNERS, Kit
-from .liberty_writer import skew_name
+from .liberty_writer import delay_name, skew_name
 from .session import Session
 
 # A recovery or removal row gives the constrained pin's slew as slew_ps and the related pin's as
@@ -125,14 +125,16 @@ def skew_table_ps(arc_result, constrained, related, case_name=None):
 
 
 def skew_tables(results, cell, skip=()):
-    """The recovery, removal, setup and hold tables to prove, refusing a planned arc that the results lack."""
+    """The recovery and removal tables of a results file, or the setup and hold tables of a checks
+    file, refusing a planned arc that the results lack."""
     found = {skew_name(r): r for r in results.get("recovery_removal", []) + results.get("setup_hold", [])}
+    kinds = cells.CHECK_KINDS if "setup_hold" in results else cells.SKEW_KINDS
     planned = [arc.name for arc in cell.skews]
     unplanned = [name for name in found if name not in planned]
     if unplanned:
         raise ProofError(f"{cell.name} {results['corner']}: results hold {', '.join(unplanned)}, "
                          "which the cell's plan lacks")
-    missing = [arc.name for arc in cell.skews if arc.name not in found and arc.name not in skip]
+    missing = [arc.name for arc in cell.skews if arc.kind in kinds and arc.name not in found and arc.name not in skip]
     if missing:
         raise ProofError(f"{cell.name} {results['corner']}: results hold no recovery, removal, setup or hold table "
                          f"for {', '.join(missing)}")
@@ -141,7 +143,7 @@ def skew_tables(results, cell, skip=()):
 
 def delay_tables(results, cell, skip=()):
     """The delay arcs to prove, refusing a planned arc that the results lack."""
-    found = {f"{r['related_pin']}_{r['pin']}": r for r in results.get("delay", [])}
+    found = {delay_name(cell, r): r for r in results.get("delay", [])}
     unplanned = [name for name in found if name not in [arc.name for arc in cell.delays]]
     if unplanned:
         raise ProofError(f"{cell.name} {results['corner']}: delay results hold {', '.join(unplanned)}, "
@@ -220,7 +222,7 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=(), d
     cell = cells.cell(results["cell"])
     corner = kit.corner(results["corner"])
     requests = []
-    for arc_result in results["pulse_width"]:
+    for arc_result in results.get("pulse_width", []):
         arc = cell.arc(f"{arc_result['pin']}_{arc_result['level']}")
         if arc.name in skip:
             continue
@@ -455,6 +457,22 @@ def read_report(path):
                              "holds each cell, corner, arc, table and point once")
         seen[key] = reader.line_num + 1
         rows.append(row)
+    return rows
+
+
+def read_reports(paths):
+    """The rows of several proof reports, each run naming its own; a point that two reports hold fails."""
+    if not paths:
+        raise ProofError("no proof report given")
+    rows, seen = [], {}
+    for path in paths:
+        for row in read_report(path):
+            key = tuple(row[column] for column in ("cell", "corner", "arc", "table") + POINT_COLUMNS)
+            if key in seen:
+                raise ProofError(f"{path}: {row['cell']} {row['corner']} {row['arc']} at {row['slew_ps']} ps "
+                                 f"stands already in {seen[key]}; two reports prove no point twice")
+            seen[key] = path
+            rows.append(row)
     return rows
 
 

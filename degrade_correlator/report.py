@@ -318,18 +318,19 @@ def report(proof, reference, out, command, signoff=None):
 
     Returns the table's rows and the notes on cells that one input lacks.
     """
-    proof = Path(proof)
+    proofs = [Path(path) for path in ([proof] if isinstance(proof, (str, Path)) else proof)]
     reference = Path(reference)
-    rows = prove.read_report(proof)
+    rows = prove.read_reports(proofs)
     if not rows:
-        raise ReportError(f"proof report {proof} holds no rows")
+        raise ReportError(f"proof report {' and '.join(map(str, proofs))} holds no rows")
     references = read_references(reference)
     version = signoff_version(signoff or reference.parent / "report.json")
-    run = Run(command, proof_line(proof), version)
+    run = Run(command, " and ".join(proof_line(path) for path in proofs), version)
+    proof_names = " and ".join(path.name for path in proofs)
 
     ours = proof_errors(rows)
     kit = kit_errors(references)
-    keys, notes = pairs(ours, kit, proof.name, f"reference in {reference}")
+    keys, notes = pairs(ours, kit, proof_names, f"reference in {reference}")
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -341,7 +342,7 @@ def report(proof, reference, out, command, signoff=None):
         for cell, corner in keys:
             name = f"{cell}-{corner}.png"
             figure(figures / name, cell, corner, ours.get((cell, corner)), kit.get((cell, corner)), run,
-                   proof.name, "reference")
+                   proof_names, "reference")
             table.append(summary(cell, corner, ours.get((cell, corner)), kit.get((cell, corner)),
                                  f"histograms/{name}"))
         write_table(table, staging / "histograms.csv", run)

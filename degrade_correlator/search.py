@@ -431,6 +431,7 @@ def _skew_trial(search, corner, counts, nodes, key):
         pin=line.pin,
         pin_sense="rise" if line.edge else "fall",
         related=line.related,
+        related_sense="rise" if line.related_edge else "fall",
         vmid=f"{vmid:.6g}",
         width_tolerance=deck.seconds(stimulus.WIDTH_TOLERANCE_PS),
         **{k: judge_blocks[k] for k in ("measures", "collect", "report", "settled", "passes", "pushout",

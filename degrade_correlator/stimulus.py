@@ -194,6 +194,7 @@ class SkewTimeline:
     factor: int
     launch: str
     edge: int = 1
+    related_edge: int = 1
 
     def span_ps(self, nominal_ps):
         """Half-width of the cold bracket, which spans both signs."""
@@ -216,15 +217,15 @@ class SkewTimeline:
 
 
 def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner, quiet_ps=QUIET_PS):
-    """Writes, then the release edge of arc.pin and the rising related edge at a signed skew.
+    """Writes, then the tested edge of arc.pin and the related edge at a signed skew.
 
     The release edge sits at skew zero when both 50 % crossings coincide, and moves by the
     searched skew: earlier for recovery, later for removal.
     """
     levels = case.levels_before_pulse()
-    if levels.get(arc.pin) != 1 - arc.edge or levels.get(arc.related) != 0:
+    if levels.get(arc.pin) != 1 - arc.edge or levels.get(arc.related) != 1 - arc.related_edge:
         raise StimulusError(f"{cell.name} {case.name}: {arc.pin} is not {1 - arc.edge} or {arc.related} "
-                            f"is not 0 before the test")
+                            f"is not {1 - arc.related_edge} before the test")
     if case.launch not in ("release", "related"):
         raise StimulusError(f"{cell.name} {case.name}: launch {case.launch!r} is neither release nor related")
     edges = _writes(cell, case, corner)
@@ -234,17 +235,18 @@ def skew_timeline(cell, arc, case, slew_ps, related_slew_ps, corner, quiet_ps=QU
     related_ps = GAP_PS * (len(case.writes) + 1) + room
     release_ps = related_ps + related_ramp / 2 - release_ramp / 2
     factor = -1 if arc.leads else 1
-    edges[arc.related].append(Edge(related_ps, 1, related_ramp))
+    edges[arc.related].append(Edge(related_ps, arc.related_edge, related_ramp))
     edges[arc.pin].append(Edge(release_ps, arc.edge, release_ramp, factor=factor))
     return SkewTimeline(dict(case.start), {p: tuple(e) for p, e in edges.items()}, arc.pin, arc.related,
                         arc.kind, release_ramp, related_ramp, related_ps, release_ps, factor, case.launch,
-                        arc.edge)
+                        arc.edge, arc.related_edge)
 
 
 def measured_skew(line, skew_ps, vdd, fraction=0.5):
     """Signed skew between the 50 % crossings of the built release and related edges."""
     found = {}
-    for pin, wanted in ((line.pin, "rise" if line.edge else "fall"), (line.related, "rise")):
+    for pin, wanted in ((line.pin, "rise" if line.edge else "fall"),
+                        (line.related, "rise" if line.related_edge else "fall")):
         corners = points(line.start[pin], line.edges[pin], skew_ps, vdd)
         moving = [t for t, sense in crossings(corners, fraction * vdd) if sense == wanted]
         if not moving:

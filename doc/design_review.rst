@@ -6,8 +6,9 @@ plan that raised four cases, a review of the changed plan with four more finding
 a review of the second change (R15 to R19) and a review of the third change (R21 to R25).
 The first release was then read and run against the specification, which gave the repairs A1 to
 A8. Building recovery and removal gave the items B1 to B9, building the clock-path arcs gave C1 to
-C7, a probe of bad inputs and interruptions gave the repairs E1 to E11, and a probe of the clock
-trees and the differences command gave the repairs F1 to F5 at the end of this page. Each row names the failing case, its severity, the fix or the reason for none, and the test
+C7, a probe of bad inputs and interruptions gave the repairs E1 to E11, a probe of the clock
+trees and the differences command gave the repairs F1 to F5, and building setup and hold gave
+G1 to G4 at the end of this page. Each row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet names the step of the build order
 and the row of ``signoff/pending`` that holds it.
 
@@ -221,9 +222,9 @@ Review of the changed plan
 Review of the second change
 ---------------------------
 
-This review of the changed plan gave R15 to R19. R16 (setup and hold in the CI budget) and R19
-(the closing edge's slew) belong to step 6 of the build order and are not built yet, and the
-rows below are those of step 5, the search's cost.
+This review of the changed plan gave R15 to R19. R19 (the closing edge's slew) belongs to the
+second part of step 6 of the build order and is not built yet (``release2:sta-checks``). The
+rows below are those of step 5, the search's cost, and R16 of the first part of step 6.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +248,18 @@ rows below are those of step 5, the search's cost.
        session per corner beside cd788c3 (``test_bench.py``). Each kind of search on a recorded
        point in ``tests/test_search_cost.py``, the secant cases in ``tests/test_secant.py`` and
        the predictions in ``tests/test_skew_table.py``.
+   * - R16
+     - The CI sample and the long-inverter fault both characterise sg13g2_dlhq_1, and its two pairs
+       of 2-D setup and hold tables add about 380 searches at typ to each.
+     - Blocks landing.
+     - Setup and hold run in a session of their own (``characterise --parts checks``, into
+       ``CELL.checks.json``). The CI sample takes the pulse-width arc and the delay tables of
+       sg13g2_dlhq_1 at three corners and the one table ``D_setup_rise`` at typ (``--arcs``), and
+       ``write-lib`` takes the cell's other setup and hold tables from ``results/``. The fault
+       rebuilds the constraint part of sg13g2_dlhq_1 at typ, which holds the GATE width alone.
+     - The 2-core step times of ``.ci/run`` on the final commit in the method note ("The main job
+       and CI on two cores"), ``test_named_arcs_narrow_the_checks_part`` and
+       ``test_checks_part_writes_its_own_file`` in ``tests/test_characterise.py``.
    * - R17
      - A coarse maximum step moves the threshold: our study on sg13g2_sdfbbp_1 at typ moved RESET_B
        recovery from 74.28 ps at 5 ps to 73.12 ps at 10 ps and 70.05 ps at 20 ps.
@@ -838,3 +851,58 @@ there.
        ``test_repeated_tree_or_corner_is_refused``, ``test_correlate_refuses_a_repeated_corner``
        and ``test_hung_opensta_fails_with_its_run_folder`` in ``tests/test_path_checks.py``, and
        ``test_stop_while_the_pool_starts_its_manager_thread`` in ``tests/test_stops.py``.
+
+Building setup and hold
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - OpenSTA 3.1 gives a ``min_pulse_width`` group its value only on a pin that another check of
+       the cell relates to. On the libraries of 4843523 it required 0.00 ps, with no warning, on
+       GATE of sg13g2_dlhq_1 and on CLK of sg13g2_slgcp_1 (high and low) at all three corners,
+       where our tables give 167 to 187 ps at a 100 ps slew, so every such sink passed.
+     - Wrong verdicts, silently.
+     - Setup and hold of D against GATE falling and of GATE and SCE against CLK rising are
+       written, which relate both pins.
+     - ``test_every_sink_kind_requires_our_table_width`` in ``tests/test_sta_widths.py``, which
+       failed on the libraries of 4843523 with those three zeros at each corner and requires every
+       sink kind's width within 0.1 ps of our table on each written library.
+   * - G2
+     - With our library read ahead of the kit's, a design lost every data check of our cells,
+       because ours held no setup or hold: OpenSTA found no path to D of sg13g2_dfrbp_2 behind a
+       kit NAND gate.
+     - Wrong verdicts, silently.
+     - Setup and hold of D on every flop and latch, and the README says which library to read
+       first and what each then supplies.
+     - ``test_our_cells_beside_the_kits_keep_our_checks`` in ``tests/test_mixed_libraries.py``,
+       which checks where each cell links from and that the setup and hold at the flop are our
+       tables at the slews OpenSTA reports.
+   * - G3
+     - With an ideal clock, OpenSTA's path report printed a slew of 0 at the flops' CLK pins
+       although the port had a 50 ps transition, so the test could not tell at which related slew
+       the setup was looked up.
+     - A test that compares the wrong figure.
+     - The tests that compare OpenSTA's figures with our tables propagate the clock, and the
+       reports then print the port's slew at every clock pin.
+     - ``tests/cases/mixed/mixed.tcl`` and ``tests/cases/sta_widths/widths.tcl``.
+   * - G4
+     - Setup and hold of every data and enable pin at three corners did not fit this step's time.
+       The sessions of D of sg13g2_sdfbbp_1 ran two of their six rounds, 136 to 148 searches, in
+       35 minutes at each corner, and those of D of sg13g2_dfrbp_2 at slow and of GATE and SCE of
+       sg13g2_slgcp_1 had third rounds of 324 and 528 searches ahead after 40 minutes, as their
+       tables grew towards the 8 to 15 slews per index that recovery and removal needed for 5 ps.
+     - Blocks landing.
+     - We kept one flop (sg13g2_dfrbpq_1), both latches and GATE of the clock gate, which cover
+       the two pins of G1 and each kind of data pin, and stopped the rest. ``signoff/pending``
+       names D of sg13g2_dfrbp_2, D, SCD and SCE of sg13g2_sdfbbp_1 and SCE of sg13g2_slgcp_1
+       under ``release1:clock-path-timing``. No search, bound or refinement rule was changed.
+     - The pending row, and the sessions' figures in the method note ("Setup and hold").
+

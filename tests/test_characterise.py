@@ -112,12 +112,13 @@ def test_flat_cell_width_needs_no_second_knee_probe(corner):
     assert [kind for _, kind in table.probes()] == ["midpoint", "midpoint"]
 
 
-def _fake_characterise(cell_name, corner_name, results_dir, build_dir):
+def _fake_characterise(cell_name, corner_name, results_dir, build_dir, part="constraints", arcs=None):
     if cell_name == "bad":
         raise characterise.search.SearchError(f"{cell_name} at {corner_name}: no result line")
-    out = characterise.Path(results_dir) / corner_name / f"{cell_name}.json"
+    out = characterise.Path(results_dir) / corner_name / characterise.result_name(cell_name, part)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text('{"cell": "%s"}\n' % cell_name)
+    named = "" if arcs is None else ', "arcs": [%s]' % ", ".join(f'"{a}"' for a in arcs)
+    out.write_text('{"cell": "%s"%s}\n' % (cell_name, named))
 
 
 def _fake_delays(cell_name, corner_name, results_dir, build_dir):
@@ -146,11 +147,42 @@ def test_both_parts_write_both_files(tmp_path, monkeypatch):
         "results/typ/sg13g2_inv_2.delay.json", "results/typ/sg13g2_inv_2.json"]
 
 
-def test_constraint_sessions_start_before_delays_and_the_longest_first():
-    work = characterise._work(["sg13g2_inv_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1"], ["typ"], characterise.PARTS)
-    assert work[:3] == [("sg13g2_sdfbbp_1", "typ", "constraints"), ("sg13g2_dlhq_1", "typ", "constraints"),
-                        ("sg13g2_inv_2", "typ", "constraints")]
-    assert work[3] == ("sg13g2_sdfbbp_1", "typ", "delay")
+def test_search_sessions_start_before_delays_and_the_longest_first():
+    work = characterise._work(["sg13g2_inv_2", "sg13g2_sdfbbp_1", "sg13g2_dfrbpq_1", "sg13g2_dlhq_1"], ["typ"],
+                              characterise.PARTS)
+    assert work[:6] == [("sg13g2_dfrbpq_1", "typ", "checks"), ("sg13g2_dlhq_1", "typ", "checks"),
+                        ("sg13g2_sdfbbp_1", "typ", "constraints"), ("sg13g2_dfrbpq_1", "typ", "constraints"),
+                        ("sg13g2_dlhq_1", "typ", "constraints"), ("sg13g2_inv_2", "typ", "constraints")]
+    assert work[6] == ("sg13g2_sdfbbp_1", "typ", "delay")
+
+
+def test_checks_part_writes_its_own_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", _fake_characterise)
+    done = characterise.characterise_all(["sg13g2_dlhq_1", "sg13g2_inv_2"], ["typ"], tmp_path / "results",
+                                         tmp_path / "build", 2, parts=("checks",))
+    assert [(c, p) for c, _, p, _ in done] == [("sg13g2_dlhq_1", "checks")]
+    assert [p.name for p in (tmp_path / "results" / "typ").iterdir()] == ["sg13g2_dlhq_1.checks.json"]
+
+
+def test_named_arcs_narrow_the_checks_part(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", _fake_characterise)
+    characterise.characterise_all(["sg13g2_dlhq_1"], ["typ"], tmp_path / "results", tmp_path / "build", 1,
+                                  parts=("checks",), arcs=["D_setup_rise"])
+    written = (tmp_path / "results" / "typ" / "sg13g2_dlhq_1.checks.json").read_text()
+    assert written == '{"cell": "sg13g2_dlhq_1", "arcs": ["D_setup_rise"]}\n'
+    assert [a.name for a in characterise.checked_arcs(cells.cell("sg13g2_dlhq_1"), ["D_hold_fall"])] == ["D_hold_fall"]
+
+
+@pytest.mark.parametrize("arcs, parts, message", [
+    (["D_setup_ris"], ("checks",), "sg13g2_dlhq_1 has no setup or hold arc D_setup_ris"),
+    (["GATE_high"], ("checks",), "sg13g2_dlhq_1 has no setup or hold arc GATE_high"),
+    (["D_setup_rise"], ("constraints", "delay"), "named arcs narrow the checks part, which is not asked for"),
+])
+def test_named_arcs_outside_the_checks_part_are_refused(tmp_path, arcs, parts, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.characterise_all(["sg13g2_dlhq_1"], ["typ"], tmp_path / "results", tmp_path / "build", 1,
+                                      parts=parts, arcs=arcs)
+    assert not (tmp_path / "results" / "typ" / "sg13g2_dlhq_1.checks.json").exists()
 
 
 @pytest.mark.parametrize("names", [("good", "bad"), ("bad", "good")])
@@ -208,3 +240,14 @@ def test_failed_second_move_puts_the_first_file_back(tmp_path, monkeypatch):
     assert {p.name: p.read_text() for p in folder.iterdir()} == {"sg13g2_inv_2.json": "old\n",
                                                                  "sg13g2_inv_2.delay.json": "old\n"}
     assert sorted(p.name for p in tmp_path.iterdir()) == ["results"]
+
+
+@pytest.mark.parametrize("names", [["sg13g2_inv_2", "sg13g2_dlhq_1"], ["sg13g2_dlhq_1", "sg13g2_inv_2"]])
+def test_longest_first_counts_the_tables_of_the_part(names):
+    assert characterise.longest_first(names, "checks") == ["sg13g2_dlhq_1", "sg13g2_inv_2"]
+    assert characterise.longest_first(["sg13g2_dlhq_1", "sg13g2_dllrq_1"], "constraints")[0] == "sg13g2_dllrq_1"
+
+
+def test_cell_without_a_plan_keeps_every_part_so_its_job_fails_by_name():
+    assert all(characterise.has_part("sg13g2_unplanned_1", part) for part in characterise.PARTS)
+    assert not characterise.has_part("sg13g2_sdfbbp_1", "checks")

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from degrade_correlator import cells
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "command_line"
 CELL = "sg13g2_dlhq_1"
@@ -267,7 +269,8 @@ def test_header_only_proof_is_refused(tmp_path, results):
     path.write_text("".join((ROOT / "reports" / "proof.csv").read_text().splitlines(keepends=True)[:2]))
     result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--proof", path,
                  "--pending", PENDING)
-    assert f"proof report {path} holds no row for 43 arcs being written: sg13g2_buf_4/typ/A_X" in \
+    planned = sum(len(plan.arcs + plan.skews + plan.delays) for plan in cells.CELLS.values())
+    assert f"proof report {path} holds no row for {planned} arcs being written: sg13g2_buf_4/typ/A_X" in \
         refusal(result, "write-lib")
     assert output(tmp_path) == {}
 

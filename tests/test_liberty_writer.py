@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import json
 import re
@@ -14,6 +15,7 @@ from degrade_correlator import __main__ as command_line
 from degrade_correlator import cells, delay, liberty_writer, prove, search, stimulus
 from degrade_correlator.kit import THRESHOLD_KEYS, Kit
 from degrade_correlator.liberty_writer import (
+    CHECKS_SUFFIX,
     DELAY_SUFFIX,
     NOMINAL_KEYS,
     NOMINAL_ROUNDING_PS,
@@ -21,12 +23,14 @@ from degrade_correlator.liberty_writer import (
     ROUNDING_PS,
     UNIT_KEYS,
     LibertyWriterError,
+    read_checks_results,
     read_delay_results,
     read_results,
     write_library,
 )
 
-# CELL.json and CELL.delay.json of every planned cell at each corner, made up for these tests
+# CELL.json and CELL.delay.json of every planned cell at each corner and CELL.checks.json of the
+# sequential cells, made up for these tests
 CASES = Path(__file__).parent / "cases" / "liberty_writer"
 PROBES = module_from_spec(spec_from_file_location("probes", CASES / "probes.py"))
 PROBES.__spec__.loader.exec_module(PROBES)
@@ -59,12 +63,12 @@ def arc_of(results, pin, level):
 
 
 def paths_of(corner, folder=CASES):
-    """Both results files of every cell of a corner."""
+    """Every results file of a corner: both files of every cell and the checks files."""
     return sorted((folder / corner).glob("*.json"))
 
 
 def constraint_paths(corner, folder):
-    return [path for path in paths_of(corner, folder) if not path.name.endswith(".delay.json")]
+    return [path for path in paths_of(corner, folder) if not path.name.endswith((DELAY_SUFFIX, CHECKS_SUFFIX))]
 
 
 def written(folder, kit, corner, left_out=(), paths=None):
@@ -415,6 +419,8 @@ def test_committed_results_read(kit, corner):
             refused(path, kit.corner(corner), "has no key 'recovery_removal'")
         else:
             assert read_results(path, kit.corner(corner))["cell"] == path.stem
+    for path in sorted((COMMITTED / corner).glob(f"*{CHECKS_SUFFIX}")):
+        assert read_checks_results(path, kit.corner(corner))["cell"] == path.name[:-len(CHECKS_SUFFIX)]
 
 
 def test_file_named_after_another_cell_fails(tmp_path, kit):
@@ -1115,7 +1121,7 @@ def proved_everywhere():
 def missed_inverter(monkeypatch):
     """A proof report whose only missed arc is the inverter's delay arc at typ."""
     missed = {("typ", "sg13g2_inv_2", "A_Y"): {"cell": "sg13g2_inv_2", "corner": "typ", "arc": "A_Y"}}
-    monkeypatch.setattr(prove, "read_report", lambda path: proved_everywhere())
+    monkeypatch.setattr(prove, "read_reports", lambda paths: proved_everywhere())
     monkeypatch.setattr(prove, "missed_arcs", lambda rows: missed)
 
 
@@ -1344,41 +1350,44 @@ def test_null_nominal_delay_of_a_cell_with_constraints_fails(tmp_path, kit):
     refused(path, kit.corner("typ"), "nominal_delay_ps is null, but sg13g2_dlhq_1 has constraint arcs to search")
 
 
-def _with_gate_checks(monkeypatch, folder):
-    """The clock gate's plan with its setup and hold arcs, and typ results holding made-up tables
-    for them: straight lines in both slews, one case each, spans from the slews and 110 ps."""
-    plan = cells.cell("sg13g2_slgcp_1")
-    monkeypatch.setitem(cells.CELLS, "sg13g2_slgcp_1", dataclasses.replace(plan, skews=cells.GATE_CHECKS))
-    results = results_of("typ", "sg13g2_slgcp_1")
-    slews = [18.6, 516.36, 1263.0, 2507.4]
-    results["setup_hold"] = []
-    for number, arc in enumerate(cells.GATE_CHECKS):
-        sign = 1 if arc.kind == "setup" else -1
-        values = [[round(sign * (90.0 + 7 * number) + 0.15 * x - 0.05 * y, 3) for y in slews] for x in slews]
-        criteria = [["glitch" if arc.cases[0].quiet else "pushout"] * 4 for _ in slews]
-        case = arc.cases[0].name
-        results["setup_hold"].append({
-            "pin": arc.pin, "related_pin": arc.related, "kind": arc.kind, "table": arc.table,
-            "when": dict(arc.when), "constrained_slews_ps": slews, "related_slews_ps": slews,
-            "values_ps": values, "criteria": criteria, "binding_case": [[case] * 4 for _ in slews],
-            "span_ps": [[round(x / 0.6 + y / 0.6 + 330.0, 4) for y in slews] for x in slews],
-            "cases": {case: {"values_ps": values, "criteria": criteria, "trials": [[7] * 4 for _ in slews]}},
-            "checks": [], "unsettled": {"constrained": [], "related": []},
-        })
-        PROBES.skew_probes(results["setup_hold"][-1])
-    path = folder / "typ" / "sg13g2_slgcp_1.json"
+def checks_of(corner, cell):
+    return json.loads((CASES / corner / f"{cell}{CHECKS_SUFFIX}").read_text())
+
+
+def checks_copy(folder, cell, change, corner="typ"):
+    """A cell's checks file written into folder after change(results), and its path."""
+    results = checks_of(corner, cell)
+    change(results)
+    path = folder / corner / f"{cell}{CHECKS_SUFFIX}"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(results))
-    return results, path
+    return path
 
 
-def test_setup_and_hold_of_the_clock_gate_are_written_side_by_side(tmp_path, kit, monkeypatch):
+def refused_checks(path, corner, field):
+    with pytest.raises(LibertyWriterError) as error:
+        read_checks_results(path, corner)
+    message = str(error.value)
+    assert message.startswith(str(path)), message
+    assert field in message, message
+
+
+def check_table(results, name):
+    return next(arc for arc in results["setup_hold"] if liberty_writer.skew_name(arc) == name)
+
+
+def check_timing(library, cell, pin, timing_type):
+    [timing] = [t for t in skew_timings(library, cell, pin) if t["timing_type"] == timing_type]
+    return timing
+
+
+def test_setup_and_hold_of_the_clock_gate_are_written_side_by_side(tmp_path, kit):
     """Each pin's setup and hold hold a rise_constraint and a fall_constraint in one group, with the
     other enabling pin low as when."""
     corner = kit.corner("typ")
-    results, path = _with_gate_checks(monkeypatch, tmp_path)
-    written = write_library("typ", [path, CASES / "typ" / "sg13g2_slgcp_1.delay.json"], tmp_path / "gate.lib", kit)
-    cell = select_cell(parse_liberty(Path(written).read_text()), "sg13g2_slgcp_1")
+    results = checks_of("typ", "sg13g2_slgcp_1")
+    _, library = written(tmp_path, kit, "typ")
+    cell = select_cell(library, "sg13g2_slgcp_1")
     pin = next(p for p in cell.get_groups("pin") if p.args == ["GATE"])
     groups = {t["timing_type"]: t for t in pin.get_groups("timing") if t["timing_type"] in ("setup_rising", "hold_rising")}
     assert sorted(groups) == ["hold_rising", "setup_rising"]
@@ -1392,17 +1401,162 @@ def test_setup_and_hold_of_the_clock_gate_are_written_side_by_side(tmp_path, kit
             assert written_value == pytest.approx(entry["values_ps"][0][0] * 1e-12 / corner.time_unit_s, abs=1e-6)
 
 
-def test_setup_table_under_recovery_removal_fails(tmp_path, kit, monkeypatch):
-    results, path = _with_gate_checks(monkeypatch, tmp_path)
-    results["recovery_removal"] = [results["setup_hold"][0]]
-    path.write_text(json.dumps(results))
+def test_setup_table_under_recovery_removal_fails(tmp_path, kit):
+    setup = checks_of("typ", "sg13g2_slgcp_1")["setup_hold"][0]
+    path = damaged(tmp_path, lambda results, arc: results.__setitem__("recovery_removal", [setup]),
+                   cell="sg13g2_slgcp_1")
     refused(path, kit.corner("typ"), "recovery_removal[0].kind 'setup' does not belong in recovery_removal")
 
 
-def test_setup_table_without_a_planned_arc_fails(tmp_path, kit, monkeypatch):
-    results, path = _with_gate_checks(monkeypatch, tmp_path)
+def test_setup_table_without_a_planned_arc_fails(kit, monkeypatch):
     monkeypatch.setitem(cells.CELLS, "sg13g2_slgcp_1", dataclasses.replace(cells.cell("sg13g2_slgcp_1"), skews=()))
-    refused(path, kit.corner("typ"), "setup_hold[0].pin 'GATE' has no setup arc with a rise_constraint in the plan")
+    refused_checks(CASES / "typ" / f"sg13g2_slgcp_1{CHECKS_SUFFIX}", kit.corner("typ"),
+                   "setup_hold[0].pin 'GATE' has no setup arc with a rise_constraint in the plan")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_checks_cases_read(kit, corner):
+    checked = [c for c in cells.RELEASE1 if any(a.kind in cells.CHECK_KINDS for a in cells.cell(c).skews)]
+    assert "sg13g2_sdfbbp_1" not in checked
+    for cell in checked:
+        results = read_checks_results(CASES / corner / f"{cell}{CHECKS_SUFFIX}", kit.corner(corner))
+        planned = [arc.name for arc in cells.cell(cell).skews if arc.kind in cells.CHECK_KINDS]
+        assert sorted(map(liberty_writer.skew_name, results["setup_hold"])) == sorted(planned), cell
+
+
+def test_checks_table_that_the_plan_lacks_fails(tmp_path, kit):
+    """RESET_B of sg13g2_dfrbpq_1 has recovery and removal, and no setup or hold."""
+    def change(results):
+        reset = copy.deepcopy(results["setup_hold"][0])
+        reset["pin"] = "RESET_B"
+        results["setup_hold"].append(reset)
+
+    path = checks_copy(tmp_path, "sg13g2_dfrbpq_1", change)
+    refused_checks(path, kit.corner("typ"),
+                   "setup_hold[4].pin 'RESET_B' has no setup arc with a rise_constraint in the plan of sg13g2_dfrbpq_1")
+
+
+def garble(text):
+    start = text.index('"values_ps"')
+    return text[:start] + text[start:].replace("[", "(", 1)
+
+
+@pytest.mark.parametrize("change, field", [
+    (garble, ": invalid JSON"),
+    (lambda text: text.replace('"setup_hold"', '"setup"'), " has no key 'setup_hold'"),
+    (lambda text: json.dumps({**json.loads(text), "setup_hold": []}), ": setup_hold holds no table"),
+])
+def test_garbled_checks_file_fails(tmp_path, kit, change, field):
+    path = tmp_path / "typ" / f"sg13g2_dlhq_1{CHECKS_SUFFIX}"
+    path.parent.mkdir()
+    path.write_text(change((CASES / "typ" / path.name).read_text()))
+    paths = [p for p in paths_of("typ") if p.name != path.name] + [path]
+
+    with pytest.raises(LibertyWriterError) as error:
+        write_library("typ", paths, tmp_path / "out", kit)
+    assert str(error.value).startswith(f"{path}{field}"), str(error.value)
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_checks_file_fails(tmp_path, kit):
+    path = tmp_path / f"sg13g2_dlhq_1{CHECKS_SUFFIX}"
+    paths = [p for p in paths_of("typ") if p.name != path.name] + [path]
+
+    with pytest.raises(LibertyWriterError) as error:
+        write_library("typ", paths, tmp_path / "out", kit)
+    assert str(error.value) == f"setup and hold results file {path} is missing"
+    assert not (tmp_path / "out").exists()
+
+
+def shifted_checks(folder, names, shift):
+    """A checks file of sg13g2_dlhq_1 at typ holding the named tables only, each moved by shift,
+    with its probes moved along."""
+    def change(results):
+        results["setup_hold"] = [arc for arc in results["setup_hold"] if liberty_writer.skew_name(arc) in names]
+        for arc in results["setup_hold"]:
+            for owner in [arc] + list(arc["cases"].values()):
+                owner["values_ps"] = [[round(value + shift, 3) for value in row] for row in owner["values_ps"]]
+            PROBES.skew_probes(arc)
+    return checks_copy(folder, "sg13g2_dlhq_1", change)
+
+
+def first_written_ps(library, timing_type, table):
+    group = check_timing(library, "sg13g2_dlhq_1", "D", timing_type).get_group(table)
+    return float(group.get_array("values")[0][0]) * 1000
+
+
+@pytest.mark.parametrize("other_first", [False, True])
+def test_first_checks_file_given_wins_per_table(tmp_path, kit, other_first):
+    """A second file holds two of the four tables, 5 ps later; each table comes from the first file
+    that holds it, and the other two always from the one that holds them."""
+    other = shifted_checks(tmp_path / "other", ("D_setup_rise", "D_hold_fall"), 5.0)
+    paths = [other] + paths_of("typ") if other_first else paths_of("typ") + [other]
+    _, library = written(tmp_path / "out", kit, "typ", paths=paths)
+
+    fixture = checks_of("typ", "sg13g2_dlhq_1")
+    for name, timing_type, table in (("D_setup_rise", "setup_falling", "rise_constraint"),
+                                     ("D_setup_fall", "setup_falling", "fall_constraint"),
+                                     ("D_hold_rise", "hold_falling", "rise_constraint"),
+                                     ("D_hold_fall", "hold_falling", "fall_constraint")):
+        moved = other_first and name in ("D_setup_rise", "D_hold_fall")
+        expected = check_table(fixture, name)["values_ps"][0][0] + (5.0 if moved else 0.0)
+        assert first_written_ps(library, timing_type, table) == pytest.approx(expected, abs=1e-6), name
+
+
+@pytest.mark.parametrize("left_out", [False, True])
+def test_checks_lacking_a_planned_table_fail_unless_left_out(tmp_path, kit, left_out):
+    path = checks_copy(tmp_path / "results", "sg13g2_dlhq_1", lambda results: results.__setitem__(
+        "setup_hold", [arc for arc in results["setup_hold"] if liberty_writer.skew_name(arc) != "D_hold_fall"]))
+    paths = [p for p in paths_of("typ") if p.name != path.name] + [path]
+
+    if not left_out:
+        message = "results of sg13g2_dlhq_1 at typ: no results for arc D_hold_fall$"
+        with pytest.raises(LibertyWriterError, match=message):
+            write_library("typ", paths, tmp_path / "out", kit)
+        assert not (tmp_path / "out").exists()
+        return
+    _, library = written(tmp_path / "out", kit, "typ", {("sg13g2_dlhq_1", "D_hold_fall")}, paths)
+    hold = check_timing(library, "sg13g2_dlhq_1", "D", "hold_falling")
+    assert [g.group_name for g in hold.groups] == ["rise_constraint"]
+
+
+def test_latch_setup_is_written_against_the_closing_edge(tmp_path, kit):
+    """sg13g2_dlhq_1 closes as GATE falls, so D's setup and hold are setup_falling and hold_falling,
+    each with a rise_constraint and a fall_constraint on the table's own indexes."""
+    _, library = written(tmp_path, kit, "typ")
+    fixture = checks_of("typ", "sg13g2_dlhq_1")
+
+    types = sorted(t["timing_type"] for t in skew_timings(library, "sg13g2_dlhq_1", "D"))
+    assert types == ["hold_falling", "setup_falling"]
+    setup = check_timing(library, "sg13g2_dlhq_1", "D", "setup_falling")
+    assert text(setup["related_pin"]) == "GATE" and "when" not in setup
+    assert sorted(g.group_name for g in setup.groups) == ["fall_constraint", "rise_constraint"]
+    for table, name in (("rise_constraint", "D_setup_rise"), ("fall_constraint", "D_setup_fall")):
+        expected = check_table(fixture, name)
+        group = setup.get_group(table)
+        row, column = len(expected["constrained_slews_ps"]) - 1, 1
+        assert list(group.get_array("index_1")[0] * 1000) == pytest.approx(expected["constrained_slews_ps"], abs=1e-6)
+        assert list(group.get_array("index_2")[0] * 1000) == pytest.approx(expected["related_slews_ps"], abs=1e-6)
+        assert group.get_array("values")[row][column] * 1000 == pytest.approx(
+            expected["values_ps"][row][column], abs=5e-4)
+
+
+def test_release_of_the_latch_reset_is_a_rising_preset_arc(tmp_path, kit):
+    """RESET_B of sg13g2_dllrq_1 carries two arcs to Q, the clear and the release, told apart by timing_type."""
+    _, library = written(tmp_path, kit, "typ")
+    expected = next(arc for arc in delays_of("typ", "sg13g2_dllrq_1")["delay"] if arc["timing_type"] == "preset")
+
+    found = [t for t in delay_timings(library, "sg13g2_dllrq_1", "Q") if text(t["related_pin"]) == "RESET_B"]
+    assert sorted(t["timing_type"] for t in found) == ["clear", "preset"]
+    [release] = [t for t in found if t["timing_type"] == "preset"]
+    assert release["timing_sense"] == "positive_unate"
+    assert (text(release["when"]), text(release["sdf_cond"])) == ("D&!GATE_N", "D == 1'b1 && GATE_N == 1'b0")
+    assert [g.group_name for g in release.groups] == ["cell_rise", "rise_transition"]
+    row, column = 3, 2
+    for name in ("cell_rise", "rise_transition"):
+        written_ps = release.get_group(name).get_array("values")[row][column] * 1000
+        assert written_ps == pytest.approx(expected["tables"][name]["values_ps"][row][column], abs=5e-4), name
+
 
 # tables against their own probes (E1, E3) and indexes inside the kit's (E2)
 

@@ -698,7 +698,7 @@ def test_direct_delays_of_sg13g2_inv_2_against_tables_built_here(tmp_path, monke
     """One point of sg13g2_inv_2 at typ simulated on the kit's netlist, first against tables far off
     and then against tables of the direct values themselves."""
     build = tmp_path / "build"
-    job = (*_inv_files(tmp_path / "far", dict.fromkeys(delay.TABLES, 5000.0)), "typ", set(), 1, 1, build)
+    job = (*_inv_files(tmp_path / "far", dict.fromkeys(delay.TABLES, 5000.0)), None, "typ", set(), 1, 1, build)
     rows = degrade_correlator.__main__._prove_job(job)
     assert sorted(row["table"] for row in rows) == sorted(delay.TABLES)
     assert len({(row["slew_ps"], row["load_ff"]) for row in rows}) == 1
@@ -716,7 +716,7 @@ def test_direct_delays_of_sg13g2_inv_2_against_tables_built_here(tmp_path, monke
     assert [log.name for log in logs] == ["delay.round1.log"]
 
     direct = {row["table"]: row["direct_ps"] for row in rows}
-    job = (*_inv_files(tmp_path / "near", direct), "typ", set(), 1, 1, build)
+    job = (*_inv_files(tmp_path / "near", direct), None, "typ", set(), 1, 1, build)
     again = degrade_correlator.__main__._prove_job(job)
     assert [row["table"] for row in again] == [row["table"] for row in rows]
     for row in again:
@@ -727,7 +727,7 @@ def test_missing_delay_results_fail_before_any_run(tmp_path):
     constraints, delays = _inv_files(tmp_path / "results", dict.fromkeys(delay.TABLES, 50.0))
     delays.unlink()
     with pytest.raises(LibertyWriterError, match=f"delay results file {delays} is missing"):
-        degrade_correlator.__main__._prove_job((constraints, delays, "typ", set(), 1, 1, tmp_path / "build"))
+        degrade_correlator.__main__._prove_job((constraints, delays, None, "typ", set(), 1, 1, tmp_path / "build"))
     assert not (tmp_path / "build").exists()
 
 

@@ -70,7 +70,7 @@ def corner():
 def test_committed_values_at_the_smallest_slews(corner):
     path = ROOT / "results" / "typ" / f"{CELL}.json"
     found = quiet.committed(path, cells.cell(CELL), corner)
-    assert sorted(found) == sorted(arc.name for arc in cells.cell(CELL).skews)
+    assert sorted(found) == sorted(arc.name for arc in cells.cell(CELL).skews if arc.kind in quiet.KINDS)
     table = json.loads(path.read_text())["recovery_removal"][0]
     assert found[f"{table['pin']}_{table['kind']}"] == table["values_ps"][0][0]
 

@@ -1,7 +1,8 @@
-"""Second simulations of the written pulse widths, recovery and removal, in plain decks that share
+"""Second simulations of the written pulse widths, recovery, removal, setup and hold, in plain decks that share
 no stimulus or judge with the characteriser, and the bench's cross-check against the sign-off's
 pulse case (R1)."""
 
+import json
 import re
 from pathlib import Path
 
@@ -237,3 +238,52 @@ def test_removal_keeps_the_reset_at_the_written_skew_so_an_optimistic_table_fail
 def test_removal_captures_five_ps_smaller_so_a_swapped_sign_or_edge_fails(skew_runs):
     smaller, failures = skew_runs["removal"]["smaller"]
     assert failures, f"removal still keeps the reset at {smaller:.3f} ps, 5 ps below the written value"
+
+
+def _latch_data(kit, corner, tmp_path, new, skews_ps):
+    """Q's end, its extremes after 1.5 ns and the D to Q delay for each skew of D before GATE falls."""
+    ramp = stimulus.ramp_ps(corner.kit_slews_ps[0], corner)
+    half = corner.vdd * corner.delay_fraction
+    text = deck.fill((CASES / "plain_latch_data.sp").read_text(), header=deck.header(kit, corner, kit.netlist),
+                     ramp=deck.seconds(ramp), new=new, half=f"{half:.6g}", half_ramp=deck.seconds(ramp / 2),
+                     skews=" ".join(f"{s:.4f}p" for s in skews_ps))
+    output = ngspice.run(text, tmp_path, kit, "plain")
+    found = re.findall(r"^plain skew=(\S+) q_end=(\S+) q_low=(\S+) q_high=(\S+) dq=(\S+)$", output, re.M)
+    assert len(found) == len(skews_ps)
+    return [{"end": float(end), "low": float(low), "high": float(high), "delay_ps": float(dq) * 1e12}
+            for _, end, low, high, dq in found]
+
+
+def _written_check(corner, kind, table):
+    path = ROOT / "results" / corner / "sg13g2_dlhq_1.checks.json"
+    results = json.loads(path.read_text())
+    arc = next(a for a in results["setup_hold"] if (a["pin"], a["kind"], a["table"]) == ("D", kind, table))
+    assert arc["constrained_slews_ps"][0] == arc["related_slews_ps"][0] == 18.6
+    return arc["values_ps"][0][0]
+
+
+def test_latch_setup_captures_at_the_written_skew_and_misses_five_ps_less(kit, tmp_path):
+    """D rising before GATE falls on sg13g2_dlhq_1 at typ and 18.6 ps: the written setup keeps the
+    D to Q delay within a tenth of its wide reference, 5 ps less does not, and the same skew on the
+    other side of the closing edge never reaches Q, so a swapped sign or edge fails."""
+    corner = kit.corner("typ")
+    written = _written_check("typ", "setup", "rise_constraint")
+    wide, at, less, after = _latch_data(kit, corner, tmp_path, 1, [500.0, written, written - 5.0, -written])
+    half = corner.vdd * corner.delay_fraction
+    assert wide["end"] > half and 0 < wide["delay_ps"]
+    assert at["end"] > half and at["delay_ps"] <= search.PUSHOUT_FACTOR * wide["delay_ps"], at
+    assert less["end"] < half or less["delay_ps"] > search.PUSHOUT_FACTOR * wide["delay_ps"], less
+    assert after["end"] < half
+
+
+def test_latch_hold_keeps_q_at_the_written_skew_and_not_five_ps_less(kit, tmp_path):
+    """D falling after GATE falls on sg13g2_dlhq_1 at typ and 18.6 ps, Q holding 1: at the written
+    hold Q stays within a tenth of the swing of its rail, and 5 ps less it leaves it."""
+    corner = kit.corner("typ")
+    written = _written_check("typ", "hold", "fall_constraint")
+
+    # hold counts D after the closing edge, the deck's skew D before it
+    at, less = _latch_data(kit, corner, tmp_path, 0, [-written, -(written - 5.0)])
+    rail = (1 - search.SETTLED_SHARE) * corner.vdd
+    assert at["low"] >= rail, at
+    assert less["low"] < rail, less

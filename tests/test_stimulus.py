@@ -147,3 +147,43 @@ def test_gate_check_refuses_a_pin_already_at_its_new_level(corner):
     wrong = cells.Case(case.name, {**case.start, "GATE": 1}, case.writes, case.before, case.after, case.launch)
     with pytest.raises(stimulus.StimulusError, match="GATE is not 0"):
         stimulus.skew_timeline(cell, arc, wrong, 100.0, 300.0, corner)
+
+
+@pytest.mark.parametrize("name, related, sense", [
+    ("sg13g2_dlhq_1", "GATE", "fall"), ("sg13g2_dllrq_1", "GATE_N", "rise"), ("sg13g2_dfrbpq_1", "CLK", "rise")])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_data_check_times_the_edge_that_closes_the_cell(corner, name, related, sense, kind):
+    cell = cells.cell(name)
+    arc = cell.skew(f"D_{kind}_rise")
+    assert arc.related == related and arc.timing_type == f"{kind}_{'rising' if sense == 'rise' else 'falling'}"
+    line = stimulus.skew_timeline(cell, arc, arc.cases[0], 100.0, 300.0, corner)
+    corners = stimulus.points(line.start[related], line.edges[related], 30.0, corner.vdd)
+    assert stimulus.crossings(corners, corner.vdd / 2)[-1][1] == sense
+    for skew in (-60.0, 0.0, 30.0):
+        assert stimulus.check_skew(line, skew, corner.vdd) == pytest.approx(skew, abs=1e-9)
+
+    # D leads the closing edge by the skew for setup and trails it for hold
+    data = stimulus.points(line.start["D"], line.edges["D"], 30.0, corner.vdd)
+    crossing, _ = stimulus.crossings(data, corner.vdd / 2)[-1]
+    assert (line.related_mid_ps() - crossing) * (1 if kind == "setup" else -1) == pytest.approx(30.0)
+
+
+def test_data_check_refuses_an_enable_already_closed(corner):
+    cell = cells.cell("sg13g2_dlhq_1")
+    arc = cell.skew("D_setup_rise")
+    case = arc.cases[0]
+    closed = cells.Case(case.name, case.start, (), case.before, case.after, case.launch)
+    with pytest.raises(stimulus.StimulusError, match="GATE is not 1"):
+        stimulus.skew_timeline(cell, arc, closed, 100.0, 300.0, corner)
+
+
+def test_falling_related_edge_is_measured_on_its_fall(corner):
+    cell = cells.cell("sg13g2_dlhq_1")
+    arc = cell.skew("D_hold_fall")
+    line = stimulus.skew_timeline(cell, arc, arc.cases[0], 18.6, 516.36, corner)
+    assert stimulus.check_skew(line, 10.0, corner.vdd) == pytest.approx(10.0, abs=1e-9)
+
+    # read on a rise, the skew would be taken from the write that opened the latch
+    rising = dataclasses.replace(line, related_edge=1)
+    with pytest.raises(stimulus.StimulusError, match="measures"):
+        stimulus.check_skew(rising, 10.0, corner.vdd)

@@ -14,7 +14,7 @@
   set tfv = "$&tf"
   tran @print_step@ $trv 0 @max_step@
   meas tran ta when v(@pin@)=@vmid@ @pin_sense@=1 from=$tfv
-  meas tran tb when v(@related@)=@vmid@ rise=1 from=$tfv
+  meas tran tb when v(@related@)=@vmid@ @related_sense@=1 from=$tfv
   let sk = @release_factor@*(ta - tb)
   let tlast = time[length(time)-1] + off
   set skv = "$&sk"

@@ -2,9 +2,9 @@
 
 The results reader checks every delay and skew table against its own probes, so a made-up table
 needs made-up probes that agree with it. Each delay table's worst probe is the bilinear value at
-the point it names, with a direct figure 0.05 ps below it. Each recovery and removal table gets
-one probe per axis at the middle of the axis's last interval, on the other axis's last line,
-with a direct figure 0.5 ps below the line's value. Run from the project's top folder:
+the point it names, with a direct figure 0.05 ps below it. Each recovery, removal, setup and hold
+table gets one probe per axis at the middle of the axis's last interval, on the other axis's last
+line, with a direct figure 0.5 ps below the line's value. Run from the project's top folder:
 PYTHONPATH=. python tests/cases/liberty_writer/probes.py
 """
 

@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of the clock gate's enables with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. `signoff/pending` lists what is not built yet.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. Setup and hold are written for D of sg13g2_dfrbpq_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 and for GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). `signoff/pending` lists what is not built yet, the setup and hold of the other data pins among it.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 | Command | What it does |
 | --- | --- |
 | `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib`, in about four minutes on two cores with the set-up of `.venv` (`doc/method.md`) |
-| `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, sg13g2_dlhq_1 characterised afresh at three corners, the proof on one unseen point in the last interval of every arc of all eight cells at three corners, except arcs the committed proof left out, OpenSTA's pulse-width checks on the fixed clock trees at three corners compared with `reports/paths/`, the pending list, and `signoff run signoff/degrade.toml` |
+| `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, the pulse width and delays of sg13g2_dlhq_1 characterised afresh at three corners and the setup of its rising D at typ, the proof on one unseen point in the last interval of every arc of all eight cells at three corners, except arcs the committed proof left out, OpenSTA's pulse-width checks on the fixed clock trees at three corners compared with `reports/paths/`, the pending list, and `signoff run signoff/degrade.toml` |
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
 
@@ -23,9 +23,9 @@ The full characterisation of the eight cells at three corners is `make library`.
 
 | Command | What it does |
 | --- | --- |
-| `characterise` | pulse widths, recovery and removal, setup and hold and pin capacitances (`--parts constraints`, into `CORNER/CELL.json`) and delay and transition tables (`--parts delay`, into `CORNER/CELL.delay.json`) of the given cells and corners, into a results folder |
+| `characterise` | pulse widths, recovery and removal and pin capacitances (`--parts constraints`, into `CORNER/CELL.json`), delay and transition tables (`--parts delay`, into `CORNER/CELL.delay.json`) and setup and hold (`--parts checks`, into `CORNER/CELL.checks.json`, narrowed to some tables by `--arcs`) of the given cells and corners, into a results folder, each part in sessions of its own |
 | `write-lib` | one Liberty library per corner from results folders, leaving out the arcs that the proof report shows missing their bound |
-| `prove` | direct searches and delay runs at points the tables never used, into a proof report |
+| `prove` | direct searches and delay runs at points the tables never used, into a proof report, narrowed by `--parts` and `--arcs` |
 | `check-lib` | direct searches against one `min_pulse_width` table of a written library at the given slews |
 | `levels` | the high and low widths of each clock pin of a cell at every corner, into `reports/levels-CELL.csv`, with the `check-lib` command for the point where they differ most |
 | `pending` | prints `signoff/pending` and refuses an accuracy row on it |
@@ -35,7 +35,19 @@ The full characterisation of the eight cells at three corners is `make library`.
 | `report` | error histograms per cell and corner, against our direct runs and against the shipped tables, into `reports/histograms/` and `reports/histograms.csv` |
 | `correlate` | times the fixed clock trees with OpenSTA at the given corners, six runs per tree and corner, and writes one row per sink pin and pulse level into `CORNER.csv` of its `--out` folder; a sink whose pulse-width arc the library lacks fails, unless `signoff/pending` names that arc (`arcs:CELL/CORNER/ARC`), and is then timed from its arrivals alone |
 
-`write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner by a row naming both (`degrade:liberty:CELL/CORNER/present`, no wildcard): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so. A proof report given to `write-lib` must hold a row for every arc being written, and an arc it shows missing is left out only when `signoff/pending` names it (`arcs:CELL/CORNER/ARC`). Both commands refuse a pending list that holds an accuracy row.
+`write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. A cell with setup and hold arcs also needs each of its tables in a `CORNER/CELL.checks.json` of some entry, and each table comes from the first entry that holds it, so the CI sample's one setup table stands beside the committed others. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample's constraint and delay files can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner by a row naming both (`degrade:liberty:CELL/CORNER/present`, no wildcard): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so. The proof reports given to `write-lib` (`reports/proof.csv` of the last full run and `reports/proof-added.csv` of the arcs added since) must together hold a row for every arc being written, and no point twice, and an arc it shows missing is left out only when `signoff/pending` names it (`arcs:CELL/CORNER/ARC`). Both commands refuse a pending list that holds an accuracy row.
+
+## Our library beside the kit's
+
+Our libraries hold only the eight cells above. A design that also uses other SG13G2 cells reads our library first and the kit's library of the same corner second:
+
+```tcl
+suppress_msg 1110 1111
+read_liberty liberty/sg13g2_dc_typ.lib
+read_liberty $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+```
+
+OpenSTA links each cell from the first library that defines it. Our cells then carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. OpenSTA compares the cells that both libraries define and prints warnings 1110 and 1111 for every port and timing group in which they differ (our supply pins among them), which says nothing about the design, so we suppress those two. `tests/test_mixed_libraries.py` times two of our flops around a kit NAND gate this way and checks that both flops link from our library, the gate from the kit's, and that the setup and hold checks at the second flop are our tables at the slews the report prints.
 
 ## Tools the project needs
 

@@ -153,20 +153,24 @@ Each later round probes the middle of every unsettled interval of either index, 
 
 The results file keeps each probe under `checks`, the span of each point under `span_ps`, and the intervals of either index still unsettled under `unsettled`.
 
-## Clock-gating setup and hold
+## Setup and hold
 
-The enable latch of sg13g2_slgcp_1 is open while CLK is low and closes as CLK rises. GATE and SCE therefore have setup and hold against the rising CLK, which Liberty holds as `setup_rising` and `hold_rising` groups on those pins, with a `rise_constraint` for a rising edge of the pin and a `fall_constraint` for a falling one. Each is a signed-skew search on the same 2-D tables as recovery and removal, against the same 5 ps bound. GATE is timed with SCE low and SCE with GATE low, each written as `when`, because the other pin high enables the gate whatever the timed pin does.
+Data and enable pins have setup and hold against the edge that closes their cell: D of sg13g2_dfrbpq_1 against CLK rising, D of sg13g2_dlhq_1 against GATE falling, D of sg13g2_dllrq_1 against GATE_N rising, and GATE of sg13g2_slgcp_1 against CLK rising, as its enable latch closes when CLK rises. Liberty holds them as `setup_rising` and `hold_rising` groups on the constrained pin, or `setup_falling` and `hold_falling` on D of sg13g2_dlhq_1, with a `rise_constraint` for a rising edge of the pin and a `fall_constraint` for a falling one. Each is a signed-skew search on the same 2-D tables as recovery and removal, refined and proved the same way against the same 5 ps bound. The skew is positive when the pin's edge comes first for setup and when the closing edge comes first for hold, so a larger skew always passes. The deck measures the skew on the pin's own edge and on the closing edge, each rising or falling as the arc says.
 
-| Arc | Edge of the pin | A trial passes when | Role of GCLK |
+Before the tested edges a write stores the old level of the pin: a clock edge with D at its old level for the flop, and an opening write of the enable with D at its old level for a latch. Setup must then store the new level and hold must keep the old one.
+
+| Pin | A setup trial passes when | A hold trial passes when | Side inputs (`when`) |
 | --- | --- | --- | --- |
-| setup, rise | before CLK rises | GCLK rises with CLK and stays high | switch, with pushout |
-| setup, fall | before CLK rises | GCLK stays low | quiet |
-| hold, rise | after CLK rises | GCLK stays low | quiet |
-| hold, fall | after CLK rises | GCLK rises with CLK and stays high | switch, with pushout |
+| D of sg13g2_dfrbpq_1 | Q switches, within 10 % of the reference delay from CLK | Q stays on its rail | RESET_B high |
+| D of sg13g2_dlhq_1 | Q takes D through the open latch, within 10 % of the reference delay from D, and keeps it | Q stays on its rail | none |
+| D of sg13g2_dllrq_1 | as for sg13g2_dlhq_1 | as above | RESET_B high |
+| GATE of sg13g2_slgcp_1 | rising GATE: GCLK rises with CLK and stays high; falling GATE: GCLK stays low | rising GATE: GCLK stays low; falling GATE: GCLK rises with CLK and stays high | SCE low |
 
-The skew is positive when the pin's edge comes first for setup and when CLK comes first for hold, so a larger skew always passes, as for recovery and removal. The deck measures the skew on the pin's own edge, rising or falling, and `write-lib` writes a pin's setup or hold as one timing group holding both tables.
+A flop's setup is judged from the clock edge, which launches Q. A latch's Q follows D while it is open, so its setup is judged from the D edge, and a D edge that comes too late either does not reach Q before the latch closes or reaches it slowly. GATE of the clock gate is timed with SCE low, because SCE high enables the gate whatever GATE does.
 
-These eight tables are not characterised yet, and `signoff/pending` says so under `release1:clock-path-timing`. Their arcs stand in `cells.GATE_CHECKS`, outside the plan of sg13g2_slgcp_1. With them in the plan, the cell's one session at each corner ran round 1 (140 searches) and round 2 (105) in about 50 minutes and had 276 to 348 searches in its third round when we stopped it after an hour, so it would have run past this step's time. In round 1 at typ with both slews at 18.6 ps, GATE needed a setup of 94 ps rising and 93 ps falling and a hold of -50 ps rising and -74 ps falling.
+Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`.
+
+Five data and enable pins have no tables yet, and `signoff/pending` names them under `release1:clock-path-timing`: D of sg13g2_dfrbp_2, D, SCD and SCE of sg13g2_sdfbbp_1, and SCE of sg13g2_slgcp_1. We started all of them but SCD and SCE of sg13g2_sdfbbp_1. Each table needs several hundred searches to hold 5 ps, as recovery and removal did, and the sessions would have run past this step's time. Those of D of sg13g2_sdfbbp_1 ran two of their rounds, 136 to 148 searches, in 35 minutes at each corner, and those of sg13g2_dfrbp_2 and sg13g2_slgcp_1 with SCE had their third rounds of 324 and 528 searches ahead after 40 minutes. We stopped them and kept one flop, both latches and GATE of the clock gate, which are the pins whose widths OpenSTA reported as 0 and one of each kind of data pin. The searches of SCE stay built and tested in `cells.GATE_CHECKS`, and those of D of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 are the same functions with the cell's own side inputs.
 
 ## Delay and transition
 
@@ -179,6 +183,9 @@ Each delay arc of a cell is one timing group of Liberty: CLK to Q and Q_N of the
 | sg13g2_dlhq_1 | GATE to Q | rising_edge, non_unate | none |
 | sg13g2_dllrq_1 | GATE_N to Q | falling_edge, non_unate | RESET_B high |
 | sg13g2_dllrq_1 | RESET_B to Q | clear, positive_unate | none |
+| sg13g2_dllrq_1 | RESET_B rising to Q rising, through the open latch with D high | preset, positive_unate | D high, GATE_N low |
+| sg13g2_dlhq_1 | D to Q, through the open latch | combinational, positive_unate | GATE high |
+| sg13g2_dllrq_1 | D to Q, through the open latch | combinational, positive_unate | GATE_N low, RESET_B high |
 | sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | CLK to Q and Q_N | rising_edge, non_unate | RESET_B high |
 | sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | RESET_B to Q and Q_N | clear on Q, preset on Q_N | none |
 | sg13g2_sdfbbp_1 | CLK to Q and Q_N | rising_edge, non_unate | RESET_B and SET_B high, SCE and SCD low |
@@ -190,6 +197,8 @@ Before the tested edge the state is set by writes through the cell's own inputs,
 Each grid run steps at most a twelfth of the pilot's output transition at its load (at least 0.5 ps and at most 20 ps), and a transition that holds fewer than eight steps is an error. The input is a straight ramp between breakpoints, so its crossing is exact at any step, and only the output edge needs samples. A 20 ps step read a 20.5 ps transition of sg13g2_dfrbp_2 as 29.5 ps (C2 in `doc/design_review.rst`). Writes are spaced by the ramp plus 1.2 pilot delays, four pilot transitions and 100 ps at their load, and never closer than 300 ps, because the writes switch the loaded output too (C1). Each run checks that the output sits within 5 % of its old rail before the edge and within 2 % of its new rail at the end.
 
 The grid of each arc starts on the kit's seven slews and the kit's seven loads of that cell's output. The first round times the grid, the middle of every interval along the first and the last line of the other index, and the centre of every cell. A middle or centre that the table misses by more than half of 5 % or 2 ps, whichever is larger, adds a line through it. A centre adds the line across the index whose middles on the edge lines miss more. A new line opens every interval of the other index to checks along it again. At most five rounds run, the fifth only filling lines the fourth added, and an index stops at 14 points.
+
+Liberty keeps the rising output of RESET_B of sg13g2_dllrq_1 apart from its `clear` group, as a `preset` group with `positive_unate` and rise tables only, as the kit's library does, because OpenSTA builds a `clear` arc to a falling output only. A cell's two delay arcs from one pin to one output are told apart by their timing type.
 
 `characterise --parts delay` writes `results/CORNER/CELL.delay.json`, with each arc's indexes, the four tables and the case that binds each point, the pilot's delay of every case, and for each table the worst of all measured points off the final grid. `--parts constraints` writes `CELL.json` as before, which for sg13g2_buf_4 and sg13g2_inv_2 holds only the pin capacitances.
 
@@ -221,7 +230,7 @@ The proof report is read the same way. Its verdicts, allowances, errors and perc
 
 The proof searches directly, with the kit's netlist, at points that no table point or probe used, and compares the worst case with the table's interpolation. A pulse-width arc is proved at unseen slews against the specification's bound, 5 % or 2 ps whichever is larger, per arc. A recovery or removal arc is proved at points off the grid in both axes, the last interval of both included, against 5 ps absolute, one class for all such arcs. Its direct search starts from the case's own bilinear table value as its prediction. `make library` draws one point in every interval of every index with seed 1, and `make test` draws one per arc, in its last interval. A larger count takes the last interval first and then, for pulse width, intervals with an end below the knee. Either fails when an arc misses.
 
-A delay arc is proved at points off the grid in both indexes, the last interval of both included and the middles the characteriser probed avoided, against 5 % or 2 ps, whichever is larger, per arc and for each of its tables. The direct runs time every side state of the arc at each point on the kit's netlist, and the slowest of each output direction is compared. They take their step and window from the written table at its smallest slew, so they need no pilot (C7). The setup and hold of the clock gate are proved as recovery and removal are, against 5 ps absolute.
+A delay arc is proved at points off the grid in both indexes, the last interval of both included and the middles the characteriser probed avoided, against 5 % or 2 ps, whichever is larger, per arc and for each of its tables. The direct runs time every side state of the arc at each point on the kit's netlist, and the slowest of each output direction is compared. They take their step and window from the written table at its smallest slew, so they need no pilot (C7). Setup and hold are proved as recovery and removal are, against 5 ps absolute.
 
 A recovery, removal, setup or hold row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty. A delay row names its table (`cell_rise`, `rise_transition`, `cell_fall` or `fall_transition`) under `table` and its load under `load_ff`, and leaves `related_slew_ps` and `criterion` empty.
 
