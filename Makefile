@@ -17,10 +17,12 @@ PROOF := $(sort $(wildcard reports/proof.csv reports/proof-added.csv))
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# main job on the embedded default: sg13g2_dlhq_1 at typ, into build/run
+# main job on the embedded default: sg13g2_dlhq_1 at typ, into build/run; its setup and hold tables
+# but the first come from results/, as in the CI sample
 run: .venv/ready
-	$(RUN) characterise
-	$(RUN) write-lib
+	$(RUN) characterise --parts constraints delay
+	$(RUN) characterise --parts checks --arcs D_setup_rise
+	$(RUN) write-lib --results build/run/results results:sg13g2_dlhq_1
 
 unit: .venv/ready
 	time $(PYTHON) -m pytest -q tests

@@ -545,7 +545,7 @@ CELLS = {
             PulseArc("RESET_B", "low", {}, _flop_force_cases("RESET_B", {}, ("Q",))),
         ),
         skews=tuple(SkewArc("RESET_B", "CLK", kind, {}, _flop_skew_cases("RESET_B", kind, {}, ("Q",)))
-                    for kind in ("recovery", "removal")) + _flop_data_checks({"RESET_B": 1}, ("Q",)),
+                    for kind in ("recovery", "removal")),
         delays=_flop_delays(("Q",), {"RESET_B": 1}, (("RESET_B", {}),)),
     ),
     "sg13g2_dllrq_1": Cell(
@@ -635,8 +635,14 @@ CLOCK_PATH = ("sg13g2_buf_4", "sg13g2_inv_2")
 
 CHECK_KINDS = ("setup", "hold")
 SKEW_KINDS = ("recovery", "removal")
-# SCE of the clock gate is built and tested but not in its plan yet (signoff/pending)
+# Setup and hold of SCE of the clock gate and of D of the flops are built and tested but not in
+# the plans yet; their sessions did not fit this step's time (signoff/pending).
 GATE_CHECKS = _gate_checks()
+FLOP_CHECKS = {
+    "sg13g2_dfrbp_2": _flop_data_checks({"RESET_B": 1}),
+    "sg13g2_dfrbpq_1": _flop_data_checks({"RESET_B": 1}, ("Q",)),
+    "sg13g2_sdfbbp_1": _flop_data_checks({"RESET_B": 1, "SET_B": 1, **FUNCTIONAL}),
+}
 
 
 def cell(name):

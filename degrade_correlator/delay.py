@@ -48,6 +48,8 @@ SAMPLES_PER_TRANSITION = 8
 FINEST_STEP_PS = STEP_FLOOR_PS / 2
 SMALLEST_TRANSITION_PS = SAMPLES_PER_TRANSITION * FINEST_STEP_PS
 BEFORE_SHARE = 0.05
+STALLED = "timestep too small"
+RETRY_SHARE = 0.875
 END_SHARE = 0.02
 FIELD = re.compile(r"(\w+)=(\S*)")
 
@@ -550,17 +552,33 @@ def _middle(a, b):
     return round((a + b) / 2, 4)
 
 
+def _round(session, cell, corner, probes):
+    """The round's output, and the probes it ran. A round whose transient stopped with a time step
+    too small runs once more with every step at RETRY_SHARE of its own: on D to Q of sg13g2_dlhq_1 at
+    fast, 1,885 ps and 1 fF, ngspice stopped at the end of the input ramp at a 0.8 ps step and ran
+    through at 0.5, 0.7 and 1 ps, with crossings within 0.01 ps of each other."""
+    try:
+        return session.run(round_commands(cell, corner, probes)), probes
+    except ngspice.NgspiceError as error:
+        if STALLED not in str(error).lower():
+            raise
+    again = [replace(probe, step_ps=probe.step_ps * RETRY_SHARE) for probe in probes]
+    return session.run(round_commands(cell, corner, again)), again
+
+
 def _run(session, cell, corner, probes):
     """Figures of every probe; a probe whose edge held too few steps runs once more at a step
     from its own transition, because the pilot's coarse steps overstate small transitions."""
     coarse = {}
-    figures = read_probes(session.run(round_commands(cell, corner, probes)), probes, corner, coarse)
+    output, probes = _round(session, cell, corner, probes)
+    figures = read_probes(output, probes, corner, coarse)
     if not coarse:
         return figures
     again = [replace(probe, number=number,
                      step_ps=max(FINEST_STEP_PS, min(step_ps(coarse[probe.number]), probe.step_ps / 2)))
              for number, probe in enumerate(p for p in probes if p.number in coarse)]
-    finer = read_probes(session.run(round_commands(cell, corner, again)), again, corner)
+    output, again = _round(session, cell, corner, again)
+    finer = read_probes(output, again, corner)
     for probe, retry in zip((p for p in probes if p.number in coarse), again):
         figures[probe.number] = finer[retry.number]
     return figures

@@ -75,7 +75,8 @@ class Session:
         return output
 
     def _send(self, commands, log, on_line):
-        if self.process is None:
+        # a round after a reported error starts a new process, since the error killed the old one
+        if self.process is None or self.process.returncode is not None:
             self._start()
         sentinel = f"end of round {self.rounds}"
         text = commands.rstrip("\n") + f"\necho {sentinel}\n"

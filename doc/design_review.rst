@@ -8,7 +8,7 @@ The first release was then read and run against the specification, which gave th
 A8. Building recovery and removal gave the items B1 to B9, building the clock-path arcs gave C1 to
 C7, a probe of bad inputs and interruptions gave the repairs E1 to E11, a probe of the clock
 trees and the differences command gave the repairs F1 to F5, and building setup and hold gave
-G1 to G4 at the end of this page. Each row names the failing case, its severity, the fix or the reason for none, and the test
+G1 to G5 at the end of this page. Each row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet names the step of the build order
 and the row of ``signoff/pending`` that holds it.
 
@@ -880,11 +880,13 @@ Building setup and hold
        because ours held no setup or hold: OpenSTA found no path to D of sg13g2_dfrbp_2 behind a
        kit NAND gate.
      - Wrong verdicts, silently.
-     - Setup and hold of D on every flop and latch, and the README says which library to read
-       first and what each then supplies.
+     - Setup and hold of D on both latches, and the README says which library to read first and
+       what each then supplies. The flops' D is not characterised yet (G4), so a design that reads
+       our library first still has no data checks at our flops.
      - ``test_our_cells_beside_the_kits_keep_our_checks`` in ``tests/test_mixed_libraries.py``,
-       which checks where each cell links from and that the setup and hold at the flop are our
-       tables at the slews OpenSTA reports.
+       which times a kit flop and NAND gate into sg13g2_dllrq_1 and checks where each cell links
+       from and that the setup and hold at the latch are our tables at the slews OpenSTA
+       reports.
    * - G3
      - With an ideal clock, OpenSTA's path report printed a slew of 0 at the flops' CLK pins
        although the port had a 50 ps transition, so the test could not tell at which related slew
@@ -896,13 +898,27 @@ Building setup and hold
    * - G4
      - Setup and hold of every data and enable pin at three corners did not fit this step's time.
        The sessions of D of sg13g2_sdfbbp_1 ran two of their six rounds, 136 to 148 searches, in
-       35 minutes at each corner, and those of D of sg13g2_dfrbp_2 at slow and of GATE and SCE of
-       sg13g2_slgcp_1 had third rounds of 324 and 528 searches ahead after 40 minutes, as their
-       tables grew towards the 8 to 15 slews per index that recovery and removal needed for 5 ps.
+       35 minutes at each corner. D of sg13g2_dfrbpq_1 at slow had 196 searches of its third
+       round left after 55 minutes, and GATE and SCE of sg13g2_slgcp_1 had a third round of 528
+       searches ahead after 40 minutes, as their tables grew towards the 8 to 15 slews per index
+       that recovery and removal needed for 5 ps.
      - Blocks landing.
-     - We kept one flop (sg13g2_dfrbpq_1), both latches and GATE of the clock gate, which cover
-       the two pins of G1 and each kind of data pin, and stopped the rest. ``signoff/pending``
-       names D of sg13g2_dfrbp_2, D, SCD and SCE of sg13g2_sdfbbp_1 and SCE of sg13g2_slgcp_1
-       under ``release1:clock-path-timing``. No search, bound or refinement rule was changed.
+     - We kept both latches and GATE of the clock gate, which cover the two pins of G1, and
+       stopped the rest. ``signoff/pending`` names D of the three flops, SCD and SCE of
+       sg13g2_sdfbbp_1 and SCE of sg13g2_slgcp_1 under ``release1:clock-path-timing``. No search,
+       bound or refinement rule was changed.
      - The pending row, and the sessions' figures in the method note ("Setup and hold").
+   * - G5
+     - The delay run of D to Q of sg13g2_dlhq_1 at fast, Q falling at a 1,885.2 ps slew into
+       1 fF, stopped with a time step too small at the end of the input ramp (3,869.9 ps) at its
+       0.8 ps step. A plain copy of that transient ran through at 0.5, 0.7 and 1 ps, and the
+       output crossed 50 % within 0.01 ps in all three.
+     - Blocks the delay tables of that cell and corner.
+     - A delay round that stops with a time step too small runs once more with every step at
+       seven eighths of its own, and a second stop is an error. A round after a reported error
+       starts a new ngspice process, since the error killed the old one.
+     - ``test_round_that_stalls_runs_again_at_seven_eighths_of_each_step`` and
+       ``test_round_that_stalls_twice_or_fails_otherwise_is_an_error`` in ``tests/test_delay.py``,
+       ``test_round_after_a_reported_error_starts_a_new_process`` in ``tests/test_session.py``, and
+       the delay run of sg13g2_dlhq_1 at fast in the library run.
 

@@ -409,3 +409,45 @@ def test_probe_still_coarse_after_its_rerun_fails(corner):
     session = _Rounds(_line(0, tlow="6.05E-10", thigh="5.95E-10"), _line(0, tlow="6.05E-10", thigh="6.0E-10"))
     with pytest.raises(DelayError, match="fewer than"):
         delay._run(session, cell, corner, probes)
+
+
+class _StallingSession:
+    """Answers each round from a list, raising where the list holds an error."""
+
+    def __init__(self, answers):
+        self.answers = list(answers)
+        self.commands = []
+
+    def run(self, commands):
+        self.commands.append(commands)
+        answer = self.answers.pop(0)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+
+def _steps(commands):
+    return [float(word[:-1]) for line in commands.splitlines() if line.startswith("tran ")
+            for word in line.split()[-1:]]
+
+
+def test_round_that_stalls_runs_again_at_seven_eighths_of_each_step(corner):
+    output = "\n".join([_line(0), _line(1, tout="6.0E-10")])
+    stalled = delay.ngspice.NgspiceError("delay.sp: ngspice reported in round 9: doAnalyses: TRAN:  Timestep too "
+                                         "small; time = 3.86992e-09; see delay.round9.log")
+    session = _StallingSession([stalled, output])
+    figures = delay._run(session, _inverter(), corner, _two_probes())
+    assert figures[1] == pytest.approx((50.0, 25.0))
+    assert _steps(session.commands[0]) == [1.0, 1.0]
+    assert _steps(session.commands[1]) == pytest.approx([0.875, 0.875])
+
+
+def test_round_that_stalls_twice_or_fails_otherwise_is_an_error(corner):
+    stalled = delay.ngspice.NgspiceError("delay.sp: ngspice reported in round 9: Timestep too small")
+    with pytest.raises(delay.ngspice.NgspiceError, match="Timestep too small"):
+        delay._run(_StallingSession([stalled, stalled]), _inverter(), corner, _two_probes())
+    singular = delay.ngspice.NgspiceError("delay.sp: ngspice reported in round 3: singular matrix")
+    session = _StallingSession([singular])
+    with pytest.raises(delay.ngspice.NgspiceError, match="singular matrix"):
+        delay._run(session, _inverter(), corner, _two_probes())
+    assert len(session.commands) == 1

@@ -86,6 +86,16 @@ def test_error_line_in_a_round_is_an_error(kit, tmp_path):
             session.run("alterparam nothere = 1\n")
 
 
+def test_round_after_a_reported_error_starts_a_new_process(kit, tmp_path):
+    with Session(RC, tmp_path, kit) as session:
+        with pytest.raises(NgspiceError, match="parameter 'nothere' not found"):
+            session.run("alterparam nothere = 1\n")
+        killed = session.process.pid
+        value = _value(session.run(PROBE.format(width="300p")))
+        assert session.process.pid != killed
+    assert 0 < value < 1
+
+
 def test_deck_without_one_thread_is_refused(kit, tmp_path):
     with pytest.raises(NgspiceError, match="num_threads"):
         Session(RC.replace("set num_threads=1\n", ""), tmp_path, kit)

@@ -150,11 +150,13 @@ def test_gate_check_refuses_a_pin_already_at_its_new_level(corner):
 
 
 @pytest.mark.parametrize("name, related, sense", [
-    ("sg13g2_dlhq_1", "GATE", "fall"), ("sg13g2_dllrq_1", "GATE_N", "rise"), ("sg13g2_dfrbpq_1", "CLK", "rise")])
+    ("sg13g2_dlhq_1", "GATE", "fall"), ("sg13g2_dllrq_1", "GATE_N", "rise"), ("sg13g2_dfrbpq_1", "CLK", "rise"),
+    ("sg13g2_sdfbbp_1", "CLK", "rise")])
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_data_check_times_the_edge_that_closes_the_cell(corner, name, related, sense, kind):
     cell = cells.cell(name)
-    arc = cell.skew(f"D_{kind}_rise")
+    arcs = cells.FLOP_CHECKS.get(name) or cell.skews
+    arc = next(a for a in arcs if a.name == f"D_{kind}_rise")
     assert arc.related == related and arc.timing_type == f"{kind}_{'rising' if sense == 'rise' else 'falling'}"
     line = stimulus.skew_timeline(cell, arc, arc.cases[0], 100.0, 300.0, corner)
     corners = stimulus.points(line.start[related], line.edges[related], 30.0, corner.vdd)

@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. Setup and hold are written for D of sg13g2_dfrbpq_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 and for GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). `signoff/pending` lists what is not built yet, the setup and hold of the other data pins among it.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. Setup and hold are written for D of sg13g2_dlhq_1 and sg13g2_dllrq_1 and for GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). `signoff/pending` lists what is not built yet, the setup and hold of the flops' D and of SCE among it.
 
 ## Set-up and use
 
@@ -8,7 +8,7 @@ Two commands do all the set-up. Each makes a virtual environment in `.venv` from
 
 | Command | What it does |
 | --- | --- |
-| `make run` | the main job on its embedded default: characterises sg13g2_dlhq_1 at typ into `build/run/results/` and writes `build/run/liberty/sg13g2_dc_typ.lib`, in about four minutes on two cores with the set-up of `.venv` (`doc/method.md`) |
+| `make run` | the main job on its embedded default: characterises the pulse width, the delays and the setup of a rising D of sg13g2_dlhq_1 at typ into `build/run/results/`, takes the cell's other three setup and hold tables from `results/`, and writes `build/run/liberty/sg13g2_dc_typ.lib` (`doc/method.md`, "The main job and CI on two cores") |
 | `make test` | what CI runs: the unit tests (OpenSTA timing a small clock path on each written library among them), the libraries rewritten from `results/` and compared with `liberty/`, the pulse width and delays of sg13g2_dlhq_1 characterised afresh at three corners and the setup of its rising D at typ, the proof on one unseen point in the last interval of every arc of all eight cells at three corners, except arcs the committed proof left out, OpenSTA's pulse-width checks on the fixed clock trees at three corners compared with `reports/paths/`, the pending list, and `signoff run signoff/degrade.toml` |
 
 Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on our machines). The project sets `PDK=ihp-sg13g2` for every ngspice run itself, whatever the environment says.
@@ -47,7 +47,7 @@ read_liberty liberty/sg13g2_dc_typ.lib
 read_liberty $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 ```
 
-OpenSTA links each cell from the first library that defines it. Our cells then carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. OpenSTA compares the cells that both libraries define and prints warnings 1110 and 1111 for every port and timing group in which they differ (our supply pins among them), which says nothing about the design, so we suppress those two. `tests/test_mixed_libraries.py` times two of our flops around a kit NAND gate this way and checks that both flops link from our library, the gate from the kit's, and that the setup and hold checks at the second flop are our tables at the slews the report prints.
+OpenSTA links each cell from the first library that defines it. Our cells then carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. OpenSTA compares the cells that both libraries define and prints warnings 1110 and 1111 for every port and timing group in which they differ (our supply pins among them), which says nothing about the design, so we suppress those two. `tests/test_mixed_libraries.py` times a kit flop and a kit NAND gate into our latch sg13g2_dllrq_1 this way, and checks that the kit's two cells link from the kit's library, the latch from ours, and that the setup and hold at the latch's D are our tables at the slews that OpenSTA prints.
 
 ## Tools the project needs
 

@@ -1,4 +1,4 @@
-# Pulse-width, recovery and removal method
+# Pulse-width, recovery, removal, setup and hold method
 
 We measure the minimum pulse width of each clock, enable and asynchronous pin of the SG13G2 sequential cells with ngspice, and the recovery and removal of each asynchronous set and reset pin against its clock or enable. We write them to Liberty as `min_pulse_width`, `recovery_rising` and `removal_rising` tables next to the pins' capacitances. This note covers release 1, six cells at three corners.
 
@@ -155,22 +155,22 @@ The results file keeps each probe under `checks`, the span of each point under `
 
 ## Setup and hold
 
-Data and enable pins have setup and hold against the edge that closes their cell: D of sg13g2_dfrbpq_1 against CLK rising, D of sg13g2_dlhq_1 against GATE falling, D of sg13g2_dllrq_1 against GATE_N rising, and GATE of sg13g2_slgcp_1 against CLK rising, as its enable latch closes when CLK rises. Liberty holds them as `setup_rising` and `hold_rising` groups on the constrained pin, or `setup_falling` and `hold_falling` on D of sg13g2_dlhq_1, with a `rise_constraint` for a rising edge of the pin and a `fall_constraint` for a falling one. Each is a signed-skew search on the same 2-D tables as recovery and removal, refined and proved the same way against the same 5 ps bound. The skew is positive when the pin's edge comes first for setup and when the closing edge comes first for hold, so a larger skew always passes. The deck measures the skew on the pin's own edge and on the closing edge, each rising or falling as the arc says.
+The latches' D and the clock gate's GATE have setup and hold against the edge that closes their cell: D of sg13g2_dlhq_1 against GATE falling, D of sg13g2_dllrq_1 against GATE_N rising, and GATE of sg13g2_slgcp_1 against CLK rising, as its enable latch closes when CLK rises. Liberty holds them as `setup_rising` and `hold_rising` groups on the constrained pin, or `setup_falling` and `hold_falling` on D of sg13g2_dlhq_1, with a `rise_constraint` for a rising edge of the pin and a `fall_constraint` for a falling one. Each is a signed-skew search on the same 2-D tables as recovery and removal, refined and proved the same way against the same 5 ps bound. The skew is positive when the pin's edge comes first for setup and when the closing edge comes first for hold, so a larger skew always passes. The deck measures the skew on the pin's own edge and on the closing edge, each rising or falling as the arc says.
 
-Before the tested edges a write stores the old level of the pin: a clock edge with D at its old level for the flop, and an opening write of the enable with D at its old level for a latch. Setup must then store the new level and hold must keep the old one.
+Before the tested edges a write stores the old level of the pin: an opening write of the enable with D at its old level for a latch, and for a flop a clock edge with D at its old level. Setup must then store the new level and hold must keep the old one.
 
 | Pin | A setup trial passes when | A hold trial passes when | Side inputs (`when`) |
 | --- | --- | --- | --- |
-| D of sg13g2_dfrbpq_1 | Q switches, within 10 % of the reference delay from CLK | Q stays on its rail | RESET_B high |
 | D of sg13g2_dlhq_1 | Q takes D through the open latch, within 10 % of the reference delay from D, and keeps it | Q stays on its rail | none |
 | D of sg13g2_dllrq_1 | as for sg13g2_dlhq_1 | as above | RESET_B high |
 | GATE of sg13g2_slgcp_1 | rising GATE: GCLK rises with CLK and stays high; falling GATE: GCLK stays low | rising GATE: GCLK stays low; falling GATE: GCLK rises with CLK and stays high | SCE low |
+| D of a flop, not in the plans yet | Q (and Q_N) switch, within 10 % of the reference delay from CLK | Q (and Q_N) stay on their rails | the cell's side inputs of its CLK widths |
 
-A flop's setup is judged from the clock edge, which launches Q. A latch's Q follows D while it is open, so its setup is judged from the D edge, and a D edge that comes too late either does not reach Q before the latch closes or reaches it slowly. GATE of the clock gate is timed with SCE low, because SCE high enables the gate whatever GATE does.
+A latch's Q follows D while it is open, so its setup is judged from the D edge, and a D edge that comes too late either does not reach Q before the latch closes or reaches it slowly. A flop's setup is judged from the clock edge, which launches Q. GATE of the clock gate is timed with SCE low, because SCE high enables the gate whatever GATE does.
 
 Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`.
 
-Five data and enable pins have no tables yet, and `signoff/pending` names them under `release1:clock-path-timing`: D of sg13g2_dfrbp_2, D, SCD and SCE of sg13g2_sdfbbp_1, and SCE of sg13g2_slgcp_1. We started all of them but SCD and SCE of sg13g2_sdfbbp_1. Each table needs several hundred searches to hold 5 ps, as recovery and removal did, and the sessions would have run past this step's time. Those of D of sg13g2_sdfbbp_1 ran two of their rounds, 136 to 148 searches, in 35 minutes at each corner, and those of sg13g2_dfrbp_2 and sg13g2_slgcp_1 with SCE had their third rounds of 324 and 528 searches ahead after 40 minutes. We stopped them and kept one flop, both latches and GATE of the clock gate, which are the pins whose widths OpenSTA reported as 0 and one of each kind of data pin. The searches of SCE stay built and tested in `cells.GATE_CHECKS`, and those of D of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 are the same functions with the cell's own side inputs.
+The flops' D, SCD and SCE of sg13g2_sdfbbp_1 and SCE of sg13g2_slgcp_1 have no tables yet, and `signoff/pending` names them under `release1:clock-path-timing` (G4 in `doc/design_review.rst`). We started all of them but SCD and SCE. Each table needs several hundred searches to hold 5 ps, as recovery and removal did, and the sessions would have run past this step's time. At slow, D of sg13g2_dfrbpq_1 had 196 searches of its third round of six left after 55 minutes, and D of sg13g2_sdfbbp_1 ran two rounds (136 searches) in 35 minutes. We stopped them and kept both latches and GATE of the clock gate, which give OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 and cover each kind of latch. The searches of the flops' D and of SCE stay built and tested in `cells.FLOP_CHECKS` and `cells.GATE_CHECKS`. In round 1 at slow, with both slews at 18.6 ps, D of sg13g2_dfrbpq_1 needed a setup of 212.6 ps rising and 192.9 ps falling and a hold of -157.0 ps rising and -151.2 ps falling, against the kit's 190.7, 178.5, -97.8 and -48.9 ps.
 
 ## Delay and transition
 
@@ -194,7 +194,7 @@ Each delay arc of a cell is one timing group of Liberty: CLK to Q and Q_N of the
 
 Before the tested edge the state is set by writes through the cell's own inputs, as for the searches. A side input that `when` leaves free gets a case for each of its levels where the output switches: CLK and D low and high for a reset or set, the open latch and the closed one with either D for RESET_B of sg13g2_dllrq_1, and each enabling pair of GATE and SCE for the clock gate. A pilot run times every case at every load, at the smallest slew and, where a direction has more than one case, at the largest slew too. Each case that has the largest delay or transition of its direction at some pilot point is timed on the grid, and each table takes the largest of them at each point. The slowest state of a reset can change with the slew (C5 in `doc/design_review.rst`). The pilot runs with 20 ps steps and 10 ns between edges, and its figures at the smallest slew size the grid runs.
 
-Each grid run steps at most a twelfth of the pilot's output transition at its load (at least 0.5 ps and at most 20 ps), and a transition that holds fewer than eight steps is an error. The input is a straight ramp between breakpoints, so its crossing is exact at any step, and only the output edge needs samples. A 20 ps step read a 20.5 ps transition of sg13g2_dfrbp_2 as 29.5 ps (C2 in `doc/design_review.rst`). Writes are spaced by the ramp plus 1.2 pilot delays, four pilot transitions and 100 ps at their load, and never closer than 300 ps, because the writes switch the loaded output too (C1). Each run checks that the output sits within 5 % of its old rail before the edge and within 2 % of its new rail at the end.
+Each grid run steps at most a twelfth of the pilot's output transition at its load (at least 0.5 ps and at most 20 ps), and a transition that holds fewer than eight steps is an error. The input is a straight ramp between breakpoints, so its crossing is exact at any step, and only the output edge needs samples. A 20 ps step read a 20.5 ps transition of sg13g2_dfrbp_2 as 29.5 ps (C2 in `doc/design_review.rst`). Writes are spaced by the ramp plus 1.2 pilot delays, four pilot transitions and 100 ps at their load, and never closer than 300 ps, because the writes switch the loaded output too (C1). Each run checks that the output sits within 5 % of its old rail before the edge and within 2 % of its new rail at the end. A round in which a transient stops with a time step too small runs once more with every step at seven eighths of its own, and a second stop is an error (G5 in `doc/design_review.rst`).
 
 The grid of each arc starts on the kit's seven slews and the kit's seven loads of that cell's output. The first round times the grid, the middle of every interval along the first and the last line of the other index, and the centre of every cell. A middle or centre that the table misses by more than half of 5 % or 2 ps, whichever is larger, adds a line through it. A centre adds the line across the index whose middles on the edge lines miss more. A new line opens every interval of the other index to checks along it again. At most five rounds run, the fifth only filling lines the fourth added, and an index stops at 14 points.
 
