@@ -107,6 +107,13 @@ def _characterise(arguments):
     print(f"characterisation took {time.monotonic() - started:.0f} s")
 
 
+def _join_checks(arguments):
+    from .characterise import join_checks
+    joined = join_checks(arguments.files, arguments.out)
+    print(f"joined {len(joined['setup_hold'])} setup and hold tables of {joined['cell']} at {joined['corner']} "
+          f"from {joined['sessions']} sessions into {arguments.out}")
+
+
 def _results_paths(entries, corners, listed):
     """Both results files of every cell at every corner, CELL.json and CELL.delay.json, from the
     first entry that holds the cell.
@@ -490,6 +497,11 @@ def _parser():
                           "CELL.delay.json, setup and hold into CELL.checks.json")
     run.add_argument("--arcs", nargs="+", default=None, help="setup and hold arcs of the checks part; all unless given")
     run.set_defaults(handler=_characterise)
+
+    join = command("join-checks", "one CELL.checks.json from sessions that each searched some of its tables")
+    join.add_argument("files", nargs="+", help="CELL.checks.json files of one cell and corner")
+    join.add_argument("--out", required=True, help="the joined file, CORNER/CELL.checks.json of a results folder")
+    join.set_defaults(handler=_join_checks)
 
     write = command("write-lib", "write one Liberty library per corner from results")
     write.add_argument("--results", nargs="+", type=_results_entry, default=[("build/run/results", None)],

@@ -561,7 +561,7 @@ CELLS = {
             PulseArc("RESET_B", "low", {"GATE_N": 1}, _latch_reset_cases("GATE_N", {})),
         ),
         skews=tuple(SkewArc("RESET_B", "GATE_N", kind, {}, _latch_skew_cases("GATE_N", kind))
-                    for kind in ("recovery", "removal")) + _latch_data_checks("GATE_N", 0, {"RESET_B": 1}),
+                    for kind in ("recovery", "removal")),
         delays=(_latch_delays("GATE_N", 0, {"RESET_B": 1}), _latch_reset_delays(),
                 _latch_data_delays("GATE_N", 0, {"RESET_B": 1}), _latch_release_delay()),
     ),
@@ -635,10 +635,11 @@ CLOCK_PATH = ("sg13g2_buf_4", "sg13g2_inv_2")
 
 CHECK_KINDS = ("setup", "hold")
 SKEW_KINDS = ("recovery", "removal")
-# Setup and hold of SCE of the clock gate and of D of the flops are built and tested but not in
-# the plans yet; their sessions did not fit this step's time (signoff/pending).
+# Setup and hold of SCE of the clock gate, of D of the flops and of D of sg13g2_dllrq_1 are built
+# and tested but not in the plans yet; their sessions did not fit this step's time (signoff/pending).
 GATE_CHECKS = _gate_checks()
-FLOP_CHECKS = {
+DATA_CHECKS = {
+    "sg13g2_dllrq_1": _latch_data_checks("GATE_N", 0, {"RESET_B": 1}),
     "sg13g2_dfrbp_2": _flop_data_checks({"RESET_B": 1}),
     "sg13g2_dfrbpq_1": _flop_data_checks({"RESET_B": 1}, ("Q",)),
     "sg13g2_sdfbbp_1": _flop_data_checks({"RESET_B": 1, "SET_B": 1, **FUNCTIONAL}),

@@ -816,3 +816,53 @@ def characterise_all(cell_names, corner_names, results_dir, build_dir, jobs=None
         return done
     finally:
         shutil.rmtree(staging, ignore_errors=True)
+
+
+def join_checks(paths, out, kit=None):
+    """One CELL.checks.json from the files of sessions that each searched some of the cell's setup
+    and hold tables at one corner, so that the tables of a long cell can run side by side.
+
+    The files must agree on the cell, the corner and the nominal delay their sessions measured, and
+    no table may come twice. Counts add up, and the rounds are those of the longest session.
+    """
+    from . import liberty_writer
+    kit = kit or Kit()
+    if len(paths) < 2:
+        raise CharacteriseError(f"joining setup and hold results takes two files or more, not {len(paths)}")
+    found = []
+    for path in paths:
+        try:
+            corner_name = json.loads(Path(path).read_text()).get("corner")
+        except (OSError, ValueError, AttributeError):
+            corner_name = None
+        if corner_name not in ("typ", "slow", "fast"):
+            raise CharacteriseError(f"{path}: no setup and hold results of a known corner")
+        try:
+            found.append((path, liberty_writer.read_checks_results(path, kit.corner(corner_name))))
+        except liberty_writer.LibertyWriterError as error:
+            raise CharacteriseError(str(error)) from None
+    first_path, first = found[0]
+    for path, held in found[1:]:
+        for key in ("cell", "corner", "nominal_delay_ps", "ngspice"):
+            if held[key] != first[key]:
+                raise CharacteriseError(f"{path}: {key} {held[key]!r} differs from {first[key]!r} in {first_path}")
+    tables = {}
+    for path, held in found:
+        for arc in held["setup_hold"]:
+            name = liberty_writer.skew_name(arc)
+            if name in tables:
+                raise CharacteriseError(f"{path}: table {name} comes twice")
+            tables[name] = arc
+    plan = cells.cell(first["cell"])
+    joined = {key: value for key, value in first.items() if key not in ("setup_hold", "searches", "transients",
+                                                                           "rounds", "settle_window")}
+    joined["setup_hold"] = [tables[arc.name] for arc in plan.skews if arc.name in tables]
+    joined["searches"] = sum(held["searches"] for _, held in found)
+    joined["transients"] = sum(held["transients"] for _, held in found)
+    joined["rounds"] = max(held["rounds"] for _, held in found)
+    joined["settle_window"] = {name: window for _, held in found for name, window in held["settle_window"].items()}
+    joined["sessions"] = len(found)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    files.write_text(out, json.dumps(joined, indent=1) + "\n")
+    return joined

@@ -880,11 +880,11 @@ Building setup and hold
        because ours held no setup or hold: OpenSTA found no path to D of sg13g2_dfrbp_2 behind a
        kit NAND gate.
      - Wrong verdicts, silently.
-     - Setup and hold of D on both latches, and the README says which library to read first and
-       what each then supplies. The flops' D is not characterised yet (G4), so a design that reads
-       our library first still has no data checks at our flops.
+     - Setup and hold of D of sg13g2_dlhq_1, and the README says which library to read first and
+       what each then supplies. D of the flops and of sg13g2_dllrq_1 is not characterised yet (G4),
+       so a design that reads our library first still has no data checks at those cells.
      - ``test_our_cells_beside_the_kits_keep_our_checks`` in ``tests/test_mixed_libraries.py``,
-       which times a kit flop and NAND gate into sg13g2_dllrq_1 and checks where each cell links
+       which times a kit flop and NAND gate into sg13g2_dlhq_1 and checks where each cell links
        from and that the setup and hold at the latch are our tables at the slews OpenSTA
        reports.
    * - G3
@@ -899,12 +899,15 @@ Building setup and hold
      - Setup and hold of every data and enable pin at three corners did not fit this step's time.
        The sessions of D of sg13g2_sdfbbp_1 ran two of their six rounds, 136 to 148 searches, in
        35 minutes at each corner. D of sg13g2_dfrbpq_1 at slow had 196 searches of its third
-       round left after 55 minutes, and GATE and SCE of sg13g2_slgcp_1 had a third round of 528
-       searches ahead after 40 minutes, as their tables grew towards the 8 to 15 slews per index
+       round left after 55 minutes, GATE and SCE of sg13g2_slgcp_1 had a third round of 528
+       searches ahead after 40 minutes, and D of sg13g2_dllrq_1 at slow had 306 of the 340 searches
+       of its fourth round left after 75 minutes, as their tables grew towards the 8 to 15 slews per index
        that recovery and removal needed for 5 ps.
      - Blocks landing.
-     - We kept both latches and GATE of the clock gate, which cover the two pins of G1, and
-       stopped the rest. ``signoff/pending`` names D of the three flops, SCD and SCE of
+     - We kept D of sg13g2_dlhq_1 and GATE of the clock gate, the two pins of G1, and stopped the
+       rest. At slow, where their sessions had fourth rounds of 339 and 501 searches ahead, we
+       ran each of their tables in a session of its own side by side (``--arcs``) and joined the
+       four files of each cell with ``join-checks``. ``signoff/pending`` names D of the three flops and of sg13g2_dllrq_1, SCD and SCE of
        sg13g2_sdfbbp_1 and SCE of sg13g2_slgcp_1 under ``release1:clock-path-timing``. No search,
        bound or refinement rule was changed.
      - The pending row, and the sessions' figures in the method note ("Setup and hold").

@@ -148,10 +148,10 @@ def test_both_parts_write_both_files(tmp_path, monkeypatch):
 
 
 def test_search_sessions_start_before_delays_and_the_longest_first():
-    work = characterise._work(["sg13g2_inv_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"], ["typ"],
+    work = characterise._work(["sg13g2_inv_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"], ["typ"],
                               characterise.PARTS)
-    assert work[:6] == [("sg13g2_dlhq_1", "typ", "checks"), ("sg13g2_dllrq_1", "typ", "checks"),
-                        ("sg13g2_sdfbbp_1", "typ", "constraints"), ("sg13g2_dllrq_1", "typ", "constraints"),
+    assert work[:6] == [("sg13g2_dlhq_1", "typ", "checks"), ("sg13g2_slgcp_1", "typ", "checks"),
+                        ("sg13g2_sdfbbp_1", "typ", "constraints"), ("sg13g2_slgcp_1", "typ", "constraints"),
                         ("sg13g2_dlhq_1", "typ", "constraints"), ("sg13g2_inv_2", "typ", "constraints")]
     assert work[6] == ("sg13g2_sdfbbp_1", "typ", "delay")
 

@@ -1425,15 +1425,15 @@ def test_checks_cases_read(kit, corner):
 
 
 def test_checks_table_that_the_plan_lacks_fails(tmp_path, kit):
-    """RESET_B of sg13g2_dllrq_1 has recovery and removal, and no setup or hold."""
+    """GATE of sg13g2_dlhq_1 is its enable, and only D has setup and hold."""
     def change(results):
-        reset = copy.deepcopy(results["setup_hold"][0])
-        reset["pin"] = "RESET_B"
-        results["setup_hold"].append(reset)
+        enable = copy.deepcopy(results["setup_hold"][0])
+        enable["pin"] = "GATE"
+        results["setup_hold"].append(enable)
 
-    path = checks_copy(tmp_path, "sg13g2_dllrq_1", change)
+    path = checks_copy(tmp_path, "sg13g2_dlhq_1", change)
     refused_checks(path, kit.corner("typ"),
-                   "setup_hold[4].pin 'RESET_B' has no setup arc with a rise_constraint in the plan of sg13g2_dllrq_1")
+                   "setup_hold[4].pin 'GATE' has no setup arc with a rise_constraint in the plan of sg13g2_dlhq_1")
 
 
 def garble(text):

@@ -18,7 +18,7 @@ MATCH_PS = 0.1
 
 LINKED = re.compile(r"^linked (\S+) (\S+)/(\S+)$")
 FIGURE = re.compile(r"^figure (\S+) slew_max_(rise|fall) (\d+(?:\.\d+)?(?:e-?\d+)?)$")
-DATA_PIN = re.compile(r"^(\d+\.\d+)\s+-?\d+\.\d+\s+-?\d+\.\d+ ([v^]) second/D \(sg13g2_dllrq_1\)$")
+DATA_PIN = re.compile(r"^(\d+\.\d+)\s+-?\d+\.\d+\s+-?\d+\.\d+ ([v^]) second/D \(sg13g2_dlhq_1\)$")
 SETUP = re.compile(r"^library setup time\s+(-?\d+\.\d+)$")
 HOLD = re.compile(r"^(-?\d+\.\d+)\s+-?\d+\.\d+\s+library hold time$")
 
@@ -45,7 +45,7 @@ def slews_in(report):
 
 
 def table_ps(kind, edge, data_ps, enable_ps):
-    results = json.loads((ROOT / "results" / "typ" / "sg13g2_dllrq_1.checks.json").read_text())
+    results = json.loads((ROOT / "results" / "typ" / "sg13g2_dlhq_1.checks.json").read_text())
     table = "rise_constraint" if edge == "rise" else "fall_constraint"
     arc = next(a for a in results["setup_hold"] if (a["pin"], a["kind"], a["table"]) == ("D", kind, table))
     return tables.interpolate_2d(arc["constrained_slews_ps"], arc["related_slews_ps"], arc["values_ps"],
@@ -69,11 +69,11 @@ def test_our_cells_beside_the_kits_keep_our_checks(tmp_path):
     slews = slews_in(run.stdout)
     assert sorted(found) == ["hold", "setup"]
     for kind, (edge, data_ps, library_ps) in found.items():
-        wanted = table_ps(kind, edge, data_ps, slews[("second/GATE_N", "rise")])
+        wanted = table_ps(kind, edge, data_ps, slews[("second/GATE", "fall")])
         assert library_ps == pytest.approx(wanted, abs=MATCH_PS), kind
 
 
 def test_a_path_without_its_library_check_fails():
-    block = "Startpoint: first\n   0.0310    0.0000    0.2768 v second/D (sg13g2_dllrq_1)\n"
+    block = "Startpoint: first\n   0.0310    0.0000    0.2768 v second/D (sg13g2_dlhq_1)\n"
     with pytest.raises(ValueError, match="lacks its data pin or its one library check"):
         checks_in(block)

@@ -155,7 +155,7 @@ def test_gate_check_refuses_a_pin_already_at_its_new_level(corner):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_data_check_times_the_edge_that_closes_the_cell(corner, name, related, sense, kind):
     cell = cells.cell(name)
-    arcs = cells.FLOP_CHECKS.get(name) or cell.skews
+    arcs = cells.DATA_CHECKS.get(name) or cell.skews
     arc = next(a for a in arcs if a.name == f"D_{kind}_rise")
     assert arc.related == related and arc.timing_type == f"{kind}_{'rising' if sense == 'rise' else 'falling'}"
     line = stimulus.skew_timeline(cell, arc, arc.cases[0], 100.0, 300.0, corner)

@@ -20,7 +20,7 @@ report_checks -to second/D -path_delay max -fields {slew} -format full -digits 4
 report_checks -to second/D -path_delay min -fields {slew} -format full -digits 4
 
 # OpenSTA 3.1 crashes when a pin's figures are asked before any report
-foreach pin {second/GATE_N} {
+foreach pin {second/GATE} {
     foreach property {slew_max_rise slew_max_fall} {
         puts "figure $pin $property [get_property [get_pins $pin] $property]"
     }

@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. Setup and hold are written for D of sg13g2_dlhq_1 and sg13g2_dllrq_1 and for GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). `signoff/pending` lists what is not built yet, the setup and hold of the flops' D and of SCE among it.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. Setup and hold are written for D of sg13g2_dlhq_1 and GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). `signoff/pending` lists what is not built yet, the setup and hold of the other data pins among it.
 
 ## Set-up and use
 
@@ -47,7 +47,7 @@ read_liberty liberty/sg13g2_dc_typ.lib
 read_liberty $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 ```
 
-OpenSTA links each cell from the first library that defines it. Our cells then carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. OpenSTA compares the cells that both libraries define and prints warnings 1110 and 1111 for every port and timing group in which they differ (our supply pins among them), which says nothing about the design, so we suppress those two. `tests/test_mixed_libraries.py` times a kit flop and a kit NAND gate into our latch sg13g2_dllrq_1 this way, and checks that the kit's two cells link from the kit's library, the latch from ours, and that the setup and hold at the latch's D are our tables at the slews that OpenSTA prints.
+OpenSTA links each cell from the first library that defines it. Our cells then carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. OpenSTA compares the cells that both libraries define and prints warnings 1110 and 1111 for every port and timing group in which they differ (our supply pins among them), which says nothing about the design, so we suppress those two. `tests/test_mixed_libraries.py` times a kit flop and a kit NAND gate into our latch sg13g2_dlhq_1 this way, and checks that the kit's two cells link from the kit's library, the latch from ours, and that the setup and hold at the latch's D are our tables at the slews that OpenSTA prints. Our other cells carry no setup or hold of their data pins yet, so a design that reads our library first has no data checks at them.
 
 ## Tools the project needs
 

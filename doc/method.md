@@ -155,22 +155,22 @@ The results file keeps each probe under `checks`, the span of each point under `
 
 ## Setup and hold
 
-The latches' D and the clock gate's GATE have setup and hold against the edge that closes their cell: D of sg13g2_dlhq_1 against GATE falling, D of sg13g2_dllrq_1 against GATE_N rising, and GATE of sg13g2_slgcp_1 against CLK rising, as its enable latch closes when CLK rises. Liberty holds them as `setup_rising` and `hold_rising` groups on the constrained pin, or `setup_falling` and `hold_falling` on D of sg13g2_dlhq_1, with a `rise_constraint` for a rising edge of the pin and a `fall_constraint` for a falling one. Each is a signed-skew search on the same 2-D tables as recovery and removal, refined and proved the same way against the same 5 ps bound. The skew is positive when the pin's edge comes first for setup and when the closing edge comes first for hold, so a larger skew always passes. The deck measures the skew on the pin's own edge and on the closing edge, each rising or falling as the arc says.
+D of sg13g2_dlhq_1 has setup and hold against GATE falling, which closes the latch, and GATE of sg13g2_slgcp_1 against CLK rising, which closes its enable latch. Liberty holds them as `setup_falling` and `hold_falling` groups on D and `setup_rising` and `hold_rising` groups on GATE, with a `rise_constraint` for a rising edge of the pin and a `fall_constraint` for a falling one. Each is a signed-skew search on the same 2-D tables as recovery and removal, refined and proved the same way against the same 5 ps bound. The skew is positive when the pin's edge comes first for setup and when the closing edge comes first for hold, so a larger skew always passes. The deck measures the skew on the pin's own edge and on the closing edge, each rising or falling as the arc says.
 
 Before the tested edges a write stores the old level of the pin: an opening write of the enable with D at its old level for a latch, and for a flop a clock edge with D at its old level. Setup must then store the new level and hold must keep the old one.
 
 | Pin | A setup trial passes when | A hold trial passes when | Side inputs (`when`) |
 | --- | --- | --- | --- |
 | D of sg13g2_dlhq_1 | Q takes D through the open latch, within 10 % of the reference delay from D, and keeps it | Q stays on its rail | none |
-| D of sg13g2_dllrq_1 | as for sg13g2_dlhq_1 | as above | RESET_B high |
 | GATE of sg13g2_slgcp_1 | rising GATE: GCLK rises with CLK and stays high; falling GATE: GCLK stays low | rising GATE: GCLK stays low; falling GATE: GCLK rises with CLK and stays high | SCE low |
+| D of sg13g2_dllrq_1, not in its plan yet | as for sg13g2_dlhq_1, against GATE_N rising | as for sg13g2_dlhq_1 | RESET_B high |
 | D of a flop, not in the plans yet | Q (and Q_N) switch, within 10 % of the reference delay from CLK | Q (and Q_N) stay on their rails | the cell's side inputs of its CLK widths |
 
 A latch's Q follows D while it is open, so its setup is judged from the D edge, and a D edge that comes too late either does not reach Q before the latch closes or reaches it slowly. A flop's setup is judged from the clock edge, which launches Q. GATE of the clock gate is timed with SCE low, because SCE high enables the gate whatever GATE does.
 
-Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`.
+Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`. A table's searches depend only on that table, so its tables can also run in sessions of one table each, side by side, each with `--arcs` and its own build folder, and `python -m degrade_correlator join-checks` then writes their files into one `CELL.checks.json`. It refuses files whose cell, corner, nominal delay or ngspice differ and a table that comes twice, adds up the searches and transients, and keeps the rounds of the longest session. We ran the slow corner of both cells this way.
 
-The flops' D, SCD and SCE of sg13g2_sdfbbp_1 and SCE of sg13g2_slgcp_1 have no tables yet, and `signoff/pending` names them under `release1:clock-path-timing` (G4 in `doc/design_review.rst`). We started all of them but SCD and SCE. Each table needs several hundred searches to hold 5 ps, as recovery and removal did, and the sessions would have run past this step's time. At slow, D of sg13g2_dfrbpq_1 had 196 searches of its third round of six left after 55 minutes, and D of sg13g2_sdfbbp_1 ran two rounds (136 searches) in 35 minutes. We stopped them and kept both latches and GATE of the clock gate, which give OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 and cover each kind of latch. The searches of the flops' D and of SCE stay built and tested in `cells.FLOP_CHECKS` and `cells.GATE_CHECKS`. In round 1 at slow, with both slews at 18.6 ps, D of sg13g2_dfrbpq_1 needed a setup of 212.6 ps rising and 192.9 ps falling and a hold of -157.0 ps rising and -151.2 ps falling, against the kit's 190.7, 178.5, -97.8 and -48.9 ps.
+The other data and enable pins have no tables yet, and `signoff/pending` names them under `release1:clock-path-timing` (G4 in `doc/design_review.rst`): D of the three flops and of sg13g2_dllrq_1, SCD and SCE of sg13g2_sdfbbp_1, and SCE of sg13g2_slgcp_1. We started all of them but SCD and SCE. Each table needs several hundred searches to hold 5 ps, as recovery and removal did, and the sessions would have run past this step's time. At slow, D of sg13g2_sdfbbp_1 ran two rounds (136 searches) in 35 minutes, D of sg13g2_dfrbpq_1 had 196 searches of its third round of six left after 55 minutes, and D of sg13g2_dllrq_1 had 306 of the 340 searches of its fourth round left after 75 minutes. We stopped them and kept the two pins whose widths OpenSTA reported as 0 (G1). The searches of the others stay built and tested in `cells.DATA_CHECKS` and `cells.GATE_CHECKS`. In round 1 at slow, with both slews at 18.6 ps, D of sg13g2_dfrbpq_1 needed a setup of 212.6 ps rising and 192.9 ps falling and a hold of -157.0 ps rising and -151.2 ps falling, against the kit's 190.7, 178.5, -97.8 and -48.9 ps.
 
 ## Delay and transition
 
