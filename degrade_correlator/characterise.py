@@ -862,6 +862,8 @@ def join_checks(paths, out, kit=None):
     joined["rounds"] = max(held["rounds"] for _, held in found)
     joined["settle_window"] = {name: window for _, held in found for name, window in held["settle_window"].items()}
     joined["sessions"] = len(found)
+    joined["note"] = (f"written by python -m degrade_correlator join-checks from {len(found)} sessions of "
+                      "characterise --parts checks --arcs; rewrite it by running those again")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     files.write_text(out, json.dumps(joined, indent=1) + "\n")

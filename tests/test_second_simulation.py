@@ -276,14 +276,18 @@ def test_latch_setup_captures_at_the_written_skew_and_misses_five_ps_less(kit, t
     assert after["end"] < half
 
 
-def test_latch_hold_keeps_q_at_the_written_skew_and_not_five_ps_less(kit, tmp_path):
-    """D falling after GATE falls on sg13g2_dlhq_1 at typ and 18.6 ps, Q holding 1: at the written
-    hold Q stays within a tenth of the swing of its rail, and 5 ps less it leaves it."""
+def test_latch_hold_keeps_q_a_ps_past_the_written_skew_and_not_five_ps_short(kit, tmp_path):
+    """D falling near the fall of GATE on sg13g2_dlhq_1 at typ and 18.6 ps, Q holding 1: 1 ps past the
+    written hold Q stays within a tenth of the swing of its rail, and 5 ps short of it Q leaves it.
+
+    The written hold is the passing end of a 0.5 ps bracket, and this deck writes the latch 1.7 ns
+    closer to the tested edges than the characteriser does. Its own threshold lay between 33.7 and
+    33.9 ps before the closing edge, within 0.3 ps of the written -33.97 ps, so it gets 1 ps."""
     corner = kit.corner("typ")
     written = _written_check("typ", "hold", "fall_constraint")
 
     # hold counts D after the closing edge, the deck's skew D before it
-    at, less = _latch_data(kit, corner, tmp_path, 0, [-written, -(written - 5.0)])
+    at, less = _latch_data(kit, corner, tmp_path, 0, [-(written + 1.0), -(written - 5.0)])
     rail = (1 - search.SETTLED_SHARE) * corner.vdd
     assert at["low"] >= rail, at
     assert less["low"] < rail, less

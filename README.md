@@ -24,6 +24,7 @@ The full characterisation of the eight cells at three corners is `make library`.
 | Command | What it does |
 | --- | --- |
 | `characterise` | pulse widths, recovery and removal and pin capacitances (`--parts constraints`, into `CORNER/CELL.json`), delay and transition tables (`--parts delay`, into `CORNER/CELL.delay.json`) and setup and hold (`--parts checks`, into `CORNER/CELL.checks.json`, narrowed to some tables by `--arcs`) of the given cells and corners, into a results folder, each part in sessions of its own |
+| `join-checks` | one `CELL.checks.json` from the files of sessions that each searched some of a cell's setup and hold tables at one corner |
 | `write-lib` | one Liberty library per corner from results folders, leaving out the arcs that the proof report shows missing their bound |
 | `prove` | direct searches and delay runs at points the tables never used, into a proof report, narrowed by `--parts` and `--arcs` |
 | `check-lib` | direct searches against one `min_pulse_width` table of a written library at the given slews |

@@ -168,7 +168,7 @@ Before the tested edges a write stores the old level of the pin: an opening writ
 
 A latch's Q follows D while it is open, so its setup is judged from the D edge, and a D edge that comes too late either does not reach Q before the latch closes or reaches it slowly. A flop's setup is judged from the clock edge, which launches Q. GATE of the clock gate is timed with SCE low, because SCE high enables the gate whatever GATE does.
 
-Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`. A table's searches depend only on that table, so its tables can also run in sessions of one table each, side by side, each with `--arcs` and its own build folder, and `python -m degrade_correlator join-checks` then writes their files into one `CELL.checks.json`. It refuses files whose cell, corner, nominal delay or ngspice differ and a table that comes twice, adds up the searches and transients, and keeps the rounds of the longest session. We ran the slow corner of both cells this way.
+Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`. A table's searches take their brackets and predictions from that table's own points alone, so its tables can also run in sessions of one table each, side by side, each with `--arcs` and its own build folder, and `python -m degrade_correlator join-checks` then writes their files into one `CELL.checks.json`. It refuses files whose cell, corner, nominal delay or ngspice differ and a table that comes twice, adds up the searches and transients, and keeps the rounds of the longest session. We ran the slow corner of both cells this way.
 
 The other data and enable pins have no tables yet, and `signoff/pending` names them under `release1:clock-path-timing` (G4 in `doc/design_review.rst`): D of the three flops and of sg13g2_dllrq_1, SCD and SCE of sg13g2_sdfbbp_1, and SCE of sg13g2_slgcp_1. We started all of them but SCD and SCE. Each table needs several hundred searches to hold 5 ps, as recovery and removal did, and the sessions would have run past this step's time. At slow, D of sg13g2_sdfbbp_1 ran two rounds (136 searches) in 35 minutes, D of sg13g2_dfrbpq_1 had 196 searches of its third round of six left after 55 minutes, and D of sg13g2_dllrq_1 had 306 of the 340 searches of its fourth round left after 75 minutes. We stopped them and kept the two pins whose widths OpenSTA reported as 0 (G1). The searches of the others stay built and tested in `cells.DATA_CHECKS` and `cells.GATE_CHECKS`. In round 1 at slow, with both slews at 18.6 ps, D of sg13g2_dfrbpq_1 needed a setup of 212.6 ps rising and 192.9 ps falling and a hold of -157.0 ps rising and -151.2 ps falling, against the kit's 190.7, 178.5, -97.8 and -48.9 ps.
 
@@ -327,7 +327,7 @@ After its report each run asks OpenSTA for the latest and earliest rising and fa
 
 `reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps, and a note that is empty unless the library lacks the check's arc. The committed tables were made by `make paths` on the code of 51328cd. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
-On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. OpenSTA 3.1 reports a required width of 0 on GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1, because no other check of those cells relates to the pin yet. The rows carry the 0 as OpenSTA reports it, and `signoff/pending` lists it until setup and hold relate to both pins.
+On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. Those recorded reports still show the required width of 0 that OpenSTA 3.1 gave GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 before setup and hold related D to GATE and GATE to CLK (G1). On the libraries of this step it gives both pins our table's width, and `tests/test_sta_widths.py` holds every sink kind to our table within 0.1 ps on each library.
 
 ## Planted faults
 
