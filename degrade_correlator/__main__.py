@@ -107,6 +107,17 @@ def _characterise(arguments):
     print(f"characterisation took {time.monotonic() - started:.0f} s")
 
 
+def _kit_rest(arguments):
+    from . import cells, files, kit
+    corner = kit.Kit().corner(arguments.corner)
+    names = sorted(cells.CELLS)
+    text = kit.library_without(corner.liberty.read_text(), names, corner.liberty)
+    out = Path(arguments.out)
+    out.absolute().parent.mkdir(parents=True, exist_ok=True)
+    files.write_text(out, text)
+    print(f"wrote {out}: {corner.liberty.name} without {', '.join(names)}")
+
+
 def _join_checks(arguments):
     from .characterise import join_checks
     joined = join_checks(arguments.files, arguments.out)
@@ -175,7 +186,8 @@ def _unproved(rows, paths, proof):
                         if (name, corner, arc.name) not in proved]
     if lacking:
         shown = ", ".join(lacking[:6]) + (f" and {len(lacking) - 6} more" if len(lacking) > 6 else "")
-        raise ProofError(f"proof report {proof} holds no row for {len(lacking)} arcs being written: {shown}")
+        named = f"proof report {proof[0]} holds" if len(proof) == 1 else f"proof reports {' and '.join(map(str, proof))} hold"
+        raise ProofError(f"{named} no row for {len(lacking)} arcs being written: {shown}")
 
 
 def _write_lib(arguments):
@@ -187,7 +199,7 @@ def _write_lib(arguments):
     missed = {}
     if arguments.proof:
         rows = prove.read_reports(arguments.proof)
-        _unproved(rows, paths, " and ".join(arguments.proof))
+        _unproved(rows, paths, arguments.proof)
         missed = prove.missed_arcs(rows)
     unlisted = pending.unlisted_misses(listed, missed)
     if unlisted:
@@ -497,6 +509,11 @@ def _parser():
                           "CELL.delay.json, setup and hold into CELL.checks.json")
     run.add_argument("--arcs", nargs="+", default=None, help="setup and hold arcs of the checks part; all unless given")
     run.set_defaults(handler=_characterise)
+
+    rest = command("kit-rest", "the kit's library of a corner without the cells that ours define")
+    rest.add_argument("--corner", default="typ", choices=CORNERS)
+    rest.add_argument("--out", required=True, help="Liberty file to write, best outside the repository")
+    rest.set_defaults(handler=_kit_rest)
 
     join = command("join-checks", "one CELL.checks.json from sessions that each searched some of its tables")
     join.add_argument("files", nargs="+", help="CELL.checks.json files of one cell and corner")

@@ -217,3 +217,38 @@ class Kit:
         if not size:
             raise KitError(f"{self.lef}: macro {cell} has no SIZE")
         return float(size.group(1)) * float(size.group(2))
+
+
+CELL_GROUP = re.compile(r'^[ \t]*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{', re.M)
+
+
+def library_without(text, names, source):
+    """The text of a Liberty library with the named cells' groups cut out, every other line as it was.
+
+    With both whole libraries read, OpenSTA 3.1 linked sg13g2_dlhq_1 from ours, read first, but timed
+    its setup with the kit's table, so a design that uses our cells beside the kit's reads our library
+    and this copy of the kit's, where each cell has one definition."""
+    kept, position, found = [], 0, set()
+    for match in CELL_GROUP.finditer(text):
+        if match.group(1) not in names or match.start() < position:
+            continue
+        depth, index = 0, match.end() - 1
+        while True:
+            if index >= len(text):
+                raise KitError(f"{source}: cell {match.group(1)} has no closing brace")
+            if text[index] == "{":
+                depth += 1
+            elif text[index] == "}":
+                depth -= 1
+                if depth == 0:
+                    break
+            index += 1
+        end = text.find("\n", index)
+        kept.append(text[position:match.start()])
+        position = len(text) if end < 0 else end + 1
+        found.add(match.group(1))
+    missing = sorted(set(names) - found)
+    if missing:
+        raise KitError(f"{source} defines no cell {', '.join(missing)}")
+    kept.append(text[position:])
+    return "".join(kept)

@@ -880,13 +880,16 @@ Building setup and hold
        because ours held no setup or hold: OpenSTA found no path to D of sg13g2_dfrbp_2 behind a
        kit NAND gate.
      - Wrong verdicts, silently.
-     - Setup and hold of D of sg13g2_dlhq_1, and the README says which library to read first and
-       what each then supplies. D of the flops and of sg13g2_dllrq_1 is not characterised yet (G4),
-       so a design that reads our library first still has no data checks at those cells.
+     - Setup and hold of D of sg13g2_dlhq_1, and the README says what to read beside our library.
+       Reading the kit's whole library after ours is not enough: OpenSTA 3.1 then linked our
+       sg13g2_dlhq_1 but timed its setup with the kit's table (41.4 ps where ours gives 33.4 ps in
+       the test's first run). ``kit-rest`` writes the kit's library without our cells, and a design
+       reads ours and that copy. D of the flops and of sg13g2_dllrq_1 is not characterised yet
+       (G4), so such a design has no data checks at those cells.
      - ``test_our_cells_beside_the_kits_keep_our_checks`` in ``tests/test_mixed_libraries.py``,
        which times a kit flop and NAND gate into sg13g2_dlhq_1 and checks where each cell links
        from and that the setup and hold at the latch are our tables at the slews OpenSTA
-       reports.
+       reports, and the cases of ``library_without`` in ``tests/test_kit.py``.
    * - G3
      - With an ideal clock, OpenSTA's path report printed a slew of 0 at the flops' CLK pins
        although the port had a 50 ps transition, so the test could not tell at which related slew

@@ -255,6 +255,9 @@ def test_missing_pending_list_stops_write_lib_and_prove(tmp_path, results, comma
 
 # the proof report covers what is written (E4)
 
+ADDED = ROOT / "reports" / "proof-added.csv"
+
+
 def proof_without(tmp_path, cell, corner, arc):
     lines = (ROOT / "reports" / "proof.csv").read_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith(f"{cell},{corner},{arc},")]
@@ -281,16 +284,16 @@ def test_header_only_proof_is_refused(tmp_path, results):
 def test_proof_lacking_one_arc_is_refused(tmp_path, results, cell, corner, arc):
     path = proof_without(tmp_path, cell, corner, arc)
     result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ", corner,
-                 "--proof", path, "--pending", PENDING)
+                 "--proof", path, ADDED, "--pending", PENDING)
     assert refusal(result, "write-lib").endswith(
-        f"proof report {path} holds no row for 1 arcs being written: {cell}/{corner}/{arc}")
+        f"proof reports {path} and {ADDED} hold no row for 1 arcs being written: {cell}/{corner}/{arc}")
     assert output(tmp_path) == {}
 
 
 def test_proof_lacking_an_arc_of_a_corner_not_written_is_taken(tmp_path, results):
     path = proof_without(tmp_path, CELL, "fast", "GATE_high")
     result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ",
-                 "--proof", path, "--pending", PENDING)
+                 "--proof", path, ADDED, "--pending", PENDING)
     assert result.returncode == 0, result.stderr
     assert sorted(output(tmp_path)) == ["sg13g2_dc_typ.lib"]
 

@@ -95,3 +95,31 @@ def test_garbled_header_is_an_error(kit_root, old, new, message):
 def test_cell_without_subcircuit_is_an_error():
     with pytest.raises(KitError, match="no subcircuit"):
         Kit().subcircuit("sg13g2_nocell_1")
+
+
+LIBRARY = """library (demo) {
+  time_unit : "1ns";
+  cell (keep_1) {
+    area : 1;
+  }
+  cell ("drop_1") {
+    pin (A) { direction : input; }
+  }
+  cell (keep_2) { area : 2; }
+}
+"""
+
+
+def test_library_without_cuts_the_named_cells_and_keeps_every_other_line():
+    from degrade_correlator.kit import library_without
+    text = library_without(LIBRARY, {"drop_1"}, "demo.lib")
+    assert "drop_1" not in text and "direction" not in text
+    assert text == LIBRARY.replace('  cell ("drop_1") {\n    pin (A) { direction : input; }\n  }\n', "")
+
+
+def test_library_without_refuses_a_cell_it_lacks_or_an_open_group():
+    from degrade_correlator.kit import KitError, library_without
+    with pytest.raises(KitError, match="demo.lib defines no cell drop_2"):
+        library_without(LIBRARY, {"drop_1", "drop_2"}, "demo.lib")
+    with pytest.raises(KitError, match="cell drop_1 has no closing brace"):
+        library_without(LIBRARY[:LIBRARY.index("  }\n  cell (keep_2)")], {"drop_1"}, "demo.lib")

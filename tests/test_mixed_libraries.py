@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -54,9 +55,13 @@ def table_ps(kind, edge, data_ps, enable_ps):
 
 @pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on PATH")
 def test_our_cells_beside_the_kits_keep_our_checks(tmp_path):
-    """As the README says: our library read first supplies its own cells, the kit's the rest."""
+    """As the README says: our library supplies its own cells, and the kit's without them the rest."""
     kit = Kit().corner("typ").liberty
-    environment = dict(os.environ, OURS=str(ROOT / "liberty" / "sg13g2_dc_typ.lib"), KIT=str(kit),
+    rest = tmp_path / "kit_rest_typ.lib"
+    made = subprocess.run([sys.executable, "-m", "degrade_correlator", "kit-rest", "--corner", "typ", "--out", str(rest)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert made.returncode == 0, made.stderr
+    environment = dict(os.environ, OURS=str(ROOT / "liberty" / "sg13g2_dc_typ.lib"), KIT=str(rest),
                        NETLIST=str(CASE / "mixed.v"))
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASE / "mixed.tcl")], cwd=tmp_path,
                          env=environment, capture_output=True, text=True, timeout=300)

@@ -1,6 +1,4 @@
-# Our library first, so that its cells link from it; the kit's supplies the cells ours lacks.
-# OpenSTA compares the cells both define and prints 1110 and 1111 for each difference it finds.
-suppress_msg 1110 1111
+# Our library and the kit's without our cells (kit-rest), so that each cell has one library.
 read_liberty $::env(OURS)
 read_liberty $::env(KIT)
 read_verilog $::env(NETLIST)

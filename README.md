@@ -24,6 +24,7 @@ The full characterisation of the eight cells at three corners is `make library`.
 | Command | What it does |
 | --- | --- |
 | `characterise` | pulse widths, recovery and removal and pin capacitances (`--parts constraints`, into `CORNER/CELL.json`), delay and transition tables (`--parts delay`, into `CORNER/CELL.delay.json`) and setup and hold (`--parts checks`, into `CORNER/CELL.checks.json`, narrowed to some tables by `--arcs`) of the given cells and corners, into a results folder, each part in sessions of its own |
+| `kit-rest` | the kit's Liberty of a corner without the cells our libraries define, for a design that uses both |
 | `join-checks` | one `CELL.checks.json` from the files of sessions that each searched some of a cell's setup and hold tables at one corner |
 | `write-lib` | one Liberty library per corner from results folders, leaving out the arcs that the proof report shows missing their bound |
 | `prove` | direct searches and delay runs at points the tables never used, into a proof report, narrowed by `--parts` and `--arcs` |
@@ -40,15 +41,18 @@ The full characterisation of the eight cells at three corners is `make library`.
 
 ## Our library beside the kit's
 
-Our libraries hold only the eight cells above. A design that also uses other SG13G2 cells reads our library first and the kit's library of the same corner second:
+Our libraries hold only the eight cells above. A design that also uses other SG13G2 cells reads our library and a copy of the kit's library of the same corner without our eight cells, which `kit-rest` writes:
 
-```tcl
-suppress_msg 1110 1111
-read_liberty liberty/sg13g2_dc_typ.lib
-read_liberty $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+```
+python -m degrade_correlator kit-rest --corner typ --out /tmp/sg13g2_kit_rest_typ.lib
 ```
 
-OpenSTA links each cell from the first library that defines it. Our cells then carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. OpenSTA compares the cells that both libraries define and prints warnings 1110 and 1111 for every port and timing group in which they differ (our supply pins among them), which says nothing about the design, so we suppress those two. `tests/test_mixed_libraries.py` times a kit flop and a kit NAND gate into our latch sg13g2_dlhq_1 this way, and checks that the kit's two cells link from the kit's library, the latch from ours, and that the setup and hold at the latch's D are our tables at the slews that OpenSTA prints. Our other cells carry no setup or hold of their data pins yet, so a design that reads our library first has no data checks at them.
+```tcl
+read_liberty liberty/sg13g2_dc_typ.lib
+read_liberty /tmp/sg13g2_kit_rest_typ.lib
+```
+
+Each cell then has one definition: ours carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. Reading the kit's whole library as well does not work. With ours read first, OpenSTA 3.1 linked our latch from our library but timed its setup with the kit's table, and it printed warnings 1110 and 1111 for every port and timing group in which the two definitions differ. `tests/test_mixed_libraries.py` times a kit flop and a kit NAND gate into our latch sg13g2_dlhq_1 with the two libraries above, and checks that OpenSTA prints no warning, that the kit's two cells link from the kit's copy and the latch from ours, and that the setup and hold at the latch's D are our tables at the slews that OpenSTA prints. Our other cells carry no setup or hold of their data pins yet, so a design has no data checks at them.
 
 ## Tools the project needs
 

@@ -170,6 +170,17 @@ A latch's Q follows D while it is open, so its setup is judged from the D edge, 
 
 Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`. A table's searches take their brackets and predictions from that table's own points alone, so its tables can also run in sessions of one table each, side by side, each with `--arcs` and its own build folder, and `python -m degrade_correlator join-checks` then writes their files into one `CELL.checks.json`. It refuses files whose cell, corner, nominal delay or ngspice differ and a table that comes twice, adds up the searches and transients, and keeps the rounds of the longest session. We ran the slow corner of both cells this way.
 
+These are the sessions of the library run (commit 5cc670d), with the size of each final table, constrained by related slews, in the order setup rise, setup fall, hold rise, hold fall. Every interval settled but twelve of GATE hold fall of sg13g2_slgcp_1 at typ, whose related index grew to 19 slews in six rounds of probes. Its proof, one point in every interval, puts its worst error at +2.52 ps. The sessions at typ and fast ran beside up to ten others on eight cores, and sg13g2_slgcp_1 at typ took 144 minutes that way.
+
+| Cell | Corner | Sessions | Searches | Transients | Rounds | Tables |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dlhq_1 | typ | 1 | 781 | 5,378 | 5 | 9×7, 9×9, 9×7, 9×10 |
+| sg13g2_dlhq_1 | slow | 4 | 817 | 5,957 | 5 | 8×8, 9×10, 9×7, 10×10 |
+| sg13g2_dlhq_1 | fast | 1 | 756 | 5,108 | 5 | 9×7, 9×9, 9×7, 9×9 |
+| sg13g2_slgcp_1 | typ | 1 | 933 | 6,415 | 7 | 9×8, 9×9, 9×7, 9×19 |
+| sg13g2_slgcp_1 | slow | 4 | 1,193 | 8,704 | 6 | 11×10, 10×12, 11×9, 10×12 |
+| sg13g2_slgcp_1 | fast | 1 | 755 | 5,172 | 6 | 9×8, 8×8, 9×7, 8×10 |
+
 The other data and enable pins have no tables yet, and `signoff/pending` names them under `release1:clock-path-timing` (G4 in `doc/design_review.rst`): D of the three flops and of sg13g2_dllrq_1, SCD and SCE of sg13g2_sdfbbp_1, and SCE of sg13g2_slgcp_1. We started all of them but SCD and SCE. Each table needs several hundred searches to hold 5 ps, as recovery and removal did, and the sessions would have run past this step's time. At slow, D of sg13g2_sdfbbp_1 ran two rounds (136 searches) in 35 minutes, D of sg13g2_dfrbpq_1 had 196 searches of its third round of six left after 55 minutes, and D of sg13g2_dllrq_1 had 306 of the 340 searches of its fourth round left after 75 minutes. We stopped them and kept the two pins whose widths OpenSTA reported as 0 (G1). The searches of the others stay built and tested in `cells.DATA_CHECKS` and `cells.GATE_CHECKS`. In round 1 at slow, with both slews at 18.6 ps, D of sg13g2_dfrbpq_1 needed a setup of 212.6 ps rising and 192.9 ps falling and a hold of -157.0 ps rising and -151.2 ps falling, against the kit's 190.7, 178.5, -97.8 and -48.9 ps.
 
 ## Delay and transition
@@ -287,6 +298,22 @@ The worst error of each delay arc over its four tables, in percent of the direct
 | sg13g2_sdfbbp_1 SET_B to Q_N | -1.55 % | -0.74 % | -1.70 % |
 | sg13g2_slgcp_1 CLK to GCLK | -1.23 % | -1.01 % | -1.84 % |
 
+The arcs added with setup and hold are proved in `reports/proof-added.csv`, one point in every interval of every index as `make library` draws them, by the command on its first line (commit 5cc670d). `write-lib` and CI read it beside `reports/proof.csv`, and `make library` folds both into one report. All 424 rows hold their bound, the largest share of it being 0.58, the rise transition of D to Q of sg13g2_dlhq_1 at typ. The worst error of each arc is below, in ps for setup and hold and in percent of the direct run for the delay arcs.
+
+| Arc | typ | slow | fast |
+| --- | --- | --- | --- |
+| sg13g2_dlhq_1 D setup rise | +2.07 ps | -1.47 ps | +1.00 ps |
+| sg13g2_dlhq_1 D setup fall | -1.47 ps | -1.48 ps | +1.00 ps |
+| sg13g2_dlhq_1 D hold rise | +1.00 ps | +1.00 ps | -1.00 ps |
+| sg13g2_dlhq_1 D hold fall | +2.00 ps | +1.50 ps | +0.50 ps |
+| sg13g2_slgcp_1 GATE setup rise | -2.08 ps | -1.47 ps | -1.48 ps |
+| sg13g2_slgcp_1 GATE setup fall | +1.00 ps | +1.50 ps | +1.00 ps |
+| sg13g2_slgcp_1 GATE hold rise | +1.50 ps | +1.00 ps | +1.50 ps |
+| sg13g2_slgcp_1 GATE hold fall | +2.52 ps | -2.00 ps | +1.48 ps |
+| sg13g2_dlhq_1 D to Q | +2.92 % | +2.88 % | +2.39 % |
+| sg13g2_dllrq_1 D to Q | -1.43 % | -1.41 % | -0.78 % |
+| sg13g2_dllrq_1 RESET_B rising to Q rising | -1.05 % | -0.95 % | -1.29 % |
+
 The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of sg13g2_inv_2, which needed 12 or 13 slews and 12 loads and still lists open intervals after its five rounds. Its measured points off the grid all lie within half the bound, and its proof passes. In `signoff run signoff/degrade.toml` on these libraries the sign-off's median error of all entries against the shipped tables, delays and transitions with the constraints, is 2.61 % at typ, 2.55 % at slow and 2.56 % at fast against its limit of 25 %, and its `arcs` check passed 474 of 474 items.
 
 ## Histograms
@@ -325,7 +352,7 @@ A run fails on a non-zero exit and on any warning or error that OpenSTA prints, 
 
 After its report each run asks OpenSTA for the latest and earliest rising and falling arrivals and the slews of every sink pin it must report (`get_property`, asked after the report because OpenSTA 3.1 crashes when they come first) and writes them to `RUN.arrivals` in its run folder. A check's opening arrival must be the latest arrival of its opening pin edge, and its closing arrival less the reconvergence line the earliest arrival of its closing edge, within 0.1 ps, so every reported check also tests the arrivals. A check whose arc the library lacks takes both arrivals from there, carries no reconvergence line, width, actual width or slack, and its row's note names the pending row and its reason. An OpenSTA run that has not ended after 600 s fails with its run folder named, far above the few seconds a run takes.
 
-`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps, and a note that is empty unless the library lacks the check's arc. The committed tables were made by `make paths` on the code of 51328cd. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
+`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps, and a note that is empty unless the library lacks the check's arc. The committed tables were made by `make paths` on the libraries of 5cc670d. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
 On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. Those recorded reports still show the required width of 0 that OpenSTA 3.1 gave GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 before setup and hold related D to GATE and GATE to CLK (G1). On the libraries of this step it gives both pins our table's width, and `tests/test_sta_widths.py` holds every sink kind to our table within 0.1 ps on each library.
 
@@ -376,6 +403,21 @@ The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps, ou
 | sg13g2_slgcp_1 CLK high | 67.3 | 230.4 | 105.8 | 361.8 | 48.2 | 150.3 |
 
 Two of our widths lie far below the shipped ones, RESET_B low of sg13g2_dllrq_1 and CLK high of sg13g2_slgcp_1. Our proof passes both, and the sign-off's re-simulation passes the first. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof is the only check on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
+
+Setup and hold at 18.6 ps on both pins are below in ps, ours from `results/CORNER/CELL.checks.json` of commit 5cc670d beside the shipped tables' first entries. D of sg13g2_dlhq_1 lies within 11 % of the kit's at every corner. GATE of the clock gate is further off, both ways, which our criteria (GCLK rising with CLK within 10 % of its reference delay, or staying within a tenth of the swing of its rail) do not explain by themselves, and we note it as we do the widths above. In `signoff run signoff/degrade.toml --only reference` on the same commit our constraints are 9 % from the kit's at the median at typ, 7 % at slow and 10 % at fast, against the goal of 25 %.
+
+| Arc | typ | typ kit | slow | slow kit | fast | fast kit |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dlhq_1 D setup rise | 94.5 | 102.7 | 151.3 | 158.9 | 62.0 | 68.5 |
+| sg13g2_dlhq_1 D setup fall | 41.6 | 46.5 | 68.7 | 75.8 | 33.1 | 31.8 |
+| sg13g2_dlhq_1 D hold rise | -88.3 | -95.4 | -140.3 | -146.7 | -58.9 | -63.6 |
+| sg13g2_dlhq_1 D hold fall | -34.0 | -36.7 | -55.1 | -61.1 | -27.5 | -26.9 |
+| sg13g2_slgcp_1 GATE setup rise | 94.0 | 64.2 | 151.8 | 105.1 | 62.2 | 43.9 |
+| sg13g2_slgcp_1 GATE setup fall | 92.9 | 117.6 | 147.4 | 191.1 | 57.2 | 72.3 |
+| sg13g2_slgcp_1 GATE hold rise | -50.7 | -41.4 | -82.4 | -65.7 | -34.3 | -27.6 |
+| sg13g2_slgcp_1 GATE hold fall | -74.5 | -67.7 | -114.6 | -110.8 | -47.4 | -42.6 |
+
+The plain deck of `tests/test_second_simulation.py` puts the threshold of the falling D's hold of sg13g2_dlhq_1 at typ between 33.7 and 33.9 ps before the closing edge, where the table gives 33.97 ps, and with a rising D it keeps the D to Q delay within a tenth of its reference at the written setup of 94.45 ps and not 5 ps short of it.
 
 ## Comparison with the sign-off
 
