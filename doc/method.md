@@ -168,7 +168,7 @@ Before the tested edges a write stores the old level of the pin: an opening writ
 
 A latch's Q follows D while it is open, so its setup is judged from the D edge, and a D edge that comes too late either does not reach Q before the latch closes or reaches it slowly. A flop's setup is judged from the clock edge, which launches Q. GATE of the clock gate is timed with SCE low, because SCE high enables the gate whatever GATE does.
 
-Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`. A table's searches take their brackets and predictions from that table's own points alone, so its tables can also run in sessions of one table each, side by side, each with `--arcs` and its own build folder, and `python -m degrade_correlator join-checks` then writes their files into one `CELL.checks.json`. It refuses files whose cell, corner, nominal delay or ngspice differ and a table that comes twice, adds up the searches and transients, and keeps the rounds of the longest session. We ran the slow corner of both cells this way.
+Setup and hold run in sessions of their own, apart from the pulse-width, recovery and removal session of the same cell (`characterise --parts checks`, into `CORNER/CELL.checks.json`). The long-inverter fault therefore rebuilds only the GATE width of sg13g2_dlhq_1, and the CI sample takes one setup table of that cell with `--arcs D_setup_rise`. A table's searches take their brackets and predictions from that table's own points alone, so its tables can also run in sessions of one table each, side by side, each with `--arcs` and its own build folder, and `python -m degrade_correlator join-checks` then writes their files into one `CELL.checks.json`. It refuses files whose cell, corner, nominal delay or ngspice differ and a table that comes twice, adds up the searches and transients, and keeps the rounds of the longest session. We ran the slow corner of both cells this way. The main job's session of `D_setup_rise` of sg13g2_dlhq_1 at typ alone, on a clean clone of fec7f0e, wrote a table equal to the one of the four-table session in every value, index, probe and case.
 
 These are the sessions of the library run (commit 5cc670d), with the size of each final table, constrained by related slews, in the order setup rise, setup fall, hold rise, hold fall. Every interval settled but twelve of GATE hold fall of sg13g2_slgcp_1 at typ, whose related index grew to 19 slews in six rounds of probes. Its proof, one point in every interval, puts its worst error at +2.52 ps. The sessions at typ and fast ran beside up to ten others on eight cores, and sg13g2_slgcp_1 at typ took 144 minutes that way.
 
@@ -635,6 +635,8 @@ The full proof, `prove --points 0` on all eight cells at three corners as `make 
 
 ### The main job and CI on two cores
 
+With setup and hold, `make run` characterises the pulse width and delays of sg13g2_dlhq_1 at typ and the setup of its rising D, and takes the cell's other three setup and hold tables from `results/`. On a clean clone of fec7f0e with an empty HOME under `taskset -c 4,5`, while CI ran on two other cores, it took 12 min 19 s with the set-up of `.venv`: 37 s the constraint session, 174 s the delay session beside it, and 507 s the setup table. The four tables of the cell in one session took 93 minutes in the library run, beside ten other sessions.
+
 `make run` characterises sg13g2_dlhq_1 alone at typ and writes its library. On a clean clone of d7e2fef with an empty HOME under `taskset -c 2,3`, it took 250 s with the set-up of `.venv`, of which 62 s were the constraint session and 180 s the delay session, run side by side. sg13g2_dfrbp_2 left the default, because its constraint session alone took 3,830 s on a clean clone of 9f00441.
 
 On a clean clone of 9f00441, `.ci/run` on two cores took 58 min 35 s, 2,106 s of it the proof sample of three points per arc. We timed each job of that sample on two cores (the `prove` jobs of 9f00441 in a pool of two under `taskset -c 4,5`, `--points 3`, an empty cache): it ran 1,819 s, and its jobs took 3,632 s between them. The constraint jobs took 3,132 s and the delay jobs 500 s. The three constraint jobs of sg13g2_sdfbbp_1 took 1,738 s (583, 631 and 524 s for 24 rows each), those of sg13g2_dfrbp_2 730 s and those of sg13g2_dfrbpq_1 386 s, and no other job passed 100 s. A direct search costs about the same at every point of an arc, so the sample's time follows its count of points.
@@ -656,3 +658,19 @@ These are the step times of `.ci/run` on a clean clone of d7e2fef with an empty 
 A clean clone of 7211992, which adds to d7e2fef two refactors, the planted patches on their new line numbers and the method note's timings, ran the whole of `.ci/run` in 32 min 48 s under `taskset -c 2,3` and ended in SIGNOFF PASS.
 
 A clean clone of 43a31fa, which adds the clock trees, ran `.ci/run` in 37 min 6 s under `taskset -c 0,1` with an empty HOME and ended in SIGNOFF PASS. Its 1,100 unit tests took 392 s, and `correlate` timed the three trees at three corners, 54 OpenSTA runs, in 3 s.
+
+These are the step times of `.ci/run` on a clean clone of fec7f0e with an empty HOME under `taskset -c 0,1`, with the main job on two other cores at the same time. It ended in SIGNOFF PASS. The sample now takes the setup of a rising D of sg13g2_dlhq_1 at typ in a session of its own (R16), and the proof sample takes one point of every added arc.
+
+| CI step | 2 cores |
+| --- | --- |
+| installation of `.venv`, the diffs and the pending list | about 54 s |
+| unit tests, 1,351 of them | 256 s |
+| rewriting the libraries from `results/` | 5 s |
+| sample characterisation, pulse width and delays of sg13g2_dlhq_1 at three corners | 425 s |
+| sample characterisation, the setup of a rising D of sg13g2_dlhq_1 at typ | 575 s |
+| writing the sample's libraries | 7 s |
+| proof sample, 297 rows | 552 s |
+| fixed trees at three corners | 4 s |
+| signoff run, with the three faults (357 s) | 561 s |
+| whole run | 40 min 39 s |
+
