@@ -899,7 +899,8 @@ Building setup and hold
        reports then print the port's slew at every clock pin.
      - ``tests/cases/mixed/mixed.tcl`` and ``tests/cases/sta_widths/widths.tcl``.
    * - G4
-     - Setup and hold of every data and enable pin at three corners did not fit this step's time.
+     - Setup and hold of every data and enable pin at three corners did not fit this step's time, in
+       this step's library run on the search code of facd429.
        The sessions of D of sg13g2_sdfbbp_1 ran two of their six rounds, 136 to 148 searches, in
        35 minutes at each corner. D of sg13g2_dfrbpq_1 at slow had 196 searches of its third
        round left after 55 minutes, GATE and SCE of sg13g2_slgcp_1 had a third round of 528
@@ -916,7 +917,7 @@ Building setup and hold
      - The pending row, and the sessions' figures in the method note ("Setup and hold").
    * - G5
      - The delay run of D to Q of sg13g2_dlhq_1 at fast, Q falling at a 1,885.2 ps slew into
-       1 fF, stopped with a time step too small at the end of the input ramp (3,869.9 ps) at its
+       1 fF, stopped with a time step too small in this step's library run (code of facd429) at the end of the input ramp (3,869.9 ps) at its
        0.8 ps step. A plain copy of that transient ran through at 0.5, 0.7 and 1 ps, and the
        output crossed 50 % within 0.01 ps in all three.
      - Blocks the delay tables of that cell and corner.
