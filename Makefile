@@ -7,8 +7,8 @@ CORNERS := typ slow fast
 PROOF_POINTS := 0
 SAMPLE_POINTS := 1
 
-# the full proof, and the proof of the arcs added since it ran, which make library folds back in
-PROOF := $(sort $(wildcard reports/proof.csv reports/proof-added.csv))
+# the full proof, and the proofs of the arcs added or remade since it ran, which make library folds back in
+PROOF := $(sort $(wildcard reports/proof.csv reports/proof-added.csv reports/proof-load.csv))
 
 .PHONY: run test unit library paths bench report
 
@@ -47,7 +47,7 @@ library: .venv/ready
 	$(RUN) characterise --cells $(CELLS) --corners $(CORNERS) --results results
 	$(RUN) prove --cells $(CELLS) --corners $(CORNERS) --results results --points $(PROOF_POINTS) \
 		--report reports/proof.csv --record
-	rm -f reports/proof-added.csv
+	rm -f reports/proof-added.csv reports/proof-load.csv
 	$(RUN) write-lib --results results --out liberty --proof reports/proof.csv --corners $(CORNERS)
 
 # OpenSTA's pulse-width checks on the fixed clock trees, one table per corner

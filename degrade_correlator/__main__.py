@@ -70,20 +70,21 @@ def _whole(text):
     return value
 
 
-def _positive_ps(what):
+def _positive_ps(what, unit="ps"):
     def parse(text):
         try:
             value = float(text)
         except ValueError:
             value = float("nan")
         if not value > 0 or value == float("inf"):
-            raise argparse.ArgumentTypeError(f"{text!r} is not a positive {what} in ps")
+            raise argparse.ArgumentTypeError(f"{text!r} is not a positive {what} in {unit}")
         return value
     return parse
 
 
 _quiet_time = _positive_ps("time")
 _slew = _positive_ps("slew")
+_load = _positive_ps("load", "fF")
 
 
 def _results_entry(text):
@@ -361,21 +362,28 @@ def _prove(arguments):
 
 def _check_lib(arguments):
     from . import library_check
-    rows = library_check.check(arguments.lib, arguments.cell, arguments.arc, arguments.slews, arguments.build)
+    rows = library_check.check(arguments.lib, arguments.cell, arguments.arc, arguments.slews, arguments.build,
+                               loads_ff=arguments.loads)
+    loaded = rows[0]["load_ff"] is not None
     for row in rows:
         verdict = "pass" if row["passed"] else "MISS"
-        print(f"{row['cell']} {row['corner']} {row['arc']} slew {row['slew_ps']:g} ps: "
+        load = f" load {row['load_ff']:g} fF" if loaded else ""
+        print(f"{row['cell']} {row['corner']} {row['arc']} slew {row['slew_ps']:g} ps{load}: "
               f"library {row['table_ps']:.4f} ps, direct {row['direct_ps']:.4f} ps, "
               f"error {row['error_ps']:+.4f} ps ({row['error_pct']:+.3f} %), allowed {row['allowed_ps']:.4f} ps, "
               f"{verdict}")
     missed = [row for row in rows if not row["passed"]]
     first = rows[0]
     where = f"{first['cell']} {first['corner']} {first['arc']} in {arguments.lib}"
+    checked = "point" if loaded else "slew"
     if missed:
-        slews = ", ".join(f"{row['slew_ps']:g}" for row in missed)
-        raise library_check.LibraryCheckError(f"{where} misses its bound at {slews} ps, "
-                                              f"{len(missed)} of {len(rows)} slews checked")
-    print(f"{where} holds its bound at {len(rows)} slew" + ("s" if len(rows) > 1 else ""))
+        if loaded:
+            places = ", ".join(f"{row['slew_ps']:g} ps/{row['load_ff']:g} fF" for row in missed)
+        else:
+            places = ", ".join(f"{row['slew_ps']:g}" for row in missed) + " ps"
+        raise library_check.LibraryCheckError(f"{where} misses its bound at {places}, "
+                                              f"{len(missed)} of {len(rows)} {checked}s checked")
+    print(f"{where} holds its bound at {len(rows)} {checked}" + ("s" if len(rows) > 1 else ""))
 
 
 def _levels(arguments):
@@ -552,6 +560,8 @@ def _parser():
     library.add_argument("--cell", required=True)
     library.add_argument("--arc", required=True, help="pulse-width arc, as PIN_high or PIN_low")
     library.add_argument("--slews", nargs="+", type=_slew, required=True, help="input slews in ps")
+    library.add_argument("--loads", nargs="+", type=_load, default=None,
+                         help="loads in fF on the arc's output, one per slew; only for an arc with a load axis")
     library.add_argument("--build", default="build")
     library.set_defaults(handler=_check_lib)
 

@@ -32,10 +32,16 @@ class Case:
 
 @dataclass(frozen=True)
 class PulseArc:
+    """A high or low pulse on one pin. An arc with an output passes the pulse to that output, whose
+    load the width depends on, so its table has a load axis as well as the slew axis. Its wide
+    reference trial is the full-swing width plus reference_factor nominal delays at its load."""
+
     pin: str
     level: str
     when: dict
     cases: tuple
+    output: str = None
+    reference_factor: int = 2
 
     @property
     def name(self):
@@ -598,7 +604,8 @@ CELLS = {
         storage={"group": "clock_gating", "kind": "latch_posedge_precontrol", "clock": "CLK",
                  "enable": "GATE", "test": "SCE", "state": "int_GATE"},
         arcs=(
-            PulseArc("CLK", "high", {"GATE": 1, "SCE": 0}, _gate_clock_cases("high")),
+            PulseArc("CLK", "high", {"GATE": 1, "SCE": 0}, _gate_clock_cases("high"), output="GCLK",
+                     reference_factor=4),
             PulseArc("CLK", "low", {"SCE": 0}, _gate_clock_cases("low")),
         ),
         skews=_gate_checks(("GATE",)),

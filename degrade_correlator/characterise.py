@@ -6,6 +6,7 @@ against a direct search, adding the point where the table misses half the proof'
 """
 
 import json
+import math
 import os
 import shutil
 import tempfile
@@ -28,7 +29,7 @@ class CharacteriseError(Exception):
 
 
 def load_ff(corner):
-    return round(capacitance.smallest_load_f(corner) / 1e-15, 6)
+    return search.session_load_ff(corner)
 
 
 class Table:
@@ -81,12 +82,13 @@ class Table:
             slope = max(0.0, (width - widths(own[-2])) / (own[-1] - own[-2]))
         return own[-1], width, slope
 
-    def knee_estimate(self, a, b):
-        """Slew where a straight continuation of the cell's own width meets the full-swing width."""
+    def knee_estimate(self, a, b, margin_share=1e-3):
+        """Slew where a straight continuation of the cell's own width meets the full-swing width, kept
+        inside the interval by margin_share of its width."""
         start, width, slope = self.own_line(lambda s: self.written(s)[0], self.on_floor, a)
         slope = min(slope, KNEE_SLOPE_LIMIT / self.corner.slew_fraction)
         knee = (width - slope * start) / (1.0 / self.corner.slew_fraction - slope)
-        margin = 1e-3 * (b - a)
+        margin = margin_share * (b - a)
         return min(max(knee, a + margin), b - margin)
 
     def probes(self):
@@ -416,6 +418,268 @@ class SkewTable:
         }
 
 
+LOAD_KNEE_RATIO = 1.1
+LOAD_ROUND_LIMIT = 12
+
+
+class LoadTable:
+    """A pulse-width arc that passes the pulse to an output, over slew and the output's load.
+
+    The first rounds search a line of slews at each load of the kit's index for that output, each
+    line refined as a one-dimensional table is. The width is then the larger of the full-swing width
+    and the cell's own width, which grows with the load, so the knee where they meet runs across the
+    grid and a bilinear table holds its bound there only where the knees of neighbouring lines lie
+    close. Loads are added between two lines until their knees lie within LOAD_KNEE_RATIO of each
+    other, each added knee predicted along the load, and the slew index takes every line's slews and
+    every added knee. Once the grid is filled, later rounds probe the middle of every unsettled
+    interval along the first and the last line of the other index, and the centre of every grid cell
+    where the full-swing width binds at some of its corners and not at all. A middle that misses half
+    the bound adds its line. A centre that misses adds the load through it and that load's predicted
+    knee, and a centre of a cell without a knee adds its slew and load.
+    """
+
+    def __init__(self, arc, corner, bound, loads):
+        self.arc = arc
+        self.corner = corner
+        self.bound = bound
+        self.lines = {load: Table(arc, corner, bound) for load in loads}
+        self.line_probes = {}
+        self.loads = list(loads)
+        self.slews = list(corner.kit_slews_ps)
+        self.points = {}
+        self.nominals = {}
+        self.stage = "lines"
+        self.pending = {}
+        self.settled = {"slew": set(), "load": set(), "centre": set()}
+        self.checks = []
+
+    def floor(self, slew):
+        return stimulus.floor_ps(slew, self.corner)
+
+    def tolerance(self, width):
+        return TARGET_SHARE * limits.allowed_ps(width, self.bound)
+
+    def first_requests(self):
+        """Every kit slew of every kit load's line, each following the points before it on its line."""
+        requests = []
+        for load in self.loads:
+            for case in self.arc.cases:
+                follows = []
+                for slew in self.corner.kit_slews_ps:
+                    requests.append((self, case, (slew, load), 0.0, tuple(follows[-2:])))
+                    follows.append((len(requests) - 1, slew))
+        return requests
+
+    def value(self, case, slew, load):
+        return self.points[(slew, load)][case].width_ps
+
+    def written(self, slew, load):
+        return widest(self.points[(slew, load)], self.arc.cases)
+
+    def on_floor(self, slew, load):
+        return self.written(slew, load)[1] == "input_swing"
+
+    def _line_table(self, load):
+        """The searched points of one load's line as a one-dimensional table."""
+        line = Table(self.arc, self.corner, self.bound)
+        line.points = {s: self.points[(s, load)] for s in self.slews if (s, load) in self.points}
+        return line
+
+    def knee(self, load):
+        """Slew where a straight continuation of the line's own width meets the full-swing width, or None
+        on a line without an own point followed by a full-swing point."""
+        line = self._line_table(load)
+        interval = line.knee_interval()
+        return None if interval is None else line.knee_estimate(*interval, margin_share=0.0)
+
+    def _along(self, case, slew, load):
+        """A case's width at a slew along one load's line, as a one-dimensional table predicts it, or
+        None where the line does not bracket the slew."""
+        if (slew, load) in self.points:
+            return self.value(case, slew, load)
+        line = self._line_table(load)
+        if len(line.points) < 2 or not line.slews[0] < slew < line.slews[-1]:
+            return None
+        lower = max(s for s in line.slews if s < slew)
+        upper = min(s for s in line.slews if s > slew)
+        if not line.case_on_floor(case, lower) and line.case_on_floor(case, upper):
+            return line.prediction(case, slew)
+        return tables.interpolate(line.slews, [line.case_width(case, s) for s in line.slews], slew)
+
+    def prediction(self, case, slew, load):
+        """The width a search starts from: along its load's line where that line brackets the slew, else
+        across the nearest lines either side at its slew, each read along its own line; never below the
+        full-swing width."""
+        if self.stage == "lines":
+            return self.lines[load].prediction(case, slew)
+        own = self._along(case, slew, load)
+        if own is not None:
+            return max(self.floor(slew), own)
+        below = [(c, self._along(case, slew, c)) for c in self.loads if c < load]
+        above = [(c, self._along(case, slew, c)) for c in self.loads if c > load]
+        below = [item for item in below if item[1] is not None]
+        above = [item for item in above if item[1] is not None]
+        if not below or not above:
+            raise CharacteriseError(f"{self.arc.name} {case}: nothing to predict ({slew:g} ps, {load:g} fF) from")
+        (c, low), (d, high) = below[-1], above[0]
+        return max(self.floor(slew), low + (high - low) * (load - c) / (d - c))
+
+    def take_nominals(self, session_load, base, found):
+        """Keeps the nominal delay a round measured at each load of the table."""
+        for load in self.loads:
+            value = base if load == session_load else found.get(load)
+            if value is not None:
+                self.nominals.setdefault(load, round(value, 3))
+
+    def settle(self, found):
+        """Takes one round's outcomes {(slew, load): outcomes} and moves the table on."""
+        if self.stage == "lines":
+            for (slew, load), outcomes in found.items():
+                line = self.lines[load]
+                kinds = dict(self.line_probes.get(load, []))
+                if slew in kinds:
+                    line.settle(slew, kinds[slew], outcomes)
+                    self.checks.append({**line.checks[-1], "load_ff": load})
+                else:
+                    line.points[slew] = outcomes
+            return
+        for point, outcomes in found.items():
+            if self.pending[point][0] == "fill":
+                self.points[point] = outcomes
+        if self.stage == "verify":
+            self._judge({point: outcomes for point, outcomes in found.items() if self.pending[point][0] != "fill"})
+
+    def _judge(self, probes):
+        """Adds the lines through every probe that the table misses by more than half the bound."""
+        grid = [[self.written(s, c)[0] for c in self.loads] for s in self.slews]
+        missed = set()
+        for (slew, load), outcomes in sorted(probes.items()):
+            kind, interval = self.pending[(slew, load)]
+            direct = widest(outcomes, self.arc.cases)[0]
+            interpolated = tables.interpolate_2d(self.slews, self.loads, grid, slew, load)
+            error = interpolated - direct
+            tolerance = self.tolerance(direct)
+            added = abs(error) > tolerance
+            if kind == "centre":
+                bracket = {"slew_interval_ps": list(interval[0]), "load_interval_ff": list(interval[1])}
+            else:
+                bracket = {f"{kind}_interval_{'ps' if kind == 'slew' else 'ff'}": list(interval)}
+            self.checks.append({"kind": kind, "slew_ps": slew, "load_ff": load, **bracket,
+                                "direct_ps": round(direct, 4), "interpolated_ps": round(interpolated, 4),
+                                "error_ps": round(error, 4), "tolerance_ps": round(tolerance, 4), "added": added})
+            if added:
+                missed.add((kind, interval))
+                if kind != "centre":
+                    self.points[(slew, load)] = outcomes
+        for kind, interval in sorted(set(v for v in self.pending.values() if v[0] != "fill")):
+            if (kind, interval) not in missed:
+                self.settled[kind].add(interval)
+        new_slews, new_loads = set(), set()
+        for kind, interval in missed:
+            if kind == "slew":
+                new_slews.add(round(sum(interval) / 2, 3))
+            elif kind == "load":
+                new_loads.add(round(sum(interval) / 2, 3))
+            else:
+                (a, b), (c, d) = interval
+                middle = round((c + d) / 2, 3)
+                new_loads.add(middle)
+                knee = self._predicted_knee(c, d, middle)
+                new_slews.add(round(knee, 3) if knee is not None and a < knee < b else round((a + b) / 2, 3))
+        self.slews = sorted(set(self.slews) | new_slews)
+        self.loads = sorted(set(self.loads) | new_loads)
+
+    def _predicted_knee(self, lower, upper, load):
+        first, second = self.knee(lower), self.knee(upper)
+        if first is None or second is None:
+            return None
+        return first + (second - first) * (load - lower) / (upper - lower)
+
+    def _grid(self):
+        """Loads between neighbouring lines until their knees lie within LOAD_KNEE_RATIO, and the slew
+        index of every line with the predicted knee of each added load."""
+        for load, line in self.lines.items():
+            for slew, outcomes in line.points.items():
+                self.points[(slew, load)] = outcomes
+        self.slews = sorted(set(self.slews) | {s for line in self.lines.values() for s in line.points})
+        added = []
+        for lower, upper in zip(self.loads, self.loads[1:]):
+            first, second = self.knee(lower), self.knee(upper)
+            if first is None or second is None or second <= first:
+                continue
+            count = math.ceil(math.log(second / first) / math.log(LOAD_KNEE_RATIO) - 1e-9)
+            for number in range(1, count):
+                knee = first * (second / first) ** (number / count)
+                load = round(lower + (upper - lower) * (knee - first) / (second - first), 3)
+                if lower < load < upper:
+                    added.append((load, round(knee, 3)))
+        self.loads = sorted(set(self.loads) | {load for load, _ in added})
+        self.slews = sorted(set(self.slews) | {knee for _, knee in added if knee not in self.slews})
+
+    def probes(self, round_number):
+        """Points to search next: a round of the lines, the fills of the grid, or its probes."""
+        if self.stage == "lines":
+            probing = round_number < ROUND_LIMIT
+            self.line_probes = {load: line.probes() if probing else [] for load, line in self.lines.items()}
+            found = [(slew, load) for load, probes in self.line_probes.items() for slew, _ in probes]
+            if found:
+                self.pending = {point: ("line", None) for point in found}
+                return found
+            self.stage = "grid"
+            self._grid()
+        found = [(s, c) for s in self.slews for c in self.loads if (s, c) not in self.points]
+        if found:
+            self.pending = {point: ("fill", None) for point in found}
+            return found
+        if round_number >= LOAD_ROUND_LIMIT:
+            self.pending = {}
+            return []
+        self.stage = "verify"
+        probes = {}
+        for axis, index, other in (("slew", self.slews, self.loads), ("load", self.loads, self.slews)):
+            for a, b in zip(index, index[1:]):
+                if (a, b) in self.settled[axis]:
+                    continue
+                middle = round((a + b) / 2, 3)
+                for o in (other[0], other[-1]):
+                    probes[(middle, o) if axis == "slew" else (o, middle)] = (axis, (a, b))
+        for a, b in zip(self.slews, self.slews[1:]):
+            for c, d in zip(self.loads, self.loads[1:]):
+                corners = [self.on_floor(s, l) for s in (a, b) for l in (c, d)]
+                if any(corners) and not all(corners) and ((a, b), (c, d)) not in self.settled["centre"]:
+                    probes[(round((a + b) / 2, 3), round((c + d) / 2, 3))] = ("centre", ((a, b), (c, d)))
+        self.pending = probes
+        return list(probes)
+
+    def result(self):
+        slews, loads = self.slews, self.loads
+        written = [[self.written(s, c) for c in loads] for s in slews]
+        unsettled = {"slew": [[a, b] for a, b in zip(slews, slews[1:]) if (a, b) not in self.settled["slew"]],
+                     "load": [[c, d] for c, d in zip(loads, loads[1:]) if (c, d) not in self.settled["load"]]}
+        return {
+            "pin": self.arc.pin,
+            "level": self.arc.level,
+            "when": dict(self.arc.when),
+            "output": self.arc.output,
+            "slews_ps": [round(s, 6) for s in slews],
+            "loads_ff": [round(c, 6) for c in loads],
+            "widths_ps": [[round(w, 4) for w, _, _ in row] for row in written],
+            "criteria": [[c for _, c, _ in row] for row in written],
+            "binding_case": [[n for _, _, n in row] for row in written],
+            "nominal_delays_ps": [self.nominals[c] for c in loads],
+            "cases": {
+                case.name: {
+                    "widths_ps": [[round(self.value(case.name, s, c), 4) for c in loads] for s in slews],
+                    "criteria": [[self.points[(s, c)][case.name].criterion for c in loads] for s in slews],
+                    "trials": [[len(self.points[(s, c)][case.name].trials) for c in loads] for s in slews],
+                }
+                for case in self.arc.cases
+            },
+            "checks": self.checks,
+            "unsettled": unsettled,
+        }
+
+
 def _bracket(index, at):
     """The two index points either side of a place strictly between the ends."""
     upper = next(i for i, point in enumerate(index) if point > at)
@@ -481,6 +745,11 @@ def _searches(cell, corner, requests, windows, step_ps=deck.MAX_STEP_PS):
             line = stimulus.skew_timeline(cell, table.arc, case, x, y, corner)
             searches.append(search.Search(number, table.arc, case, x, line, prediction, (), y, weights=follows,
                                           settle_factor=settle, max_step_ps=step_ps))
+        elif isinstance(table, LoadTable):
+            slew, load = point
+            line = stimulus.timeline(cell, table.arc, case, slew, corner)
+            searches.append(search.Search(number, table.arc, case, slew, line, prediction, follows,
+                                          settle_factor=settle, max_step_ps=step_ps, load_ff=load))
         else:
             line = stimulus.timeline(cell, table.arc, case, point, corner)
             searches.append(search.Search(number, table.arc, case, point, line, prediction, follows,
@@ -491,14 +760,13 @@ def _searches(cell, corner, requests, windows, step_ps=deck.MAX_STEP_PS):
 def run_round(session, cell, corner, round_number, requests, nodes=None, windows=None):
     """One round of (table, case, slew, prediction, follows) requests in the open session."""
     searches = _searches(cell, corner, requests, windows or {})
-    commands = search.round_commands(cell, corner, searches, nodes=nodes)
     progress = Progress(cell.name, corner.name, round_number, len(searches))
     simulated = session.simulated
     started = time.monotonic()
-    output = session.run(commands, on_line=progress.line)
+    output, searches = search.run(session, cell, corner, searches, nodes=nodes, on_line=progress.line)
     seconds = time.monotonic() - started
     nominal, outcomes = search.parse(output, searches, corner)
-    return nominal, outcomes, seconds, session.simulated > simulated
+    return nominal, outcomes, seconds, session.simulated > simulated, search.load_nominals(output)
 
 
 def window_checks(corner, requests, outcomes):
@@ -511,7 +779,13 @@ def window_checks(corner, requests, outcomes):
     smallest = corner.kit_slews_ps[0]
     chosen = []
     for (table, case, point, _, _), outcome in zip(requests, outcomes):
-        if point == ((smallest, smallest) if isinstance(table, SkewTable) else smallest):
+        if isinstance(table, SkewTable):
+            chosen_point = point == (smallest, smallest)
+        elif isinstance(table, LoadTable):
+            chosen_point = point[0] == smallest
+        else:
+            chosen_point = point == smallest
+        if chosen_point:
             values = [outcome.width_ps] + ([outcome.failing_ps] if outcome.failing_ps is not None else [])
             chosen.append(((table, case, point, None, ()), values))
     return chosen
@@ -536,7 +810,7 @@ def check_windows(session, cell, corner, chosen, timing):
     searches = short + long
     values = {found.number: list(chosen[found.number % len(chosen)][1]) for found in searches}
     started = time.monotonic()
-    output = session.run(search.round_commands(cell, corner, searches, widths=values))
+    output, searches = search.run(session, cell, corner, searches, widths=values)
     _, trials, _ = search.read_session(output, searches, corner)
     timing.append({"session": "window check", "seconds": round(time.monotonic() - started, 2),
                    "checks": len(searches), "transients": sum(len(t) for t in trials.values())})
@@ -566,7 +840,7 @@ def _subset(requests, tables):
 
 
 def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, load, tables_by_arc, skew_tables,
-                    timing, windows):
+                    timing, windows, load_tables=()):
     """Every pulse-width and skew search of the cell in one ngspice session; returns the nominal delay."""
     cell_name, corner_name = cell.name, corner.name
     requests = []
@@ -581,6 +855,10 @@ def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, loa
         offset = len(requests)
         requests += [(t, case, point, prediction, tuple((n + offset, w) for n, w in weights))
                      for t, case, point, prediction, weights in first]
+    for table in load_tables:
+        offset = len(requests)
+        requests += [(t, case, point, prediction, tuple((n + offset, w) for n, w in follows))
+                     for t, case, point, prediction, follows in table.first_requests()]
 
     nominal = None
     table_probes = {}
@@ -590,24 +868,28 @@ def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, loa
     nodes = search.ic_nodes(cell, ports, subcircuit)
     with Session(text, folder, kit, cache=cache, cell_text=subcircuit,
                  tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
-        for round_number in range(1, ROUND_LIMIT + SKEW_FILL_ROUNDS + 1):
-            delay, outcomes, seconds, simulated = run_round(session, cell, corner, round_number, requests, nodes,
-                                                            {a: w["delays"] for a, w in windows.items()})
+        last_round = max([ROUND_LIMIT + SKEW_FILL_ROUNDS] + [LOAD_ROUND_LIMIT + 1 for _ in load_tables])
+        for round_number in range(1, last_round + 1):
+            delay, outcomes, seconds, simulated, loaded = run_round(session, cell, corner, round_number, requests,
+                                                                    nodes, {a: w["delays"] for a, w in windows.items()})
             nominal = nominal or delay
+            for table in load_tables:
+                table.take_nominals(load, delay, loaded)
             timing.append({"session": f"round{round_number}", "seconds": round(seconds, 2),
                            "searches": len(outcomes), "transients": sum(len(o.trials) for o in outcomes),
                            "simulated": simulated})
             if round_number == 1:
                 checks = check_windows(session, cell, corner, window_checks(corner, requests, outcomes), timing)
-                for table in tables_by_arc + skew_tables:
+                for table in tables_by_arc + skew_tables + list(load_tables):
                     arc_checks = checks.get(table.arc.name, [])
                     agrees = bool(arc_checks) and all(c["agrees"] for c in arc_checks)
                     delays = search.SETTLE_FACTOR if agrees else search.LONG_SETTLE_FACTOR
                     windows[table.arc.name] = {"delays": delays, "checks": arc_checks}
-                again = [t for t in tables_by_arc + skew_tables if windows[t.arc.name]["delays"] != search.SETTLE_FACTOR]
+                again = [t for t in tables_by_arc + skew_tables + list(load_tables)
+                         if windows[t.arc.name]["delays"] != search.SETTLE_FACTOR]
                 if again:
                     subset = _subset(requests, again)
-                    _, redone, seconds, _ = run_round(session, cell, corner, round_number, subset, nodes,
+                    _, redone, seconds, _, _ = run_round(session, cell, corner, round_number, subset, nodes,
                                                       {a: w["delays"] for a, w in windows.items()})
                     timing.append({"session": "long window", "seconds": round(seconds, 2),
                                    "searches": len(redone), "transients": sum(len(o.trials) for o in redone)})
@@ -629,6 +911,8 @@ def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, loa
                     table.points.update(found.get(id(table), {}))
                 else:
                     table.settle(found.get(id(table), {}))
+            for table in load_tables:
+                table.settle(found.get(id(table), {}))
 
             probing = round_number < ROUND_LIMIT
             table_probes = {id(t): t.probes() if probing else [] for t in tables_by_arc}
@@ -640,6 +924,9 @@ def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, loa
                 points = table.probes() if probing else table.fills()
                 requests += [(table, case, point, table.prediction(case.name, *point), ())
                              for point in points for case in table.arc.cases]
+            for table in load_tables:
+                requests += [(table, case, point, table.prediction(case.name, *point), ())
+                             for point in table.probes(round_number) for case in table.arc.cases]
             if not requests:
                 break
         else:
@@ -694,13 +981,15 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
         pins = capacitance.measure(cell_name, kit, corner, run_folder / "capacitance", cache=cache)
         timing.append({"session": "capacitance", "seconds": round(time.monotonic() - started, 2)})
 
-    tables_by_arc = [] if checks else [Table(arc, corner, bound) for arc in cell.arcs]
+    tables_by_arc = [] if checks else [Table(arc, corner, bound) for arc in cell.arcs if not arc.output]
+    load_tables = [] if checks else [LoadTable(arc, corner, bound, delay.load_index_ff(corner, cell_name, arc.output))
+                                     for arc in cell.arcs if arc.output]
     skew_tables = [SkewTable(arc, corner) for arc in skew_arcs]
     nominal = None
     windows = {}
-    if tables_by_arc or skew_tables:
+    if tables_by_arc or skew_tables or load_tables:
         nominal = _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, load, tables_by_arc,
-                                  skew_tables, timing, windows)
+                                  skew_tables, timing, windows, load_tables)
     counts = {
         "searches": sum(t["searches"] for t in timing if "searches" in t),
         "transients": sum(t["transients"] for t in timing if "transients" in t),
@@ -715,7 +1004,8 @@ def characterise(cell_name, corner_name, results_dir, build_dir, kit=None, bound
     if checks:
         results = {**header, "setup_hold": [t.result() for t in skew_tables], **counts}
     else:
-        results = {**header, "capacitance_ff": pins, "pulse_width": [t.result() for t in tables_by_arc],
+        pulses = {t.arc.name: t.result() for t in tables_by_arc + load_tables}
+        results = {**header, "capacitance_ff": pins, "pulse_width": [pulses[arc.name] for arc in cell.arcs],
                    "recovery_removal": [t.result() for t in skew_tables], **counts}
     out = Path(results_dir) / corner_name / result_name(cell_name, part)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -48,8 +48,6 @@ SAMPLES_PER_TRANSITION = 8
 FINEST_STEP_PS = STEP_FLOOR_PS / 2
 SMALLEST_TRANSITION_PS = SAMPLES_PER_TRANSITION * FINEST_STEP_PS
 BEFORE_SHARE = 0.05
-STALLED = "timestep too small"
-RETRY_SHARE = 0.875
 END_SHARE = 0.02
 FIELD = re.compile(r"(\w+)=(\S*)")
 
@@ -560,9 +558,9 @@ def _round(session, cell, corner, probes):
     try:
         return session.run(round_commands(cell, corner, probes)), probes
     except ngspice.NgspiceError as error:
-        if STALLED not in str(error).lower():
+        if ngspice.STALLED not in str(error).lower():
             raise
-    again = [replace(probe, step_ps=probe.step_ps * RETRY_SHARE) for probe in probes]
+    again = [replace(probe, step_ps=probe.step_ps * ngspice.RETRY_SHARE) for probe in probes]
     return session.run(round_commands(cell, corner, again)), again
 
 

@@ -1,9 +1,10 @@
 """Every table point of one set of results against another, at the points both hold.
 
 A pulse width may differ by the search's resolution, 0.25 ps, or 0.25 % of the cold bracket of
-two nominal delays at the first slew of a table, where the search has no prediction. A skew may
-differ by 0.5 ps. A point beyond its allowance fails the comparison, and so does a table that one
-side lacks. Points of a shared table that only one side holds are counted, not compared.
+the arc's reference factor in nominal delays at the first slew of a table, where the search has no
+prediction. A table over slew and load takes at each load the nominal delay at that load. A skew
+may differ by 0.5 ps. A point beyond its allowance fails the comparison, and so does a table that
+one side lacks. Points of a shared table that only one side holds are counted, not compared.
 """
 
 import csv
@@ -25,17 +26,30 @@ def _key(value):
 
 
 def _tables(results, path):
-    """Each table of a results file by name, as its kind, its points and the key of its first slew."""
+    """Each table of a results file by name, as its kind, its points, the allowance of each point
+    that the search reached without a prediction, and whether it has a load axis."""
     tables = {}
 
-    def add(name, kind, points, first=None):
+    def add(name, kind, points, cold=None, loaded=False):
         if name in tables:
             raise DifferencesError(f"{path}: table {name} appears twice")
-        tables[name] = (kind, points, first)
+        tables[name] = (kind, points, cold or {}, loaded)
 
+    plan = cells.cell(results["cell"])
+    factors = {arc.name: arc.reference_factor for arc in plan.arcs}
     for table in results["pulse_width"]:
+        name = f"{table['pin']}_{table['level']}"
+        factor = factors.get(name, search.REFERENCE_FACTOR)
         slews = [_key(slew) for slew in table["slews_ps"]]
-        add(f"{table['pin']}_{table['level']}", "width", dict(zip(slews, table["widths_ps"])), slews[0])
+        if "loads_ff" not in table:
+            add(name, "width", dict(zip(slews, table["widths_ps"])),
+                {slews[0]: _cold_ps(results["nominal_delay_ps"], factor)})
+            continue
+        loads = [_key(load) for load in table["loads_ff"]]
+        points = {(slew, load): value for slew, row in zip(slews, table["widths_ps"])
+                  for load, value in zip(loads, row)}
+        add(name, "width", points, {(slews[0], load): _cold_ps(nominal, factor)
+                                    for load, nominal in zip(loads, table["nominal_delays_ps"])}, loaded=True)
     for group in ("recovery_removal", "setup_hold"):
         for table in results.get(group, []):
             points = {(_key(x), _key(y)): value
@@ -44,7 +58,6 @@ def _tables(results, path):
             add(liberty_writer.skew_name(table), "skew", points)
     if not tables:
         raise DifferencesError(f"{path}: no table to compare")
-    plan = cells.cell(results["cell"])
     kinds = cells.SKEW_KINDS + (cells.CHECK_KINDS if "setup_hold" in results else ())
     planned = [arc.name for arc in plan.arcs] + [arc.name for arc in plan.skews if arc.kind in kinds]
     lacking = [name for name in planned if name not in tables]
@@ -54,8 +67,8 @@ def _tables(results, path):
 
 
 def _read(folder, corner, cell, kit):
-    """The path, nominal delay and tables of one results file, read as write-lib reads it, with the
-    setup and hold tables of its checks file where the folder holds one."""
+    """The path and tables of one results file, read as write-lib reads it, with the setup and hold
+    tables of its checks file where the folder holds one."""
     path = Path(folder) / corner / f"{cell}.json"
     checks = liberty_writer.checks_file(Path(folder) / corner, cell)
     try:
@@ -67,22 +80,24 @@ def _read(folder, corner, cell, kit):
         raise DifferencesError(str(error)) from None
     if results["cell"] != cell:
         raise DifferencesError(f"{path}: cell {results['cell']} is not {cell}, the cell its name gives")
-    return path, results["nominal_delay_ps"], _tables(results, path)
+    return path, _tables(results, path)
 
 
-def _cold_ps(nominal):
-    return max(search.RESOLUTION_ABSOLUTE_PS, search.RESOLUTION_RELATIVE * search.REFERENCE_FACTOR * nominal)
+def _cold_ps(nominal, factor):
+    return max(search.RESOLUTION_ABSOLUTE_PS, search.RESOLUTION_RELATIVE * factor * nominal)
 
 
 def _allowed_ps(kind, key, sides):
-    """The larger of the allowances that the two sides give a point, each from its own first slew
-    and nominal delay, so that the verdict does not depend on which side is old."""
+    """The larger of the allowances that the two sides give a point, each from its own cold points
+    and nominal delays, so that the verdict does not depend on which side is old."""
     if kind == "skew":
         return search.SKEW_RESOLUTION_PS
-    return max(_cold_ps(nominal) if key == first else search.RESOLUTION_ABSOLUTE_PS for first, nominal in sides)
+    return max(cold.get(key, search.RESOLUTION_ABSOLUTE_PS) for cold in sides)
 
 
-def _label(name, key):
+def _label(name, key, loaded=False):
+    if loaded:
+        return f"{name} {key[0]:g} ps/{key[1]:g} fF"
     if isinstance(key, tuple):
         return f"{name} {key[0]:g}/{key[1]:g} ps"
     return f"{name} {key:g} ps"
@@ -104,8 +119,7 @@ def _row(cell, corner, kind, pairs, only_old, only_new):
 
 
 def _compare_cell(old_folder, new_folder, cell, corner, kit):
-    (old_path, old_nominal, old), (new_path, new_nominal, new) = (
-        _read(folder, corner, cell, kit) for folder in (old_folder, new_folder))
+    (old_path, old), (new_path, new) = (_read(folder, corner, cell, kit) for folder in (old_folder, new_folder))
     for name in list(old) + list(new):
         if name not in old or name not in new:
             lacking, holding = (new_path, old_path) if name in old else (old_path, new_path)
@@ -113,14 +127,13 @@ def _compare_cell(old_folder, new_folder, cell, corner, kit):
 
     pairs = {kind: [] for kind in KINDS}
     only = {kind: [0, 0] for kind in KINDS}
-    for name, (kind, old_points, old_first) in old.items():
-        _, new_points, new_first = new[name]
+    for name, (kind, old_points, old_cold, loaded) in old.items():
+        _, new_points, new_cold, _ = new[name]
         shared = [key for key in old_points if key in new_points]
         if not shared:
             raise DifferencesError(f"{old_path} and {new_path}: table {name} shares no point")
-        sides = ((old_first, old_nominal), (new_first, new_nominal))
-        pairs[kind] += [(_label(name, key), old_points[key], new_points[key], _allowed_ps(kind, key, sides))
-                        for key in shared]
+        pairs[kind] += [(_label(name, key, loaded), old_points[key], new_points[key],
+                         _allowed_ps(kind, key, (old_cold, new_cold))) for key in shared]
         only[kind][0] += len(old_points) - len(shared)
         only[kind][1] += len(new_points) - len(shared)
     return [_row(cell, corner, kind, pairs[kind], *only[kind]) for kind in KINDS if pairs[kind]]

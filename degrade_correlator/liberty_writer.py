@@ -18,6 +18,7 @@ from .kit import KIT_NAME, THRESHOLD_KEYS
 
 PREFIX = "sg13g2_dc"
 TEMPLATE = "pulse_width_template"
+LOAD_TEMPLATE = "pulse_width_load_template"
 SKEW_TEMPLATE = "recovery_removal_template"
 DELAY_TEMPLATE = "delay_template"
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -38,6 +39,9 @@ LEVELS = ("high", "low")
 SKEW_KINDS = ("recovery", "removal")
 CHECK_KINDS = ("setup", "hold")
 SKEW_CRITERIA = ("no_switch", "peak", "pushout", "glitch")
+LOADED_KEYS = ("output", "loads_ff", "nominal_delays_ps")
+PULSE_PROBE_KINDS = ("knee", "midpoint", "fill", "slew", "load", "centre")
+READ_BACK_KINDS = ("slew", "load", "centre")
 BARE_STORAGE = ("clear_preset_var1", "clear_preset_var2")
 GATE_PINS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin"}
 
@@ -148,19 +152,20 @@ def _check_cases(arc, where, length):
     return cases
 
 
-def _check_width(width, slew, where, corner, nominal_ps):
-    """Refuses a width that no search could have written at this slew."""
+def _check_width(width, slew, where, corner, nominal_ps, factor, at=None):
+    """Refuses a width that no search could have written at this slew, or at this slew and load."""
+    at = at or f"slew {slew} ps"
     if _number(width * PICOSECOND / corner.time_unit_s) == "0":
         raise LibertyWriterError(f"{where} {width} ps prints as 0 in the library's time unit")
     floor = stimulus.floor_ps(slew, corner)
     if width < floor * (1 - PRINTED_SHARE) - ROUNDING_PS:
         raise LibertyWriterError(f"{where} {width} ps lies below the full-swing width {floor:.4f} ps "
                                  f"of slew {slew} ps")
-    reference = floor + search.REFERENCE_FACTOR * nominal_ps
-    slack = search.REFERENCE_FACTOR * NOMINAL_ROUNDING_PS + ROUNDING_PS
+    reference = floor + factor * nominal_ps
+    slack = factor * NOMINAL_ROUNDING_PS + ROUNDING_PS
     if width > reference * (1 + PRINTED_SHARE) + slack:
         raise LibertyWriterError(f"{where} {width} ps lies above {reference:.4f} ps, the wide reference trial "
-                                 f"at slew {slew} ps that passed")
+                                 f"at {at} that passed")
 
 
 def _check_when(when, where):
@@ -168,7 +173,7 @@ def _check_when(when, where):
         raise LibertyWriterError(f"{where}.when {when!r} does not map pins to 0 or 1")
 
 
-def _check_arc(arc, where, corner, nominal_ps):
+def _check_arc(arc, where, corner, plan, nominal_ps):
     pin = _require(arc, "pin", where)
     level = _require(arc, "level", where)
     when = _require(arc, "when", where)
@@ -177,6 +182,21 @@ def _check_arc(arc, where, corner, nominal_ps):
     if level not in LEVELS:
         raise LibertyWriterError(f"{where}.level {level!r} is neither high nor low")
     _check_when(when, where)
+
+    # an arc outside the plan is refused where the library is written, and read alone takes the search's factor
+    planned = next((a for a in plan.arcs if a.name == f"{pin}_{level}"), None)
+    output = planned.output if planned else None
+    factor = planned.reference_factor if planned else search.REFERENCE_FACTOR
+    held = [key for key in LOADED_KEYS if key in arc]
+    if planned is not None and output is None and held:
+        raise LibertyWriterError(f"{where} holds {', '.join(held)}, but {planned.name} of {plan.name} passes its "
+                                 "pulse to no output, so its table has a slew axis only")
+    if output is not None and not held:
+        raise LibertyWriterError(f"{where} holds a table over slew only, but {planned.name} of {plan.name} passes "
+                                 f"its pulse to {output}, so its table needs output and loads_ff")
+    if output is not None:
+        _check_loaded_arc(arc, where, corner, plan, planned)
+        return
 
     slews = _numbers(arc, "slews_ps", where)
     _check_slews(slews, where, corner)
@@ -189,26 +209,170 @@ def _check_arc(arc, where, corner, nominal_ps):
     cases = _check_cases(arc, where, len(slews))
 
     for number, (slew, width) in enumerate(zip(slews, widths)):
-        _check_width(width, slew, f"{where}.widths_ps[{number}]", corner, nominal_ps)
+        _check_width(width, slew, f"{where}.widths_ps[{number}]", corner, nominal_ps, factor)
         for name, case in cases.items():
             _check_width(case["widths_ps"][number], slew, f"{where}.cases.{name}.widths_ps[{number}]",
-                         corner, nominal_ps)
+                         corner, nominal_ps, factor)
+        _check_widest(where, f"[{number}]", width, binding[number], criteria[number], cases,
+                      lambda case: case[number])
 
-        widest = max(cases, key=lambda name: cases[name]["widths_ps"][number])
-        widest_ps = cases[widest]["widths_ps"][number]
-        if width != widest_ps:
-            raise LibertyWriterError(f"{where}.widths_ps[{number}] {width} ps is not the widest case's width, "
-                                     f"{widest_ps} ps of case {widest}")
-        name = binding[number]
-        if name not in cases:
-            raise LibertyWriterError(f"{where}.binding_case[{number}] {name!r} names no case of the arc")
-        if cases[name]["widths_ps"][number] != widest_ps:
-            raise LibertyWriterError(f"{where}.binding_case[{number}] {name} is "
-                                     f"{cases[name]['widths_ps'][number]} ps wide, not the widest case "
-                                     f"{widest} at {widest_ps} ps")
-        if criteria[number] != cases[name]["criteria"][number]:
-            raise LibertyWriterError(f"{where}.criteria[{number}] {criteria[number]!r} is not the criterion "
-                                     f"{cases[name]['criteria'][number]!r} of its binding case {name}")
+
+def _check_widest(where, place, width, name, criterion, cases, at):
+    """The written width is the widest case's, and its binding case and criterion are that case's."""
+    widest = max(cases, key=lambda case: at(cases[case]["widths_ps"]))
+    widest_ps = at(cases[widest]["widths_ps"])
+    if width != widest_ps:
+        raise LibertyWriterError(f"{where}.widths_ps{place} {width} ps is not the widest case's width, "
+                                 f"{widest_ps} ps of case {widest}")
+    if name not in cases:
+        raise LibertyWriterError(f"{where}.binding_case{place} {name!r} names no case of the arc")
+    if at(cases[name]["widths_ps"]) != widest_ps:
+        raise LibertyWriterError(f"{where}.binding_case{place} {name} is "
+                                 f"{at(cases[name]['widths_ps'])} ps wide, not the widest case "
+                                 f"{widest} at {widest_ps} ps")
+    if criterion != at(cases[name]["criteria"]):
+        raise LibertyWriterError(f"{where}.criteria{place} {criterion!r} is not the criterion "
+                                 f"{at(cases[name]['criteria'])!r} of its binding case {name}")
+
+
+def _check_loaded_cases(arc, where, rows, columns):
+    cases = _require(arc, "cases", where)
+    if not isinstance(cases, dict) or not cases:
+        raise LibertyWriterError(f"{where}.cases holds no case")
+    for name, case in cases.items():
+        place = f"{where}.cases.{name}"
+        _number_grid(case, "widths_ps", place, rows, columns, "slews", "loads")
+        _name_grid(case, "criteria", place, rows, columns)
+        _grid(case, "trials", place, rows, columns, "slews", "loads")
+    return cases
+
+
+def _name_grid(mapping, key, where, rows, columns):
+    values = _grid(mapping, key, where, rows, columns, "slews", "loads")
+    for row, column, value in _points(values):
+        if not isinstance(value, str) or not value:
+            raise LibertyWriterError(f"{where}.{key}[{row}][{column}] {value!r} is no criterion name")
+    return values
+
+
+def _check_loaded_arc(arc, where, corner, plan, planned):
+    """A pulse-width table over the pin's slew and the load on the output the pulse passes to,
+    each load with the nominal delay measured there, which sets its wide reference trial."""
+    output = _require(arc, "output", where)
+    if output != planned.output:
+        raise LibertyWriterError(f"{where}.output {output!r} is not {planned.output}, the output "
+                                 f"{planned.name} of {plan.name} passes its pulse to in the plan")
+    slews = _numbers(arc, "slews_ps", where)
+    _check_slews(slews, where, corner)
+    loads = _numbers(arc, "loads_ff", where)
+    _check_index(loads, where, "loads_ff", _kit_index(delay.load_index_ff, corner, plan.name, output),
+                 FEMTOFARAD / corner.capacitance_unit_f, "fF", "load", LOAD_MATCH_FF)
+    nominals = _numbers(arc, "nominal_delays_ps", where)
+    if len(nominals) != len(loads):
+        raise LibertyWriterError(f"{where}.nominal_delays_ps holds {len(nominals)} entries for {len(loads)} "
+                                 "loads; table lengths differ")
+    for column, nominal in enumerate(nominals):
+        if nominal <= 0:
+            raise LibertyWriterError(f"{where}.nominal_delays_ps[{column}] {nominal} ps is not positive")
+
+    rows, columns = len(slews), len(loads)
+    widths = _number_grid(arc, "widths_ps", where, rows, columns, "slews", "loads")
+    criteria = _name_grid(arc, "criteria", where, rows, columns)
+    binding = _grid(arc, "binding_case", where, rows, columns, "slews", "loads")
+    cases = _check_loaded_cases(arc, where, rows, columns)
+
+    factor = planned.reference_factor
+    for row, column, width in _points(widths):
+        place = f"[{row}][{column}]"
+        slew, load = slews[row], loads[column]
+        at = f"slew {slew} ps and load {load} fF"
+        _check_width(width, slew, f"{where}.widths_ps{place}", corner, nominals[column], factor, at)
+        for name, case in cases.items():
+            _check_width(case["widths_ps"][row][column], slew, f"{where}.cases.{name}.widths_ps{place}",
+                         corner, nominals[column], factor, at)
+        _check_widest(where, place, width, binding[row][column], criteria[row][column], cases,
+                      lambda grid: grid[row][column])
+
+    _check_pulse_probes(arc, where, slews, loads, widths)
+    unsettled = _require(arc, "unsettled", where)
+    if not isinstance(unsettled, dict) or sorted(unsettled) != ["load", "slew"] or not all(
+            isinstance(v, list) for v in unsettled.values()):
+        raise LibertyWriterError(f"{where}.unsettled is not a list of slew and of load intervals")
+
+
+def _check_pulse_probes(arc, where, slews, loads, widths):
+    """Each probe across the table gives back what the table holds at its place.
+
+    A slew probe lies on a load of the index and a load probe on a slew of it, each inside the
+    interval it names. A probe that became a table point holds the table's value as its direct
+    figure. One that did not holds the table's bilinear value as its interpolated figure, as long as
+    the intervals it names are still neighbours on their index, since a line added later inside them
+    changes the table there. Knee, midpoint and fill probes build the single load lines, which later
+    lines change, so they are not read back; nor is a centre that added a line through its own cell.
+    """
+    checks = _require(arc, "checks", where)
+    if not isinstance(checks, list) or not checks:
+        raise LibertyWriterError(f"{where}.checks holds no probe, so the table's axes cannot be checked")
+    for number, check in enumerate(checks):
+        place = f"{where}.checks[{number}]"
+        kind = _require(check, "kind", place)
+        if kind not in PULSE_PROBE_KINDS:
+            raise LibertyWriterError(f"{place}.kind {kind!r} is none of {', '.join(PULSE_PROBE_KINDS)}")
+        if kind not in READ_BACK_KINDS:
+            continue
+        slew = _probe_figure(check, "slew_ps", place)
+        load = _probe_figure(check, "load_ff", place)
+        direct = _probe_figure(check, "direct_ps", place)
+        interpolated = _probe_figure(check, "interpolated_ps", place)
+        added = _require(check, "added", place)
+        if not isinstance(added, bool):
+            raise LibertyWriterError(f"{place}.added {added!r} is neither true nor false")
+
+        at = f"slew {slew} ps and load {load} fF"
+        if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+            raise LibertyWriterError(f"{place} at {at} lies outside the table")
+        row = _on_index(slews, slew)
+        column = next((n for n, point in enumerate(loads) if abs(point - load) <= LOAD_MATCH_FF), None)
+        if kind == "slew" and column is None:
+            raise LibertyWriterError(f"{place} at load {load} fF lies on no load of the table, where a slew "
+                                     "probe runs; the axes may be swapped")
+        if kind == "load" and row is None:
+            raise LibertyWriterError(f"{place} at slew {slew} ps lies on no slew of the table, where a load "
+                                     "probe runs; the axes may be swapped")
+        if kind == "centre" and not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
+            raise LibertyWriterError(f"{place} at {at} lies on the table's edge, where no centre probe runs")
+
+        intervals = []
+        if kind in ("slew", "centre"):
+            intervals.append(("slew_interval_ps", slew, slews))
+        if kind in ("load", "centre"):
+            intervals.append(("load_interval_ff", load, loads))
+        unchanged = True
+        for key, at_value, index in intervals:
+            ends = _require(check, key, place)
+            if (not isinstance(ends, list) or len(ends) != 2 or not all(_is_number(v) for v in ends)
+                    or not ends[0] < at_value < ends[1]):
+                raise LibertyWriterError(f"{place}.{key} {ends!r} is no interval around the probe at {at}")
+            low = next((n for n, v in enumerate(index) if abs(v - ends[0]) <= CHECK_MATCH_PS), None)
+            high = next((n for n, v in enumerate(index) if abs(v - ends[1]) <= CHECK_MATCH_PS), None)
+            if low is None or high is None:
+                raise LibertyWriterError(f"{place}.{key} {ends} ends off the table's index")
+            unchanged = unchanged and high == low + 1
+
+        point = row is not None and column is not None
+        if added and not point and kind != "centre":
+            raise LibertyWriterError(f"{place} at {at} was added, but the table holds no point there")
+        if (added and not point) or (not point and not unchanged):
+            continue
+        if point:
+            found, stored, figure = widths[row][column], direct, "direct_ps"
+        else:
+            found = tables.interpolate_2d(slews, loads, widths, slew, load)
+            stored, figure = interpolated, "interpolated_ps"
+        if abs(found - stored) > CHECK_MATCH_PS:
+            raise LibertyWriterError(f"{place}: the table reads {found:.4f} ps at {at}, where the probe holds "
+                                     f"{figure} {stored} ps; the table was changed after it was measured, or "
+                                     "its axes swapped")
 
 
 def _grid(mapping, key, where, rows, columns, row_index="constrained slews", column_index="related slews"):
@@ -231,8 +395,8 @@ def _points(grid):
             yield row, column, value
 
 
-def _number_grid(mapping, key, where, rows, columns):
-    values = _grid(mapping, key, where, rows, columns)
+def _number_grid(mapping, key, where, rows, columns, row_index="constrained slews", column_index="related slews"):
+    values = _grid(mapping, key, where, rows, columns, row_index, column_index)
     for row, column, value in _points(values):
         if not _is_number(value):
             raise LibertyWriterError(f"{where}.{key}[{row}][{column}] {value!r} is not a finite number")
@@ -549,7 +713,7 @@ def _check_results(results, source, corner, keys=("recovery_removal",)):
     if arcs and nominal is None:
         raise LibertyWriterError(f"{source}: pulse_width holds {len(arcs)} arcs, but nominal_delay_ps is null")
     for number, arc in enumerate(arcs):
-        _check_arc(arc, f"{source}: pulse_width[{number}]", corner, nominal)
+        _check_arc(arc, f"{source}: pulse_width[{number}]", corner, plan, nominal)
     _check_skews(results, source, corner, plan, keys)
 
 
@@ -762,7 +926,7 @@ def _header_value(corner, key):
     return copy.deepcopy(values[0])
 
 
-def _header(corner, name, loads):
+def _header(corner, name, loads, pulse_loads=None):
     library = Group("library", [name])
     for key in UNIT_KEYS + THRESHOLD_KEYS + NOMINAL_KEYS:
         library.attributes.append(Attribute(key, _header_value(corner, key)))
@@ -783,6 +947,14 @@ def _header(corner, name, loads):
         Attribute("variable_1", "constrained_pin_transition"),
         Attribute("index_1", [_row(corner.kit_slews_ps, time_scale)]),
     ]))
+    if pulse_loads is not None:
+        # every loaded pulse-width table carries its own indexes, which override these
+        library.groups.append(Group("lu_table_template", [LOAD_TEMPLATE], attributes=[
+            Attribute("variable_1", "constrained_pin_transition"),
+            Attribute("variable_2", "related_out_total_output_net_capacitance"),
+            Attribute("index_1", [_row(corner.kit_slews_ps, time_scale)]),
+            Attribute("index_2", [_row(pulse_loads, FEMTOFARAD / corner.capacitance_unit_f)]),
+        ]))
     library.groups.append(Group("lu_table_template", [SKEW_TEMPLATE], attributes=[
         Attribute("variable_1", "constrained_pin_transition"),
         Attribute("variable_2", "related_pin_transition"),
@@ -910,7 +1082,9 @@ def _delay_groups(pin, delays, time_scale, capacitance_scale):
     return groups
 
 
-def _timing_groups(pin, arcs, time_scale):
+def _timing_groups(pin, arcs, time_scale, capacitance_scale):
+    """One min_pulse_width group per condition for the arcs over slew, and one of its own for each
+    arc over slew and load, which names the output whose load it reads."""
     by_when = {}
     for planned, arc in arcs:
         if planned.pin == pin:
@@ -918,20 +1092,41 @@ def _timing_groups(pin, arcs, time_scale):
 
     groups = []
     for when in sorted(by_when):
-        timing = Group("timing", [], attributes=[
-            Attribute("related_pin", EscapedString(pin)),
-            Attribute("timing_type", "min_pulse_width"),
-        ])
-        _condition(timing, when)
+        plain = [(planned, arc) for planned, arc in by_when[when] if planned.output is None]
+        if plain:
+            timing = Group("timing", [], attributes=[
+                Attribute("related_pin", EscapedString(pin)),
+                Attribute("timing_type", "min_pulse_width"),
+            ])
+            _condition(timing, when)
+            for level in LEVELS:
+                for planned, arc in plain:
+                    if planned.level == level:
+                        timing.groups.append(Group(planned.table, [TEMPLATE], attributes=[
+                            Attribute("index_1", [_row(arc["slews_ps"], time_scale)]),
+                            Attribute("values", [_row(arc["widths_ps"], time_scale)]),
+                        ]))
+            groups.append(timing)
         for level in LEVELS:
             for planned, arc in by_when[when]:
-                if planned.level == level:
-                    timing.groups.append(Group(planned.table, [TEMPLATE], attributes=[
-                        Attribute("index_1", [_row(arc["slews_ps"], time_scale)]),
-                        Attribute("values", [_row(arc["widths_ps"], time_scale)]),
-                    ]))
-        groups.append(timing)
+                if planned.output is not None and planned.level == level:
+                    groups.append(_loaded_group(pin, planned, arc, time_scale, capacitance_scale))
     return groups
+
+
+def _loaded_group(pin, planned, arc, time_scale, capacitance_scale):
+    timing = Group("timing", [], attributes=[
+        Attribute("related_pin", EscapedString(pin)),
+        Attribute("related_output_pin", EscapedString(planned.output)),
+        Attribute("timing_type", "min_pulse_width"),
+    ])
+    _condition(timing, planned.when)
+    timing.groups.append(Group(planned.table, [LOAD_TEMPLATE], attributes=[
+        Attribute("index_1", [_row(arc["slews_ps"], time_scale)]),
+        Attribute("index_2", [_row(arc["loads_ff"], capacitance_scale)]),
+        Attribute("values", [_row(row, time_scale) for row in arc["widths_ps"]]),
+    ]))
+    return timing
 
 
 def _cell(entry, delays, kit, corner, left_out):
@@ -991,7 +1186,7 @@ def _cell(entry, delays, kit, corner, left_out):
             Attribute("rise_capacitance", _number(rise * capacitance_scale)),
             Attribute("fall_capacitance", _number(fall * capacitance_scale)),
         ]
-        timings = _timing_groups(pin, arcs, time_scale) + _skew_groups(pin, skews, time_scale)
+        timings = _timing_groups(pin, arcs, time_scale, capacitance_scale) + _skew_groups(pin, skews, time_scale)
         group.groups.append(Group("pin", [pin], attributes=attributes, groups=timings))
 
     if gating:
@@ -1058,7 +1253,10 @@ def build_library(corner_name, results, delays, kit, left_out=()):
     names = sorted(by_cell)
     first = cells.cell(names[0])
     loads = _kit_index(delay.load_index_ff, corner, first.name, next(iter(first.outputs)))
-    library = _header(corner, library_name(corner_name), loads)
+    loaded = [(name, arc.output) for name in names for arc in cells.cell(name).arcs
+              if arc.output is not None and (name, arc.name) not in left_out]
+    pulse_loads = _kit_index(delay.load_index_ff, corner, *loaded[0]) if loaded else None
+    library = _header(corner, library_name(corner_name), loads, pulse_loads)
     for name in names:
         library.groups.append(_cell(by_cell[name], timed[name], kit, corner, left_out))
     return library

@@ -21,6 +21,8 @@ LIBRARY_NAME = re.compile(rf"{liberty_writer.PREFIX}_(\w+)")
 TIME_UNIT = re.compile(r"(\d+(?:\.\d+)?)\s*([a-zA-Z]+)")
 PICOSECOND = 1e-12
 TIMING_TYPE = "min_pulse_width"
+LOAD_VARIABLE = "related_out_total_output_net_capacitance"
+FEMTOFARAD = 1e-15
 DIGITS = 6
 LEVELS_COLUMNS = ("cell", "corner", "pin", "slew_ps", "high_ps", "low_ps", "difference_ps", "difference_pct",
                   "allowed_ps", "beyond")
@@ -32,19 +34,35 @@ class LibraryCheckError(Exception):
 
 @dataclass
 class LibraryTable:
+    """A pulse-width table in picoseconds; a table over slew and load holds its loads in fF and one
+    row of widths per slew."""
+
     path: Path
     corner: str
     cell: str
     arc: object
     slews_ps: list
     widths_ps: list
+    loads_ff: list = None
 
-    def width(self, slew_ps):
-        """The table at one slew as OpenSTA reads it, a straight line between index points with no floor."""
+    def width(self, slew_ps, load_ff=None):
+        """The table at one slew, and at one load where it has a load axis, as OpenSTA reads it: a
+        straight line between index points, bilinear over slew and load, with no floor."""
         if not self.slews_ps[0] <= slew_ps <= self.slews_ps[-1]:
             raise LibraryCheckError(f"{self.path}: slew {slew_ps:g} ps lies outside the {self.arc.name} table "
                                     f"of {self.cell}, {self.slews_ps[0]:g} to {self.slews_ps[-1]:g} ps")
-        return tables.interpolate(self.slews_ps, self.widths_ps, slew_ps)
+        if self.loads_ff is None:
+            if load_ff is not None:
+                raise LibraryCheckError(f"{self.path}: the {self.arc.name} table of {self.cell} has no load axis, "
+                                        f"so it takes no load of {load_ff:g} fF")
+            return tables.interpolate(self.slews_ps, self.widths_ps, slew_ps)
+        if load_ff is None:
+            raise LibraryCheckError(f"{self.path}: the {self.arc.name} table of {self.cell} is over slew and the "
+                                    f"load on {self.arc.output}, so each slew needs a load")
+        if not self.loads_ff[0] <= load_ff <= self.loads_ff[-1]:
+            raise LibraryCheckError(f"{self.path}: load {load_ff:g} fF lies outside the {self.arc.name} table "
+                                    f"of {self.cell}, {self.loads_ff[0]:g} to {self.loads_ff[-1]:g} fF")
+        return tables.interpolate_2d(self.slews_ps, self.loads_ff, self.widths_ps, slew_ps, load_ff)
 
 
 def _plain(value):
@@ -68,14 +86,34 @@ def _time_unit_ps(library, path):
     return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()] / PICOSECOND
 
 
-def _row(group, key, where):
+def _capacitance_unit_ff(library, path):
+    values = library.get_attributes("capacitive_load_unit")
+    if len(values) != 1 or len(values[0]) != 2 or str(values[0][1]).lower() not in ("ff", "pf"):
+        raise LibraryCheckError(f"{path}: cannot read capacitive_load_unit {values}")
+    scale, unit = values[0]
     try:
-        array = group.get_array(key)
+        return float(scale) * UNIT_SCALE[str(unit).lower()] / FEMTOFARAD
+    except ValueError:
+        raise LibraryCheckError(f"{path}: cannot read capacitive_load_unit {values}") from None
+
+
+def _array(group, key, where):
+    try:
+        return group.get_array(key)
     except Exception as error:
         raise LibraryCheckError(f"{where}: cannot read {key}: {error}") from None
+
+
+def _row(group, key, where):
+    array = _array(group, key, where)
     if array.ndim != 2 or array.shape[0] != 1:
         raise LibraryCheckError(f"{where}: {key} is not one row")
     return [float(v) for v in array[0]]
+
+
+def _ascending(values, key, where):
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise LibraryCheckError(f"{where}: {key} is not ascending")
 
 
 def _parse(path):
@@ -139,22 +177,67 @@ def read_table(path, cell_name, arc_name):
     described = f"{TIMING_TYPE} timing group" + (f" when {condition}" if condition else " without when")
     timing = _only(timings, described, where)
     table = _only(timing.get_groups(arc.table), arc.table, f"{where} {described}")
+    related = _plain(timing.get("related_output_pin") or "")
+    if arc.output and not related:
+        raise LibraryCheckError(f"{where} {described} names no related_output_pin, but {arc.name} depends on "
+                                f"the load on {arc.output}")
+    if related and related != arc.output:
+        wanted = f"not {arc.output}" if arc.output else f"but {arc.name} has no load axis"
+        raise LibraryCheckError(f"{where} {described} names related_output_pin {related}, {wanted}")
 
     where = f"{where} {arc.table}"
     # round off the unit's scale, so that a slew the index names reads as that slew
     slews = [round(v * scale, DIGITS) for v in _row(table, "index_1", where)]
-    widths = [round(v * scale, DIGITS) for v in _row(table, "values", where)]
-    if len(slews) != len(widths) or len(slews) < 2:
-        raise LibraryCheckError(f"{where}: {len(widths)} values for {len(slews)} slews")
-    if any(b <= a for a, b in zip(slews, slews[1:])):
-        raise LibraryCheckError(f"{where}: index_1 is not ascending")
-    return LibraryTable(path, corner, cell_name, arc, slews, widths)
+    _ascending(slews, "index_1", where)
+    if arc.output is None:
+        if table.get("index_2") is not None:
+            raise LibraryCheckError(f"{where}: index_2 on {arc.name}, which has no load axis")
+        widths = [round(v * scale, DIGITS) for v in _row(table, "values", where)]
+        if len(slews) != len(widths) or len(slews) < 2:
+            raise LibraryCheckError(f"{where}: {len(widths)} values for {len(slews)} slews")
+        return LibraryTable(path, corner, cell_name, arc, slews, widths)
+
+    template = _plain(table.args[0]) if table.args else ""
+    found = [t for t in library.get_groups("lu_table_template") if _plain(t.args[0]) == template]
+    variable = _plain(_only(found, f"lu_table_template {template}", path).get("variable_2") or "")
+    if variable != LOAD_VARIABLE:
+        raise LibraryCheckError(f"{path}: lu_table_template {template} of {arc.name} has variable_2 "
+                                f"{variable or 'none'}, not {LOAD_VARIABLE}")
+    if table.get("index_2") is None:
+        raise LibraryCheckError(f"{where}: no index_2, which holds the loads on {arc.output}")
+    loads = [round(v * _capacitance_unit_ff(library, path), DIGITS) for v in _row(table, "index_2", where)]
+    _ascending(loads, "index_2", where)
+    values = _array(table, "values", where)
+    if values.ndim != 2 or values.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
+        raise LibraryCheckError(f"{where}: values of shape {values.shape} for {len(slews)} slews and "
+                                f"{len(loads)} loads")
+    widths = [[round(float(v) * scale, DIGITS) for v in row] for row in values]
+    return LibraryTable(path, corner, cell_name, arc, slews, widths, loads)
 
 
-def check(path, cell_name, arc_name, slews_ps, build_dir, kit=None, bound=None):
-    """Direct searches at each slew against the written table, run as the proof runs them.
+def _points(table, slews_ps, loads_ff):
+    """(slew, load) of each point to check; the load is None on a table without a load axis."""
+    arc = table.arc
+    if not slews_ps:
+        raise LibraryCheckError("no slew to check")
+    if arc.output is None and loads_ff:
+        raise LibraryCheckError(f"loads {list(loads_ff)} given for {arc.name} of {table.cell}, which has no load axis")
+    if arc.output is not None and len(loads_ff or ()) != len(slews_ps):
+        raise LibraryCheckError(f"{len(loads_ff or ())} loads for {len(slews_ps)} slews; {arc.name} of {table.cell} "
+                                f"is over slew and the load on {arc.output}, so each slew takes one load")
+    points = list(zip(slews_ps, loads_ff if arc.output else [None] * len(slews_ps)))
+    if len(set(points)) != len(points):
+        if arc.output is None:
+            raise LibraryCheckError(f"slews {list(slews_ps)} repeat a slew")
+        raise LibraryCheckError(f"slews {list(slews_ps)} and loads {list(loads_ff)} repeat a point")
+    return points
 
-    Returns one row per slew in the proof report's columns.
+
+def check(path, cell_name, arc_name, slews_ps, build_dir, kit=None, bound=None, loads_ff=None):
+    """Direct searches at each slew, and at its load where the table has a load axis, against the
+    written table, run as the proof runs them.
+
+    Returns one row per point in the proof report's columns.
     """
     table = read_table(path, cell_name, arc_name)
     kit = kit or Kit()
@@ -162,29 +245,26 @@ def check(path, cell_name, arc_name, slews_ps, build_dir, kit=None, bound=None):
     corner = kit.corner(table.corner)
     cell = cells.cell(cell_name)
     arc = table.arc
-    if not slews_ps:
-        raise LibraryCheckError("no slew to check")
-    if len(set(slews_ps)) != len(slews_ps):
-        raise LibraryCheckError(f"slews {list(slews_ps)} repeat a slew")
-    predicted = {slew: table.width(slew) for slew in slews_ps}
+    points = _points(table, slews_ps, loads_ff)
+    predicted = {point: table.width(*point) for point in points}
 
     searches = []
-    for slew in slews_ps:
+    for slew, load in points:
         for case in arc.cases:
             line = stimulus.timeline(cell, arc, case, slew, corner)
-            searches.append(search.Search(len(searches), arc, case, slew, line, predicted[slew]))
+            searches.append(search.Search(len(searches), arc, case, slew, line, predicted[slew, load], load_ff=load))
     outcomes = prove.direct_searches(cell, corner, kit, searches, build_dir, "library_check")
 
-    by_slew = {}
+    by_point = {}
     for found, outcome in zip(searches, outcomes):
-        by_slew.setdefault(found.slew_ps, {})[found.case.name] = outcome
+        by_point.setdefault((found.slew_ps, found.load_ff), {})[found.case.name] = outcome
     rows = []
-    for slew in slews_ps:
-        direct, criterion, case_name = widest(by_slew[slew], arc.cases)
-        error, allowed, passed = prove.compare(predicted[slew], direct, bound)
+    for point in points:
+        direct, criterion, case_name = widest(by_point[point], arc.cases)
+        error, allowed, passed = prove.compare(predicted[point], direct, bound)
         rows.append({
-            "cell": cell.name, "corner": corner.name, "arc": arc.name, "slew_ps": slew,
-            "table_ps": round(predicted[slew], 4), "direct_ps": round(direct, 4), "error_ps": round(error, 4),
+            "cell": cell.name, "corner": corner.name, "arc": arc.name, "slew_ps": point[0], "load_ff": point[1],
+            "table_ps": round(predicted[point], 4), "direct_ps": round(direct, 4), "error_ps": round(error, 4),
             "error_pct": round(100 * error / direct, 3), "allowed_ps": round(allowed, 4),
             "criterion": criterion, "binding_case": case_name, "passed": passed,
         })
@@ -219,6 +299,11 @@ def levels(results_paths, cell_name, bound=None, kit=None):
                                                                  for b in plan.arcs)]
     if not pins:
         raise LibraryCheckError(f"{cell_name} has no pin with both a high and a low pulse-width arc")
+    loaded = [arc for arc in plan.arcs if arc.pin in pins and arc.output]
+    if loaded:
+        arc = loaded[0]
+        raise LibraryCheckError(f"{cell_name} {arc.name} is over slew and the load on {arc.output}, and levels "
+                                "compares tables over slew only")
 
     rows = []
     for corner_name, path in results_paths.items():

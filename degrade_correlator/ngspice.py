@@ -9,6 +9,9 @@ from . import files
 
 # one word after the sign; ngspice's own measure lines go on with at= or targ= and are not read
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
+# a round whose transient stops with a time step too small runs once more at this share of each step
+STALLED = "timestep too small"
+RETRY_SHARE = 0.875
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|timestep too small|singular matrix", re.I)
 
 # in pipe mode ngspice echoes each command after its prompt, and those lines are ours

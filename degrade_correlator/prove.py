@@ -21,9 +21,10 @@ from .session import Session
 # A recovery or removal row gives the constrained pin's slew as slew_ps and the related pin's as
 # related_slew_ps, which a pulse-width row leaves empty. A skew row leaves error_pct empty, since
 # its bound is absolute and a skew near zero would give any percentage at all.
-# A delay row names its table and gives the input slew as slew_ps and the output load as load_ff,
-# which the other rows leave empty. It leaves related_slew_ps empty, and criterion too, since a
-# delay or transition is read at fixed crossings and no search criterion binds it.
+# A delay row names its table and gives the input slew as slew_ps and the output load as load_ff.
+# It leaves related_slew_ps empty, and criterion too, since a delay or transition is read at fixed
+# crossings and no search criterion binds it. A pulse-width row of an arc whose width depends on
+# the load on an output gives that load as load_ff too, and every other row leaves it empty.
 COLUMNS = ("cell", "corner", "arc", "table", "slew_ps", "related_slew_ps", "load_ff", "table_ps", "direct_ps",
            "error_ps", "error_pct", "allowed_ps", "criterion", "binding_case", "passed")
 
@@ -38,6 +39,9 @@ KIND_COLUMNS = ("table", "related_slew_ps", "load_ff", "error_pct", "criterion")
 POINT_COLUMNS = ("slew_ps", "related_slew_ps", "load_ff")
 
 DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+# probes of a pulse-width table over slew and load whose slews and loads the proof keeps off
+PROBE_KINDS = ("slew", "load", "centre", "knee", "midpoint")
 
 
 class ProofError(Exception):
@@ -99,6 +103,20 @@ def delay_points(arc_result, count, seed, *names):
     return _pairs(slew_points, load_points, seed, names)
 
 
+def pulse_points(arc_result, count, seed, *names):
+    """Fixed (slew, load) points of a pulse-width table over slew and load, off the grid in both axes.
+
+    Each index is drawn away from the slews and loads at which the characteriser probed the table.
+    Points pair as skew_points pairs them.
+    """
+    probes = [check for check in arc_result.get("checks", []) if check.get("kind") in PROBE_KINDS]
+    slews = sample(arc_result["slews_ps"], count, seed, *names, "slew",
+                   avoid=[check["slew_ps"] for check in probes if check.get("slew_ps") is not None])
+    loads = sample(arc_result["loads_ff"], count, seed, *names, "load",
+                   avoid=[check["load_ff"] for check in probes if check.get("load_ff") is not None])
+    return _pairs(slews, loads, seed, names)
+
+
 def _middles(index):
     return [round((a + b) / 2, 4) for a, b in zip(index, index[1:])]
 
@@ -112,9 +130,29 @@ def _pairs(first, second, seed, names):
     return [(xs[i % len(xs)], ys[i % len(ys)]) for i in range(max(len(xs), len(ys)))]
 
 
-def table_prediction(arc_result, case_name, slew, corner):
-    values = arc_result["cases"][case_name]["widths_ps"]
-    return max(stimulus.floor_ps(slew, corner), tables.interpolate(arc_result["slews_ps"], values, slew))
+def width_table_ps(arc_result, slew, load=None, case_name=None):
+    """Value of a pulse-width table, or of one case's widths, at a slew, and at a load where the
+    table has a load axis."""
+    values = arc_result["widths_ps"] if case_name is None else arc_result["cases"][case_name]["widths_ps"]
+    if load is None:
+        return tables.interpolate(arc_result["slews_ps"], values, slew)
+    return tables.interpolate_2d(arc_result["slews_ps"], arc_result["loads_ff"], values, slew, load)
+
+
+def table_prediction(arc_result, case_name, slew, corner, load=None):
+    return max(stimulus.floor_ps(slew, corner), width_table_ps(arc_result, slew, load, case_name))
+
+
+def loaded(arc, arc_result, where):
+    """Whether a pulse-width arc's results hold a load axis, refusing results that differ from the plan."""
+    if arc.output is None:
+        if "loads_ff" in arc_result or "output" in arc_result:
+            raise ProofError(f"{where}: results hold {arc.name} over slew and load, but its plan has no load axis")
+        return False
+    if "loads_ff" not in arc_result or arc_result.get("output") != arc.output:
+        raise ProofError(f"{where}: results hold {arc.name} without a load axis on {arc.output}, "
+                         "which its plan gives it")
+    return True
 
 
 def skew_table_ps(arc_result, constrained, related, case_name=None):
@@ -209,8 +247,7 @@ def direct_searches(cell, corner, kit, searches, build_dir, name):
     text = search.session_deck(cell, corner, kit, kit.netlist, ports, load_ff(corner))
     with Session(text, folder, kit, cache=Cache(Path(build_dir) / "cache"), name=name,
                  tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
-        output = session.run(search.round_commands(cell, corner, searches,
-                                                   nodes=search.ic_nodes(cell, ports, subcircuit)))
+        output, searches = search.run(session, cell, corner, searches, nodes=search.ic_nodes(cell, ports, subcircuit))
     return search.parse(output, searches, corner)[1]
 
 
@@ -225,6 +262,11 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=(), d
     for arc_result in results.get("pulse_width", []):
         arc = cell.arc(f"{arc_result['pin']}_{arc_result['level']}")
         if arc.name in skip:
+            continue
+        if loaded(arc, arc_result, f"{cell.name} {corner.name}"):
+            for point in pulse_points(arc_result, count, seed, cell.name, corner.name, arc.name):
+                for case in arc.cases:
+                    requests.append((arc, arc_result, case, point))
             continue
         own = [c != "input_swing" for c in arc_result["criteria"]]
         preferred = {i for i in range(len(own) - 1) if own[i] or own[i + 1]}
@@ -252,6 +294,11 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=(), d
             line = stimulus.skew_timeline(cell, arc, case, constrained, related, corner)
             searches.append(search.Search(number, arc, case, constrained, line,
                                           skew_table_ps(arc_result, constrained, related, case.name), (), related))
+        elif arc.output:
+            slew, load = point
+            line = stimulus.timeline(cell, arc, case, slew, corner)
+            searches.append(search.Search(number, arc, case, slew, line,
+                                          table_prediction(arc_result, case.name, slew, corner, load), load_ff=load))
         else:
             line = stimulus.timeline(cell, arc, case, point, corner)
             searches.append(search.Search(number, arc, case, point, line,
@@ -264,19 +311,21 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=(), d
     rows = []
     for (arc_name, point), (arc, arc_result, outcome_set) in points.items():
         direct, criterion, case_name = widest(outcome_set, arc.cases)
+        slew, related, load = point, None, None
         if isinstance(arc, cells.SkewArc):
             slew, related = point
             table = skew_table_ps(arc_result, slew, related)
             error, allowed, passed = compare_skew(table, direct)
             share = None
         else:
-            slew, related = point, None
-            table = tables.interpolate(arc_result["slews_ps"], arc_result["widths_ps"], slew)
+            if arc.output:
+                slew, load = point
+            table = width_table_ps(arc_result, slew, load)
             error, allowed, passed = compare(table, direct, bound)
             share = round(100 * error / direct, 3)
         rows.append({
             "cell": cell.name, "corner": corner.name, "arc": arc_name, "slew_ps": slew, "related_slew_ps": related,
-            "table_ps": round(table, 4), "direct_ps": round(direct, 4), "error_ps": round(error, 4),
+            "load_ff": load, "table_ps": round(table, 4), "direct_ps": round(direct, 4), "error_ps": round(error, 4),
             "error_pct": share, "allowed_ps": round(allowed, 4),
             "criterion": criterion, "binding_case": case_name, "passed": passed,
         })
@@ -399,9 +448,16 @@ def read_report(path):
                 raise ProofError(f"{where}: criterion {row['criterion']} on delay arc {row['arc']}, "
                                  "which no search criterion binds")
         else:
-            for key in ("table", "load_ff"):
-                if not _empty(row[key]):
-                    raise ProofError(f"{where}: {key} {row[key]} on {row['arc']}, which is no delay arc")
+            if not _empty(row["table"]):
+                raise ProofError(f"{where}: table {row['table']} on {row['arc']}, which is no delay arc")
+            output = None if skew else plan.arc(row["arc"]).output
+            if output is None and not _empty(row["load_ff"]):
+                raise ProofError(f"{where}: load_ff {row['load_ff']} on {row['arc']}, which has no load axis")
+            if output is not None:
+                if _empty(row["load_ff"]):
+                    raise ProofError(f"{where}: load_ff is missing on pulse-width arc {row['arc']}, whose width "
+                                     f"depends on the load on {output}")
+                figures["load_ff"] = _figure(row, "load_ff", where)
             if _empty(row["criterion"]):
                 raise ProofError(f"{where}: criterion is missing on {row['arc']}")
 

@@ -6,9 +6,9 @@ accepted when our own judge and the deck agree on every trial.
 """
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
-from . import deck, stimulus
+from . import capacitance, deck, ngspice, stimulus
 
 # pass criteria
 PEAK_SHARE = 0.9
@@ -73,6 +73,7 @@ class Search:
     resolution_ps: float = SKEW_RESOLUTION_PS
     settle_factor: int = SETTLE_FACTOR
     max_step_ps: float = deck.MAX_STEP_PS
+    load_ff: float = None
 
     @property
     def kind(self):
@@ -164,9 +165,10 @@ def _earliest_ps(line):
     return line.open_ps
 
 
-def _vectors(line, counts, vdd, shifted=False, indent="  "):
+def _vectors(line, counts, vdd, shifted=False, indent="  ", loads=()):
     """Nutmeg lines that set every source's PWL vector for the trial's w, by alter and without a
-    new parse. A shifted vector starts at the stretch's end tstr, holding the level the writes left."""
+    new parse, and each given output's load. A shifted vector starts at the stretch's end tstr,
+    holding the level the writes left."""
     values, slots = _slots(line, counts)
     writes = _writes_per_pin(line)
     earliest = _earliest_ps(line) - STRETCH_MARGIN_PS
@@ -189,6 +191,8 @@ def _vectors(line, counts, vdd, shifted=False, indent="  "):
             lines.append(f"let {name}[{2 * index}] = {time}")
             lines.append(f"let {name}[{2 * index + 1}] = {value}")
         lines.append(f"alter @v{_name(pin)}[pwl] = {name}")
+    for pin, farads in loads:
+        lines.append(f"alter cload_{_name(pin)} = {farads:.6g}")
     return "\n".join(indent + text for text in lines)
 
 
@@ -200,7 +204,7 @@ def _minimum(terms):
     return found
 
 
-def _stretch(search, corner, counts, nodes, key):
+def _stretch(search, corner, counts, nodes, key, loads=()):
     """The lines that run the stretch before the tested edges once, keep every node voltage at its
     end for the tail circuit, and set the sources for a full or a resumed trial."""
     line = search.line
@@ -226,8 +230,8 @@ def _stretch(search, corner, counts, nodes, key):
         key=key,
         print_step=deck.seconds(PRINT_STEP_PS),
         max_step=deck.seconds(search.max_step_ps),
-        full_vectors=_vectors(line, counts, corner.vdd, indent="      "),
-        tail_vectors=_vectors(line, counts, corner.vdd, shifted=True, indent="    "),
+        full_vectors=_vectors(line, counts, corner.vdd, indent="      ", loads=loads),
+        tail_vectors=_vectors(line, counts, corner.vdd, shifted=True, indent="    ", loads=loads),
         dump="\n".join(dump),
         tail=TAIL_DECK,
     ).rstrip("\n")
@@ -255,7 +259,7 @@ def stretch_keys(searches, counts):
             continue
         _, slots = _slots(line, counts)
         writes = _writes_per_pin(line)
-        identity = (line.open_ps,) + tuple((pin, tuple(pin_slots[:writes.get(pin, 0)])) for pin, pin_slots
+        identity = (line.open_ps, item.load_ff) + tuple((pin, tuple(pin_slots[:writes.get(pin, 0)])) for pin, pin_slots
                                           in sorted(slots.items()))
         found[item.number] = keys.setdefault(identity, len(keys) + 1)
     return found
@@ -402,7 +406,7 @@ def _next():
     return deck.fill(deck.template("next.sp"), close=CLOSE)
 
 
-def _skew_trial(search, corner, counts, nodes, key):
+def _skew_trial(search, corner, counts, nodes, key, loads=()):
     vdd = corner.vdd
     vmid = corner.delay_fraction * vdd
     line = search.line
@@ -417,7 +421,7 @@ def _skew_trial(search, corner, counts, nodes, key):
     return judge_blocks, deck.fill(
         deck.template("skew_trial.sp"),
         id=search.number,
-        stretch=_stretch(search, corner, counts, nodes, key),
+        stretch=_stretch(search, corner, counts, nodes, key, loads),
         launch_base=deck.seconds(launch_base),
         launch_factor=launch_factor,
         release_base=deck.seconds(line.release_ps),
@@ -439,8 +443,8 @@ def _skew_trial(search, corner, counts, nodes, key):
     )
 
 
-def _skew_fields(search, corner, counts, nodes, key):
-    judge_blocks, trial = _skew_trial(search, corner, counts, nodes, key)
+def _skew_fields(search, corner, counts, nodes, key, loads=()):
+    judge_blocks, trial = _skew_trial(search, corner, counts, nodes, key, loads)
     line = search.line
     prediction, has_prediction = _prediction(search)
     return deck.fill(
@@ -468,7 +472,7 @@ def _skew_fields(search, corner, counts, nodes, key):
     )
 
 
-def _fields(search, corner, counts, nodes, key):
+def _fields(search, corner, counts, nodes, key, loads=()):
     vdd = corner.vdd
     vmid = corner.delay_fraction * vdd
     line = search.line
@@ -477,7 +481,7 @@ def _fields(search, corner, counts, nodes, key):
     trial = deck.fill(
         deck.template("trial.sp"),
         id=search.number,
-        stretch=_stretch(search, corner, counts, nodes, key),
+        stretch=_stretch(search, corner, counts, nodes, key, loads),
         launch_offset=deck.seconds(line.ramp_ps / 2),
         launch_after_width=1 if line.launch == "close" else 0,
         settle_factor=search.settle_factor,
@@ -497,16 +501,16 @@ def _fields(search, corner, counts, nodes, key):
         "floor": deck.seconds(stimulus.floor_ps(search.slew_ps, corner)),
         "ramp": deck.seconds(line.ramp_ps),
         "open": deck.seconds(line.open_ps),
-        "reference_factor": REFERENCE_FACTOR,
+        "reference_factor": search.arc.reference_factor,
         "reference_init": judge_blocks["reference_init"],
         "reference_keep": judge_blocks["reference_keep"],
         "trial": trial,
     }
 
 
-def search_block(search, corner, counts, nodes=None, key=0):
+def search_block(search, corner, counts, nodes=None, key=0, loads=()):
     if search.kind == "skew":
-        return _skew_fields(search, corner, counts, nodes, key)
+        return _skew_fields(search, corner, counts, nodes, key, loads)
     return deck.fill(
         deck.template("search.sp"),
         full=_full_rule(search, nodes),
@@ -520,11 +524,11 @@ def search_block(search, corner, counts, nodes=None, key=0):
         trial_limit=TRIAL_LIMIT,
         next=_next(),
         origin=origin(search),
-        **_fields(search, corner, counts, nodes, key),
+        **_fields(search, corner, counts, nodes, key, loads),
     )
 
 
-def widths_block(search, corner, counts, widths_ps):
+def widths_block(search, corner, counts, widths_ps, loads=()):
     """Trials at fixed widths after the reference trial, with no bisection."""
     line = search.line
     for width in widths_ps:
@@ -532,16 +536,16 @@ def widths_block(search, corner, counts, widths_ps):
     return deck.fill(
         deck.template("widths.sp"),
         widths=" ".join(f"{w * 1e-12:.6e}" for w in widths_ps),
-        **_fields(search, corner, counts, None, 0),
+        **_fields(search, corner, counts, None, 0, loads),
     )
 
 
-def skews_block(search, corner, counts, skews_ps):
+def skews_block(search, corner, counts, skews_ps, loads=()):
     """Trials at fixed skews, after the reference trial where the case times a delay, with no bisection."""
     line = search.line
     for skew in skews_ps:
         stimulus.check_skew(line, skew, corner.vdd, corner.delay_fraction)
-    judge_blocks, trial = _skew_trial(search, corner, counts, None, 0)
+    judge_blocks, trial = _skew_trial(search, corner, counts, None, 0, loads)
     needs_reference = bool(judge_blocks["reference_keep"])
     listed = " ".join(f"{w * 1e-12:.6e}" for w in skews_ps)
     return deck.fill(
@@ -558,10 +562,10 @@ def skews_block(search, corner, counts, skews_ps):
     )
 
 
-def fixed_block(search, corner, counts, values_ps):
+def fixed_block(search, corner, counts, values_ps, loads=()):
     if search.kind == "skew":
-        return skews_block(search, corner, counts, values_ps)
-    return widths_block(search, corner, counts, values_ps)
+        return skews_block(search, corner, counts, values_ps, loads)
+    return widths_block(search, corner, counts, values_ps, loads)
 
 
 def ic_nodes(cell, ports, subcircuit):
@@ -636,11 +640,66 @@ def nominal_window(cell, corner):
     return first.launch_ps(NOMINAL_WIDTH_PS), first.close_end_ps(NOMINAL_WIDTH_PS) + NOMINAL_WINDOW_PS
 
 
+def session_load_ff(corner):
+    """The load on every output of a session's circuit: the smallest load of the kit's delay template."""
+    return round(capacitance.smallest_load_f(corner) / 1e-15, 6)
+
+
+def loaded_outputs(cell):
+    """Outputs whose load a pulse-width arc of the cell is searched over."""
+    return sorted({arc.output for arc in cell.arcs if arc.output})
+
+
+def _loads(cell, corner, found, outputs):
+    """The load on each loaded output during one search: its own load on its arc's output, and the
+    session's load on the others, so that no search inherits the load of the one before it."""
+    output = getattr(found.arc, "output", None)
+    if found.load_ff is not None and output is None:
+        raise SearchError(f"{cell.name} {found.label}: a load of {found.load_ff:g} fF on an arc without "
+                          "a loaded output")
+    if found.load_ff is not None and found.load_ff <= 0:
+        raise SearchError(f"{cell.name} {found.label}: load {found.load_ff:g} fF is not positive")
+    base = session_load_ff(corner)
+    return tuple((pin, (found.load_ff if found.load_ff is not None and pin == output else base) * 1e-15)
+                 for pin in outputs)
+
+
+def _load_nominals(cell, corner, loads, first, output, measures, window_end):
+    """The nominal delay again at each other load on the loaded outputs, kept as dnomload1, dnomload2 and
+    so on, since the settle window and the reference width of a loaded search scale with its load."""
+    counts = slot_counts(cell, corner)
+    base = session_load_ff(corner) * 1e-15
+    lines = ["let dnombase = dnom"]
+    for number, load in enumerate(loads, start=1):
+        name = f"dnomload{number}"
+        setting = tuple((pin, (load if pin == output else session_load_ff(corner)) * 1e-15)
+                        for pin in loaded_outputs(cell))
+        lines += [
+            f"* nominal delay at {load:g} fF",
+            f"let w = {deck.seconds(NOMINAL_WIDTH_PS)}",
+            _vectors(first, counts, corner.vdd, indent="", loads=setting),
+            f"tran {deck.seconds(PRINT_STEP_PS)} {deck.seconds(window_end + 10)} 0 {deck.seconds(deck.MAX_STEP_PS)}",
+            measures,
+            'set dnomv = "$&dnom_here"',
+            "destroy all",
+            f"let {name} = $dnomv",
+            f"echo nominal load={load * 1e-15:.6e} delay=$&{name}",
+            f"if {name} le 0",
+            f"  echo abort nominal delay not measured at {load:g} fF",
+            "  quit",
+            "end",
+        ]
+    lines.append("\n".join(f"alter cload_{_name(pin)} = {base:.6g}" for pin in loaded_outputs(cell)))
+    return "\n".join(lines) + "\n"
+
+
 def round_commands(cell, corner, searches, widths=None, nodes=None):
     """Control commands of one round: the nominal delay, then every search, or fixed widths.
 
     With the cell's nodes (ic_nodes), each search runs the stretch before its tested edges once and
     resumes its trials from every node voltage at the stretch's end; without them every trial is full.
+    A cell whose arc is searched over an output's load measures the nominal delay at every other load
+    of the round too, and each search sets its load and takes the nominal delay of its load.
     """
     if not searches:
         raise SearchError(f"{cell.name} {corner.name}: no search to run")
@@ -653,18 +712,71 @@ def round_commands(cell, corner, searches, widths=None, nodes=None):
         f"let dnom_here = dn - {deck.seconds(launch)}",
     ])
     keys = stretch_keys(searches, counts)
-    blocks = [fixed_block(s, corner, counts, widths[s.number]) if widths
-              else search_block(s, corner, counts, nodes, keys[s.number]) for s in searches]
+    outputs = loaded_outputs(cell)
+    loads = {s.number: _loads(cell, corner, s, outputs) for s in searches} if outputs else {}
+    others = sorted({s.load_ff for s in searches if s.load_ff is not None} - {session_load_ff(corner)})
+    if others and output not in outputs:
+        raise SearchError(f"{cell.name}: the nominal delay is timed on {output}, not on a loaded output")
+    prefix = ""
+    if outputs:
+        prefix = _load_nominals(cell, corner, others, first, output, nominal_measures, window_end)
+    blocks = []
+    for s in searches:
+        if outputs:
+            load = s.load_ff if s.load_ff is not None else session_load_ff(corner)
+            name = f"dnomload{others.index(load) + 1}" if load in others else "dnombase"
+            blocks.append(f"let dnom = {name}\n")
+        blocks.append(fixed_block(s, corner, counts, widths[s.number], loads.get(s.number, ())) if widths
+                      else search_block(s, corner, counts, nodes, keys[s.number], loads.get(s.number, ())))
+    base = tuple((pin, session_load_ff(corner) * 1e-15) for pin in outputs)
     return deck.fill(
         deck.template("round.sp"),
         title=f"{len(searches)} searches of {cell.name} at {corner.name}",
-        alter_nominal=f"let w = {deck.seconds(NOMINAL_WIDTH_PS)}\n" + _vectors(first, counts, corner.vdd, indent=""),
+        alter_nominal=f"let w = {deck.seconds(NOMINAL_WIDTH_PS)}\n" + _vectors(first, counts, corner.vdd, indent="",
+                                                                                loads=base),
         print_step=deck.seconds(PRINT_STEP_PS),
         nominal_stop=deck.seconds(window_end + 10),
         max_step=deck.seconds(deck.MAX_STEP_PS),
         nominal_measures=nominal_measures,
-        searches="".join(blocks),
+        searches=prefix + "".join(blocks),
     )
+
+
+def run(session, cell, corner, searches, widths=None, nodes=None, on_line=None):
+    """The output of one round in the session, and the searches it ran.
+
+    A round whose transient stopped with a time step too small runs once more with every step at
+    ngspice.RETRY_SHARE of its own, as the delay rounds do. A reference trial of CLK high of
+    sg13g2_slgcp_1 at slow, 18.6 ps and 39 fF stopped so at its last point, 2,575 ps, at a 1 ps
+    step, and ran through at 0.875 ps and at 5 ps, and with 38.9 fF at 1 ps.
+    """
+    try:
+        return session.run(round_commands(cell, corner, searches, widths, nodes), on_line=on_line), searches
+    except ngspice.NgspiceError as error:
+        if ngspice.STALLED not in str(error).lower():
+            raise
+    again = [replace(found, max_step_ps=found.max_step_ps * ngspice.RETRY_SHARE) for found in searches]
+    return session.run(round_commands(cell, corner, again, widths, nodes), on_line=on_line), again
+
+
+def load_nominals(output):
+    """{load in fF: nominal delay in ps} that a round measured at the loads other than the session's."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "nominal" or not words[1].startswith("load="):
+            continue
+        fields = _line_fields(line)
+        if len(words) != 3 or set(fields) != {"load", "delay"}:
+            raise SearchError(f"cannot read the nominal delay line: {line.strip()}")
+        load = round(_number(fields["load"], "nominal load") * 1e15, 6)
+        delay = _number(fields["delay"], "nominal delay") * 1e12
+        if delay <= 0:
+            raise SearchError(f"nominal delay at {load:g} fF is {delay:g} ps")
+        if load in found and found[load] != delay:
+            raise SearchError(f"two nominal delays at {load:g} fF, {found[load]:g} and {delay:g} ps")
+        found[load] = delay
+    return found
 
 
 def _number(text, what):

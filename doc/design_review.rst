@@ -7,8 +7,8 @@ a review of the second change (R15 to R19) and a review of the third change (R21
 The first release was then read and run against the specification, which gave the repairs A1 to
 A8. Building recovery and removal gave the items B1 to B9, building the clock-path arcs gave C1 to
 C7, a probe of bad inputs and interruptions gave the repairs E1 to E11, a probe of the clock
-trees and the differences command gave the repairs F1 to F5, and building setup and hold gave
-G1 to G5 at the end of this page. Each row names the failing case, its severity, the fix or the reason for none, and the test
+trees and the differences command gave the repairs F1 to F5, building setup and hold gave
+G1 to G5, and the load axis of the clock gate's high width gave H1 and H2 at the end of this page. Each row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet names the step of the build order
 and the row of ``signoff/pending`` that holds it.
 
@@ -929,3 +929,31 @@ Building setup and hold
        ``test_round_after_a_reported_error_starts_a_new_process`` in ``tests/test_session.py``, and
        the delay run of sg13g2_dlhq_1 at fast in the library run.
 
+The clock gate's loaded width
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - CLK high of sg13g2_slgcp_1, searched with 1 fF on GCLK, needs 178.96 ps at typ, 18.6 ps and
+       20 fF, where the library gave 67.32 ps.
+     - Optimistic on every loaded gate.
+     - A table over CLK's slew and GCLK's load.
+     - ``tests/test_loaded_gate_width.py``, the proof.
+   * - H2
+     - A reference trial of CLK high of sg13g2_slgcp_1 at slow, 18.6 ps and 39 fF stopped with a
+       time step too small at its last point, 2,575 ps, in the window check's 1 ps steps. It ran
+       through at 0.875 ps and at 5 ps, and at 38.9 fF.
+     - Blocks the session of that cell and corner.
+     - A search round that stops so runs once more with every step at seven eighths of its own,
+       as a delay round does (G5), and a second stop is an error.
+     - ``test_round_that_stalls_runs_once_more_at_seven_eighths_of_each_step`` and
+       ``test_round_that_stalls_twice_or_fails_otherwise_is_an_error`` in
+       ``tests/test_loaded_search.py``, and the library run of sg13g2_slgcp_1 at slow.

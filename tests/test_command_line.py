@@ -256,6 +256,7 @@ def test_missing_pending_list_stops_write_lib_and_prove(tmp_path, results, comma
 # the proof report covers what is written (E4)
 
 ADDED = ROOT / "reports" / "proof-added.csv"
+LOAD = ROOT / "reports" / "proof-load.csv"
 
 
 def proof_without(tmp_path, cell, corner, arc):
@@ -284,16 +285,16 @@ def test_header_only_proof_is_refused(tmp_path, results):
 def test_proof_lacking_one_arc_is_refused(tmp_path, results, cell, corner, arc):
     path = proof_without(tmp_path, cell, corner, arc)
     result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ", corner,
-                 "--proof", path, ADDED, "--pending", PENDING)
+                 "--proof", path, ADDED, LOAD, "--pending", PENDING)
     assert refusal(result, "write-lib").endswith(
-        f"proof reports {path} and {ADDED} hold no row for 1 arcs being written: {cell}/{corner}/{arc}")
+        f"proof reports {path} and {ADDED} and {LOAD} hold no row for 1 arcs being written: {cell}/{corner}/{arc}")
     assert output(tmp_path) == {}
 
 
 def test_proof_lacking_an_arc_of_a_corner_not_written_is_taken(tmp_path, results):
     path = proof_without(tmp_path, CELL, "fast", "GATE_high")
     result = run(tmp_path, "write-lib", "--results", "results", "--out", "out", "--corners", "typ",
-                 "--proof", path, ADDED, "--pending", PENDING)
+                 "--proof", path, ADDED, LOAD, "--pending", PENDING)
     assert result.returncode == 0, result.stderr
     assert sorted(output(tmp_path)) == ["sg13g2_dc_typ.lib"]
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from degrade_correlator import differences, liberty_writer
+from degrade_correlator import delay, differences, liberty_writer, stimulus
 from degrade_correlator.__main__ import main
 from degrade_correlator.differences import DifferencesError
 from degrade_correlator.kit import Kit
@@ -30,8 +30,8 @@ def folders(tmp_path):
     return tmp_path / "old", tmp_path / "new"
 
 
-def _edit(folder, *changes):
-    path = folder / "typ" / f"{CELL}.json"
+def _edit(folder, *changes, cell=CELL):
+    path = folder / "typ" / f"{cell}.json"
     results = json.loads(path.read_text())
     for change in changes:
         change(results)
@@ -343,3 +343,109 @@ def test_table_of_the_plan_that_both_sides_lack_fails(folders):
 
     with pytest.raises(DifferencesError, match="no table RESET_B_removal of the plan of sg13g2_dllrq_1"):
         _rows(folders)
+
+
+# a pulse-width table over slew and load
+
+LOADED_CELL = "sg13g2_slgcp_1"
+
+
+def _loaded_arc(corner, extra=()):
+    """CLK_high of sg13g2_slgcp_1 over the kit's slews and the kit's loads of GCLK (and the extra loads),
+    each width two nominal delays of its load above the full-swing width of its slew, plus its row
+    number, so that every point differs."""
+    slews = list(corner.kit_slews_ps)
+    loads = sorted(delay.load_index_ff(corner, LOADED_CELL, "GCLK") + list(extra))
+    nominals = [70.0 + 3.0 * load for load in loads]
+    widths = [[round(stimulus.floor_ps(slew, corner) + 2 * nominal + row, 4) for nominal in nominals]
+              for row, slew in enumerate(slews)]
+    shape = lambda value: [[value] * len(loads) for _ in slews]
+    return {"pin": "CLK", "level": "high", "when": {"GATE": 1, "SCE": 0}, "output": "GCLK",
+            "slews_ps": slews, "loads_ff": loads, "widths_ps": widths, "criteria": shape("pushout"),
+            "binding_case": shape("GCLK_pulse"), "nominal_delays_ps": nominals,
+            "cases": {"GCLK_pulse": {"widths_ps": copy.deepcopy(widths), "criteria": shape("pushout"),
+                                     "trials": shape(3)}},
+            "checks": [{"kind": "knee", "slew_ps": slews[1], "load_ff": loads[0], "direct_ps": widths[1][0],
+                        "interpolated_ps": widths[1][0], "error_ps": 0.0, "tolerance_ps": 1.0, "added": False}],
+            "unsettled": {"slew": [], "load": []}}
+
+
+def _with_loaded_arc(extra=()):
+    def change(results):
+        number = next(n for n, arc in enumerate(results["pulse_width"]) if arc["level"] == "high")
+        results["pulse_width"][number] = _loaded_arc(_kit().corner("typ"), extra)
+    return change
+
+
+@pytest.fixture
+def loaded_folders(tmp_path):
+    for name in ("old", "new"):
+        (tmp_path / name / "typ").mkdir(parents=True)
+        shutil.copy(RESULTS / "typ" / f"{LOADED_CELL}.json", tmp_path / name / "typ" / f"{LOADED_CELL}.json")
+        _edit(tmp_path / name, _with_loaded_arc(), cell=LOADED_CELL)
+    return tmp_path / "old", tmp_path / "new"
+
+
+def _loaded_rows(folders, swapped=False):
+    old, new = reversed(folders) if swapped else folders
+    return {row["kind"]: row for row in differences.compare(old, new, [LOADED_CELL], ["typ"], _kit())}
+
+
+def _move_loaded(delta, row, column):
+    """Moves a width of CLK_high and its case's, which stays the widest."""
+    def change(results):
+        arc = next(arc for arc in results["pulse_width"] if arc["level"] == "high")
+        arc["widths_ps"][row][column] += delta
+        arc["cases"]["GCLK_pulse"]["widths_ps"][row][column] += delta
+    return change
+
+
+def test_same_loaded_results_differ_nowhere(loaded_folders):
+    row = _loaded_rows(loaded_folders)["width"]
+    corner = _kit().corner("typ")
+    low = next(arc for arc in json.loads((loaded_folders[0] / "typ" / f"{LOADED_CELL}.json").read_text())[
+        "pulse_width"] if arc["level"] == "low")
+    points = len(corner.kit_slews_ps) * len(delay.load_index_ff(corner, LOADED_CELL, "GCLK"))
+    assert (row["compared"], row["beyond"], row["largest_ps"]) == (points + len(low["slews_ps"]), 0, 0)
+
+
+@pytest.mark.parametrize("swapped", ORDERS)
+@pytest.mark.parametrize("delta, beyond", [(0.24, 0), (0.26, 1), (-0.26, 1)])
+def test_loaded_width_just_either_side_of_a_quarter_ps(loaded_folders, delta, beyond, swapped):
+    """1263 ps and 64.8 fF, inside the table on both axes."""
+    _edit(loaded_folders[1], _move_loaded(delta, 2, 3), cell=LOADED_CELL)
+    row = _loaded_rows(loaded_folders, swapped)["width"]
+    assert (row["beyond"], row["at"]) == (beyond, "CLK_high 1263 ps/64.8 fF")
+    assert row["largest_ps"] == pytest.approx(-delta if swapped else delta)
+
+
+@pytest.mark.parametrize("swapped", ORDERS)
+@pytest.mark.parametrize("column, delta, beyond", [(0, 0.72, 0), (0, 0.74, 1), (6, 9.69, 0), (6, 9.71, 1)])
+def test_first_slew_of_a_loaded_table_allows_a_quarter_percent_of_four_nominal_delays_at_its_load(
+        loaded_folders, column, delta, beyond, swapped):
+    """73 ps nominal at 1 fF allows 0.73 ps, and 970 ps at 300 fF allows 9.7 ps."""
+    _edit(loaded_folders[1], _move_loaded(delta, 0, column), cell=LOADED_CELL)
+    row = _loaded_rows(loaded_folders, swapped)["width"]
+    assert (row["beyond"], row["allowed_ps"]) == (beyond, pytest.approx(0.01 * (70.0 + 3.0 * [1.0, 300.0][column > 0])))
+
+
+@pytest.mark.parametrize("swapped", ORDERS)
+def test_first_slew_of_a_loaded_table_takes_the_larger_allowance_of_either_side(loaded_folders, swapped):
+    """The old side's 727.5 ps at 300 fF allows 7.275 ps, the new side's 970 ps allows 9.7 ps."""
+    def shorten(results):
+        arc = next(arc for arc in results["pulse_width"] if arc["level"] == "high")
+        arc["nominal_delays_ps"] = [0.75 * nominal for nominal in arc["nominal_delays_ps"]]
+    _edit(loaded_folders[0], shorten, cell=LOADED_CELL)
+    _edit(loaded_folders[1], _move_loaded(9.69, 0, 6), cell=LOADED_CELL)
+    row = _loaded_rows(loaded_folders, swapped)["width"]
+    assert (row["beyond"], row["allowed_ps"]) == (0, pytest.approx(9.7))
+
+
+@pytest.mark.parametrize("swapped", ORDERS)
+def test_loads_only_one_side_holds_are_counted_not_compared(loaded_folders, swapped):
+    compared = _loaded_rows(loaded_folders)["width"]["compared"]
+    _edit(loaded_folders[1], _with_loaded_arc(extra=(150.0,)), cell=LOADED_CELL)
+    row = _loaded_rows(loaded_folders, swapped)["width"]
+    slews = len(_kit().corner("typ").kit_slews_ps)
+    assert (row["compared"], row["beyond"]) == (compared, 0)
+    assert (row["only_old"], row["only_new"]) == ((slews, 0) if swapped else (0, slews))

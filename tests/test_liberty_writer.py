@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell
 
 from degrade_correlator import __main__ as command_line
-from degrade_correlator import cells, delay, liberty_writer, prove, search, stimulus
+from degrade_correlator import cells, delay, liberty_writer, prove, stimulus, tables
 from degrade_correlator.kit import THRESHOLD_KEYS, Kit
 from degrade_correlator.liberty_writer import (
     CHECKS_SUFFIX,
@@ -357,9 +357,9 @@ def floor_limit(kit, slew):
     return stimulus.floor_ps(slew, kit.corner("typ")) * (1 - PRINTED_SHARE) - ROUNDING_PS
 
 
-def reference_limit(kit, slew, nominal):
-    reference = stimulus.floor_ps(slew, kit.corner("typ")) + search.REFERENCE_FACTOR * nominal
-    return reference * (1 + PRINTED_SHARE) + search.REFERENCE_FACTOR * NOMINAL_ROUNDING_PS + ROUNDING_PS
+def reference_limit(kit, slew, nominal, factor=2):
+    reference = stimulus.floor_ps(slew, kit.corner("typ")) + factor * nominal
+    return reference * (1 + PRINTED_SHARE) + factor * NOMINAL_ROUNDING_PS + ROUNDING_PS
 
 
 @pytest.mark.parametrize("step, passes", [(-0.0002, False), (0.0002, True)])
@@ -382,6 +382,26 @@ def test_width_just_above_the_reference_trial_fails(tmp_path, kit, step, passes)
         arc["criteria"][0] = arc["cases"][arc["binding_case"][0]]["criteria"][0]
 
     path = damaged(tmp_path, change)
+    if passes:
+        assert read_results(path, kit.corner("typ"))["pulse_width"][0]["widths_ps"][0] == width
+    else:
+        refused(path, kit.corner("typ"), f"widths_ps[0] {width} ps lies above")
+
+
+@pytest.fixture
+def wider_reference(monkeypatch):
+    """The dlhq_1 plan with a wide reference trial of three nominal delays on GATE high."""
+    plan = cells.CELLS["sg13g2_dlhq_1"]
+    arcs = tuple(dataclasses.replace(arc, reference_factor=3) if arc.name == "GATE_high" else arc for arc in plan.arcs)
+    monkeypatch.setitem(cells.CELLS, "sg13g2_dlhq_1", dataclasses.replace(plan, arcs=arcs))
+
+
+@pytest.mark.parametrize("step, passes", [(0.0002, False), (-0.0002, True)])
+def test_width_over_slew_takes_the_plans_reference_factor(tmp_path, kit, wider_reference, step, passes):
+    nominal = results_of("typ", "sg13g2_dlhq_1")["nominal_delay_ps"]
+    width = round(reference_limit(kit, 18.6, nominal, factor=3) + step, 4)
+    assert width > reference_limit(kit, 18.6, nominal)
+    path = damaged(tmp_path, lambda results, arc: set_all_widths(arc, 0, width))
     if passes:
         assert read_results(path, kit.corner("typ"))["pulse_width"][0]["widths_ps"][0] == width
     else:
@@ -414,9 +434,14 @@ def test_committed_results_read(kit, corner):
     for path in paths:
         results = json.loads(path.read_text())
         skews = [arc for arc in cells.cell(path.stem).skews if arc.kind in ("recovery", "removal")]
+        loaded = [arc for arc in cells.cell(path.stem).arcs if arc.output is not None]
         if skews and "recovery_removal" not in results:
             # written before recovery and removal were characterised, and refused until the cell is run again
             refused(path, kit.corner(corner), "has no key 'recovery_removal'")
+        elif loaded and not all("loads_ff" in arc for arc in results["pulse_width"] if arc["pin"] == loaded[0].pin
+                                and arc["level"] == loaded[0].level):
+            # written before the width of a pulse passed to an output had a load axis
+            refused(path, kit.corner(corner), f"holds a table over slew only, but {loaded[0].name}")
         else:
             assert read_results(path, kit.corner(corner))["cell"] == path.stem
     for path in sorted((COMMITTED / corner).glob(f"*{CHECKS_SUFFIX}")):
@@ -1821,3 +1846,465 @@ def test_nominal_delay_past_its_measuring_window_fails(tmp_path, kit, beyond):
         refused(path, corner, "lies beyond")
     else:
         assert read_results(path, corner)["nominal_delay_ps"] == longest
+
+
+# the width of a pulse passed to an output, over the pin's slew and the output's load
+
+GATE_CELL = "sg13g2_slgcp_1"
+LOADED = "pulse_width[0]"
+
+
+def loaded_of(corner="typ"):
+    return arc_of(results_of(corner, GATE_CELL), "CLK", "high")
+
+
+def damaged_loaded(folder, change, corner="typ"):
+    """Writes the clock gate's results after change(results, arc) on its CLK high arc, which is loaded."""
+    return damaged(folder, change, corner, GATE_CELL)
+
+
+def loaded_timing(library):
+    [timing] = [t for t in pulse_timings(library, GATE_CELL, "CLK") if "related_output_pin" in t]
+    return timing
+
+
+def written_table(library, corner):
+    """The loaded table as written, back in ps and fF."""
+    table = loaded_timing(library).get_group("rise_constraint")
+    time_ps = corner.time_unit_s / 1e-12
+    load_ff = corner.capacitance_unit_f / 1e-15
+    slews = [float(v) * time_ps for v in table.get_array("index_1")[0]]
+    loads = [float(v) * load_ff for v in table.get_array("index_2")[0]]
+    widths = [[float(v) * time_ps for v in row] for row in table.get_array("values")]
+    return slews, loads, widths
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_loaded_arc_is_written_with_its_load_axis(tmp_path, kit, corner):
+    _, library = written(tmp_path, kit, corner)
+    expected = loaded_of(corner)
+
+    timing = loaded_timing(library)
+    assert text(timing["related_pin"]) == "CLK"
+    assert text(timing["related_output_pin"]) == "GCLK"
+    assert timing["timing_type"] == "min_pulse_width"
+    assert (text(timing["when"]), text(timing["sdf_cond"])) == ("GATE&!SCE", "GATE == 1'b1 && SCE == 1'b0")
+    assert [g.group_name for g in timing.groups] == ["rise_constraint"]
+    table = timing.get_group("rise_constraint")
+    assert table.args == ["pulse_width_load_template"]
+    assert list(table.get_array("index_1")[0] * 1000) == pytest.approx(expected["slews_ps"], abs=1e-6)
+    assert list(table.get_array("index_2")[0] * 1000) == pytest.approx(expected["loads_ff"], abs=1e-6)
+    values = table.get_array("values")
+    assert values.shape == (len(expected["slews_ps"]), len(expected["loads_ff"]))
+
+    # the check tells a row from a column only where they differ
+    row, column = 3, 4
+    assert expected["widths_ps"][row][column] != expected["widths_ps"][column][row]
+    assert values[row][column] * 1000 == pytest.approx(expected["widths_ps"][row][column], abs=5e-4)
+
+    [low] = [t for t in pulse_timings(library, GATE_CELL, "CLK") if "related_output_pin" not in t]
+    assert [(g.group_name, g.args) for g in low.groups] == [("fall_constraint", ["pulse_width_template"])]
+    assert text(low["when"]) == "!SCE"
+
+
+def test_loaded_table_carries_its_own_load_index(tmp_path, kit):
+    """The typ case holds a load between the kit's first two (12 fF), which the template lacks."""
+    _, library = written(tmp_path, kit, "typ")
+    corner = kit.corner("typ")
+    loads = delay.load_index_ff(corner, GATE_CELL, "GCLK")
+
+    assert 12.0 in loaded_of()["loads_ff"] and 12.0 not in loads
+    [template] = [g for g in library.get_groups("lu_table_template") if g.args == ["pulse_width_load_template"]]
+    assert template["variable_1"] == "constrained_pin_transition"
+    assert template["variable_2"] == "related_out_total_output_net_capacitance"
+    assert list(template.get_array("index_1")[0] * 1000) == pytest.approx(corner.kit_slews_ps, abs=1e-6)
+    assert list(template.get_array("index_2")[0] * 1000) == pytest.approx(loads, abs=1e-6)
+
+
+def test_library_without_a_loaded_arc_has_no_load_template(tmp_path, kit):
+    path, library = written(tmp_path, kit, "typ", {(GATE_CELL, "CLK_high")})
+
+    assert "pulse_width_load_template" not in path.read_text()
+    assert "related_output_pin" not in path.read_text()
+    [low] = pulse_timings(library, GATE_CELL, "CLK")
+    assert [g.group_name for g in low.groups] == ["fall_constraint"]
+
+
+def test_loaded_table_reads_back_off_the_grid_in_its_last_interval(tmp_path, kit):
+    """Between the last two slews and the last two loads, whose four widths all differ, the written
+    table interpolates as the bilinear weights of those four."""
+    corner = kit.corner("slow")
+    _, library = written(tmp_path, kit, "slow")
+    expected = loaded_of("slow")
+    slews, loads, widths = expected["slews_ps"], expected["loads_ff"], expected["widths_ps"]
+
+    corners = [widths[-2][-2], widths[-2][-1], widths[-1][-2], widths[-1][-1]]
+    assert len(set(corners)) == 4
+    slew = slews[-2] + 0.3 * (slews[-1] - slews[-2])
+    load = loads[-2] + 0.8 * (loads[-1] - loads[-2])
+    by_hand = 0.7 * 0.2 * corners[0] + 0.7 * 0.8 * corners[1] + 0.3 * 0.2 * corners[2] + 0.3 * 0.8 * corners[3]
+
+    assert tables.interpolate_2d(slews, loads, widths, slew, load) == pytest.approx(by_hand, abs=1e-9)
+    assert tables.interpolate_2d(*written_table(library, corner), slew, load) == pytest.approx(by_hand, abs=1e-3)
+
+
+def test_opensta_reads_the_loaded_table_at_the_outputs_load(tmp_path, kit):
+    """OpenSTA takes the required high width of CLK from the loaded table at the load on GCLK, with
+    CLK to GCLK disabled so that the gate's own CLK is checked; the place lies off the grid in the
+    last interval of both axes."""
+    sta = tool("sta")
+    path, _ = written(tmp_path, kit, "typ")
+    expected = loaded_of()
+    slews, loads = expected["slews_ps"], expected["loads_ff"]
+    slew, load = slews[-2] + 0.4 * (slews[-1] - slews[-2]), loads[-2] + 0.7 * (loads[-1] - loads[-2])
+    netlist = tmp_path / "gate.v"
+    netlist.write_text("module top (clock, enable, scan, gated);\n  input clock, enable, scan;\n  output gated;\n"
+                       "  sg13g2_slgcp_1 gate (.CLK(clock), .GATE(enable), .SCE(scan), .GCLK(gated));\nendmodule\n")
+    script = tmp_path / "width.tcl"
+    script.write_text(
+        f"read_liberty {path}\n"
+        f"read_verilog {netlist}\n"
+        "link_design top\n"
+        "create_clock -name clock -period 20 [get_ports clock]\n"
+        f"set_input_transition {slew / 1000} [get_ports clock]\n"
+        "set_propagated_clock [all_clocks]\n"
+        f"set_load {load / 1000} [get_ports gated]\n"
+        "set_disable_timing -from CLK -to GCLK [get_cells gate]\n"
+        "report_check_types -min_pulse_width -verbose -digits 6\n"
+    )
+
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    [required] = re.findall(r"([0-9.]+)\s+required pulse width \(high\)", output)
+    width = tables.interpolate_2d(slews, loads, expected["widths_ps"], slew, load)
+    assert float(required) * 1000 == pytest.approx(width, abs=2e-3)
+
+
+def test_loaded_cases_read(kit):
+    for corner in CORNERS:
+        arc = arc_of(read_results(CASES / corner / f"{GATE_CELL}.json", kit.corner(corner)), "CLK", "high")
+        assert arc["output"] == "GCLK"
+
+
+def drop_load_column(load):
+    def change(results, arc):
+        column = arc["loads_ff"].index(load)
+        for values in [arc["loads_ff"], arc["nominal_delays_ps"]]:
+            del values[column]
+        for grid in loaded_grids(arc):
+            for row in grid:
+                del row[column]
+    return change
+
+
+def loaded_grids(arc):
+    return [arc["widths_ps"], arc["criteria"], arc["binding_case"]] + [
+        case[key] for case in arc["cases"].values() for key in ("widths_ps", "criteria", "trials")]
+
+
+def add_load_column(load):
+    """One more load, with the column of the load below it and a nominal delay a little longer."""
+    def change(results, arc):
+        column = sum(1 for value in arc["loads_ff"] if value < load)
+        arc["loads_ff"].insert(column, load)
+        arc["nominal_delays_ps"].insert(column, arc["nominal_delays_ps"][max(column - 1, 0)] + 0.5)
+        for grid in loaded_grids(arc):
+            for row in grid:
+                row.insert(column, row[max(column - 1, 0)])
+    return change
+
+
+def transpose_widths(results, arc):
+    arc["widths_ps"] = [list(column) for column in zip(*arc["widths_ps"])]
+
+
+def plain_form(results, arc):
+    """The loaded arc as the one-dimensional writer held it, on its first load."""
+    for key in ("output", "loads_ff", "nominal_delays_ps"):
+        del arc[key]
+    for owner in [arc] + list(arc["cases"].values()):
+        for key in ("widths_ps", "criteria", "binding_case", "trials"):
+            if key in owner:
+                owner[key] = [row[0] for row in owner[key]]
+    arc["checks"], arc["unsettled"] = [], []
+
+
+def loaded_low(key, value):
+    """The one-dimensional CLK low arc of the clock gate given one field of the loaded form."""
+    return lambda results, arc: arc_of(results, "CLK", "low").__setitem__(key, value)
+
+
+def set_loaded(key, row, column, value):
+    return lambda results, arc: arc[key][row].__setitem__(column, value)
+
+
+@pytest.mark.parametrize("change, field", [
+    (loaded_low("output", "GCLK"),
+     "pulse_width[1] holds output, but CLK_low of sg13g2_slgcp_1 passes its pulse to no output"),
+    (loaded_low("loads_ff", [1.0, 300.0]), "pulse_width[1] holds loads_ff, but CLK_low"),
+    (loaded_low("nominal_delays_ps", [78.2, 1005.1]), "pulse_width[1] holds nominal_delays_ps, but CLK_low"),
+    (plain_form, f"{LOADED} holds a table over slew only, but CLK_high of sg13g2_slgcp_1 passes its pulse to GCLK"),
+    (lambda results, arc: arc.__setitem__("output", "Q"), f"{LOADED}.output 'Q' is not GCLK"),
+    (lambda results, arc: arc.__setitem__("output", None), f"{LOADED}.output None is not GCLK"),
+    (lambda results, arc: arc.pop("output"), f"{LOADED} has no key 'output'"),
+    (lambda results, arc: arc.pop("nominal_delays_ps"), f"{LOADED} has no key 'nominal_delays_ps'"),
+    (lambda results, arc: arc.pop("loads_ff"), f"{LOADED} has no key 'loads_ff'"),
+    (lambda results, arc: arc["widths_ps"].pop(), f"{LOADED}.widths_ps holds 4 rows for 5 slews; table shapes"),
+    (lambda results, arc: arc["widths_ps"][2].pop(), f"{LOADED}.widths_ps[2] holds 7 entries for 8 loads"),
+    (transpose_widths, f"{LOADED}.widths_ps holds 8 rows for 5 slews"),
+    (lambda results, arc: arc["criteria"][4].append("peak"), f"{LOADED}.criteria[4] holds 9 entries for 8 loads"),
+    (lambda results, arc: arc["binding_case"].pop(0), f"{LOADED}.binding_case holds 4 rows for 5 slews"),
+    (lambda results, arc: arc["cases"]["GCLK_pulse"]["widths_ps"][1].pop(),
+     f"{LOADED}.cases.GCLK_pulse.widths_ps[1] holds 7 entries"),
+    (lambda results, arc: arc["cases"]["GCLK_pulse"]["criteria"].pop(), f"{LOADED}.cases.GCLK_pulse.criteria holds 4"),
+    (lambda results, arc: arc["cases"]["GCLK_pulse"]["trials"][0].pop(), f"{LOADED}.cases.GCLK_pulse.trials[0] holds"),
+    (lambda results, arc: arc["cases"]["GCLK_pulse"]["criteria"][3].__setitem__(2, ""),
+     f"{LOADED}.cases.GCLK_pulse.criteria[3][2] '' is no criterion name"),
+    (lambda results, arc: arc.__setitem__("cases", {}), f"{LOADED}.cases holds no case"),
+    (lambda results, arc: arc["nominal_delays_ps"].pop(), f"{LOADED}.nominal_delays_ps holds 7 entries for 8 loads"),
+    (lambda results, arc: arc["nominal_delays_ps"].append(1100.0), f"{LOADED}.nominal_delays_ps holds 9 entries"),
+    (lambda results, arc: arc["nominal_delays_ps"].__setitem__(5, 0.0), f"{LOADED}.nominal_delays_ps[5] 0.0 ps is not"),
+    (lambda results, arc: arc["nominal_delays_ps"].__setitem__(5, -409.9), f"{LOADED}.nominal_delays_ps[5] -409.9 ps"),
+    (lambda results, arc: arc["nominal_delays_ps"].__setitem__(5, "409.9"), f"{LOADED}.nominal_delays_ps is not a"),
+    (set_loaded("widths_ps", 2, 3, float("nan")), f"{LOADED}.widths_ps[2][3] nan is not a finite number"),
+    (set_loaded("widths_ps", 2, 3, None), f"{LOADED}.widths_ps[2][3] None is not a finite number"),
+    (lambda results, arc: arc["loads_ff"].__setitem__(2, 12.0), f"{LOADED}.loads_ff[2] 12.0 fF does not rise above"),
+    (lambda results, arc: arc["loads_ff"].reverse(), f"{LOADED}.loads_ff[1] 180.0 fF does not rise above"),
+    (lambda results, arc: arc["loads_ff"].__setitem__(0, 0.0), f"{LOADED}.loads_ff[0] 0.0 fF is not positive"),
+    (drop_load_column(64.8), f"{LOADED}.loads_ff [1.0, 12.0, 23.4, 39.0, 108.0, 180.0, 300.0] lacks the kit's load"),
+    (drop_load_column(300.0), f"{LOADED}.loads_ff [1.0, 12.0, 23.4, 39.0, 64.8, 108.0, 180.0] lacks the kit's load"),
+    (lambda results, arc: arc["loads_ff"].__setitem__(4, 64.800002), "lacks the kit's load 64.8 fF"),
+    (add_load_column(300.002), f"{LOADED}.loads_ff[8] 300.002 fF lies outside the kit's loads, 1.0 to 300.0 fF"),
+    (add_load_column(299.9996), f"{LOADED}.loads_ff[8] 300.0 fF does not rise above loads_ff[7] 299.9996 fF"),
+    (add_load_column(0.999), f"{LOADED}.loads_ff[0] 0.999 fF lies outside the kit's loads"),
+])
+def test_impossible_loaded_table_fails(tmp_path, kit, change, field):
+    refused(damaged_loaded(tmp_path, change), kit.corner("typ"), field)
+
+
+@pytest.mark.parametrize("change", [add_load_column(299.999), add_load_column(1.001),
+                                    lambda results, arc: arc["loads_ff"].__setitem__(4, 64.8000005)])
+def test_loads_just_inside_the_limits_pass(tmp_path, kit, change):
+    """An added column changes the table under the probes that are read back, so only the others stay."""
+    def kept(results, arc):
+        change(results, arc)
+        arc["checks"] = [check for check in arc["checks"] if check["kind"] in ("knee", "midpoint")]
+    read_results(damaged_loaded(tmp_path, kept), kit.corner("typ"))
+
+
+def test_garbled_loaded_arc_fails(tmp_path, kit):
+    path = tmp_path / f"{GATE_CELL}.json"
+    text = (CASES / "typ" / f"{GATE_CELL}.json").read_text()
+    start = text.index('"loads_ff"')
+    path.write_text(text[:start] + text[start:].replace("[", "(", 1))
+
+    with pytest.raises(LibertyWriterError, match=f"{path}: invalid JSON"):
+        read_results(path, kit.corner("typ"))
+
+
+def set_all_loaded(arc, row, column, width):
+    arc["widths_ps"][row][column] = width
+    for case in arc["cases"].values():
+        case["widths_ps"][row][column] = width
+
+
+@pytest.mark.parametrize("step, passes", [(-0.0002, False), (0.0002, True)])
+def test_loaded_width_just_below_the_floor_fails(tmp_path, kit, step, passes):
+    width = round(floor_limit(kit, 41.2) + step, 4)
+    path = damaged_loaded(tmp_path, lambda results, arc: set_all_loaded(arc, 1, 3, width))
+    if passes:
+        assert arc_of(read_results(path, kit.corner("typ")), "CLK", "high")["widths_ps"][1][3] == width
+    else:
+        refused(path, kit.corner("typ"), f"{LOADED}.widths_ps[1][3] {width} ps lies below the full-swing width")
+
+
+@pytest.mark.parametrize("step, passes", [(0.0002, False), (-0.0002, True)])
+def test_loaded_width_just_above_its_loads_reference_trial_fails(tmp_path, kit, step, passes):
+    """The limit at a load is four nominal delays of that load; its neighbours' are shorter and longer."""
+    nominals = loaded_of()["nominal_delays_ps"]
+    assert nominals[3] < nominals[4] < nominals[5]
+    width = round(reference_limit(kit, 18.6, nominals[4], factor=4) + step, 4)
+    path = damaged_loaded(tmp_path, lambda results, arc: set_all_loaded(arc, 0, 4, width))
+    if passes:
+        assert arc_of(read_results(path, kit.corner("typ")), "CLK", "high")["widths_ps"][0][4] == width
+    else:
+        message = refused(path, kit.corner("typ"), f"{LOADED}.widths_ps[0][4] {width} ps lies above")
+        assert "at slew 18.6 ps and load 64.8 fF that passed" in message
+
+
+def set_loaded_case(key, row, column, value, case="GCLK_pulse"):
+    return lambda results, arc: arc["cases"][case][key][row].__setitem__(column, value)
+
+
+def test_loaded_case_width_below_the_floor_fails(tmp_path, kit):
+    path = damaged_loaded(tmp_path, set_loaded_case("widths_ps", 2, 0, 800.0))
+    refused(path, kit.corner("typ"), f"{LOADED}.cases.GCLK_pulse.widths_ps[2][0] 800.0 ps lies below")
+
+
+@pytest.mark.parametrize("change, field", [
+    (set_loaded("widths_ps", 3, 5, 3049.3835), f"{LOADED}.widths_ps[3][5] 3049.3835 ps is not the widest case's"),
+    (set_loaded("widths_ps", 3, 5, 3049.3833), f"{LOADED}.widths_ps[3][5] 3049.3833 ps is not the widest case's"),
+    (set_loaded("binding_case", 1, 1, "GCLK_other"), f"{LOADED}.binding_case[1][1] 'GCLK_other' names no case"),
+    (set_loaded("criteria", 0, 6, "peak"), f"{LOADED}.criteria[0][6] 'peak' is not the criterion 'pushout'"),
+])
+def test_loaded_width_that_is_not_the_widest_cases_fails(tmp_path, kit, change, field):
+    assert loaded_of()["widths_ps"][3][5] == 3049.3834
+    refused(damaged_loaded(tmp_path, change), kit.corner("typ"), field)
+
+
+@pytest.fixture
+def two_gate_cases(monkeypatch):
+    """The clock gate's plan with a second CLK high case, so the widest of two cases can be picked."""
+    plan = cells.CELLS[GATE_CELL]
+    high = plan.arc("CLK_high")
+    late = dataclasses.replace(high.cases[0], name="GCLK_late")
+    arcs = tuple(dataclasses.replace(arc, cases=arc.cases + (late,)) if arc is high else arc for arc in plan.arcs)
+    monkeypatch.setitem(cells.CELLS, GATE_CELL, dataclasses.replace(plan, arcs=arcs))
+
+
+def with_late_gate_case(widths, written, binding):
+    """A second case whose width at one point differs from the first case's."""
+    def change(results, arc):
+        late = json.loads(json.dumps(arc["cases"]["GCLK_pulse"]))
+        late["criteria"][2][6] = "peak"
+        arc["cases"]["GCLK_late"] = late
+        arc["cases"]["GCLK_pulse"]["widths_ps"][2][6], late["widths_ps"][2][6] = widths
+        arc["widths_ps"][2][6] = written
+        arc["binding_case"][2][6] = binding
+        arc["criteria"][2][6] = arc["cases"][binding]["criteria"][2][6]
+    return change
+
+
+@pytest.mark.parametrize("widths, binding", [((2226.2, 2230.5), "GCLK_late"), ((2230.5, 2226.2), "GCLK_pulse")])
+def test_widest_loaded_case_binds_in_either_order(tmp_path, kit, two_gate_cases, widths, binding):
+    path = damaged_loaded(tmp_path, with_late_gate_case(widths, 2230.5, binding))
+    arc = arc_of(read_results(path, kit.corner("typ")), "CLK", "high")
+    assert (arc["widths_ps"][2][6], arc["binding_case"][2][6]) == (2230.5, binding)
+
+
+@pytest.mark.parametrize("widths, binding", [((2226.2, 2230.5), "GCLK_pulse"), ((2230.5, 2226.2), "GCLK_late")])
+def test_narrower_loaded_case_binding_fails_in_either_order(tmp_path, kit, two_gate_cases, widths, binding):
+    path = damaged_loaded(tmp_path, with_late_gate_case(widths, 2230.5, binding))
+    refused(path, kit.corner("typ"), f"{LOADED}.binding_case[2][6] {binding} is 2226.2 ps wide, not the widest case")
+
+
+@pytest.mark.parametrize("widths, binding", [((2226.2, 2230.5), "GCLK_pulse"), ((2230.5, 2226.2), "GCLK_late")])
+def test_narrower_loaded_width_written_fails_in_either_order(tmp_path, kit, two_gate_cases, widths, binding):
+    path = damaged_loaded(tmp_path, with_late_gate_case(widths, 2226.2, binding))
+    refused(path, kit.corner("typ"), f"{LOADED}.widths_ps[2][6] 2226.2 ps is not the widest case's width, 2230.5 ps")
+
+
+def test_loaded_criterion_of_another_case_fails(tmp_path, kit, two_gate_cases):
+    def change(results, arc):
+        with_late_gate_case((2226.2, 2230.5), 2230.5, "GCLK_late")(results, arc)
+        arc["criteria"][2][6] = "pushout"
+    path = damaged_loaded(tmp_path, change)
+    refused(path, kit.corner("typ"), f"{LOADED}.criteria[2][6] 'pushout' is not the criterion 'peak' of its binding")
+
+
+def loaded_probe(kind, was_added=False, **changes):
+    """Changes the clock gate's first CLK high probe of a kind, each figure given as a function of its own."""
+    def change(results, arc):
+        check = next(c for c in arc["checks"] if (c["kind"], c["added"]) == (kind, was_added))
+        for key, value in changes.items():
+            check[key] = value(check[key]) if callable(value) else value
+    return change
+
+
+def shifted(step):
+    return lambda value: round(value + step, 4)
+
+
+@pytest.mark.parametrize("kind, added, figure", [("slew", False, "interpolated_ps"),
+                                                 ("load", False, "interpolated_ps"),
+                                                 ("centre", False, "interpolated_ps"),
+                                                 ("slew", True, "direct_ps")])
+@pytest.mark.parametrize("step, passes", [(0.0011, False), (-0.0011, False), (0.0009, True), (-0.0009, True)])
+def test_loaded_probe_off_its_table_fails(tmp_path, kit, kind, added, figure, step, passes):
+    path = damaged_loaded(tmp_path, loaded_probe(kind, added, **{figure: shifted(step)}))
+    if passes:
+        read_results(path, kit.corner("typ"))
+    else:
+        refused(path, kit.corner("typ"), f"where the probe holds {figure}")
+
+
+@pytest.mark.parametrize("kind, added", [("knee", True), ("midpoint", False), ("centre", True)])
+def test_probes_that_build_or_split_lines_are_not_read_back(tmp_path, kit, kind, added):
+    change = loaded_probe(kind, added, direct_ps=shifted(50.0), interpolated_ps=shifted(-50.0))
+    read_results(damaged_loaded(tmp_path, change), kit.corner("typ"))
+
+
+def test_probe_whose_interval_a_later_line_split_is_not_read_back(tmp_path, kit):
+    def change(results, arc):
+        stale = arc["checks"][-1]
+        assert stale["slew_interval_ps"] == [arc["slews_ps"][0], arc["slews_ps"][2]]
+        stale["interpolated_ps"] = round(stale["interpolated_ps"] + 50.0, 4)
+    read_results(damaged_loaded(tmp_path, change), kit.corner("typ"))
+
+
+def _interval(kind, key, value):
+    def change(results, arc):
+        check = next(c for c in arc["checks"] if (c["kind"], c["added"]) == (kind, False))
+        if value is None:
+            check.pop(key)
+        else:
+            check[key] = value(arc) if callable(value) else value
+    return change
+
+
+@pytest.mark.parametrize("change, field", [
+    (_interval("slew", "slew_interval_ps", None), "has no key 'slew_interval_ps'"),
+    (_interval("load", "load_interval_ff", None), "has no key 'load_interval_ff'"),
+    (_interval("centre", "load_interval_ff", None), "has no key 'load_interval_ff'"),
+    (_interval("slew", "slew_interval_ps", lambda arc: arc["slews_ps"][-3:-1]), "is no interval around the probe"),
+    (_interval("load", "load_interval_ff", lambda arc: arc["loads_ff"][-1:-3:-1]), "is no interval around the probe"),
+    (_interval("centre", "slew_interval_ps", "wide"), "is no interval around the probe"),
+    (_interval("slew", "slew_interval_ps", lambda arc: [arc["slews_ps"][-2] - 1.0, arc["slews_ps"][-1]]),
+     "ends off the table's index"),
+])
+def test_garbled_probe_interval_fails(tmp_path, kit, change, field):
+    refused(damaged_loaded(tmp_path, change), kit.corner("typ"), field)
+
+
+def scaled_widths(factor):
+    def change(results, arc):
+        for owner in [arc] + list(arc["cases"].values()):
+            owner["widths_ps"] = [[round(value * factor, 4) for value in row] for row in owner["widths_ps"]]
+    return change
+
+
+@pytest.mark.parametrize("change, field", [
+    (loaded_probe("slew", load_ff=250.0), "at load 250.0 fF lies on no load of the table, where a slew probe runs"),
+    (loaded_probe("load", slew_ps=1885.2), "at slew 1885.2 ps lies on no slew of the table, where a load probe runs"),
+    (loaded_probe("centre", load_ff=300.0), "lies on the table's edge, where no centre probe runs"),
+    (loaded_probe("centre", slew_ps=18.6), "lies on the table's edge"),
+    (loaded_probe("load", load_ff=300.5), "at slew 2507.4 ps and load 300.5 fF lies outside the table"),
+    (loaded_probe("slew", slew_ps=2600.0), "at slew 2600.0 ps and load 1.0 fF lies outside the table"),
+    (loaded_probe("slew", was_added=True, slew_ps=29.9), "was added, but the table holds no point there"),
+    (loaded_probe("load", added=True), "was added, but the table holds no point there"),
+    (loaded_probe("slew", direct_ps=None), "direct_ps None is not a finite number"),
+    (loaded_probe("centre", interpolated_ps="5438.3945"), "interpolated_ps '5438.3945' is not a finite number"),
+    (loaded_probe("load", added="no"), "added 'no' is neither true nor false"),
+    (lambda results, arc: arc["checks"][3].__setitem__("kind", "corner"),
+     "checks[3].kind 'corner' is none of knee, midpoint, fill, slew, load, centre"),
+    (lambda results, arc: arc["checks"][2].pop("load_ff"), "checks[2] has no key 'load_ff'"),
+    (lambda results, arc: arc.__setitem__("checks", []), f"{LOADED}.checks holds no probe"),
+    (lambda results, arc: arc.__setitem__("checks", None), f"{LOADED}.checks holds no probe"),
+    (lambda results, arc: arc.__setitem__("unsettled", []), f"{LOADED}.unsettled is not a list of slew and of load"),
+    (lambda results, arc: arc["unsettled"].pop("load"), f"{LOADED}.unsettled is not a list of slew and of load"),
+    (scaled_widths(1.001), "the table was changed after it was measured"),
+])
+def test_garbled_loaded_probe_fails(tmp_path, kit, change, field):
+    refused(damaged_loaded(tmp_path, change), kit.corner("typ"), field)
+
+
+def test_centre_probe_reads_back_off_the_grid_in_the_last_cell(tmp_path, kit):
+    """The centre probe of the typ case lies in the last interval of both axes, where the four widths differ."""
+    arc = loaded_of()
+    [centre] = [c for c in arc["checks"] if c["kind"] == "centre" and not c["added"]]
+    slews, loads, widths = arc["slews_ps"], arc["loads_ff"], arc["widths_ps"]
+    assert slews[-2] < centre["slew_ps"] < slews[-1] and loads[-2] < centre["load_ff"] < loads[-1]
+    corners = [widths[-2][-2], widths[-2][-1], widths[-1][-2], widths[-1][-1]]
+    assert len(set(corners)) == 4
+    assert centre["interpolated_ps"] == pytest.approx(sum(corners) / 4, abs=1e-4)

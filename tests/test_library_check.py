@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from degrade_correlator import library_check
+from degrade_correlator import library_check, prove, search
 from degrade_correlator.library_check import LibraryCheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -244,3 +244,154 @@ def test_levels_refuse_results_that_write_lib_refuses(tmp_path, corner, change, 
     path = results_copy(tmp_path, corner, change)
     with pytest.raises(LibraryCheckError, match=what):
         library_check.levels({"typ": path}, "sg13g2_dfrbp_2")
+
+
+# a table over slew and load
+
+LOADED = CASES / "loaded.lib"
+GATE = "sg13g2_slgcp_1"
+
+
+def test_loaded_table_reads_its_loads_in_femtofarads_and_a_row_per_slew():
+    table = library_check.read_table(LOADED, GATE, "CLK_high")
+    assert table.corner == "typ"
+    assert _close(table.slews_ps, [18.6, 200.0, 2507.4])
+    assert _close(table.loads_ff, [1.0, 23.4, 300.0])
+    assert [_close(row, expected) for row, expected in zip(table.widths_ps, [[67.0, 201.0, 1970.0],
+                                                                             [300.0, 450.0, 2200.0],
+                                                                             [4180.0, 4300.0, 6100.0]])] == [True] * 3
+    low = library_check.read_table(LOADED, GATE, "CLK_low")
+    assert low.loads_ff is None and _close(low.widths_ps, [90.0, 300.0, 4200.0])
+
+
+def test_loads_of_a_library_in_femtofarads_read_the_same(tmp_path):
+    text = LOADED.read_text().replace("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)")
+    text = text.replace('index_2 ("0.001, 0.0234, 0.3")', 'index_2 ("1, 23.4, 300")')
+    path = tmp_path / "sg13g2_dc_typ.lib"
+    path.write_text(text)
+    assert _close(library_check.read_table(path, GATE, "CLK_high").loads_ff, [1.0, 23.4, 300.0])
+
+
+@pytest.mark.parametrize("slew, load, width", [
+    (776.85, 161.7, 2293.75),
+    (109.3, 6.6, 219.0),
+    (109.3, 161.7, 1205.25),
+    (776.85, 6.6, 1305.625),
+    (200.0, 23.4, 450.0),
+])
+def test_loaded_width_is_bilinear_off_the_grid_in_both_axes(slew, load, width):
+    """Off the grid at a quarter or a half of an interval, the first two in the last and the first
+    intervals of both axes."""
+    assert library_check.read_table(LOADED, GATE, "CLK_high").width(slew, load) == pytest.approx(width, abs=1e-6)
+
+
+@pytest.mark.parametrize("slew, load, what", [
+    (776.85, 0.999, "load 0.999 fF lies outside the CLK_high table of sg13g2_slgcp_1, 1 to 300 fF"),
+    (776.85, 300.001, "load 300.001 fF lies outside the CLK_high table"),
+    (2507.5, 161.7, "slew 2507.5 ps lies outside the CLK_high table"),
+    (776.85, None, "the CLK_high table of sg13g2_slgcp_1 is over slew and the load on GCLK, so each slew needs a load"),
+])
+def test_loaded_width_outside_the_table_or_without_a_load_is_refused(slew, load, what):
+    table = library_check.read_table(LOADED, GATE, "CLK_high")
+    with pytest.raises(LibraryCheckError, match=what):
+        table.width(slew, load)
+
+
+def test_plain_width_refuses_a_load():
+    table = library_check.read_table(LOADED, GATE, "CLK_low")
+    with pytest.raises(LibraryCheckError, match="the CLK_low table of sg13g2_slgcp_1 has no load axis, so it takes "
+                                                "no load of 23.4 fF"):
+        table.width(100.0, 23.4)
+
+
+LOADED_GROUP = 'related_output_pin : "GCLK";\n'
+PLAIN_TABLE = 'index_1 ("0.0186, 0.2, 2.5074");\n          values ("0.09, 0.3, 4.2");'
+
+
+@pytest.mark.parametrize("arc, old, new, what", [
+    ("CLK_high", LOADED_GROUP, "", "names no related_output_pin, but CLK_high depends on the load on GCLK"),
+    ("CLK_high", LOADED_GROUP, 'related_output_pin : "GATE";\n', "names related_output_pin GATE, not GCLK"),
+    ("CLK_low", 'timing_type : min_pulse_width;\n        when : "!SCE"',
+     'timing_type : min_pulse_width;\n        related_output_pin : "GCLK";\n        when : "!SCE"',
+     "names related_output_pin GCLK, but CLK_low has no load axis"),
+    ("CLK_low", PLAIN_TABLE, PLAIN_TABLE + '\n          index_2 ("0.001, 0.3");',
+     "index_2 on CLK_low, which has no load axis"),
+    ("CLK_high", "variable_2 : related_out_total_output_net_capacitance",
+     "variable_2 : related_pin_transition", "has variable_2 related_pin_transition, not "
+                                            "related_out_total_output_net_capacitance"),
+    ("CLK_high", "rise_constraint (pulse_width_load_template)", "rise_constraint (pulse_width_other_template)",
+     "has no lu_table_template pulse_width_other_template"),
+    ("CLK_high", 'index_2 ("0.001, 0.0234, 0.3")', 'index_2 ("0.001, 0.3, 0.0234")', "index_2 is not ascending"),
+    ("CLK_high", 'index_2 ("0.001, 0.0234, 0.3");', "", "rise_constraint: no index_2, which holds the loads on GCLK"),
+    ("CLK_high", ', "4.18, 4.3, 6.1"', "", r"values of shape \(2, 3\) for 3 slews and 3 loads"),
+    ("CLK_high", '"4.18, 4.3, 6.1"', '"4.18, 4.3, 6.1, 7.0"', "rise_constraint: cannot read values"),
+    ("CLK_high", "capacitive_load_unit (1, pf);", "capacitive_load_unit (1, nf);", "cannot read capacitive_load_unit"),
+])
+def test_loaded_reader_refuses(tmp_path, arc, old, new, what):
+    text = LOADED.read_text()
+    assert old in text
+    path = tmp_path / "sg13g2_dc_typ.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibraryCheckError, match=what):
+        library_check.read_table(path, GATE, arc)
+
+
+def _fake_searches(monkeypatch):
+    """Direct searches that end 1 % above their prediction; the searches asked are kept."""
+    asked = []
+
+    def run(cell, corner, kit, searches, build_dir, name):
+        asked.extend(searches)
+        return [search.Outcome(s, 1.01 * s.prediction_ps, 0.0, "pushout") for s in searches]
+
+    monkeypatch.setattr(prove, "direct_searches", run)
+    return asked
+
+
+def test_check_of_a_loaded_arc_searches_each_slew_at_its_load(monkeypatch, tmp_path):
+    asked = _fake_searches(monkeypatch)
+    rows = library_check.check(LOADED, GATE, "CLK_high", [776.85, 776.85], tmp_path, loads_ff=[161.7, 6.6])
+    assert [(s.slew_ps, s.load_ff, s.case.name) for s in asked] == [(776.85, 161.7, "GCLK_pulse"),
+                                                                   (776.85, 6.6, "GCLK_pulse")]
+    assert [s.prediction_ps for s in asked] == [pytest.approx(2293.75), pytest.approx(1305.625)]
+    assert [(row["slew_ps"], row["load_ff"], row["table_ps"]) for row in rows] == [
+        (776.85, 161.7, 2293.75), (776.85, 6.6, 1305.625)]
+    assert all(row["passed"] and row["error_pct"] == pytest.approx(-0.99, abs=1e-3) for row in rows)
+
+
+@pytest.mark.parametrize("arc, slews, loads, what", [
+    ("CLK_high", [776.85], None, "0 loads for 1 slews; CLK_high of sg13g2_slgcp_1 is over slew and the load on GCLK"),
+    ("CLK_high", [776.85], [161.7, 6.6], "2 loads for 1 slews"),
+    ("CLK_high", [776.85, 109.3], [161.7], "1 loads for 2 slews"),
+    ("CLK_high", [776.85, 776.85], [161.7, 161.7],
+     r"slews \[776.85, 776.85\] and loads \[161.7, 161.7\] repeat a point"),
+    ("CLK_low", [100.0], [23.4], r"loads \[23.4\] given for CLK_low of sg13g2_slgcp_1, which has no load axis"),
+    ("CLK_high", [776.85], [300.001], "load 300.001 fF lies outside the CLK_high table"),
+])
+def test_check_refuses_loads_that_do_not_fit_the_table(monkeypatch, tmp_path, arc, slews, loads, what):
+    asked = _fake_searches(monkeypatch)
+    with pytest.raises(LibraryCheckError, match=what):
+        library_check.check(LOADED, GATE, arc, slews, tmp_path / "build", loads_ff=loads)
+    assert asked == []
+
+
+@pytest.mark.parametrize("arguments, what", [
+    (["--arc", "CLK_high", "--slews", "776.85"], "0 loads for 1 slews"),
+    (["--arc", "CLK_high", "--slews", "776.85", "--loads", "161.7", "6.6"], "2 loads for 1 slews"),
+    (["--arc", "CLK_low", "--slews", "100", "--loads", "23.4"], "which has no load axis"),
+    (["--arc", "CLK_high", "--slews", "776.85", "--loads", "0"], "'0' is not a positive load in fF"),
+    (["--arc", "CLK_high", "--slews", "776.85", "--loads", "300.001"], "load 300.001 fF lies outside"),
+])
+def test_check_lib_refuses_loads_in_one_line(tmp_path, arguments, what):
+    result = run(tmp_path, "check-lib", "--lib", LOADED, "--cell", GATE, *arguments)
+    assert what in refusal(result, "check-lib")
+    assert not (tmp_path / "build").exists()
+
+
+def test_levels_refuse_a_cell_with_a_loaded_arc_before_reading_its_results(tmp_path):
+    with pytest.raises(LibraryCheckError, match="^sg13g2_slgcp_1 CLK_high is over slew and the load on GCLK, and "
+                                                "levels compares tables over slew only$"):
+        library_check.levels({"typ": tmp_path / "absent.json"}, GATE)
+    result = run(tmp_path, "levels", "--cell", GATE, "--report", "levels.csv")
+    assert "CLK_high is over slew and the load on GCLK" in refusal(result, "levels")
+    assert list(tmp_path.iterdir()) == []

@@ -4,6 +4,7 @@ GCLK of sg13g2_slgcp_1 always drives clock pins, and the high pulse must reach 9
 there, so the width the library gives must hold at a loaded GCLK too.
 """
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -25,23 +26,26 @@ def kit():
     return Kit()
 
 
-@pytest.mark.xfail(strict=True, reason="misses:loaded-gate-width in signoff/pending")
 @pytest.mark.parametrize("corner_name", ["typ", "slow", "fast"])
 def test_gate_width_holds_with_gclk_loaded(kit, tmp_path, corner_name):
-    cell = cells.cell(CELL)
+    table = library_check.read_table(ROOT / "liberty" / f"sg13g2_dc_{corner_name}.lib", CELL, ARC)
+    written = table.width(SLEW_PS, LOAD_FF)
+
+    # The whole session holds the load in its deck, and the plan is stripped of the load axis so that
+    # no search alters it, which makes this a second simulation beside the characteriser's.
+    planned = cells.cell(CELL)
+    cell = dataclasses.replace(planned, arcs=tuple(dataclasses.replace(a, output=None) for a in planned.arcs))
     corner = kit.corner(corner_name)
     arc = cell.arc(ARC)
     case = arc.cases[0]
-    table = library_check.read_table(ROOT / "liberty" / f"sg13g2_dc_{corner_name}.lib", CELL, ARC)
-    written = table.width(SLEW_PS)
-
-    # the whole session at the load, so that its nominal delay and windows are those of the load too
     ports, subcircuit = kit.subcircuit(CELL)
     text = search.session_deck(cell, corner, kit, kit.netlist, ports, LOAD_FF)
     line = stimulus.timeline(cell, arc, case, SLEW_PS, corner)
     found = search.Search(0, arc, case, SLEW_PS, line, 0.0)
     with Session(text, tmp_path, kit, name="loaded", tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
-        output = session.run(search.round_commands(cell, corner, [found], nodes=search.ic_nodes(cell, ports, subcircuit)))
+        commands = search.round_commands(cell, corner, [found], nodes=search.ic_nodes(cell, ports, subcircuit))
+        assert "cload" not in commands
+        output = session.run(commands)
     _, [outcome] = search.parse(output, [found], corner)
 
     allowed = limits.allowed_ps(outcome.width_ps, limits.arc_bound())

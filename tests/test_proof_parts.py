@@ -43,6 +43,22 @@ def test_a_missing_or_garbled_second_report_fails(tmp_path):
         prove.read_reports([full, garbled])
 
 
+def _loaded_report(path, *loads):
+    rows = [dict(_row(30.0), cell="sg13g2_slgcp_1", arc="CLK_high", load_ff=load, binding_case="GCLK_pulse")
+            for load in loads]
+    prove.write_report(rows, path, COMMAND)
+    return path
+
+
+def test_a_loaded_point_in_two_reports_fails_and_another_load_reads(tmp_path):
+    full = _loaded_report(tmp_path / "full.csv", 23.4)
+    rows = prove.read_reports([full, _loaded_report(tmp_path / "added.csv", 64.8)])
+    assert sorted(float(row["load_ff"]) for row in rows) == [23.4, 64.8]
+    again = _loaded_report(tmp_path / "again.csv", 23.4)
+    with pytest.raises(ProofError, match=f"{again}: sg13g2_slgcp_1 typ CLK_high at 30.0 ps stands already in {full}"):
+        prove.read_reports([full, again])
+
+
 def _jobs(skip=()):
     return [("results/typ/sg13g2_dlhq_1.json", "results/typ/sg13g2_dlhq_1.delay.json",
              "results/typ/sg13g2_dlhq_1.checks.json", "typ", set(skip), 1, 1, "build")]

@@ -1,3 +1,4 @@
+import csv
 import functools
 import json
 import os
@@ -9,7 +10,7 @@ import pytest
 
 import degrade_correlator.__main__
 import degrade_correlator.session
-from degrade_correlator import cells, delay, limits, pending, prove
+from degrade_correlator import cells, delay, limits, pending, prove, search, stimulus
 from degrade_correlator.kit import Kit
 from degrade_correlator.liberty_writer import LibertyWriterError
 from degrade_correlator.prove import ProofError
@@ -623,7 +624,7 @@ def test_delay_verdict_at_the_allowance_stands_within_the_rounding(tmp_path, row
     (_delayed(1.0, error_pct=None), "error_pct is missing on delay arc CLK_Q"),
     (_delayed(1.0, cell="sg13g2_inv_2"), "sg13g2_inv_2 has no pulse-width, recovery, removal or delay arc CLK_Q"),
     (_proved(1.0, table="cell_rise"), "table cell_rise on CLK_high, which is no delay arc"),
-    (_skewed(1.0, load_ff=5.5), "load_ff 5.5 on RESET_B_removal, which is no delay arc"),
+    (_skewed(1.0, load_ff=5.5), "load_ff 5.5 on RESET_B_removal, which has no load axis"),
     (_proved(1.0, criterion=None), "criterion is missing on CLK_high"),
 ])
 def test_garbled_delay_row_fails(tmp_path, row, what):
@@ -801,3 +802,267 @@ def test_prove_prints_each_job_as_it_ends(tmp_path):
     result = _prove_command(tmp_path, "--record")
     assert result.returncode == 0, result.stderr
     assert "proved sg13g2_inv_2 at typ (delay): 4 rows after " in result.stdout
+
+
+# pulse-width arcs over slew and load
+
+LOADED_SLEWS = [18.6, 41.2, 516.36, 1263.0, 2507.4]
+LOADED_LOADS = [1.0, 23.4, 64.8, 300.0]
+LOADED_INDEXES = {"slews_ps": LOADED_SLEWS, "loads_ff": LOADED_LOADS, "checks": []}
+LOADED_NAMES = ("sg13g2_slgcp_1", "typ", "CLK_high")
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_loaded_draw_lies_off_the_grid_in_both_axes_with_both_last_intervals_together(count):
+    points = prove.pulse_points(LOADED_INDEXES, count, 1, *LOADED_NAMES)
+    assert len(points) == count == len(set(points))
+    for slew, load in points:
+        assert slew not in LOADED_SLEWS and LOADED_SLEWS[0] < slew < LOADED_SLEWS[-1]
+        assert load not in LOADED_LOADS and LOADED_LOADS[0] < load < LOADED_LOADS[-1]
+    assert (_interval(points[0][0], LOADED_SLEWS), _interval(points[0][1], LOADED_LOADS)) == (3, 2)
+
+
+def test_loaded_draw_of_every_interval_covers_each_axis():
+    points = prove.pulse_points(LOADED_INDEXES, 0, 1, *LOADED_NAMES)
+    assert len(points) == len(set(points)) == 4
+    assert sorted(_interval(x, LOADED_SLEWS) for x, _ in points) == [0, 1, 2, 3]
+    assert sorted({_interval(y, LOADED_LOADS) for _, y in points}) == [0, 1, 2]
+
+
+def test_loaded_draw_is_fixed_by_its_seed_and_names():
+    first = prove.pulse_points(LOADED_INDEXES, 3, 1, *LOADED_NAMES)
+    assert first == prove.pulse_points(LOADED_INDEXES, 3, 1, *LOADED_NAMES)
+    assert first != prove.pulse_points(LOADED_INDEXES, 3, 2, *LOADED_NAMES)
+    assert first != prove.pulse_points(LOADED_INDEXES, 3, 1, "sg13g2_slgcp_1", "slow", "CLK_high")
+
+
+@pytest.mark.parametrize("kind", prove.PROBE_KINDS)
+@pytest.mark.parametrize("key, position", [("slew_ps", 0), ("load_ff", 1)])
+def test_loaded_draw_on_a_probed_place_is_an_error(kind, key, position):
+    point = prove.pulse_points(LOADED_INDEXES, 1, 1, *LOADED_NAMES)[0]
+    probed = dict(LOADED_INDEXES, checks=[{"kind": kind, key: point[position]}])
+    with pytest.raises(ProofError, match="used"):
+        prove.pulse_points(probed, 1, 1, *LOADED_NAMES)
+
+
+def test_loaded_draw_keeps_off_no_fill_probe():
+    point = prove.pulse_points(LOADED_INDEXES, 1, 1, *LOADED_NAMES)[0]
+    probed = dict(LOADED_INDEXES, checks=[{"kind": "fill", "slew_ps": point[0], "load_ff": point[1]}])
+    assert prove.pulse_points(probed, 1, 1, *LOADED_NAMES) == [point]
+
+
+# the corners of TABLE over loads of 1, 2 and 4 fF in place of its related slews
+LOADED_TABLE = {
+    "slews_ps": TABLE["constrained_slews_ps"], "loads_ff": [1.0, 2.0, 4.0], "widths_ps": TABLE["values_ps"],
+    "cases": {"GCLK_pulse": {"widths_ps": [[100.0, 200.0, 400.0], [150.0, 300.0, 600.0], [250.0, 500.0, 1000.0]]},
+              "narrow": {"widths_ps": TABLE["cases"]["D1_capture"]["values_ps"]}},
+}
+
+
+@pytest.mark.parametrize("slew, load, value", [(35.0, 2.5, 125.0), (30.0, 1.25, 45.0), (12.5, 3.5, 9.625),
+                                               (15.0, 1.5, 6.75)])
+def test_loaded_table_is_bilinear_off_the_grid_in_both_axes(slew, load, value):
+    assert prove.width_table_ps(LOADED_TABLE, slew, load) == pytest.approx(value)
+
+
+def test_loaded_prediction_is_the_case_own_bilinear_value_in_the_last_intervals():
+    """0.25 x 0.75 x 300 + 0.25 x 0.25 x 600 + 0.75 x 0.75 x 500 + 0.75 x 0.25 x 1000, above the
+    58.33 ps full-swing width of 35 ps at typ."""
+    assert prove.table_prediction(LOADED_TABLE, "GCLK_pulse", 35.0, _kit().corner("typ"), 2.5) == \
+        pytest.approx(562.5)
+
+
+def test_loaded_prediction_never_lies_below_the_full_swing_width():
+    corner = _kit().corner("typ")
+    assert prove.width_table_ps(LOADED_TABLE, 35.0, 2.5, "narrow") == pytest.approx(10.8125)
+    assert prove.table_prediction(LOADED_TABLE, "narrow", 35.0, corner, 2.5) == stimulus.floor_ps(35.0, corner)
+
+
+@pytest.mark.parametrize("slew, load", [(35.0, 4.01), (35.0, 0.99), (40.01, 2.5)])
+def test_loaded_point_outside_the_table_is_an_error(slew, load):
+    with pytest.raises(TableError, match="outside"):
+        prove.width_table_ps(LOADED_TABLE, slew, load)
+
+
+def _loaded_results(**changes):
+    """Constraint results of sg13g2_slgcp_1 at typ with CLK_high over slew and load, every width different."""
+    widths = [[round(70.0 + 100.0 * row + 7.0 * load, 4) for load in LOADED_LOADS]
+              for row in range(len(LOADED_SLEWS))]
+    arc = {"pin": "CLK", "level": "high", "when": {"GATE": 1, "SCE": 0}, "output": "GCLK",
+           "slews_ps": LOADED_SLEWS, "loads_ff": LOADED_LOADS, "widths_ps": widths,
+           "criteria": [["pushout"] * len(LOADED_LOADS)] * len(LOADED_SLEWS),
+           "binding_case": [["GCLK_pulse"] * len(LOADED_LOADS)] * len(LOADED_SLEWS),
+           "nominal_delays_ps": [70.0 + 3.0 * load for load in LOADED_LOADS],
+           "cases": {"GCLK_pulse": {"widths_ps": [[w + 1.0 for w in row] for row in widths]}},
+           "checks": [], "unsettled": {"slew": [], "load": []}}
+    arc.update(changes)
+    return {"cell": "sg13g2_slgcp_1", "corner": "typ", "pulse_width": [arc], "recovery_removal": []}
+
+
+def _fake_searches(monkeypatch, direct):
+    """Direct searches that end at direct(search); the searches asked are kept."""
+    asked = []
+
+    def run(cell, corner, kit, searches, build_dir, name):
+        asked.extend(searches)
+        return [search.Outcome(s, direct(s), 0.0, "pushout") for s in searches]
+
+    monkeypatch.setattr(prove, "direct_searches", run)
+    return asked
+
+
+def test_loaded_arc_is_searched_at_each_point_load_against_its_case_prediction(monkeypatch):
+    asked = _fake_searches(monkeypatch, lambda s: s.prediction_ps)
+    results = _loaded_results()
+    corner = _kit().corner("typ")
+    rows = prove.prove_cell(results, 3, 1, "build", kit=_kit(), skip={"CLK_low"})
+    points = prove.pulse_points(results["pulse_width"][0], 3, 1, *LOADED_NAMES)
+    assert [(s.slew_ps, s.load_ff) for s in asked] == points
+    arc = results["pulse_width"][0]
+    for found in asked:
+        assert found.case.name == "GCLK_pulse" and found.arc.output == "GCLK"
+        assert found.prediction_ps == pytest.approx(
+            prove.table_prediction(arc, "GCLK_pulse", found.slew_ps, corner, found.load_ff))
+    assert [(row["slew_ps"], row["load_ff"]) for row in rows] == points
+    for row in rows:
+        table = prove.width_table_ps(arc, row["slew_ps"], row["load_ff"])
+        assert row["table_ps"] == pytest.approx(table, abs=1e-4)
+        assert row["related_slew_ps"] is None and row["criterion"] == "pushout"
+        assert row["binding_case"] == "GCLK_pulse"
+        assert row["allowed_ps"] == pytest.approx(max(2.0, row["direct_ps"] / 20), abs=1e-4)
+        assert row["error_pct"] == pytest.approx(100 * row["error_ps"] / row["direct_ps"], abs=1e-3)
+
+
+@pytest.mark.parametrize("share, passed", [(0.0499, True), (0.0501, False), (-0.0499, True), (-0.0501, False)])
+def test_loaded_row_passes_within_five_percent_of_its_direct_width(monkeypatch, share, passed):
+    arc = _loaded_results()["pulse_width"][0]
+    _fake_searches(monkeypatch, lambda s: prove.width_table_ps(arc, s.slew_ps, s.load_ff) / (1 + share))
+    rows = prove.prove_cell(_loaded_results(), 1, 1, "build", kit=_kit(), bound=(5.0, 2.0), skip={"CLK_low"})
+    assert [row["passed"] for row in rows] == [passed]
+    assert rows[0]["error_pct"] == pytest.approx(100 * share, abs=1e-3)
+
+
+@pytest.mark.parametrize("drop, what", [
+    ("loads_ff", "results hold CLK_high without a load axis on GCLK, which its plan gives it"),
+    ("output", "results hold CLK_high without a load axis on GCLK, which its plan gives it"),
+])
+def test_loaded_arc_without_its_load_axis_is_an_error(monkeypatch, drop, what):
+    _fake_searches(monkeypatch, lambda s: s.prediction_ps)
+    results = _loaded_results()
+    del results["pulse_width"][0][drop]
+    with pytest.raises(ProofError, match=f"sg13g2_slgcp_1 typ: {what}"):
+        prove.prove_cell(results, 1, 1, "build", kit=_kit(), skip={"CLK_low"})
+
+
+def test_plain_arc_with_a_load_axis_is_an_error(monkeypatch):
+    _fake_searches(monkeypatch, lambda s: s.prediction_ps)
+    results = _loaded_results(pin="CLK", level="low", when={"SCE": 0})
+    with pytest.raises(ProofError, match="results hold CLK_low over slew and load, but its plan has no load axis"):
+        prove.prove_cell(results, 1, 1, "build", kit=_kit(), skip={"CLK_high"})
+
+
+def _committed_rows():
+    lines = COMMITTED.read_text().splitlines()[1:]
+    return list(csv.DictReader(lines))
+
+
+def test_committed_rows_of_arcs_without_a_load_axis_come_out_of_the_same_draw(monkeypatch):
+    """The committed report was made with --points 0 and the default seed from the committed results."""
+    _fake_searches(monkeypatch, lambda s: s.prediction_ps)
+    committed = {}
+    for row in _committed_rows():
+        if not row["table"]:
+            point = (float(row["slew_ps"]), float(row["related_slew_ps"]) if row["related_slew_ps"] else None)
+            committed.setdefault((row["cell"], row["corner"], row["arc"]), []).append(point)
+    root = COMMITTED.parent.parent / "results"
+    compared = 0
+    for corner in ("typ", "slow", "fast"):
+        for name, plan in cells.CELLS.items():
+            path = root / corner / f"{name}.json"
+            if not path.is_file():
+                continue
+            results = json.loads(path.read_text())
+            skip = {arc.name for arc in plan.arcs if arc.output}
+            if not results["pulse_width"] and not results["recovery_removal"]:
+                continue
+            found = {}
+            for row in prove.prove_cell(results, 0, 1, "build", kit=_kit(), skip=skip):
+                found.setdefault((name, corner, row["arc"]), []).append((row["slew_ps"], row["related_slew_ps"]))
+            for key, points in found.items():
+                assert sorted(points) == sorted(committed[key]), key
+                compared += len(points)
+    assert compared > 300
+
+
+def _loaded(error, direct=100.0, **changes):
+    """A row of sg13g2_slgcp_1 CLK_high as a proof run writes it, then with the given columns changed."""
+    return _proved(error, direct, **{"cell": "sg13g2_slgcp_1", "arc": "CLK_high", "load_ff": 23.4,
+                                     "binding_case": "GCLK_pulse", **changes})
+
+
+def test_loaded_rows_read_back_beside_plain_rows(tmp_path):
+    rows = [_loaded(1.0), _loaded(-6.0, load_ff=64.8), _proved(1.0, cell="sg13g2_slgcp_1", arc="CLK_low")]
+    prove.write_report(rows, tmp_path / "proof.csv", COMMAND)
+    back = prove.read_report(tmp_path / "proof.csv")
+    assert [(r["arc"], r["slew_ps"], r["load_ff"], r["related_slew_ps"], r["passed"]) for r in back] == [
+        ("CLK_high", "30.0", "23.4", "", True), ("CLK_high", "30.0", "64.8", "", False),
+        ("CLK_low", "30.0", "", "", True)]
+    assert list(prove.missed_arcs(back)) == [("typ", "sg13g2_slgcp_1", "CLK_high")]
+
+
+@pytest.mark.parametrize("row, what", [
+    (_loaded(1.0, load_ff=None), "load_ff is missing on pulse-width arc CLK_high, whose width depends on the load "
+                                 "on GCLK"),
+    (_loaded(1.0, load_ff=0.0), "load_ff 0.0 is not positive"),
+    (_loaded(1.0, load_ff=-23.4), "load_ff -23.4 is not positive"),
+    (_proved(1.0, load_ff=5.5), "load_ff 5.5 on CLK_high, which has no load axis"),
+    (_proved(1.0, cell="sg13g2_slgcp_1", arc="CLK_low", load_ff=5.5), "load_ff 5.5 on CLK_low, which has no load axis"),
+    (_loaded(1.0, related_slew_ps=300.0), "related_slew_ps 300.0 on pulse-width arc CLK_high"),
+    (_loaded(1.0, table="cell_rise"), "table cell_rise on CLK_high, which is no delay arc"),
+    (_loaded(1.0, error_pct=None), "error_pct is missing on pulse-width arc CLK_high"),
+    (_loaded(1.0, allowed_ps=2.0), "allowed_ps 2.0 is not the specification's 5.0000 ps for direct_ps 100.0"),
+    (_loaded(5.0002, passed=True), "passed is True but error_ps 5.0002 lies outside"),
+    (_loaded(-4.9998, passed=False), "passed is False but error_ps -4.9998 lies within"),
+])
+def test_garbled_loaded_row_fails(tmp_path, row, what):
+    _refused(_report(tmp_path, row), what)
+
+
+def test_load_just_above_zero_reads(tmp_path):
+    assert prove.read_report(_report(tmp_path, _loaded(1.0, load_ff=0.001)))[1]["load_ff"] == "0.001"
+
+
+@pytest.mark.parametrize("value, what", [("23.A", "load_ff '23.A' is not a number"),
+                                         ("inf", "load_ff inf is not a finite number")])
+def test_loaded_row_whose_load_is_no_number_fails(tmp_path, value, what):
+    path = _report(tmp_path, _loaded(1.0))
+    path.write_text(path.read_text().replace(",23.4,", f",{value},"))
+    _refused(path, what)
+
+
+def test_loaded_point_twice_fails_and_another_load_reads(tmp_path):
+    _refused(_report(tmp_path, _loaded(1.0), _loaded(-1.0, direct=102.0)), "stands already on line 4", line=5)
+    assert len(prove.read_report(_report(tmp_path, _loaded(1.0), _loaded(1.0, load_ff=23.5)))) == 3
+
+
+def test_report_without_loads_refuses_a_loaded_row(tmp_path):
+    prove.write_report([_proved(1.0), _loaded(1.0)], tmp_path / "proof.csv", COMMAND)
+    lines = (tmp_path / "proof.csv").read_text().splitlines()
+    columns = [lines[1].split(",").index(name) for name in ("table", "load_ff")]
+    cut = [",".join(v for i, v in enumerate(line.split(",")) if i not in columns) for line in lines[1:]]
+    (tmp_path / "proof.csv").write_text("\n".join(lines[:1] + cut) + "\n")
+    _refused(tmp_path / "proof.csv", "load_ff is missing on pulse-width arc CLK_high", line=4)
+
+
+def test_summary_names_the_load_of_a_loaded_row():
+    assert prove.summary(_loaded(-6.0, slew_ps=30.5, load_ff=64.8)) == (
+        "MISS sg13g2_slgcp_1 typ CLK_high: worst -6.00 ps (-6.00 %) at 30.5 ps and 64.8 fF, allowed 5.0 ps")
+
+
+@pytest.mark.parametrize("errors", [(4.0, -5.5), (-5.5, 4.0)])
+def test_worst_loaded_row_spans_its_loads_in_either_order(errors):
+    loads = (23.4, 64.8)
+    missed = prove.missed_arcs([_loaded(error, load_ff=load) for error, load in zip(errors, loads)])
+    assert list(missed) == [("typ", "sg13g2_slgcp_1", "CLK_high")]
+    worst = missed[("typ", "sg13g2_slgcp_1", "CLK_high")]
+    assert (worst["error_ps"], worst["load_ff"]) == (-5.5, loads[errors.index(-5.5)])

@@ -257,3 +257,45 @@ def test_proof_with_a_row_twice_draws_nothing(tmp_path):
     with pytest.raises(report.prove.ProofError, match="stands already on line 3"):
         report.report(proof, MODELS, tmp_path / "reports", COMMAND)
     assert not (tmp_path / "reports").exists()
+
+
+# pulse-width rows over slew and load
+
+def _loaded_row(**changes):
+    row = {"cell": "sg13g2_slgcp_1", "corner": "typ", "arc": "CLK_high", "slew_ps": 30.0, "load_ff": 64.8,
+           "table_ps": 309.0, "direct_ps": 300.0, "error_ps": 9.0, "error_pct": 3.0, "allowed_ps": 15.0,
+           "criterion": "pushout", "binding_case": "GCLK_pulse", "passed": True}
+    row.update(changes)
+    return row
+
+
+def _with_loaded(tmp_path, row):
+    """The case's rows and one more, written as a proof run writes them."""
+    path = tmp_path / "proof.csv"
+    report.prove.write_report(report.prove.read_report(CASE) + [row], path, COMMAND)
+    return path
+
+
+def test_loaded_row_counts_as_a_percent_error():
+    rows = [{"cell": "c", "corner": "typ", "arc": "CLK_high", "error_ps": "9.0", "error_pct": "3.0", "load_ff": "64.8"}]
+    assert report.proof_errors(rows) == {("c", "typ"): {"pct": [3.0], "ps": []}}
+
+
+def test_loaded_row_takes_its_place_among_the_pulse_width_errors(tmp_path):
+    before = {row["cell"]: row for row in report.report(CASE, MODELS, tmp_path / "before", COMMAND)[0]}
+    table, notes = report.report(_with_loaded(tmp_path, _loaded_row()), MODELS, tmp_path / "reports", COMMAND)
+    row = next(row for row in table if row["cell"] == "sg13g2_slgcp_1")
+    assert notes == []
+    assert (row["points_pct"], row["points_ps"]) == (before["sg13g2_slgcp_1"]["points_pct"] + 1,
+                                                     before["sg13g2_slgcp_1"]["points_ps"])
+    assert row["worst_pct"] == "3.000"
+
+
+@pytest.mark.parametrize("row, what", [
+    (_loaded_row(load_ff=None), "load_ff is missing on pulse-width arc CLK_high"),
+    (_loaded_row(arc="CLK_low", binding_case="GCLK_enabled"), "load_ff 64.8 on CLK_low, which has no load axis"),
+])
+def test_report_with_a_refused_loaded_row_draws_nothing(tmp_path, row, what):
+    with pytest.raises(report.prove.ProofError, match=what):
+        report.report(_with_loaded(tmp_path, row), MODELS, tmp_path / "reports", COMMAND)
+    assert not (tmp_path / "reports").exists()

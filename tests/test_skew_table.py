@@ -660,7 +660,7 @@ def test_session_rounds_refine_a_bend_that_only_the_centres_see(corner, monkeypa
         rounds.append(requests)
         if round_number > 1:
             assert all(math.isfinite(prediction) for _, _, _, prediction, _ in requests)
-        return 150.0, [_outcome(truth(*point)) for _, _, point, _, _ in requests], 0.5, True
+        return 150.0, [_outcome(truth(*point)) for _, _, point, _, _ in requests], 0.5, True, {}
 
     monkeypatch.setattr(characterise, "run_round", run_round)
     monkeypatch.setattr(characterise, "Session", _QuietSession)

@@ -353,7 +353,7 @@ def test_window_check_runs_both_ends_again_in_both_windows(kit, corner, tmp_path
     request = (table, case, SLEW_PS, 76.05, ())
     timing = []
     with Session(text, tmp_path, kit, tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
-        _, [outcome], _, _ = characterise.run_round(session, cell, corner, 1, [request],
+        _, [outcome], _, _, _ = characterise.run_round(session, cell, corner, 1, [request],
                                                     search.ic_nodes(cell, ports, subcircuit))
         ends = [outcome.width_ps, outcome.failing_ps]
         checks = characterise.check_windows(session, cell, corner, [(request, ends)], timing)
@@ -430,7 +430,7 @@ def test_arc_whose_window_check_disagrees_searches_its_first_round_again_with_th
     def run_round(session, cell_given, corner_given, round_number, requests, nodes=None, windows=None):
         calls.append(([(r[0].arc.name, r[1].name, r[2]) for r in requests], dict(windows)))
         width = 100.0 + 10 * len(calls)
-        return 150.0, [search.Outcome(None, width, width - 0.25, "pushout") for _ in requests], 1.0, True
+        return 150.0, [search.Outcome(None, width, width - 0.25, "pushout") for _ in requests], 1.0, True, {}
 
     def check_windows(session, cell_given, corner_given, chosen, timing):
         return {request[0].arc.name: [{"agrees": request[0].arc.name == "CLK_high"}] for request, _ in chosen}

@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. Setup and hold are written for D of sg13g2_dlhq_1 and GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). `signoff/pending` lists what is not built yet, the setup and hold of the other data pins among it.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. The high width of CLK of the clock gate sg13g2_slgcp_1 passes its pulse to GCLK, so it is a table over the slew of CLK and the load on GCLK (`related_output_pin : "GCLK"`), which OpenSTA reads at the load of the GCLK net. Setup and hold are written for D of sg13g2_dlhq_1 and GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). `signoff/pending` lists what is not built yet, the setup and hold of the other data pins among it.
 
 ## Set-up and use
 
@@ -15,7 +15,7 @@ Both need `PDK_ROOT` to point at the folder holding `ihp-sg13g2` (`/opt/pdk` on 
 
 Characterisation prints its progress as the searches of each cell, corner and round finish, and the proof prints each of its jobs as it ends. A refusal is one line naming what was wrong and where, with a non-zero exit, and it leaves the results, libraries and reports of the call as they were. Give `--debug` to `python -m degrade_correlator` to see the traceback instead. Ctrl-C or SIGTERM stops a command at once, with its workers and their ngspice runs, and also leaves its results, libraries and reports as they were.
 
-The full characterisation of the eight cells at three corners is `make library`. Its longest session is sg13g2_sdfbbp_1 at slow, which ran 164 minutes in the bench of cd788c3 on a faster machine than ours. On ours a transient takes about twice as long, and the session runs for hours even with the search of this commit (`doc/method.md`, "The search's cost").
+The full characterisation of the eight cells at three corners is `make library`. Its longest session is sg13g2_sdfbbp_1 at slow, which ran 164 minutes in the bench of cd788c3 on a faster machine than ours. On ours a transient takes about twice as long, and the session runs for hours even with the search of this commit (`doc/method.md`, "The search's cost"). The constraints of sg13g2_slgcp_1, whose high width is searched over the load on GCLK, took 139 to 152 minutes a corner on ours (`doc/method.md`, "Load index of the clock gate's high width").
 
 ## Commands
 
@@ -28,8 +28,8 @@ The full characterisation of the eight cells at three corners is `make library`.
 | `join-checks` | one `CELL.checks.json` from the files of sessions that each searched some of a cell's setup and hold tables at one corner |
 | `write-lib` | one Liberty library per corner from results folders, leaving out the arcs that the proof report shows missing their bound |
 | `prove` | direct searches and delay runs at points the tables never used, into a proof report, narrowed by `--parts` and `--arcs` |
-| `check-lib` | direct searches against one `min_pulse_width` table of a written library at the given slews |
-| `levels` | the high and low widths of each clock pin of a cell at every corner, into `reports/levels-CELL.csv`, with the `check-lib` command for the point where they differ most |
+| `check-lib` | direct searches against one `min_pulse_width` table of a written library at the given slews, and for a table over slew and load at the given loads (`--loads`, one per slew) |
+| `levels` | the high and low widths of each clock pin of a cell at every corner, into `reports/levels-CELL.csv`, with the `check-lib` command for the point where they differ most; it refuses a pin whose table runs over a load |
 | `pending` | prints `signoff/pending` and refuses an accuracy row on it |
 | `bench` | characterisation with an empty cache, timed per session |
 | `differences` | compares every table point of two results folders, and fails on a point beyond its resolution or a table that one side lacks |
@@ -37,7 +37,7 @@ The full characterisation of the eight cells at three corners is `make library`.
 | `report` | error histograms per cell and corner, against our direct runs and against the shipped tables, into `reports/histograms/` and `reports/histograms.csv` |
 | `correlate` | times the fixed clock trees with OpenSTA at the given corners, six runs per tree and corner, and writes one row per sink pin and pulse level into `CORNER.csv` of its `--out` folder; a sink whose pulse-width arc the library lacks fails, unless `signoff/pending` names that arc (`arcs:CELL/CORNER/ARC`), and is then timed from its arrivals alone |
 
-`write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. A cell with setup and hold arcs also needs each of its tables in a `CORNER/CELL.checks.json` of some entry, and each table comes from the first entry that holds it, so the CI sample's one setup table stands beside the committed others. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample's constraint and delay files can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner by a row naming both (`degrade:liberty:CELL/CORNER/present`, no wildcard): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so. The proof reports given to `write-lib` (`reports/proof.csv` of the last full run and `reports/proof-added.csv` of the arcs added since) must together hold a row for every arc being written, and no point twice, and an arc it shows missing is left out only when `signoff/pending` names it (`arcs:CELL/CORNER/ARC`). Both commands refuse a pending list that holds an accuracy row.
+`write-lib` takes its results from one or more folders of `CORNER/CELL.json` and `CORNER/CELL.delay.json`, and every cell needs both. A cell with setup and hold arcs also needs each of its tables in a `CORNER/CELL.checks.json` of some entry, and each table comes from the first entry that holds it, so the CI sample's one setup table stands beside the committed others. An entry `FOLDER:CELL,CELL` takes the listed cells from that folder at every corner asked, a plain `FOLDER` takes every cell it holds, and the first entry that holds a cell gives it. A missing folder, cell or corner fails, so the CI sample's constraint and delay files can never fall back on the committed results. The one exception is a cell that `signoff/pending` lists as not present at a corner by a row naming both (`degrade:liberty:CELL/CORNER/present`, no wildcard): when its results file is missing there, `write-lib` leaves it out of that library and `prove` skips it, and both say so. The proof reports given to `write-lib` (`reports/proof.csv` of the last full run, `reports/proof-added.csv` of the arcs added since and `reports/proof-load.csv` of the clock gate's high width, remade over the load on GCLK) must together hold a row for every arc being written, and no point twice, and an arc it shows missing is left out only when `signoff/pending` names it (`arcs:CELL/CORNER/ARC`). Both commands refuse a pending list that holds an accuracy row.
 
 ## Our library beside the kit's
 

@@ -12,7 +12,7 @@ Every deck loads the devices from the kit's `cornerMOSlv.lib` and runs in its ow
 | slow | mos_ss | sg13g2_stdcell_slow_1p08V_125C.lib |
 | fast | mos_ff | sg13g2_stdcell_fast_1p32V_m40C.lib |
 
-Supply, temperature, units, the 50 % delay thresholds, the 20 % and 80 % slew thresholds and the kit's pulse-width slews (18.6 ps, 516.36 ps, 1.263 ns and 2.5074 ns) are all read from the shipped header of the corner. The output load is the smallest load of the kit's delay template, 1 fF.
+Supply, temperature, units, the 50 % delay thresholds, the 20 % and 80 % slew thresholds and the kit's pulse-width slews (18.6 ps, 516.36 ps, 1.263 ns and 2.5074 ns) are all read from the shipped header of the corner. The output load is the smallest load of the kit's delay template, 1 fF, except in the table of CLK high of the clock gate, which runs over the load on GCLK ("Load index of the clock gate's high width").
 
 ## Cells and cases
 
@@ -30,7 +30,7 @@ The plan of each cell in `degrade_correlator/cells.py` names its arcs, the cases
 | sg13g2_sdfbbp_1 CLK high and low | Q rising, Q falling | RESET_B and SET_B high, SCE and SCD low |
 | sg13g2_sdfbbp_1 RESET_B low | Q falling with CLK and D each low and high | SET_B high, SCE and SCD low |
 | sg13g2_sdfbbp_1 SET_B low | Q rising with CLK and D each low and high | RESET_B high, SCE and SCD low |
-| sg13g2_slgcp_1 CLK high | GCLK_pulse | GATE high, SCE low |
+| sg13g2_slgcp_1 CLK high, over the load on GCLK | GCLK_pulse | GATE high, SCE low |
 | sg13g2_slgcp_1 CLK low | GCLK_enabled, GCLK_quiet | SCE low |
 
 Recovery and removal are timed from the release of the set or reset pin to the rising edge of the related pin, which is CLK of a flop and GATE_N of sg13g2_dllrq_1, where the rising edge closes the latch. Each arc has one case. D is written first to the value that the related edge would capture, so a recovery trial passes when that value is captured and a removal trial passes when the outputs keep their forced value.
@@ -83,13 +83,13 @@ The glitch criterion answers case 2 of the second review. In `test_quiet_gclk_in
 
 All searches of one cell at one corner run in one ngspice process, on one thread (`set num_threads=1`). The process loads the cell's circuit once and stays open in pipe mode (`ngspice -p`). Each round of searches is a block of control commands sent on its standard input, ending with an echo of a sentinel line, and the next round is sent once the output up to that sentinel has been read. A round holds one bisection per search, sets each source's piecewise-linear vector for the trial's width or skew with `alter`, so that the circuit is parsed only once, and prints every trial with the figures it measured. We judge each trial again in Python from those figures and refuse the round when our verdict differs from the deck's. The circuit provides the input slots of every case of the cell, recovery and removal included, so the same circuit serves every round. The source names in `alter` are written in lower case, because ngspice folds the netlist's names but not a command read from its input.
 
-Each round first measures the nominal delay, from a wide pulse of the cell's first case with a switching output at the kit's smallest slew. It sets the settle window and the skew bracket of that round.
+Each round first measures the nominal delay, from a wide pulse of the cell's first case with a switching output at the kit's smallest slew. It sets the settle window and the skew bracket of that round. A round with searches at other loads on GCLK measures it again at each of those loads, and a search at a load sets that load on GCLK with `alter` and takes the nominal delay of its load for its window and its reference trial. Every other search of the cell sets GCLK back to 1 fF.
 
 A trial runs until three nominal delays after its last tested edge, the settle window. Before an arc takes this window, the first round checks it. The final brackets of the arc's searches at the kit's smallest slew (on both indexes of a recovery or removal arc) are run again in full at a 1 ps step, once with the window of three nominal delays and once with five, and the arc keeps the short window only when every end gives the same outcome in both. Otherwise its first round is searched again with five nominal delays, which it keeps. The largest slews are not checked, because a 1 ps step over their transients of 10 to 20 ns costs more than the short window saves, and the window follows the last tested edge whatever its slew. The results file holds each arc's window and its checks under `settle_window`, with whether the 1 ps runs gave the outcomes the bracket was searched with (`as_searched`).
 
 A pulse-width search runs as follows.
 
-1. A reference trial at the full-swing width plus two nominal delays gives each output's reference delay. It must pass.
+1. A reference trial at the full-swing width plus two nominal delays gives each output's reference delay. It must pass. CLK high of the clock gate takes four, because at 300 fF on GCLK it needs more than twice the nominal delay there.
 2. A cold search brackets from the full-swing width to the reference width. A search that follows earlier points of its table takes a bracket of 0.5 ps on either side of their linear extrapolation, or of a prediction from the table. When both ends agree the bracket widens away from them, each time twice as wide as the bracket before, up to ten times.
 3. Inside the final bracket each trial is a secant step where both ends carry a pushout margin, and a halving where they do not (see below). The search stops when the bracket is below 0.25 ps or 0.25 % of the bracket it started from, whichever is larger, and the passing end is written.
 
@@ -97,7 +97,7 @@ The secant works on the pushout criterion. For a trial whose outputs all switche
 
 We judge every trial again from the figures it printed, and a trial whose figure lies on its limit within a relative 1e-9 takes the deck's verdict, since ngspice reads the printed digits into a number that can differ from ours in the last bit. A delay of Q_N of sg13g2_dfrbp_2 at slow printed as 5.2294E-10 against a reference of 4.754E-10 was a pass to us and a fail to the deck, and such ties ended two sessions of the library run, our scratch remake of SET_B recovery of sg13g2_sdfbbp_1 at typ, and earlier the session of sg13g2_sdfbbp_1 at slow. Any other disagreement still ends the session.
 
-A trial that ngspice cannot finish, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error, and so does a line of the round's output that reads as an ngspice error or a process that ends before the sentinel. No failed search is replaced by anything. A judged output that the cell never drives is an error too, never an `input_swing` pass (R13).
+A round whose transient stops with a time step too small runs once more with every step at seven eighths of its own, as a delay round does, and a second stop is an error (H2 in `doc/design_review.rst`). A trial that ngspice cannot finish otherwise, a measure that fails, a reference trial that fails or a search past its limits ends the session with an error, and so does a line of the round's output that reads as an ngspice error or a process that ends before the sentinel. No failed search is replaced by anything. A judged output that the cell never drives is an error too, never an `input_swing` pass (R13).
 
 Each round prints its progress as its searches finish, as the cell, the corner, the round and the searches done of all. `characterise` starts the cells with the most tables first, counting a recovery or removal table as four pulse-width tables, so sg13g2_sdfbbp_1 starts at once.
 
@@ -152,6 +152,28 @@ A recovery or removal table has two indexes, the constrained pin's slew and the 
 Each later round probes the middle of every unsettled interval of either index, along the first and the last line of the other index. When either probe misses half the 5 ps bound, the middle becomes a new index point, and the rest of its line is filled in the round after. The round also probes the centre of every grid cell that has an unsettled interval on either index, as the delay grids do, because a table can bend inside a cell and be straight on both probed lines: a table made without centres missed the proof by 5.00 ps at such a point (R23). A centre that the table's bilinear value misses by more than half the bound adds one line through it, across the index whose middles on the edge lines missed more, as the delay grids do, and its search is not kept, since it lies on no line of the other index. This leaves one case open. A bend that needs lines across both indexes, such as a scratch table with an 8 ps bump inside one cell and nothing on its grid lines, adds lines across one index in every round without settling, because along the new line the table is still straight where the bump is. Adding both lines and keeping the centre at their crossing settled that table in three rounds, but in the library run it made round 4 of sg13g2_dfrbpq_1 at typ and slow hold 327 and 331 searches, so we went back to one line. An interval still unsettled after the sixth round is listed under `unsettled`, and the proof's unseen points test it. Probes run in rounds 2 to 6, and a seventh round only fills the lines the sixth added. Probing two lines and not all of them assumes that the bend along one axis changes little across the other, which the proof's unseen points then test. In a scratch run of sg13g2_dllrq_1 at typ before the library run, the errors of the two probes of one interval agreed within about 1 ps (-11.6 and -11.1 ps, 18.3 and 18.0 ps). That run ended with 7 constrained and 9 related slews, after 234 searches and 1,879 transients in 13.2 minutes.
 
 The results file keeps each probe under `checks`, the span of each point under `span_ps`, and the intervals of either index still unsettled under `unsettled`.
+
+### Load index of the clock gate's high width
+
+A high pulse on CLK of sg13g2_slgcp_1 must reach 90 % of the swing at GCLK, and GCLK always drives clock pins, so its width grows with the load there. Its table runs over the slew of CLK and the load on GCLK, and its load index starts on the kit's seven loads of GCLK, 1 fF to 300 fF, the range of GCLK's `max_capacitance`.
+
+The width is the larger of the full-swing width, which grows with the slew alone, and the cell's own width, which grows with the load and little with the slew. The knee where they meet therefore moves along the slew index as the load grows, from about 50 ps at 1 fF to more than a nanosecond at 300 fF, and crosses the grid. A bilinear table holds its bound across such a ridge only where the knees of neighbouring load lines lie close together. On a model of this shape, loads whose knees lie within 10 % of each other keep the table within 0.42 of the bound everywhere, and 15 % or 20 % did not keep it within half the bound, however the probes refined it.
+
+1. The first rounds search a line of slews at each of the kit's loads, each refined as a one-dimensional table is, knee and middles, until no line has a probe left or the sixth round has run.
+2. Loads are then added between neighbouring lines, each where its knee, read along the load between the knees of the two lines, puts the knees of neighbours within a ratio of 1.1. The slew index takes every line's slews and the knee of every added load, and the next round fills the grid.
+3. Later rounds probe the middle of every unsettled interval of either index along the first and the last line of the other, and the centre of every grid cell where the full-swing width binds at some of its corners and not at all. A middle that misses half the bound adds its line and is kept as its point. A centre that misses adds the load at its middle and that load's knee as a slew, and the round after fills the grid again. At most twelve rounds run.
+
+Each load's nominal delay is kept under `nominal_delays_ps`, and each probe of step 3 names the interval or cell it was measured in. On the model of `tests/test_load_table.py`, a width of this shape with the grid built so, the table stays within 0.42 of the bound at random points off the grid. A scratch run of the same model with knees within 15 % or 20 % of each other ended at 0.54 and 0.65 of the bound after the probes had refined it, so the ratio stays at 1.1.
+
+The library run of this step (`characterise --cells sg13g2_slgcp_1 --corners typ slow fast --parts constraints`, three sessions side by side on this machine) built the tables below. The lines took four rounds, the grid was filled in the fifth, and no probe of the sixth missed half the bound, so every interval settled. The probes of the sixth round came within 0.85 to 0.87 of half the bound at the most. CLK low of the clock gate came out as it was.
+
+| Corner | Slews | Loads | Searches | Transients | Nominal delay at 1 fF and 300 fF | Session |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ | 46 | 38 | 2,049 | 12,015 | 70.4 and 901.3 ps | 152 min |
+| slow | 44 | 36 | 1,872 | 11,912 | 110.7 and 1,412.4 ps | 145 min |
+| fast | 47 | 38 | 2,086 | 10,716 | 49.0 and 577.5 ps | 139 min |
+
+The sessions read their first rounds from the cache of an earlier start of the same command, which stopped on H2, so a start from an empty cache takes a few minutes longer.
 
 ## Setup and hold
 
@@ -225,27 +247,27 @@ Each entry begins with a line holding the SHA-256 and the length of the output s
 
 ## Liberty
 
-`write-lib` builds `liberty/sg13g2_dc_CORNER.lib` from `results/` with liberty-parser's groups. The header takes its units, thresholds, nominal and operating conditions from the shipped header of the corner, adds a `voltage_map` for VDD and VSS, and holds two templates, one on the kit's slews for pulse width and one on the kit's slews in both indexes for recovery and removal. Values are in ns, and negative ones are written as they are.
+`write-lib` builds `liberty/sg13g2_dc_CORNER.lib` from `results/` with liberty-parser's groups. The header takes its units, thresholds, nominal and operating conditions from the shipped header of the corner, adds a `voltage_map` for VDD and VSS, and holds two templates, one on the kit's slews for pulse width and one on the kit's slews in both indexes for recovery and removal, and a third for pulse width over slew and load where a library holds such a table (`related_out_total_output_net_capacitance` as its second variable, on the kit's loads of GCLK). Values are in ns, and negative ones are written as they are.
 
-Each cell has its LEF area, `pg_pin` groups, input capacitances and output functions, and one `min_pulse_width` timing group per pin and side condition, with `rise_constraint` for the high pulse and `fall_constraint` for the low one. Each recovery and removal arc is a `recovery_rising` or `removal_rising` group on the constrained pin, related to CLK or GATE_N, with its `when` where it has side inputs, and a `rise_constraint` whose `index_1` is the constrained slew and `index_2` the related slew. The flops and latches have their `ff` or `latch` group, with `clear` and `preset` where the cell has them. sg13g2_slgcp_1 is written as an integrated clock gate (`latch_posedge_precontrol`), with `clock_gate_clock_pin`, `clock_gate_enable_pin` and `clock_gate_test_pin` on CLK, GATE and SCE, its enable latch as an internal pin driven by a `statetable`, and GCLK as `clock_gate_out_pin` with a `state_function`. An arc that misses the proof's bound is left out, and `write-lib` refuses to leave one out that `signoff/pending` does not name.
+Each cell has its LEF area, `pg_pin` groups, input capacitances and output functions, and one `min_pulse_width` timing group per pin and side condition, with `rise_constraint` for the high pulse and `fall_constraint` for the low one. CLK high of the clock gate has a group of its own with `related_output_pin : "GCLK"`, whose table's `index_2` is the load on GCLK. Each recovery and removal arc is a `recovery_rising` or `removal_rising` group on the constrained pin, related to CLK or GATE_N, with its `when` where it has side inputs, and a `rise_constraint` whose `index_1` is the constrained slew and `index_2` the related slew. The flops and latches have their `ff` or `latch` group, with `clear` and `preset` where the cell has them. sg13g2_slgcp_1 is written as an integrated clock gate (`latch_posedge_precontrol`), with `clock_gate_clock_pin`, `clock_gate_enable_pin` and `clock_gate_test_pin` on CLK, GATE and SCE, its enable latch as an internal pin driven by a `statetable`, and GCLK as `clock_gate_out_pin` with a `state_function`. An arc that misses the proof's bound is left out, and `write-lib` refuses to leave one out that `signoff/pending` does not name.
 
 A cell that `signoff/pending` lists as not present at a corner (`degrade:liberty:CELL/CORNER/present`) may lack its results file there. `write-lib` then leaves it out of that library and `prove` skips it, each with a line saying so, and any other missing file is an error.
 
-Before it writes, `write-lib` refuses a results file that no characterisation could have written. Each slew index rises strictly, holds the kit's four slews and has two points or more. Each width lies at or above the full-swing width of its slew and at or below the wide reference trial that passed (the full-swing width plus two nominal delays), prints as a nonzero figure in ns, and is the widest case's width at its slew, with that case's criterion. A recovery or removal table holds the arcs of the cell's plan with their related pin and `when`, both its indexes are checked as a pulse-width index is, and every value lies above the lower end of its point's span and at most at its upper end, which a search may write as its passing end, and is the largest case value, with that case's criterion. A results file that lacks a planned recovery or removal arc is refused, and so is one that holds an arc the plan lacks. The kit, device section, supply and temperature must be those of the corner being written. Every refusal names the file the user gave and the field.
+Before it writes, `write-lib` refuses a results file that no characterisation could have written. Each slew index rises strictly, holds the kit's four slews and has two points or more. Each width lies at or above the full-swing width of its slew and at or below the wide reference trial that passed (the full-swing width plus two nominal delays, or four at the load's own nominal delay for CLK high of the clock gate), prints as a nonzero figure in ns, and is the widest case's width at its slew, with that case's criterion. A recovery or removal table holds the arcs of the cell's plan with their related pin and `when`, both its indexes are checked as a pulse-width index is, and every value lies above the lower end of its point's span and at most at its upper end, which a search may write as its passing end, and is the largest case value, with that case's criterion. A results file that lacks a planned recovery or removal arc is refused, and so is one that holds an arc the plan lacks. The kit, device section, supply and temperature must be those of the corner being written. Every refusal names the file the user gave and the field.
 
-Each table is also read back against its own probes, which the results file keeps. A recovery or removal probe must sit at a point or at the middle of an interval of the axis it names, on the first or the last line of the other axis. Where it became a table point, the table must give its direct value there, and elsewhere the line between its neighbours must give its interpolated value, each within 0.001 ps, and the direct value must lie within 5 ps. A square table with its axes swapped fails this (E3 in `doc/design_review.rst`). Each delay table is read back at the worst of its measured points off the grid, where it must give the stored interpolation within 0.001 ps and lie within 5 % or 2 ps of the direct figure. A transition under 2 ps is refused, since no run steps finer than 0.25 ps and a transition needs eight steps. Every index point lies inside the kit's index that its table starts from, because characterisation adds points inside it only.
+Each table is also read back against its own probes, which the results file keeps. A recovery or removal probe must sit at a point or at the middle of an interval of the axis it names, on the first or the last line of the other axis. Where it became a table point, the table must give its direct value there, and elsewhere the line between its neighbours must give its interpolated value, each within 0.001 ps, and the direct value must lie within 5 ps. A square table with its axes swapped fails this (E3 in `doc/design_review.rst`). A probe of the table over slew and load names the interval or cell it was measured in. Where it became a table point the table gives its direct value, and elsewhere, as long as that interval or cell is still one of the table, the table gives its interpolated value, within 0.001 ps. A line added later inside it changes the table there, so such a probe is not read back. Each delay table is read back at the worst of its measured points off the grid, where it must give the stored interpolation within 0.001 ps and lie within 5 % or 2 ps of the direct figure. A transition under 2 ps is refused, since no run steps finer than 0.25 ps and a transition needs eight steps. Every index point lies inside the kit's index that its table starts from, because characterisation adds points inside it only.
 
 The proof report is read the same way. Its verdicts, allowances, errors and percentages are recomputed from each row's figures, so a row cannot keep an arc that missed, and a point may stand on one row only. `write-lib` refuses a proof report that lacks any arc of a cell at a corner being written. A missed arc is left out only when `signoff/pending` names it with its cell, corner and arc, and a wildcard row excuses no missed arc and no missing results file.
 
 ## Proof
 
-The proof searches directly, with the kit's netlist, at points that no table point or probe used, and compares the worst case with the table's interpolation. A pulse-width arc is proved at unseen slews against the specification's bound, 5 % or 2 ps whichever is larger, per arc. A recovery or removal arc is proved at points off the grid in both axes, the last interval of both included, against 5 ps absolute, one class for all such arcs. Its direct search starts from the case's own bilinear table value as its prediction. `make library` draws one point in every interval of every index with seed 1, and `make test` draws one per arc, in its last interval. A larger count takes the last interval first and then, for pulse width, intervals with an end below the knee. Either fails when an arc misses.
+The proof searches directly, with the kit's netlist, at points that no table point or probe used, and compares the worst case with the table's interpolation. A pulse-width arc is proved at unseen slews against the specification's bound, 5 % or 2 ps whichever is larger, per arc, and CLK high of the clock gate at points off the grid in both slew and load, the last interval of both included, each direct search at its load on GCLK. A recovery or removal arc is proved at points off the grid in both axes, the last interval of both included, against 5 ps absolute, one class for all such arcs. Its direct search starts from the case's own bilinear table value as its prediction. `make library` draws one point in every interval of every index with seed 1, and `make test` draws one per arc, in its last interval. A larger count takes the last interval first and then, for pulse width, intervals with an end below the knee. Either fails when an arc misses.
 
 A delay arc is proved at points off the grid in both indexes, the last interval of both included and the middles the characteriser probed avoided, against 5 % or 2 ps, whichever is larger, per arc and for each of its tables. The direct runs time every side state of the arc at each point on the kit's netlist, and the slowest of each output direction is compared. They take their step and window from the written table at its smallest slew, so they need no pilot (C7). Setup and hold are proved as recovery and removal are, against 5 ps absolute.
 
-A recovery, removal, setup or hold row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty. A delay row names its table (`cell_rise`, `rise_transition`, `cell_fall` or `fall_transition`) under `table` and its load under `load_ff`, and leaves `related_slew_ps` and `criterion` empty.
+A recovery, removal, setup or hold row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty, and gives the load on GCLK under `load_ff` for CLK high of the clock gate. A delay row names its table (`cell_rise`, `rise_transition`, `cell_fall` or `fall_transition`) under `table` and its load under `load_ff`, and leaves `related_slew_ps` and `criterion` empty.
 
-Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 493 points of constraint arcs and 1,354 rows of delay tables. The worst error of each constraint arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
+Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 478 points of constraint arcs and 1,354 rows of delay tables. The worst error of each constraint arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
@@ -272,7 +294,6 @@ Every arc held its bound at every corner in the proof that `reports/proof.csv` h
 | sg13g2_sdfbbp_1 SET_B low | +1.98 % | +1.21 % | +0.90 % |
 | sg13g2_sdfbbp_1 SET_B recovery | +4.54 ps | +3.20 ps | +2.20 ps |
 | sg13g2_sdfbbp_1 SET_B removal | -1.23 ps | +1.34 ps | +1.75 ps |
-| sg13g2_slgcp_1 CLK high | +0.60 % | +1.10 % | -0.00 % |
 | sg13g2_slgcp_1 CLK low | +0.55 % | +0.79 % | +1.19 % |
 
 The worst error of each delay arc over its four tables, in percent of the direct run, is below. The largest share of its bound is 0.51, the fall transition of RESET_B to Q of sg13g2_sdfbbp_1 at slow (+2.54 %).
@@ -316,6 +337,16 @@ The arcs added with setup and hold are proved in `reports/proof-added.csv`, one 
 
 The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of sg13g2_inv_2, which needed 12 or 13 slews and 12 loads and still lists open intervals after its five rounds. Its measured points off the grid all lie within half the bound, and its proof passes. In `signoff run signoff/degrade.toml` on these libraries the sign-off's median error of all entries against the shipped tables, delays and transitions with the constraints, is 2.61 % at typ, 2.55 % at slow and 2.56 % at fast against its limit of 25 %, and its `arcs` check passed 474 of 474 items.
 
+The clock gate's high width over the load on GCLK is proved in `reports/proof-load.csv`, one point in every interval of both indexes, by the command on its first line, on this step's library run. The rows of its one-dimensional table came out of `reports/proof.csv`, whose first line says so. `write-lib`, CI and the histograms read the three reports together. Every row holds its bound.
+
+| Corner | Rows | Worst error | At | Share of the bound |
+| --- | --- | --- | --- | --- |
+| typ | 45 | +10.25 ps (+1.48 %) | 411.9 ps and 92.4 fF | 0.30 |
+| slow | 43 | +3.00 ps (+0.67 %) | 266.3 ps and 33.0 fF | 0.13 |
+| fast | 46 | +0.50 ps (+0.83 %) | 23.8 ps and 4.4 fF | 0.17 |
+
+A scratch proof of the same tables with seed 2 and 150 points a corner (`prove ... --points 150 --seed 2`, not committed) held every point too, the worst at +1.82 % at slow, 181.3 ps and 18.8 fF.
+
 ## Histograms
 
 `make report` runs the sign-off's kit comparison alone (`signoff run signoff/degrade.toml --only reference`, a few seconds) and then `python -m degrade_correlator report`, which draws one figure per cell and corner into `reports/histograms/CELL-CORNER.png` and writes `reports/histograms.csv`. The left histogram is the error of every row of `reports/proof.csv`, table against our direct run, in percent of the direct value, with recovery, removal, setup and hold in ps below it. The right one is the error of every entry of the sign-off's `models/reference.CORNER.csv` against the shipped tables, in percent of the shipped value, with entries beyond 100 % counted in the end bins. Each figure's footnote gives the report's command line, the proof report's first line and the sign-off's version. The table gives for each cell and corner the count, signed median and worst of both errors, and its first line names the run that made it.
@@ -352,9 +383,9 @@ A run fails on a non-zero exit and on any warning or error that OpenSTA prints, 
 
 After its report each run asks OpenSTA for the latest and earliest rising and falling arrivals and the slews of every sink pin it must report (`get_property`, asked after the report because OpenSTA 3.1 crashes when they come first) and writes them to `RUN.arrivals` in its run folder. A check's opening arrival must be the latest arrival of its opening pin edge, and its closing arrival less the reconvergence line the earliest arrival of its closing edge, within 0.1 ps, so every reported check also tests the arrivals. A check whose arc the library lacks takes both arrivals from there, carries no reconvergence line, width, actual width or slack, and its row's note names the pending row and its reason. An OpenSTA run that has not ended after 600 s fails with its run folder named, far above the few seconds a run takes.
 
-`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps, and a note that is empty unless the library lacks the check's arc. The committed tables were made by `make paths` on the libraries of 5cc670d. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
+`reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps, and a note that is empty unless the library lacks the check's arc. The committed tables were made by `make paths` on the libraries of this step. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
-On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. Those recorded reports still show the required width of 0 that OpenSTA 3.1 gave GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 before setup and hold related D to GATE and GATE to CLK (G1). On the libraries of this step it gives both pins our table's width, and `tests/test_sta_widths.py` holds every sink kind to our table within 0.1 ps on each library.
+On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. Those recorded reports still show the required width of 0 that OpenSTA 3.1 gave GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 before setup and hold related D to GATE and GATE to CLK (G1). On the libraries of this step it gives both pins our table's width, and `tests/test_sta_widths.py` holds every sink kind to our table within 0.1 ps on each library. OpenSTA reads the clock gate's high width at the load of the GCLK net, the fall capacitance of every pin on it (the rise capacitance for a low pulse) with its wire and any `set_load`, and extrapolates the table's last interval beyond 300 fF. The test puts 40 fF of `set_load` and an inverter on that net and holds OpenSTA to our table at the load it computes so, 46.65 fF at typ.
 
 ## Planted faults
 
@@ -368,11 +399,11 @@ The sign-off plants three faults, each a patch in `tests/faults/` with a `[[faul
 
 The long-inverter build characterises sg13g2_dlhq_1 at typ only, because the cache key takes the cell's own subcircuit (R8). It took 28 s in the scratch sign-off run of `reports/faults.md`.
 
-The proof reads the results files, so it cannot see a fault in the writer. `python -m degrade_correlator check-lib` reads one `min_pulse_width` table from a written library, interpolates it at the given slews as OpenSTA does, on the table's straight line between index points with no floor, runs the proof's direct searches there, and fails with "misses its bound" when a slew misses the proof's bound. A table under the full-swing width therefore misses (E7). The sign-off checks pulse width at one grid point, and from 516 ps up the high and low widths of sg13g2_dfrbp_2 both sit on the full-swing width, so the swap needs a point where they differ beyond the bound (R9). `python -m degrade_correlator levels --cell sg13g2_dfrbp_2` reads the results through the reader of `write-lib`, compares the two widths on the union of both slew indexes at every corner, writes `reports/levels-sg13g2_dfrbp_2.csv`, and prints the `check-lib` command for the point where they differ most. The fault entry's `command` is that command.
+The proof reads the results files, so it cannot see a fault in the writer. `python -m degrade_correlator check-lib` reads one `min_pulse_width` table from a written library, interpolates it at the given slews as OpenSTA does, on the table's straight line between index points with no floor (and bilinearly at the given loads for the clock gate's high width, `--loads`), runs the proof's direct searches there, and fails with "misses its bound" when a slew misses the proof's bound. A table under the full-swing width therefore misses (E7). The sign-off checks pulse width at one grid point, and from 516 ps up the high and low widths of sg13g2_dfrbp_2 both sit on the full-swing width, so the swap needs a point where they differ beyond the bound (R9). `python -m degrade_correlator levels --cell sg13g2_dfrbp_2` (which refuses a pin whose table runs over a load) reads the results through the reader of `write-lib`, compares the two widths on the union of both slew indexes at every corner, writes `reports/levels-sg13g2_dfrbp_2.csv`, and prints the `check-lib` command for the point where they differ most. The fault entry's `command` is that command.
 
 ## Results
 
-The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps, ours from `results/` with the shipped tables' values beside them, as the sign-off's kit comparison lists them (`build/signoff/degrade/models/reference.CORNER.csv` of `make report` on the tree of the commit that rewrote the tables with the search of "The search's cost"). The tables of sg13g2_sdfbbp_1 at typ and slow are still those of cd788c3. From 516 ps on the pulse widths sit on the full-swing width. In the same run the sign-off put our constraints 8 % from the kit's at the median at typ, 6 % at slow and 10 % at fast, against the goal of 25 %.
+The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps, ours from `results/` with the shipped tables' values beside them, as the sign-off's kit comparison lists them (`build/signoff/degrade/models/reference.CORNER.csv` of `make report` on the tree of the commit that rewrote the tables with the search of "The search's cost"). The tables of sg13g2_sdfbbp_1 at typ and slow are still those of cd788c3. From 516 ps on the pulse widths sit on the full-swing width. CLK high of the clock gate is given at 1 fF on GCLK, from its table over the load of this step's library run.
 
 | Arc | typ | typ kit | slow | slow kit | fast | fast kit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -400,11 +431,11 @@ The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps, ou
 | sg13g2_sdfbbp_1 RESET_B removal | -39.0 | -44.0 | -61.9 | -66.0 | -26.3 | -29.3 |
 | sg13g2_sdfbbp_1 SET_B removal | 30.3 | 39.1 | 50.0 | 61.1 | 19.6 | 24.5 |
 | sg13g2_slgcp_1 CLK low | 115.7 | 102.2 | 182.3 | 159.9 | 76.0 | 67.0 |
-| sg13g2_slgcp_1 CLK high | 67.3 | 230.4 | 105.8 | 361.8 | 48.2 | 150.3 |
+| sg13g2_slgcp_1 CLK high, 1 fF | 67.3 | 230.4 | 106.3 | 361.8 | 48.2 | 150.3 |
 
-Two of our widths lie far below the shipped ones, RESET_B low of sg13g2_dllrq_1 and CLK high of sg13g2_slgcp_1. Our proof passes both, and the sign-off's re-simulation passes the first. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof is the only check on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
+RESET_B low of sg13g2_dllrq_1 lies far below the shipped width. Our proof passes it, and so does the sign-off's re-simulation. The shipped width of the clock gate's CLK high is one figure for every load, and our table gives it at 28.2 fF at typ and slow and at 27.9 fF at fast. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof and the second simulation of `tests/test_loaded_gate_width.py` (a session whose deck holds 20 fF on GCLK and no `alter` of it, at 18.6 ps at each corner) are the checks on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
 
-Setup and hold at 18.6 ps on both pins are below in ps, ours from `results/CORNER/CELL.checks.json` of commit 5cc670d beside the shipped tables' first entries. D of sg13g2_dlhq_1 lies within 11 % of the kit's at every corner. GATE of the clock gate is further off, both ways, which our criteria (GCLK rising with CLK within 10 % of its reference delay, or staying within a tenth of the swing of its rail) do not explain by themselves, and we note it as we do the widths above. In `signoff run signoff/degrade.toml --only reference` on the same commit our constraints are 9 % from the kit's at the median at typ, 7 % at slow and 10 % at fast, against the goal of 25 %.
+Setup and hold at 18.6 ps on both pins are below in ps, ours from `results/CORNER/CELL.checks.json` of commit 5cc670d beside the shipped tables' first entries. D of sg13g2_dlhq_1 lies within 11 % of the kit's at every corner. GATE of the clock gate is further off, both ways, which our criteria (GCLK rising with CLK within 10 % of its reference delay, or staying within a tenth of the swing of its rail) do not explain by themselves, and we note it as we do the widths above. In `signoff run signoff/degrade.toml --only reference` on the libraries of this step, whose clock gate's high width runs over GCLK's load, our constraints are 12 % from the kit's at the median at typ, 9 % at slow and 14 % at fast, against the goal of 25 %. The sign-off compares every entry of that table with the kit's single width at its slew, whatever its load.
 
 | Arc | typ | typ kit | slow | slow kit | fast | fast kit |
 | --- | --- | --- | --- | --- | --- | --- |
