@@ -163,7 +163,7 @@ The width is the larger of the full-swing width, which grows with the slew alone
 2. Loads are then added between neighbouring lines, each where its knee, read along the load between the knees of the two lines, puts the knees of neighbours within a ratio of 1.1. The slew index takes every line's slews and the knee of every added load, and the next round fills the grid.
 3. Later rounds probe the middle of every unsettled interval of either index along the first and the last line of the other, and the centre of every grid cell where the full-swing width binds at some of its corners and not at all. A middle that misses half the bound adds its line and is kept as its point. A centre that misses adds the load at its middle and that load's knee as a slew, and the round after fills the grid again. At most twelve rounds run.
 
-Each load's nominal delay is kept under `nominal_delays_ps`, and each probe of step 3 names the interval or cell it was measured in. On the model of `tests/test_load_table.py`, a width of this shape with the grid built so, the table stays within 0.42 of the bound at random points off the grid. A scratch run of the same model with knees within 15 % or 20 % of each other ended at 0.54 and 0.65 of the bound after the probes had refined it, so the ratio stays at 1.1.
+Each load's nominal delay is kept under `nominal_delays_ps`, and each probe of step 3 names the interval or cell it was measured in. `tests/test_load_table.py` builds such a grid on a model of this shape and holds it within half the bound at 4,000 random points off the grid. A scratch run of the same model and builder at 20,000 points (not committed) put the worst at 0.42 of the bound with knees within 10 % of each other, and at 0.54 and 0.65 with knees within 15 % and 20 %, after the probes had refined those, so the ratio stays at 1.1.
 
 The library run of this step (`characterise --cells sg13g2_slgcp_1 --corners typ slow fast --parts constraints`, three sessions side by side on this machine) built the tables below. The lines took four rounds, the grid was filled in the fifth, and no probe of the sixth missed half the bound, so every interval settled. The probes of the sixth round came within 0.85 to 0.87 of half the bound at the most. CLK low of the clock gate came out as it was.
 
