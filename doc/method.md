@@ -157,7 +157,7 @@ The results file keeps each probe under `checks`, the span of each point under `
 
 A high pulse on CLK of sg13g2_slgcp_1 must reach 90 % of the swing at GCLK, and GCLK always drives clock pins, so its width grows with the load there. Its table runs over the slew of CLK and the load on GCLK, and its load index starts on the kit's seven loads of GCLK, 1 fF to 300 fF, the range of GCLK's `max_capacitance`.
 
-The width is the larger of the full-swing width, which grows with the slew alone, and the cell's own width, which grows with the load and little with the slew. The knee where they meet therefore moves along the slew index as the load grows, from about 50 ps at 1 fF to more than a nanosecond at 300 fF, and crosses the grid. A bilinear table holds its bound across such a ridge only where the knees of neighbouring load lines lie close together. On a model of this shape, loads whose knees lie within 10 % of each other keep the table within 0.42 of the bound everywhere, and 15 % or 20 % did not keep it within half the bound, however the probes refined it.
+The width is the larger of the full-swing width, which grows with the slew alone, and the cell's own width, which grows with the load and little with the slew. The knee where they meet therefore moves along the slew index as the load grows, from about 50 ps at 1 fF to more than a nanosecond at 300 fF, and crosses the grid. A bilinear table holds its bound across such a ridge only where the knees of neighbouring load lines lie close together.
 
 1. The first rounds search a line of slews at each of the kit's loads, each refined as a one-dimensional table is, knee and middles, until no line has a probe left or the sixth round has run.
 2. Loads are then added between neighbouring lines, each where its knee, read along the load between the knees of the two lines, puts the knees of neighbours within a ratio of 1.1. The slew index takes every line's slews and the knee of every added load, and the next round fills the grid.
