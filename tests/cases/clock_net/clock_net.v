@@ -1,0 +1,14 @@
+// One clock net: sg13g2_inv_2 from the port into clock pins of several kinds and one buffer.
+module clock_net (clock);
+  input clock;
+  wire net;
+
+  sg13g2_inv_2 driver (.A(clock), .Y(net));
+  sg13g2_dfrbpq_1 flop1 (.CLK(net), .D(1'b0), .RESET_B(1'b1), .Q());
+  sg13g2_dfrbpq_1 flop2 (.CLK(net), .D(1'b0), .RESET_B(1'b1), .Q());
+  sg13g2_sdfbbp_1 scan1 (.CLK(net), .D(1'b0), .RESET_B(1'b1), .SCD(1'b0), .SCE(1'b0), .SET_B(1'b1), .Q(), .Q_N());
+  sg13g2_sdfbbp_1 scan2 (.CLK(net), .D(1'b0), .RESET_B(1'b1), .SCD(1'b0), .SCE(1'b0), .SET_B(1'b1), .Q(), .Q_N());
+  sg13g2_dllrq_1 latch1 (.GATE_N(net), .D(1'b0), .RESET_B(1'b1), .Q());
+  sg13g2_dllrq_1 latch2 (.GATE_N(net), .D(1'b0), .RESET_B(1'b1), .Q());
+  sg13g2_buf_4 buffer (.A(net), .X());
+endmodule
