@@ -957,3 +957,22 @@ The clock gate's loaded width
      - ``test_round_that_stalls_runs_once_more_at_seven_eighths_of_each_step`` and
        ``test_round_that_stalls_twice_or_fails_otherwise_is_an_error`` in
        ``tests/test_loaded_search.py``, and the library run of sg13g2_slgcp_1 at slow.
+
+Pin capacitance on a clock net
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - I1
+     - sg13g2_inv_2 into seven clock pins and 8 fF arrived 15.2 to 16.1 % late in OpenSTA at
+       every corner, since the charge over the whole swing counted Miller charge.
+     - Every clock net late.
+     - Capacitance matched to a kit inverter's delay.
+     - ``tests/test_clock_net_arrival.py``, ``tests/test_capacitance_fanouts.py``.

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import pytest
@@ -9,15 +8,12 @@ from degrade_correlator.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["cap_d_gate0_rise", "cap_d_gate0_fall"]
+REFERENCES = (1.0, 2.0, 4.0)
+DELAYS = (10.0, 13.0, 21.0)
 
-# The half-swing point falls on the switching threshold of the input inverter, where its
-# Miller charge arrives. With a few megohm or less the delay still depends on how fast the pin
-# crosses that point, so it does not double with R, and at 10 kohm it reads a third low.
-RESISTANCE = 10e6
-EDGE_START_PS = 100.0
-EDGE_PS = 1.0
-STOP_PS = 60000.0
-TOLERANCE = 0.30
+EDGE_PS = 1000.0
+STOP_PS = 3000.0
+AGREEMENT = 0.005
 
 
 @pytest.fixture(scope="module")
@@ -56,31 +52,62 @@ def test_parser_fails_on_a_figure_printed_twice():
         capacitance.read_figures(output, NAMES)
 
 
-def test_rc_delay_agrees_with_the_charge(kit, tmp_path):
+@pytest.mark.parametrize("delay,expected", [(11.5, 1.5), (19.0, 3.5), (10.0, 1.0), (21.0, 4.0), (13.0, 2.0)])
+def test_matched_capacitance_reads_between_references(delay, expected):
+    assert capacitance.matched_ff(REFERENCES, DELAYS, delay) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("delay", [9.99, 21.01])
+def test_delay_just_past_the_references_fails(delay):
+    with pytest.raises(CapacitanceError, match="outside the references"):
+        capacitance.matched_ff(REFERENCES, DELAYS, delay)
+
+
+@pytest.mark.parametrize("delays", [(10.0, 13.0, 12.0), (13.0, 10.0, 21.0), (10.0, 10.0, 21.0)])
+def test_references_whose_delay_does_not_rise_fail(delays):
+    with pytest.raises(CapacitanceError, match="does not exceed"):
+        capacitance.matched_ff(REFERENCES, delays, 20.0)
+
+
+def test_references_without_their_delays_fail():
+    with pytest.raises(CapacitanceError, match="3 references with 2 delays"):
+        capacitance.matched_ff(REFERENCES, DELAYS[:2], 11.0)
+
+
+def test_plain_capacitor_of_the_written_value_gives_the_delay_into_the_pins(kit, tmp_path):
+    """A second simulation: the fit's driver into four copies of A of sg13g2_inv_2, without the
+    references, against the driver into one capacitor of four times the matched value."""
     corner = kit.corner("typ")
-    measured = capacitance.measure("sg13g2_dlhq_1", kit, corner, tmp_path / "charge", netlist=kit.netlist)
+    measured = capacitance.measure("sg13g2_inv_2", kit, corner, tmp_path / "fit", netlist=kit.netlist)["A"]
+    assert measured["rise"] != pytest.approx(measured["fall"], rel=0.02)
 
-    text = deck.fill(
-        (CASES / "rc_capacitance.sp").read_text(),
-        header=deck.header(kit, corner, kit.netlist),
-        edge_start=deck.seconds(EDGE_START_PS),
-        edge_end=deck.seconds(EDGE_START_PS + EDGE_PS),
-        resistance=f"{RESISTANCE:g}",
-        resistance_double=f"{2 * RESISTANCE:g}",
-        load=f"{capacitance.smallest_load_f(corner):g}",
-        half=f"{corner.vdd / 2:g}",
-        step=deck.seconds(1.0),
-        stop=deck.seconds(STOP_PS),
-        max_step=deck.seconds(deck.MAX_STEP_PS),
-    )
-    output = ngspice.run(text, tmp_path / "rc", kit, "rc_capacitance")
-    delays = ngspice.values(output, ["delay_single", "delay_double"])
-    rc_capacitance_f = delays["delay_single"] / (RESISTANCE * math.log(2))
+    drive = capacitance.fit(corner)
+    bare = capacitance.Drive(drive.driver, drive.fanout, drive.slew_ps)
+    windows, delays = capacitance.delays_ps("sg13g2_inv_2", "A", kit, corner, tmp_path / "pins", bare,
+                                            netlist=kit.netlist)
+    pins = {direction: delays[window][0] for window, (_, direction, _, _) in windows.items()}
 
-    # the delay must scale with R, or something other than R times C sets it
-    assert delays["delay_double"] / delays["delay_single"] == pytest.approx(2.0, rel=0.03)
-    assert RESISTANCE * rc_capacitance_f > 1000 * EDGE_PS * 1e-12
-    assert rc_capacitance_f / 1e-15 == pytest.approx(measured["D"]["rise"], rel=TOLERANCE)
+    # the fit's largest step, so that only the load differs
+    ramp_ps = drive.slew_ps / corner.slew_fraction
+    largest_step_ps = min(deck.MAX_STEP_PS, ramp_ps / 10)
+    for direction in capacitance.DIRECTIONS:
+        text = deck.fill(
+            (CASES / "plain_load.sp").read_text(),
+            header=deck.header(kit, corner, kit.netlist),
+            fall_start=deck.seconds(EDGE_PS),
+            fall_end=deck.seconds(EDGE_PS + ramp_ps),
+            rise_start=deck.seconds(2 * EDGE_PS),
+            rise_end=deck.seconds(2 * EDGE_PS + ramp_ps),
+            load=f"{drive.fanout * measured[direction] * 1e-15:g}",
+            half=f"{corner.vdd * corner.delay_fraction:g}",
+            step=deck.seconds(1.0),
+            stop=deck.seconds(STOP_PS),
+            max_step=deck.seconds(largest_step_ps),
+        )
+        plain = ngspice.values(ngspice.run(text, tmp_path / direction, kit, "plain"), [direction])[direction] / 1e-12
+        print(f"{direction}: {pins[direction]:.3f} ps into the pins, {plain:.3f} ps into "
+              f"{drive.fanout} x {measured[direction]:.4f} fF")
+        assert plain == pytest.approx(pins[direction], rel=AGREEMENT), direction
 
 
 def test_flop_pins_are_positive_and_bounded(kit, tmp_path):
@@ -104,3 +131,16 @@ def test_no_two_inputs_ramp_at_once():
         assert start >= end, f"{pin} and {other} ramp at once near {start} ps"
     for pin, direction, start, end in windows.values():
         assert all(not start < edge_start < end for edge_start, _, other in ramps if other != pin)
+
+
+def test_levels_that_no_state_holds_fail(kit, tmp_path):
+    drive = capacitance.Drive("sg13g2_inv_2", 1, 18.6)
+    with pytest.raises(CapacitanceError, match="no state holds"):
+        capacitance.delays_ps("sg13g2_dfrbp_2", "CLK", kit, kit.corner("typ"), tmp_path, drive,
+                              levels={"RESET_B": 2})
+
+
+def test_unknown_pin_fails(kit, tmp_path):
+    drive = capacitance.Drive("sg13g2_inv_2", 1, 18.6)
+    with pytest.raises(CapacitanceError, match="has no input SET_B"):
+        capacitance.delays_ps("sg13g2_dfrbp_2", "SET_B", kit, kit.corner("typ"), tmp_path, drive)

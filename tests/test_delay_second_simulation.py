@@ -172,11 +172,12 @@ EPSILON_0 = 8.8541878128e-12
 PARAMETERS = "sg13g2_moslv_parm.lib"
 MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
 
-# The channel counts between half and all of its textbook figure, since the inversion layer sits
-# below the physical oxide and holds no charge below threshold. The drain overlap counts between
-# once and twice, since the drain swings against the gate. A window that narrow catches a factor
-# of 2 from anywhere inside it.
-CHANNEL_SHARE = (0.5, 1.0)
+# The written capacitance is matched to a driver's delay, so the charge that reaches the gate after
+# the pin's 50 % crossing does not count. The channel counts between a quarter and three quarters of
+# its textbook figure, since it holds no charge below threshold and forms partly after that
+# crossing. The drain overlap counts between once and twice, since the drain swings against the
+# gate. A window that narrow catches a factor of 2 from anywhere inside it.
+CHANNEL_SHARE = (0.25, 0.75)
 DRAIN_OVERLAP_SHARE = (1.0, 2.0)
 
 

@@ -42,6 +42,25 @@ def test_other_rows_are_not_accuracy_rows(key):
     assert pending.accuracy_rows([(key, "a reason")]) == []
 
 
+@pytest.mark.parametrize("key", ["degrade:arcs:sg13g2_dfrbp_2/typ/capacitance/CLK",
+                                 "degrade:arcs:sg13g2_dfrbp_2/*/capacitance/CLK"])
+def test_tool_row_on_one_pin_capacitance_is_not_an_accuracy_row(key):
+    assert pending.accuracy_rows([(key, "tool: charge over the whole swing")]) == []
+
+
+@pytest.mark.parametrize("key, reason", [
+    ("degrade:arcs:sg13g2_dfrbp_2/typ/capacitance/CLK", "charge over the whole swing"),
+    ("degrade:arcs:sg13g2_dfrbp_2/typ/capacitance/CLK", " tool: charge over the whole swing"),
+    ("degrade:arcs:sg13g2_dfrbp_2/typ/capacitance/*", "tool: charge over the whole swing"),
+    ("degrade:arcs:*/typ/capacitance/CLK", "tool: charge over the whole swing"),
+    ("degrade:arcs:sg13g2_dfrbp_2/typ/delay/CLK", "tool: charge over the whole swing"),
+    ("degrade:arcs:sg13g2_dfrbp_2/typ/capacitance/CLK/x", "tool: charge over the whole swing"),
+    ("degrade:arcs:sg13g2_dfrbp_2/*/*/CLK", "tool: charge over the whole swing"),
+])
+def test_other_arcs_rows_stay_accuracy_rows(key, reason):
+    assert pending.accuracy_rows([(key, reason)]) == [(key, reason)]
+
+
 def test_missed_arc_must_be_listed():
     rows = [("arcs:sg13g2_dfrbp_2/typ/CLK_low", "left out")]
     missed = {("typ", "sg13g2_dfrbp_2", "CLK_low"): {}, ("slow", "sg13g2_dfrbp_2", "CLK_low"): {}}

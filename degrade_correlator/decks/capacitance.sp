@@ -1,14 +1,12 @@
-input capacitance of @cell@ at the @corner@ corner
+input capacitance of @pin@ of @cell@ behind @driver@ with fan-out @fanout@ at @slew@ ps, @corner@ corner
 @header@
 
-xcell @ports@ @cell@
-@loads@
+@circuit@
 @sources@
 
 .control
 set num_threads=1
 tran @step@ @stop@ 0 @max_step@
-let swing = @swing@
 @measures@
 .endc
 .end

@@ -237,7 +237,29 @@ Liberty keeps the rising output of RESET_B of sg13g2_dllrq_1 apart from its `cle
 
 ## Pin capacitance
 
-Each input is toggled once so that the cell's own inputs set its state, then ramped up and down at the kit's first slew, in every combination of static levels of the other inputs. The charge that the pin's source delivers over each ramp and 1 ns of settling, divided by the swing, is the capacitance. The written rise and fall figures are the means over the states. In `test_rc_delay_agrees_with_the_charge` a second simulation drives pin D of sg13g2_dlhq_1 through 10 MΩ and reads C from the 50 % delay, which agrees with the charge within 30 %.
+A pin's capacitance is the plain capacitor that gives its driver the delay it has into the pin. The charge over the whole swing also counts Miller charge that reaches the pin after the driver's 50 % crossing, and with it OpenSTA timed a clock net 15 to 16 % late (I1 in `doc/design_review.rst`).
+
+sg13g2_inv_2 from the kit drives four copies of the cell through the measured pin, its input ramped at 516.36 ps, the second slew of the kit's pulse-width index. The other inputs sit at each combination of static levels, and the pin is toggled once so that the cell's own inputs set its state before the measured rise and fall. Beside the copies, 31 more sg13g2_inv_2 on the same source drive plain capacitors of four times 0.5 to 8 fF in steps of 0.25 fF. The capacitance whose delay, on a straight line between two of them, equals the delay into the copies is the pin's in that state. The written rise and fall figures are the means over the states. Steps of 1 ps instead of the deck's 5 ps move A of sg13g2_inv_2 and CLK of sg13g2_dfrbp_2 at typ by less than 0.2 %.
+
+The matched value grows with the time the pin's edge takes. CLK of sg13g2_dfrbp_2 at fast, rising, needs 2.73 fF behind one sg13g2_inv_2 at 18.6 ps, 3.01 fF in the fit and 3.11 fF behind one sg13g2_inv_2 at 1.263 ns (scratch runs of `capacitance.delays_ps` with the references). We chose the fit's slew among 18.6, 96.6, 174 and 516.36 ps by the worst error of the checks below, so they are not independent of that choice, but each uses a driver or fan-out that the fit never ran.
+
+`tests/test_capacitance_fanouts.py` hangs every clock pin, and D of sg13g2_dlhq_1 and sg13g2_dllrq_1 and RESET_B of sg13g2_sdfbbp_1, behind one sg13g2_inv_2 at 18.6 ps and at 1.263 ns and behind sg13g2_buf_4 with fan-out 8 at 18.6 ps, in each state of the other inputs (four of the 32 for the pins of sg13g2_sdfbbp_1). The delay that our tables give at the written capacitance must agree with ngspice within 5 % or 2 ps. The worst error as a share of that bound, in the run of the test on the libraries of this change, is below.
+
+| Corner | Worst share | Where |
+| --- | --- | --- |
+| typ | 0.64 | A of sg13g2_inv_2 |
+| slow | 0.81 | A of sg13g2_inv_2 |
+| fast | 0.69 | GATE_N of sg13g2_dllrq_1 |
+
+`tests/test_clock_net_arrival.py` times one sg13g2_inv_2 from the port into CLK of two sg13g2_dfrbpq_1 and two sg13g2_sdfbbp_1, GATE_N of two sg13g2_dllrq_1, A of sg13g2_buf_4 and 8 fF of wire, with OpenSTA on the written library and with ngspice on the kit's netlists, at the port slews of the clock trees. Every arrival must agree within 10 %. In the run of the test on the libraries of this change OpenSTA was late by the shares below.
+
+| Corner | Pins rising | Pins falling |
+| --- | --- | --- |
+| typ | 1.1 % | 1.0 % |
+| slow | 0.5 % | 0.5 % |
+| fast | 2.1 % | 2.0 % |
+
+In `test_plain_capacitor_of_the_written_value_gives_the_delay_into_the_pins` a second simulation drives one plain capacitor of four times the written value of A of sg13g2_inv_2 from the fit's driver and slew, and its delay agrees with the delay into four copies of the pin within 0.01 ps rising and 0.01 ps falling at typ, where the fall figure in place of the rise figure moves the rising delay by 3.5 ps. The sign-off compares each pin's capacitance with the charge over the whole swing within a factor of 1.35, and the pins that our values miss by more stand on `signoff/pending` as `tool:` rows.
 
 ## Cache
 
@@ -385,7 +407,7 @@ After its report each run asks OpenSTA for the latest and earliest rising and fa
 
 `reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps, and a note that is empty unless the library lacks the check's arc. The committed tables were made by `make paths` on the libraries of this step. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
-On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.7 ps at typ, 10.5 ps at slow and 2.6 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. Those recorded reports still show the required width of 0 that OpenSTA 3.1 gave GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 before setup and hold related D to GATE and GATE to CLK (G1). On the libraries of this step it gives both pins our table's width, and `tests/test_sta_widths.py` holds every sink kind to our table within 0.1 ps on each library. OpenSTA reads the clock gate's high width at the load of the GCLK net, the fall capacitance of every pin on it (the rise capacitance for a low pulse) with its wire and any `set_load`, and extrapolates the table's last interval beyond 300 fF. The test puts 40 fF of `set_load` and an inverter on that net and holds OpenSTA to our table at the load it computes so, 46.65 fF at typ.
+On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). The smallest reconvergence credit in the committed tables is 4.4 ps at typ, 9.6 ps at slow and 2.4 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. Those recorded reports still show the required width of 0 that OpenSTA 3.1 gave GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 before setup and hold related D to GATE and GATE to CLK (G1). On the libraries of this step it gives both pins our table's width, and `tests/test_sta_widths.py` holds every sink kind to our table within 0.1 ps on each library. OpenSTA reads the clock gate's high width at the load of the GCLK net, the fall capacitance of every pin on it (the rise capacitance for a low pulse) with its wire and any `set_load`, and extrapolates the table's last interval beyond 300 fF. The test puts 40 fF of `set_load` and an inverter on that net and holds OpenSTA to our table at the load it computes so, 45.03 fF at typ.
 
 ## Planted faults
 
