@@ -195,6 +195,10 @@ class SkewTable:
         self.settled = {"x": set(), "y": set()}
         self.pending = {}
         self.checks = []
+        self.held = {}
+
+    def grid_points(self):
+        return [(x, y) for x in self.xs for y in self.ys]
 
     def first_requests(self):
         """Every kit point, each predicted from neighbours searched earlier in the same round."""
@@ -389,7 +393,7 @@ class SkewTable:
     def result(self):
         xs, ys = self.xs, self.ys
         written = [[self.written(x, y) for y in ys] for x in xs]
-        return {
+        result = {
             "pin": self.arc.pin,
             "related_pin": self.arc.related,
             "kind": self.arc.kind,
@@ -416,6 +420,56 @@ class SkewTable:
                 "related": [[a, b] for a, b in zip(ys, ys[1:]) if (a, b) not in self.settled["y"]],
             },
         }
+        if self.arc.kind not in SETTLED_KINDS:
+            return result
+        held = {case.name: [[self.held[(x, y)][case.name] for y in ys] for x in xs] for case in self.arc.cases}
+        return fold_settled(result, {name: {"values_ps": [[round(o.width_ps, 4) for o in row] for row in grid],
+                                            "criteria": [[o.criterion for o in row] for row in grid],
+                                            "trials": [[len(o.trials) for o in row] for row in grid]}
+                                     for name, grid in held.items()})
+
+
+# Recovery and setup grow the longer the pin is held, as internal nodes leak, so these are also
+# searched from the settled state and the larger value is written. Removal and hold shrink with the
+# hold, so the short hold of the search is their worse case.
+SETTLED_KINDS = ("recovery", "setup")
+
+
+def fold_settled(result, held):
+    """A recovery or setup table's result with each case searched from the settled state as well;
+    every point takes the larger value, and the grid named start says which search gave it."""
+    xs, ys = result["constrained_slews_ps"], result["related_slews_ps"]
+    if set(held) != set(result["cases"]):
+        raise CharacteriseError(f"{result['pin']} {result['kind']}: settled cases {sorted(held)} differ from "
+                                f"{sorted(result['cases'])}")
+    for name, case in result["cases"].items():
+        settled = held[name]
+        for key in ("values_ps", "criteria", "trials"):
+            if len(settled[key]) != len(xs) or any(len(row) != len(ys) for row in settled[key]):
+                raise CharacteriseError(f"{result['pin']} {result['kind']} {name}: settled {key} is not "
+                                        f"{len(xs)} by {len(ys)}")
+        written = case["values_ps"]
+        later = [[settled["values_ps"][i][j] > written[i][j] for j in range(len(ys))] for i in range(len(xs))]
+        result["cases"][name] = {
+            "values_ps": [[max(a, b) for a, b in zip(row, other)] for row, other in zip(written, settled["values_ps"])],
+            "criteria": [[settled["criteria"][i][j] if later[i][j] else case["criteria"][i][j]
+                          for j in range(len(ys))] for i in range(len(xs))],
+            "start": [["settled" if flag else "written" for flag in row] for row in later],
+            "trials": case["trials"],
+            "written_ps": written,
+            "settled_ps": settled["values_ps"],
+            "settled_trials": settled["trials"],
+        }
+    names = list(result["cases"])
+    for i in range(len(xs)):
+        for j in range(len(ys)):
+            binding = max(names, key=lambda name: (result["cases"][name]["values_ps"][i][j], -names.index(name)))
+            result["values_ps"][i][j] = result["cases"][binding]["values_ps"][i][j]
+            result["criteria"][i][j] = result["cases"][binding]["criteria"][i][j]
+            result["binding_case"][i][j] = binding
+    result["start"] = [[result["cases"][result["binding_case"][i][j]]["start"][i][j] for j in range(len(ys))]
+                       for i in range(len(xs))]
+    return result
 
 
 LOAD_KNEE_RATIO = 1.1
@@ -736,7 +790,7 @@ class Progress:
             print(f"{self.label}: {self.done} of {self.total} searches", flush=True)
 
 
-def _searches(cell, corner, requests, windows, step_ps=deck.MAX_STEP_PS):
+def _searches(cell, corner, requests, windows, step_ps=deck.MAX_STEP_PS, settled=False):
     searches = []
     for number, (table, case, point, prediction, follows) in enumerate(requests):
         settle = windows.get(table.arc.name, search.SETTLE_FACTOR)
@@ -744,7 +798,7 @@ def _searches(cell, corner, requests, windows, step_ps=deck.MAX_STEP_PS):
             x, y = point
             line = stimulus.skew_timeline(cell, table.arc, case, x, y, corner)
             searches.append(search.Search(number, table.arc, case, x, line, prediction, (), y, weights=follows,
-                                          settle_factor=settle, max_step_ps=step_ps))
+                                          settle_factor=settle, max_step_ps=step_ps, settled=settled))
         elif isinstance(table, LoadTable):
             slew, load = point
             line = stimulus.timeline(cell, table.arc, case, slew, corner)
@@ -757,9 +811,9 @@ def _searches(cell, corner, requests, windows, step_ps=deck.MAX_STEP_PS):
     return searches
 
 
-def run_round(session, cell, corner, round_number, requests, nodes=None, windows=None):
+def run_round(session, cell, corner, round_number, requests, nodes=None, windows=None, settled=False):
     """One round of (table, case, slew, prediction, follows) requests in the open session."""
-    searches = _searches(cell, corner, requests, windows or {})
+    searches = _searches(cell, corner, requests, windows or {}, settled=settled)
     progress = Progress(cell.name, corner.name, round_number, len(searches))
     simulated = session.simulated
     started = time.monotonic()
@@ -933,6 +987,19 @@ def _search_session(cell, corner, kit, run_folder, cache, subcircuit, ports, loa
             if requests:
                 raise CharacteriseError(f"{cell_name} {corner_name}: the grid still has open points "
                                         f"after {round_number} rounds")
+
+        # every point of a recovery or setup table again, from the settled state of the held pin
+        held = [table for table in skew_tables if table.arc.kind in SETTLED_KINDS]
+        # predicted from the written value as the results file rounds it, so a rerun from that file matches
+        requests = [(table, case, point, round(table.value(case.name, *point), 4), ())
+                    for table in held for point in table.grid_points() for case in table.arc.cases]
+        if requests:
+            _, outcomes, seconds, _, _ = run_round(session, cell, corner, "settled", requests, nodes,
+                                                   {a: w["delays"] for a, w in windows.items()}, settled=True)
+            timing.append({"session": "settled", "seconds": round(seconds, 2), "searches": len(outcomes),
+                           "transients": sum(len(o.trials) for o in outcomes)})
+            for (table, case, point, _, _), outcome in zip(requests, outcomes):
+                table.held.setdefault(point, {})[case.name] = outcome
     peak = None if session.peak_kib is None else round(session.peak_kib / 1024, 1)
     timing.append({"session": "ngspice", "processes": int(session.process is not None),
                    "rounds": session.rounds, "peak_rss_mb": peak})

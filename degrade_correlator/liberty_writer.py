@@ -38,6 +38,7 @@ STATES = ("IQ", "IQN")
 LEVELS = ("high", "low")
 SKEW_KINDS = ("recovery", "removal")
 CHECK_KINDS = ("setup", "hold")
+SETTLED_KINDS = ("recovery", "setup")
 SKEW_CRITERIA = ("no_switch", "peak", "pushout", "glitch")
 LOADED_KEYS = ("output", "loads_ff", "nominal_delays_ps")
 PULSE_PROBE_KINDS = ("knee", "midpoint", "fill", "slew", "load", "centre")
@@ -459,7 +460,6 @@ def _check_skew(arc, where, corner, plan):
     criteria = _criterion_grid(arc, "criteria", where, rows, columns)
     binding = _grid(arc, "binding_case", where, rows, columns)
     cases = _check_skew_cases(arc, where, planned, rows, columns)
-    _check_skew_probes(arc, where, constrained, related_slews, values)
     unsettled = _require(arc, "unsettled", where)
     if not isinstance(unsettled, dict) or sorted(unsettled) != ["constrained", "related"] or not all(
             isinstance(v, list) for v in unsettled.values()):
@@ -494,6 +494,48 @@ def _check_skew(arc, where, corner, plan):
         if criteria[row][column] != cases[name]["criteria"][row][column]:
             raise LibertyWriterError(f"{where}.criteria{place} {criteria[row][column]!r} is not the criterion "
                                      f"{cases[name]['criteria'][row][column]!r} of its binding case {name}")
+
+    searched = _check_settled(cases, where, kind, planned, rows, columns)
+    _check_skew_probes(arc, where, constrained, related_slews, values if searched is None else searched)
+    if searched is not None:
+        for row, column, start in _points(_grid(arc, "start", where, rows, columns)):
+            name = binding[row][column]
+            if start != cases[name]["start"][row][column]:
+                raise LibertyWriterError(f"{where}.start[{row}][{column}] {start!r} is not the start "
+                                         f"{cases[name]['start'][row][column]!r} of its binding case {name}")
+
+
+def _check_settled(cases, where, kind, planned, rows, columns):
+    """A recovery or setup table holds each case searched after the writes and from the settled
+    state, and the larger of the two; returns the grid of the writes' values, which the probes hold."""
+    settled_keys = ("start", "written_ps", "settled_ps", "settled_trials")
+    if kind not in SETTLED_KINDS:
+        for name, case in cases.items():
+            extra = [key for key in settled_keys if key in case]
+            if extra:
+                raise LibertyWriterError(f"{where}.cases.{name} holds {', '.join(extra)}, which a {kind} "
+                                         "table never has")
+        return None
+    written = None
+    for case in planned.cases:
+        place = f"{where}.cases.{case.name}"
+        found = cases[case.name]
+        after = _number_grid(found, "written_ps", place, rows, columns)
+        held = _number_grid(found, "settled_ps", place, rows, columns)
+        starts = _grid(found, "start", place, rows, columns)
+        for row, column, count in _points(_grid(found, "settled_trials", place, rows, columns)):
+            if type(count) is not int or count < 1:
+                raise LibertyWriterError(f"{place}.settled_trials[{row}][{column}] {count!r} is not a count of trials")
+        for row, column, start in _points(starts):
+            larger = "settled" if held[row][column] > after[row][column] else "written"
+            value = found["values_ps"][row][column]
+            if start != larger or value != max(after[row][column], held[row][column]):
+                raise LibertyWriterError(f"{place}[{row}][{column}] holds {value} ps from start {start!r}, where "
+                                         f"the writes give {after[row][column]} ps and the settled state "
+                                         f"{held[row][column]} ps")
+        written = after if written is None else [[max(a, b) for a, b in zip(one, other)]
+                                                 for one, other in zip(written, after)]
+    return written
 
 
 def _probe_figure(check, key, where):

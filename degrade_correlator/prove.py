@@ -5,6 +5,7 @@ a fault in that copy shows here as a table that disagrees with the kit.
 """
 
 import csv
+import dataclasses
 import io
 import zlib
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy
 
 from . import cells, delay, files, limits, ngspice, search, stimulus, tables
 from .cache import Cache
-from .characterise import load_ff, widest
+from .characterise import SETTLED_KINDS, load_ff, widest
 from .kit import CORNERS, Kit
 from .liberty_writer import delay_name, skew_name
 from .session import Session
@@ -303,7 +304,10 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=(), d
             line = stimulus.timeline(cell, arc, case, point, corner)
             searches.append(search.Search(number, arc, case, point, line,
                                           table_prediction(arc_result, case.name, point, corner)))
-    outcomes = direct_searches(cell, corner, kit, searches, build_dir, "proof")
+    # recovery and setup again from the settled state of the held pin, the larger value binding
+    twins = [dataclasses.replace(found, number=len(searches) + index, settled=True)
+             for index, found in enumerate(s for s in searches if _held(s))]
+    outcomes = _larger(searches, direct_searches(cell, corner, kit, searches + twins, build_dir, "proof"))
 
     points = {}
     for (arc, arc_result, case, point), outcome in zip(requests, outcomes):
@@ -330,6 +334,20 @@ def prove_cell(results, count, seed, build_dir, kit=None, bound=None, skip=(), d
             "criterion": criterion, "binding_case": case_name, "passed": passed,
         })
     return rows + delay_rows
+
+
+def _held(found):
+    return found.kind == "skew" and found.arc.kind in SETTLED_KINDS
+
+
+def _larger(searches, outcomes):
+    """Each search's outcome, or its settled twin's where that is larger."""
+    found = list(outcomes[:len(searches)])
+    originals = [number for number, s in enumerate(searches) if _held(s)]
+    for number, settled in zip(originals, outcomes[len(searches):]):
+        if settled.width_ps > found[number].width_ps:
+            found[number] = settled
+    return found
 
 
 def compare(table_ps, direct_ps, bound):

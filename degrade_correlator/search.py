@@ -74,6 +74,7 @@ class Search:
     settle_factor: int = SETTLE_FACTOR
     max_step_ps: float = deck.MAX_STEP_PS
     load_ff: float = None
+    settled: bool = False
 
     @property
     def kind(self):
@@ -83,7 +84,7 @@ class Search:
     def label(self):
         if self.kind == "skew":
             return (f"{self.arc.name} {self.case.name} slew {self.slew_ps:g} ps "
-                    f"related slew {self.related_slew_ps:g} ps")
+                    f"related slew {self.related_slew_ps:g} ps{' settled' if self.settled else ''}")
         return f"{self.arc.name} {self.case.name} slew {self.slew_ps:g} ps"
 
 
@@ -215,13 +216,16 @@ def _stretch(search, corner, counts, nodes, key, loads=()):
         bracket_first = _minimum([release("ga"), release("gb"), release("w"), related])
     else:
         first = bracket_first = "topen"
+    # A settled search hands the voltages over as a nodeset, so the tail's operating point starts
+    # from them and settles to the held state instead of keeping them.
+    card = ".nodeset" if search.settled else ".ic"
     dump = []
     if nodes:
         dump = [f"      let icv{index} = v({node})[last]" for index, node in enumerate(nodes)]
         for start in range(0, len(nodes), IC_PER_LINE):
             chunk = " ".join(f"v({node})=$&icv{index}" for index, node in
                              list(enumerate(nodes))[start:start + IC_PER_LINE])
-            dump.append(f"      echo .ic {chunk} {'>' if start == 0 else '>>'} {STRETCH_IC}")
+            dump.append(f"      echo {card} {chunk} {'>' if start == 0 else '>>'} {STRETCH_IC}")
     return deck.fill(
         deck.template("stretch.sp"),
         first=first,
@@ -240,6 +244,10 @@ def _stretch(search, corner, counts, nodes, key, loads=()):
 def _full_rule(search, nodes):
     """When a trial runs in full: always without the nodes to resume from, else the reference of a
     skew search, the full-swing width, every confirming run, and any trial that can close the bracket."""
+    if search.settled:
+        if not nodes:
+            raise SearchError(f"{search.label}: a settled search needs the nodes to resume from")
+        return "0"
     if not nodes:
         return "1"
     closing = "((ph eq 3) + (ph eq 5))*(((w - lo) le res*1.00001) + ((hi - w) le res*1.00001))"
@@ -452,6 +460,7 @@ def _skew_fields(search, corner, counts, nodes, key, loads=()):
         id=search.number,
         label=search.label,
         full=_full_rule(search, nodes),
+        final=int(search.settled),
         step=CONFIRM_STEP,
         ramps=deck.seconds(line.ramp_ps + line.related_ramp_ps),
         delays=stimulus.SKEW_DELAYS,
@@ -912,11 +921,13 @@ def parse(output, searches, corner):
 
 
 def _end(search, trials, at, passed, near, what):
-    """The full trials at one end of the final bracket, which must all give that end's outcome."""
-    full = [t for t in trials if near(t.width_ps, at) and t.figures["full"] == 1]
+    """The full trials at one end of the final bracket, which must all give that end's outcome; a
+    settled search resumes every trial, so its ends are resumed ones."""
+    wanted = 0 if search.settled else 1
+    full = [t for t in trials if near(t.width_ps, at) and t.figures["full"] == wanted]
     if not any(t.passed == passed for t in full):
-        raise SearchError(f"{search.label}: no full {'passing' if passed else 'failing'} trial at {what} "
-                          f"{at:.4f} ps")
+        raise SearchError(f"{search.label}: no {'resumed' if wanted == 0 else 'full'} "
+                          f"{'passing' if passed else 'failing'} trial at {what} {at:.4f} ps")
     if any(t.passed != passed for t in full):
         raise SearchError(f"{search.label}: full trials at {what} {at:.4f} ps disagree")
     return [t for t in full if t.passed == passed]

@@ -971,8 +971,27 @@ Pin capacitance on a clock net
      - Fix
      - Test or run
    * - I1
-     - sg13g2_inv_2 into seven clock pins and 8 fF arrived 15.2 to 16.1 % late in OpenSTA at
-       every corner, since the charge over the whole swing counted Miller charge.
+     - sg13g2_inv_2 into seven clock pins and 8 fF arrived 15.2 to 16.1 % late in OpenSTA, since
+       charge over the whole swing counted Miller charge.
      - Every clock net late.
      - Capacitance matched to a kit inverter's delay.
      - ``tests/test_clock_net_arrival.py``, ``tests/test_capacitance_fanouts.py``.
+
+Held pins
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - SET_B recovery of sg13g2_sdfbbp_1 at slow, 50 / 50 ps, needed 60.49 ps from the settled
+       state, against 54.25 ps written.
+     - Optimistic for pins held past 2.2 ns.
+     - Recovery and setup also searched settled, the larger written.
+     - ``tests/test_settled_state.py``, ``tests/test_settled_search.py``.

@@ -59,7 +59,12 @@ def _move_skew(delta, row=2, column=3):
     def change(results):
         arc = results["recovery_removal"][0]
         arc["values_ps"][row][column] += delta
-        arc["cases"][arc["binding_case"][row][column]]["values_ps"][row][column] += delta
+        case = arc["cases"][arc["binding_case"][row][column]]
+        case["values_ps"][row][column] += delta
+        if "start" in case:
+            # the search that gave the value moves with it
+            key = f"{case['start'][row][column]}_ps"
+            case[key][row][column] += delta
     return change
 
 

@@ -660,6 +660,19 @@ def set_skew(arc, row, column, value):
     arc["values_ps"][row][column] = value
     for case in arc["cases"].values():
         case["values_ps"][row][column] = value
+    match_settled(arc, row, column)
+
+
+def match_settled(arc, row, column):
+    """Keeps a recovery table's two searches behind an edited value, the writes' search giving it."""
+    for case in arc["cases"].values():
+        if "start" in case:
+            value = case["values_ps"][row][column]
+            case["written_ps"][row][column] = value
+            case["settled_ps"][row][column] = round(value - 1.0, 4) if isinstance(value, (int, float)) else value
+            case["start"][row][column] = "written"
+    if "start" in arc:
+        arc["start"][row][column] = "written"
 
 
 def skew_columns(arc):
@@ -863,6 +876,7 @@ def with_late_case(values, written, binding):
         arc["values_ps"][0][0] = written
         arc["binding_case"][0][0] = binding
         arc["criteria"][0][0] = arc["cases"][binding]["criteria"][0][0]
+        match_settled(arc, 0, 0)
     return change
 
 
@@ -1500,7 +1514,9 @@ def shifted_checks(folder, names, shift):
         results["setup_hold"] = [arc for arc in results["setup_hold"] if liberty_writer.skew_name(arc) in names]
         for arc in results["setup_hold"]:
             for owner in [arc] + list(arc["cases"].values()):
-                owner["values_ps"] = [[round(value + shift, 3) for value in row] for row in owner["values_ps"]]
+                for key in ("values_ps", "written_ps", "settled_ps"):
+                    if key in owner:
+                        owner[key] = [[round(value + shift, 3) for value in row] for row in owner[key]]
             PROBES.skew_probes(arc)
     return checks_copy(folder, "sg13g2_dlhq_1", change)
 
@@ -1730,7 +1746,8 @@ def transposed(number):
         arc = results["recovery_removal"][number]
         arc["constrained_slews_ps"], arc["related_slews_ps"] = arc["related_slews_ps"], arc["constrained_slews_ps"]
         for owner in [arc] + list(arc["cases"].values()):
-            for key in ("values_ps", "criteria", "binding_case", "span_ps", "trials"):
+            for key in ("values_ps", "criteria", "binding_case", "span_ps", "trials", "start", "written_ps",
+                        "settled_ps", "settled_trials"):
                 if key in owner:
                     owner[key] = [list(row) for row in zip(*owner[key])]
     return change
@@ -2308,3 +2325,61 @@ def test_centre_probe_reads_back_off_the_grid_in_the_last_cell(tmp_path, kit):
     corners = [widths[-2][-2], widths[-2][-1], widths[-1][-2], widths[-1][-1]]
     assert len(set(corners)) == 4
     assert centre["interpolated_ps"] == pytest.approx(sum(corners) / 4, abs=1e-4)
+
+
+def settled_change(key, value, row=1, column=2):
+    def change(results, arc):
+        case_of(arc)[key][row][column] = value
+    return change
+
+
+@pytest.mark.parametrize("written, settled, start", [(10.0, 10.5, "written"), (10.5, 10.0, "settled"),
+                                                      (10.0, 10.0, "settled")])
+def test_recovery_value_not_from_its_larger_search_fails(tmp_path, kit, written, settled, start):
+    def change(results, arc):
+        set_skew(arc, 1, 2, 10.5)
+        case = case_of(arc)
+        case["written_ps"][1][2], case["settled_ps"][1][2], case["start"][1][2] = written, settled, start
+        arc["start"][1][2] = start
+    refused(damaged_skew(tmp_path, change), kit.corner("typ"), f"{SKEW}.cases.D1_capture[1][2] holds 10.5 ps from "
+            f"start '{start}', where the writes give {written} ps and the settled state {settled} ps")
+
+
+@pytest.mark.parametrize("written, settled, start", [(10.0, 10.5, "settled"), (10.5, 10.0, "written")])
+def test_recovery_value_from_its_larger_search_is_written(tmp_path, kit, written, settled, start):
+    def change(results, arc):
+        set_skew(arc, 1, 2, 10.5)
+        case = case_of(arc)
+        case["written_ps"][1][2], case["settled_ps"][1][2], case["start"][1][2] = written, settled, start
+        arc["start"][1][2] = start
+    arc = read_results(damaged_skew(tmp_path, change), kit.corner("typ"))["recovery_removal"][0]
+    assert (arc["values_ps"][1][2], arc["start"][1][2]) == (10.5, start)
+
+
+def test_recovery_start_unlike_its_binding_case_fails(tmp_path, kit):
+    def change(results, arc):
+        arc["start"][1][2] = "settled"
+    refused(damaged_skew(tmp_path, change), kit.corner("typ"),
+            f"{SKEW}.start[1][2] 'settled' is not the start 'written' of its binding case D1_capture")
+
+
+@pytest.mark.parametrize("key, value, field", [
+    ("settled_ps", None, "settled_ps[1][2] None is not a finite"),
+    ("settled_trials", 0, "settled_trials[1][2] 0 is not a count of trials"),
+])
+def test_garbled_settled_search_fails(tmp_path, kit, key, value, field):
+    refused(damaged_skew(tmp_path, settled_change(key, value)), kit.corner("typ"), f"{SKEW}.cases.D1_capture.{field}")
+
+
+def test_recovery_without_its_settled_search_fails(tmp_path, kit):
+    refused(damaged_skew(tmp_path, lambda results, arc: case_of(arc).pop("settled_ps")), kit.corner("typ"),
+            f"{SKEW}.cases.D1_capture has no key 'settled_ps'")
+
+
+def test_removal_with_a_settled_search_fails(tmp_path, kit):
+    def change(results, arc):
+        removal = results["recovery_removal"][1]
+        assert removal["kind"] == "removal"
+        case_of(removal)["settled_ps"] = case_of(removal)["values_ps"]
+    refused(damaged_skew(tmp_path, change), kit.corner("typ"),
+            "recovery_removal[1].cases.D1_ignore holds settled_ps, which a removal table never has")

@@ -52,7 +52,7 @@ while ph lt 9
     echo broken search=@id@ n=$&n settled=$&settled formed=$&formed
   end
   if p0 eq 0
-    let reffull = full
+    let reffull = full + @final@
     if ok eq 0
       let status = 2
       let ph = 9
@@ -78,7 +78,7 @@ while ph lt 9
           let flo = flo/2
         end
         let hi = w
-        let hfull = full
+        let hfull = full + @final@
         let mhi = mg
         let vhi = mv
         let fhi = 1
@@ -91,7 +91,7 @@ while ph lt 9
           let fhi = fhi/2
         end
         let lo = w
-        let lfull = full
+        let lfull = full + @final@
         let mlo = mg
         let vlo = mv
         let flo = 1

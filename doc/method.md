@@ -125,7 +125,7 @@ A search with a prediction takes a bracket of 1 ps on either side of it, cut at 
 
 The worst case at a point is the largest skew, since a larger skew always passes.
 
-The quiet time runs from 500 ps after the last write to the related edge. It is 2,193 ps at the kit's smallest slews, the room the cold bracket needs, and longer where the slews are. We judged it on sg13g2_sdfbbp_1 at typ, at both pins' smallest slews, with one search of 0.01 ps resolution in full runs per arc and quiet time (`python -m degrade_correlator quiet`, on the code of 3350c8a, which wrote `reports/quiet.csv` in 242 s). The rule was to lengthen the quiet time until the value moved by less than a tenth of the 0.5 ps resolution. Every arc moved in one direction at every step, by 0.22 to 0.31 ps for each doubling of the quiet time, from 2,193 ps to 40,000 ps in a longer scratch run of the same command (not committed), so no quiet time meets the rule and the study refuses to choose one. In a scratch transient per recovery arc with a 40,000 ps quiet time, which printed every internal net, the nets that drift sit between two transistors in series that are both off (net7, net8 and net14 while RESET_B is held, net11 and net12 while SET_B is held), and each moves by about 0.02 V for each doubling of the time, as a node that nothing drives does while it leaks. We keep 2,193 ps, so every recovery and removal value holds for a set or reset pin released 2.2 ns or more after the cell's state was written, which the table below prices. Recovery grows and removal shrinks with a longer hold.
+The quiet time runs from 500 ps after the last write to the related edge. It is 2,193 ps at the kit's smallest slews, the room the cold bracket needs, and longer where the slews are. We judged it on sg13g2_sdfbbp_1 at typ, at both pins' smallest slews, with one search of 0.01 ps resolution in full runs per arc and quiet time (`python -m degrade_correlator quiet`, on the code of 3350c8a, which wrote `reports/quiet.csv` in 242 s). The rule was to lengthen the quiet time until the value moved by less than a tenth of the 0.5 ps resolution. Every arc moved in one direction at every step, by 0.22 to 0.31 ps for each doubling of the quiet time, from 2,193 ps to 40,000 ps in a longer scratch run of the same command (not committed), so no quiet time meets the rule and the study refuses to choose one. In a scratch transient per recovery arc with a 40,000 ps quiet time, which printed every internal net, the nets that drift sit between two transistors in series that are both off (net7, net8 and net14 while RESET_B is held, net11 and net12 while SET_B is held), and each moves by about 0.02 V for each doubling of the time, as a node that nothing drives does while it leaks. We keep 2,193 ps for the searches that build each table, which the table below prices. Recovery grows and removal shrinks with a longer hold, so every point of a recovery table is searched once more from the settled state of the held pin and the larger value is written ("The settled state" below). Every recovery value then holds for a set or reset pin released 2.2 ns or more after the cell's state was written, however long it was held, and every removal value for one held 2.2 ns or longer.
 
 | Arc | 2,193 ps | 3,000 ps | 4,300 ps | 6,000 ps | 8,000 ps | 10,000 ps |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -133,6 +133,20 @@ The quiet time runs from 500 ps after the last write to the related edge. It is 
 | RESET_B removal | -39.383 | -39.524 | -39.680 | -39.829 | -39.961 | -40.063 |
 | SET_B recovery | 34.125 | 34.229 | 34.348 | 34.461 | 34.558 | 34.634 |
 | SET_B removal | 29.893 | 29.784 | 29.659 | 29.542 | 29.448 | 29.370 |
+
+### The settled state
+
+A settled search runs the writes and the quiet time once, as the stretch of every search does, and hands the voltage of every output and internal net to ngspice as `.nodeset` instead of `.ic`. The operating point of the resumed circuit then starts from the written state and settles to the state that the held inputs keep, which is where a pin held for a long time leaves the cell. Every trial resumes from that point, the reference trial too, so pushout is judged against the settled cell's own delay, and the ends of the final bracket are resumed trials. A recovery or setup table takes each point and case from both searches and writes the larger, and the results name the search that gave it (`start`, with `written_ps` and `settled_ps` per case). Removal and hold shrink with the hold, so their tables keep the search after 2,193 ps. The proof searches each recovery and setup point from both states and compares the table with the larger.
+
+We ran the settled round on the committed tables of the library run, one scratch job per cell and corner calling the same round as `characterise`, with each point predicted from its value after the writes. The CI sample's `D_setup_rise` of sg13g2_dlhq_1 at typ, run through `characterise`, gave the same table in every field. Over all recovery and setup points and cases, the settled search gave the larger value at the shares below, and the largest rise is D setup rise of sg13g2_dlhq_1 at the largest related slew at every corner.
+
+| Corner | Points | Settled larger | Largest rise |
+| --- | --- | --- | --- |
+| typ | 706 | 522 | 12.36 ps |
+| slow | 934 | 727 | 9.72 ps |
+| fast | 759 | 539 | 8.89 ps |
+
+On the rewritten libraries `tests/test_settled_state.py` finds SET_B recovery of sg13g2_sdfbbp_1 at slow, 50 / 50 ps, at 60.25 ps from the settled state against 59.25 ps written, and the falling D setup of sg13g2_dlhq_1 at slow, 18.6 / 18.6 ps, at 74.48 ps against 74.52 ps.
 
 At typ with 18.6 ps on both pins, a scratch run of the search on sg13g2_dfrbp_2 before the library run found recovery at 132.946 ps, bound by the pushout of Q_N, and removal at -101.56 ps, bound by `no_switch`. The plain deck of `tests/test_second_simulation.py`, which shares no stimulus or judge with the characteriser, puts the passing ends of 0.05 ps brackets at 132.69 ps for recovery and -101.54 ps for removal. It also shows that the cell still captures with a release only 101.6 ps before the clock, so recovery there is set by the pushout criterion and not by the capture.
 
@@ -179,7 +193,7 @@ The sessions read their first rounds from the cache of an earlier start of the s
 
 D of sg13g2_dlhq_1 has setup and hold against GATE falling, which closes the latch, and GATE of sg13g2_slgcp_1 against CLK rising, which closes its enable latch. Liberty holds them as `setup_falling` and `hold_falling` groups on D and `setup_rising` and `hold_rising` groups on GATE, with a `rise_constraint` for a rising edge of the pin and a `fall_constraint` for a falling one. Each is a signed-skew search on the same 2-D tables as recovery and removal, refined and proved the same way against the same 5 ps bound. The skew is positive when the pin's edge comes first for setup and when the closing edge comes first for hold, so a larger skew always passes. The deck measures the skew on the pin's own edge and on the closing edge, each rising or falling as the arc says.
 
-Before the tested edges a write stores the old level of the pin: an opening write of the enable with D at its old level for a latch, and for a flop a clock edge with D at its old level. Setup must then store the new level and hold must keep the old one.
+Before the tested edges a write stores the old level of the pin: an opening write of the enable with D at its old level for a latch, and for a flop a clock edge with D at its old level. Setup must then store the new level and hold must keep the old one. Each setup point is also searched from the settled state of the held pin, as recovery is, and the larger value is written ("The settled state" above).
 
 | Pin | A setup trial passes when | A hold trial passes when | Side inputs (`when`) |
 | --- | --- | --- | --- |
@@ -432,45 +446,45 @@ The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps, ou
 | sg13g2_dfrbp_2 CLK high | 143.5 | 137.5 | 226.3 | 214.4 | 93.6 | 89.4 |
 | sg13g2_dfrbp_2 CLK low | 151.4 | 131.1 | 244.4 | 214.4 | 93.4 | 86.2 |
 | sg13g2_dfrbp_2 RESET_B low | 113.5 | 115.1 | 172.8 | 172.7 | 75.8 | 76.6 |
-| sg13g2_dfrbp_2 RESET_B recovery | 133.0 | 117.4 | 227.8 | 200.5 | 87.4 | 78.2 |
+| sg13g2_dfrbp_2 RESET_B recovery | 134.0 | 117.4 | 230.0 | 200.5 | 88.4 | 78.2 |
 | sg13g2_dfrbp_2 RESET_B removal | -101.6 | -102.7 | -172.4 | -171.2 | -67.3 | -68.5 |
 | sg13g2_dfrbpq_1 CLK high | 81.3 | 92.6 | 129.2 | 143.9 | 55.5 | 63.8 |
 | sg13g2_dfrbpq_1 CLK low | 147.9 | 131.1 | 237.2 | 214.4 | 90.8 | 86.2 |
 | sg13g2_dfrbpq_1 RESET_B low | 109.9 | 111.8 | 166.9 | 166.3 | 73.4 | 76.6 |
-| sg13g2_dfrbpq_1 RESET_B recovery | 131.3 | 119.8 | 224.6 | 203.0 | 86.1 | 80.7 |
+| sg13g2_dfrbpq_1 RESET_B recovery | 132.8 | 119.8 | 226.5 | 203.0 | 86.5 | 80.7 |
 | sg13g2_dfrbpq_1 RESET_B removal | -98.3 | -100.3 | -167.3 | -166.3 | -65.4 | -66.0 |
 | sg13g2_dlhq_1 GATE high | 76.3 | 79.8 | 122.7 | 121.5 | 50.8 | 54.2 |
 | sg13g2_dllrq_1 GATE_N low | 105.0 | 108.6 | 166.5 | 166.3 | 65.1 | 70.2 |
 | sg13g2_dllrq_1 RESET_B low | 77.3 | 179.1 | 117.9 | 291.3 | 52.0 | 118.3 |
-| sg13g2_dllrq_1 RESET_B recovery | -21.2 | -34.2 | -31.9 | -53.8 | -15.1 | -22.0 |
+| sg13g2_dllrq_1 RESET_B recovery | -20.2 | -34.2 | -30.9 | -53.8 | -14.7 | -22.0 |
 | sg13g2_dllrq_1 RESET_B removal | 41.2 | 48.9 | 67.6 | 78.2 | 27.1 | 31.8 |
 | sg13g2_sdfbbp_1 CLK high | 106.1 | 95.8 | 170.5 | 159.9 | 70.0 | 67.0 |
 | sg13g2_sdfbbp_1 CLK low | 182.3 | 127.9 | 291.0 | 208.0 | 116.2 | 83.0 |
 | sg13g2_sdfbbp_1 RESET_B low | 147.5 | 140.7 | 232.5 | 224.0 | 97.6 | 95.8 |
 | sg13g2_sdfbbp_1 SET_B low | 93.1 | 92.6 | 142.9 | 137.5 | 61.4 | 60.6 |
-| sg13g2_sdfbbp_1 RESET_B recovery | 74.1 | 68.5 | 119.0 | 110.0 | 47.6 | 44.0 |
-| sg13g2_sdfbbp_1 SET_B recovery | 34.2 | 19.6 | 57.5 | 39.1 | 22.3 | 12.2 |
+| sg13g2_sdfbbp_1 RESET_B recovery | 76.9 | 68.5 | 122.5 | 110.0 | 49.1 | 44.0 |
+| sg13g2_sdfbbp_1 SET_B recovery | 36.9 | 19.6 | 62.5 | 39.1 | 23.8 | 12.2 |
 | sg13g2_sdfbbp_1 RESET_B removal | -39.0 | -44.0 | -61.9 | -66.0 | -26.3 | -29.3 |
 | sg13g2_sdfbbp_1 SET_B removal | 30.3 | 39.1 | 50.0 | 61.1 | 19.6 | 24.5 |
 | sg13g2_slgcp_1 CLK low | 115.7 | 102.2 | 182.3 | 159.9 | 76.0 | 67.0 |
 | sg13g2_slgcp_1 CLK high, 1 fF | 67.3 | 230.4 | 106.3 | 361.8 | 48.2 | 150.3 |
 
-RESET_B low of sg13g2_dllrq_1 lies far below the shipped width. Our proof passes it, and so does the sign-off's re-simulation. The shipped width of the clock gate's CLK high is one figure for every load, and our table gives it at 28.2 fF at typ and slow and at 27.9 fF at fast. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof and the second simulation of `tests/test_loaded_gate_width.py` (a session whose deck holds 20 fF on GCLK and no `alter` of it, at 18.6 ps at each corner) are the checks on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
+SET_B recovery of sg13g2_sdfbbp_1 is left out of the typical library, since its proof misses by 5.00 ps on the pessimistic side, and stands on `signoff/pending`. RESET_B low of sg13g2_dllrq_1 lies far below the shipped width. Our proof passes it, and so does the sign-off's re-simulation. The shipped width of the clock gate's CLK high is one figure for every load, and our table gives it at 28.2 fF at typ and slow and at 27.9 fF at fast. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof and the second simulation of `tests/test_loaded_gate_width.py` (a session whose deck holds 20 fF on GCLK and no `alter` of it, at 18.6 ps at each corner) are the checks on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
 
-Setup and hold at 18.6 ps on both pins are below in ps, ours from `results/CORNER/CELL.checks.json` of commit 5cc670d beside the shipped tables' first entries. D of sg13g2_dlhq_1 lies within 11 % of the kit's at every corner. GATE of the clock gate is further off, both ways, which our criteria (GCLK rising with CLK within 10 % of its reference delay, or staying within a tenth of the swing of its rail) do not explain by themselves, and we note it as we do the widths above. In `signoff run signoff/degrade.toml --only reference` on the libraries of this step, whose clock gate's high width runs over GCLK's load, our constraints are 12 % from the kit's at the median at typ, 9 % at slow and 14 % at fast, against the goal of 25 %. The sign-off compares every entry of that table with the kit's single width at its slew, whatever its load.
+Setup and hold at 18.6 ps on both pins are below in ps, ours from `results/CORNER/CELL.checks.json` beside the shipped tables' first entries. D of sg13g2_dlhq_1 lies within 11 % of the kit's at every corner. GATE of the clock gate is further off, both ways, which our criteria (GCLK rising with CLK within 10 % of its reference delay, or staying within a tenth of the swing of its rail) do not explain by themselves, and we note it as we do the widths above. In `signoff run signoff/degrade.toml --only reference` on the libraries of this step, whose clock gate's high width runs over GCLK's load, our constraints are 12 % from the kit's at the median at typ, 9 % at slow and 14 % at fast, against the goal of 25 %. The sign-off compares every entry of that table with the kit's single width at its slew, whatever its load.
 
 | Arc | typ | typ kit | slow | slow kit | fast | fast kit |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dlhq_1 D setup rise | 94.5 | 102.7 | 151.3 | 158.9 | 62.0 | 68.5 |
-| sg13g2_dlhq_1 D setup fall | 41.6 | 46.5 | 68.7 | 75.8 | 33.1 | 31.8 |
+| sg13g2_dlhq_1 D setup rise | 96.1 | 102.7 | 152.9 | 158.9 | 63.5 | 68.5 |
+| sg13g2_dlhq_1 D setup fall | 44.9 | 46.5 | 74.5 | 75.8 | 33.1 | 31.8 |
 | sg13g2_dlhq_1 D hold rise | -88.3 | -95.4 | -140.3 | -146.7 | -58.9 | -63.6 |
 | sg13g2_dlhq_1 D hold fall | -34.0 | -36.7 | -55.1 | -61.1 | -27.5 | -26.9 |
-| sg13g2_slgcp_1 GATE setup rise | 94.0 | 64.2 | 151.8 | 105.1 | 62.2 | 43.9 |
+| sg13g2_slgcp_1 GATE setup rise | 94.2 | 64.2 | 152.0 | 105.1 | 62.5 | 43.9 |
 | sg13g2_slgcp_1 GATE setup fall | 92.9 | 117.6 | 147.4 | 191.1 | 57.2 | 72.3 |
 | sg13g2_slgcp_1 GATE hold rise | -50.7 | -41.4 | -82.4 | -65.7 | -34.3 | -27.6 |
 | sg13g2_slgcp_1 GATE hold fall | -74.5 | -67.7 | -114.6 | -110.8 | -47.4 | -42.6 |
 
-The plain deck of `tests/test_second_simulation.py` puts the threshold of the falling D's hold of sg13g2_dlhq_1 at typ between 33.7 and 33.9 ps before the closing edge, where the table gives 33.97 ps, and with a rising D it keeps the D to Q delay within a tenth of its reference at the written setup of 94.45 ps and not 5 ps short of it.
+The plain deck of `tests/test_second_simulation.py` puts the threshold of the falling D's hold of sg13g2_dlhq_1 at typ between 33.7 and 33.9 ps before the closing edge, where the table gives 33.97 ps, and with a rising D it keeps the D to Q delay within a tenth of its reference at the written setup of 96.10 ps and not 5 ps short of it.
 
 ## Comparison with the sign-off
 

@@ -12,4 +12,6 @@ The six sequential cells also have a setup and hold results file, CELL.checks.js
 
 `reset_latch.v` is a latch with an active-low enable and an active-low reset, which the Yosys test maps onto sg13g2_dllrq_1.
 
+Each recovery and setup table also holds, per case, the values after the writes and from the settled state with the start that gives the larger, as the characteriser writes them. Their made-up settled values lie 1 ps below the table except at the first point, where the values after the writes lie 1 ps below, so the table's values are unchanged.
+
 The probes of these files were written by `probes.py` beside them, which puts each delay table's worst probe on the table's own bilinear value, gives each recovery, removal, setup and hold table one probe per axis on its own line, and gives the loaded table of sg13g2_slgcp_1 a slew, a load and a centre probe in its last interval, a slew probe on a point, and a knee, a midpoint and a centre that added its line, which the reader does not read back, because the reader checks every table against its probes. Run it again after changing a table here.
