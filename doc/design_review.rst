@@ -995,3 +995,21 @@ Held pins
      - Optimistic for pins held past 2.2 ns.
      - Recovery and setup also searched settled, the larger written.
      - ``tests/test_settled_state.py``, ``tests/test_settled_search.py``.
+
+Statements to integrators
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 15 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - A plain OpenSTA run checks no width on the clock gate's CLK, which the README implied.
+     - An integrator trusts an unchecked pin.
+     - The README names the run with CLK to GCLK disabled.
+     - None; documents only.

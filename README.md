@@ -1,6 +1,6 @@
 # degrade-correlator
 
-degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. The high width of CLK of the clock gate sg13g2_slgcp_1 passes its pulse to GCLK, so it is a table over the slew of CLK and the load on GCLK (`related_output_pin : "GCLK"`), which OpenSTA reads at the load of the GCLK net. Setup and hold are written for D of sg13g2_dlhq_1 and GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). `signoff/pending` lists what is not built yet, the setup and hold of the other data pins among it.
+degrade-correlator measures the minimum pulse widths of IHP SG13G2 sequential cells, the recovery and removal of their asynchronous set and reset pins and the setup and hold of their data and enable pins with ngspice, together with the delay and transition tables and pin capacitances that static timing needs on a clock path, and writes them to Liberty, one library per corner, for OpenSTA and Yosys. Integrators of register-file macros use the libraries to show that the clock is still wide enough, high and low, when it reaches the macro's flops and latches. Release 1 covers sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, the clock gate sg13g2_slgcp_1 and the clock-tree cells sg13g2_buf_4 and sg13g2_inv_2 at the typ, slow and fast corners. The first step of release 2 times small clock trees of these cells with OpenSTA at each corner and reports every pulse-width check at their flops, latches and clock gates. The high width of CLK of the clock gate sg13g2_slgcp_1 passes its pulse to GCLK, so it is a table over the slew of CLK and the load on GCLK (`related_output_pin : "GCLK"`), which OpenSTA reads at the load of the GCLK net. Setup and hold are written for D of sg13g2_dlhq_1 and GATE of sg13g2_slgcp_1, which also gives OpenSTA the widths of GATE of sg13g2_dlhq_1 and, in a run with `set_disable_timing -from CLK -to GCLK` on each gate, CLK of sg13g2_slgcp_1 (it reports 0 on a pin that no other check relates to). A plain run reports no check on a gate's own CLK, so a design with clock gates is timed both ways, as `correlate` does. Each width holds with the other phase long. A clock whose high and low phases both sit near their widths loses captures in the flops, and the libraries carry no `min_period`, so OpenSTA does not check it. `signoff/pending` lists what is not built yet, the setup and hold of the other data pins among it.
 
 ## Set-up and use
 

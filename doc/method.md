@@ -49,7 +49,7 @@ The clock gate sg13g2_slgcp_1 has two arcs on CLK. A high CLK pulse with GATE hi
 
 ## Stimulus
 
-An edge is a straight ramp whose 20 % to 80 % time is the slew, so it lasts slew / 0.6. A pulse is two such ramps with the same slew, and its width is the time between their 50 % crossings. The search never tries a pulse narrower than its full ramp (31 ps at 18.6 ps), because such a pulse never reaches the rail. When the cell works at that full-swing width, we write it and record the criterion `input_swing`.
+An edge is a straight ramp whose 20 % to 80 % time is the slew, so it lasts slew / 0.6. A pulse is two such ramps with the same slew, and its width is the time between their 50 % crossings, so the widths hold for equal edges. OpenSTA reads a width at the slew of the closing edge, and where the opening edge is slower, as on a pin behind sg13g2_inv_2, whose rising output is slower than its falling one, the high widths fail the bound as OpenSTA reads them (`release2:sta-checks` in `signoff/pending`). The search never tries a pulse narrower than its full ramp (31 ps at 18.6 ps), because such a pulse never reaches the rail. When the cell works at that full-swing width, we write it and record the criterion `input_swing`.
 
 Before each pulse the cell's state is set by real writes through its own inputs, 500 ps apart, and never by `.ic`. Each trial checks that the outputs sit within 10 % of their old rail just before the pulse. The stimulus builder measures every pulse it builds at a fixed width and refuses one that is off by more than 0.01 ps, and the deck measures the pulse of every trial in ngspice and ends the search on the same limit. The written width is the widest of the cases at each slew.
 
