@@ -13,8 +13,8 @@ from pathlib import Path
 from . import cells, deck, files, ngspice
 from .kit import KitError
 
-# A nanosecond settles the internal nodes even at the slow corner. Four move no
-# figure by more than 1 %, and that only through floating nodes that leak at 125 C.
+# A nanosecond settles the internal nodes even at the slow corner. Four moved no fit of
+# sg13g2_dfrbp_2 at slow by more than 0.3 %.
 SETTLE_PS = 1000.0
 LOAD_TEMPLATE = "TIMING_DELAY_7x7ds1"
 DIRECTIONS = ("rise", "fall")
@@ -175,7 +175,7 @@ def deck_text(cell_name, kit, corner, netlist, ports, driver_ports, plan, pin, d
     load = smallest_load_f(corner)
     half = corner.vdd * corner.delay_fraction
 
-    # Steps of a tenth of the ramp keep every figure within 0.5 % of 0.5 ps steps.
+    # the references share every step, so the step moves the match little (doc/method.md)
     max_step_ps = min(deck.MAX_STEP_PS, ramp_ps / 10)
 
     driven = [(time, 1 - level if drive.inverting else level) for time, level in edges[pin]]

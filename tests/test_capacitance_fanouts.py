@@ -6,6 +6,7 @@ the states of the other inputs. The driver's delay that our tables give at the w
 capacitance must agree with ngspice within 5 % or 2 ps.
 """
 
+import functools
 from pathlib import Path
 
 import pytest
@@ -37,15 +38,9 @@ def kit():
     return Kit()
 
 
-@pytest.fixture(scope="module")
-def libraries():
-    return {}
-
-
-def library(libraries, corner):
-    if corner not in libraries:
-        libraries[corner] = parse_liberty((ROOT / "liberty" / f"sg13g2_dc_{corner}.lib").read_text())
-    return libraries[corner]
+@functools.lru_cache(maxsize=None)
+def library(corner):
+    return parse_liberty((ROOT / "liberty" / f"sg13g2_dc_{corner}.lib").read_text())
 
 
 def _pin(lib, cell, pin):
@@ -73,9 +68,9 @@ def drives(corner):
 
 @pytest.mark.parametrize("corner_name", ["typ", "slow", "fast"])
 @pytest.mark.parametrize("cell_name,pin", PINS)
-def test_driver_delay_agrees_on_unseen_fanouts(kit, libraries, tmp_path, corner_name, cell_name, pin):
+def test_driver_delay_agrees_on_unseen_fanouts(kit, tmp_path, corner_name, cell_name, pin):
     corner = kit.corner(corner_name)
-    lib = library(libraries, corner_name)
+    lib = library(corner_name)
     written = {direction: float(_pin(lib, cell_name, pin).get(f"{direction}_capacitance")) * FF_PER_PF
                for direction in capacitance.DIRECTIONS}
     bound = limits.arc_bound()

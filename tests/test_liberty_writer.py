@@ -2333,26 +2333,28 @@ def settled_change(key, value, row=1, column=2):
     return change
 
 
-@pytest.mark.parametrize("written, settled, start", [(10.0, 10.5, "written"), (10.5, 10.0, "settled"),
-                                                      (10.0, 10.0, "settled")])
-def test_recovery_value_not_from_its_larger_search_fails(tmp_path, kit, written, settled, start):
+def two_searches(written, settled, start):
+    """10.5 ps written at one point, from the given values after the writes and settled."""
     def change(results, arc):
         set_skew(arc, 1, 2, 10.5)
         case = case_of(arc)
         case["written_ps"][1][2], case["settled_ps"][1][2], case["start"][1][2] = written, settled, start
         arc["start"][1][2] = start
-    refused(damaged_skew(tmp_path, change), kit.corner("typ"), f"{SKEW}.cases.D1_capture[1][2] holds 10.5 ps from "
-            f"start '{start}', where the writes give {written} ps and the settled state {settled} ps")
+    return change
+
+
+@pytest.mark.parametrize("written, settled, start", [(10.0, 10.5, "written"), (10.5, 10.0, "settled"),
+                                                      (10.0, 10.0, "settled"), (10.0, 10.5, "later")])
+def test_recovery_value_not_from_its_larger_search_fails(tmp_path, kit, written, settled, start):
+    refused(damaged_skew(tmp_path, two_searches(written, settled, start)), kit.corner("typ"),
+            f"{SKEW}.cases.D1_capture[1][2] holds 10.5 ps from start '{start}', where the writes give {written} ps "
+            f"and the settled state {settled} ps")
 
 
 @pytest.mark.parametrize("written, settled, start", [(10.0, 10.5, "settled"), (10.5, 10.0, "written")])
 def test_recovery_value_from_its_larger_search_is_written(tmp_path, kit, written, settled, start):
-    def change(results, arc):
-        set_skew(arc, 1, 2, 10.5)
-        case = case_of(arc)
-        case["written_ps"][1][2], case["settled_ps"][1][2], case["start"][1][2] = written, settled, start
-        arc["start"][1][2] = start
-    arc = read_results(damaged_skew(tmp_path, change), kit.corner("typ"))["recovery_removal"][0]
+    arc = read_results(damaged_skew(tmp_path, two_searches(written, settled, start)),
+                       kit.corner("typ"))["recovery_removal"][0]
     assert (arc["values_ps"][1][2], arc["start"][1][2]) == (10.5, start)
 
 

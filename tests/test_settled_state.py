@@ -1,9 +1,7 @@
 """Recovery and setup searched from the settled state of the held pin, against the written tables.
 
-A reset held for a long time and a latch left open for a long time are ordinary use. The search
-here starts from the operating point that the written state settles to: the stretch's node
-voltages are handed to ngspice as `.nodeset` instead of `.ic`, and every trial resumes from there,
-the reference too, so that pushout is judged against the settled cell's own delay.
+A reset held for a long time and a latch left open for a long time are ordinary use, so the
+direct search here starts from the operating point that the written state settles to.
 """
 
 import json
@@ -11,9 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from degrade_correlator import cells, characterise, files, limits, ngspice, pending, prove, search, stimulus
+from degrade_correlator import cells, limits, ngspice, pending, prove, search, stimulus
 from degrade_correlator.kit import Kit
-from degrade_correlator.session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
 MISSES = "misses:settled-state"
@@ -37,34 +34,20 @@ def allowed_ps(arc, value_ps):
     return limits.allowed_ps(value_ps, limits.arc_bound())
 
 
-def settled_search_ps(kit, tmp_path, cell_name, corner_name, arc_name, constrained_ps, related_ps, written_ps,
-                      monkeypatch):
+def settled_search_ps(kit, tmp_path, cell_name, corner_name, arc_name, constrained_ps, related_ps, written_ps):
     cell = cells.cell(cell_name)
     corner = kit.corner(corner_name)
     arc = cell.skew(arc_name)
     [case] = arc.cases
     line = stimulus.skew_timeline(cell, arc, case, constrained_ps, related_ps, corner)
-    found = search.Search(0, arc, case, constrained_ps, line, written_ps, (), related_ps)
-
-    # no full run can start from an indefinitely held state
-    monkeypatch.setattr(search, "_full_rule", lambda searched, number: "0")
-    ports, subcircuit = kit.subcircuit(cell_name)
-    folder = ngspice.prepare(tmp_path / "settled", kit)
-    files.write_text(folder / f"{cell_name}.spice", subcircuit)
-    text = search.session_deck(cell, corner, kit, f"{cell_name}.spice", ports, characterise.load_ff(corner))
-    commands = search.round_commands(cell, corner, [found], nodes=search.ic_nodes(cell, ports, subcircuit))
-    assert "echo .ic " in commands
-    commands = commands.replace("echo .ic ", "echo .nodeset ")
-    with Session(text, folder, kit, cell_text=subcircuit, tail=(search.TAIL_DECK, search.tail_deck(text))) as session:
-        output = session.run(commands)
-    _, trials, fields = search.read_session(output, [found], corner)
-    assert trials[0], "the settled search ran no trial"
-    return float(fields[0]["value"]) / 1e-12
+    found = search.Search(0, arc, case, constrained_ps, line, written_ps, (), related_ps, settled=True)
+    [outcome] = prove.direct_searches(cell, corner, kit, [found], tmp_path, "settled")
+    return outcome.width_ps
 
 
 @pytest.mark.parametrize("cell_name,corner_name,arc_name,constrained_ps,related_ps", CASES)
-def test_written_table_holds_from_the_settled_state(kit, tmp_path, monkeypatch, request, cell_name, corner_name,
-                                                    arc_name, constrained_ps, related_ps):
+def test_written_table_holds_from_the_settled_state(kit, tmp_path, request, cell_name, corner_name, arc_name,
+                                                    constrained_ps, related_ps):
     # a listed miss fails without failing CI, and a pass while listed fails
     if pending.named(pending.read(), MISSES):
         request.node.add_marker(pytest.mark.xfail(strict=True, reason=MISSES))
@@ -77,7 +60,7 @@ def test_written_table_holds_from_the_settled_state(kit, tmp_path, monkeypatch, 
     written = prove.skew_table_ps(table, constrained_ps, related_ps)
 
     settled = settled_search_ps(kit, tmp_path, cell_name, corner_name, arc_name, constrained_ps, related_ps,
-                                written, monkeypatch)
+                                written)
     allowed = allowed_ps(arc, settled)
     print(f"{cell_name} {arc_name} at {corner_name}, {constrained_ps:g} / {related_ps:g} ps: "
           f"settled {settled:.2f} ps, written {written:.2f} ps, allowed {allowed:.2f} ps")

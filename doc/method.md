@@ -253,7 +253,7 @@ Liberty keeps the rising output of RESET_B of sg13g2_dllrq_1 apart from its `cle
 
 A pin's capacitance is the plain capacitor that gives its driver the delay it has into the pin. The charge over the whole swing also counts Miller charge that reaches the pin after the driver's 50 % crossing, and with it OpenSTA timed a clock net 15 to 16 % late (I1 in `doc/design_review.rst`).
 
-sg13g2_inv_2 from the kit drives four copies of the cell through the measured pin, its input ramped at 516.36 ps, the second slew of the kit's pulse-width index. The other inputs sit at each combination of static levels, and the pin is toggled once so that the cell's own inputs set its state before the measured rise and fall. Beside the copies, 31 more sg13g2_inv_2 on the same source drive plain capacitors of four times 0.5 to 8 fF in steps of 0.25 fF. The capacitance whose delay, on a straight line between two of them, equals the delay into the copies is the pin's in that state. The written rise and fall figures are the means over the states. Steps of 1 ps instead of the deck's 5 ps move A of sg13g2_inv_2 and CLK of sg13g2_dfrbp_2 at typ by less than 0.2 %.
+sg13g2_inv_2 from the kit drives four copies of the cell through the measured pin, its input ramped at 516.36 ps, the second slew of the kit's pulse-width index. The other inputs sit at each combination of static levels, and the pin is toggled once so that the cell's own inputs set its state before the measured rise and fall. Beside the copies, 31 more sg13g2_inv_2 on the same source drive plain capacitors of four times 0.5 to 8 fF in steps of 0.25 fF. The capacitance whose delay, on a straight line between two of them, equals the delay into the copies is the pin's in that state. The written rise and fall figures are the means over the states. In scratch runs at typ, steps of 1 ps instead of the deck's 5 ps moved the fits of A of sg13g2_inv_2 and CLK of sg13g2_dfrbp_2 by less than 0.2 %.
 
 The matched value grows with the time the pin's edge takes. CLK of sg13g2_dfrbp_2 at fast, rising, needs 2.73 fF behind one sg13g2_inv_2 at 18.6 ps, 3.01 fF in the fit and 3.11 fF behind one sg13g2_inv_2 at 1.263 ns (scratch runs of `capacitance.delays_ps` with the references). We chose the fit's slew among 18.6, 96.6, 174 and 516.36 ps by the worst error of the checks below, so they are not independent of that choice, but each uses a driver or fan-out that the fit never ran.
 
