@@ -976,6 +976,12 @@ Pin capacitance on a clock net
      - Every clock net late.
      - Capacitance matched to a kit inverter's delay.
      - ``tests/test_clock_net_arrival.py``, ``tests/test_capacitance_fanouts.py``.
+   * - I2
+     - Behind that net, CLK of sg13g2_dfrbp_2 after sg13g2_buf_4 arrived 10.1 to 12.1 % early in
+       OpenSTA, since the net's 20 % to 80 % slew missed its slow tail.
+     - Second-stage clock pins early.
+     - Slews read from 33 % to 93 % of travel.
+     - ``tests/test_clock_tree_arrival.py``.
 
 Held pins
 ---------

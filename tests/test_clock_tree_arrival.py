@@ -1,8 +1,9 @@
-"""Arrival at every clock pin of a two-stage clock tree, OpenSTA on the written library against ngspice.
+"""Arrival at every clock pin of two-stage clock trees, OpenSTA on the written library against ngspice.
 
-The first stage is the net of tests/test_clock_net_arrival.py. Its sg13g2_buf_4 drives CLK of two
-sg13g2_dfrbp_2 and 5 fF of wire, so the second stage's delay depends on the edge that the loaded
-first net hands it, which OpenSTA knows only by its transition.
+In clock_tree.v the first stage is the net of tests/test_clock_net_arrival.py, and its sg13g2_buf_4
+drives CLK of two sg13g2_dfrbp_2 and 5 fF of wire. In latch_tree.v sg13g2_buf_4 drives GATE of eight
+sg13g2_dlhq_1, and its sg13g2_inv_2 drives CLK of two sg13g2_sdfbbp_1. The second stage's delay
+depends on the edge that the loaded first net hands it, which OpenSTA knows only by its slew.
 """
 
 import re
@@ -19,10 +20,20 @@ from degrade_correlator.paths import constraints
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "clock_tree"
 MISSES = "misses:clock-tree-arrival"
-NET_PINS = ("flop1/CLK", "flop2/CLK", "scan1/CLK", "scan2/CLK", "latch1/GATE_N", "latch2/GATE_N", "buffer/A")
-LEAF_PINS = ("flop3/CLK", "flop4/CLK")
-WIRE_FF = 8.0
-LEAF_WIRE_FF = 5.0
+
+# the pins of each tree's two nets, and whether each net rises on the port's falling edge
+TREES = {
+    "clock_tree": {
+        "net": (("flop1/CLK", "flop2/CLK", "scan1/CLK", "scan2/CLK", "latch1/GATE_N", "latch2/GATE_N", "buffer/A"),
+                True),
+        "leaf": (("flop3/CLK", "flop4/CLK"), True),
+    },
+    "latch_tree": {
+        "net": (tuple(f"latch{number}/GATE" for number in range(1, 9)) + ("inverter/A",), False),
+        "leaf": (("scan1/CLK", "scan2/CLK"), True),
+    },
+}
+WIRES_FF = {"clock_tree": (8.0, 5.0), "latch_tree": (10.0, 5.0)}
 PERIOD_PS = 2000.0
 RISE_PS = 500.0
 FALL_PS = 1500.0
@@ -38,15 +49,16 @@ def kit():
     return Kit()
 
 
-def spice_arrivals_ps(kit, corner, folder):
+def spice_arrivals_ps(kit, corner, tree, folder):
     """Port 50 % to each net's 50 %, for the net falling and rising."""
     ramp_ps = constraints.figures(corner.name).slew_ps / corner.slew_fraction
+    wire, leaf_wire = WIRES_FF[tree]
     text = deck.fill(
-        (CASE / "clock_tree.sp").read_text(),
+        (CASE / f"{tree}.sp").read_text(),
         corner=corner.name,
         header=deck.header(kit, corner, kit.netlist),
-        wire=f"{WIRE_FF * 1e-15:g}",
-        leaf_wire=f"{LEAF_WIRE_FF * 1e-15:g}",
+        wire=f"{wire * 1e-15:g}",
+        leaf_wire=f"{leaf_wire * 1e-15:g}",
         rise_start=deck.seconds(RISE_PS),
         rise_end=deck.seconds(RISE_PS + ramp_ps),
         fall_start=deck.seconds(FALL_PS),
@@ -57,26 +69,29 @@ def spice_arrivals_ps(kit, corner, folder):
         max_step=deck.seconds(STEP_PS),
     )
     names = [f"{net}_{edge}" for net in ("net", "leaf") for edge in ("falling", "rising")]
-    figures = ngspice.values(ngspice.run(text, folder, kit, "clock_tree"), names)
+    figures = ngspice.values(ngspice.run(text, folder, kit, tree), names)
     return {net: {"fall": figures[f"{net}_falling"] / 1e-12, "rise": figures[f"{net}_rising"] / 1e-12}
             for net in ("net", "leaf")}
 
 
-def sta_arrivals_ps(corner, folder):
+def sta_arrivals_ps(corner, tree, folder):
     """Each pin's rise and fall arrival from the port's edge, in ps."""
     sta = shutil.which("sta")
     if sta is None:
         pytest.fail("sta is not on PATH")
-    script = Path(folder) / "clock_tree.tcl"
+    wire, leaf_wire = WIRES_FF[tree]
+    pins = {pin: inverted for net_pins, inverted in TREES[tree].values() for pin in net_pins}
+    script = Path(folder) / f"{tree}.tcl"
     script.write_text(deck.fill(
-        (CASE / "clock_tree.tcl").read_text(),
+        (CASE / "tree.tcl").read_text(),
         liberty=ROOT / "liberty" / f"sg13g2_dc_{corner}.lib",
-        netlist=CASE / "clock_tree.v",
+        netlist=CASE / f"{tree}.v",
+        module=tree,
         period=f"{PERIOD_PS / 1000:g}",
         slew=f"{constraints.figures(corner).slew_ps / 1000:g}",
-        wire=f"{WIRE_FF / 1000:g}",
-        leaf_wire=f"{LEAF_WIRE_FF / 1000:g}",
-        pins=" ".join(NET_PINS + LEAF_PINS),
+        wire=f"{wire / 1000:g}",
+        leaf_wire=f"{leaf_wire / 1000:g}",
+        pins=" ".join(pins),
     ))
     run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -84,30 +99,32 @@ def sta_arrivals_ps(corner, folder):
     for line in run.stdout.splitlines():
         match = ARRIVAL.match(line)
         if match:
-            # both nets rise on the port's falling edge, half a period in
-            found[match.group(1)] = {"rise": float(match.group(2)) * 1000 - PERIOD_PS / 2,
-                                     "fall": float(match.group(3)) * 1000}
-    assert set(found) == set(NET_PINS + LEAF_PINS), run.stdout
+            # the port falls half a period in
+            late, early = ("rise", "fall") if pins[match.group(1)] else ("fall", "rise")
+            found[match.group(1)] = {late: float(match.group(2 if late == "rise" else 3)) * 1000 - PERIOD_PS / 2,
+                                     early: float(match.group(2 if early == "rise" else 3)) * 1000}
+    assert set(found) == set(pins), run.stdout
     return found
 
 
+@pytest.mark.parametrize("tree", list(TREES))
 @pytest.mark.parametrize("corner_name", ["typ", "slow", "fast"])
-def test_arrivals_on_both_stages_agree_within_ten_percent(kit, tmp_path, request, corner_name):
+def test_arrivals_on_both_stages_agree_within_ten_percent(kit, tmp_path, request, corner_name, tree):
     # a listed miss fails without failing CI, and a pass while listed fails
     if pending.named(pending.read(), MISSES):
         request.node.add_marker(pytest.mark.xfail(strict=True, reason=MISSES))
 
     corner = kit.corner(corner_name)
-    spice = spice_arrivals_ps(kit, corner, tmp_path / "spice")
-    timed = sta_arrivals_ps(corner_name, tmp_path)
+    spice = spice_arrivals_ps(kit, corner, tree, tmp_path / "spice")
+    timed = sta_arrivals_ps(corner_name, tree, tmp_path)
 
     misses = []
     for pin, arrivals in timed.items():
-        net = "leaf" if pin in LEAF_PINS else "net"
+        [net] = [name for name, (pins, _) in TREES[tree].items() if pin in pins]
         for edge, arrival in arrivals.items():
             error = arrival / spice[net][edge] - 1
-            print(f"{corner_name} {pin} {edge}: OpenSTA {arrival:.2f} ps, ngspice {spice[net][edge]:.2f} ps, "
+            print(f"{tree} {corner_name} {pin} {edge}: OpenSTA {arrival:.2f} ps, ngspice {spice[net][edge]:.2f} ps, "
                   f"{100 * error:+.1f} %")
             if abs(error) > BOUND:
                 misses.append(f"{pin} {edge} {arrival:.2f} against {spice[net][edge]:.2f} ps ({100 * error:+.1f} %)")
-    assert not misses, f"{corner_name}: " + ", ".join(misses)
+    assert not misses, f"{tree} at {corner_name}: " + ", ".join(misses)

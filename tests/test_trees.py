@@ -219,9 +219,14 @@ def test_two_stage_arrival_matches_our_tables(tmp_path):
     spef = parasitics.write("two_stage", instances, tmp_path)
     liberty = LIBERTY / "sg13g2_dc_typ.lib"
     plain = sta.RUNS[2]
-    text = sta.script(plain, "two_stage", liberty, netlist, sdc, spef, 50.0, [], 4, ["flop1/CLK"],
+    text = sta.script(plain, "two_stage", liberty, netlist, sdc, spef, 50.0, [], 4, ["flop1/CLK", "inverter1/A"],
                       sta.arrivals_path(tmp_path, plain))
     found = {c.key: c for c in checks.read(sta.run(plain, tmp_path, text), "plain", "two_stage")}
+
+    # With a SPEF, OpenSTA hands the inverter the slew of the driver model it fits to the buffer's
+    # tables, 3 to 6 % off the table's slew at typ, so the inverter's table is read at the slew
+    # OpenSTA gives its input. A swapped rise and fall would be 30 % off.
+    inverter = checks.read_arrivals(sta.arrivals_path(tmp_path, plain), ["flop1/CLK", "inverter1/A"])["inverter1/A"]
 
     lib = parse_liberty(liberty.read_text())
     given = constraints.CORNERS["typ"]
@@ -230,7 +235,8 @@ def test_two_stage_arrival_matches_our_tables(tmp_path):
     second_load = _capacitance(lib, "sg13g2_dfrbp_2", "CLK", "rise_capacitance") + wire
     first = _table(lib, trees.BUFFER, "X", "cell_fall")(given.slew_ps, first_load)
     slew = _table(lib, trees.BUFFER, "X", "fall_transition")(given.slew_ps, first_load)
-    second = _table(lib, trees.INVERTER, "Y", "cell_rise")(slew, second_load)
+    assert inverter.slew_fall_ps == pytest.approx(slew, rel=0.1)
+    second = _table(lib, trees.INVERTER, "Y", "cell_rise")(inverter.slew_fall_ps, second_load)
     hand = given.period_ps / 2 + given.late * (first + second)
 
     # the rise and fall delays of this path differ by about 7 ps at typ
@@ -241,8 +247,9 @@ def test_two_stage_arrival_matches_our_tables(tmp_path):
     other_load = _capacitance(lib, trees.INVERTER, "A", "rise_capacitance") + wire
     other_first = _table(lib, trees.BUFFER, "X", "cell_rise")(given.slew_ps, other_load)
     other_slew = _table(lib, trees.BUFFER, "X", "rise_transition")(given.slew_ps, other_load)
+    assert inverter.slew_rise_ps == pytest.approx(other_slew, rel=0.1)
     other_load = _capacitance(lib, "sg13g2_dfrbp_2", "CLK", "fall_capacitance") + wire
-    other_second = _table(lib, trees.INVERTER, "Y", "cell_fall")(other_slew, other_load)
+    other_second = _table(lib, trees.INVERTER, "Y", "cell_fall")(inverter.slew_rise_ps, other_load)
     assert found[("flop1/CLK", "low")].open_ps == pytest.approx(given.late * (other_first + other_second), abs=0.5)
     credit = (given.late - given.early) * min(first + second, other_first + other_second)
     for level in ("high", "low"):

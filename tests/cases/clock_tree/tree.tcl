@@ -1,7 +1,7 @@
-# Arrivals at the clock pins of clock_tree.v, filled in by tests/test_clock_tree_arrival.py.
+# Arrivals at the clock pins of one tree of this folder, filled in by tests/test_clock_tree_arrival.py.
 read_liberty {@liberty@}
 read_verilog {@netlist@}
-link_design clock_tree
+link_design @module@
 
 create_clock -name clock -period @period@ [get_ports clock]
 set_propagated_clock [all_clocks]
