@@ -2,8 +2,9 @@
 of one corner as a Liberty library.
 
 The header comes from the shipped library of the same corner, so units, delay thresholds and
-operating conditions are the kit's own, and the slew thresholds are those of our slew window. Each cell carries what synthesis and timing need
-around its tables: area, supply pins, signal pins and the storage group.
+operating conditions are the kit's own, and the slew thresholds are those of our slew window.
+Each cell carries what synthesis and timing need around its tables: area, supply pins, signal
+pins and the storage group.
 """
 
 import copy

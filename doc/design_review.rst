@@ -975,7 +975,7 @@ Pin capacitance on a clock net
        charge over the whole swing counted Miller charge.
      - Every clock net late.
      - Capacitance matched to a kit inverter's delay.
-     - ``tests/test_clock_net_arrival.py``, ``tests/test_capacitance_fanouts.py``.
+     - ``tests/test_clock_tree_arrival.py``, ``tests/test_capacitance_fanouts.py``.
    * - I2
      - Behind that net, CLK of sg13g2_dfrbp_2 after sg13g2_buf_4 arrived 10.1 to 12.1 % early in
        OpenSTA, since the net's 20 % to 80 % slew missed its slow tail.

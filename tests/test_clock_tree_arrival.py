@@ -1,7 +1,8 @@
 """Arrival at every clock pin of two-stage clock trees, OpenSTA on the written library against ngspice.
 
-In clock_tree.v the first stage is the net of tests/test_clock_net_arrival.py, and its sg13g2_buf_4
-drives CLK of two sg13g2_dfrbp_2 and 5 fF of wire. In latch_tree.v sg13g2_buf_4 drives GATE of eight
+In clock_tree.v sg13g2_inv_2 drives CLK of two sg13g2_dfrbpq_1 and two sg13g2_sdfbbp_1, GATE_N of two
+sg13g2_dllrq_1, A of sg13g2_buf_4 and 8 fF of wire, and the buffer drives CLK of two sg13g2_dfrbp_2
+and 5 fF. In latch_tree.v sg13g2_buf_4 drives GATE of eight
 sg13g2_dlhq_1, and its sg13g2_inv_2 drives CLK of two sg13g2_sdfbbp_1. The second stage's delay
 depends on the edge that the loaded first net hands it, which OpenSTA knows only by its slew.
 """
@@ -99,10 +100,13 @@ def sta_arrivals_ps(corner, tree, folder):
     for line in run.stdout.splitlines():
         match = ARRIVAL.match(line)
         if match:
+            rise, fall = (float(match.group(number)) * 1000 for number in (2, 3))
             # the port falls half a period in
-            late, early = ("rise", "fall") if pins[match.group(1)] else ("fall", "rise")
-            found[match.group(1)] = {late: float(match.group(2 if late == "rise" else 3)) * 1000 - PERIOD_PS / 2,
-                                     early: float(match.group(2 if early == "rise" else 3)) * 1000}
+            if pins[match.group(1)]:
+                rise -= PERIOD_PS / 2
+            else:
+                fall -= PERIOD_PS / 2
+            found[match.group(1)] = {"rise": rise, "fall": fall}
     assert set(found) == set(pins), run.stdout
     return found
 

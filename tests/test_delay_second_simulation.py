@@ -64,7 +64,7 @@ PLAIN_NAMES = ("a_rise", "a_fall", "y_fall_50", "y_fall_80", "y_fall_67", "y_fal
                "y_rise_50", "y_rise_20", "y_rise_33", "y_rise_80", "y_rise_93", "y_start", "y_low", "y_end")
 
 
-# the plain deck below reads the slew over this window, written out by hand
+# the plain deck below reads the slew over this window, its levels written as literals
 WINDOW_PCT = (33.0, 93.0)
 
 

@@ -267,7 +267,7 @@ We chose the window in scratch runs at the three corners, on the libraries of co
 
 A later window trades error behind plain capacitors for less behind clock pins, and the larger of the two is least at 35 % to 95 %. There and at 34 % to 94 % the grid of A to Y of sg13g2_inv_2 at slow needed more than its 14 slews, so we took the latest whole window whose grids hold, 33 % to 93 %. What is left behind clock pins is the pins' late charge, which a capacitance matched to the driver's delay keeps out of the first net's slew and which a table taken into a plain capacitor cannot carry.
 
-`tests/test_clock_tree_arrival.py` checks the window on two trees that the choice never ran. In the first, sg13g2_inv_2 from the port drives the net of `tests/test_clock_net_arrival.py`, and its sg13g2_buf_4 drives CLK of two sg13g2_dfrbp_2 and 5 fF of wire. In the second, sg13g2_buf_4 from the port drives GATE of eight sg13g2_dlhq_1, A of sg13g2_inv_2 and 10 fF, and the inverter drives CLK of two sg13g2_sdfbbp_1 and 5 fF. OpenSTA on the written library and ngspice on the kit's netlists time every clock pin of both nets from the same straight ramp at the port, and every arrival must agree within 10 %. OpenSTA's error at the second stage's pins is below, from the run of the test on the libraries of this change, with the first tree on the libraries before it beside it (the same test at commit 8e74324).
+`tests/test_clock_tree_arrival.py` checks the window on two trees that the choice never ran. In the first, sg13g2_inv_2 from the port drives CLK of two sg13g2_dfrbpq_1 and two sg13g2_sdfbbp_1, GATE_N of two sg13g2_dllrq_1, A of sg13g2_buf_4 and 8 fF of wire, and the buffer drives CLK of two sg13g2_dfrbp_2 and 5 fF. In the second, sg13g2_buf_4 from the port drives GATE of eight sg13g2_dlhq_1, A of sg13g2_inv_2 and 10 fF, and the inverter drives CLK of two sg13g2_sdfbbp_1 and 5 fF. OpenSTA on the written library and ngspice on the kit's netlists time every clock pin of both nets from the same straight ramp at the port, and every arrival must agree within 10 %. OpenSTA's error at the second stage's pins is below, from the run of the test on the libraries of this change, with the first tree on the libraries before it beside it (the same test at commit 8e74324).
 
 | Corner | First tree, rising | Same, 20 % to 80 % | First tree, falling | Same, 20 % to 80 % | Second tree, worst |
 | --- | --- | --- | --- | --- | --- |
@@ -293,7 +293,7 @@ The matched value grows with the time the pin's edge takes. CLK of sg13g2_dfrbp_
 | slow | 0.80 | A of sg13g2_inv_2 |
 | fast | 0.69 | GATE_N of sg13g2_dllrq_1 |
 
-`tests/test_clock_net_arrival.py` times one sg13g2_inv_2 from the port into CLK of two sg13g2_dfrbpq_1 and two sg13g2_sdfbbp_1, GATE_N of two sg13g2_dllrq_1, A of sg13g2_buf_4 and 8 fF of wire, with OpenSTA on the written library and with ngspice on the kit's netlists, at the port slews of the clock trees. Every arrival must agree within 10 %. In the run of the test on the libraries of this change OpenSTA was late by the shares below.
+The first net of the first tree of `tests/test_clock_tree_arrival.py` ("Slew window") holds the driver's delay into six clock pins, A of sg13g2_buf_4 and 8 fF of wire, timed by OpenSTA on the written library and by ngspice on the kit's netlists from the port slews of the clock trees, to 10 %. On that net, in the run of the test on the libraries of this change, OpenSTA was late by the shares below.
 
 | Corner | Pins rising | Pins falling |
 | --- | --- | --- |
