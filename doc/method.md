@@ -275,7 +275,7 @@ A later window trades error behind plain capacitors for less behind clock pins, 
 | slow | -7.2 % | -12.1 % | -4.9 % | -8.0 % | -1.4 % |
 | fast | -5.1 % | -10.1 % | -3.3 % | -6.6 % | +0.2 % |
 
-Against the tables of the kit's window from the same decks, our transitions are 22 % longer at the median grid point, and they range from 11 % shorter to 35 % longer. The sign-off's median error against the shipped tables moved with them ("Proof").
+Against the tables of the kit's window in `results/` at commit 8e74324, at the grid points both share, the transitions of this change are 22 % longer at the median and range from 11 % shorter to 35 % longer. The sign-off's median error against the shipped tables moved with them ("Proof").
 
 ## Pin capacitance
 
