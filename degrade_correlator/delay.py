@@ -194,7 +194,8 @@ def probe_block(cell, probe, corner, counts):
     output = probe.arc.output
     after = probe.case.outputs[output]
     vdd = corner.vdd
-    first, last = corner.slew_levels(_sense(after))
+    lower = corner.thresholds["slew_lower_threshold_pct_rise"] / 100.0 * vdd
+    upper = corner.thresholds["slew_upper_threshold_pct_rise"] / 100.0 * vdd
     middle = corner.delay_fraction * vdd
     smallest = capacitance.smallest_load_f(corner) / 1e-15
     values = stimulus.slot_values(line, counts)
@@ -209,11 +210,11 @@ def probe_block(cell, probe, corner, counts):
         f"tran 1p {deck.seconds(stop)} 0 {deck.seconds(probe.step_ps)}",
         f"meas tran tin when v({probe.case.pin})={middle:g} {_sense(probe.case.level)}=1 from={start}",
         f"meas tran tout when v({output})={middle:g} {sense}=1 from={start}",
-        f"meas tran tfirst when v({output})={first:g} {sense}=1 from={start}",
-        f"meas tran tlast when v({output})={last:g} {sense}=1 from={start}",
+        f"meas tran tlow when v({output})={lower:g} {sense}=1 from={start}",
+        f"meas tran thigh when v({output})={upper:g} {sense}=1 from={start}",
         f"meas tran vbefore find v({output}) at={start}",
         f"meas tran vend find v({output}) at={deck.seconds(stop - 1.0)}",
-        f"echo delay probe={probe.number} tin=$&tin tout=$&tout tfirst=$&tfirst tlast=$&tlast "
+        f"echo delay probe={probe.number} tin=$&tin tout=$&tout tlow=$&tlow thigh=$&thigh "
         f"before=$&vbefore end=$&vend",
         "destroy all",
     ])
@@ -254,7 +255,7 @@ def read_probes(output, probes, corner, coarse=None):
             raise DelayError(f"ngspice printed no delay for {where}")
         fields = printed[probe.number]
         got = {key: _number(fields.get(key, ""), f"{key} of {where}")
-               for key in ("tin", "tout", "tfirst", "tlast", "before", "end")}
+               for key in ("tin", "tout", "tlow", "thigh", "before", "end")}
         try:
             figures[probe.number] = judge(probe, got, corner, where)
         except CoarseStep as error:
@@ -274,7 +275,7 @@ def judge(probe, got, corner, where):
         raise DelayError(f"{where}: {probe.arc.output} ends at {got['end']:.4f} V, not within "
                          f"{END_SHARE:.0%} of {after * vdd:g} V; the window is too short")
     delay_ps = (got["tout"] - got["tin"]) / 1e-12
-    edge = got["tlast"] - got["tfirst"]
+    edge = got["thigh"] - got["tlow"] if after else got["tlow"] - got["thigh"]
     transition_ps = edge / 1e-12 / corner.thresholds["slew_derate_from_library"]
     if transition_ps <= 0:
         raise DelayError(f"{where}: the output crosses its slew thresholds out of order")

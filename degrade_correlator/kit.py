@@ -1,8 +1,7 @@
 """Access to the IHP SG13G2 kit: netlists, device corners and the shipped Liberty headers.
 
-Every electrical condition of a corner (supply, temperature, units and delay thresholds) is
-read from the shipped Liberty of that corner. The slew thresholds are ours and span the same
-share of the swing as the kit's. Nothing here is a table value of a shipped cell.
+Every electrical condition of a corner (supply, temperature, units and thresholds) is read
+from the shipped Liberty of that corner. Nothing here is a table value of a shipped cell.
 """
 
 import os
@@ -36,35 +35,8 @@ THRESHOLD_KEYS = (
 UNIT_SCALE = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12}
 
 
-# Slews are read from 33 % to 93 % of each edge's travel, where the next stage's delay follows a
-# real driver's edge better than over the kit's 20 % to 80 % (doc/method.md, "Slew window"). Both
-# windows span 60 % of the swing, so a straight ramp has the same slew in either.
-SLEW_WINDOW_PCT = (33.0, 93.0)
-
-
 class KitError(Exception):
     pass
-
-
-def slew_thresholds(kit_thresholds, source, window=SLEW_WINDOW_PCT):
-    """The kit's thresholds with our slew window in place of its slew thresholds."""
-    start, end = window
-    if not 0 <= start < end <= 100:
-        raise KitError(f"slew window {start:g} % to {end:g} % is not inside the swing")
-    ours = dict(kit_thresholds)
-    ours.update({
-        "slew_lower_threshold_pct_rise": start,
-        "slew_upper_threshold_pct_rise": end,
-        "slew_lower_threshold_pct_fall": 100.0 - end,
-        "slew_upper_threshold_pct_fall": 100.0 - start,
-    })
-    for direction in ("rise", "fall"):
-        kit_span = (kit_thresholds[f"slew_upper_threshold_pct_{direction}"]
-                    - kit_thresholds[f"slew_lower_threshold_pct_{direction}"])
-        if abs(kit_span - (end - start)) > 1e-9:
-            raise KitError(f"{source}: the kit's {direction} slew thresholds span {kit_span:g} % of the swing "
-                           f"and the slew window {end - start:g} %")
-    return ours
 
 
 @dataclass
@@ -82,18 +54,13 @@ class Corner:
 
     @property
     def slew_fraction(self):
-        """Share of the swing between the slew thresholds (0.6 for 33 % to 93 %)."""
-        spans = {self.thresholds[f"slew_upper_threshold_pct_{d}"] - self.thresholds[f"slew_lower_threshold_pct_{d}"]
-                 for d in ("rise", "fall")}
-        if len(spans) != 1:
-            raise KitError(f"{self.liberty}: rise and fall slew thresholds span different shares of the swing")
-        return spans.pop() / 100.0 / self.thresholds["slew_derate_from_library"]
-
-    def slew_levels(self, direction):
-        """The two levels in V between which an edge of this direction is timed, first crossed first."""
-        lower = self.thresholds[f"slew_lower_threshold_pct_{direction}"] / 100.0 * self.vdd
-        upper = self.thresholds[f"slew_upper_threshold_pct_{direction}"] / 100.0 * self.vdd
-        return (lower, upper) if direction == "rise" else (upper, lower)
+        """Share of the swing between the slew thresholds (0.6 for 20 % to 80 %)."""
+        lower = self.thresholds["slew_lower_threshold_pct_rise"]
+        upper = self.thresholds["slew_upper_threshold_pct_rise"]
+        if (lower, upper) != (self.thresholds["slew_lower_threshold_pct_fall"],
+                              self.thresholds["slew_upper_threshold_pct_fall"]):
+            raise KitError(f"{self.liberty}: rise and fall slew thresholds differ")
+        return (upper - lower) / 100.0 / self.thresholds["slew_derate_from_library"]
 
     @property
     def delay_fraction(self):
@@ -191,7 +158,7 @@ class Kit:
         scale, unit = capacitance[0]
         if str(unit).lower() not in UNIT_SCALE:
             raise KitError(f"{source}: unknown capacitance unit {unit!r}")
-        thresholds = slew_thresholds({key: _number(header, key, source) for key in THRESHOLD_KEYS}, source)
+        thresholds = {key: _number(header, key, source) for key in THRESHOLD_KEYS}
         corner = Corner(
             name=name,
             section=section,

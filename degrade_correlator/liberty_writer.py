@@ -1,10 +1,9 @@
 """Writes the measured delays, transitions and pulse-width, recovery and removal constraints
 of one corner as a Liberty library.
 
-The header comes from the shipped library of the same corner, so units, delay thresholds and
-operating conditions are the kit's own, and the slew thresholds are those of our slew window.
-Each cell carries what synthesis and timing need around its tables: area, supply pins, signal
-pins and the storage group.
+The header comes from the shipped library of the same corner, so units, thresholds and
+operating conditions are the kit's own. Each cell carries what synthesis and timing need
+around its tables: area, supply pins, signal pins and the storage group.
 """
 
 import copy
@@ -972,11 +971,7 @@ def _header_value(corner, key):
 def _header(corner, name, loads, pulse_loads=None):
     library = Group("library", [name])
     for key in UNIT_KEYS + THRESHOLD_KEYS + NOMINAL_KEYS:
-        if key.startswith("slew_") and "_threshold_pct_" in key:
-            value = corner.thresholds[key]
-            library.attributes.append(Attribute(key, int(value) if float(value).is_integer() else value))
-        else:
-            library.attributes.append(Attribute(key, _header_value(corner, key)))
+        library.attributes.append(Attribute(key, _header_value(corner, key)))
     library.attributes.append(Attribute("voltage_map", ["VDD", _number(corner.vdd)]))
     library.attributes.append(Attribute("voltage_map", ["VSS", "0"]))
 

@@ -1,7 +1,7 @@
 """Input waveforms for one case: the writes that set the state, then the tested pulse.
 
-Every edge is a straight ramp whose time between the slew thresholds is the slew, so it lasts
-slew divided by the share of the swing between them. A pulse's width is the time between the
+Every edge is a straight ramp whose 20 % to 80 % time is the slew, so it lasts slew divided by
+the share of the swing between the slew thresholds. A pulse's width is the time between the
 50 % crossings of its two edges, never its flat top.
 """
 

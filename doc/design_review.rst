@@ -977,11 +977,11 @@ Pin capacitance on a clock net
      - Capacitance matched to a kit inverter's delay.
      - ``tests/test_clock_tree_arrival.py``, ``tests/test_capacitance_fanouts.py``.
    * - I2
-     - Behind that net, CLK of sg13g2_dfrbp_2 after sg13g2_buf_4 arrived 10.1 to 12.1 % early in
-       OpenSTA, since the net's 20 % to 80 % slew missed its slow tail.
+     - Behind that net, CLK of sg13g2_dfrbp_2 after sg13g2_buf_4 rises 10.1 to 12.1 % early in
+       OpenSTA. A slew window of 33 % to 93 % hid it and broke the kit's header.
      - Second-stage clock pins early.
-     - Slews read from 33 % to 93 % of travel.
-     - ``tests/test_clock_tree_arrival.py``.
+     - None yet. The kit's window stands and the miss is listed.
+     - ``tests/test_clock_tree_arrival.py``, ``tests/test_written_header.py``.
 
 Held pins
 ---------

@@ -1,4 +1,5 @@
-"""Arrival at every clock pin of two-stage clock trees, OpenSTA on the written library against ngspice.
+"""Arrival at every clock pin of two-stage clock trees, OpenSTA on the written library and on the
+kit's shipped library of the same corner against ngspice.
 
 In clock_tree.v sg13g2_inv_2 drives CLK of two sg13g2_dfrbpq_1 and two sg13g2_sdfbbp_1, GATE_N of two
 sg13g2_dllrq_1, A of sg13g2_buf_4 and 8 fF of wire, and the buffer drives CLK of two sg13g2_dfrbp_2
@@ -21,6 +22,9 @@ from degrade_correlator.paths import constraints
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "clock_tree"
 MISSES = "misses:clock-tree-arrival"
+
+# trees whose arrivals on our library stand on signoff/pending
+LISTED = {"clock_tree": MISSES}
 
 # the pins of each tree's two nets, and whether each net rises on the port's falling edge
 TREES = {
@@ -50,6 +54,18 @@ def kit():
     return Kit()
 
 
+@pytest.fixture(scope="module")
+def spice(kit, tmp_path_factory):
+    found = {}
+
+    def arrivals(corner_name, tree):
+        if (corner_name, tree) not in found:
+            folder = tmp_path_factory.mktemp(f"{tree}_{corner_name}")
+            found[corner_name, tree] = spice_arrivals_ps(kit, kit.corner(corner_name), tree, folder)
+        return found[corner_name, tree]
+    return arrivals
+
+
 def spice_arrivals_ps(kit, corner, tree, folder):
     """Port 50 % to each net's 50 %, for the net falling and rising."""
     ramp_ps = constraints.figures(corner.name).slew_ps / corner.slew_fraction
@@ -75,7 +91,7 @@ def spice_arrivals_ps(kit, corner, tree, folder):
             for net in ("net", "leaf")}
 
 
-def sta_arrivals_ps(corner, tree, folder):
+def sta_arrivals_ps(liberty, corner, tree, folder):
     """Each pin's rise and fall arrival from the port's edge, in ps."""
     sta = shutil.which("sta")
     if sta is None:
@@ -85,7 +101,7 @@ def sta_arrivals_ps(corner, tree, folder):
     script = Path(folder) / f"{tree}.tcl"
     script.write_text(deck.fill(
         (CASE / "tree.tcl").read_text(),
-        liberty=ROOT / "liberty" / f"sg13g2_dc_{corner}.lib",
+        liberty=liberty,
         netlist=CASE / f"{tree}.v",
         module=tree,
         period=f"{PERIOD_PS / 1000:g}",
@@ -111,24 +127,39 @@ def sta_arrivals_ps(corner, tree, folder):
     return found
 
 
-@pytest.mark.parametrize("tree", list(TREES))
-@pytest.mark.parametrize("corner_name", ["typ", "slow", "fast"])
-def test_arrivals_on_both_stages_agree_within_ten_percent(kit, tmp_path, request, corner_name, tree):
-    # a listed miss fails without failing CI, and a pass while listed fails
-    if pending.named(pending.read(), MISSES):
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason=MISSES))
-
-    corner = kit.corner(corner_name)
-    spice = spice_arrivals_ps(kit, corner, tree, tmp_path / "spice")
-    timed = sta_arrivals_ps(corner_name, tree, tmp_path)
-
+def errors(timed, spice, tree, corner_name, library):
+    """Each pin's error against ngspice, printed as a row, and the pins past the bound."""
     misses = []
     for pin, arrivals in timed.items():
         [net] = [name for name, (pins, _) in TREES[tree].items() if pin in pins]
         for edge, arrival in arrivals.items():
             error = arrival / spice[net][edge] - 1
-            print(f"{tree} {corner_name} {pin} {edge}: OpenSTA {arrival:.2f} ps, ngspice {spice[net][edge]:.2f} ps, "
-                  f"{100 * error:+.1f} %")
+            print(f"{library} {tree} {corner_name} {pin} {edge}: OpenSTA {arrival:.2f} ps, "
+                  f"ngspice {spice[net][edge]:.2f} ps, {100 * error:+.1f} %")
             if abs(error) > BOUND:
-                misses.append(f"{pin} {edge} {arrival:.2f} against {spice[net][edge]:.2f} ps ({100 * error:+.1f} %)")
-    assert not misses, f"{tree} at {corner_name}: " + ", ".join(misses)
+                misses.append((net, f"{pin} {edge} {arrival:.2f} against {spice[net][edge]:.2f} ps "
+                                    f"({100 * error:+.1f} %)"))
+    return misses
+
+
+@pytest.mark.parametrize("tree", list(TREES))
+@pytest.mark.parametrize("corner_name", ["typ", "slow", "fast"])
+def test_arrivals_on_both_stages_agree_within_ten_percent(spice, tmp_path, request, corner_name, tree):
+    # a listed miss fails without failing CI, and a pass while listed fails
+    if tree in LISTED and pending.named(pending.read(), LISTED[tree]):
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason=LISTED[tree]))
+
+    timed = sta_arrivals_ps(ROOT / "liberty" / f"sg13g2_dc_{corner_name}.lib", corner_name, tree, tmp_path)
+    misses = errors(timed, spice(corner_name, tree), tree, corner_name, "ours")
+    assert not misses, f"{tree} at {corner_name}: " + ", ".join(text for _, text in misses)
+
+
+# The kit's libraries time the first net of both trees late by 12 to 17 %, from the port's straight
+# ramp, and hold the second stage. That second stage is where our tables miss on clock_tree.
+@pytest.mark.parametrize("tree", list(TREES))
+@pytest.mark.parametrize("corner_name", ["typ", "slow", "fast"])
+def test_kit_library_holds_the_second_stage(kit, spice, tmp_path, corner_name, tree):
+    timed = sta_arrivals_ps(kit.corner(corner_name).liberty, corner_name, tree, tmp_path)
+    misses = errors(timed, spice(corner_name, tree), tree, corner_name, "kit")
+    leaf = [text for net, text in misses if net == "leaf"]
+    assert not leaf, f"kit library, {tree} at {corner_name}: " + ", ".join(leaf)

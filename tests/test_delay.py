@@ -76,23 +76,23 @@ def _probe(name, step_ps=1.0, pilot=False):
 
 
 def _falling(**changes):
-    got = {"tin": 550e-12, "tout": 593.75e-12, "tfirst": 580e-12, "tlast": 605e-12, "before": VDD, "end": 0.0}
+    got = {"tin": 550e-12, "tout": 593.75e-12, "thigh": 580e-12, "tlow": 605e-12, "before": VDD, "end": 0.0}
     got.update(changes)
     return got
 
 
 def _rising(**changes):
-    got = {"tin": 550e-12, "tout": 596.5e-12, "tfirst": 582e-12, "tlast": 612e-12, "before": 0.0, "end": VDD}
+    got = {"tin": 550e-12, "tout": 596.5e-12, "tlow": 582e-12, "thigh": 612e-12, "before": 0.0, "end": VDD}
     got.update(changes)
     return got
 
 
-def test_falling_output_gives_delay_and_last_minus_first_crossing(corner):
+def test_falling_output_gives_delay_and_low_minus_high(corner):
     delay_ps, transition_ps = delay.judge(_probe("Y_fall"), _falling(), corner, "here")
     assert delay_ps == pytest.approx(43.75) and transition_ps == pytest.approx(25.0)
 
 
-def test_rising_output_gives_delay_and_last_minus_first_crossing(corner):
+def test_rising_output_gives_delay_and_high_minus_low(corner):
     delay_ps, transition_ps = delay.judge(_probe("Y_rise"), _rising(), corner, "here")
     assert delay_ps == pytest.approx(46.5) and transition_ps == pytest.approx(30.0)
 
@@ -124,9 +124,9 @@ def test_output_must_end_near_its_new_rail(corner, name, share, fails):
 
 
 @pytest.mark.parametrize("name, got", [
-    ("Y_fall", _falling(tfirst=605e-12, tlast=580e-12)),
-    ("Y_fall", _falling(tfirst=590e-12, tlast=590e-12)),
-    ("Y_rise", _rising(tfirst=612e-12, tlast=582e-12)),
+    ("Y_fall", _falling(thigh=605e-12, tlow=580e-12)),
+    ("Y_fall", _falling(thigh=590e-12, tlow=590e-12)),
+    ("Y_rise", _rising(tlow=612e-12, thigh=582e-12)),
 ])
 def test_thresholds_crossed_out_of_order_are_refused(corner, name, got):
     with pytest.raises(DelayError, match="out of order"):
@@ -150,7 +150,7 @@ def test_pilot_is_not_held_to_the_step(corner):
 # read_probes
 
 def _line(number, **changes):
-    fields = {"tin": "5.5E-10", "tout": "5.9375E-10", "tfirst": "5.8E-10", "tlast": "6.05E-10",
+    fields = {"tin": "5.5E-10", "tout": "5.9375E-10", "tlow": "6.05E-10", "thigh": "5.8E-10",
               "before": "1.2", "end": "1.5E-08"}
     fields.update(changes)
     return f"delay probe={number} " + " ".join(f"{k}={v}" for k, v in fields.items())
@@ -173,7 +173,7 @@ def test_missing_probe_line_fails(corner):
         delay.read_probes(_line(0), _two_probes(), corner)
 
 
-@pytest.mark.parametrize("key", ["tin", "tout", "tfirst", "tlast", "before", "end"])
+@pytest.mark.parametrize("key", ["tin", "tout", "tlow", "thigh", "before", "end"])
 @pytest.mark.parametrize("garbled", ["5.9x-10", "", "nan", "inf", "$&tout"])
 def test_garbled_value_fails(corner, key, garbled):
     output = "\n".join([_line(0), _line(1, **{key: garbled})])
@@ -182,8 +182,8 @@ def test_garbled_value_fails(corner, key, garbled):
 
 
 def test_missing_field_fails(corner):
-    output = "\n".join([_line(0), _line(1).replace(" tlast=6.05E-10", "")])
-    with pytest.raises(DelayError, match="tlast"):
+    output = "\n".join([_line(0), _line(1).replace(" tlow=6.05E-10", "")])
+    with pytest.raises(DelayError, match="tlow"):
         delay.read_probes(output, _two_probes(), corner)
 
 
@@ -393,8 +393,8 @@ def test_coarse_probe_runs_again_at_a_finer_step(corner):
     cell = _inverter()
     probes = [Probe(number, p.arc, p.case, 60.0, 10.0, 4.0, 500.0, 500.0) for number, p in enumerate(_two_probes())]
     # probe 1's 25 ps edge holds 6.25 steps of 4 ps; its rerun is numbered 0 in its own round
-    session = _Rounds("\n".join([_line(0, tfirst="6.0E-10", tlast="6.5E-10"), _line(1)]),
-                      _line(0, tout="6.0E-10", tfirst="5.8E-10", tlast="6.04E-10"))
+    session = _Rounds("\n".join([_line(0, tlow="6.5E-10", thigh="6.0E-10"), _line(1)]),
+                      _line(0, tout="6.0E-10", tlow="6.04E-10", thigh="5.8E-10"))
     figures = delay._run(session, cell, corner, probes)
     assert figures[0] == pytest.approx((43.75, 50.0))
     assert figures[1] == pytest.approx((50.0, 24.0))
@@ -406,7 +406,7 @@ def test_coarse_probe_runs_again_at_a_finer_step(corner):
 def test_probe_still_coarse_after_its_rerun_fails(corner):
     cell = _inverter()
     probes = [Probe(0, p.arc, p.case, 60.0, 10.0, 4.0, 500.0, 500.0) for p in _two_probes()[:1]]
-    session = _Rounds(_line(0, tfirst="5.95E-10", tlast="6.05E-10"), _line(0, tfirst="6.0E-10", tlast="6.05E-10"))
+    session = _Rounds(_line(0, tlow="6.05E-10", thigh="5.95E-10"), _line(0, tlow="6.05E-10", thigh="6.0E-10"))
     with pytest.raises(DelayError, match="fewer than"):
         delay._run(session, cell, corner, probes)
 

@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from degrade_correlator import capacitance, cells, delay, ngspice
-from degrade_correlator.kit import SLEW_WINDOW_PCT, Kit
+from degrade_correlator.kit import Kit
 
 CELL = "sg13g2_inv_2"
 
@@ -24,8 +24,8 @@ FALL_AT_PS = 1200.0
 STOP_PS = 2200.0
 MAX_STEP_PS = 0.5
 
-# The plain figures give rise and fall delays 3.0 ps apart and transitions 10.3 ps apart, a rising
-# transition 5.3 ps above its figure over the kit's 20 % to 80 %, and a factor of 2 moves every figure
+# The plain figures give rise and fall delays 3.0 ps apart and transitions 6.1 ps apart, a
+# 10 % to 90 % transition 12 ps above the 20 % to 80 % one, and a factor of 2 moves every figure
 # by 12 ps or more. A tolerance of 0.5 ps stays below half the smallest of these, which the test checks.
 TOLERANCE_PS = 0.5
 
@@ -46,26 +46,22 @@ meas tran a_rise when v(A)={v50:g} rise=1
 meas tran a_fall when v(A)={v50:g} fall=1
 meas tran y_fall_50 when v(Y)={v50:g} fall=1
 meas tran y_fall_80 when v(Y)={v80:g} fall=1
-meas tran y_fall_67 when v(Y)={v67:g} fall=1
 meas tran y_fall_20 when v(Y)={v20:g} fall=1
-meas tran y_fall_7 when v(Y)={v7:g} fall=1
+meas tran y_fall_90 when v(Y)={v90:g} fall=1
+meas tran y_fall_10 when v(Y)={v10:g} fall=1
 meas tran y_rise_50 when v(Y)={v50:g} rise=1
 meas tran y_rise_20 when v(Y)={v20:g} rise=1
-meas tran y_rise_33 when v(Y)={v33:g} rise=1
 meas tran y_rise_80 when v(Y)={v80:g} rise=1
-meas tran y_rise_93 when v(Y)={v93:g} rise=1
+meas tran y_rise_10 when v(Y)={v10:g} rise=1
+meas tran y_rise_90 when v(Y)={v90:g} rise=1
 meas tran y_start find v(Y) at={rise_at}p
 meas tran y_low find v(Y) at={fall_at}p
 meas tran y_end find v(Y) at={stop}p
 .endc
 .end
 """
-PLAIN_NAMES = ("a_rise", "a_fall", "y_fall_50", "y_fall_80", "y_fall_67", "y_fall_20", "y_fall_7",
-               "y_rise_50", "y_rise_20", "y_rise_33", "y_rise_80", "y_rise_93", "y_start", "y_low", "y_end")
-
-
-# the plain deck below reads the slew over this window, its levels written as literals
-WINDOW_PCT = (33.0, 93.0)
+PLAIN_NAMES = ("a_rise", "a_fall", "y_fall_50", "y_fall_80", "y_fall_20", "y_fall_90", "y_fall_10",
+               "y_rise_50", "y_rise_20", "y_rise_80", "y_rise_10", "y_rise_90", "y_start", "y_low", "y_end")
 
 
 @pytest.fixture(scope="module")
@@ -82,7 +78,7 @@ def _plain_run(kit, corner, folder):
         corner_lib=kit.corner_lib, section=corner.section, netlist=kit.netlist, temperature=corner.temperature,
         vdd=vdd, rise_at=RISE_AT_PS, rise_end=RISE_AT_PS + RAMP_PS, fall_at=FALL_AT_PS,
         fall_end=FALL_AT_PS + RAMP_PS, load=LOAD_FF, stop=STOP_PS, max_step=MAX_STEP_PS,
-        v7=0.07 * vdd, v20=0.2 * vdd, v33=0.33 * vdd, v50=0.5 * vdd, v67=0.67 * vdd, v80=0.8 * vdd, v93=0.93 * vdd)
+        v10=0.1 * vdd, v20=0.2 * vdd, v50=0.5 * vdd, v80=0.8 * vdd, v90=0.9 * vdd)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
     (folder / "plain.sp").write_text(text)
@@ -107,14 +103,13 @@ def _plain_run(kit, corner, folder):
     assert found["y_end"] == pytest.approx(vdd, abs=0.01 * vdd)
 
     ps = 1e-12
-    # our slew runs from 33 % to 93 % of the edge's travel, the kit's from 20 % to 80 %
     return {
         "fall": {"delay": (found["y_fall_50"] - found["a_rise"]) / ps,
-                 "transition": (found["y_fall_7"] - found["y_fall_67"]) / ps,
-                 "kit_transition": (found["y_fall_20"] - found["y_fall_80"]) / ps},
+                 "transition": (found["y_fall_20"] - found["y_fall_80"]) / ps,
+                 "wide_transition": (found["y_fall_10"] - found["y_fall_90"]) / ps},
         "rise": {"delay": (found["y_rise_50"] - found["a_fall"]) / ps,
-                 "transition": (found["y_rise_93"] - found["y_rise_33"]) / ps,
-                 "kit_transition": (found["y_rise_80"] - found["y_rise_20"]) / ps},
+                 "transition": (found["y_rise_80"] - found["y_rise_20"]) / ps,
+                 "wide_transition": (found["y_rise_90"] - found["y_rise_10"]) / ps},
     }
 
 
@@ -144,14 +139,10 @@ def both_runs(kit, tmp_path_factory):
     for direction in ("rise", "fall"):
         print(f"{CELL} typ {SLEW_PS:g} ps {LOAD_FF:g} fF output {direction}: "
               f"plain delay {plain[direction]['delay']:.3f} ps transition {plain[direction]['transition']:.3f} ps "
-              f"(20 % to 80 % {plain[direction]['kit_transition']:.3f} ps), "
+              f"(10 % to 90 % {plain[direction]['wide_transition']:.3f} ps), "
               f"delay.measure delay {measured[direction]['delay']:.3f} ps "
               f"transition {measured[direction]['transition']:.3f} ps")
     return plain, measured
-
-
-def test_plain_deck_reads_the_characteriser_s_window():
-    assert WINDOW_PCT == SLEW_WINDOW_PCT
 
 
 def test_tolerance_lies_below_every_fault_it_must_catch(both_runs):
@@ -161,9 +152,8 @@ def test_tolerance_lies_below_every_fault_it_must_catch(both_runs):
         faults.append(abs(plain["rise"][figure] - plain["fall"][figure]))
         for direction in ("rise", "fall"):
             faults.append(plain[direction][figure] / 2)
-    # the kit's window in place of ours moves the rising edge by 5.3 ps and the falling one by 1.1 ps
-    faults.append(max(abs(plain[direction]["transition"] - plain[direction]["kit_transition"])
-                      for direction in ("rise", "fall")))
+    for direction in ("rise", "fall"):
+        faults.append(plain[direction]["wide_transition"] - plain[direction]["transition"])
     assert TOLERANCE_PS < min(faults) / 2, faults
 
 

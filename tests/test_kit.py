@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from degrade_correlator.kit import Kit, KitError, slew_thresholds
+from degrade_correlator.kit import Kit, KitError
 
 CASES = Path(__file__).parent / "cases"
 HEADER = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -29,36 +29,6 @@ def test_corner_is_read_from_the_header(kit_root):
     assert corner.time_unit_s == 1e-9 and corner.capacitance_unit_f == 1e-12
     assert corner.slew_fraction == pytest.approx(0.6)
     assert corner.kit_slews_ps == [20.0, 500.0, 1250.0, 2500.0]
-
-
-def test_slews_are_read_over_our_window_of_travel(kit_root):
-    corner = Kit(pdk_root=kit_root).corner("typ")
-    assert [corner.thresholds[f"slew_{end}_threshold_pct_{direction}"]
-            for direction in ("rise", "fall") for end in ("lower", "upper")] == [33.0, 93.0, 7.0, 67.0]
-    assert corner.slew_levels("rise") == pytest.approx((0.33 * 1.17, 0.93 * 1.17))
-    assert corner.slew_levels("fall") == pytest.approx((0.67 * 1.17, 0.07 * 1.17))
-    assert corner.delay_fraction == pytest.approx(0.5)
-
-
-@pytest.mark.parametrize("upper, fails", [("80", False), ("80.01", True), ("79.99", True)])
-def test_kit_slew_thresholds_must_span_the_window(kit_root, upper, fails):
-    text = _header(kit_root).read_text()
-    old = "  slew_upper_threshold_pct_fall : 80;"
-    assert old in text
-    _header(kit_root).write_text(text.replace(old, f"  slew_upper_threshold_pct_fall : {upper};"))
-    if fails:
-        with pytest.raises(KitError, match="fall slew thresholds span"):
-            Kit(pdk_root=kit_root).corner("typ")
-    else:
-        assert Kit(pdk_root=kit_root).corner("typ").slew_fraction == pytest.approx(0.6)
-
-
-@pytest.mark.parametrize("window", [(30.0, 100.01), (-0.01, 59.99), (90.0, 30.0)])
-def test_slew_window_outside_the_swing_is_refused(window):
-    kit_thresholds = {f"slew_{end}_threshold_pct_{d}": value for d in ("rise", "fall")
-                      for end, value in (("lower", 20.0), ("upper", 80.0))}
-    with pytest.raises(KitError, match="not inside the swing"):
-        slew_thresholds(kit_thresholds, "here", window)
 
 
 def test_real_kit_typical_corner():

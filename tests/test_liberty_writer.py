@@ -107,18 +107,13 @@ def test_capacitance_in_pf_matches_results_in_ff(tmp_path, kit):
     assert pin["capacitance"] * 1000 == pytest.approx((expected["rise"] + expected["fall"]) / 2, abs=1e-3)
 
 
-def test_header_follows_shipped_library_but_for_the_slew_window(tmp_path, kit):
+def test_header_follows_shipped_library(tmp_path, kit):
     _, library = written(tmp_path, kit, "slow")
     corner = kit.corner("slow")
 
     assert library.args == ["sg13g2_dc_slow"]
     for key in UNIT_KEYS + THRESHOLD_KEYS + NOMINAL_KEYS + ("default_operating_conditions",):
-        if key.startswith("slew_") and "_threshold_pct_" in key:
-            continue
         assert library.get_attribute(key) == corner.header.get_attribute(key), key
-    assert [library.get_attribute(f"slew_{end}_threshold_pct_{direction}") for direction in ("rise", "fall")
-            for end in ("lower", "upper")] == [33, 93, 7, 67]
-    assert corner.header.get_attribute("slew_lower_threshold_pct_rise") == 20
     [conditions] = library.get_groups("operating_conditions")
     assert conditions["voltage"] == corner.vdd
     assert conditions["temperature"] == corner.temperature
@@ -1623,7 +1618,7 @@ def scaled(name, factor):
 
 
 @pytest.mark.parametrize("name, factor, field", [
-    ("rise_transition", 0.001, "rise_transition.values_ps[0][0] 0.0101 ps is shorter than 2.0 ps"),
+    ("rise_transition", 0.001, "rise_transition.values_ps[0][0] 0.0082 ps is shorter than 2.0 ps"),
     ("fall_transition", 1000.0, "checks.fall_transition.worst: the table reads"),
     ("cell_rise", 0.001, "checks.cell_rise.worst: the table reads"),
     ("cell_fall", 1000.0, "checks.cell_fall.worst: the table reads"),

@@ -25,7 +25,7 @@ class Figures:
         return self.jitter_ps + self.uncertainty_ps
 
 
-# the jitter is the spread of one half cycle, the slew is that of the clock port's straight ramp
+# the jitter is the spread of one half cycle, the slew is the clock port's 20 to 80 % time
 CORNERS = {
     "typ": Figures(period_ps=1000.0, jitter_ps=20.0, uncertainty_ps=30.0, slew_ps=40.0, early=0.95, late=1.05),
     "slow": Figures(period_ps=1600.0, jitter_ps=30.0, uncertainty_ps=40.0, slew_ps=60.0, early=0.93, late=1.07),

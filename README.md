@@ -52,7 +52,7 @@ read_liberty liberty/sg13g2_dc_typ.lib
 read_liberty /tmp/sg13g2_kit_rest_typ.lib
 ```
 
-Each cell then has one definition: ours carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. Reading the kit's whole library as well does not work. With ours read first, OpenSTA 3.1 linked our latch from our library but timed its setup with the kit's table, and it printed warnings 1110 and 1111 for every port and timing group in which the two definitions differ. `tests/test_mixed_libraries.py` times a kit flop and a kit NAND gate into our latch sg13g2_dlhq_1 with the two libraries above, and checks that OpenSTA prints no warning, that the kit's two cells link from the kit's copy and the latch from ours, and that the setup and hold at the latch's D are our tables at the slews that OpenSTA prints. Our other cells carry no setup or hold of their data pins yet, so a design has no data checks at them. Our slews are read from 33 % to 93 % of each edge's travel and the kit's from 20 % to 80 % (doc/method.md, "Slew window"), so where a kit cell drives one of ours, OpenSTA hands ours a slew read over the kit's window, which is shorter on a real edge.
+Each cell then has one definition: ours carry our pulse widths, recovery and removal, setup and hold, delays and pin capacitances, and every other cell takes the kit's tables. Reading the kit's whole library as well does not work. With ours read first, OpenSTA 3.1 linked our latch from our library but timed its setup with the kit's table, and it printed warnings 1110 and 1111 for every port and timing group in which the two definitions differ. `tests/test_mixed_libraries.py` times a kit flop and a kit NAND gate into our latch sg13g2_dlhq_1 with the two libraries above, and checks that OpenSTA prints no warning, that the kit's two cells link from the kit's copy and the latch from ours, and that the setup and hold at the latch's D are our tables at the slews that OpenSTA prints. Our other cells carry no setup or hold of their data pins yet, so a design has no data checks at them. Both libraries read slews from 20 % to 80 % of the supply (doc/method.md, "Slew window"), so a slew that a kit cell hands one of ours means the same in our tables.
 
 ## Tools the project needs
 

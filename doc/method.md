@@ -12,7 +12,7 @@ Every deck loads the devices from the kit's `cornerMOSlv.lib` and runs in its ow
 | slow | mos_ss | sg13g2_stdcell_slow_1p08V_125C.lib |
 | fast | mos_ff | sg13g2_stdcell_fast_1p32V_m40C.lib |
 
-Supply, temperature, units, the 50 % delay thresholds and the kit's pulse-width slews (18.6 ps, 516.36 ps, 1.263 ns and 2.5074 ns) are all read from the shipped header of the corner. The slew thresholds are ours ("Slew window"). The output load is the smallest load of the kit's delay template, 1 fF, except in the table of CLK high of the clock gate, which runs over the load on GCLK ("Load index of the clock gate's high width").
+Supply, temperature, units, the 50 % delay thresholds, the 20 % and 80 % slew thresholds and the kit's pulse-width slews (18.6 ps, 516.36 ps, 1.263 ns and 2.5074 ns) are all read from the shipped header of the corner. The output load is the smallest load of the kit's delay template, 1 fF, except in the table of CLK high of the clock gate, which runs over the load on GCLK ("Load index of the clock gate's high width").
 
 ## Cells and cases
 
@@ -49,7 +49,7 @@ The clock gate sg13g2_slgcp_1 has two arcs on CLK. A high CLK pulse with GATE hi
 
 ## Stimulus
 
-An edge is a straight ramp whose time between the slew thresholds, 60 % of the swing, is the slew, so it lasts slew / 0.6. A pulse is two such ramps with the same slew, and its width is the time between their 50 % crossings, so the widths hold for equal edges. OpenSTA reads a width at the slew of the closing edge, and where the opening edge is slower, as on a pin behind sg13g2_inv_2, whose rising output is slower than its falling one, the high widths fail the bound as OpenSTA reads them (`release2:sta-checks` in `signoff/pending`). The search never tries a pulse narrower than its full ramp (31 ps at 18.6 ps), because such a pulse never reaches the rail. When the cell works at that full-swing width, we write it and record the criterion `input_swing`.
+An edge is a straight ramp whose 20 % to 80 % time is the slew, so it lasts slew / 0.6. A pulse is two such ramps with the same slew, and its width is the time between their 50 % crossings, so the widths hold for equal edges. OpenSTA reads a width at the slew of the closing edge, and where the opening edge is slower, as on a pin behind sg13g2_inv_2, whose rising output is slower than its falling one, the high widths fail the bound as OpenSTA reads them (`release2:sta-checks` in `signoff/pending`). The search never tries a pulse narrower than its full ramp (31 ps at 18.6 ps), because such a pulse never reaches the rail. When the cell works at that full-swing width, we write it and record the criterion `input_swing`.
 
 Before each pulse the cell's state is set by real writes through its own inputs, 500 ps apart, and never by `.ic`. Each trial checks that the outputs sit within 10 % of their old rail just before the pulse. The stimulus builder measures every pulse it builds at a fixed width and refuses one that is off by more than 0.01 ps, and the deck measures the pulse of every trial in ngspice and ends the search on the same limit. The written width is the widest of the cases at each slew.
 
@@ -221,7 +221,7 @@ The other data and enable pins have no tables yet, and `signoff/pending` names t
 
 ## Delay and transition
 
-Each delay arc of a cell is one timing group of Liberty: CLK to Q and Q_N of the flops, GATE to Q and GATE_N to Q of the latches, the set and reset pins to every output, CLK to GCLK of the clock gate, and A to the output of sg13g2_buf_4 and sg13g2_inv_2. The related pin gets one ramp at the table's slew while the output carries the table's load, and the other outputs carry the kit's smallest load. Delay runs from the 50 % crossing of the input to that of the output, and transition from 33 % to 93 % of the output's travel, from 33 % to 93 % of the supply on a rising output and from 67 % to 7 % on a falling one, divided by the kit's `slew_derate_from_library` of 1.
+Each delay arc of a cell is one timing group of Liberty: CLK to Q and Q_N of the flops, GATE to Q and GATE_N to Q of the latches, the set and reset pins to every output, CLK to GCLK of the clock gate, and A to the output of sg13g2_buf_4 and sg13g2_inv_2. The related pin gets one ramp at the table's slew while the output carries the table's load, and the other outputs carry the kit's smallest load. Delay runs from the 50 % crossing of the input to that of the output, and transition from the 20 % to the 80 % crossing of the output, divided by `slew_derate_from_library`, all read from the kit header.
 
 | Cell | Arcs | Liberty timing type | Side inputs (`when`) |
 | --- | --- | --- | --- |
@@ -251,31 +251,24 @@ Liberty keeps the rising output of RESET_B of sg13g2_dllrq_1 apart from its `cle
 
 ### Slew window
 
-We read every transition from 33 % to 93 % of the edge's travel, where the kit reads from 20 % to 80 %, and the header's four slew thresholds say so. Both windows span 60 % of the swing, so a straight ramp has the same slew in either. The constraint searches and every port drive straight ramps, and their slews keep their meaning.
+We read every transition from 20 % to 80 % of the supply, the slew thresholds of the kit's header, and write them in each header as the kit gives them. A slew of our library and one of the kit's then mean the same where a design reads both, as the README's mixed use does. `tests/test_written_header.py` holds every delay and slew threshold of each written header to the kit's shipped header of its corner.
 
-A real driver's edge leaves its first rail fast and nears the second slowly, and a stage behind it switches late in that tail. Behind a net of clock pins the tail is longer, since the pins draw charge after the driver's 50 % crossing ("Pin capacitance"). The next stage's tables are taken with straight ramps and know the first net only by its slew, so a window that reaches further into the tail gives them a slew closer to the straight ramp with that stage's delay.
+A real driver's edge leaves its first rail fast and nears the second slowly. Behind a net of clock pins the tail is longer, since the pins draw charge after the driver's 50 % crossing ("Pin capacitance"), and a stage behind that net switches late in the tail. Our tables are taken with straight ramps and know the net only by its slew, so they time that stage early.
 
-We chose the window in scratch runs at the three corners, on the libraries of commit 8e74324 and with scripts that we did not commit. In one, sg13g2_inv_2 from straight ramps of 18.6 and 96.6 ps drove plain capacitors of 6, 24 and 96 fF, and sg13g2_buf_4 at 1 and 24 fF and sg13g2_inv_2 at 5 and 24 fF took a copy of each edge. In the other, sg13g2_inv_2 from 18.6 ps drove CLK of four sg13g2_dfrbp_2 and A of sg13g2_buf_4 at 1 fF. We timed each two-stage path as OpenSTA does, the first stage into a plain capacitor of the written pin capacitances and the second from its straight-ramp delay at the first net's slew in the window, against the same path on the transistors. The worst error of each window in percent of the path is below.
+`tests/test_clock_tree_arrival.py` times two trees. In the first, sg13g2_inv_2 from the port drives CLK of two sg13g2_dfrbpq_1 and two sg13g2_sdfbbp_1, GATE_N of two sg13g2_dllrq_1, A of sg13g2_buf_4 and 8 fF of wire, and the buffer drives CLK of two sg13g2_dfrbp_2 and 5 fF. In the second, sg13g2_buf_4 from the port drives GATE of eight sg13g2_dlhq_1, A of sg13g2_inv_2 and 10 fF, and the inverter drives CLK of two sg13g2_sdfbbp_1 and 5 fF. OpenSTA on the written library, OpenSTA on the kit's shipped library of the corner and ngspice on the kit's netlists time every clock pin of both nets from the same straight ramp at the port. Every arrival on our library must agree within 10 %, and on the kit's library every arrival at the second stage. OpenSTA's errors against ngspice in the run of the test on the libraries of commit 8e74324 are below, rising and falling.
 
-| Window | Behind plain capacitors | Behind clock pins |
-| --- | --- | --- |
-| 20 % to 80 % | 7.0 % | 12.2 % |
-| 25 % to 85 % | 5.4 % | 11.2 % |
-| 30 % to 90 % | 3.1 % | 9.7 % |
-| 33 % to 93 % | 5.0 % | 8.1 % |
-| 35 % to 95 % | 7.3 % | 6.6 % |
+| Net | Library | typ | slow | fast |
+| --- | --- | --- | --- | --- |
+| First tree, first net | ours | +1.1 %, +1.0 % | +0.5 %, +0.5 % | +2.1 %, +2.0 % |
+| First tree, first net | kit | +12.2 %, +13.7 % | +11.6 %, +13.7 % | +13.6 %, +14.9 % |
+| First tree, second stage | ours | -11.7 %, -7.3 % | -12.1 %, -8.0 % | -10.1 %, -6.6 % |
+| First tree, second stage | kit | +3.8 %, +7.6 % | +4.5 %, +8.1 % | +3.8 %, +7.2 % |
+| Second tree, first net | ours | +0.8 %, +0.2 % | +0.4 %, +0.1 % | +1.2 %, +0.7 % |
+| Second tree, first net | kit | +16.3 %, +12.4 % | +17.0 %, +13.4 % | +16.0 %, +12.5 % |
+| Second tree, second stage | ours | -2.7 %, -4.1 % | -3.2 %, -4.7 % | -2.1 %, -3.0 % |
+| Second tree, second stage | kit | +7.2 %, +8.1 % | +8.0 %, +9.5 % | +7.4 %, +8.2 % |
 
-A later window trades error behind plain capacitors for less behind clock pins, and the larger of the two is least at 35 % to 95 %. There and at 34 % to 94 % the grid of A to Y of sg13g2_inv_2 at slow needed more than its 14 slews, so we took the latest whole window whose grids hold, 33 % to 93 %. What is left behind clock pins is the pins' late charge, which a capacitance matched to the driver's delay keeps out of the first net's slew and which a table taken into a plain capacitor cannot carry.
-
-`tests/test_clock_tree_arrival.py` checks the window on two trees that the choice never ran. In the first, sg13g2_inv_2 from the port drives CLK of two sg13g2_dfrbpq_1 and two sg13g2_sdfbbp_1, GATE_N of two sg13g2_dllrq_1, A of sg13g2_buf_4 and 8 fF of wire, and the buffer drives CLK of two sg13g2_dfrbp_2 and 5 fF. In the second, sg13g2_buf_4 from the port drives GATE of eight sg13g2_dlhq_1, A of sg13g2_inv_2 and 10 fF, and the inverter drives CLK of two sg13g2_sdfbbp_1 and 5 fF. OpenSTA on the written library and ngspice on the kit's netlists time every clock pin of both nets from the same straight ramp at the port, and every arrival must agree within 10 %. OpenSTA's error at the second stage's pins is below, from the run of the test on the libraries of this change, with the first tree on the libraries before it beside it (the same test at commit 8e74324).
-
-| Corner | First tree, rising | Same, 20 % to 80 % | First tree, falling | Same, 20 % to 80 % | Second tree, worst |
-| --- | --- | --- | --- | --- | --- |
-| typ | -6.6 % | -11.7 % | -4.4 % | -7.3 % | -0.9 % |
-| slow | -7.2 % | -12.1 % | -4.9 % | -8.0 % | -1.4 % |
-| fast | -5.1 % | -10.1 % | -3.3 % | -6.6 % | +0.2 % |
-
-Against the tables of the kit's window in `results/` at commit 8e74324, at the grid points both share, the transitions of this change are 22 % longer at the median and range from 11 % shorter to 35 % longer. The sign-off's median error against the shipped tables moved with them ("Proof").
+The rising arrival at CLK of sg13g2_dfrbp_2 behind sg13g2_buf_4 misses the bound at every corner and stands on `signoff/pending` as `misses:clock-tree-arrival`, under which the first tree's three cases are expected failures. The kit's library holds that stage, so its miss lies in our tables and no wider bound for a class of arcs applies to it.
 
 ## Pin capacitance
 
@@ -290,16 +283,16 @@ The matched value grows with the time the pin's edge takes. CLK of sg13g2_dfrbp_
 | Corner | Worst share | Where |
 | --- | --- | --- |
 | typ | 0.64 | A of sg13g2_inv_2 |
-| slow | 0.80 | A of sg13g2_inv_2 |
+| slow | 0.81 | A of sg13g2_inv_2 |
 | fast | 0.69 | GATE_N of sg13g2_dllrq_1 |
 
-The first net of the first tree of `tests/test_clock_tree_arrival.py` ("Slew window") holds the driver's delay into six clock pins, A of sg13g2_buf_4 and 8 fF of wire, timed by OpenSTA on the written library and by ngspice on the kit's netlists from the port slews of the clock trees, to 10 %. On that net, in the run of the test on the libraries of this change, OpenSTA was late by the shares below.
+The first net of the first tree of `tests/test_clock_tree_arrival.py` ("Slew window") holds the driver's delay into six clock pins, A of sg13g2_buf_4 and 8 fF of wire, timed by OpenSTA on the written library and by ngspice on the kit's netlists from the port slews of the clock trees, to 10 %. On that net, in the run of the test on the libraries of commit 8e74324, OpenSTA was late by the shares below.
 
 | Corner | Pins rising | Pins falling |
 | --- | --- | --- |
-| typ | 1.0 % | 0.9 % |
-| slow | 0.4 % | 0.3 % |
-| fast | 1.9 % | 1.8 % |
+| typ | 1.1 % | 1.0 % |
+| slow | 0.5 % | 0.5 % |
+| fast | 2.1 % | 2.0 % |
 
 In `test_plain_capacitor_of_the_written_value_gives_the_delay_into_the_pins` a second simulation drives one plain capacitor of four times the written value of A of sg13g2_inv_2 from the fit's driver and slew, and its delay agrees with the delay into four copies of the pin within 0.01 ps rising and 0.01 ps falling at typ, where the fall figure in place of the rise figure moves the rising delay by 3.5 ps. The sign-off compares each pin's capacitance with the charge over the whole swing within a factor of 1.35, and the pins that our values miss by more stand on `signoff/pending` as `tool:` rows.
 
@@ -311,7 +304,7 @@ Each entry begins with a line holding the SHA-256 and the length of the output s
 
 ## Liberty
 
-`write-lib` builds `liberty/sg13g2_dc_CORNER.lib` from `results/` with liberty-parser's groups. The header takes its units, delay thresholds, nominal and operating conditions from the shipped header of the corner, writes the slew thresholds of our window, adds a `voltage_map` for VDD and VSS, and holds two templates, one on the kit's slews for pulse width and one on the kit's slews in both indexes for recovery and removal, and a third for pulse width over slew and load where a library holds such a table (`related_out_total_output_net_capacitance` as its second variable, on the kit's loads of GCLK). Values are in ns, and negative ones are written as they are.
+`write-lib` builds `liberty/sg13g2_dc_CORNER.lib` from `results/` with liberty-parser's groups. The header takes its units, thresholds, nominal and operating conditions from the shipped header of the corner, adds a `voltage_map` for VDD and VSS, and holds two templates, one on the kit's slews for pulse width and one on the kit's slews in both indexes for recovery and removal, and a third for pulse width over slew and load where a library holds such a table (`related_out_total_output_net_capacitance` as its second variable, on the kit's loads of GCLK). Values are in ns, and negative ones are written as they are.
 
 Each cell has its LEF area, `pg_pin` groups, input capacitances and output functions, and one `min_pulse_width` timing group per pin and side condition, with `rise_constraint` for the high pulse and `fall_constraint` for the low one. CLK high of the clock gate has a group of its own with `related_output_pin : "GCLK"`, whose table's `index_2` is the load on GCLK. Each recovery and removal arc is a `recovery_rising` or `removal_rising` group on the constrained pin, related to CLK or GATE_N, with its `when` where it has side inputs, and a `rise_constraint` whose `index_1` is the constrained slew and `index_2` the related slew. The flops and latches have their `ff` or `latch` group, with `clear` and `preset` where the cell has them. sg13g2_slgcp_1 is written as an integrated clock gate (`latch_posedge_precontrol`), with `clock_gate_clock_pin`, `clock_gate_enable_pin` and `clock_gate_test_pin` on CLK, GATE and SCE, its enable latch as an internal pin driven by a `statetable`, and GCLK as `clock_gate_out_pin` with a `state_function`. An arc that misses the proof's bound is left out, and `write-lib` refuses to leave one out that `signoff/pending` does not name.
 
@@ -331,7 +324,7 @@ A delay arc is proved at points off the grid in both indexes, the last interval 
 
 A recovery, removal, setup or hold row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty, and gives the load on GCLK under `load_ff` for CLK high of the clock gate. A delay row names its table (`cell_rise`, `rise_transition`, `cell_fall` or `fall_transition`) under `table` and its load under `load_ff`, and leaves `related_slew_ps` and `criterion` empty.
 
-Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 478 points of constraint arcs and 1,378 rows of delay tables. The worst error of each constraint arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
+Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 478 points of constraint arcs and 1,354 rows of delay tables. The worst error of each constraint arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
@@ -360,30 +353,30 @@ Every arc held its bound at every corner in the proof that `reports/proof.csv` h
 | sg13g2_sdfbbp_1 SET_B removal | -1.23 ps | +1.34 ps | +1.75 ps |
 | sg13g2_slgcp_1 CLK low | +0.55 % | +0.79 % | +1.19 % |
 
-The worst error of each delay arc over its four tables, in percent of the direct run, is below. The largest share of its bound is 0.61, the fall transition of RESET_B to Q of sg13g2_dfrbpq_1 at slow (+3.08 %).
+The worst error of each delay arc over its four tables, in percent of the direct run, is below. The largest share of its bound is 0.51, the fall transition of RESET_B to Q of sg13g2_sdfbbp_1 at slow (+2.54 %).
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
-| sg13g2_buf_4 A to X | +1.74 % | -1.84 % | -2.17 % |
-| sg13g2_dfrbp_2 CLK to Q | -1.06 % | -0.78 % | +1.80 % |
-| sg13g2_dfrbp_2 CLK to Q_N | -1.12 % | -1.26 % | -1.17 % |
-| sg13g2_dfrbp_2 RESET_B to Q | -0.99 % | +2.33 % | +1.41 % |
-| sg13g2_dfrbp_2 RESET_B to Q_N | -1.35 % | -1.04 % | -1.73 % |
-| sg13g2_dfrbpq_1 CLK to Q | +1.41 % | +0.89 % | +1.99 % |
-| sg13g2_dfrbpq_1 RESET_B to Q | +2.74 % | +3.08 % | +3.11 % |
-| sg13g2_dlhq_1 GATE to Q | +2.52 % | +1.35 % | +2.22 % |
-| sg13g2_dllrq_1 GATE_N to Q | +2.37 % | +2.06 % | -1.44 % |
-| sg13g2_dllrq_1 RESET_B to Q | -1.49 % | -1.32 % | -1.29 % |
-| sg13g2_inv_2 A to Y | -1.98 % | -2.73 % | +1.61 % |
-| sg13g2_sdfbbp_1 CLK to Q | +3.07 % | +1.79 % | +2.34 % |
-| sg13g2_sdfbbp_1 CLK to Q_N | -1.54 % | -2.03 % | -1.64 % |
-| sg13g2_sdfbbp_1 RESET_B to Q | +3.22 % | +2.98 % | +2.20 % |
-| sg13g2_sdfbbp_1 RESET_B to Q_N | -2.18 % | -1.11 % | -1.85 % |
-| sg13g2_sdfbbp_1 SET_B to Q | -1.17 % | -1.33 % | +1.12 % |
-| sg13g2_sdfbbp_1 SET_B to Q_N | -1.63 % | -0.96 % | -1.52 % |
-| sg13g2_slgcp_1 CLK to GCLK | -1.14 % | -0.93 % | -1.87 % |
+| sg13g2_buf_4 A to X | +2.00 % | -1.94 % | -2.17 % |
+| sg13g2_dfrbp_2 CLK to Q | -1.07 % | -1.37 % | -1.30 % |
+| sg13g2_dfrbp_2 CLK to Q_N | -1.42 % | -1.50 % | -1.17 % |
+| sg13g2_dfrbp_2 RESET_B to Q | -1.53 % | -1.22 % | +1.32 % |
+| sg13g2_dfrbp_2 RESET_B to Q_N | -1.35 % | -1.59 % | -0.96 % |
+| sg13g2_dfrbpq_1 CLK to Q | +1.37 % | +1.51 % | -1.93 % |
+| sg13g2_dfrbpq_1 RESET_B to Q | +1.79 % | +2.04 % | +2.33 % |
+| sg13g2_dlhq_1 GATE to Q | +1.24 % | +0.98 % | -1.16 % |
+| sg13g2_dllrq_1 GATE_N to Q | -1.52 % | +2.14 % | -1.45 % |
+| sg13g2_dllrq_1 RESET_B to Q | -1.72 % | -1.28 % | -1.93 % |
+| sg13g2_inv_2 A to Y | -1.98 % | -1.86 % | +1.44 % |
+| sg13g2_sdfbbp_1 CLK to Q | +2.12 % | +1.54 % | +2.88 % |
+| sg13g2_sdfbbp_1 CLK to Q_N | -1.70 % | -2.20 % | -2.20 % |
+| sg13g2_sdfbbp_1 RESET_B to Q | +2.55 % | +2.54 % | +1.41 % |
+| sg13g2_sdfbbp_1 RESET_B to Q_N | -2.18 % | -1.12 % | -1.01 % |
+| sg13g2_sdfbbp_1 SET_B to Q | -1.16 % | +1.15 % | -1.10 % |
+| sg13g2_sdfbbp_1 SET_B to Q_N | -1.55 % | -0.74 % | -1.70 % |
+| sg13g2_slgcp_1 CLK to GCLK | -1.23 % | -1.01 % | -1.84 % |
 
-The arcs added with setup and hold are proved in `reports/proof-added.csv`, one point in every interval of every index as `make library` draws them, by the command on its first line (commit 5cc670d). `write-lib` and CI read it beside `reports/proof.csv`, and `make library` folds both into one report. All 416 rows hold their bound, the largest share of it being 0.50, the falling GATE hold of sg13g2_slgcp_1 at typ. The worst error of each arc is below, in ps for setup and hold and in percent of the direct run for the delay arcs.
+The arcs added with setup and hold are proved in `reports/proof-added.csv`, one point in every interval of every index as `make library` draws them, by the command on its first line (commit 5cc670d). `write-lib` and CI read it beside `reports/proof.csv`, and `make library` folds both into one report. All 424 rows hold their bound, the largest share of it being 0.58, the rise transition of D to Q of sg13g2_dlhq_1 at typ. The worst error of each arc is below, in ps for setup and hold and in percent of the direct run for the delay arcs.
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
@@ -395,11 +388,11 @@ The arcs added with setup and hold are proved in `reports/proof-added.csv`, one 
 | sg13g2_slgcp_1 GATE setup fall | +1.00 ps | +1.50 ps | +1.00 ps |
 | sg13g2_slgcp_1 GATE hold rise | +1.50 ps | +1.00 ps | +1.50 ps |
 | sg13g2_slgcp_1 GATE hold fall | +2.52 ps | -2.00 ps | +1.48 ps |
-| sg13g2_dlhq_1 D to Q | +1.01 % | +2.44 % | +2.94 % |
-| sg13g2_dllrq_1 D to Q | +1.61 % | +1.45 % | -1.40 % |
-| sg13g2_dllrq_1 RESET_B rising to Q rising | -1.05 % | -1.66 % | -1.25 % |
+| sg13g2_dlhq_1 D to Q | +2.92 % | +2.88 % | +2.39 % |
+| sg13g2_dllrq_1 D to Q | -1.43 % | -1.41 % | -0.78 % |
+| sg13g2_dllrq_1 RESET_B rising to Q rising | -1.05 % | -0.95 % | -1.29 % |
 
-The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of sg13g2_inv_2, which needed 12 or 13 slews and 12 loads and still lists open intervals after its five rounds, as A to X of sg13g2_buf_4 at slow does. Their measured points off the grid all lie within half the bound, and their proof passes. In `signoff run signoff/degrade.toml` on these libraries the sign-off's median error of all entries against the shipped tables, delays and transitions with the constraints, is 6.68 % at typ, 6.74 % at slow and 6.47 % at fast against its limit of 25 %, up from 2.61, 2.55 and 2.56 % over the kit's window. Its `arcs` check passed all 396 delay and slew items and 536 of its 557 items, and the 21 others are the pin capacitances that `signoff/pending` holds as `tool:` rows.
+The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of sg13g2_inv_2, which needed 12 or 13 slews and 12 loads and still lists open intervals after its five rounds. Its measured points off the grid all lie within half the bound, and its proof passes. In `signoff run signoff/degrade.toml` on these libraries the sign-off's median error of our delays and transitions against the shipped tables is 2.47 % at typ, 2.36 % at slow and 2.49 % at fast against its limit of 25 %. Its `arcs` check passed 536 of its 557 items, and the 21 others are the pin capacitances that `signoff/pending` holds as `tool:` rows.
 
 The clock gate's high width over the load on GCLK is proved in `reports/proof-load.csv`, one point in every interval of both indexes, by the command on its first line, on this step's library run. The rows of its one-dimensional table came out of `reports/proof.csv`, whose first line says so. `write-lib`, CI and the histograms read the three reports together. Every row holds its bound.
 
@@ -449,7 +442,7 @@ After its report each run asks OpenSTA for the latest and earliest rising and fa
 
 `reports/paths/CORNER.csv` holds one row per sink pin and level with the opening edge at the source and at the pin, the run it came from and the latency that run added, and the opening and closing arrivals, the reconvergence line, the library width, the actual width and the slack in ps, and a note that is empty unless the library lacks the check's arc. The committed tables were made by `make paths` on the libraries of this step. CI runs the same into `build/paths/` and fails when a table differs from the committed one.
 
-On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). With a SPEF, OpenSTA reads the second table at the slew of the driver model that it fits to the first cell's tables. On the typical library of our slew window that slew lies 6 % above the buffer's table rising (30.6 against 28.8 ps) and 3 % below it falling, and on the library before it 3 % below both ways, so the test reads the inverter's table at the slew that OpenSTA gives its input (`report_dcalc` on the test's netlist and SPEF). The smallest reconvergence credit in the committed tables is 4.4 ps at typ, 9.6 ps at slow and 2.4 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. Those recorded reports still show the required width of 0 that OpenSTA 3.1 gave GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 before setup and hold related D to GATE and GATE to CLK (G1). On the libraries of this step it gives both pins our table's width, and `tests/test_sta_widths.py` holds every sink kind to our table within 0.1 ps on each library. OpenSTA reads the clock gate's high width at the load of the GCLK net, the fall capacitance of every pin on it (the rise capacitance for a low pulse) with its wire and any `set_load`, and extrapolates the table's last interval beyond 300 fF. The test puts 40 fF of `set_load` and an inverter on that net and holds OpenSTA to our table at the load it computes so, 45.03 fF at typ.
+On a tree of sg13g2_buf_4 and sg13g2_inv_2 into one flop at typ, OpenSTA's opening arrival of the high pulse is 605.0 ps and the sum of our two NLDM delays at their loads and slews, with the late derate, is 605.02 ps. Rise and fall swapped would give 611.89 ps (`test_two_stage_arrival_matches_our_tables` and the same sums printed from a script, on the typical library of 138fe12). With a SPEF, OpenSTA reads the second table at the slew of the driver model that it fits to the first cell's tables, 3 % below the buffer's table both ways on the typical library, so the test reads the inverter's table at the slew that OpenSTA gives its input (`report_dcalc` on the test's netlist and SPEF). The smallest reconvergence credit in the committed tables is 4.4 ps at typ, 9.6 ps at slow and 2.4 ps at fast, each on the sinks behind the single inverter of tree gated. The recorded reports of tree mixed at typ in `tests/cases/paths/mixed/` serve the reader's tests, with `record.py` beside them. Those recorded reports still show the required width of 0 that OpenSTA 3.1 gave GATE of sg13g2_dlhq_1 and CLK of sg13g2_slgcp_1 before setup and hold related D to GATE and GATE to CLK (G1). On the libraries of this step it gives both pins our table's width, and `tests/test_sta_widths.py` holds every sink kind to our table within 0.1 ps on each library. OpenSTA reads the clock gate's high width at the load of the GCLK net, the fall capacitance of every pin on it (the rise capacitance for a low pulse) with its wire and any `set_load`, and extrapolates the table's last interval beyond 300 fF. The test puts 40 fF of `set_load` and an inverter on that net and holds OpenSTA to our table at the load it computes so, 45.03 fF at typ.
 
 ## Planted faults
 
