@@ -1001,6 +1001,12 @@ Held pins
      - Optimistic for pins held past 2.2 ns.
      - Recovery and setup also searched settled, the larger written.
      - ``tests/test_settled_state.py``, ``tests/test_settled_search.py``.
+   * - J2
+     - SET_B recovery of sg13g2_sdfbbp_1 at typ missed its proof by +5.00 ps at 988.499 / 811.62 ps,
+       since the grid was refined before the settled values raised two corners.
+     - One arc left out of the typical library.
+     - A line at 1076.34 ps of constrained slew, searched from both states.
+     - ``tests/test_written_skew_bound.py``, the proof.
 
 Statements to integrators
 -------------------------

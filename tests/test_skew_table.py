@@ -456,12 +456,15 @@ def _search(table, truth, errors=None):
 
 
 def _recorded(corner):
-    """The committed SET_B recovery of sg13g2_sdfbbp_1 at typ, 10 constrained by 13 related slews."""
+    """The committed SET_B recovery of sg13g2_sdfbbp_1 at typ, 10 constrained by 13 related slews,
+    without the line that results/add_line.py put at 1076.34 ps of constrained slew."""
     results = json.loads((RESULTS / "typ" / "sg13g2_sdfbbp_1.json").read_text())
     recorded = next(t for t in results["recovery_removal"] if (t["pin"], t["kind"]) == ("SET_B", "recovery"))
     table = SkewTable(cells.cell("sg13g2_sdfbbp_1").skew("SET_B_recovery"), corner)
-    table.xs, table.ys = list(recorded["constrained_slews_ps"]), list(recorded["related_slews_ps"])
-    for i, x in enumerate(table.xs):
+    table.xs = [x for x in recorded["constrained_slews_ps"] if x != 1076.34]
+    table.ys = list(recorded["related_slews_ps"])
+    assert len(table.xs) == 10
+    for i, x in ((recorded["constrained_slews_ps"].index(x), x) for x in table.xs):
         for j, y in enumerate(table.ys):
             table.points[(x, y)] = {name: _outcome(case["values_ps"][i][j]) for name, case in recorded["cases"].items()}
     return table

@@ -146,6 +146,8 @@ We ran the settled round on the committed tables of the library run, one scratch
 | slow | 934 | 727 | 9.72 ps |
 | fast | 759 | 539 | 8.89 ps |
 
+The grid of a recovery or setup table is refined on the values after the writes, and the settled round comes after the refinement, so a settled value that raises a corner can leave the table missing between its grid lines. SET_B recovery of sg13g2_sdfbbp_1 at typ missed its proof so, by +5.00 ps at 988.499 / 811.62 ps. We added the middle of its constrained interval from 889.68 to 1263 ps as a line, at 1076.34 ps, with `results/add_line.py`, which builds the arc's table from the results file and runs the characteriser's own search at the line's 13 points, after the writes and from the settled state, in 26 searches. The two probes of an earlier round on that line stay its points after the writes, as a round of `characterise` keeps them. The table's proof then holds ("Proof"), and `tests/test_written_skew_bound.py` finds 98.79 ps at 988.499 / 811.62 ps against 100.87 ps written and 36.48 ps at 18.6 / 18.6 ps against 36.93 ps. A new run of `characterise` searches that table without the line, and the results file's note gives the command that adds it.
+
 On the rewritten libraries `tests/test_settled_state.py` finds SET_B recovery of sg13g2_sdfbbp_1 at slow, 50 / 50 ps, at 60.25 ps from the settled state against 59.25 ps written, and the falling D setup of sg13g2_dlhq_1 at slow, 18.6 / 18.6 ps, at 74.48 ps against 74.52 ps.
 
 At typ with 18.6 ps on both pins, a scratch run of the search on sg13g2_dfrbp_2 before the library run found recovery at 132.946 ps, bound by the pushout of Q_N, and removal at -101.56 ps, bound by `no_switch`. The plain deck of `tests/test_second_simulation.py`, which shares no stimulus or judge with the characteriser, puts the passing ends of 0.05 ps brackets at 132.69 ps for recovery and -101.54 ps for removal. It also shows that the cell still captures with a release only 101.6 ps before the clock, so recovery there is set by the pushout criterion and not by the capture.
@@ -324,34 +326,34 @@ A delay arc is proved at points off the grid in both indexes, the last interval 
 
 A recovery, removal, setup or hold row of `reports/proof.csv` gives the constrained slew as `slew_ps` and the related slew as `related_slew_ps`, and leaves `error_pct` empty, since a share of a skew near zero means nothing. A pulse-width row leaves `related_slew_ps` empty, and gives the load on GCLK under `load_ff` for CLK high of the clock gate. A delay row names its table (`cell_rise`, `rise_transition`, `cell_fall` or `fall_transition`) under `table` and its load under `load_ff`, and leaves `related_slew_ps` and `criterion` empty.
 
-Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 478 points of constraint arcs and 1,354 rows of delay tables. The worst error of each constraint arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at typ, 4.54 ps against 5 ps, and every pulse-width error is under half its bound.
+Every arc held its bound at every corner in the proof that `reports/proof.csv` holds, 478 points of constraint arcs and 1,354 rows of delay tables. The worst error of each constraint arc, table less direct search, is below, in percent for pulse width and in ps for recovery and removal. The largest is SET_B recovery of sg13g2_sdfbbp_1 at slow, 3.68 ps against 5 ps, and every pulse-width error is under half its bound. SET_B recovery of sg13g2_sdfbbp_1 at typ holds since the line at 1076.34 ps of constrained slew ("The settled state").
 
 | Arc | typ | slow | fast |
 | --- | --- | --- | --- |
-| sg13g2_dfrbp_2 CLK high | +1.35 % | +1.02 % | +0.57 % |
-| sg13g2_dfrbp_2 CLK low | +2.26 % | +1.46 % | +1.74 % |
-| sg13g2_dfrbp_2 RESET_B low | +0.18 % | +0.41 % | +0.20 % |
-| sg13g2_dfrbp_2 RESET_B recovery | +0.81 ps | +0.60 ps | +0.53 ps |
-| sg13g2_dfrbp_2 RESET_B removal | +1.45 ps | +1.43 ps | -0.52 ps |
-| sg13g2_dfrbpq_1 CLK high | +1.76 % | +0.73 % | +0.85 % |
-| sg13g2_dfrbpq_1 CLK low | +1.26 % | +1.55 % | +1.35 % |
-| sg13g2_dfrbpq_1 RESET_B low | +0.18 % | +0.70 % | +0.20 % |
-| sg13g2_dfrbpq_1 RESET_B recovery | -1.32 ps | +0.96 ps | +1.56 ps |
-| sg13g2_dfrbpq_1 RESET_B removal | +1.43 ps | +1.60 ps | -1.16 ps |
-| sg13g2_dlhq_1 GATE high | +1.18 % | +0.73 % | +0.87 % |
-| sg13g2_dllrq_1 GATE_N low | +0.85 % | +0.44 % | +2.40 % |
-| sg13g2_dllrq_1 RESET_B low | +0.79 % | +1.84 % | +0.42 % |
-| sg13g2_dllrq_1 RESET_B recovery | +1.55 ps | +1.35 ps | -1.28 ps |
-| sg13g2_dllrq_1 RESET_B removal | -1.56 ps | +1.37 ps | +1.64 ps |
-| sg13g2_sdfbbp_1 CLK high | +1.12 % | +0.97 % | +1.21 % |
-| sg13g2_sdfbbp_1 CLK low | +2.21 % | +2.13 % | +1.11 % |
-| sg13g2_sdfbbp_1 RESET_B low | +1.88 % | +0.68 % | +0.76 % |
-| sg13g2_sdfbbp_1 RESET_B recovery | -1.34 ps | +1.87 ps | -0.71 ps |
-| sg13g2_sdfbbp_1 RESET_B removal | -1.02 ps | -1.30 ps | +0.94 ps |
-| sg13g2_sdfbbp_1 SET_B low | +1.98 % | +1.21 % | +0.90 % |
-| sg13g2_sdfbbp_1 SET_B recovery | +4.54 ps | +3.20 ps | +2.20 ps |
-| sg13g2_sdfbbp_1 SET_B removal | -1.23 ps | +1.34 ps | +1.75 ps |
-| sg13g2_slgcp_1 CLK low | +0.55 % | +0.79 % | +1.19 % |
+| sg13g2_dfrbp_2 CLK high | +1.31 % | +1.05 % | +0.53 % |
+| sg13g2_dfrbp_2 CLK low | +1.68 % | +2.02 % | +1.52 % |
+| sg13g2_dfrbp_2 RESET_B low | +0.20 % | +0.43 % | +0.25 % |
+| sg13g2_dfrbp_2 RESET_B recovery | +0.53 ps | -1.00 ps | -0.53 ps |
+| sg13g2_dfrbp_2 RESET_B removal | -1.50 ps | +1.50 ps | +0.50 ps |
+| sg13g2_dfrbpq_1 CLK high | +1.46 % | +0.77 % | +0.87 % |
+| sg13g2_dfrbpq_1 CLK low | +1.34 % | +1.47 % | +0.29 % |
+| sg13g2_dfrbpq_1 RESET_B low | +0.19 % | +0.67 % | -0.12 % |
+| sg13g2_dfrbpq_1 RESET_B recovery | -1.48 ps | -1.47 ps | +1.69 ps |
+| sg13g2_dfrbpq_1 RESET_B removal | +1.50 ps | +2.00 ps | -1.00 ps |
+| sg13g2_dlhq_1 GATE high | +1.23 % | +1.07 % | +0.95 % |
+| sg13g2_dllrq_1 GATE_N low | +0.90 % | +0.70 % | +2.12 % |
+| sg13g2_dllrq_1 RESET_B low | +0.74 % | +1.82 % | +0.44 % |
+| sg13g2_dllrq_1 RESET_B recovery | +1.81 ps | +1.00 ps | -1.48 ps |
+| sg13g2_dllrq_1 RESET_B removal | -1.50 ps | -1.50 ps | +1.50 ps |
+| sg13g2_sdfbbp_1 CLK high | +1.06 % | +0.97 % | +1.21 % |
+| sg13g2_sdfbbp_1 CLK low | +2.15 % | +2.07 % | +0.82 % |
+| sg13g2_sdfbbp_1 RESET_B low | +1.78 % | +0.64 % | +0.76 % |
+| sg13g2_sdfbbp_1 RESET_B recovery | -1.48 ps | +1.77 ps | -1.00 ps |
+| sg13g2_sdfbbp_1 RESET_B removal | +1.00 ps | -1.00 ps | +0.50 ps |
+| sg13g2_sdfbbp_1 SET_B low | +1.89 % | +1.18 % | +0.79 % |
+| sg13g2_sdfbbp_1 SET_B recovery | +2.52 ps | +3.68 ps | +2.58 ps |
+| sg13g2_sdfbbp_1 SET_B removal | -1.50 ps | +1.00 ps | +1.50 ps |
+| sg13g2_slgcp_1 CLK low | +0.44 % | +0.72 % | +1.14 % |
 
 The worst error of each delay arc over its four tables, in percent of the direct run, is below. The largest share of its bound is 0.51, the fall transition of RESET_B to Q of sg13g2_sdfbbp_1 at slow (+2.54 %).
 
@@ -392,7 +394,7 @@ The arcs added with setup and hold are proved in `reports/proof-added.csv`, one 
 | sg13g2_dllrq_1 D to Q | -1.43 % | -1.41 % | -0.78 % |
 | sg13g2_dllrq_1 RESET_B rising to Q rising | -1.05 % | -0.95 % | -1.29 % |
 
-The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of sg13g2_inv_2, which needed 12 or 13 slews and 12 loads and still lists open intervals after its five rounds. Its measured points off the grid all lie within half the bound, and its proof passes. In `signoff run signoff/degrade.toml` on these libraries the sign-off's median error of our delays and transitions against the shipped tables is 2.47 % at typ, 2.36 % at slow and 2.49 % at fast against its limit of 25 %. Its `arcs` check passed 536 of its 557 items, and the 21 others are the pin capacitances that `signoff/pending` holds as `tool:` rows.
+The grids ended with 7 to 9 slews and 7 to 11 loads for every arc but A to Y of sg13g2_inv_2, which needed 12 or 13 slews and 12 loads and still lists open intervals after its five rounds. Its measured points off the grid all lie within half the bound, and its proof passes. In `signoff run signoff/degrade.toml` on these libraries the sign-off's median error of our delays and transitions against the shipped tables is 2.47 % at typ, 2.36 % at slow and 2.49 % at fast against its limit of 25 %. Its `arcs` check passed 537 of its 558 items, and the 21 others are the pin capacitances that `signoff/pending` holds as `tool:` rows.
 
 The clock gate's high width over the load on GCLK is proved in `reports/proof-load.csv`, one point in every interval of both indexes, by the command on its first line, on this step's library run. The rows of its one-dimensional table came out of `reports/proof.csv`, whose first line says so. `write-lib`, CI and the histograms read the three reports together. Every row holds its bound.
 
@@ -490,7 +492,7 @@ The values at the kit's smallest slew, 18.6 ps, on every pin are below in ps, ou
 | sg13g2_slgcp_1 CLK low | 115.7 | 102.2 | 182.3 | 159.9 | 76.0 | 67.0 |
 | sg13g2_slgcp_1 CLK high, 1 fF | 67.3 | 230.4 | 106.3 | 361.8 | 48.2 | 150.3 |
 
-SET_B recovery of sg13g2_sdfbbp_1 is left out of the typical library, since its proof misses by 5.00 ps on the pessimistic side, and stands on `signoff/pending`. RESET_B low of sg13g2_dllrq_1 lies far below the shipped width. Our proof passes it, and so does the sign-off's re-simulation. The shipped width of the clock gate's CLK high is one figure for every load, and our table gives it at 28.2 fF at typ and slow and at 27.9 fF at fast. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof and the second simulation of `tests/test_loaded_gate_width.py` (a session whose deck holds 20 fF on GCLK and no `alter` of it, at 18.6 ps at each corner) are the checks on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
+RESET_B low of sg13g2_dllrq_1 lies far below the shipped width. Our proof passes it, and so does the sign-off's re-simulation. The shipped width of the clock gate's CLK high is one figure for every load, and our table gives it at 28.2 fF at typ and slow and at 27.9 fF at fast. The sign-off does not simulate the clock gate's high pulse, and notes that no allowed input sequence shows it, so our proof and the second simulation of `tests/test_loaded_gate_width.py` (a session whose deck holds 20 fF on GCLK and no `alter` of it, at 18.6 ps at each corner) are the checks on that arc. The shipped tables are not our criterion and we take no values from them, so we note the difference and keep our figures.
 
 Setup and hold at 18.6 ps on both pins are below in ps, ours from `results/CORNER/CELL.checks.json` beside the shipped tables' first entries. D of sg13g2_dlhq_1 lies within 11 % of the kit's at every corner. GATE of the clock gate is further off, both ways, which our criteria (GCLK rising with CLK within 10 % of its reference delay, or staying within a tenth of the swing of its rail) do not explain by themselves, and we note it as we do the widths above. In `signoff run signoff/degrade.toml --only reference` on the libraries of this step, whose clock gate's high width runs over GCLK's load, our constraints are 12 % from the kit's at the median at typ, 9 % at slow and 14 % at fast, against the goal of 25 %. The sign-off compares every entry of that table with the kit's single width at its slew, whatever its load.
 
