@@ -34,8 +34,20 @@ def entry_of(results, arc_name, where):
     return found[0], entry
 
 
-def table_of(arc, corner, entry):
+SETTLED_KEYS = ("written_ps", "settled_ps", "criteria", "trials", "settled_trials")
+
+
+def table_of(arc, corner, entry, where):
     """The arc's table as the characteriser held it: each point after the writes and from the settled state."""
+    shape = len(entry.get("constrained_slews_ps", [])), len(entry.get("related_slews_ps", []))
+    for name, case in entry.get("cases", {}).items():
+        for key in SETTLED_KEYS:
+            grid = case.get(key)
+            if (not isinstance(grid, list) or len(grid) != shape[0]
+                    or any(not isinstance(row, list) or len(row) != shape[1] for row in grid)):
+                raise LineError(f"{where}: {arc.name} case {name} has no {key} of {shape[0]} by {shape[1]}")
+    if not entry.get("cases") or "span_ps" not in entry or "unsettled" not in entry:
+        raise LineError(f"{where}: {arc.name} lacks its cases, span_ps or unsettled intervals")
     table = SkewTable(arc, corner)
     table.xs, table.ys = list(entry["constrained_slews_ps"]), list(entry["related_slews_ps"])
     for i, x in enumerate(table.xs):
@@ -120,7 +132,7 @@ def main(argv=None, kit=None):
         raise LineError(f"{path}: not JSON: {error}") from None
     number, entry = entry_of(results, arguments.arc, path)
 
-    table = table_of(cell.skew(arguments.arc), corner, entry)
+    table = table_of(cell.skew(arguments.arc), corner, entry, path)
     points, starts = add_lines(table, arguments.constrained, arguments.related)
     searches = searches_for(cell, corner, table, points, starts)
     outcomes = prove.direct_searches(cell, corner, kit, searches, arguments.build, "add_line")

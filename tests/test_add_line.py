@@ -149,3 +149,25 @@ def test_probe_of_a_table_of_two_cases_fails(tmp_path, kit, monkeypatch):
     outcomes = add_line.prove.direct_searches(None, None, None, searches, None, None)
     with pytest.raises(add_line.LineError, match="holds one value for 2 cases"):
         add_line.take(table, points, searches, outcomes)
+
+
+@pytest.mark.parametrize("key", ["written_ps", "settled_ps", "settled_trials"])
+def test_table_without_both_searches_fails(tmp_path, kit, key):
+    path = _results(tmp_path, kit)
+    results = json.loads(path.read_text())
+    [case] = results["recovery_removal"][0]["cases"].values()
+    del case[key]
+    path.write_text(json.dumps(results))
+    with pytest.raises(add_line.LineError, match=f"has no {key} of 4 by 4"):
+        add_line.main([CELL, "typ", "RESET_B_recovery", str(tmp_path), "--constrained", str(LINE)], kit=kit)
+    assert json.loads(path.read_text()) == results
+
+
+def test_row_of_another_length_fails(tmp_path, kit):
+    path = _results(tmp_path, kit)
+    results = json.loads(path.read_text())
+    [case] = results["recovery_removal"][0]["cases"].values()
+    case["settled_ps"][2] = case["settled_ps"][2][:3]
+    path.write_text(json.dumps(results))
+    with pytest.raises(add_line.LineError, match="has no settled_ps of 4 by 4"):
+        add_line.main([CELL, "typ", "RESET_B_recovery", str(tmp_path), "--constrained", str(LINE)], kit=kit)

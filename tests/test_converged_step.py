@@ -13,15 +13,11 @@ from degrade_correlator.kit import Kit
 from test_written_skew_bound import library_ps
 
 MISSES = "misses:converged-gate-setup"
-FIRST_STEP_PS = 1.0
-LEAST_STEP_PS = 0.125
-MOVE_PS = 0.1
-RESOLUTION_PS = 0.05
+FIRST_STEP_PS, LEAST_STEP_PS, MOVE_PS, RESOLUTION_PS = 1.0, 0.125, 0.1, 0.05
 
-# cell, corner, arc, constrained and related slew in ps, and the pending row that lists the case
-CASES = [
-    ("sg13g2_slgcp_1", "fast", "GATE_setup_fall", 50.0, 1900.0, MISSES),
-]
+# the case of the issue: GATE falling in 50 ps, CLK rising in 1.9 ns
+CELL, CORNER, ARC = "sg13g2_slgcp_1", "fast", "GATE_setup_fall"
+GATE_PS, CLOCK_PS = 50.0, 1900.0
 
 
 @pytest.fixture(scope="module")
@@ -55,23 +51,18 @@ def converged_ps(kit, folder, cell, corner, arc, constrained_ps, related_ps, sta
                 f"moves the search by {MOVE_PS:g} ps or more")
 
 
-@pytest.mark.parametrize("cell_name,corner_name,arc_name,constrained_ps,related_ps,misses", CASES)
-def test_written_setup_holds_at_a_converged_step(kit, tmp_path, request, cell_name, corner_name, arc_name,
-                                                 constrained_ps, related_ps, misses):
+def test_falling_gate_setup_of_the_clock_gate_holds_at_a_converged_step(kit, tmp_path, request):
     # a listed miss fails without failing CI, and a pass while listed fails
-    if misses and pending.named(pending.read(), misses):
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason=misses))
+    if pending.named(pending.read(), MISSES):
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason=MISSES))
+    arc = cells.cell(CELL).skew(ARC)
+    written = library_ps(CELL, CORNER, arc, GATE_PS, CLOCK_PS)
+    assert written is not None, f"the {CORNER} library has no {ARC} of {CELL}"
 
-    cell = cells.cell(cell_name)
-    corner = kit.corner(corner_name)
-    arc = cell.skew(arc_name)
-    written = library_ps(cell_name, corner_name, arc, constrained_ps, related_ps)
-    assert written is not None, f"the {corner_name} library has no {arc_name} of {cell_name}"
-
-    direct, step = converged_ps(kit, tmp_path, cell, corner, arc, constrained_ps, related_ps, written)
+    direct, step = converged_ps(kit, tmp_path, cells.cell(CELL), kit.corner(CORNER), arc, GATE_PS, CLOCK_PS, written)
     allowed = limits.allowed_ps(direct, limits.arc_bound())
-    print(f"{cell_name} {arc_name} at {corner_name}, {constrained_ps:g} / {related_ps:g} ps: {direct:.2f} ps at a "
-          f"{step:g} ps step, library {written:.2f} ps, allowed {allowed:.2f} ps")
+    print(f"{CELL} {ARC} at {CORNER}, {GATE_PS:g} / {CLOCK_PS:g} ps: {direct:.2f} ps at a {step:g} ps step, "
+          f"library {written:.2f} ps, allowed {allowed:.2f} ps")
     assert abs(written - direct) <= allowed, (
-        f"{cell_name} {arc_name} at {corner_name}, {constrained_ps:g} / {related_ps:g} ps: the library gives "
-        f"{written:.2f} ps, the search at a converged step {direct:.2f} ps, allowed {allowed:.2f} ps")
+        f"{CELL} {ARC} at {CORNER}, {GATE_PS:g} / {CLOCK_PS:g} ps: the library gives {written:.2f} ps, the search "
+        f"at a converged step {direct:.2f} ps, allowed {allowed:.2f} ps")
