@@ -15,8 +15,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from degrade_correlator import cells, files, prove, search, stimulus, tables  # noqa: E402
+from degrade_correlator.cache import CacheError  # noqa: E402
 from degrade_correlator.characterise import SETTLED_KINDS, SkewTable  # noqa: E402
-from degrade_correlator.kit import Kit  # noqa: E402
+from degrade_correlator.kit import Kit, KitError  # noqa: E402
+from degrade_correlator.ngspice import NgspiceError  # noqa: E402
 from degrade_correlator.search import Outcome  # noqa: E402
 
 
@@ -25,7 +27,10 @@ class LineError(Exception):
 
 
 def entry_of(results, arc_name, where):
-    found = [n for n, e in enumerate(results.get("recovery_removal", [])) if f"{e['pin']}_{e['kind']}" == arc_name]
+    entries = results.get("recovery_removal") if isinstance(results, dict) else None
+    if not isinstance(entries, list) or not all(isinstance(e, dict) and "pin" in e and "kind" in e for e in entries):
+        raise LineError(f"{where}: recovery_removal is not a list of tables with a pin and a kind")
+    found = [n for n, e in enumerate(entries) if f"{e['pin']}_{e['kind']}" == arc_name]
     if len(found) != 1:
         raise LineError(f"{where}: {len(found)} recovery tables named {arc_name}")
     entry = results["recovery_removal"][found[0]]
@@ -120,8 +125,14 @@ def main(argv=None, kit=None):
     parser.add_argument("--build", default="build/add_line")
     arguments = parser.parse_args(argv)
 
+    if not arguments.constrained and not arguments.related:
+        raise LineError("no line to add: give --constrained or --related slews")
     kit = kit or Kit()
-    cell = cells.cell(arguments.cell)
+    try:
+        cell = cells.cell(arguments.cell)
+        arc = cell.skew(arguments.arc)
+    except KeyError as error:
+        raise LineError(error.args[0]) from None
     corner = kit.corner(arguments.corner)
     path = Path(arguments.results) / arguments.corner / f"{arguments.cell}.json"
     if not path.is_file():
@@ -132,7 +143,7 @@ def main(argv=None, kit=None):
         raise LineError(f"{path}: not JSON: {error}") from None
     number, entry = entry_of(results, arguments.arc, path)
 
-    table = table_of(cell.skew(arguments.arc), corner, entry, path)
+    table = table_of(arc, corner, entry, path)
     points, starts = add_lines(table, arguments.constrained, arguments.related)
     searches = searches_for(cell, corner, table, points, starts)
     outcomes = prove.direct_searches(cell, corner, kit, searches, arguments.build, "add_line")
@@ -155,5 +166,5 @@ def main(argv=None, kit=None):
 if __name__ == "__main__":
     try:
         main()
-    except LineError as error:
+    except (LineError, KitError, NgspiceError, search.SearchError, CacheError, OSError) as error:
         sys.exit(f"add_line: {error}")

@@ -1,6 +1,8 @@
 import dataclasses
 import importlib.util
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -170,4 +172,32 @@ def test_row_of_another_length_fails(tmp_path, kit):
     case["settled_ps"][2] = case["settled_ps"][2][:3]
     path.write_text(json.dumps(results))
     with pytest.raises(add_line.LineError, match="has no settled_ps of 4 by 4"):
+        add_line.main([CELL, "typ", "RESET_B_recovery", str(tmp_path), "--constrained", str(LINE)], kit=kit)
+
+
+@pytest.mark.parametrize("arguments, says", [
+    (["sg13g2_nothing_1", "typ", "RESET_B_recovery"], "no characterisation plan for sg13g2_nothing_1"),
+    ([CELL, "typ", "RESET_B_nothing"], "has no recovery or removal arc RESET_B_nothing"),
+    ([CELL, "nocorner", "RESET_B_recovery"], "unknown corner 'nocorner'"),
+])
+def test_unknown_names_fail_in_one_line(tmp_path, arguments, says):
+    _results(tmp_path, Kit())
+    before = (tmp_path / "typ" / f"{CELL}.json").read_text()
+    run = subprocess.run([sys.executable, str(ROOT / "results" / "add_line.py"), *arguments, str(tmp_path),
+                          "--constrained", str(LINE)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stderr.strip().splitlines() == [run.stderr.strip()] and says in run.stderr
+    assert (tmp_path / "typ" / f"{CELL}.json").read_text() == before
+
+
+def test_no_line_fails(tmp_path, kit):
+    _results(tmp_path, kit)
+    with pytest.raises(add_line.LineError, match="no line to add"):
+        add_line.main([CELL, "typ", "RESET_B_recovery", str(tmp_path)], kit=kit)
+
+
+def test_results_without_tables_fail(tmp_path, kit):
+    path = _results(tmp_path, kit)
+    path.write_text(json.dumps({"recovery_removal": [{"kind": "recovery"}]}))
+    with pytest.raises(add_line.LineError, match="not a list of tables with a pin and a kind"):
         add_line.main([CELL, "typ", "RESET_B_recovery", str(tmp_path), "--constrained", str(LINE)], kit=kit)
